@@ -1,0 +1,34 @@
+# wirereduce: set-up and the project's jobs. `make run` is the main job on the embedded default;
+# `make check` is the test command (CI: .ci/run calls it).
+SHELL := /bin/bash
+VENV := build/venv
+PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+CELLS := ICGx2_ASAP7_75t_SL
+
+.PHONY: venv run lib check test clean
+
+$(PY):
+	@bash .ci/venv $(VENV)
+
+venv: $(PY)
+
+# Main job: characterise the default cells at the sign-off corner into build/lib/ss_hot/.
+run: $(PY)
+	$(VENV)/bin/wirereduce char --corner ss_hot --out build/lib --jobs $(JOBS)
+
+# Rebuild every committed Liberty (after any change to char/, decks/ or sim/measure.py).
+lib: $(PY)
+	$(VENV)/bin/wirereduce char --corner ss --out lib --jobs $(JOBS)
+	$(VENV)/bin/wirereduce char --corner ss_hot --out lib --jobs $(JOBS)
+
+# Unit tests only.
+test: $(PY)
+	$(PY) -m pytest -q
+
+# The test command: unit tests, the CI characterisation sample, the whole sign-off, the pending list.
+check: $(PY)
+	JOBS=$(JOBS) bash .ci/check $(VENV)
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+"""sim/pool.py: failed points keep their message and get no figure; the cache serves a second run."""
+import io
+
+import pytest
+
+from wirereduce.kit import get_kit
+from wirereduce.sim import cache as cache_mod
+from wirereduce.sim.pool import DeckJob, Point, run
+
+DECK = """* rc_pool: 1 kohm into 10 fF driven by a ramp of .param top volts
+.param top=1
+VIN in 0 pwl(0 0 10p 0 30p {top})
+R1 in out 1k
+C1 out 0 10f
+.end
+"""
+
+
+def measure_rc(vecs, spec):
+    """Test measure: time of the output's 50 % crossing of 1 V (fails when `top` keeps it below)."""
+    from wirereduce.sim import measure
+    return {"t50_ps": measure.crossing(vecs["time"], vecs["out"], 0.5, True, 0.0) * 1e12}
+
+
+def _job(tops):
+    job = DeckJob(name="rc_pool", text=DECK, measure="tests.test_pool:measure_rc",
+                  osdi=str(get_kit("asap7").osdi_path()))
+    for top in tops:
+        job.points.append(Point(params={"top": top}, tran=("0.5p", "200p", "0.5p"), vectors=["out"], spec={}))
+    return job
+
+
+def test_failed_point_has_a_message_and_no_figure(tmp_path):
+    job = _job(["1", "0.4999", "0.5001"])
+    cache = cache_mod.Cache(tmp_path / "cache")
+    digest = cache_mod.deck_digest(job.text, tmp_path)
+    for pt in job.points:
+        pt.key = cache_mod.point_key(digest, pt.params, {}, "45", {}, "test")
+    out = io.StringIO()
+    res = run([job], 2, tmp_path / "runs", cache, out=out)["rc_pool"]
+    assert res[0].ok and 10 < res[0].figures["t50_ps"] < 60
+    assert not res[1].ok and res[1].figures is None and "no rising crossing" in res[1].error
+    assert res[2].ok
+    assert "3 to run" in out.getvalue() and "one run took" in out.getvalue()
+    assert (tmp_path / "runs" / "w01").is_dir()
+    # second run: the two good points come from the cache, the failed one runs again
+    cache2 = cache_mod.Cache(tmp_path / "cache")
+    out2 = io.StringIO()
+    res2 = run([job], 1, tmp_path / "runs", cache2, out=out2)["rc_pool"]
+    assert cache2.hits == 2 and res2[0].cached and res2[2].cached and not res2[1].ok
+    assert res2[0].figures == pytest.approx(res[0].figures)

@@ -1,0 +1,177 @@
+"""Characterise cells at a corner and write their Liberty (W1; architecture section 7.3).
+
+Algorithm:
+1. Read `char/cells.toml`; import each cell's netlist from the kit into `build/kit/asap7/`.
+2. Resolve the corner and read the kit Liberty header's thresholds and units (section 3.2).
+3. Build deck jobs: every arc in every side state over the index (arcs.py), every input pin in every
+   combination of the other inputs (pincap.py); cache keys on the expanded decks (sim/cache.py).
+4. Run them on the worker pool (sim/pool.py).
+5. If any run of a cell failed, the cell is left out of this corner's Liberty and listed with the
+   failures; otherwise write `OUT/CORNER/CELL.lib` (liberty.py).
+"""
+from __future__ import annotations
+
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..kit import get_kit
+from ..sim import cache as cache_mod
+from ..sim import measure
+from ..sim.pool import run as run_pool
+from . import arcs, liberty, pincap
+
+CELLS_TOML = Path(__file__).resolve().parent / "cells.toml"
+
+
+@dataclass
+class Outcome:
+    cell: str
+    corner: str
+    path: Path | None = None
+    failures: list[str] = field(default_factory=list)
+    runs: int = 0
+
+
+def load_cells(path: Path = CELLS_TOML) -> dict:
+    with open(path, "rb") as fh:
+        data = tomllib.load(fh)
+    if "cell" not in data or "index" not in data:
+        raise ValueError("%s: needs [index] and [cell.NAME] tables" % path)
+    return data
+
+
+def thresholds(header) -> measure.Thresholds:
+    a = header.number
+    return measure.Thresholds(
+        input_rise=a("input_threshold_pct_rise") / 100, input_fall=a("input_threshold_pct_fall") / 100,
+        output_rise=a("output_threshold_pct_rise") / 100, output_fall=a("output_threshold_pct_fall") / 100,
+        slew_lower_rise=a("slew_lower_threshold_pct_rise") / 100,
+        slew_upper_rise=a("slew_upper_threshold_pct_rise") / 100,
+        slew_lower_fall=a("slew_lower_threshold_pct_fall") / 100,
+        slew_upper_fall=a("slew_upper_threshold_pct_fall") / 100,
+        slew_derate=a("slew_derate_from_library"))
+
+
+def arc_specs(name: str, spec: dict) -> list[arcs.ArcSpec]:
+    out = []
+    for a in spec.get("arc", []):
+        states = tuple(arcs.SideState(when=s["when"], pre=s["pre"], post=s["post"], edges=tuple(s["edges"]))
+                       for s in a["states"])
+        out.append(arcs.ArcSpec(cell=name, related=a["related"], pin=a["pin"], sense=a["timing_sense"],
+                                states=states))
+    return out
+
+
+def characterise(cell_names: list[str], corner, out_dir: Path, build: Path, workers: int, command: str,
+                 kit_name: str = "asap7", out=sys.stdout) -> list[Outcome]:
+    kit = get_kit(kit_name)
+    build = Path(build).resolve()
+    table = load_cells()
+    unknown = [c for c in cell_names if c not in table["cell"]]
+    for c in unknown:
+        kit.find_cell(c)  # an absent kit cell names its nearest names
+    if unknown:
+        raise ValueError("no entry in %s for %s" % (CELLS_TOML.name, ", ".join(unknown)))
+    header = kit.liberty_header(corner.process)
+    th = thresholds(header)
+    models, osdi = kit.model_path(corner.process), kit.osdi_path()
+    cache = cache_mod.Cache(build / "cache")
+    from ..sim.ngspice import find_library  # noqa: F401  (fails early if libngspice is absent)
+    version = ngspice_version()
+    corner_key = {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
+    code = measure.MEASURE_VERSION + "/" + liberty.source_hash()
+
+    plans = {}
+    jobs = []
+    for name in cell_names:
+        spec = table["cell"][name]
+        netlist = kit.write_cell(name, build / "kit" / "asap7")
+        ports = kit.ports(name)
+        pins = spec["pins"]
+        inputs = [p for p, a in pins.items() if a["direction"] == "input"]
+        outputs = [p for p, a in pins.items() if a["direction"] == "output"]
+        missing = [p for p in pins if p not in ports]
+        if missing:
+            raise ValueError("%s: pins %s are not ports of the kit netlist (%s)" % (name, missing, ports))
+        slews, loads = table["index"]["slews_ps"], spec["loads_ff"]
+        cell_jobs = []
+        for arc in arc_specs(name, spec):
+            side = [p for p in inputs if p != arc.related]
+            cell_jobs += arcs.jobs_for_arc(arc, ports, side, slews, loads, corner, models, netlist, osdi, th)
+        for pin in inputs:
+            cell_jobs += pincap.jobs_for_pin(name, pin, inputs, outputs, ports, loads[0], corner, models,
+                                             netlist, osdi)
+        for job in cell_jobs:
+            digest = cache_mod.deck_digest(job.text, netlist.parent, files=(osdi,))
+            for pt in job.points:
+                pt.key = cache_mod.point_key(digest, pt.params, corner_key, version, th.__dict__, code)
+        plans[name] = (spec, cell_jobs, slews, loads, netlist)
+        jobs += cell_jobs
+
+    n = sum(len(j.points) for j in jobs)
+    print("char %s at %s (%s, %.3g V, %.4g C%s): %d runs in %d decks"
+          % (" ".join(cell_names), corner.name, corner.process, corner.vdd, corner.temp,
+             ", model extrapolation" if corner.extrapolated else "", n, len(jobs)), file=out, flush=True)
+    results = run_pool(jobs, workers, build / "runs", cache, label="char %s" % corner.name, out=out)
+    print("  cache: %d hits, %d misses" % (cache.hits, cache.misses), file=out)
+
+    outcomes = []
+    for name, (spec, cell_jobs, slews, loads, netlist) in plans.items():
+        oc = Outcome(cell=name, corner=corner.name, runs=sum(len(j.points) for j in cell_jobs))
+        for job in cell_jobs:
+            for r in results[job.name]:
+                if r is None or not r.ok:
+                    oc.failures.append(r.error if r is not None else "%s: not run" % job.name)
+        if oc.failures:
+            outcomes.append(oc)
+            continue
+        data = assemble(name, spec, cell_jobs, results, slews, loads)
+        data.update(area_um2=kit.area_um2(name), netlist=kit.find_cell(name)[1].name)
+        path = out_dir / corner.name / ("%s.lib" % name)
+        liberty.write(path, data, header, corner, liberty.source_hash(), command)
+        oc.path = path
+        outcomes.append(oc)
+    return outcomes
+
+
+def assemble(name: str, spec: dict, cell_jobs, results, slews, loads) -> dict:
+    """Tables and pin capacitances from the runs' figures."""
+    data = {"name": name, "slews_ps": slews, "loads_ff": loads, "pins": spec["pins"],
+            "clock_gating_integrated_cell": spec.get("clock_gating_integrated_cell"),
+            "statetable": spec.get("statetable"), "timing": {}, "pincap": {}}
+    by_name = {j.name: j for j in cell_jobs}
+    for arc in arc_specs(name, spec):
+        for k, state in enumerate(arc.states):
+            job = by_name["%s.%s-%s.s%d.%s" % (name, arc.related, arc.pin, k, cell_jobs[0].name.rsplit(".", 1)[1])]
+            figs = [r.figures for r in results[job.name]]
+            tables = {}
+            for edge in state.edges:
+                delay = [[figs[i * len(loads) + j]["%s_delay" % edge] for j in range(len(loads))]
+                         for i in range(len(slews))]
+                slew = [[figs[i * len(loads) + j]["%s_slew" % edge] for j in range(len(loads))]
+                        for i in range(len(slews))]
+                tables[edge] = (delay, slew)
+            data["timing"].setdefault(arc.pin, []).append(
+                {"related": arc.related, "sense": arc.sense, "when": state.when, "tables": tables})
+    for pin, attrs in spec["pins"].items():
+        if attrs["direction"] != "input":
+            continue
+        figs = [r.figures for j in cell_jobs if j.name.startswith("%s.cap-%s." % (name, pin))
+                for r in results[j.name]]
+        rise = [f["rise_capacitance"] for f in figs]
+        fall = [f["fall_capacitance"] for f in figs]
+        data["pincap"][pin] = {"rise": max(rise), "rise_min": min(rise), "fall": max(fall), "fall_min": min(fall)}
+    return data
+
+
+def ngspice_version() -> str:
+    """The library's version, read in a child process so this process never loads libngspice."""
+    import subprocess
+    code = "from wirereduce.sim.ngspice import Session; print(Session().version)"
+    res = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True,
+                         cwd=str(Path(__file__).resolve().parents[2]))
+    if res.returncode != 0 or not res.stdout.strip():
+        raise RuntimeError("could not read the ngspice version: %s" % (res.stderr.strip()[-400:]))
+    return res.stdout.strip().splitlines()[-1]

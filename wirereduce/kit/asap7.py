@@ -1,0 +1,265 @@
+"""The ASAP7 kit: the one module that knows its paths (architecture section 3.3).
+
+- Cell netlists: `$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_{R,L,SL}.sp` (extracted; the sign-off simulates
+  these too). Import keeps the cell's subcircuit and its `PM_CELL%...` parasitic subcircuits, renames each
+  MOS instance `M...` to `N...` (ngspice's prefix for OSDI devices) and drops `W=` (the BSIM-CMG card
+  takes `nfin`).
+- Models: `$PDK_ROOT/asap7/models/ngspice/7nm_{TT,SS,FF}.pm`; OSDI: `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`.
+- NLDM Liberty headers (units, thresholds, nominal conditions; nothing past the header is read) and cell
+  sizes (LEF `SIZE`) from the flow's platform folder `$FLOW_HOME/platforms/asap7/`.
+Nothing of the kit is copied into the repository; imported netlists go to `build/kit/asap7/`.
+"""
+from __future__ import annotations
+
+import difflib
+import os
+import re
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+NAME = "asap7"
+VT_SUFFIX = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
+PROCESSES = ("TT", "SS", "FF")
+# The temperature range the kit's models are characterised over; outside it a run is flagged.
+TEMP_RANGE_C = (-40.0, 125.0)
+HEADER_LIBERTY = "asap7sc7p5t_SEQ_RVT_{process}_nldm_220123.lib"
+
+
+class KitError(Exception):
+    """A request the kit cannot serve; the message says what is available. Exit code 2 at the CLI."""
+
+
+def _env_dir(var: str) -> Path:
+    value = os.environ.get(var)
+    if not value:
+        raise KitError("$%s is not set; the asap7 kit is found through it" % var)
+    path = Path(value)
+    if not path.is_dir():
+        raise KitError("$%s = %s is not a folder" % (var, value))
+    return path
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A resolved corner: process, supply (V), temperature (C), and the sign-off name when it is one."""
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    extrapolated: bool = False
+
+    @property
+    def flag(self) -> str:
+        return "model extrapolation" if self.extrapolated else ""
+
+
+@dataclass
+class LibertyHeader:
+    """Units, thresholds and nominal conditions of a kit NLDM Liberty (its header only)."""
+    path: Path
+    attributes: dict[str, str] = field(default_factory=dict)
+    units: dict[str, str] = field(default_factory=dict)
+
+    def number(self, key: str) -> float:
+        if key not in self.attributes:
+            raise KitError("%s: header has no %s" % (self.path, key))
+        try:
+            return float(self.attributes[key])
+        except ValueError:
+            raise KitError("%s: %s = %r is not a number" % (self.path, key, self.attributes[key])) from None
+
+
+class Asap7:
+    name = NAME
+
+    def __init__(self):
+        self.root = _env_dir("PDK_ROOT") / "asap7"
+        if not self.root.is_dir():
+            raise KitError("asap7 is not under $PDK_ROOT (%s)" % self.root.parent)
+
+    # paths -----------------------------------------------------------------------------------------
+    def netlist_path(self, vt: str) -> Path:
+        path = self.root / "netlist" / ("asap7sc7p5t_28_%s.sp" % vt)
+        if not path.is_file():
+            raise KitError("kit netlist missing: %s" % path)
+        return path
+
+    def model_path(self, process: str) -> Path:
+        process = process.upper()
+        if process not in PROCESSES:
+            raise KitError("unknown process %r; the kit has %s" % (process, ", ".join(PROCESSES)))
+        path = self.root / "models" / "ngspice" / ("7nm_%s.pm" % process)
+        if not path.is_file():
+            raise KitError("kit model file missing: %s" % path)
+        return path
+
+    def osdi_path(self) -> Path:
+        path = self.root / "models" / "osdi" / "bsimcmg.osdi"
+        if not path.is_file():
+            raise KitError("kit OSDI library missing: %s" % path)
+        return path
+
+    def platform(self) -> Path:
+        path = _env_dir("FLOW_HOME") / "platforms" / "asap7"
+        if not path.is_dir():
+            raise KitError("flow platform folder missing: %s" % path)
+        return path
+
+    # cells -----------------------------------------------------------------------------------------
+    def cells(self) -> dict[str, str]:
+        """Every cell of the three netlists: name -> threshold flavour (R, L, SL)."""
+        return dict(_cell_index(tuple(str(self.netlist_path(vt)) for vt in VT_SUFFIX)))
+
+    def find_cell(self, cell: str) -> tuple[str, Path]:
+        cells = self.cells()
+        if cell not in cells:
+            near = difflib.get_close_matches(cell, list(cells), n=5, cutoff=0.6)
+            hint = ("nearest names: " + ", ".join(near)) if near else "no name is near it"
+            raise KitError("cell %r is in no asap7 netlist (%s)" % (cell, hint))
+        vt = cells[cell]
+        return vt, self.netlist_path(vt)
+
+    def ports(self, cell: str) -> list[str]:
+        """The cell's subcircuit ports in netlist order (supplies first in this kit)."""
+        _, path = self.find_cell(cell)
+        for line in _join_continuations(_subckt_text(str(path), cell)).splitlines():
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+                return words[2:]
+        raise KitError("%s: no subcircuit line for %s" % (path, cell))
+
+    def import_cell(self, cell: str) -> str:
+        """The cell's subcircuit and its parasitic subcircuits, ready for ngspice with OSDI BSIM-CMG."""
+        _, path = self.find_cell(cell)
+        return import_netlist(_subckt_text(str(path), cell))
+
+    def write_cell(self, cell: str, folder: Path) -> Path:
+        """Imported netlist written under `folder` (a build folder, never the repository)."""
+        folder.mkdir(parents=True, exist_ok=True)
+        out = folder / ("%s.sp" % cell)
+        text = "* %s imported from the asap7 kit by wirereduce.kit.asap7 (M->N, W= dropped)\n" % cell
+        text += self.import_cell(cell)
+        if not out.is_file() or out.read_text() != text:
+            tmp = out.with_suffix(".tmp%d" % os.getpid())
+            tmp.write_text(text)
+            tmp.replace(out)
+        return out
+
+    def area_um2(self, cell: str) -> float:
+        """Width x height from the cell's LEF `SIZE` (the kit's layout view)."""
+        vt, _ = self.find_cell(cell)
+        lef = self.platform() / "lef" / ("asap7sc7p5t_28_%s_1x_220121a.lef" % vt)
+        if not lef.is_file():
+            raise KitError("kit LEF missing: %s" % lef)
+        m = re.search(r"MACRO\s+%s\s.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)" % re.escape(cell), lef.read_text(), re.S)
+        if not m:
+            raise KitError("%s: no SIZE for %s" % (lef, cell))
+        return round(float(m.group(1)) * float(m.group(2)), 6)
+
+    # corners and header ----------------------------------------------------------------------------
+    def liberty_header(self, process: str) -> LibertyHeader:
+        process = process.upper()
+        if process not in PROCESSES:
+            raise KitError("unknown process %r; the kit has %s" % (process, ", ".join(PROCESSES)))
+        path = self.platform() / "lib" / "NLDM" / HEADER_LIBERTY.format(process=process)
+        if not path.is_file():
+            raise KitError("kit NLDM Liberty missing: %s" % path)
+        return read_liberty_header(path)
+
+    def corner(self, process: str, temp: float, vdd: float | None = None,
+               named: dict[str, tuple[str, float, float]] | None = None) -> Corner:
+        """Resolve process and temperature; vdd defaults to the kit header's `nom_voltage` for the process.
+
+        `named` maps sign-off corner names to (process, vdd, temp); a match gives that name.
+        """
+        process = process.upper()
+        if process not in PROCESSES:
+            raise KitError("unknown process %r; the kit has %s" % (process, ", ".join(PROCESSES)))
+        if vdd is None:
+            vdd = self.liberty_header(process).number("nom_voltage")
+        temp = float(temp)
+        lo, hi = TEMP_RANGE_C
+        name = "%s_%gc_%gv" % (process.lower(), temp, vdd)
+        for cname, (cproc, cvdd, ctemp) in (named or {}).items():
+            if cproc.upper() == process and abs(cvdd - vdd) < 1e-9 and abs(ctemp - temp) < 1e-9:
+                name = cname
+                break
+        return Corner(name=name, process=process, vdd=float(vdd), temp=temp, extrapolated=not lo <= temp <= hi)
+
+
+def read_liberty_header(path: Path) -> LibertyHeader:
+    """Simple attributes and unit attributes of the library group, up to its first template or cell."""
+    head = LibertyHeader(path=Path(path))
+    with open(path) as fh:
+        text = []
+        for line in fh:
+            if re.match(r"\s*(lu_table_template|power_lut_template|cell\s*\(|operating_conditions)", line):
+                break
+            text.append(line)
+    body = re.sub(r"/\*.*?\*/", "", "".join(text), flags=re.S)
+    if "library" not in body:
+        raise KitError("%s: no library group in the header" % path)
+    for m in re.finditer(r"^\s*(\w+)\s*:\s*\"?([^\";]*)\"?\s*;", body, re.M):
+        head.attributes[m.group(1)] = m.group(2).strip()
+    for m in re.finditer(r"^\s*(capacitive_load_unit)\s*\(\s*([\d.]+)\s*,\s*(\w+)\s*\)\s*;", body, re.M):
+        head.units[m.group(1)] = "%s%s" % (m.group(2), m.group(3))
+    for key in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"):
+        if key in head.attributes:
+            head.units[key] = head.attributes[key]
+    needed = ["time_unit", "capacitive_load_unit", "voltage_unit"]
+    missing = [k for k in needed if k not in head.units]
+    if missing:
+        raise KitError("%s: header lacks %s" % (path, ", ".join(missing)))
+    return head
+
+
+# netlist text -------------------------------------------------------------------------------------
+@lru_cache(maxsize=None)
+def _cell_index(paths: tuple[str, ...]) -> tuple[tuple[str, str], ...]:
+    out = {}
+    for path in paths:
+        vt = re.search(r"_28_(\w+)\.sp$", path).group(1)
+        with open(path) as fh:
+            for line in fh:
+                if line[:7].lower() == ".subckt":
+                    name = line.split()[1]
+                    if not name.startswith("PM_"):
+                        out[name] = vt
+    return tuple(sorted(out.items()))
+
+
+@lru_cache(maxsize=64)
+def _subckt_text(path: str, cell: str) -> str:
+    """The cell's `.subckt ... .ends` and every `PM_CELL%...` subcircuit, in file order."""
+    keep, out = False, []
+    prefix = "PM_%s%%" % cell
+    with open(path) as fh:
+        for line in fh:
+            if line[:7].lower() == ".subckt":
+                name = line.split()[1]
+                keep = name == cell or name.startswith(prefix)
+            if keep:
+                out.append(line)
+                if line[:5].lower() == ".ends":
+                    keep = False
+    text = "".join(out)
+    if not re.search(r"^\.subckt\s+%s\s" % re.escape(cell), text, re.M | re.I):
+        raise KitError("%s: no subcircuit %s" % (path, cell))
+    return text
+
+
+def _join_continuations(text: str) -> str:
+    return re.sub(r"\n\+", " ", text)
+
+
+def import_netlist(text: str) -> str:
+    """Rename MOS instances M... -> N... and drop W= (architecture section 3.3)."""
+    text = _join_continuations(text)
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(("M", "m")):
+            line = "N" + line[1:]
+            line = re.sub(r"\s[Ww]=\S+", "", line)
+        lines.append(line)
+    return "\n".join(lines) + "\n"

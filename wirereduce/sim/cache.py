@@ -1,0 +1,117 @@
+"""Results cache keyed on resolved content (architecture section 7.1; design review O2, B2).
+
+key = sha256 of: the deck with every `.include`/`.lib` replaced by the bytes it reaches (recursively, so no
+path is hashed), the point's parameters, the resolved corner, the ngspice version, the thresholds, the
+measurement code's version and any other file the run loads (the OSDI library). The same deck under
+another root keeps its key; one changed byte in anything it reaches changes it. Values are the measured
+figures as JSON in `build/cache/`, written to a temporary file and renamed.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import re
+from pathlib import Path
+
+_INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(.*)$", re.I)
+
+
+class CacheError(RuntimeError):
+    pass
+
+
+def expand(text: str, base: Path, seen: tuple[str, ...] = ()) -> bytes:
+    """Deck text with each include replaced by the bytes it reaches; include paths do not survive."""
+    out = []
+    for line in text.splitlines():
+        m = _INCLUDE.match(line)
+        if not m:
+            out.append(line.encode())
+            continue
+        target = Path(m.group(2).strip("\"'"))
+        if not target.is_absolute():
+            target = Path(base) / target
+        if not target.is_file():
+            raise CacheError("included file missing: %s" % target)
+        real = str(target.resolve())
+        if real in seen:
+            raise CacheError("include loop through %s" % target)
+        data = target.read_bytes()
+        try:
+            inner = expand(data.decode(), target.parent, seen + (real,))
+        except UnicodeDecodeError:
+            inner = data
+        out.append(b"* begin include " + m.group(1).lower().encode() + m.group(3).strip().encode())
+        out.append(inner)
+        out.append(b"* end include")
+    return b"\n".join(out)
+
+
+def file_digest(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def deck_digest(deck_text: str, base: Path, files: tuple[Path, ...] = ()) -> str:
+    """sha256 of the expanded deck and of the other files the run loads (once per deck)."""
+    h = hashlib.sha256()
+    h.update(expand(deck_text, Path(base)))
+    for f in files:
+        h.update(b"\0file\0" + file_digest(f).encode())
+    return h.hexdigest()
+
+
+def point_key(digest: str, params: dict, corner: dict, ngspice_version: str, thresholds: dict,
+              code_version: str) -> str:
+    blob = {
+        "deck": digest,
+        "params": {k: str(v) for k, v in sorted(params.items())},
+        "corner": corner,
+        "ngspice": ngspice_version,
+        "thresholds": thresholds,
+        "code": code_version,
+    }
+    return hashlib.sha256(json.dumps(blob, sort_keys=True).encode()).hexdigest()
+
+
+def key(deck_text: str, base: Path, params: dict, corner: dict, ngspice_version: str, thresholds: dict,
+        code_version: str, files: tuple[Path, ...] = ()) -> str:
+    """The cache key of one point (section 7.1)."""
+    return point_key(deck_digest(deck_text, base, files), params, corner, ngspice_version, thresholds,
+                     code_version)
+
+
+class Cache:
+    """Figures by key under `root`; an unreadable entry is reported and recomputed, never trusted."""
+
+    def __init__(self, root: Path):
+        self.root = Path(root)
+        self.hits = 0
+        self.misses = 0
+        self.unreadable: list[str] = []
+
+    def _path(self, k: str) -> Path:
+        return self.root / k[:2] / (k + ".json")
+
+    def get(self, k: str):
+        path = self._path(k)
+        if not path.is_file():
+            self.misses += 1
+            return None
+        try:
+            value = json.loads(path.read_text())
+            if not isinstance(value, dict) or value.get("key") != k or not isinstance(value.get("figures"), dict):
+                raise ValueError("entry does not hold this key's figures")
+        except (ValueError, OSError) as exc:
+            self.unreadable.append("%s (%s)" % (path, exc))
+            self.misses += 1
+            return None
+        self.hits += 1
+        return value["figures"]
+
+    def put(self, k: str, figures: dict) -> None:
+        path = self._path(k)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        tmp = path.with_suffix(".tmp%d" % os.getpid())
+        tmp.write_text(json.dumps({"key": k, "figures": figures}, sort_keys=True))
+        tmp.replace(path)

@@ -1,0 +1,212 @@
+"""libngspice by ctypes: one session per worker process (architecture section 7.1).
+
+A session loads the shared library once, sets `num_threads=1`, loads the OSDI device library once, and then
+runs decks: `ngSpice_Circ` once per deck, and per point `alterparam`, `reset`, `tran`. Vectors come back as
+numpy arrays; waveforms never leave memory. Anything ngspice reports as an error fails the point with the
+message and the deck's name; nothing is defaulted.
+"""
+from __future__ import annotations
+
+import ctypes
+import ctypes.util
+import re
+from pathlib import Path
+
+import numpy as np
+
+LIB_NAMES = ("libngspice.so.0", "libngspice.so")
+
+# ngspice prints these for the kit's BSIM-CMG cards; the runs are unaffected (they are not errors).
+_HARMLESS = (
+    re.compile(r"unrecognized parameter \((version|coremod|capmod|nseg)\) - ignored", re.I),
+)
+_ERROR = re.compile(
+    r"\berror\b|singular matrix|timestep too small|too many iterations|aborted|no such vector|"
+    r"could not find|unknown (subckt|model|parameter)|cannot recover",
+    re.I,
+)
+
+# Time points above this count mean the step control has run away; the point fails (a limit by count).
+MAX_TIME_POINTS = 400_000
+
+
+class NgspiceError(RuntimeError):
+    """A simulation that did not give a result; the message names the deck and what ngspice said."""
+
+
+class NgspiceAbort(NgspiceError):
+    """ngspice asked to exit: the session in this process is no longer usable."""
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("v_name", ctypes.c_char_p),
+        ("v_type", ctypes.c_int),
+        ("v_flags", ctypes.c_short),
+        ("v_realdata", ctypes.POINTER(ctypes.c_double)),
+        ("v_compdata", ctypes.c_void_p),
+        ("v_length", ctypes.c_int),
+    ]
+
+
+_SendChar = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SendStat = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_ControlledExit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                                   ctypes.c_void_p)
+_SendData = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+_SendInitData = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+_BGThreadRunning = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+def find_library() -> str:
+    """Path of libngspice; a missing library is an error naming what was searched."""
+    for name in LIB_NAMES:
+        try:
+            ctypes.CDLL(name)
+            return name
+        except OSError:
+            continue
+    found = ctypes.util.find_library("ngspice")
+    if found:
+        return found
+    raise NgspiceError("libngspice not found (searched %s and the linker path)" % ", ".join(LIB_NAMES))
+
+
+_SESSION: "Session | None" = None
+
+
+def session(osdi: Path | None = None) -> "Session":
+    """The one session of this process (created on first use)."""
+    global _SESSION
+    if _SESSION is None:
+        _SESSION = Session(osdi)
+    return _SESSION
+
+
+class Session:
+    def __init__(self, osdi: Path | None = None):
+        self.lines: list[str] = []
+        self.aborted = False
+        self.loaded = False
+        self._lib = ctypes.CDLL(find_library())
+        # Keep the callbacks alive for the life of the library.
+        self._cb = (
+            _SendChar(self._on_char),
+            _SendStat(lambda *_: 0),
+            _ControlledExit(self._on_exit),
+            _SendData(lambda *_: 0),
+            _SendInitData(lambda *_: 0),
+            _BGThreadRunning(lambda *_: 0),
+        )
+        self._lib.ngSpice_Init.argtypes = [_SendChar, _SendStat, _ControlledExit, _SendData, _SendInitData,
+                                           _BGThreadRunning, ctypes.c_void_p]
+        self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self._lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self._lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self._lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self._lib.ngSpice_Init(*self._cb, None)
+        self.version = self._version()
+        self.command("set num_threads=1")
+        self.command("set ng_nomodcheck")
+        self.command("set norefvalue")
+        self.osdi = None
+        if osdi is not None:
+            self.load_osdi(osdi)
+
+    # callbacks ------------------------------------------------------------------------------------
+    def _on_char(self, text, _ident, _user):
+        self.lines.append(text.decode(errors="replace"))
+        return 0
+
+    def _on_exit(self, status, _unload, _quit, _ident, _user):
+        self.aborted = True
+        self.lines.append("stderr ngspice requested exit with status %d" % status)
+        return 0
+
+    # commands -------------------------------------------------------------------------------------
+    def _version(self) -> str:
+        self.lines.clear()
+        self._lib.ngSpice_Command(b"version -s")
+        text = " ".join(self.lines)
+        m = re.search(r"ngspice-(\d+[\w.]*)", text)
+        if not m:
+            raise NgspiceError("could not read the ngspice version from: %r" % text[:200])
+        return m.group(1)
+
+    def command(self, cmd: str, what: str = "") -> list[str]:
+        """Run one command; return what it printed. An error line or an exit request raises."""
+        if self.aborted:
+            raise NgspiceAbort("ngspice session aborted earlier; this worker cannot run %s" % (what or cmd))
+        self.lines.clear()
+        rc = self._lib.ngSpice_Command(cmd.encode())
+        out = list(self.lines)
+        if self.aborted:
+            raise NgspiceAbort("%s: ngspice aborted during '%s': %s" % (what, cmd, _errors(out) or out[-3:]))
+        errs = _errors(out)
+        if rc != 0 or errs:
+            raise NgspiceError("%s: '%s' failed: %s" % (what or "ngspice", cmd, "; ".join(errs) or "status %d" % rc))
+        return out
+
+    def load_osdi(self, path: Path) -> None:
+        path = Path(path)
+        if not path.is_file():
+            raise NgspiceError("OSDI library not found: %s" % path)
+        self.command("osdi %s" % path, what="osdi")
+        self.osdi = path
+
+    def load_deck(self, text: str, name: str) -> None:
+        """ngSpice_Circ on the deck's lines (the deck holds no analysis; points run `tran` themselves)."""
+        if self.loaded:
+            self.command("destroy all", what=name)
+            self.command("remcirc", what=name)
+            self.loaded = False
+        self.lines.clear()
+        lines = [ln.encode() for ln in text.splitlines()]
+        if not lines or not lines[-1].strip().lower().startswith(b".end"):
+            lines.append(b".end")
+        arr = (ctypes.c_char_p * (len(lines) + 1))(*lines, None)
+        rc = self._lib.ngSpice_Circ(arr)
+        out = list(self.lines)
+        if self.aborted:
+            raise NgspiceAbort("%s: ngspice aborted while loading the deck: %s" % (name, _errors(out) or out[-3:]))
+        errs = _errors(out)
+        if rc != 0 or errs:
+            raise NgspiceError("%s: deck not loaded: %s" % (name, "; ".join(errs) or "status %d" % rc))
+        self.loaded = True
+
+    def run_tran(self, name: str, params: dict[str, str], tstep: str, tstop: str, tmax: str,
+                 vectors: list[str]) -> dict[str, np.ndarray]:
+        """alterparam each parameter, reset, tran; return the named vectors and `time`."""
+        for key, value in params.items():
+            self.command("alterparam %s=%s" % (key, value), what=name)
+        self.command("reset", what=name)
+        self.command("tran %s %s 0 %s" % (tstep, tstop, tmax), what=name)
+        out = {"time": self.vector("time", name)}
+        if len(out["time"]) > MAX_TIME_POINTS:
+            raise NgspiceError("%s: %d time points, above the limit of %d" % (name, len(out["time"]), MAX_TIME_POINTS))
+        for vec in vectors:
+            out[vec] = self.vector(vec, name)
+        self.command("destroy all", what=name)
+        return out
+
+    def vector(self, vec: str, name: str = "") -> np.ndarray:
+        info = self._lib.ngGet_Vec_Info(vec.encode())
+        if not info:
+            raise NgspiceError("%s: no vector '%s' in plot %s" % (name, vec, self._lib.ngSpice_CurPlot().decode()))
+        n = info.contents.v_length
+        if n <= 0 or not info.contents.v_realdata:
+            raise NgspiceError("%s: vector '%s' is empty or not real" % (name, vec))
+        return np.ctypeslib.as_array(info.contents.v_realdata, shape=(n,)).copy()
+
+
+def _errors(lines: list[str]) -> list[str]:
+    """Error lines, each with the line after it (ngspice names the element on the next line)."""
+    texts = [ln.split(" ", 1)[1] if ln.startswith(("stdout ", "stderr ")) else ln for ln in lines]
+    bad = []
+    for k, text in enumerate(texts):
+        if any(p.search(text) for p in _HARMLESS) or not _ERROR.search(text):
+            continue
+        nxt = texts[k + 1].strip() if k + 1 < len(texts) else ""
+        bad.append((text.strip() + (" " + nxt if nxt else "")).strip())
+    return bad

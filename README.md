@@ -1,0 +1,58 @@
+# wirereduce
+
+Wire-reduction methods (Elmore, AWE, PRIMA, hierarchical PRIMA with IEKS Norton currents) on ASAP7 clock
+nets and local supply rails, each reduced model played back in ngspice against the flat net with transistor
+drivers and sinks before it is trusted. The method follows *HiPRIME: Hierarchical and Passivity Reserved
+Interconnect Macromodeling Engine for RLKC Power Delivery* (DAC 2002). The clock paths signed off run from
+the clock gate `ICGx2_ASAP7_75t_SL` to flops and latches, at SS 0.63 V 125 C (`ss_hot`) and beside it.
+
+## Two commands
+
+| what | command |
+|---|---|
+| main job, on the embedded default: characterise the default cells (`char/cells.toml`) at `ss_hot` into `build/lib/ss_hot/` | `make run` |
+| the tests: unit tests, the CI characterisation sample, `signoff run signoff/wirereduce.toml` whole, the pending list, each stage's time | `make check` |
+
+Each makes its own venv (`build/venv`, Python 3.11 with numpy, scipy, pandas, matplotlib, pytest) on
+first use. `make lib` rebuilds every committed Liberty (`lib/CORNER/CELL.lib`); run it after any change to
+`wirereduce/char/`, `wirereduce/decks/` or `wirereduce/sim/measure.py` (a test fails until then).
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| ngspice 45 with `libngspice.so` | every simulation, through ctypes (`wirereduce/sim/ngspice.py`) |
+| `signoff` | the project's sign-off: `signoff run signoff/wirereduce.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. |
+| OpenSTA (`sta`), Yosys | Liberty reading (inside the sign-off now); SPEF, paths and mapping in later steps |
+| the asap7 kit under `$PDK_ROOT`, the flow's asap7 platform under `$FLOW_HOME` | cell netlists, models, OSDI; Liberty headers and LEF sizes |
+
+## Commands
+
+    wirereduce char [--cells CELL ...] [--corner ss|ss_hot|TT|SS|FF] [--temp C] [--vdd V] [--out lib] [--jobs N] [--plan]
+
+`--corner ss_hot` names a sign-off corner of `signoff/wirereduce.limits.toml`; `--corner SS --temp 125`
+names a process and temperature, the supply then being the kit Liberty's `nom_voltage`. A temperature
+outside -40..125 C runs and is flagged `model extrapolation`. A kit other than asap7, an unknown cell or
+an unknown corner exits 2 with a message naming what is available. `net`, `reduce`, `bench`, `rail` and
+`report` are planned (`signoff/pending`).
+
+## What is built
+
+| part | where | status |
+|---|---|---|
+| kit interface (lookup, import, corners, header, areas) | `wirereduce/kit/asap7.py` | built |
+| libngspice sessions, worker pool, cache, measurement | `wirereduce/sim/` | built |
+| characterisation and Liberty of the driver | `wirereduce/char/`, `wirereduce/decks/`, `lib/` | `ICGx2_ASAP7_75t_SL` at `ss` and `ss_hot` |
+| everything else of the brief | | on `signoff/pending` |
+
+Reference median of the driver's delays and slews against the kit's tables at `ss` and the other
+figures: see `docs/results/` (each report names the command that made it) and CI's output.
+
+## Layout
+
+    wirereduce/   cli.py units.py kit/ sim/ char/ decks/
+    signoff/      wirereduce.toml, wirereduce.limits.toml (locked copy), pending
+    lib/          committed Liberty samples, one per cell and corner
+    docs/         review.md (the review table), results/
+    tests/        unit tests; cases/, fixtures/, faults/ as the steps add them
+    .ci/          run (CI), check (the test command), venv
