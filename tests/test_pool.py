@@ -31,7 +31,7 @@ def _job(tops):
 
 
 def test_failed_point_has_a_message_and_no_figure(tmp_path):
-    job = _job(["1", "0.4999", "0.5001"])
+    job = _job(["1", "0.4999", "0.5001", "2"])
     cache = cache_mod.Cache(tmp_path / "cache")
     digest = cache_mod.deck_digest(job.text, tmp_path)
     for pt in job.points:
@@ -41,11 +41,19 @@ def test_failed_point_has_a_message_and_no_figure(tmp_path):
     assert res[0].ok and 10 < res[0].figures["t50_ps"] < 60
     assert not res[1].ok and res[1].figures is None and "no rising crossing" in res[1].error
     assert res[2].ok
-    assert "3 to run" in out.getvalue() and "one run took" in out.getvalue()
+    assert "4 to run" in out.getvalue() and "one run took" in out.getvalue()
     assert (tmp_path / "runs" / "w01").is_dir()
     # second run: the two good points come from the cache, the failed one runs again
     cache2 = cache_mod.Cache(tmp_path / "cache")
     out2 = io.StringIO()
     res2 = run([job], 1, tmp_path / "runs", cache2, out=out2)["rc_pool"]
-    assert cache2.hits == 2 and res2[0].cached and res2[2].cached and not res2[1].ok
+    assert cache2.hits == 3 and res2[0].cached and res2[2].cached and not res2[1].ok
     assert res2[0].figures == pytest.approx(res[0].figures)
+    # a garbled entry is reported and its point runs again
+    entry = cache2._path(job.points[3].key)
+    entry.write_text("{not json")
+    cache3 = cache_mod.Cache(tmp_path / "cache")
+    out3 = io.StringIO()
+    res3 = run([job], 1, tmp_path / "runs", cache3, out=out3)["rc_pool"]
+    assert "cache entry unreadable, recomputed" in out3.getvalue() and str(entry) in out3.getvalue()
+    assert res3[3].ok and not res3[3].cached and res3[3].figures == pytest.approx(res[3].figures)

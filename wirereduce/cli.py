@@ -61,7 +61,8 @@ def cmd_char(args) -> int:
             print("wrote %s (%d runs)" % (oc.path, oc.runs))
         else:
             bad += 1
-            print("left out of %s: %s (%d failed runs)" % (corner.name, oc.cell, len(oc.failures)))
+            print("left out of %s: %s (%d failed runs); pending row: wirereduce:liberty:%s/%s/present"
+                  % (corner.name, oc.cell, len(oc.failures), oc.cell, corner.name))
             for f in oc.failures[:10]:
                 print("  " + f)
     print("char at %s: %.0f s wall" % (corner.name, time.perf_counter() - t0))

@@ -3,7 +3,8 @@
 Algorithm (one arc, one side state, one corner):
 1. Fill `decks/char_arc.sp` with the cell, the corner's models and temperature, and the side-pin sources
    (`pre` levels while the related pin is low, `post` levels set while it is high).
-2. For every (slew, load) of the index: alter `slew`, `cload` and the edge times, run `tran` with
+2. For every (slew, load) of the index: alter the full-swing ramp times (the slew over the share of the swing
+   between the header's slew thresholds, times its derate), `cload` and the edge times, run `tran` with
    tmax = min(2 ps, max(0.25 ps, (4 ps + 4 ps/fF x load) / 20)).
 3. Measure (sim/measure.py): delay 50 % -> 50 % and slew 10-90 % of the output edge that each related edge
    makes, in the header's thresholds; the output must have settled within 1 % of the swing before the next
@@ -58,12 +59,12 @@ def tmax_ps(load_ff: float) -> float:
     return min(2.0, max(0.25, (4.0 + 4.0 * load_ff) / 20.0))
 
 
-def half_period_ps(slew_ps: float, load_ff: float) -> float:
-    """Room for the output to settle after an edge: the ramp plus 2.5 generous output slews (6 ps/fF).
+def half_period_ps(ramp_ps: float, load_ff: float) -> float:
+    """Room for the output to settle after an edge: the full ramp plus 2.5 generous output slews (6 ps/fF).
 
     Too short a room is not a silent error: measure_arc fails a point whose output has not settled.
     """
-    return slew_ps / 0.8 + 30.0 + 2.5 * (6.0 + 6.0 * load_ff)
+    return ramp_ps + 30.0 + 2.5 * (6.0 + 6.0 * load_ff)
 
 
 def side_sources(side_pins: list[str], state: SideState, t_param: str) -> str:
@@ -90,15 +91,17 @@ def deck_text(arc: ArcSpec, state: SideState, ports: list[str], side_pins: list[
 
 
 def point(slew_ps: float, load_ff: float, vdd: float, out_first: str, th: measure.Thresholds) -> Point:
-    half = half_period_ps(slew_ps, load_ff)
+    ramp_rise = measure.full_ramp(slew_ps, th, rising=True)
+    ramp_fall = measure.full_ramp(slew_ps, th, rising=False)
     t_rise = T_START_PS
-    t_side = t_rise + slew_ps / 0.8 + 5.0
-    t_fall = t_rise + half
-    t_stop = t_fall + half
+    t_side = t_rise + ramp_rise + 5.0
+    t_fall = t_rise + half_period_ps(ramp_rise, load_ff)
+    t_stop = t_fall + half_period_ps(ramp_fall, load_ff)
     step = tmax_ps(load_ff)
     spec = {"slew_ps": slew_ps, "load_ff": load_ff, "vdd": vdd, "t_rise": t_rise * PS, "t_fall": t_fall * PS,
             "t_stop": t_stop * PS, "out_first": out_first, "thresholds": th.__dict__}
-    params = {"slew": spice_ps(slew_ps), "cload": spice_ff(load_ff), "t_rise": spice_ps(t_rise),
+    params = {"ramp_rise": spice_ps(ramp_rise), "ramp_fall": spice_ps(ramp_fall), "cload": spice_ff(load_ff),
+              "t_rise": spice_ps(t_rise),
               "t_side": spice_ps(t_side), "t_fall": spice_ps(t_fall)}
     # run a little past t_stop so the last settle check lies inside the run
     return Point(params=params, tran=(spice_ps(step), spice_ps(t_stop + 5.0), spice_ps(step)),

@@ -6,8 +6,8 @@ Algorithm:
 3. Build deck jobs: every arc in every side state over the index (arcs.py), every input pin in every
    combination of the other inputs (pincap.py); cache keys on the expanded decks (sim/cache.py).
 4. Run them on the worker pool (sim/pool.py).
-5. If any run of a cell failed, the cell is left out of this corner's Liberty and listed with the
-   failures; otherwise write `OUT/CORNER/CELL.lib` (liberty.py).
+5. If any run of a cell failed, the cell is left out of this corner's Liberty (an earlier file is removed)
+   and listed with the failures; otherwise write `OUT/CORNER/CELL.lib` (liberty.py).
 """
 from __future__ import annotations
 
@@ -102,7 +102,7 @@ def characterise(cell_names: list[str], corner, out_dir: Path, build: Path, work
             cell_jobs += arcs.jobs_for_arc(arc, ports, side, slews, loads, corner, models, netlist, osdi, th)
         for pin in inputs:
             cell_jobs += pincap.jobs_for_pin(name, pin, inputs, outputs, ports, loads[0], corner, models,
-                                             netlist, osdi)
+                                             netlist, osdi, th)
         for job in cell_jobs:
             digest = cache_mod.deck_digest(job.text, netlist.parent, files=(osdi,))
             for pt in job.points:
@@ -124,12 +124,14 @@ def characterise(cell_names: list[str], corner, out_dir: Path, build: Path, work
             for r in results[job.name]:
                 if r is None or not r.ok:
                     oc.failures.append(r.error if r is not None else "%s: not run" % job.name)
+        path = out_dir / corner.name / ("%s.lib" % name)
         if oc.failures:
+            # left out of this corner's Liberty: an earlier file must not stand in for it
+            path.unlink(missing_ok=True)
             outcomes.append(oc)
             continue
         data = assemble(name, spec, cell_jobs, results, slews, loads)
         data.update(area_um2=kit.area_um2(name), netlist=kit.find_cell(name)[1].name)
-        path = out_dir / corner.name / ("%s.lib" % name)
         liberty.write(path, data, header, corner, liberty.source_hash(), command)
         oc.path = path
         outcomes.append(oc)

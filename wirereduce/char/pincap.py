@@ -1,7 +1,7 @@
 """Input pin capacitance by charge over swing (architecture section 7.3).
 
 Algorithm (one input pin, one corner):
-1. Fill `decks/pin_cap.sp`: the pin driven by a ramp (rise, then fall) of `.param slew`, every other input
+1. Fill `decks/pin_cap.sp`: the pin driven by ramps (rise, then fall) of a 20 ps slew, every other input
    held at one combination of levels, each output loaded by `.param cload`.
 2. Run every combination of the other inputs' levels.
 3. C = Q / vdd with Q the charge the pin's source delivers over each edge (the integral of its current from
@@ -56,7 +56,7 @@ def measure_pincap(vecs: dict, spec: dict) -> dict:
 
 
 def jobs_for_pin(cell: str, pin: str, inputs: list[str], outputs: list[str], ports: list[str], load_ff: float,
-                 corner, models: Path, netlist: Path, osdi: Path) -> list[DeckJob]:
+                 corner, models: Path, netlist: Path, osdi: Path, th: measure.Thresholds) -> list[DeckJob]:
     out = []
     for k, side in enumerate(side_combinations(inputs, pin)):
         text = deck_text(cell, pin, side, outputs, ports, corner, models, netlist)
@@ -65,8 +65,9 @@ def jobs_for_pin(cell: str, pin: str, inputs: list[str], outputs: list[str], por
         t_rise, t_fall, t_stop = T_START_PS, T_START_PS + HALF_PS, T_START_PS + 2 * HALF_PS
         spec = {"vdd": corner.vdd, "t_rise": t_rise * PS, "t_fall": t_fall * PS, "t_stop": t_stop * PS,
                 "source": "v%s#branch" % pin.lower(), "side": side}
-        params = {"slew": spice_ps(SLEW_PS), "cload": spice_ff(load_ff), "t_rise": spice_ps(t_rise),
-                  "t_fall": spice_ps(t_fall)}
+        params = {"ramp_rise": spice_ps(measure.full_ramp(SLEW_PS, th, True)),
+                  "ramp_fall": spice_ps(measure.full_ramp(SLEW_PS, th, False)),
+                  "cload": spice_ff(load_ff), "t_rise": spice_ps(t_rise), "t_fall": spice_ps(t_fall)}
         job.points.append(Point(params=params, tran=(spice_ps(0.25), spice_ps(t_stop + 5.0), spice_ps(0.25)),
                                 vectors=[spec["source"]], spec=spec))
         out.append(job)

@@ -14,7 +14,10 @@ import os
 import re
 from pathlib import Path
 
-_INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(.*)$", re.I)
+# `.include FILE` and `.lib FILE SECTION` reach another file; a library's own `.lib SECTION` header (one
+# word) does not.
+_INCLUDE = re.compile(r"^\s*\.(include|inc)\s+(\"[^\"]+\"|'[^']+'|\S+)(.*)$"
+                      r"|^\s*\.(lib)\s+(\"[^\"]+\"|'[^']+'|\S+)\s+(\S.*)$", re.I)
 
 
 class CacheError(RuntimeError):
@@ -29,7 +32,8 @@ def expand(text: str, base: Path, seen: tuple[str, ...] = ()) -> bytes:
         if not m:
             out.append(line.encode())
             continue
-        target = Path(m.group(2).strip("\"'"))
+        kind, name, section = (m.group(1), m.group(2), m.group(3)) if m.group(1) else m.group(4, 5, 6)
+        target = Path(name.strip("\"'"))
         if not target.is_absolute():
             target = Path(base) / target
         if not target.is_file():
@@ -42,7 +46,8 @@ def expand(text: str, base: Path, seen: tuple[str, ...] = ()) -> bytes:
             inner = expand(data.decode(), target.parent, seen + (real,))
         except UnicodeDecodeError:
             inner = data
-        out.append(b"* begin include " + m.group(1).lower().encode() + m.group(3).strip().encode())
+        # the whole library file is hashed, whichever section is named: a change anywhere changes the key
+        out.append(b"* begin include " + kind.lower().encode() + b" " + section.strip().encode())
         out.append(inner)
         out.append(b"* end include")
     return b"\n".join(out)

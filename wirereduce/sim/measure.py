@@ -13,7 +13,7 @@ from dataclasses import dataclass
 import numpy as np
 
 # Bumped whenever a figure's definition changes: it is part of every cache key (section 7.1).
-MEASURE_VERSION = "measure-1"
+MEASURE_VERSION = "measure-2"
 
 
 class MeasureError(ValueError):
@@ -39,6 +39,18 @@ class Thresholds:
                 raise MeasureError("threshold %s = %r is not a share in (0, 1]" % (name, value))
         if self.slew_lower_rise >= self.slew_upper_rise or self.slew_lower_fall >= self.slew_upper_fall:
             raise MeasureError("slew lower threshold is not below the upper threshold")
+
+
+def full_ramp(slew_value: float, th: Thresholds, rising: bool) -> float:
+    """Full-swing time of a straight ramp whose slew, as a Liberty table value, is `slew_value`.
+
+    Liberty: slew x derate = time between the slew thresholds, which a straight ramp spends on
+    (upper - lower) of its swing.
+    """
+    if not (np.isfinite(slew_value) and slew_value > 0):
+        raise MeasureError("slew %r is not positive" % slew_value)
+    lo, hi = (th.slew_lower_rise, th.slew_upper_rise) if rising else (th.slew_lower_fall, th.slew_upper_fall)
+    return slew_value * th.slew_derate / (hi - lo)
 
 
 def _check(t: np.ndarray, v: np.ndarray, what: str) -> tuple[np.ndarray, np.ndarray]:
@@ -97,7 +109,11 @@ def delay(t, vin, vout, vdd: float, in_rising: bool, out_rising: bool, after: fl
 
 
 def slew(t, v, vdd: float, rising: bool, after: float, th: Thresholds, what: str = "slew") -> float:
-    """Lower-to-upper threshold time of the first edge after `after`, times the library's slew derate."""
+    """Lower-to-upper threshold time of the first edge after `after`, as a Liberty table value.
+
+    Liberty: table value x slew_derate_from_library = time between the slew thresholds, so the table
+    value is the measured time divided by the derate.
+    """
     if not (np.isfinite(vdd) and vdd > 0):
         raise MeasureError("%s: supply %r is not positive" % (what, vdd))
     if rising:
@@ -108,12 +124,14 @@ def slew(t, v, vdd: float, rising: bool, after: float, th: Thresholds, what: str
         lo, hi = th.slew_lower_fall * vdd, th.slew_upper_fall * vdd
         t_hi = crossing(t, v, hi, False, after, what)
         t_lo = crossing(t, v, lo, False, t_hi, what)
-    return abs(t_hi - t_lo) * th.slew_derate
+    return abs(t_hi - t_lo) / th.slew_derate
 
 
 def settled(t, v, at: float, target: float, tol: float, what: str = "signal") -> None:
     """Fail unless v(at) lies within `tol` (volts) of `target`: the next edge must start from a rail."""
     t, v = _check(t, v, what)
+    if not all(np.isfinite(x) for x in (at, target, tol)) or tol < 0:
+        raise MeasureError("%s: settle time, target or tolerance not finite (or tolerance negative)" % what)
     if at < t[0] or at > t[-1]:
         raise MeasureError("%s: settle time %.6g outside the run (%.6g..%.6g)" % (what, at, t[0], t[-1]))
     value = float(np.interp(at, t, v))

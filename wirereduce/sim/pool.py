@@ -122,11 +122,13 @@ def run(jobs: list[DeckJob], workers: int, run_root: Path, cache: Cache | None, 
     run_root.mkdir(parents=True, exist_ok=True)
     with ProcessPoolExecutor(max_workers=workers, mp_context=ctx, initializer=_init_worker,
                              initargs=(counter, str(run_root))) as pool:
-        # One run first, to print its measured cost before the rest start.
-        job0, i0 = todo[0]
+        # One run first (from the middle of the list, nearer a typical point than the first), to print its
+        # measured cost before the rest start.
+        mid = len(todo) // 2
+        job0, i0 = todo[mid]
         done = _collect(pool.submit(_run_chunk, job0, [i0]), job0, [i0], results, cache)
         first = results[job0.name][i0]
-        rest = todo[1:]
+        rest = todo[:mid] + todo[mid + 1:]
         if first is None or not first.ok:
             print("  the first run failed: %s" % (first.error if first else "no result"), file=out, flush=True)
         else:

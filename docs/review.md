@@ -1,0 +1,33 @@
+# wirereduce: review table
+
+Each finding of the plan's reviews and what closes it: a test or run that exists, or the build step
+(the plan's section 12) that will close it. A finding closes only on the test or run named; until then
+its part stands on `signoff/pending`.
+
+## First review (wirereduce: design review, held on the plan before any work was filed)
+
+| id | finding, in short | closed by | status |
+|---|---|---|---|
+| O1 | sink pin capacitance counted twice in a played-back PRIMA model | S4: test that 1^T Y_1 1 of every realised model equals the SPEF total within 1e-6 | open (S4) |
+| O2 | cache keyed on the deck template, so a changed model or a planted fault reads old figures | `tests/test_cache.py`: one changed byte in an included file (and in a nested include, an extra file) changes the key; the same deck under another root keeps it; a corrupt entry is reported and recomputed | closed (S1) |
+| O3 | Elmore and AWE models blind to the bench point's `cload`; T_D sign | S3 (T_D = -m1 on a hand ladder), S6 (models per bench point, keyed by `cload`) | open (S3, S6) |
+| O4 | IEKS moments from the integral form; catcher on a figure the fault barely moves | S8: ramp-form moments, zero and non-zero tests, quadrature test as the fault's catcher | open (S8) |
+| O5 | bench step rule off the measured budget | S5: gear, tmax = min(2 ps, slew/5) for flat and model runs. The characteriser's own step rule (tmax from a load-based output-slew estimate, 0.25-2 ps) was run against a finer one on the ICG at `ss`: largest table difference 0.12 ps (0.4 %) | open (S5) |
+| L1 | 2 ps floor makes the bench vacuous on short nets | S5 (`clock_wire_delay`, `clock_control`), S9 (`rail_peak_droop`, `rail_control`) | open (S5, S9) |
+| L2 | "no crossing" in a model run was a crash, so `*_unmeasured` could never count | S5: counted in `METHOD_unmeasured`, exit 0; the second review's case 1 widens the count | open (S5) |
+| L3 | a block with no flops gives NaN Norton currents; NaN order-dependent in `max` | S1 part: `tests/test_measure.py` (NaN first and last, empty vectors fail). S4 (absolute deflation), S8 (empty block, NaN an error) | open (S4, S8) |
+| L4 | the same as O2, seen from the fault copies | O2's tests; S4-S7 benches run `reduce` themselves | closed in part (S1); the bench part S5 |
+| L5 | the same as O4 | S8 | open (S8) |
+| B1 | clock bench past the sign-off's bench limit | S5: orders by linear playback, committed; 2 held-out points a net in CI | open (S5) |
+| B2 | benches run twice; stage budgets not added up | S1: `.ci/check` prints each stage's time; benches run once inside `signoff run` from S5 | open (S5) |
+| B3 | rail blocks not reduced at all on a 48 x 48 grid | S9: port budget q p <= n_x/4; `unreduced` never passes | open (S9) |
+| B4 | the 64-sink net does not fit any bench limit | S5: the bench prints run count and per-run cost first; the 64-sink net is a study net outside CI | open (S5, S12) |
+| B5 | dense realisation squares the state count | S4: real modal realisation, dense only where ill-conditioned | open (S4) |
+
+## Second review (cases filed on the plan and the specification; nothing was simulated by the filer)
+
+| case | what was run here | finding | rule adopted (for the part when it is built) | status |
+|---|---|---|---|---|
+| 1. `clock_prima`/`clock_hprima` pass while a held-out net has no valid reduced model | nothing: the bench is not built | holds for the plan as written: section 7.1 counts only completed model runs, so an `unreduced`, non-passive or unrealised model leaves no ratio and no count | every expected held-out sink and edge (the count taken from `split.toml`) without a ratio from a passive, realised, reduced (k <= n/4) model counts in `METHOD_unmeasured` | not built yet; `brief:review2:1` |
+| 2. AWE's driving-point fit has a positive pole on every RC net | `tools/review2_probes.py` on five RC nets (2-, 3-, 4-branch, a 3-section ladder), exact rational moments; report `docs/results/review2-probes.md`, case 2 | holds. q = 1: the Hankel system is 0 x b1 = -2, no [0/1] fit. q = 2 on the filer's net: 2s/(1 + 2s - s^2), pole +2.414 1/s; b2 equals minus the capacitance-weighted variance of the time constants on all five nets, and a pole with Re > 0 appears at every q from 2 to the net's order. The fit of Y(s)/s: real negative poles at every q; the filer's net recovered exactly at q = 2 (poles -1, -1/3 1/s; R = 1, 3 ohm; C = 1, 1 F); its Hankel condition reaches 1.8e8 (ladder, q = 3) | Pade [q-1/q] of Y(s)/s from m1..m2q, times s; each term a series RC branch; test that a two-branch RC net is recovered exactly; the Hankel condition number printed per order (R4) | not built yet (S6); `brief:review2:2` |
+| 3. the trapezoidal rule rings on the rail's R-L segments at any practical step | `tools/review2_probes.py`: one segment and a 4-segment chain of the paper's values (R 0.2 ohm, L 1 pH, C 0.024 fF), a 0-100 mA load ramp in 20 ps, Python trapezoidal and backward Euler at h = 0.5 and 0.25 ps, ngspice gear and trap; report case 3 | holds in part. During the ramp the trapezoidal error is 5.00 mV (h = 0.5 ps) and 4.99 mV (0.25 ps), against a bound near 1.25 mV; after the ramp the ringing does change with h (9.95 mV p-p at 0.5 ps, 0.159 mV at 0.25 ps on one segment), so "h/2 gives the same amplitude" holds during the ramp only. Backward Euler at 0.5 ps: 0.0006 mV on the linear ramp (its first-order error L (h/2) I'' is zero there), 0.31 mV per segment and 1.23 mV on the chain on a curved (raised-cosine) ramp. The lumped net itself rings (9.1 mV p-p, segment), which no run at 0.005 ps or more follows | top level and flat Python solve by backward Euler at a fixed step, one factorisation; flop currents stay piecewise linear (their compaction, section 6.6), where the method's first-order error vanishes; the h/2 run must move the droop by under a tenth of the bound, so a curved current that needs a smaller step shows; no bound eased | not built yet (S9); `brief:review2:3` |
