@@ -73,3 +73,14 @@ def test_failed_run_leaves_the_cell_out_and_removes_an_old_file(tmp_path, corner
 def test_cell_without_an_entry_fails(tmp_path, corner):
     with pytest.raises(ValueError, match="no entry"):
         ch.characterise(["INVx1_ASAP7_75t_R"], corner, tmp_path, tmp_path, 1, "test", out=io.StringIO())
+
+
+def test_extrapolated_corner_is_written_and_flagged(tmp_path, monkeypatch):
+    corner = get_kit("asap7").corner("SS", 150)
+    assert corner.name == "ss_150c_0p63v" and corner.extrapolated
+    monkeypatch.setattr(ch, "run_pool", fake_run())
+    monkeypatch.setattr(ch, "ngspice_version", lambda: "45")
+    out = ch.characterise(["ICGx2_ASAP7_75t_SL"], corner, tmp_path / "lib", tmp_path / "build", 1, "test",
+                          out=io.StringIO())
+    text = out[0].path.read_text()
+    assert "model extrapolation" in text[:600] and "nom_temperature : 150;" in text

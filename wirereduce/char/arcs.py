@@ -129,13 +129,17 @@ def measure_arc(vecs: dict, spec: dict) -> dict:
     return out
 
 
+def job_name(arc: ArcSpec, state_index: int, corner_name: str) -> str:
+    return "%s.%s-%s.s%d.%s" % (arc.cell, arc.related, arc.pin, state_index, corner_name)
+
+
 def jobs_for_arc(arc: ArcSpec, ports: list[str], side_pins: list[str], slews: list[float], loads: list[float],
                  corner, models: Path, netlist: Path, osdi: Path, th: measure.Thresholds) -> list[DeckJob]:
     out = []
     first = arc.out_edge("rise")
     for k, state in enumerate(arc.states):
         text = deck_text(arc, state, ports, side_pins, corner, models, netlist)
-        job = DeckJob(name="%s.%s-%s.s%d.%s" % (arc.cell, arc.related, arc.pin, k, corner.name), text=text,
+        job = DeckJob(name=job_name(arc, k, corner.name), text=text,
                       measure="wirereduce.char.arcs:measure_arc", osdi=str(osdi))
         for s in slews:
             for c in loads:

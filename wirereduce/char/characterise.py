@@ -130,7 +130,7 @@ def characterise(cell_names: list[str], corner, out_dir: Path, build: Path, work
             path.unlink(missing_ok=True)
             outcomes.append(oc)
             continue
-        data = assemble(name, spec, cell_jobs, results, slews, loads)
+        data = assemble(name, spec, cell_jobs, results, slews, loads, corner.name)
         data.update(area_um2=kit.area_um2(name), netlist=kit.find_cell(name)[1].name)
         liberty.write(path, data, header, corner, liberty.source_hash(), command)
         oc.path = path
@@ -138,7 +138,7 @@ def characterise(cell_names: list[str], corner, out_dir: Path, build: Path, work
     return outcomes
 
 
-def assemble(name: str, spec: dict, cell_jobs, results, slews, loads) -> dict:
+def assemble(name: str, spec: dict, cell_jobs, results, slews, loads, corner_name: str) -> dict:
     """Tables and pin capacitances from the runs' figures."""
     data = {"name": name, "slews_ps": slews, "loads_ff": loads, "pins": spec["pins"],
             "clock_gating_integrated_cell": spec.get("clock_gating_integrated_cell"),
@@ -146,7 +146,7 @@ def assemble(name: str, spec: dict, cell_jobs, results, slews, loads) -> dict:
     by_name = {j.name: j for j in cell_jobs}
     for arc in arc_specs(name, spec):
         for k, state in enumerate(arc.states):
-            job = by_name["%s.%s-%s.s%d.%s" % (name, arc.related, arc.pin, k, cell_jobs[0].name.rsplit(".", 1)[1])]
+            job = by_name[arcs.job_name(arc, k, corner_name)]
             figs = [r.figures for r in results[job.name]]
             tables = {}
             for edge in state.edges:

@@ -180,7 +180,7 @@ class Asap7:
             vdd = self.liberty_header(process).number("nom_voltage")
         temp = float(temp)
         lo, hi = TEMP_RANGE_C
-        name = "%s_%gc_%gv" % (process.lower(), temp, vdd)
+        name = ("%s_%gc_%gv" % (process.lower(), temp, vdd)).replace(".", "p").replace("-", "m")
         for cname, (cproc, cvdd, ctemp) in (named or {}).items():
             if cproc.upper() == process and abs(cvdd - vdd) < 1e-9 and abs(ctemp - temp) < 1e-9:
                 name = cname
