@@ -4,7 +4,6 @@ SHELL := /bin/bash
 VENV := build/venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
-CELLS := ICGx2_ASAP7_75t_SL
 
 .PHONY: venv run lib check test clean
 

@@ -8,7 +8,8 @@ from wirereduce.sim.cache import Cache, CacheError, expand, key
 
 DECK = "* deck\n.include models.pm\n.include sub/cell.sp\nX1 a b CELL\n.end\n"
 POINT = dict(params={"slew": "20p", "cload": "1f"}, corner={"process": "TT", "vdd": 0.7, "temp": 25},
-             ngspice_version="ngspice-44", thresholds={"input_rise": 0.5}, code_version="measure-1")
+             ngspice_version="ngspice-44", thresholds={"input_rise": 0.5}, code_version="measure-1",
+             analysis={"tran": ["0.5p", "700p", "0.5p"], "spec": {"start": 1e-11}})
 
 
 def write_kit(root):
@@ -119,6 +120,9 @@ def test_same_file_included_twice_is_not_a_loop(tmp_path):
     {"ngspice_version": "ngspice-45"},
     {"thresholds": {"input_rise": 0.4}},
     {"code_version": "measure-2"},
+    {"analysis": {"tran": ["0.5p", "700p", "1p"], "spec": {"start": 1e-11}}},
+    {"analysis": {"tran": ["0.5p", "701p", "0.5p"], "spec": {"start": 1e-11}}},
+    {"analysis": {"tran": ["0.5p", "700p", "0.5p"], "spec": {"start": 2e-11}}},
 ])
 def test_each_input_of_the_key_changes_it(tmp_path, change):
     root = write_kit(tmp_path)

@@ -72,7 +72,7 @@ def test_failed_run_leaves_the_cell_out_and_removes_an_old_file(tmp_path, corner
 
 def test_cell_without_an_entry_fails(tmp_path, corner):
     with pytest.raises(ValueError, match="no entry"):
-        ch.characterise(["INVx1_ASAP7_75t_R"], corner, tmp_path, tmp_path, 1, "test", out=io.StringIO())
+        ch.characterise(["NOR2xp33_ASAP7_75t_R"], corner, tmp_path, tmp_path, 1, "test", out=io.StringIO())
 
 
 def test_extrapolated_corner_is_written_and_flagged(tmp_path, monkeypatch):

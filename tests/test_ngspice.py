@@ -98,16 +98,18 @@ def icg_point(kit, sess, tmp_path_factory):
     corner = resolve_corner(kit, "ss", None, None)
     th = thresholds(kit.liberty_header("SS"))
     netlist = kit.write_cell("ICGx2_ASAP7_75t_SL", tmp_path_factory.mktemp("kit"))
-    state = arcs.SideState("ENA & !SE", {"ENA": 1, "SE": 0}, {"ENA": 1, "SE": 0}, ("rise", "fall"))
-    arc = arcs.ArcSpec("ICGx2_ASAP7_75t_SL", "CLK", "GCLK", "positive_unate", (state,))
-    text = arcs.deck_text(arc, state, kit.ports(arc.cell), ["ENA", "SE"], corner, kit.model_path("SS"), netlist)
-    pt = arcs.point(40.0, 5.76, corner.vdd, "rise", th)
+    phases = arcs.parse_phases(["CLK=0 ENA=1 SE=0", "CLK=1 : rise", "CLK=0 : fall"], ["CLK", "ENA", "SE"],
+                               "CLK", "test")
+    state = arcs.SideState("ENA & !SE", phases)
+    arc = arcs.ArcSpec("ICGx2_ASAP7_75t_SL", "CLK", "GCLK", "positive_unate", "combinational", (state,))
+    text = arcs.deck_text(arc, state, kit.ports(arc.cell), corner, kit.model_path("SS"), netlist)
+    pt = arcs.point(arc, state, 40.0, 5.76, corner.vdd, th)
     meas_lines = [
         ".meas tran d_rise trig v(CLK) val='vdd/2' rise=1 targ v(GCLK) val='vdd/2' rise=1",
         ".meas tran s_rise trig v(GCLK) val='0.1*vdd' rise=1 targ v(GCLK) val='0.9*vdd' rise=1",
         ".meas tran d_fall trig v(CLK) val='vdd/2' fall=1 targ v(GCLK) val='vdd/2' fall=1",
         ".meas tran s_fall trig v(GCLK) val='0.9*vdd' fall=1 targ v(GCLK) val='0.1*vdd' fall=1",
-        ".meas tran q_rise integ i(VCLK) from=%g to=%g" % (pt.spec["t_rise"], pt.spec["t_fall"]),
+        ".meas tran q_rise integ i(VCLK) from=%g to=%g" % (pt.spec["marks"][0]["start"], pt.spec["marks"][0]["end"]),
     ]
     text = text.replace("\n.end", "\n" + "\n".join(meas_lines) + "\n.end")
     sess.load_deck(text, "icg")
@@ -131,7 +133,8 @@ def test_icg_delay_and_slew_equal_meas(icg_point):
 
 def test_icg_charge_equals_meas_integ(icg_point):
     vecs, spec, meas = icg_point
-    q = measure.charge(vecs["time"], vecs["vclk#branch"], spec["t_rise"], spec["t_fall"])
+    mk = spec["marks"][0]
+    q = measure.charge(vecs["time"], vecs["vclk#branch"], mk["start"], mk["end"])
     assert q == pytest.approx(meas["q_rise"], rel=1e-3, abs=1e-19)
     assert q < 0  # the source feeds the rising pin: negative branch current
 
@@ -159,3 +162,19 @@ def test_pin_cap_rejects_a_source_feeding_no_charge():
     spec = {"vdd": 0.63, "t_rise": 10e-12, "t_fall": 410e-12, "t_stop": 810e-12, "source": "v"}
     with pytest.raises(measure.MeasureError, match="not positive"):
         pincap.measure_pincap({"time": t, "v": np.zeros_like(t)}, spec)
+
+
+def test_a_run_past_the_point_limit_fails(sess):
+    sess.load_deck(RC_DECK, "rc")
+    old = sess.limit
+    try:
+        n = len(sess.run_tran("rc", {"slew": "20p"}, "0.1p", "600p", "0.1p", vectors=["out"])["time"])
+        sess.limit = n          # exactly the run's count: passes
+        assert len(sess.run_tran("rc", {"slew": "20p"}, "0.1p", "600p", "0.1p", vectors=["out"])["time"]) == n
+        sess.limit = n - 1      # one short: fails
+        with pytest.raises(NgspiceError, match="%d time points, above the limit of %d" % (n, n - 1)):
+            sess.run_tran("rc", {"slew": "20p"}, "0.1p", "600p", "0.1p", vectors=["out"])
+        sess.limit = old        # the session runs on
+        assert len(sess.run_tran("rc", {"slew": "20p"}, "0.1p", "600p", "0.1p", vectors=["out"])["time"]) == n
+    finally:
+        sess.limit = old

@@ -57,3 +57,20 @@ def test_failed_point_has_a_message_and_no_figure(tmp_path):
     res3 = run([job], 1, tmp_path / "runs", cache3, out=out3)["rc_pool"]
     assert "cache entry unreadable, recomputed" in out3.getvalue() and str(entry) in out3.getvalue()
     assert res3[3].ok and not res3[3].cached and res3[3].figures == pytest.approx(res[3].figures)
+
+
+def test_a_point_that_fails_on_the_retry_pattern_runs_again_from_the_other_deck(tmp_path):
+    # the main deck names its output node otherwise, so reading `out` fails with "no vector"
+    job = _job(["1", "2"])
+    job.text = DECK.replace("out", "elsewhere")
+    job.retry_text, job.retry_on = DECK, "no vector"
+    res = run([job], 1, tmp_path / "runs", None, out=io.StringIO())["rc_pool"]
+    assert all(r.ok for r in res)
+    # with a pattern, a failure that does not match it is not run again
+    job.retry_on = "singular matrix"
+    res = run([job], 1, tmp_path / "runs", None, out=io.StringIO())["rc_pool"]
+    assert not any(r.ok for r in res) and "no vector" in res[0].error
+    # a retry that fails too fails the point
+    job.retry_text, job.retry_on = DECK.replace("out", "nowhere"), "no vector"
+    res = run([job], 1, tmp_path / "runs", None, out=io.StringIO())["rc_pool"]
+    assert not any(r.ok for r in res) and "(retry)" in res[0].error

@@ -11,6 +11,7 @@ Algorithm:
 """
 from __future__ import annotations
 
+import hashlib
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -55,17 +56,32 @@ def thresholds(header) -> measure.Thresholds:
 
 
 def arc_specs(name: str, spec: dict) -> list[arcs.ArcSpec]:
+    inputs = [p for p, a in spec["pins"].items() if a["direction"] == "input"]
     out = []
-    for a in spec.get("arc", []):
-        states = tuple(arcs.SideState(when=s["when"], pre=s["pre"], post=s["post"], edges=tuple(s["edges"]))
+    for k, a in enumerate(spec.get("arc", [])):
+        what = "%s arc %d (%s -> %s)" % (name, k, a["related"], a["pin"])
+        states = tuple(arcs.SideState(when=s.get("when", ""),
+                                      phases=arcs.parse_phases(s["phases"], inputs, a["related"], what))
                        for s in a["states"])
         out.append(arcs.ArcSpec(cell=name, related=a["related"], pin=a["pin"], sense=a["timing_sense"],
-                                states=states))
+                                timing_type=a["timing_type"], states=states,
+                                intrinsic_ps=spec["window"]["intrinsic_ps"],
+                                slew_ps_per_ff=spec["window"]["slew_ps_per_ff"]))
     return out
 
 
-def characterise(cell_names: list[str], corner, out_dir: Path, build: Path, workers: int, command: str,
-                 kit_name: str = "asap7", out=sys.stdout) -> list[Outcome]:
+@dataclass
+class Plan:
+    """Every deck job of some cells at one corner, with what writing their Liberty needs."""
+    kit: object
+    header: object
+    cache: cache_mod.Cache
+    cells: dict = field(default_factory=dict)      # name -> (spec, jobs, slews, loads, netlist)
+    jobs: list = field(default_factory=list)
+
+
+def plan(cell_names: list[str], corner, build: Path, kit_name: str = "asap7") -> Plan:
+    """Steps 1-3: the cells' deck jobs at `corner`, each point keyed for the cache."""
     kit = get_kit(kit_name)
     build = Path(build).resolve()
     table = load_cells()
@@ -81,7 +97,7 @@ def characterise(cell_names: list[str], corner, out_dir: Path, build: Path, work
     from ..sim.ngspice import find_library  # noqa: F401  (fails early if libngspice is absent)
     version = ngspice_version()
     corner_key = {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
-    code = measure.MEASURE_VERSION + "/" + liberty.source_hash()
+    code = measurement_version()
 
     plans = {}
     jobs = []
@@ -98,18 +114,26 @@ def characterise(cell_names: list[str], corner, out_dir: Path, build: Path, work
         slews, loads = table["index"]["slews_ps"], spec["loads_ff"]
         cell_jobs = []
         for arc in arc_specs(name, spec):
-            side = [p for p in inputs if p != arc.related]
-            cell_jobs += arcs.jobs_for_arc(arc, ports, side, slews, loads, corner, models, netlist, osdi, th)
+            cell_jobs += arcs.jobs_for_arc(arc, ports, slews, loads, corner, models, netlist, osdi, th)
         for pin in inputs:
             cell_jobs += pincap.jobs_for_pin(name, pin, inputs, outputs, ports, loads[0], corner, models,
                                              netlist, osdi, th)
         for job in cell_jobs:
             digest = cache_mod.deck_digest(job.text, netlist.parent, files=(osdi,))
             for pt in job.points:
-                pt.key = cache_mod.point_key(digest, pt.params, corner_key, version, th.__dict__, code)
+                pt.key = cache_mod.point_key(digest, pt.params, corner_key, version, th.__dict__, code,
+                                             analysis={"tran": list(pt.tran), "vectors": pt.vectors,
+                                                       "spec": pt.spec})
         plans[name] = (spec, cell_jobs, slews, loads, netlist)
         jobs += cell_jobs
+    return Plan(kit=kit, header=header, cache=cache, cells=plans, jobs=jobs)
 
+
+def characterise(cell_names: list[str], corner, out_dir: Path, build: Path, workers: int, command: str,
+                 kit_name: str = "asap7", out=sys.stdout) -> list[Outcome]:
+    build = Path(build).resolve()
+    p = plan(cell_names, corner, build, kit_name)
+    kit, header, cache, plans, jobs = p.kit, p.header, p.cache, p.cells, p.jobs
     n = sum(len(j.points) for j in jobs)
     print("char %s at %s (%s, %.3g V, %.4g C%s): %d runs in %d decks"
           % (" ".join(cell_names), corner.name, corner.process, corner.vdd, corner.temp,
@@ -139,24 +163,29 @@ def characterise(cell_names: list[str], corner, out_dir: Path, build: Path, work
 
 
 def assemble(name: str, spec: dict, cell_jobs, results, slews, loads, corner_name: str) -> dict:
-    """Tables and pin capacitances from the runs' figures."""
+    """Tables and pin capacitances from the runs' figures; one timing group per arc and `when`."""
     data = {"name": name, "slews_ps": slews, "loads_ff": loads, "pins": spec["pins"],
             "clock_gating_integrated_cell": spec.get("clock_gating_integrated_cell"),
-            "statetable": spec.get("statetable"), "timing": {}, "pincap": {}}
-    by_name = {j.name: j for j in cell_jobs}
+            "statetable": spec.get("statetable"), "ff": spec.get("ff"), "latch": spec.get("latch"),
+            "timing": {}, "pincap": {}}
     for arc in arc_specs(name, spec):
-        for k, state in enumerate(arc.states):
-            job = by_name[arcs.job_name(arc, k, corner_name)]
-            figs = [r.figures for r in results[job.name]]
+        whens = list(dict.fromkeys(st.when for st in arc.states))
+        for when in whens:
+            members = [k for k, st in enumerate(arc.states) if st.when == when]
             tables = {}
-            for edge in state.edges:
-                delay = [[figs[i * len(loads) + j]["%s_delay" % edge] for j in range(len(loads))]
-                         for i in range(len(slews))]
-                slew = [[figs[i * len(loads) + j]["%s_slew" % edge] for j in range(len(loads))]
-                        for i in range(len(slews))]
+            for edge in ("rise", "fall"):
+                with_edge = [k for k in members if edge in arc.states[k].edges()]
+                if not with_edge:
+                    continue
+                figs = arcs.slowest([[r.figures for r in results[arcs.job_name(arc, k, corner_name)]]
+                                     for k in with_edge], edge)
+                n = len(loads)
+                delay = [[figs[i * n + j]["%s_delay" % edge] for j in range(n)] for i in range(len(slews))]
+                slew = [[figs[i * n + j]["%s_slew" % edge] for j in range(n)] for i in range(len(slews))]
                 tables[edge] = (delay, slew)
             data["timing"].setdefault(arc.pin, []).append(
-                {"related": arc.related, "sense": arc.sense, "when": state.when, "tables": tables})
+                {"related": arc.related, "sense": arc.sense, "timing_type": arc.timing_type, "when": when,
+                 "tables": tables})
     for pin, attrs in spec["pins"].items():
         if attrs["direction"] != "input":
             continue
@@ -166,6 +195,15 @@ def assemble(name: str, spec: dict, cell_jobs, results, slews, loads, corner_nam
         fall = [f["fall_capacitance"] for f in figs]
         data["pincap"][pin] = {"rise": max(rise), "rise_min": min(rise), "fall": max(fall), "fall_min": min(fall)}
     return data
+
+
+def measurement_version() -> str:
+    """The cache key's version of the measurement code: the files that lay out runs and measure them.
+    The deck text and each point's analysis are keyed separately (sim/cache.py)."""
+    h = hashlib.sha256(measure.MEASURE_VERSION.encode())
+    for mod in (measure, arcs, pincap):
+        h.update(Path(mod.__file__).read_bytes())
+    return h.hexdigest()
 
 
 def ngspice_version() -> str:

@@ -115,6 +115,17 @@ def write(path: Path, cell: dict, header, corner, sources_sha: str, command: str
         "    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
         "    pg_pin (VSS) {", "      pg_type : primary_ground;", '      voltage_name : "VSS";', "    }",
     ]
+    for kind in ("ff", "latch"):
+        grp = cell.get(kind)
+        if grp:
+            lines.append("    %s (%s) {" % (kind, ", ".join(grp["variables"])))
+            for key in ("clocked_on", "next_state", "enable", "data_in", "clear", "preset"):
+                if key in grp:
+                    lines.append('      %s : "%s";' % (key, grp[key]))
+            for key in ("clear_preset_var1", "clear_preset_var2"):
+                if key in grp:
+                    lines.append("      %s : %s;" % (key, grp[key]))
+            lines.append("    }")
     st = cell.get("statetable")
     if st:
         rows = ", \\\n".join("               %s" % r for r in st["table"])
@@ -152,7 +163,9 @@ def write(path: Path, cell: dict, header, corner, sources_sha: str, command: str
                 lines.append('        related_pin : "%s";' % group["related"])
                 lines.append("        timing_sense : %s;" % group["sense"])
                 edges = [e for e in ("rise", "fall") if e in group["tables"]]
-                ttype = "combinational" if len(edges) == 2 else "combinational_%s" % edges[0]
+                ttype = group["timing_type"]
+                if ttype == "combinational" and len(edges) == 1:
+                    ttype = "combinational_%s" % edges[0]
                 lines.append("        timing_type : %s;" % ttype)
                 if group.get("when"):
                     lines.append('        when : "%s";' % group["when"])

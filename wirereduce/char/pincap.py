@@ -16,6 +16,7 @@ from pathlib import Path
 
 from ..sim import measure
 from ..sim.pool import DeckJob, Point
+from .arcs import SOLVERS
 from ..units import PS, coulomb_to_fc, spice_ff, spice_ps
 
 DECKS = Path(__file__).resolve().parents[1] / "decks"
@@ -30,13 +31,14 @@ def side_combinations(inputs: list[str], pin: str) -> list[dict]:
 
 
 def deck_text(cell: str, pin: str, side: dict, outputs: list[str], ports: list[str], corner, models: Path,
-              netlist: Path) -> str:
+              netlist: Path, solver: str = "klu") -> str:
     template = (DECKS / "pin_cap.sp").read_text()
     sides = "\n".join("V%s %s 0 %s" % (p, p, "{vdd}" if lvl else "0") for p, lvl in side.items())
     loads = "\n".join("C%s %s 0 {cload}" % (o, o) for o in outputs)
     label = ", ".join("%s=%d" % kv for kv in side.items()) or "no other input"
     return template.format(cell=cell, pin=pin, side=label, vdd=corner.vdd, temp=corner.temp, models=models,
-                           netlist=netlist, side_sources=sides, ports=" ".join(ports), loads=loads)
+                           netlist=netlist, side_sources=sides, ports=" ".join(ports), loads=loads,
+                           solver=solver, solver_note=SOLVERS[solver])
 
 
 def measure_pincap(vecs: dict, spec: dict) -> dict:
@@ -61,14 +63,15 @@ def jobs_for_pin(cell: str, pin: str, inputs: list[str], outputs: list[str], por
     for k, side in enumerate(side_combinations(inputs, pin)):
         text = deck_text(cell, pin, side, outputs, ports, corner, models, netlist)
         job = DeckJob(name="%s.cap-%s.s%d.%s" % (cell, pin, k, corner.name), text=text,
-                      measure="wirereduce.char.pincap:measure_pincap", osdi=str(osdi))
+                      measure="wirereduce.char.pincap:measure_pincap", osdi=str(osdi),
+                      retry_text=deck_text(cell, pin, side, outputs, ports, corner, models, netlist, "sparse"))
         t_rise, t_fall, t_stop = T_START_PS, T_START_PS + HALF_PS, T_START_PS + 2 * HALF_PS
         spec = {"vdd": corner.vdd, "t_rise": t_rise * PS, "t_fall": t_fall * PS, "t_stop": t_stop * PS,
                 "source": "v%s#branch" % pin.lower(), "side": side}
         params = {"ramp_rise": spice_ps(measure.full_ramp(SLEW_PS, th, True)),
                   "ramp_fall": spice_ps(measure.full_ramp(SLEW_PS, th, False)),
                   "cload": spice_ff(load_ff), "t_rise": spice_ps(t_rise), "t_fall": spice_ps(t_fall)}
-        job.points.append(Point(params=params, tran=(spice_ps(0.25), spice_ps(t_stop + 5.0), spice_ps(0.25)),
+        job.points.append(Point(params=params, tran=(spice_ps(1.0), spice_ps(t_stop + 5.0), spice_ps(1.0)),
                                 vectors=[spec["source"]], spec=spec))
         out.append(job)
     return out

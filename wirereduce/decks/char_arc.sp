@@ -1,16 +1,16 @@
-* char_arc: {cell} {related} -> {pin} when {when}; {related} rises, then falls, in one run
-* Fields in single braces are filled by wirereduce.char.arcs; .param values are altered per point.
-.param vdd={vdd} ramp_rise=25p ramp_fall=25p cload=1f t_rise=10p t_side=40p t_fall=400p
+* char_arc: {cell} {related} -> {pin} ({timing_type}), when {when}; phases set the state, marked ones measured
+* Fields in single braces are filled by wirereduce.char.arcs; .param values are altered per point:
+* ramp_rise, ramp_fall (full swing of the related pin's edges), t1, t2, ... (phase starts), cload.
+.param vdd={vdd} ramp_rise=25p ramp_fall=25p cload=1f {starts}
 .temp {temp}
 .include {models}
 .include {netlist}
-.options method=gear
+* {solver_note}. rshunt (1e12 ohm from every node, at most 0.63 pA) gives a floating storage node a DC
+* path: without it DLLx1 D -> Q at 5 ps and 46 fF (ss) ran on with ever smaller steps on either solver.
+.options method=gear {solver} rshunt=1e12
 VVDD VDD 0 {{vdd}}
 VVSS VSS 0 0
-* related pin: straight ramps whose full swing takes ramp_rise, ramp_fall (the input slew over the share of
-* the swing between the header's slew thresholds, times its slew derate)
-V{related} {related} 0 pwl(0 0 {{t_rise}} 0 '{{t_rise}}+ramp_rise' {{vdd}} {{t_fall}} {{vdd}} '{{t_fall}}+ramp_fall' 0)
-{side_sources}
+{sources}
 XDUT {ports} {cell}
 CLOAD {pin} 0 {{cload}}
 .end

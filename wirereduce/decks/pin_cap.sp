@@ -4,7 +4,9 @@
 .temp {temp}
 .include {models}
 .include {netlist}
-.options method=gear
+* {solver_note}. rshunt (1e12 ohm from every node, at most 0.63 pA) gives a floating storage node a DC
+* path: without it DLLx1 D -> Q at 5 ps and 46 fF (ss) ran on with ever smaller steps on either solver.
+.options method=gear {solver} rshunt=1e12
 VVDD VDD 0 {{vdd}}
 VVSS VSS 0 0
 V{pin} {pin} 0 pwl(0 0 {{t_rise}} 0 '{{t_rise}}+ramp_rise' {{vdd}} {{t_fall}} {{vdd}} '{{t_fall}}+ramp_fall' 0)

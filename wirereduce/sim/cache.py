@@ -1,7 +1,7 @@
 """Results cache keyed on resolved content (architecture section 7.1; design review O2, B2).
 
 key = sha256 of: the deck with every `.include`/`.lib` replaced by the bytes it reaches (recursively, so no
-path is hashed), the point's parameters, the resolved corner, the ngspice version, the thresholds, the
+path is hashed), the point's parameters, its analysis command and measured windows, the resolved corner, the ngspice version, the thresholds, the
 measurement code's version and any other file the run loads (the OSDI library). The same deck under
 another root keeps its key; one changed byte in anything it reaches changes it. Values are the measured
 figures as JSON in `build/cache/`, written to a temporary file and renamed.
@@ -67,10 +67,13 @@ def deck_digest(deck_text: str, base: Path, files: tuple[Path, ...] = ()) -> str
 
 
 def point_key(digest: str, params: dict, corner: dict, ngspice_version: str, thresholds: dict,
-              code_version: str) -> str:
+              code_version: str, analysis: dict | None = None) -> str:
+    """`analysis`: the point's analysis command and measurement spec (JSON-able); a changed step, stop
+    time or measured window changes the key."""
     blob = {
         "deck": digest,
         "params": {k: str(v) for k, v in sorted(params.items())},
+        "analysis": analysis or {},
         "corner": corner,
         "ngspice": ngspice_version,
         "thresholds": thresholds,
@@ -80,10 +83,10 @@ def point_key(digest: str, params: dict, corner: dict, ngspice_version: str, thr
 
 
 def key(deck_text: str, base: Path, params: dict, corner: dict, ngspice_version: str, thresholds: dict,
-        code_version: str, files: tuple[Path, ...] = ()) -> str:
+        code_version: str, files: tuple[Path, ...] = (), analysis: dict | None = None) -> str:
     """The cache key of one point (section 7.1)."""
     return point_key(deck_digest(deck_text, base, files), params, corner, ngspice_version, thresholds,
-                     code_version)
+                     code_version, analysis)
 
 
 class Cache:

@@ -26,8 +26,11 @@ _ERROR = re.compile(
     re.I,
 )
 
-# Time points above this count mean the step control has run away; the point fails (a limit by count).
-MAX_TIME_POINTS = 400_000
+# Time points above this count mean the step control has run away (the largest characterisation run has
+# about 15,000): the point fails, a limit by count, not by seconds. The count is checked when the run
+# ends; ngspice's `stop after N` breakpoint and a halted background run were tried to stop a run at the
+# count and left the session in states that failed later runs, so a run that never ends is not stopped.
+MAX_TIME_POINTS = 100_000
 
 
 class NgspiceError(RuntimeError):
@@ -88,6 +91,7 @@ class Session:
         self.lines: list[str] = []
         self.aborted = False
         self.loaded = False
+        self.limit = MAX_TIME_POINTS
         self._lib = ctypes.CDLL(find_library())
         # Keep the callbacks alive for the life of the library.
         self._cb = (
@@ -183,8 +187,10 @@ class Session:
         self.command("reset", what=name)
         self.command("tran %s %s 0 %s" % (tstep, tstop, tmax), what=name)
         out = {"time": self.vector("time", name)}
-        if len(out["time"]) > MAX_TIME_POINTS:
-            raise NgspiceError("%s: %d time points, above the limit of %d" % (name, len(out["time"]), MAX_TIME_POINTS))
+        if len(out["time"]) > self.limit:
+            self.command("destroy all", what=name)
+            raise NgspiceError("%s: %d time points, above the limit of %d (step control ran away)"
+                               % (name, len(out["time"]), self.limit))
         for vec in vectors:
             out[vec] = self.vector(vec, name)
         self.command("destroy all", what=name)

@@ -40,6 +40,10 @@ class DeckJob:
     measure: str                        # "module:function", called as f(vectors, spec) -> figures
     osdi: str
     points: list[Point] = field(default_factory=list)
+    # The same circuit for another solver: a point whose run fails (with `retry_on` in its message, when
+    # that is given) is run again, whole, from this deck; if that run fails too, the point fails.
+    retry_text: str = ""
+    retry_on: str = ""
 
 
 @dataclass
@@ -83,7 +87,17 @@ def _run_chunk(job: DeckJob, indices: list[int]) -> list[Result]:
         pt = job.points[i]
         t0 = time.perf_counter()
         try:
-            vecs = sess.run_tran(job.name, pt.params, *pt.tran, vectors=pt.vectors)
+            try:
+                vecs = sess.run_tran(job.name, pt.params, *pt.tran, vectors=pt.vectors)
+            except NgspiceError as exc:
+                if not (job.retry_text and job.retry_on in str(exc)):
+                    raise
+                # the whole point again from the other deck, then back to the main deck for the next points
+                sess.load_deck(job.retry_text, job.name + " (retry)")
+                try:
+                    vecs = sess.run_tran(job.name + " (retry)", pt.params, *pt.tran, vectors=pt.vectors)
+                finally:
+                    sess.load_deck(job.text, job.name)
             figures = measure(vecs, pt.spec)
             out.append(Result(job.name, i, True, figures=figures, seconds=time.perf_counter() - t0))
         except (NgspiceError, MeasureError) as exc:

@@ -23,7 +23,7 @@ first use. `make lib` rebuilds every committed Liberty (`lib/CORNER/CELL.lib`); 
 |---|---|
 | ngspice 45 with `libngspice.so` | every simulation, through ctypes (`wirereduce/sim/ngspice.py`) |
 | `signoff` | the project's sign-off: `signoff run signoff/wirereduce.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. |
-| OpenSTA (`sta`), Yosys | Liberty reading (inside the sign-off now); SPEF, paths and mapping in later steps |
+| OpenSTA (`sta`), Yosys | Liberty reading (inside the sign-off); Yosys mapping (`tests/test_yosys.py`); SPEF and paths in later steps |
 | the asap7 kit under `$PDK_ROOT`, the flow's asap7 platform under `$FLOW_HOME` | cell netlists, models, OSDI; Liberty headers and LEF sizes |
 
 ## Commands
@@ -42,15 +42,28 @@ an unknown corner exits 2 with a message naming what is available. `net`, `reduc
 |---|---|---|
 | kit interface (lookup, import, corners, header, areas) | `wirereduce/kit/asap7.py` | built |
 | libngspice sessions, worker pool, cache, measurement | `wirereduce/sim/` | built |
-| characterisation and Liberty of the driver | `wirereduce/char/`, `wirereduce/decks/`, `lib/` | `ICGx2_ASAP7_75t_SL` at `ss` and `ss_hot` |
+| characterisation and Liberty: delay and slew tables, pin capacitances | `wirereduce/char/`, `wirereduce/decks/`, `lib/` | see the table below, at `ss` and `ss_hot` |
+| Yosys maps a flop and latch pipeline with `lib/ss_hot/*.lib` | `wirereduce/mapcheck.py`, `tests/cases/yosys/` | built |
 | everything else of the brief | | on `signoff/pending` |
+
+| cell | role | group | arcs |
+|---|---|---|---|
+| `ICGx2_ASAP7_75t_SL` | driver (clock gate) | `clock_gating_integrated_cell`, `statetable` | `CLK -> GCLK` in four `when` states |
+| `DFFHQNx1_ASAP7_75t_R` | sink | `ff` | `CLK -> QN` (`rising_edge`) |
+| `DHLx1_ASAP7_75t_L` | sink | `latch`, transparent while CLK is high | `CLK -> Q` (`rising_edge`), `D -> Q` |
+| `DLLx1_ASAP7_75t_R` | sink | `latch`, transparent while CLK is low | `CLK -> Q` (`falling_edge`), `D -> Q` |
+| `SDFHx1_ASAP7_75t_R` | sink | scan `ff` | `CLK -> QN` (`rising_edge`), the slower of the D and SI paths |
+| `DFFASRHQNx1_ASAP7_75t_SL` | sink, standing in for `ASYNC_DFFHx1_ASAP7_75t_SL` (in no kit netlist) | `ff` with `clear` and `preset` | `CLK -> QN`, `RESETN -> QN` (`preset`), `SETN -> QN` (`clear`) |
+| `INVx1_ASAP7_75t_R`, `NAND2xp33_ASAP7_75t_R` | for mapping (dfflibmap, ABC) | combinational | `A -> Y`, `B -> Y` |
+
+Setup, hold, recovery, removal, pulse width, power and leakage are not characterised yet (`signoff/pending`).
 
 Reference median of the driver's delays and slews against the kit's tables at `ss` and the other
 figures: see `docs/results/` (each report names the command that made it) and CI's output.
 
 ## Layout
 
-    wirereduce/   cli.py units.py kit/ sim/ char/ decks/
+    wirereduce/   cli.py units.py mapcheck.py kit/ sim/ char/ decks/
     signoff/      wirereduce.toml, wirereduce.limits.toml (locked copy), pending
     lib/          committed Liberty samples, one per cell and corner
     docs/         review.md (the review table), results/
