@@ -13,7 +13,7 @@ from .kit import KitError, get_kit
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "wirereduce.limits.toml"
-PLANNED = ("net", "reduce", "bench", "rail", "report")
+PLANNED = ("reduce", "bench", "rail", "report")
 
 
 def signoff_corners(path: Path = LIMITS) -> dict[str, tuple[str, float, float]]:
@@ -69,6 +69,55 @@ def cmd_char(args) -> int:
     return 1 if bad else 0
 
 
+def cmd_net(args) -> int:
+    from .nets.case import DRIVER, SINKS, write_case
+    kit = get_kit(args.kit)
+    sinks = args.sinks or SINKS
+    for cell in [DRIVER] + sinks:
+        kit.find_cell(cell)
+    t0 = time.perf_counter()
+    if args.kind == "htree":
+        from .nets.htree import htree
+        r, c = kit.wire_rc("clock")
+        net = htree(args.name, args.levels, args.seg, args.span, r, c, DRIVER, sinks)
+        net.meta.update(layer="clock wire (set_wire_rc -clock)", r_kohm_per_um=r, c_ff_per_um=c)
+    elif args.kind == "branch":
+        from .nets.branch import branch
+        r, c = kit.wire_rc("clock")
+        net = branch(args.name, args.seed, args.count, args.seg, r, c, DRIVER, sinks)
+        net.meta.update(layer="clock wire (set_wire_rc -clock)", r_kohm_per_um=r, c_ff_per_um=c)
+    else:
+        from .nets.mesh import bar_inductance_nh_per_um, mesh
+        r, c = kit.wire_rc(args.layer)
+        w, t = kit.layer_width_um(args.layer), kit.layer_thickness_um(args.layer)
+        l_um = bar_inductance_nh_per_um(args.pitch, w, t) if args.rlc else 0.0
+        net = mesh(args.name, args.n, args.pitch, r, c, l_um, DRIVER, sinks)
+        net.meta.update(layer=args.layer, r_kohm_per_um=r, c_ff_per_um=c, l_nh_per_um=l_um, width_um=w,
+                        thickness_um=t)
+    t_gen = time.perf_counter() - t0
+    command = "wirereduce " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    paths = write_case(net, Path(args.out), command)
+    print("net %s (%s): %d sinks, %d R, %d C, %d L, %.4g fF; generated in %.3f s, written in %.3f s"
+          % (net.name, args.kind, len(net.sinks), len(net.by_kind("R")), len(net.by_kind("C")),
+             len(net.by_kind("L")), net.total_cap_ff(), t_gen, time.perf_counter() - t0 - t_gen))
+    for p in paths:
+        print("wrote %s" % p)
+    from .mna import stamp
+    t1 = time.perf_counter()
+    pen = stamp(net)
+    print("stamped in %.3f s: %d states, %d ports, %d nonzeros in G_xx and C_xx"
+          % (time.perf_counter() - t1, pen.size, len(pen.ports), pen.Gxx.nnz + pen.Cxx.nnz))
+    if not args.no_elmore:
+        from .libread import library_path, pin_capacitance
+        from .reduce.elmore import elmore
+        caps = {s.node: pin_capacitance(library_path(args.corner, s.cell), s.cell, s.pin)["rise"]
+                for s in net.sinks}
+        res = elmore(net, caps)
+        pin, worst = res.worst()
+        print("largest Elmore delay (rise pin capacitances at %s, cload 0): %.3f ps at %s" % (args.corner, worst, pin))
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="wirereduce", description=__doc__)
     sub = ap.add_subparsers(dest="command", required=True)
@@ -82,6 +131,23 @@ def main(argv: list[str] | None = None) -> int:
     ch.add_argument("--build", default="build", help="cache, imported netlists and run folders")
     ch.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     ch.add_argument("--plan", action="store_true", help="print the resolved corner and stop")
+    nt = sub.add_parser("net", help="generate a clock net: net.sp, net.spef, net.json, net.v")
+    nt.add_argument("--kind", choices=("htree", "branch", "mesh"), required=True)
+    nt.add_argument("--out", required=True)
+    nt.add_argument("--name", default="clk")
+    nt.add_argument("--levels", type=int, default=1, help="htree: H stages (4^L sinks)")
+    nt.add_argument("--seg", type=int, default=4, help="pi-segments per straight wire")
+    nt.add_argument("--span", type=float, default=100.0, help="htree: side of the square, um")
+    nt.add_argument("--seed", type=int, default=1, help="branch: the generator's seed")
+    nt.add_argument("--count", type=int, default=8, help="branch: sinks")
+    nt.add_argument("--n", type=int, default=5, help="mesh: nodes per side (odd)")
+    nt.add_argument("--pitch", type=float, default=20.0, help="mesh: grid pitch, um")
+    nt.add_argument("--layer", default="M2", help="mesh: routing layer (its RC, width and thickness)")
+    nt.add_argument("--rlc", action="store_true", help="mesh: series L from the bar's partial inductance")
+    nt.add_argument("--sinks", nargs="*", help="sink cells, round-robin (default: the five sinks)")
+    nt.add_argument("--kit", default="asap7")
+    nt.add_argument("--corner", default="ss_hot", help="corner of the Liberty whose pin capacitances load Elmore")
+    nt.add_argument("--no-elmore", action="store_true", help="skip the Elmore print (a large study net)")
     for name in PLANNED:
         sub.add_parser(name, help="planned (architecture section 12)")
     args = ap.parse_args(argv)
@@ -90,7 +156,7 @@ def main(argv: list[str] | None = None) -> int:
               file=sys.stderr)
         return 2
     try:
-        return cmd_char(args)
+        return cmd_net(args) if args.command == "net" else cmd_char(args)
     except KitError as exc:
         print("wirereduce: %s" % exc, file=sys.stderr)
         return 2

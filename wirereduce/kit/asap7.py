@@ -157,6 +157,48 @@ class Asap7:
             raise KitError("%s: no SIZE for %s" % (lef, cell))
         return round(float(m.group(1)) * float(m.group(2)), 6)
 
+    # wires ---------------------------------------------------------------------------------------------
+    def wire_rc(self, which: str = "clock") -> tuple[float, float]:
+        """(kohm/um, fF/um) of the flow's `set_wire_rc -WHICH` in platforms/asap7/setRC.tcl, or of a layer
+        (`M2`..`M9`) from its `set_layer_rc -layer` line."""
+        path = self.platform() / "setRC.tcl"
+        if not path.is_file():
+            raise KitError("flow RC settings missing: %s" % path)
+        text = path.read_text()
+        if re.fullmatch(r"M\d", which):
+            pat = r"^set_layer_rc\s+-layer\s+%s\s+-resistance\s+(\S+)\s+-capacitance\s+(\S+)" % which
+        else:
+            pat = r"^set_wire_rc\s+-%s\s+-resistance\s+(\S+)\s+-capacitance\s+(\S+)" % re.escape(which)
+        m = re.search(pat, text, re.M)
+        if not m:
+            raise KitError("%s: no RC for %s" % (path, which))
+        return float(m.group(1)), float(m.group(2))
+
+    def layer_width_um(self, layer: str) -> float:
+        """Minimum WIDTH of a routing layer in the kit's technology LEF."""
+        lef = self.platform() / "lef" / "asap7_tech_1x_201209.lef"
+        if not lef.is_file():
+            raise KitError("technology LEF missing: %s" % lef)
+        m = re.search(r"^LAYER %s\s*$.*?^\s*WIDTH\s+([\d.]+)\s*;" % re.escape(layer), lef.read_text(), re.M | re.S)
+        if not m:
+            raise KitError("%s: no WIDTH for layer %s" % (lef, layer))
+        return float(m.group(1))
+
+    def layer_thickness_um(self, layer: str) -> float:
+        """A metal's thickness as the kit's extracted netlists give it (`$layer=M2 $thickness=...`, the most
+        frequent value); only M1 and M2 appear there."""
+        path = self.netlist_path("R")
+        counts: dict[str, int] = {}
+        pat = re.compile(r"\$layer=%s \$thickness=(\S+)" % re.escape(layer))
+        with open(path) as fh:
+            for line in fh:
+                m = pat.search(line)
+                if m:
+                    counts[m.group(1)] = counts.get(m.group(1), 0) + 1
+        if not counts:
+            raise KitError("%s: no thickness given for layer %s" % (path, layer))
+        return float(max(counts, key=counts.get)) * 1e6
+
     # corners and header ----------------------------------------------------------------------------
     def liberty_header(self, process: str) -> LibertyHeader:
         process = process.upper()

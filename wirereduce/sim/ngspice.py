@@ -83,6 +83,10 @@ def session(osdi: Path | None = None) -> "Session":
     global _SESSION
     if _SESSION is None:
         _SESSION = Session(osdi)
+    elif osdi is not None and _SESSION.osdi is None:
+        _SESSION.load_osdi(osdi)
+    elif osdi is not None and Path(osdi) != _SESSION.osdi:
+        raise NgspiceError("this process's session loaded %s; it cannot load %s too" % (_SESSION.osdi, osdi))
     return _SESSION
 
 

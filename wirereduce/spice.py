@@ -1,0 +1,202 @@
+"""A net as one flat ngspice subcircuit, and back (architecture section 5.1, W2).
+
+File form (one deck per net):
+
+    * wirereduce.spice: net NET written by wirereduce (wirereduce.spice.write_spice)
+    * net generator: GENERATOR                        (when net.meta carries one)
+    * node names: INSTANCE:PIN and NET:N with ':' written as '__'; ground is 0
+    * driver INSTANCE:PIN CELL
+    * sink INSTANCE:PIN INSTANCE CELL PIN             (one line a sink, in the net's order)
+    * coord NODE X_UM Y_UM                            (one line a node with coordinates)
+    .subckt NET DRIVER_NODE SINK_NODE ...
+    R1 a b 51.4                                       (ohm)
+    C1 a 0 1.2e-15                                    (F)
+    L1 a b 5e-10                                      (H)
+    K1 L1 L2 0.2
+    .ends NET
+
+Node names: a core node name maps to its SPICE name by writing each ':' as '__' (u1:CLK -> u1__CLK,
+clk0:3 -> clk0__3); the reader writes each '__' back as ':'. A name is written only if it is made of
+letters, digits, '_' and ':' and maps back to itself (so no '__', and no '_' just before ':'); SPICE
+folds case, so two names that differ in case only are refused too. Values are SI, each the core value's
+shortest repr with the decimal point moved (units.spice_si), so a value read back is the same float.
+
+Writing (write_spice):
+1. Check the net (Net.check), every name (element names begin with their kind letter, as SPICE reads the
+   kind from it) and every node name against the mapping above.
+2. Write the comment header: generator, net, mapping, driver, sinks, coordinates.
+3. Write `.subckt` with the ports (driver pin, then sink pins in order), one line an element, `.ends`.
+
+Reading (read_spice):
+1. Join `+` continuation lines; read the header comment lines of the fixed forms above; skip any other
+   comment.
+2. Read one `.subckt`; its ports must be the driver and sink nodes of the header, in order.
+3. Read each element line to an Element in core units (units.spice_to_core); a line that is no R, C, L or
+   K element, or a second subcircuit, is an error naming the file and line.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from wirereduce.circuit import GROUND, CircuitError, Element, Net, Sink
+from wirereduce.units import UnitError, spice_si, spice_to_core
+
+_NAME = re.compile(r"^[A-Za-z0-9_:]+$")
+_SUBCKT_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+
+
+class SpiceError(ValueError):
+    pass
+
+
+def spice_node(node: str) -> str:
+    """The SPICE name of a core node: ':' -> '__'; ground stays 0."""
+    if node == GROUND:
+        return GROUND
+    if not _NAME.match(node) or core_node(node.replace(":", "__")) != node:
+        raise SpiceError("node %r has no SPICE name: use letters, digits, '_' and ':', with no '__' and "
+                         "no '_' just before ':'" % node)
+    return node.replace(":", "__")
+
+
+def core_node(name: str) -> str:
+    """The core name of a SPICE node: '__' -> ':'."""
+    return name.replace("__", ":")
+
+
+def write_spice(net: Net, path) -> None:
+    net.check()
+    if not _SUBCKT_NAME.match(net.name) or "__" in net.name:
+        raise SpiceError("net name %r is no SPICE subcircuit name" % net.name)
+    folded: dict[str, str] = {}
+    for n in net.nodes():
+        s = spice_node(n)
+        if folded.setdefault(s.lower(), n) != n:
+            raise SpiceError("nodes %s and %s differ in case only; SPICE folds case" % (folded[s.lower()], n))
+    names: dict[str, str] = {}
+    for e in net.elements:
+        if not _NAME.match(e.name) or ":" in e.name or e.name[0].upper() != e.kind:
+            raise SpiceError("element %r: a SPICE element name is letters, digits and '_', beginning with "
+                             "its kind letter %s" % (e.name, e.kind))
+        if names.setdefault(e.name.lower(), e.name) != e.name:
+            raise SpiceError("elements %s and %s differ in case only; SPICE folds case"
+                             % (names[e.name.lower()], e.name))
+    for cell in [net.driver_cell] + [s.cell for s in net.sinks]:
+        if not cell or any(c.isspace() for c in cell):
+            raise SpiceError("cell name %r is empty or holds white space" % cell)
+    for s in net.sinks:
+        if s.node != "%s:%s" % (s.instance, s.pin):
+            raise SpiceError("sink %s is not named INSTANCE:PIN of its instance %s and pin %s"
+                             % (s.node, s.instance, s.pin))
+
+    lines = ["* wirereduce.spice: net %s written by wirereduce (wirereduce.spice.write_spice)" % net.name]
+    if net.meta.get("generator"):
+        lines.append("* net generator: %s" % " ".join(str(net.meta["generator"]).split()))
+    lines.append("* node names: INSTANCE:PIN and NET:N with ':' written as '__'; ground is 0")
+    lines.append("* driver %s %s" % (net.driver, net.driver_cell))
+    for s in net.sinks:
+        lines.append("* sink %s %s %s %s" % (s.node, s.instance, s.cell, s.pin))
+    for node, (x, y) in net.coords.items():
+        if not _NAME.match(node):
+            raise SpiceError("coordinates of node %r, which is no node name" % node)
+        lines.append("* coord %s %r %r" % (node, float(x), float(y)))
+    lines.append(".subckt %s %s" % (net.name, " ".join(spice_node(p) for p in net.ports)))
+    for e in net.elements:
+        if e.kind == "K":
+            lines.append("%s %s %s %r" % (e.name, e.a, e.b, float(e.value)))
+        else:
+            lines.append("%s %s %s %s" % (e.name, spice_node(e.a), spice_node(e.b), spice_si(e.value, e.kind)))
+    lines.append(".ends %s" % net.name)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_spice(path) -> Net:
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError("%s: no such file" % path)
+    lines: list[tuple[int, str]] = []
+    for no, raw in enumerate(path.read_text().splitlines(), 1):
+        text = raw.strip()
+        if text.startswith("+") and lines and not lines[-1][1].startswith("*"):
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
+        elif text:
+            lines.append((no, text))
+
+    def fail(no, msg):
+        raise SpiceError("%s:%d: %s" % (path, no, msg))
+
+    name = driver = driver_cell = None
+    sinks: list[Sink] = []
+    coords: dict = {}
+    elements: list[Element] = []
+    ports: list[str] | None = None
+    ended = False
+    end_no = lines[-1][0] if lines else 0
+    for no, text in lines:
+        words = text.split()
+        if text.startswith("*"):
+            body = text[1:].split()
+            if not body:
+                continue
+            if body[0] == "driver":
+                if len(body) != 3:
+                    fail(no, "a driver line is '* driver INSTANCE:PIN CELL'")
+                driver, driver_cell = body[1], body[2]
+            elif body[0] == "sink":
+                if len(body) != 5:
+                    fail(no, "a sink line is '* sink INSTANCE:PIN INSTANCE CELL PIN'")
+                sinks.append(Sink(node=body[1], instance=body[2], cell=body[3], pin=body[4]))
+            elif body[0] == "coord":
+                if len(body) != 4:
+                    fail(no, "a coordinate line is '* coord NODE X_UM Y_UM'")
+                try:
+                    coords[body[1]] = (float(body[2]), float(body[3]))
+                except ValueError:
+                    fail(no, "coordinates %s %s are not numbers" % (body[2], body[3]))
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if ports is not None:
+                fail(no, "a second subcircuit; one net a file")
+            if len(words) < 3:
+                fail(no, ".subckt needs a name and ports")
+            name, ports, subckt_no = words[1], [core_node(w) for w in words[2:]], no
+        elif head == ".ends":
+            if ports is None:
+                fail(no, ".ends outside a subcircuit")
+            ended = True
+        elif head in (".end",):
+            continue
+        elif ports is None or ended:
+            fail(no, "%r is outside the subcircuit" % text)
+        else:
+            kind = words[0][0].upper()
+            if kind not in "RCLK" or len(words) != 4:
+                fail(no, "%r is no R, C, L or K element line 'NAME NODE NODE VALUE'" % text)
+            try:
+                if kind == "K":
+                    value = float(words[3])
+                    a, b = words[1], words[2]
+                else:
+                    value = spice_to_core(words[3], kind)
+                    a, b = core_node(words[1]), core_node(words[2])
+                elements.append(Element(kind, words[0], a, b, value))
+            except (UnitError, CircuitError, ValueError) as err:
+                fail(no, str(err))
+    if ports is None:
+        fail(end_no, "no .subckt")
+    if not ended:
+        fail(end_no, "subcircuit %s has no .ends" % name)
+    if driver is None:
+        fail(end_no, "no '* driver' line")
+    header_ports = [driver] + [s.node for s in sinks]
+    if ports != header_ports:
+        fail(subckt_no, "subcircuit ports %s are not the driver and sinks of the header %s"
+             % (" ".join(ports), " ".join(header_ports)))
+    net = Net(name=name, driver=driver, driver_cell=driver_cell, sinks=sinks, elements=elements, coords=coords)
+    try:
+        net.check()
+    except CircuitError as err:
+        fail(end_no, str(err))
+    return net

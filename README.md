@@ -30,11 +30,20 @@ first use. `make lib` rebuilds every committed Liberty (`lib/CORNER/CELL.lib`); 
 
     wirereduce char [--cells CELL ...] [--corner ss|ss_hot|TT|SS|FF] [--temp C] [--vdd V] [--out lib] [--jobs N] [--plan]
 
+    wirereduce net --kind htree --levels L --seg S [--span UM] --out DIR
+    wirereduce net --kind branch --seed N [--count K] [--seg S] --out DIR
+    wirereduce net --kind mesh --rlc [--n N] [--pitch UM] [--layer M2] --out DIR
+
+`net` writes `net.sp` (flat subcircuit), `net.spef` (IEEE 1481), `net.json` (ports, sinks, coordinates,
+per-um values, the command) and `net.v` (driver and sinks, for OpenSTA); per-um R and C come from the flow's
+asap7 RC settings, L from a bar's partial inductance. It prints the stamping time and the largest Elmore
+delay with the sinks' pin capacitances at `ss_hot`.
+
 `--corner ss_hot` names a sign-off corner of `signoff/wirereduce.limits.toml`; `--corner SS --temp 125`
 names a process and temperature, the supply then being the kit Liberty's `nom_voltage`. A temperature
 outside -40..125 C runs and is flagged `model extrapolation`. A kit other than asap7, an unknown cell or
-an unknown corner exits 2 with a message naming what is available. `net`, `reduce`, `bench`, `rail` and
-`report` are planned (`signoff/pending`).
+an unknown corner exits 2 with a message naming what is available. `reduce`, `bench`, `rail` and `report` are
+planned (`signoff/pending`).
 
 ## What is built
 
@@ -44,6 +53,9 @@ an unknown corner exits 2 with a message naming what is available. `net`, `reduc
 | libngspice sessions, worker pool, cache, measurement | `wirereduce/sim/` | built |
 | characterisation and Liberty: delay and slew tables, pin capacitances | `wirereduce/char/`, `wirereduce/decks/`, `lib/` | see the table below, at `ss` and `ss_hot` |
 | Yosys maps a flop and latch pipeline with `lib/ss_hot/*.lib` | `wirereduce/mapcheck.py`, `tests/cases/yosys/` | built |
+| nets: H-tree, branch, RLC mesh; SPICE and SPEF writers and readers; net.v | `wirereduce/nets/`, `spice.py`, `spef.py`, `netv.py`; cases in `tests/cases/` | built; OpenSTA reads every RC SPEF clean (the RLC mesh: see pending) |
+| MNA pencil, eq. (1) in port-node form (R, C, L, K) | `wirereduce/mna.py` | built; equal to ngspice within 1e-15 (DC and AC) |
+| Elmore on the loaded pencil, pi-model at the driver; OpenSTA's `find_elmore` as peer | `wirereduce/reduce/elmore.py`, `wirereduce/stapeer.py`, `sta/elmore.tcl` | built; equal to OpenSTA within 0.1 % on ht1 and br1 |
 | everything else of the brief | | on `signoff/pending` |
 
 | cell | role | group | arcs |
@@ -63,7 +75,10 @@ figures: see `docs/results/` (each report names the command that made it) and CI
 
 ## Layout
 
-    wirereduce/   cli.py units.py mapcheck.py kit/ sim/ char/ decks/
+    wirereduce/   cli.py units.py circuit.py mna.py spice.py spef.py netv.py libread.py mapcheck.py
+                  stacheck.py stapeer.py kit/ sim/ char/ decks/ nets/ reduce/
+    sta/          reads.tcl elmore.tcl (OpenSTA, Tcl)
+    tools/        generators of docs/results/*.md
     signoff/      wirereduce.toml, wirereduce.limits.toml (locked copy), pending
     lib/          committed Liberty samples, one per cell and corner
     docs/         review.md (the review table), results/

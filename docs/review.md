@@ -8,12 +8,12 @@ its part stands on `signoff/pending`.
 
 | id | finding, in short | closed by | status |
 |---|---|---|---|
-| O1 | sink pin capacitance counted twice in a played-back PRIMA model | S4: test that 1^T Y_1 1 of every realised model equals the SPEF total within 1e-6 | open (S4) |
+| O1 | sink pin capacitance counted twice in a played-back PRIMA model | S3: `mna.py` stamps the net's own parasitics only; `tests/test_mna.py` checks 1^T Y_1 1 of the pencil against the total capacitance. S4: the same on every realised model against the SPEF total within 1e-6 | closed in part (S3); the model part S4 |
 | O2 | cache keyed on the deck template, so a changed model or a planted fault reads old figures | `tests/test_cache.py`: one changed byte in an included file (and in a nested include, an extra file) changes the key; the same deck under another root keeps it; a corrupt entry is reported and recomputed | closed (S1) |
-| O3 | Elmore and AWE models blind to the bench point's `cload`; T_D sign | S3 (T_D = -m1 on a hand ladder), S6 (models per bench point, keyed by `cload`) | open (S3, S6) |
+| O3 | Elmore and AWE models blind to the bench point's `cload`; T_D sign | S3: `tests/test_elmore.py`, T_D = -m1 on the loaded pencil (pin capacitance plus `cload`) equals a hand 3-segment ladder to 1e-12 and OpenSTA's `sta::find_elmore` on ht1 and br1 within 0.1 %. S6: models per bench point, keyed by `cload` | closed in part (S3); the bench part S6 |
 | O4 | IEKS moments from the integral form; catcher on a figure the fault barely moves | S8: ramp-form moments, zero and non-zero tests, quadrature test as the fault's catcher | open (S8) |
 | O5 | bench step rule off the measured budget | S5: gear, tmax = min(2 ps, slew/5) for flat and model runs. The characteriser's own step rule (tmax a twentieth of the cell's output-slew estimate, 0.25-2 ps) was run against finer ones: ICG at `ss`, largest table difference 0.12 ps (0.4 %); DFFHQNx1 at `ss`, 2 ps against 0.344 ps moved no figure by more than 0.2 ps | open (S5) |
-| L1 | 2 ps floor makes the bench vacuous on short nets | S5 (`clock_wire_delay`, `clock_control`), S9 (`rail_peak_droop`, `rail_control`) | open (S5, S9) |
+| L1 | 2 ps floor makes the bench vacuous on short nets | S3: the CI-sized cases' largest Elmore delays (rise pin capacitances at `ss_hot`, `wirereduce net`): ht1 15.7 ps, ht2 44.1 ps, br1 85.2 ps, br2 31.3 ps, br3 30.9 ps, mesh2 43.9 ps. S5 (`clock_wire_delay`, `clock_control`), S9 (`rail_peak_droop`, `rail_control`) | open (S5, S9) |
 | L2 | "no crossing" in a model run was a crash, so `*_unmeasured` could never count | S5: counted in `METHOD_unmeasured`, exit 0; the second review's case 1 widens the count | open (S5) |
 | L3 | a block with no flops gives NaN Norton currents; NaN order-dependent in `max` | S1 part: `tests/test_measure.py` (NaN first and last, empty vectors fail). S4 (absolute deflation), S8 (empty block, NaN an error) | open (S4, S8) |
 | L4 | the same as O2, seen from the fault copies | O2's tests; S4-S7 benches run `reduce` themselves | closed in part (S1); the bench part S5 |
