@@ -107,10 +107,6 @@ def _run_chunk(job: DeckJob, indices: list[int]) -> list[Result]:
 
 
 # caller side -----------------------------------------------------------------------------------------
-def default_jobs() -> int:
-    return max(1, os.cpu_count() or 1)
-
-
 def run(jobs: list[DeckJob], workers: int, run_root: Path, cache: Cache | None, label: str = "runs",
         out=sys.stdout) -> dict[str, list[Result]]:
     """Run every point not in the cache; print the count, one run's measured cost, and progress."""
