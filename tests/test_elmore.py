@@ -73,3 +73,18 @@ def test_opensta_find_elmore_is_a_peer_within_0p1_percent(case):
             assert d == pytest.approx(peer[edge]["elmore"][pin], rel=1e-3), (edge, pin)
         for a, b in zip(ours.pi, peer[edge]["pi"]):
             assert a == pytest.approx(b, rel=1e-3), (edge, ours.pi, peer[edge]["pi"])
+
+
+def test_opensta_output_garbled_or_short_fails():
+    from wirereduce.stapeer import PeerError, parse_elmore_output
+    good = ["elmore rise s0/CLK = 1.5e-11", "pi_elmore rise = 2e-15 700.0 2e-14",
+            "elmore fall s0/CLK = 1.6e-11", "pi_elmore fall = 2e-15 700.0 2e-14"]
+    out = parse_elmore_output(good, ["s0:CLK"])
+    assert out["rise"]["elmore"]["s0:CLK"] == pytest.approx(15.0)           # seconds -> ps
+    assert out["fall"]["pi"] == pytest.approx((2.0, 0.7, 20.0))             # F, ohm -> fF, kohm
+    with pytest.raises(PeerError, match="no fall figure for s0:CLK"):
+        parse_elmore_output(good[:2] + good[3:], ["s0:CLK"])
+    with pytest.raises(PeerError, match="unparsed"):
+        parse_elmore_output(good + ["elmore rise s0/CLK = "], ["s0:CLK"])
+    with pytest.raises(PeerError, match="not a number"):
+        parse_elmore_output(["elmore rise s0/CLK = 1.5e-11x"] + good[1:], ["s0:CLK"])

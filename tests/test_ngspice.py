@@ -178,3 +178,11 @@ def test_a_run_past_the_point_limit_fails(sess):
         assert len(sess.run_tran("rc", {"slew": "20p"}, "0.1p", "600p", "0.1p", vectors=["out"])["time"]) == n
     finally:
         sess.limit = old
+
+
+def test_a_second_osdi_library_is_refused(sess, tmp_path):
+    other = tmp_path / "other.osdi"
+    other.write_bytes(b"")
+    assert session(sess.osdi) is sess
+    with pytest.raises(NgspiceError, match="cannot load"):
+        session(other)

@@ -54,3 +54,13 @@ def test_stat_parse():
         parse_stat(text + "        1   $_DFF_P_\n")
     with pytest.raises(MapError, match="no stat"):
         parse_stat("nothing")
+
+
+def test_a_file_that_is_no_library_fails(tmp_path):
+    from wirereduce.mapcheck import merge_liberty
+    bad = tmp_path / "bad.lib"
+    bad.write_text("cell (X) { }\n")
+    with pytest.raises(MapError, match="not a library"):
+        merge_liberty([bad])
+    with pytest.raises(MapError, match="two of the files"):
+        merge_liberty([LIBS[0], LIBS[0]])

@@ -35,7 +35,7 @@ def pin_capacitance(path: Path, cell: str, pin: str) -> dict[str, float]:
     group = body[p.end():i]
     out = {}
     for key in ("rise_capacitance", "fall_capacitance"):
-        c = re.search(r"^\s*%s\s*:\s*([-+\d.eE]+)\s*;" % key, group, re.M)
+        c = re.search(r"(?:^|[;{\s])%s\s*:\s*([-+\d.eE]+)\s*;" % key, group)
         if not c:
             raise LibertyReadError("%s: %s/%s has no %s" % (path, cell, pin, key))
         out[key.split("_")[0]] = float(c.group(1))

@@ -58,6 +58,12 @@ def opensta_elmore(case: Path, corner: str, slew_ps: float = 20.0, lib_dir: Path
     bad = [ln for ln in lines if re.match(r"^\s*(Warning|Error)", ln)]
     if res.returncode != 0 or bad:
         raise PeerError("OpenSTA on %s: exit %d; %s" % (case, res.returncode, "; ".join(bad[:5]) or lines[-3:]))
+    return parse_elmore_output(lines, [s["pin"] for s in info["sinks"]], str(case))
+
+
+def parse_elmore_output(lines: list[str], sinks: list[str], case: str = "") -> dict:
+    """Step 3: every `elmore` and `pi_elmore` line of sta/elmore.tcl; each sink pin (INSTANCE:PIN) and edge
+    must be there."""
     out = {e: {"elmore": {}, "pi": None} for e in ("rise", "fall")}
     for ln in lines:
         if not ln.startswith(("elmore ", "pi_elmore ")):
@@ -74,7 +80,7 @@ def opensta_elmore(case: Path, corner: str, slew_ps: float = 20.0, lib_dir: Path
         except ValueError:
             raise PeerError("OpenSTA on %s: a value in %r is not a number" % (case, ln)) from None
     for edge in ("rise", "fall"):
-        missing = [s.replace("/", ":") for s in sinks if s.replace("/", ":") not in out[edge]["elmore"]]
+        missing = [s for s in sinks if s not in out[edge]["elmore"]]
         if missing or out[edge]["pi"] is None:
             raise PeerError("OpenSTA on %s: no %s figure for %s" % (case, edge, ", ".join(missing) or "pi"))
     return out

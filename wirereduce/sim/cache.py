@@ -1,8 +1,9 @@
 """Results cache keyed on resolved content (architecture section 7.1; design review O2, B2).
 
 key = sha256 of: the deck with every `.include`/`.lib` replaced by the bytes it reaches (recursively, so no
-path is hashed), the point's parameters, its analysis command and measured windows, the resolved corner, the ngspice version, the thresholds, the
-measurement code's version and any other file the run loads (the OSDI library). The same deck under
+path is hashed), the point's parameters, its analysis command and measured windows, the resolved corner,
+the ngspice version, the thresholds, the measurement code's version and any other file the run loads (the
+OSDI library). The same deck under
 another root keeps its key; one changed byte in anything it reaches changes it. Values are the measured
 figures as JSON in `build/cache/`, written to a temporary file and renamed.
 """

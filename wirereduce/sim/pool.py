@@ -92,9 +92,10 @@ def _run_chunk(job: DeckJob, indices: list[int]) -> list[Result]:
             except NgspiceError as exc:
                 if not (job.retry_text and job.retry_on in str(exc)):
                     raise
-                # the whole point again from the other deck, then back to the main deck for the next points
-                sess.load_deck(job.retry_text, job.name + " (retry)")
+                # the whole point again from the other deck, then back to the main deck for the next points,
+                # whether the retry loaded and ran or not
                 try:
+                    sess.load_deck(job.retry_text, job.name + " (retry)")
                     vecs = sess.run_tran(job.name + " (retry)", pt.params, *pt.tran, vectors=pt.vectors)
                 finally:
                     sess.load_deck(job.text, job.name)
