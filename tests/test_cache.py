@@ -1,5 +1,6 @@
 """sim/cache.py: keys on resolved content, and entries that are reported when unreadable (section 7.1)."""
 import json
+import re
 import shutil
 
 import pytest
@@ -195,3 +196,84 @@ def test_corrupt_entry_is_a_reported_miss_and_put_repairs_it(tmp_path, entry):
     cache.put(K, FIGURES)
     assert cache.get(K) == FIGURES
     assert (cache.hits, cache.misses, len(cache.unreadable)) == (1, 1, 1)
+
+
+# figures checked against the point's fields ----------------------------------------------------------------
+FIELDS = ("rise_delay", "rise_slew")
+
+
+def planted(tmp_path, figures_json: str) -> Cache:
+    """A cache whose entry under K holds the figures given as JSON text (so NaN and huge ints can be planted)."""
+    path = tmp_path / K[:2] / (K + ".json")
+    path.parent.mkdir(parents=True)
+    path.write_text('{"figures": %s, "key": "%s"}' % (figures_json, K))
+    return Cache(tmp_path)
+
+
+def test_entry_with_every_field_and_finite_numbers_is_a_hit(tmp_path):
+    cache = planted(tmp_path, '{"rise_delay": 12, "rise_slew": 30.25}')
+    assert cache.get(K, fields=FIELDS) == {"rise_delay": 12, "rise_slew": 30.25}
+    assert (cache.hits, cache.misses, cache.unreadable) == (1, 0, [])
+
+
+@pytest.mark.parametrize("figures, words", [
+    ('{"rise_delay": 12.5}', "lacks rise_slew"),                                 # a field missing
+    ('{}', "lacks rise_delay, rise_slew"),
+    ('{"rise_delay": "12.5", "rise_slew": 30.25}', 'rise_delay = "12.5"'),       # a string
+    ('{"rise_delay": 12.5, "rise_slew": null}', "rise_slew = null"),            # None
+    ('{"rise_delay": true, "rise_slew": 30.25}', "rise_delay = true"),           # a bool is no number
+    ('{"rise_delay": NaN, "rise_slew": 30.25}', "rise_delay = NaN"),             # NaN
+    ('{"rise_delay": 12.5, "rise_slew": -Infinity}', "rise_slew = -Infinity"),
+    ('{"rise_delay": 12.5, "rise_slew": [30.25]}', "rise_slew = [30.25]"),
+    ('{"rise_delay": 12.5, "rise_slew": 1%s}' % ("0" * 400), "rise_slew = 1000"),   # past the float range
+])
+def test_entry_missing_a_field_or_holding_a_non_number_is_a_reported_miss(tmp_path, figures, words):
+    cache = planted(tmp_path, figures)
+    assert cache.get(K, fields=FIELDS) is None
+    assert (cache.hits, cache.misses) == (0, 1)
+    assert len(cache.unreadable) == 1 and str(tmp_path / K[:2] / (K + ".json")) in cache.unreadable[0]
+    assert words in cache.unreadable[0]
+    cache.put(K, FIGURES)
+    assert cache.get(K, fields=FIELDS) == FIGURES
+
+
+def test_non_number_is_a_miss_even_when_no_fields_are_asked(tmp_path):
+    cache = planted(tmp_path, '{"rise_delay": NaN}')
+    assert cache.get(K) is None and len(cache.unreadable) == 1
+
+
+def test_deeply_nested_entry_is_a_reported_miss(tmp_path):
+    cache = planted(tmp_path, "[" * 100000 + "]" * 100000)
+    assert cache.get(K, fields=FIELDS) is None and len(cache.unreadable) == 1
+
+
+# a cache folder that takes no entries fails before the first run --------------------------------------------
+def test_writable_folder_is_made_and_left_clean(tmp_path):
+    cache = Cache(tmp_path / "build" / "cache")
+    cache.check_writable()
+    assert cache.root.is_dir() and list(cache.root.iterdir()) == []
+
+
+def test_folder_under_a_file_is_not_writable(tmp_path):
+    (tmp_path / "afile").write_text("")
+    cache = Cache(tmp_path / "afile" / "cache")
+    with pytest.raises(CacheError, match="cache folder %s is not writable" % re.escape(str(cache.root))):
+        cache.check_writable()
+
+
+def test_read_only_folder_is_not_writable(tmp_path):
+    locked = tmp_path / "locked"
+    locked.mkdir(mode=0o500)
+    try:
+        try:
+            (locked / "probe").write_text("")
+        except PermissionError:
+            pass
+        else:
+            pytest.skip("running as root: chmod 0o500 does not stop writing (a folder under a file is the case "
+                        "that fails as root)")
+        for root in (locked, locked / "cache"):
+            with pytest.raises(CacheError, match=re.escape(str(root))):
+                Cache(root).check_writable()
+    finally:
+        locked.chmod(0o700)

@@ -2,11 +2,14 @@
 import io
 import re
 
+import numpy as np
 import pytest
 
 from wirereduce.char import characterise as ch
+from wirereduce.char import pincap
 from wirereduce.cli import resolve_corner
 from wirereduce.kit import get_kit
+from wirereduce.sim.cache import CacheError
 from wirereduce.sim.pool import Result
 
 
@@ -84,3 +87,49 @@ def test_extrapolated_corner_is_written_and_flagged(tmp_path, monkeypatch):
                           out=io.StringIO())
     text = out[0].path.read_text()
     assert "model extrapolation" in text[:600] and "nom_temperature : 150;" in text
+
+
+def test_points_name_the_figures_their_measure_returns(tmp_path, corner, monkeypatch):
+    monkeypatch.setattr(ch, "ngspice_version", lambda: "45")
+    p = ch.plan(["DFFASRHQNx1_ASAP7_75t_SL"], corner, tmp_path / "build")
+    kinds = set()
+    for job in p.jobs:
+        for pt in job.points:
+            if job.measure.endswith(":measure_arc"):
+                edges = [mk["edge"] for mk in pt.spec["marks"]]
+                assert pt.fields == tuple("%s_%s" % (e, k) for e in edges for k in ("delay", "slew")), job.name
+                kinds.add("arc")
+            else:
+                assert job.measure.endswith(":measure_pincap")
+                assert pt.fields == ("rise_capacitance", "fall_capacitance")
+                kinds.add("pincap")
+    assert kinds == {"arc", "pincap"}
+
+
+def test_pincap_measure_returns_its_fields():
+    t = [0.0, 10e-12, 30e-12, 400e-12, 410e-12, 430e-12, 800e-12]
+    i = [0.0, -1e-6, 0.0, 0.0, 1e-6, 0.0, 0.0]                 # charge in on the rise, back on the fall
+    figs = pincap.measure_pincap({"time": np.array(t), "src": np.array(i)},
+                                 {"vdd": 0.63, "t_rise": 0.0, "t_fall": 400e-12, "t_stop": 800e-12, "source": "src"})
+    assert tuple(figs) == pincap.FIELDS
+
+
+def test_unwritable_cache_fails_before_any_run(tmp_path, corner, monkeypatch):
+    def no_run(*a, **k):
+        raise AssertionError("a run started")
+    monkeypatch.setattr(ch, "run_pool", no_run)
+    monkeypatch.setattr(ch, "ngspice_version", no_run)
+    (tmp_path / "afile").write_text("")
+    with pytest.raises(CacheError, match=re.escape(str(tmp_path / "afile" / "cache"))):
+        ch.characterise(["ICGx2_ASAP7_75t_SL"], corner, tmp_path / "lib", tmp_path / "afile", 1, "test",
+                        out=io.StringIO())
+
+
+def test_printed_line_names_the_extrapolation_reason(tmp_path, monkeypatch):
+    corner = get_kit("asap7").corner("SS", 150, 0.5)
+    monkeypatch.setattr(ch, "run_pool", fake_run())
+    monkeypatch.setattr(ch, "ngspice_version", lambda: "45")
+    buf = io.StringIO()
+    ch.characterise(["INVx1_ASAP7_75t_R"], corner, tmp_path / "lib", tmp_path / "build", 1, "test", out=buf)
+    first = buf.getvalue().splitlines()[0]
+    assert "model extrapolation (temperature 150 C outside -40..125 C; vdd 0.5 V outside" in first

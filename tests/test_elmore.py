@@ -5,7 +5,8 @@ import pytest
 
 from wirereduce.circuit import GROUND, Element, Net, Sink
 from wirereduce.libread import library_path, pin_capacitance
-from wirereduce.reduce.elmore import ElmoreError, ElmoreResult, elmore
+from wirereduce.mna import stamp
+from wirereduce.reduce.elmore import ElmoreError, ElmoreResult, elmore, loaded_net
 from wirereduce.spef import read_spef
 from wirereduce.stapeer import opensta_elmore
 
@@ -88,3 +89,46 @@ def test_opensta_output_garbled_or_short_fails():
         parse_elmore_output(good + ["elmore rise s0/CLK = "], ["s0:CLK"])
     with pytest.raises(PeerError, match="not a number"):
         parse_elmore_output(["elmore rise s0/CLK = 1.5e-11x"] + good[1:], ["s0:CLK"])
+
+
+# a sink pin with no capacitance (item: a routed SPEF's 0 on pin nodes) --------------------------------------
+def short_ladder(c2):
+    """drv:GCLK -R1- n1 -R2- s0:CLK; C1 at n1, C2 at s0 (none when c2 = 0)."""
+    el = [Element("R", "R1", "drv:GCLK", "lad:1", 2.0), Element("C", "C1", "lad:1", GROUND, 3.0),
+          Element("R", "R2", "lad:1", "s0:CLK", 5.0)]
+    if c2:
+        el.append(Element("C", "C2", "s0:CLK", GROUND, c2))
+    return Net("lad", "drv:GCLK", "ICGx2_ASAP7_75t_SL",
+               sinks=[Sink("s0:CLK", "s0", "DFFHQNx1_ASAP7_75t_R", "CLK")], elements=el)
+
+
+def test_sink_with_no_capacitance_is_eliminated_and_gets_r1_c1():
+    net = short_ladder(0.0)
+    assert stamp(loaded_net(net, {"s0:CLK": 0.0})).eliminated == ["s0:CLK"]
+    res = elmore(net, {"s0:CLK": 0.0}, 0.0)
+    assert res.delays_ps["s0:CLK"] == pytest.approx(2.0 * 3.0, rel=1e-12)     # R1 C1: no current in R2
+    assert res.pi == pytest.approx((0.0, 2.0, 3.0), abs=1e-12)
+
+
+def test_sink_with_capacitance_is_unchanged():
+    # C2 = 1 fF on the net, pin 0.5 fF, cload 0.25 fF: T_D = R1 (C1 + C2') + R2 C2'
+    c2 = 1.0 + 0.5 + 0.25
+    res = elmore(short_ladder(1.0), {"s0:CLK": 0.5}, 0.25)
+    assert res.delays_ps["s0:CLK"] == pytest.approx(2.0 * (3.0 + c2) + 5.0 * c2, rel=1e-12)
+    # the cap carried by the pin alone, none on the net: the same figure
+    res_pin = elmore(short_ladder(0.0), {"s0:CLK": 1.5}, 0.25)
+    assert res_pin.delays_ps["s0:CLK"] == pytest.approx(2.0 * (3.0 + c2) + 5.0 * c2, rel=1e-12)
+
+
+def test_two_eliminated_nodes_in_a_row_and_a_sink_beside_a_loaded_one():
+    # drv -R1- n1(C1) -R2- n2(no C) -R3- s0(no C); and n1 -R4- s1 (C 2 fF): T_D(s0) = R1 (C1 + C_s1)
+    el = [Element("R", "R1", "drv:GCLK", "lad:1", 2.0), Element("C", "C1", "lad:1", GROUND, 3.0),
+          Element("R", "R2", "lad:1", "lad:2", 5.0), Element("R", "R3", "lad:2", "s0:CLK", 7.0),
+          Element("R", "R4", "lad:1", "s1:CLK", 11.0)]
+    net = Net("lad", "drv:GCLK", "ICGx2_ASAP7_75t_SL", elements=el,
+              sinks=[Sink("s0:CLK", "s0", "DFFHQNx1_ASAP7_75t_R", "CLK"),
+                     Sink("s1:CLK", "s1", "DFFHQNx1_ASAP7_75t_R", "CLK")])
+    res = elmore(net, {"s0:CLK": 0.0, "s1:CLK": 2.0})
+    assert res.delays_ps["s0:CLK"] == pytest.approx(2.0 * 5.0, rel=1e-12)
+    assert res.delays_ps["s1:CLK"] == pytest.approx(2.0 * 5.0 + 11.0 * 2.0, rel=1e-12)
+    assert res.worst() == ("s1:CLK", pytest.approx(32.0))

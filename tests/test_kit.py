@@ -1,4 +1,6 @@
 """kit/asap7.py: lookup, import, corners, header; every error a clear message (architecture section 3.3)."""
+import gzip
+import re
 import subprocess
 import sys
 
@@ -63,7 +65,36 @@ def test_area_from_lef(kit):
 def test_temperature_outside_range_is_flagged(kit, temp, flagged):
     c = kit.corner("SS", temp)
     assert c.extrapolated is flagged
-    assert (c.flag == "model extrapolation") is flagged
+    assert c.flag == ("model extrapolation (temperature %g C outside -40..125 C)" % temp if flagged else "")
+    assert c.reasons == ((c.flag[len("model extrapolation ("):-1],) if flagged else ())
+
+
+# 0.9 x 0.63 V and 1.1 x 0.77 V: the kit's lowest and highest nom_voltage (SS, FF) with 10 % room
+@pytest.mark.parametrize("vdd, flagged", [(0.567, False), (0.5669, True), (0.847, False), (0.8471, True),
+                                          (0.7, False), (0.1, True), (5.0, True)])
+def test_vdd_past_10_percent_of_the_kit_voltages_is_flagged(kit, vdd, flagged):
+    for process in ("TT", "SS", "FF"):
+        c = kit.corner(process, 25, vdd)
+        assert c.extrapolated is flagged, (process, vdd)
+        assert c.flag.startswith("model extrapolation (vdd %g V outside 0.567..0.847 V" % vdd) is flagged
+
+
+def test_temperature_and_vdd_both_named(kit):
+    c = kit.corner("SS", -50, 0.5)
+    assert len(c.reasons) == 2 and c.reasons[0].startswith("temperature -50 C") and c.reasons[1].startswith("vdd 0.5 V")
+
+
+def test_kit_nom_voltages(kit):
+    assert kit.nom_voltages() == {"TT": pytest.approx(0.70), "SS": pytest.approx(0.63), "FF": pytest.approx(0.77)}
+
+
+@pytest.mark.parametrize("temp, vdd, words", [
+    (float("nan"), 0.7, "temperature nan"), (float("inf"), 0.7, "temperature"), (25, float("nan"), "vdd nan"),
+    (25, float("-inf"), "vdd"), (25, 0.0, "not positive"), (25, -0.7, "not positive"), ("warm", 0.7, "not a number"),
+])
+def test_non_finite_temperature_or_vdd_and_vdd_not_positive_fail(kit, temp, vdd, words):
+    with pytest.raises(KitError, match=words):
+        kit.corner("SS", temp, vdd)
 
 
 def test_vdd_defaults_to_the_kit_nom_voltage(kit):
@@ -104,6 +135,43 @@ def test_header_number_garbled(tmp_path):
         h.number("nom_voltage")
     with pytest.raises(KitError, match="no nom_temperature"):
         h.number("nom_temperature")
+
+
+HEADER = ('library (x) {\n time_unit : "1ps";\n voltage_unit : "1V";\n capacitive_load_unit (1,ff);\n'
+          ' nom_voltage : 0.63;\n nom_temperature : 100;\n lu_table_template (t) {\n')
+
+
+def test_gzipped_header_reads_as_the_plain_one(tmp_path):
+    plain, packed = tmp_path / "h.lib", tmp_path / "h.lib.gz"
+    plain.write_text(HEADER)
+    packed.write_bytes(gzip.compress(HEADER.encode()))
+    a, b = read_liberty_header(plain), read_liberty_header(packed)
+    assert (a.attributes, a.units) == (b.attributes, b.units) and b.number("nom_voltage") == 0.63
+
+
+def test_truncated_gzip_header_fails_naming_the_file(tmp_path):
+    packed = tmp_path / "h.lib.gz"
+    packed.write_bytes(gzip.compress(HEADER.encode())[:30])
+    with pytest.raises(KitError, match=re.escape(str(packed))):
+        read_liberty_header(packed)
+
+
+@pytest.mark.parametrize("data, words", [(b"\x1f\x8b\x08\x00garbage", "cannot be read"),
+                                         (b"not gzip at all", "cannot be read")])
+def test_garbled_gzip_header_fails_naming_the_file(tmp_path, data, words):
+    packed = tmp_path / "h.lib.gz"
+    packed.write_bytes(data)
+    with pytest.raises(KitError, match=re.escape(str(packed)) + ": " + words):
+        read_liberty_header(packed)
+
+
+def test_missing_or_non_utf8_header_fails_naming_the_file(tmp_path):
+    with pytest.raises(KitError, match=re.escape(str(tmp_path / "none.lib")) + ": cannot be read"):
+        read_liberty_header(tmp_path / "none.lib")
+    bad = tmp_path / "latin.lib"
+    bad.write_bytes(HEADER.replace("1ps", "1\xb5s").encode("latin-1"))
+    with pytest.raises(KitError, match=re.escape(str(bad)) + ": not UTF-8 text \\(byte 0xb5\\)"):
+        read_liberty_header(bad)
 
 
 def test_missing_pdk_root_fails(monkeypatch):

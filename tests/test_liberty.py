@@ -86,3 +86,36 @@ def test_missing_source_fails(tmp_path):
 def test_sdf_cond():
     assert liberty._cond_sdf("ENA & !SE") == "ENA == 1'b1 && SE == 1'b0"
     assert liberty._cond_sdf("!ENA & !SE") == "ENA == 1'b0 && SE == 1'b0"
+
+
+def _tiny_library_inputs():
+    """The least write() takes: a cell with no pins, the kit SS header, a corner."""
+    from types import SimpleNamespace
+    header = get_kit("asap7").liberty_header("SS")
+    corner = SimpleNamespace(name="ss_hot", process="SS", vdd=0.63, temp=125.0, extrapolated=False)
+    cell = {"name": "INVx1_ASAP7_75t_R", "slews_ps": [5.0, 10.0], "loads_ff": [0.5, 1.0], "netlist": "x.sp",
+            "area_um2": 0.04374, "pins": {}, "timing": {}}
+    return cell, header, corner
+
+
+def test_write_puts_the_whole_library_in_place(tmp_path):
+    cell, header, corner = _tiny_library_inputs()
+    path = tmp_path / "ss_hot" / "INVx1_ASAP7_75t_R.lib"
+    text = liberty.write(path, cell, header, corner, "0" * 64, "wirereduce char")
+    assert path.read_text() == text and text.endswith("}\n")
+    assert sorted(p.name for p in path.parent.iterdir()) == [path.name]
+
+
+def test_a_failed_rename_leaves_the_earlier_library_and_no_temp(tmp_path, monkeypatch):
+    import os
+    cell, header, corner = _tiny_library_inputs()
+    path = tmp_path / "INVx1_ASAP7_75t_R.lib"
+    path.write_text("earlier library\n")
+
+    def refuse(a, b):
+        raise OSError(28, "No space left on device")
+    monkeypatch.setattr(os, "replace", refuse)
+    with pytest.raises(OSError, match="No space"):
+        liberty.write(path, cell, header, corner, "0" * 64, "wirereduce char")
+    assert path.read_text() == "earlier library\n"
+    assert sorted(p.name for p in tmp_path.iterdir()) == [path.name]

@@ -1,11 +1,16 @@
 """Net generators and the `wirereduce net` command (architecture section 8.1)."""
 import json
 import math
+import shlex
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
+import wirereduce.circuit
+import wirereduce.nets.branch
+import wirereduce.nets.segments
 from wirereduce.nets.branch import branch
 from wirereduce.nets.htree import htree
 from wirereduce.nets.mesh import bar_inductance_nh_per_um, mesh
@@ -76,3 +81,81 @@ def test_a_coupling_of_an_inductor_with_itself_or_twice_fails():
                                          Element("K", "K1", "L1", "L2", 0.2), Element("K", "K2", "L2", "L1", 0.1)])
     with pytest.raises(CircuitError, match="already coupled"):
         net.check()
+
+
+# ---- R1 item 6: the branch generator's work is linear in its sinks -------------------------------------
+GENERATOR_FILES = {wirereduce.nets.branch.__file__, wirereduce.nets.segments.__file__,
+                   wirereduce.circuit.__file__}
+
+
+class WorkBudgetSpent(Exception):
+    pass
+
+
+def lines_run(fn, budget: float = math.inf) -> int:
+    """Python lines that `fn` runs in the generator's modules (branch, segments, circuit): a count of its
+    work that does not depend on the machine's load. Past `budget` lines the run is stopped."""
+    count = 0
+
+    def local(frame, event, arg):
+        nonlocal count
+        if event == "line":
+            count += 1
+            if count > budget:
+                raise WorkBudgetSpent(count)
+        return local
+
+    def call(frame, event, arg):
+        return local if frame.f_code.co_filename in GENERATOR_FILES else None
+
+    old = sys.gettrace()
+    sys.settrace(call)
+    try:
+        fn()
+    finally:
+        sys.settrace(old)
+    return count
+
+
+def test_branch_work_is_linear_in_sinks():
+    """4,000 and 16,000 sinks: the lines run grow by under 8 (linear is 4, the old scan of all points on
+    every draw was near 16; 12.9 from 250 to 1,000 sinks). The larger run is stopped at 8 x the smaller's."""
+    nets = {}
+
+    def make(n):
+        nets[n] = branch("clk", 1, n, 1, R, C, "ICGx2_ASAP7_75t_SL", SINKS)
+
+    small = lines_run(lambda: make(4000))
+    assert small > 4000 and len(nets[4000].sinks) == 4000
+    try:
+        large = lines_run(lambda: make(16000), budget=8 * small)
+    except WorkBudgetSpent as spent:
+        pytest.fail("16,000 sinks ran past %d lines, 8 x the %d of 4,000 sinks" % (spent.args[0], small))
+    assert len(nets[16000].sinks) == 16000
+    assert large / small < 8, (small, large)
+
+
+# ---- the committed cases are what their commands make -------------------------------------------------
+CASES = sorted((Path(__file__).resolve().parents[1] / "tests" / "cases").glob("*/net.json"))
+
+
+def test_there_are_committed_cases():
+    assert len(CASES) >= 3, CASES
+
+
+@pytest.mark.parametrize("info_path", CASES, ids=lambda p: p.parent.name)
+def test_committed_case_is_remade_byte_for_byte(tmp_path, info_path):
+    """The command in net.json, with --out in tmp_path: net.sp, net.spef and net.v the same bytes, net.json
+    the same but for its command."""
+    info = json.loads(info_path.read_text())
+    args = shlex.split(info["command"])
+    assert args[:2] == ["wirereduce", "net"], info["command"]
+    args[args.index("--out") + 1] = str(tmp_path / "case")
+    res = subprocess.run([sys.executable, "-m", "wirereduce.cli"] + args[1:] + ["--no-elmore"],
+                         capture_output=True, text=True, timeout=300)
+    assert res.returncode == 0, res.stderr
+    for name in ("net.sp", "net.spef", "net.v"):
+        assert (tmp_path / "case" / name).read_bytes() == (info_path.parent / name).read_bytes(), name
+    again = json.loads((tmp_path / "case" / "net.json").read_text())
+    assert again.pop("command") != info.pop("command")
+    assert again == info

@@ -77,3 +77,36 @@ def test_net_named_like_a_port_is_refused(tmp_path):
     net.name = "D"
     with pytest.raises(VerilogError, match="D"):
         write_verilog(net, tmp_path / "net.v")
+
+
+def test_an_instance_named_twice_or_like_the_net_is_refused(tmp_path):
+    net = five_sink_net()
+    net.sinks[1] = Sink("u1:D", "u1", "DFFHQNx1_ASAP7_75t_R", "D")
+    with pytest.raises(VerilogError, match="name u1 is used twice"):
+        write_verilog(net, tmp_path / "net.v")
+    net = five_sink_net()
+    net.sinks[2] = Sink("clk0:CLK", "clk0", "DLLx1_ASAP7_75t_R", "CLK")
+    with pytest.raises(VerilogError, match="name clk0 is used twice"):
+        write_verilog(net, tmp_path / "net.v")
+    assert not (tmp_path / "net.v").exists()
+
+
+def test_a_refused_net_or_failed_rename_leaves_the_old_file(tmp_path, monkeypatch):
+    import os
+    path = tmp_path / "net.v"
+    write_verilog(five_sink_net(), path)
+    before = path.read_bytes()
+    net = five_sink_net()
+    net.sinks[0] = Sink("u1:CLK", "u1", "NOSUCHCELL", "CLK")
+    with pytest.raises(VerilogError):
+        write_verilog(net, path)
+
+    def refuse(a, b):
+        raise OSError(28, "No space left on device")
+    monkeypatch.setattr(os, "replace", refuse)
+    net = five_sink_net()
+    net.name = "clk9"
+    with pytest.raises(OSError, match="No space"):
+        write_verilog(net, path)
+    assert path.read_bytes() == before
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["net.v"]

@@ -172,7 +172,7 @@ def test_a_run_past_the_point_limit_fails(sess):
         sess.limit = n          # exactly the run's count: passes
         assert len(sess.run_tran("rc", {"slew": "20p"}, "0.1p", "600p", "0.1p", vectors=["out"])["time"]) == n
         sess.limit = n - 1      # one short: fails
-        with pytest.raises(NgspiceError, match="%d time points, above the limit of %d" % (n, n - 1)):
+        with pytest.raises(NgspiceError, match="point limit: %d time points, above the limit of %d" % (n, n - 1)):
             sess.run_tran("rc", {"slew": "20p"}, "0.1p", "600p", "0.1p", vectors=["out"])
         sess.limit = old        # the session runs on
         assert len(sess.run_tran("rc", {"slew": "20p"}, "0.1p", "600p", "0.1p", vectors=["out"])["time"]) == n

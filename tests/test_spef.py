@@ -1,5 +1,6 @@
 """spef.py: a net as IEEE 1481 SPEF and back; units; garbled input named by file and line."""
 import re
+from pathlib import Path
 
 import pytest
 
@@ -8,6 +9,7 @@ from wirereduce.circuit import Element, Net, Sink
 from example_nets import rc_net
 from example_nets import rlc_net as _rlc_net
 from wirereduce.spef import SpefError, read_spef, write_spef
+from wirereduce.spice import read_spice
 from wirereduce.units import UnitError, core_to_spef, spef_to_core, spef_unit
 
 E = Element
@@ -182,3 +184,127 @@ def test_missing_end_names_file_and_last_line(tmp_path):
 def test_missing_file(tmp_path):
     with pytest.raises(SpefError, match="no such file"):
         read_spef(tmp_path / "none.spef")
+
+
+# ---- reading steps 4 and 5: total capacitance and floating nodes; undecodable bytes ----------------------
+CASES = sorted((Path(__file__).resolve().parents[1] / "tests" / "cases").glob("*/net.spef"))
+D_NET_RC = "*D_NET clk0 0.6599999999999999"       # the RC net's caps: 0.35 + 0.21 + 0.1 fF
+
+
+def _edit(tmp_path, net: Net, edits: dict):
+    """The net's SPEF with each line `old` of `edits` replaced by the lines given: (path, line of the first
+    new line of each edit, in the edited file)."""
+    good = tmp_path / "good.spef"
+    write_spef(net, good)
+    lines = good.read_text().splitlines()
+    where = {}
+    for old, new in edits.items():
+        k = lines.index(old)
+        lines[k:k + 1] = new
+        where[old] = k + 1
+    bad = tmp_path / "bad.spef"
+    bad.write_text("\n".join(lines) + "\n")
+    return bad, where
+
+
+@pytest.mark.parametrize("total", ["0.6666", "0.6535", "0.66", "0.6599999999999999"])
+def test_total_within_one_percent_of_the_caps_is_read(tmp_path, total):
+    """0.6666 is 0.990 % above the sum (of the larger, 0.6666); 0.6535 is 0.985 % below (of 0.66)."""
+    bad, _ = _edit(tmp_path, rc_net(), {D_NET_RC: ["*D_NET clk0 %s" % total]})
+    assert read_spef(bad).total_cap_ff() == pytest.approx(0.66, rel=1e-15)
+
+
+@pytest.mark.parametrize("total, pct", [("0.6667", "1.005"), ("0.6533", "1.015"), ("0", "100"),
+                                        ("-0.66", "200")])
+def test_total_past_one_percent_names_file_and_d_net_line(tmp_path, total, pct):
+    """0.6667 is 1.005 % above the sum, 0.6533 1.015 % below it."""
+    bad, where = _edit(tmp_path, rc_net(), {D_NET_RC: ["*D_NET clk0 %s" % total]})
+    with pytest.raises(SpefError, match=r"bad\.spef:%d: \*D_NET clk0 total capacitance %s .* by %s %%"
+                       % (where[D_NET_RC], re.escape(total), pct)):
+        read_spef(bad)
+
+
+def test_total_in_pf_is_compared_in_ff(tmp_path):
+    """*C_UNIT 1 PF: a total of 0.00066 PF is the 0.66 fF of the entries; a total of 0.66 PF is not."""
+    entries = {"*C_UNIT 1 FF": ["*C_UNIT 1 PF"], "1 clk0:1 0.35": ["1 clk0:1 0.00035"],
+               "2 clk0:2 0.21": ["2 clk0:2 0.00021"], "3 u1:CLK 0.1": ["3 u1:CLK 0.0001"]}
+    bad, _ = _edit(tmp_path, rc_net(), {**entries, D_NET_RC: ["*D_NET clk0 0.00066"]})
+    assert read_spef(bad).total_cap_ff() == pytest.approx(0.66, rel=1e-12)
+    bad, _ = _edit(tmp_path, rc_net(), {**entries, D_NET_RC: ["*D_NET clk0 0.66"]})
+    with pytest.raises(SpefError, match=r"bad\.spef:\d+: \*D_NET clk0 total capacitance 0.66 \(660\.0 fF\)"):
+        read_spef(bad)
+
+
+def _no_caps() -> Net:
+    net = rc_net()
+    net.elements = [e for e in net.elements if e.kind != "C"]
+    return net
+
+
+@pytest.mark.parametrize("total, ok", [("0", True), ("1e-9", True), ("-1e-9", True), ("1.1e-9", False),
+                                       ("-1.1e-9", False), ("0.001", False)])
+def test_net_with_no_caps_compares_its_total_with_1e_9_ff(tmp_path, total, ok):
+    bad, where = _edit(tmp_path, _no_caps(), {"*D_NET clk0 0": ["*D_NET clk0 %s" % total]})
+    if ok:
+        assert read_spef(bad).total_cap_ff() == 0
+    else:
+        line = where["*D_NET clk0 0"]
+        with pytest.raises(SpefError, match=r"bad\.spef:%d: .*sum to 0 fF \(limit 1e-09 fF\)" % line):
+            read_spef(bad)
+
+
+def test_floating_island_of_resistors_names_node_and_line(tmp_path):
+    bad, where = _edit(tmp_path, rc_net(), {"4 clk0:2 u2:CLK 0.3333333333333333":
+                                            ["4 clk0:2 u2:CLK 0.3333333333333333", "5 clk0:7 clk0:8 0.1",
+                                             "6 clk0:8 clk0:9 0.1"]})
+    line = where["4 clk0:2 u2:CLK 0.3333333333333333"] + 1
+    with pytest.raises(SpefError, match=r"bad\.spef:%d: node clk0:7 reaches neither a port nor ground "
+                                        r"through R, L or C elements \(and 2 other nodes of no such path: "
+                                        r"clk0:8 clk0:9\)" % line):
+        read_spef(bad)
+
+
+def test_internal_node_on_no_element_is_floating(tmp_path):
+    bad, where = _edit(tmp_path, rc_net(),
+                       {"*N clk0:1 *C 1.5 2.25": ["*N clk0:1 *C 1.5 2.25", "*N clk0:5 *C 3 4"]})
+    with pytest.raises(SpefError, match=r"bad\.spef:%d: node clk0:5 reaches neither"
+                       % (where["*N clk0:1 *C 1.5 2.25"] + 1)):
+        read_spef(bad)
+
+
+def test_island_with_a_cap_reaches_ground_and_is_read(tmp_path):
+    """An R island whose node has a C reaches ground through it: read (reading step 5's rule)."""
+    bad, _ = _edit(tmp_path, rc_net(), {D_NET_RC: ["*D_NET clk0 0.76"],
+                                        "3 u1:CLK 0.1": ["3 u1:CLK 0.1", "4 clk0:8 0.1"],
+                                        "4 clk0:2 u2:CLK 0.3333333333333333":
+                                            ["4 clk0:2 u2:CLK 0.3333333333333333", "5 clk0:7 clk0:8 0.1"]})
+    assert {"clk0:7", "clk0:8"} <= set(read_spef(bad).nodes())
+
+
+def test_non_utf8_byte_names_file_and_line(tmp_path):
+    good = tmp_path / "good.spef"
+    write_spef(rc_net(), good)
+    data = good.read_bytes().replace(b'*VENDOR "wirereduce"', b'*VENDOR "wire\xffreduce"')
+    bad = tmp_path / "bad.spef"
+    bad.write_bytes(data)
+    with pytest.raises(SpefError, match=r"bad\.spef:4: not UTF-8 text: byte 0xff"):
+        read_spef(bad)
+
+
+def test_unreadable_path_names_the_file(tmp_path):
+    folder = tmp_path / "net.spef"
+    folder.mkdir()
+    with pytest.raises(SpefError, match=r"net\.spef: no such file"):
+        read_spef(folder)
+
+
+def test_there_are_committed_cases():
+    assert len(CASES) >= 3, "tests/cases/*/net.spef: %s" % CASES
+
+
+@pytest.mark.parametrize("path", CASES, ids=lambda p: p.parent.name)
+def test_committed_cases_are_read_and_equal_their_spice(path):
+    net, deck = read_spef(path), read_spice(path.with_suffix(".sp"))
+    assert by_name(net).elements == by_name(deck).elements
+    assert (net.ports, net.sinks, net.coords, net.driver_cell) == (deck.ports, deck.sinks, deck.coords,
+                                                                   deck.driver_cell)

@@ -2,13 +2,14 @@
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
 from wirereduce.circuit import Element, Net, Sink
 
 from example_nets import rc_net, rlc_net
-from wirereduce.spice import SpiceError, core_node, read_spice, spice_node, write_spice
+from wirereduce.spice import SpiceError, core_node, read_spice, spice_node, spice_text, write_spice
 from wirereduce.units import UnitError, spice_si, spice_to_core
 
 E = Element
@@ -113,3 +114,25 @@ def test_ngspice_reads_the_subcircuit(tmp_path):
     v1 = 1 - 51.4 / r
     assert got["s1"] == pytest.approx(v1 * 1000 / b1, rel=1e-5)
     assert got["s2"] == pytest.approx(v1 * 1000 / b2, rel=1e-5)
+
+
+def test_non_utf8_byte_names_file_and_line(tmp_path):
+    path = tmp_path / "net.sp"
+    write_spice(rc_net(), path)
+    bad = tmp_path / "bad.sp"
+    bad.write_bytes(path.read_bytes().replace(b"\nC1 clk0__1 0 3.5e-16\n", b"\nC1 clk0__1 0 3.5e-16 \xff\n"))
+    line = path.read_text().splitlines().index("C1 clk0__1 0 3.5e-16") + 1
+    with pytest.raises(SpiceError, match=r"bad\.sp:%d: not UTF-8 text: byte 0xff" % line):
+        read_spice(bad)
+
+
+CASES = sorted((Path(__file__).resolve().parents[1] / "tests" / "cases").glob("*/net.sp"))
+
+
+def test_there_are_committed_cases():
+    assert len(CASES) >= 3, "tests/cases/*/net.sp: %s" % CASES
+
+
+@pytest.mark.parametrize("path", CASES, ids=lambda p: p.parent.name)
+def test_committed_cases_read_and_write_back_byte_for_byte(path):
+    assert spice_text(read_spice(path)) == path.read_text()

@@ -78,7 +78,8 @@ class Net:
         return [e for e in self.elements if e.kind == kind]
 
     def total_cap_ff(self) -> float:
-        return sum(e.value for e in self.elements if e.kind == "C")
+        # correctly rounded, as the SPEF writer's *D_NET total (spef.py)
+        return math.fsum(e.value for e in self.elements if e.kind == "C")
 
     def check(self) -> None:
         """Names unique; K names two inductors; every port and sink on an element."""

@@ -1,60 +1,199 @@
-"""The `wirereduce` command (architecture section 11): char now; net, reduce, bench, rail, report later."""
+"""The `wirereduce` command (architecture section 11): char now; net, reduce, bench, rail, report later.
+
+Exit status: 0 done; 1 a run that failed (a cell left out of a corner's Liberty); 2 an input the command
+refuses, printed as one line `wirereduce: ...` on stderr naming the input; 128 + the signal's number when
+SIGINT or SIGTERM stops the command (130, 143), with one line saying what was finished.
+
+Algorithm main(argv):
+1. Parse the arguments; a malformed or out-of-range value (a count below 1, a temperature or supply that
+   is not a finite number, a supply <= 0, `--cells` with no names) is refused by the parser, as one line.
+2. Run the subcommand. Each checks its inputs before its first costly step: the kit and its cells, the
+   corner, the output folders, the size of a net (estimated from its arguments, see net_nodes), the
+   Liberty files it reads.
+3. Turn the project's input errors (KitError, CircuitError, SpefError, SpiceError, LibertyReadError,
+   CacheError, CaseError, a generator's ValueError, an OSError on a path) into one line and exit 2; an
+   interrupt into one line and 128 + signal. Any other exception is an internal error and keeps its
+   traceback.
+"""
 from __future__ import annotations
 
 import argparse
+import math
 import os
+import re
 import shlex
+import signal
 import sys
 import time
 import tomllib
 from pathlib import Path
 
 from .kit import KitError, get_kit
+from .kit.asap7 import PROCESSES
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "wirereduce.limits.toml"
 PLANNED = ("reduce", "bench", "rail", "report")
+# A generated net above this many nodes is refused before it is generated. Generating a 501 x 501 mesh
+# (251,005 nodes) peaked at 285 MB of Python objects (tracemalloc), so the bound is about 2.3 GB in the
+# generator alone, before the files and the pencil.
+MAX_NODES = 2_000_000
+HTREE_LEVELS_COUNTED = 40       # net_nodes works out 4^L only up to here; past it the floor already fails
+# net names: SPEF identifiers (letters, digits, '_') that SPICE also takes as a subcircuit name (no '__')
+_NET_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+
+
+class InputError(Exception):
+    """An input the command refuses; main prints it as one line and exits 2."""
+
+
+class _Parser(argparse.ArgumentParser):
+    """argparse with its errors raised as InputError (one line), not printed with the usage."""
+
+    def error(self, message: str):
+        where = self.prog.split(" ", 1)[1] + ": " if " " in self.prog else ""
+        raise InputError(where + message)
+
+
+# argument types ----------------------------------------------------------------------------------------
+def _integer(text: str) -> int:
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError("%r is not an integer" % text) from None
+
+
+def _at_least(low: int):
+    def parse(text: str) -> int:
+        value = _integer(text)
+        if value < low:
+            raise argparse.ArgumentTypeError("must be at least %d, got %d" % (low, value))
+        return value
+    return parse
+
+
+def _finite(text: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError("%r is not a number" % text) from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError("%r is not a finite number" % text)
+    return value
+
+
+def _positive(text: str) -> float:
+    value = _finite(text)
+    if value <= 0:
+        raise argparse.ArgumentTypeError("must be positive, got %s" % text)
+    return value
+
+
+# checks ------------------------------------------------------------------------------------------------
+def check_output_dir(path, flag: str) -> Path:
+    """An output folder: an existing folder this process can write in, or a path whose nearest existing
+    ancestor is one (the folder is made later)."""
+    path = Path(path)
+    if path.exists() and not path.is_dir():
+        raise InputError("%s %s: exists and is not a folder" % (flag, path))
+    probe = path
+    while not probe.exists() and probe != probe.parent:
+        probe = probe.parent
+    if not probe.is_dir():
+        raise InputError("%s %s: %s is a file, so no folder can be made there" % (flag, path, probe))
+    if not os.access(probe, os.W_OK | os.X_OK):
+        raise InputError("%s %s: %s is not writable" % (flag, path, probe))
+    return path
+
+
+def net_nodes(args) -> tuple[int, str]:
+    """Nodes of the net the arguments ask for (ground not counted), and how the count is made.
+
+    htree: (4^L - 1) / 3 H shapes of 6 bars, each bar of S segments: 1 + 2 S (4^L - 1), exact.
+    branch: W wires and K stubs of S segments: 1 + (W + K) S; W is drawn by the seed, W >= K, and
+        W = 2 K is used (a random recursive tree has about half its points as leaves; seeds 1, 2, 3 at
+        K = 100, 1000, 5000 and S = 2 gave 1 + (2.97 .. 3.05) K S nodes).
+    mesh: N^2 grid nodes and 4 sink pins; with --rlc one more node in each of the 2 N (N - 1) + 4 wires.
+    """
+    if args.kind == "htree":
+        if args.levels > HTREE_LEVELS_COUNTED:     # 4^L is not worked out for a huge L: its floor is enough
+            return (1 + 2 * args.seg * (4 ** HTREE_LEVELS_COUNTED - 1),
+                    "at least, for --levels %d > %d" % (args.levels, HTREE_LEVELS_COUNTED))
+        return 1 + 2 * args.seg * (4 ** args.levels - 1), "exact for --levels %d --seg %d" % (args.levels,
+                                                                                               args.seg)
+    if args.kind == "branch":
+        return 1 + 3 * args.count * args.seg, "expected for --count %d --seg %d" % (args.count, args.seg)
+    n = args.n
+    nodes = n * n + 4 + ((2 * n * (n - 1) + 4) if args.rlc else 0)
+    return nodes, "exact for --n %d%s" % (n, " --rlc" if args.rlc else "")
 
 
 def signoff_corners(path: Path = LIMITS) -> dict[str, tuple[str, float, float]]:
     """The specification's corners: name -> (process, vdd, temp), from the locked limits file."""
     if not path.is_file():
         raise KitError("locked limits file missing: %s" % path)
-    with open(path, "rb") as fh:
-        data = tomllib.load(fh)
-    return {c["name"]: (c["process"], float(c["vdd"]), float(c["temp"])) for c in data.get("corner", [])}
+    try:
+        with open(path, "rb") as fh:
+            data = tomllib.load(fh)
+        return {c["name"]: (c["process"], float(c["vdd"]), float(c["temp"])) for c in data.get("corner", [])}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as exc:
+        raise KitError("%s: corners not read: %s %s" % (path, type(exc).__name__, exc)) from None
 
 
 def resolve_corner(kit, corner: str, temp: float | None, vdd: float | None):
-    """`--corner ss_hot` names a sign-off corner; `--corner SS --temp 125` names process and temperature."""
+    """`--corner ss_hot` names a sign-off corner; `--corner SS --temp 125` names process and temperature.
+
+    A sign-off corner fixes its temperature and supply: with --temp or --vdd it is refused, unless its name
+    is also a process (`ss`), which then takes them.
+    """
     named = signoff_corners()
+    is_process = corner.upper() in PROCESSES
     if corner in named and temp is None and vdd is None:
         proc, cvdd, ctemp = named[corner]
         return kit.corner(proc, ctemp, cvdd, named=named)
-    if corner.upper() not in ("TT", "SS", "FF"):
-        raise KitError("unknown corner %r; sign-off corners: %s; or a process TT, SS, FF with --temp"
-                       % (corner, ", ".join(named)))
+    if corner in named and not is_process:
+        proc, cvdd, ctemp = named[corner]
+        given = " and ".join(f for f, v in (("--temp", temp), ("--vdd", vdd)) if v is not None)
+        raise KitError("--corner %s is a sign-off corner and fixes its temperature and supply (%s, %g C, %g V); "
+                       "drop %s, or name a process (%s) with --temp and --vdd"
+                       % (corner, proc.upper(), ctemp, cvdd, given, ", ".join(PROCESSES)))
+    if not is_process:
+        raise KitError("unknown corner %r; sign-off corners: %s; or a process %s with --temp"
+                       % (corner, ", ".join(named), ", ".join(PROCESSES)))
     if temp is None:
         temp = kit.liberty_header(corner.upper()).number("nom_temperature")
     return kit.corner(corner.upper(), temp, vdd, named=named)
 
 
+def _command(args) -> str:
+    return "wirereduce " + " ".join(shlex.quote(a) for a in args.argv)
+
+
+# subcommands -------------------------------------------------------------------------------------------
 def cmd_char(args) -> int:
     from .char.characterise import characterise, load_cells
     kit = get_kit(args.kit)
     corner = resolve_corner(kit, args.corner, args.temp, args.vdd)
-    cells = args.cells or list(load_cells()["cell"])
+    table = load_cells()["cell"]
+    cells = args.cells or list(table)
+    twice = sorted({c for c in cells if cells.count(c) > 1})
+    if twice:
+        raise InputError("--cells names %s more than once" % ", ".join(twice))
     for cell in cells:
         kit.find_cell(cell)
+        if cell not in table:
+            raise InputError("--cells %s: the kit has it, but char/cells.toml has no entry for it (entries: %s)"
+                             % (cell, ", ".join(table)))
+    out_dir = check_output_dir(args.out, "--out")
+    build = check_output_dir(args.build, "--build")
     line = "corner %s: %s, %.3g V, %.4g C" % (corner.name, corner.process, corner.vdd, corner.temp)
     if corner.extrapolated:
-        line += "  model extrapolation (outside -40..125 C)"
+        line += "  " + corner.flag
     print(line, flush=True)
     if args.plan:
         return 0
-    command = "wirereduce " + " ".join(shlex.quote(a) for a in sys.argv[1:])
     t0 = time.perf_counter()
-    outcomes = characterise(cells, corner, Path(args.out), Path(args.build), args.jobs, command, kit_name=args.kit)
+    outcomes = characterise(cells, corner, out_dir, build, args.jobs, _command(args), kit_name=args.kit)
     bad = 0
     for oc in outcomes:
         if oc.path:
@@ -70,33 +209,70 @@ def cmd_char(args) -> int:
 
 
 def cmd_net(args) -> int:
-    from .nets.case import DRIVER, SINKS, write_case
+    from .char.characterise import load_cells
+    from .nets import case as case_mod
+    from .nets.case import DRIVER, SINKS
+    case_error = getattr(case_mod, "CaseError", None) or ()
+    # step 2: every input before the net is generated
+    if not _NET_NAME.match(args.name) or "__" in args.name:
+        raise InputError("--name %r: a net name is letters, digits and '_' (no '__'), not beginning with a digit"
+                         % args.name)
+    if args.kind == "mesh" and (args.n < 3 or args.n % 2 == 0):
+        raise InputError("--n %d: the mesh needs an odd count of nodes per side, at least 3 (its driver sits at "
+                         "the centre node)" % args.n)
+    nodes, how = net_nodes(args)
+    if nodes > MAX_NODES:
+        shown = format(nodes, ",") if nodes < 10 ** 15 else "about 10^%d" % int(math.log10(nodes))
+        raise InputError("net too large: %s nodes (%s), above the bound of %s nodes"
+                         % (shown, how, format(MAX_NODES, ",")))
     kit = get_kit(args.kit)
     sinks = args.sinks or SINKS
-    for cell in [DRIVER] + sinks:
+    table = load_cells()["cell"]
+    for flag, cell, pin in [("driver", DRIVER, "GCLK")] + [("--sinks", c, "CLK") for c in sinks]:
         kit.find_cell(cell)
+        if cell not in table or pin not in table[cell].get("pins", {}):
+            raise InputError("%s %s: char/cells.toml has no pin %s of it (net.v names it)" % (flag, cell, pin))
+    out = check_output_dir(args.out, "--out")
+    caps_by_cell = {}
+    if not args.no_elmore:
+        from .libread import library_path, pin_capacitance
+        from .libread import LibertyReadError
+        try:
+            for cell in dict.fromkeys(sinks):
+                caps_by_cell[cell] = pin_capacitance(library_path(args.corner, cell), cell, "CLK")["rise"]
+        except LibertyReadError as exc:
+            raise InputError("--corner %s: %s" % (args.corner, exc)) from None
+
     t0 = time.perf_counter()
-    if args.kind == "htree":
-        from .nets.htree import htree
-        r, c = kit.wire_rc("clock")
-        net = htree(args.name, args.levels, args.seg, args.span, r, c, DRIVER, sinks)
-        net.meta.update(layer="clock wire (set_wire_rc -clock)", r_kohm_per_um=r, c_ff_per_um=c)
-    elif args.kind == "branch":
-        from .nets.branch import branch
-        r, c = kit.wire_rc("clock")
-        net = branch(args.name, args.seed, args.count, args.seg, r, c, DRIVER, sinks)
-        net.meta.update(layer="clock wire (set_wire_rc -clock)", r_kohm_per_um=r, c_ff_per_um=c)
-    else:
-        from .nets.mesh import bar_inductance_nh_per_um, mesh
-        r, c = kit.wire_rc(args.layer)
-        w, t = kit.layer_width_um(args.layer), kit.layer_thickness_um(args.layer)
-        l_um = bar_inductance_nh_per_um(args.pitch, w, t) if args.rlc else 0.0
-        net = mesh(args.name, args.n, args.pitch, r, c, l_um, DRIVER, sinks)
-        net.meta.update(layer=args.layer, r_kohm_per_um=r, c_ff_per_um=c, l_nh_per_um=l_um, width_um=w,
-                        thickness_um=t)
+    try:
+        if args.kind == "htree":
+            from .nets.htree import htree
+            r, c = kit.wire_rc("clock")
+            net = htree(args.name, args.levels, args.seg, args.span, r, c, DRIVER, sinks)
+            net.meta.update(layer="clock wire (set_wire_rc -clock)", r_kohm_per_um=r, c_ff_per_um=c)
+        elif args.kind == "branch":
+            from .nets.branch import branch
+            r, c = kit.wire_rc("clock")
+            net = branch(args.name, args.seed, args.count, args.seg, r, c, DRIVER, sinks)
+            net.meta.update(layer="clock wire (set_wire_rc -clock)", r_kohm_per_um=r, c_ff_per_um=c)
+        else:
+            from .nets.mesh import bar_inductance_nh_per_um, mesh
+            try:
+                r, c = kit.wire_rc(args.layer)
+                w, t = kit.layer_width_um(args.layer), kit.layer_thickness_um(args.layer)
+            except KitError as exc:
+                raise InputError("--layer %s: %s" % (args.layer, exc)) from None
+            l_um = bar_inductance_nh_per_um(args.pitch, w, t) if args.rlc else 0.0
+            net = mesh(args.name, args.n, args.pitch, r, c, l_um, DRIVER, sinks)
+            net.meta.update(layer=args.layer, r_kohm_per_um=r, c_ff_per_um=c, l_nh_per_um=l_um, width_um=w,
+                            thickness_um=t)
+    except ValueError as exc:
+        raise InputError("net --kind %s: %s" % (args.kind, exc)) from None
     t_gen = time.perf_counter() - t0
-    command = "wirereduce " + " ".join(shlex.quote(a) for a in sys.argv[1:])
-    paths = write_case(net, Path(args.out), command)
+    try:
+        paths = case_mod.write_case(net, out, _command(args), replace=args.replace)
+    except case_error as exc:
+        raise InputError("--out %s: %s" % (out, exc)) from None
     print("net %s (%s): %d sinks, %d R, %d C, %d L, %.4g fF; generated in %.3f s, written in %.3f s"
           % (net.name, args.kind, len(net.sinks), len(net.by_kind("R")), len(net.by_kind("C")),
              len(net.by_kind("L")), net.total_cap_ff(), t_gen, time.perf_counter() - t0 - t_gen))
@@ -108,57 +284,91 @@ def cmd_net(args) -> int:
     print("stamped in %.3f s: %d states, %d ports, %d nonzeros in G_xx and C_xx"
           % (time.perf_counter() - t1, pen.size, len(pen.ports), pen.Gxx.nnz + pen.Cxx.nnz))
     if not args.no_elmore:
-        from .libread import library_path, pin_capacitance
         from .reduce.elmore import elmore
-        caps = {s.node: pin_capacitance(library_path(args.corner, s.cell), s.cell, s.pin)["rise"]
-                for s in net.sinks}
-        res = elmore(net, caps)
+        res = elmore(net, {s.node: caps_by_cell[s.cell] for s in net.sinks})
         pin, worst = res.worst()
         print("largest Elmore delay (rise pin capacitances at %s, cload 0): %.3f ps at %s" % (args.corner, worst, pin))
     return 0
 
 
-def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="wirereduce", description=__doc__)
+def parser() -> argparse.ArgumentParser:
+    ap = _Parser(prog="wirereduce", description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="command", required=True)
     ch = sub.add_parser("char", help="characterise cells at a corner and write their Liberty")
-    ch.add_argument("--cells", nargs="*", help="cells of char/cells.toml (default: all)")
+    ch.add_argument("--cells", nargs="+", help="cells of char/cells.toml (without --cells: all)")
     ch.add_argument("--corner", default="ss_hot", help="a sign-off corner (ss, ss_hot) or a process (TT, SS, FF)")
-    ch.add_argument("--temp", type=float, help="temperature in C (with a process)")
-    ch.add_argument("--vdd", type=float, help="supply in V (default: the kit Liberty's nom_voltage)")
+    ch.add_argument("--temp", type=_finite, help="temperature in C (with a process)")
+    ch.add_argument("--vdd", type=_positive, help="supply in V (without it: the kit Liberty's nom_voltage)")
     ch.add_argument("--kit", default="asap7")
     ch.add_argument("--out", default="lib", help="Liberty folder; writes OUT/CORNER/CELL.lib")
     ch.add_argument("--build", default="build", help="cache, imported netlists and run folders")
-    ch.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ch.add_argument("--jobs", type=_at_least(1), default=os.cpu_count() or 1)
     ch.add_argument("--plan", action="store_true", help="print the resolved corner and stop")
     nt = sub.add_parser("net", help="generate a clock net: net.sp, net.spef, net.json, net.v")
     nt.add_argument("--kind", choices=("htree", "branch", "mesh"), required=True)
     nt.add_argument("--out", required=True)
+    nt.add_argument("--replace", action="store_true", help="replace the case of another net in --out")
     nt.add_argument("--name", default="clk")
-    nt.add_argument("--levels", type=int, default=1, help="htree: H stages (4^L sinks)")
-    nt.add_argument("--seg", type=int, default=4, help="pi-segments per straight wire")
-    nt.add_argument("--span", type=float, default=100.0, help="htree: side of the square, um")
-    nt.add_argument("--seed", type=int, default=1, help="branch: the generator's seed")
-    nt.add_argument("--count", type=int, default=8, help="branch: sinks")
-    nt.add_argument("--n", type=int, default=5, help="mesh: nodes per side (odd)")
-    nt.add_argument("--pitch", type=float, default=20.0, help="mesh: grid pitch, um")
+    nt.add_argument("--levels", type=_at_least(1), default=1, help="htree: H stages (4^L sinks)")
+    nt.add_argument("--seg", type=_at_least(1), default=4, help="pi-segments per straight wire")
+    nt.add_argument("--span", type=_positive, default=100.0, help="htree: side of the square, um")
+    nt.add_argument("--seed", type=_at_least(0), default=1, help="branch: the generator's seed")
+    nt.add_argument("--count", type=_at_least(1), default=8, help="branch: sinks")
+    nt.add_argument("--n", type=_at_least(1), default=5, help="mesh: nodes per side (odd, at least 3)")
+    nt.add_argument("--pitch", type=_positive, default=20.0, help="mesh: grid pitch, um")
     nt.add_argument("--layer", default="M2", help="mesh: routing layer (its RC, width and thickness)")
     nt.add_argument("--rlc", action="store_true", help="mesh: series L from the bar's partial inductance")
-    nt.add_argument("--sinks", nargs="*", help="sink cells, round-robin (default: the five sinks)")
+    nt.add_argument("--sinks", nargs="+", help="sink cells, round-robin (without --sinks: the five sinks)")
     nt.add_argument("--kit", default="asap7")
     nt.add_argument("--corner", default="ss_hot", help="corner of the Liberty whose pin capacitances load Elmore")
     nt.add_argument("--no-elmore", action="store_true", help="skip the Elmore print (a large study net)")
     for name in PLANNED:
         sub.add_parser(name, help="planned (architecture section 12)")
-    args = ap.parse_args(argv)
-    if args.command in PLANNED:
-        print("wirereduce %s: not built yet (architecture section 12); see signoff/pending" % args.command,
-              file=sys.stderr)
-        return 2
+    return ap
+
+
+def _input_errors() -> tuple[type, ...]:
+    from .circuit import CircuitError
+    from .libread import LibertyReadError
+    from .sim.cache import CacheError
+    from .spef import SpefError
+    from .spice import SpiceError
+    return (InputError, KitError, CircuitError, SpefError, SpiceError, LibertyReadError, CacheError)
+
+
+def _one_line(text) -> str:
+    return " ".join(str(text).split())
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    from .sim.pool import Interrupted
+    errors = _input_errors()
     try:
-        return cmd_net(args) if args.command == "net" else cmd_char(args)
-    except KitError as exc:
-        print("wirereduce: %s" % exc, file=sys.stderr)
+        args = parser().parse_args(argv)
+        args.argv = argv
+        if args.command in PLANNED:
+            print("wirereduce: %s: not built yet (architecture section 12); see signoff/pending" % args.command,
+                  file=sys.stderr)
+            return 2
+        return {"net": cmd_net, "char": cmd_char}[args.command](args)
+    except Interrupted as exc:
+        try:
+            name = signal.Signals(exc.signum).name
+        except ValueError:
+            name = "signal %d" % exc.signum
+        print("wirereduce: stopped by %s: %s" % (name, _one_line(exc.summary)), file=sys.stderr)
+        return 128 + int(exc.signum)
+    except KeyboardInterrupt:
+        print("wirereduce: stopped by SIGINT", file=sys.stderr)
+        return 128 + int(signal.SIGINT)
+    except errors as exc:
+        print("wirereduce: %s" % _one_line(exc), file=sys.stderr)
+        return 2
+    except OSError as exc:
+        if exc.filename is None:        # not an error on a path: an internal error, with its traceback
+            raise
+        print("wirereduce: %s: %s" % (exc.filename, _one_line(exc.strerror or exc)), file=sys.stderr)
         return 2
 
 

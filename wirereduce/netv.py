@@ -9,6 +9,8 @@ Algorithm:
    the same name (D, SE, SI, RESETN, SETN as the cell has them).
 4. Output pins other than the driver pin are left unconnected: `.QN()`.
 5. Module inputs are the input pins' names in order of first use; the module has no output.
+6. verilog_text builds the module; write_verilog puts the whole text in place at once
+   (fileio.write_atomic), so no part of a module is left if a run stops.
 Names are Verilog simple identifiers; a net, port or instance name used twice is an error.
 """
 from __future__ import annotations
@@ -18,6 +20,7 @@ from pathlib import Path
 
 from wirereduce.char.characterise import CELLS_TOML, load_cells
 from wirereduce.circuit import Net
+from wirereduce.fileio import write_atomic
 
 _IDENT = re.compile(r"^[A-Za-z_][A-Za-z0-9_$]*$")
 
@@ -27,6 +30,12 @@ class VerilogError(ValueError):
 
 
 def write_verilog(net: Net, path, top: str = "top", cells_toml: Path = CELLS_TOML) -> None:
+    """Steps 1-6: the module of `net` at `path`, whole or not at all."""
+    write_atomic(path, verilog_text(net, top, cells_toml))
+
+
+def verilog_text(net: Net, top: str = "top", cells_toml: Path = CELLS_TOML) -> str:
+    """Steps 1-5: the module of `net` as text; every check runs before it is returned."""
     cells = load_cells(cells_toml)["cell"]
 
     def pins_of(cell: str) -> dict[str, str]:
@@ -40,7 +49,7 @@ def write_verilog(net: Net, path, top: str = "top", cells_toml: Path = CELLS_TOM
     for name in [top, net.name] + [i[0] for i in instances]:
         if not _IDENT.match(name):
             raise VerilogError("%r is no Verilog identifier" % name)
-    seen = [top, net.name]
+    seen = {top, net.name}         # a set: one lookup a sink, not a scan of all names before it
     ports: list[str] = []
     body: list[str] = []
     for inst, cell, net_pin, direction in instances:
@@ -49,7 +58,7 @@ def write_verilog(net: Net, path, top: str = "top", cells_toml: Path = CELLS_TOM
             raise VerilogError("%s (%s): pin %s is no %s of the cell" % (inst, cell, net_pin, direction))
         if inst in seen:
             raise VerilogError("name %s is used twice (instance, net or module)" % inst)
-        seen.append(inst)
+        seen.add(inst)
         conns = []
         for pin, d in pins.items():
             if pin == net_pin:
@@ -69,4 +78,4 @@ def write_verilog(net: Net, path, top: str = "top", cells_toml: Path = CELLS_TOM
              "module %s (%s);" % (top, ", ".join(ports))]
     lines += ["  input %s;" % p for p in ports]
     lines += ["  wire %s;" % net.name, ""] + body + ["endmodule", ""]
-    Path(path).write_text("\n".join(lines))
+    return "\n".join(lines)

@@ -7,7 +7,7 @@ escapes are written). SPEF numbers a resistor, capacitor and inductor by an inde
 element R12 is written as *RES entry 12 and read back as R12, so an element name must be its kind letter
 and a positive integer.
 
-Writing (write_spef):
+Writing (spef_text builds the text, write_spef writes it):
 1. Refuse what SPEF cannot hold: a K element (no mutual inductance in SPEF), a C between two nodes of the
    net (only grounded caps are written), an R or L to ground; and names outside the forms above.
 2. Header: *SPEF .. *L_UNIT; units are 1 PS, 1 FF, 1 KOHM, 1 UH (core values, L moved from nH to uH by
@@ -16,16 +16,25 @@ Writing (write_spef):
    driver (O) and each sink (I) with *C x y where coordinates are known and *D CELL, then *N NODE *C x y
    for other nodes with coordinates (um, as in the net); *CAP, *RES, *INDUC, each only when the net has
    such elements; *END.
+4. write_spef puts the whole text in place at once (fileio.write_atomic): no part of a SPEF is left if a
+   run stops.
 
 Reading (read_spef):
-1. Strip // comments; read the header; each unit through units.spef_unit (C_UNIT PF|FF, R_UNIT
-   OHM|KOHM, L_UNIT HENRY|MH|UH, T_UNIT NS|PS).
+1. Decode the file as UTF-8 (a byte that is not is an error naming the file and line); strip // comments;
+   read the header; each unit through units.spef_unit (C_UNIT PF|FF, R_UNIT OHM|KOHM, L_UNIT
+   HENRY|MH|UH, T_UNIT NS|PS).
 2. Read one *D_NET: *CONN gives the ports (the one O pin is the driver, I pins are sinks in file order),
    their cells (*D) and coordinates (*C, and *N lines).
 3. Read *CAP (ID NODE VALUE), *RES and *INDUC (ID NODE NODE VALUE) entries into Elements in core units
    (units.spef_to_core); every node must be a *CONN pin or NET:N of this net.
-4. Any fault (missing *END, an undeclared node, R not positive, a value that is no number, an unknown
-   unit, a line of no known form) raises SpefError naming the file and line.
+4. The *D_NET total capacitance must equal the sum of the *CAP entries (math.fsum) within 1 % of the
+   larger of the two; when the entries sum to zero, within 1e-9 fF.
+5. Every node must reach a port or ground through R, L or C elements (union-find over the elements; a C
+   entry joins its node to ground); a node that reaches neither (an island of R and L with no C, or an *N
+   node on no element) is an error naming the node.
+6. Any fault (missing *END, an undeclared node, R not positive, a value that is no number, an unknown
+   unit, a line of no known form, a total that differs, a floating node) raises SpefError naming the file
+   and line.
 Elements come back grouped by section: C, then R, then L, each in file order.
 """
 from __future__ import annotations
@@ -37,6 +46,7 @@ from importlib.metadata import version
 from pathlib import Path
 
 from wirereduce.circuit import GROUND, CircuitError, Element, Net, Sink
+from wirereduce.fileio import write_atomic
 from wirereduce.units import UnitError, core_to_spef, spef_to_core, spef_unit
 
 _IDENT = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -44,6 +54,8 @@ _ELEMENT_NAME = re.compile(r"^([RCL])([1-9][0-9]*)$")
 _SECTION_KIND = {"*CAP": "C", "*RES": "R", "*INDUC": "L"}
 _KIND_SECTION = {v: k for k, v in _SECTION_KIND.items()}
 _WRITE_UNITS = {"T": ("1", "PS"), "C": ("1", "FF"), "R": ("1", "KOHM"), "L": ("1", "UH")}
+TOTAL_CAP_REL = 0.01        # reading step 4: *D_NET total against the sum of *CAP, relative to the larger
+TOTAL_CAP_ZERO_FF = 1e-9    # reading step 4: absolute limit (fF) when the *CAP entries sum to zero
 
 
 class SpefError(ValueError):
@@ -51,6 +63,12 @@ class SpefError(ValueError):
 
 
 def write_spef(net: Net, path, design: str = "top", date: str | None = None) -> None:
+    """Writing steps 1-4: the SPEF of `net` at `path`, whole or not at all."""
+    write_atomic(path, spef_text(net, design, date))
+
+
+def spef_text(net: Net, design: str = "top", date: str | None = None) -> str:
+    """Writing steps 1-3: the SPEF of `net` as text; every check runs before a line is built."""
     net.check()
     _check_writable(net, design)
     unit = {k: spef_unit(k, *v) for k, v in _WRITE_UNITS.items()}
@@ -95,7 +113,7 @@ def write_spef(net: Net, path, design: str = "top", date: str | None = None) -> 
             nodes = e.a if kind == "C" else "%s %s" % (e.a, e.b)
             lines.append("%s %s %s" % (index, nodes, core_to_spef(e.value, unit[kind])))
     lines += ["", "*END", ""]
-    Path(path).write_text("\n".join(lines))
+    return "\n".join(lines)
 
 
 def _check_writable(net: Net, design: str) -> None:
@@ -160,8 +178,20 @@ class _Reader:
     def fail(self, no: int, msg: str):
         raise SpefError("%s:%d: %s" % (self.path, no, msg))
 
+    def text(self) -> str:
+        """Reading step 1: the file's text; a byte that is not UTF-8, or an unreadable file, names the file."""
+        try:
+            data = self.path.read_bytes()
+        except OSError as err:
+            raise SpefError("%s: cannot be read: %s" % (self.path, err.strerror or err)) from None
+        try:
+            return data.decode("utf-8")
+        except UnicodeDecodeError as err:
+            self.fail(data.count(b"\n", 0, err.start) + 1,
+                      "not UTF-8 text: byte 0x%02x at offset %d" % (data[err.start], err.start))
+
     def read(self) -> Net:
-        raw_lines = self.path.read_text().splitlines()
+        raw_lines = self.text().splitlines()
         lines = []
         for no, raw in enumerate(raw_lines, 1):
             text = raw.split("//", 1)[0].strip()
@@ -218,12 +248,13 @@ class _Reader:
         if len(words) != 3:
             self.fail(no, "*D_NET takes a net name and its total capacitance")
         name = words[1]
-        self.value(no, words[2], "C")
+        total_ff = self.value(no, words[2], "C")
         driver = driver_cell = None
         sinks: list[Sink] = []
         coords: dict = {}
         elements: list[Element] = []
         declared: set[str] = set()
+        node_lines: dict[str, int] = {}         # node other than a pin -> line of its first use
         section = None
         ended = False
         for no, words in lines[1:]:
@@ -260,12 +291,17 @@ class _Reader:
                     if not _is_internal(node, name):
                         self.fail(no, "*N %s is not an internal node %s%sN" % (words[1], name, self.delimiter))
                     coords[node] = self.xy(no, words[3:5])
+                    node_lines.setdefault(node, no)
                 else:
                     self.fail(no, "%s is not read in *CONN (only *I and *N)" % key)
             elif section in _SECTION_KIND:
                 if key.startswith("*"):
                     self.fail(no, "%s is not read in %s" % (key, section))
-                elements.append(self.element(no, words, section, name, declared))
+                e = self.element(no, words, section, name, declared)
+                elements.append(e)
+                for node in (e.a, e.b):
+                    if node not in declared and node != GROUND:
+                        node_lines.setdefault(node, no)
             else:
                 self.fail(no, "%s is outside any section of *D_NET %s" % (key, name))
         if not ended:
@@ -278,7 +314,51 @@ class _Reader:
             net.check()
         except CircuitError as err:
             self.fail(lines[0][0], str(err))
+        self.check_total(lines[0][0], name, lines[0][1][2], total_ff, net)
+        self.check_floating(net, node_lines)
         return net
+
+    def check_total(self, no: int, name: str, total_text: str, total_ff: float, net: Net) -> None:
+        """Reading step 4: the *D_NET total against math.fsum of the *CAP entries (fF)."""
+        sum_ff = math.fsum(e.value for e in net.by_kind("C"))
+        diff = abs(total_ff - sum_ff)
+        if sum_ff == 0:
+            if diff > TOTAL_CAP_ZERO_FF:
+                self.fail(no, "*D_NET %s total capacitance %s (%r fF) but its *CAP entries sum to 0 fF "
+                              "(limit %g fF)" % (name, total_text, total_ff, TOTAL_CAP_ZERO_FF))
+            return
+        larger = max(abs(total_ff), abs(sum_ff))
+        if diff > TOTAL_CAP_REL * larger:
+            self.fail(no, "*D_NET %s total capacitance %s (%r fF) differs from the sum of its *CAP entries "
+                          "%r fF by %.4g %% of the larger (limit %g %%)"
+                      % (name, total_text, total_ff, sum_ff, 100 * diff / larger, 100 * TOTAL_CAP_REL))
+
+    def check_floating(self, net: Net, node_lines: dict[str, int]) -> None:
+        """Reading step 5: every node reaches a port or ground through R, L or C (union-find)."""
+        parent: dict[str, str] = {}
+
+        def root(n: str) -> str:
+            parent.setdefault(n, n)
+            while parent[n] != n:
+                parent[n] = parent[parent[n]]
+                n = parent[n]
+            return n
+
+        for e in net.elements:
+            ra, rb = root(e.a), root(e.b)
+            if ra != rb:
+                parent[ra] = rb
+        anchored = {root(n) for n in net.ports + [GROUND]}
+        floating = [n for n in node_lines if root(n) not in anchored]
+        if floating:
+            first, others = floating[0], floating[1:]        # node_lines is in file order
+            more = ""
+            if others:
+                more = " (and %d other node%s of no such path: %s%s)" % (
+                    len(others), "s" if len(others) > 1 else "", " ".join(others[:5]),
+                    " ..." if len(others) > 5 else "")
+            self.fail(node_lines[first], "node %s reaches neither a port nor ground through R, L or C "
+                                         "elements%s" % (first, more))
 
     def conn(self, no: int, words: list[str]):
         if len(words) < 3:

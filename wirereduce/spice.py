@@ -21,15 +21,17 @@ letters, digits, '_' and ':' and maps back to itself (so no '__', and no '_' jus
 folds case, so two names that differ in case only are refused too. Values are SI, each the core value's
 shortest repr with the decimal point moved (units.spice_si), so a value read back is the same float.
 
-Writing (write_spice):
+Writing (spice_text builds the text, write_spice writes it):
 1. Check the net (Net.check), every name (element names begin with their kind letter, as SPICE reads the
    kind from it) and every node name against the mapping above.
 2. Write the comment header: generator, net, mapping, driver, sinks, coordinates.
 3. Write `.subckt` with the ports (driver pin, then sink pins in order), one line an element, `.ends`.
+4. write_spice puts the whole text in place at once (fileio.write_atomic): no part of a deck is left if a
+   run stops.
 
 Reading (read_spice):
-1. Join `+` continuation lines; read the header comment lines of the fixed forms above; skip any other
-   comment.
+1. Decode the file as UTF-8 (a byte that is not is an error naming the file and line); join `+`
+   continuation lines; read the header comment lines of the fixed forms above; skip any other comment.
 2. Read one `.subckt`; its ports must be the driver and sink nodes of the header, in order.
 3. Read each element line to an Element in core units (units.spice_to_core); a line that is no R, C, L or
    K element, or a second subcircuit, is an error naming the file and line.
@@ -40,6 +42,7 @@ import re
 from pathlib import Path
 
 from wirereduce.circuit import GROUND, CircuitError, Element, Net, Sink
+from wirereduce.fileio import write_atomic
 from wirereduce.units import UnitError, spice_si, spice_to_core
 
 _NAME = re.compile(r"^[A-Za-z0-9_:]+$")
@@ -66,6 +69,12 @@ def core_node(name: str) -> str:
 
 
 def write_spice(net: Net, path) -> None:
+    """Steps 1-4: the deck of `net` at `path`, whole or not at all."""
+    write_atomic(path, spice_text(net))
+
+
+def spice_text(net: Net) -> str:
+    """Steps 1-3: the deck of `net` as text; every check runs before a line is built."""
     net.check()
     if not _SUBCKT_NAME.match(net.name) or "__" in net.name:
         raise SpiceError("net name %r is no SPICE subcircuit name" % net.name)
@@ -108,7 +117,20 @@ def write_spice(net: Net, path) -> None:
         else:
             lines.append("%s %s %s %s" % (e.name, spice_node(e.a), spice_node(e.b), spice_si(e.value, e.kind)))
     lines.append(".ends %s" % net.name)
-    Path(path).write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
+
+
+def _read_utf8(path: Path) -> str:
+    """The file's text; a byte sequence that is not UTF-8, or a file that cannot be read, names the file."""
+    try:
+        data = path.read_bytes()
+    except OSError as err:
+        raise SpiceError("%s: cannot be read: %s" % (path, err.strerror or err)) from None
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as err:
+        raise SpiceError("%s:%d: not UTF-8 text: byte 0x%02x at offset %d"
+                         % (path, data.count(b"\n", 0, err.start) + 1, data[err.start], err.start)) from None
 
 
 def read_spice(path) -> Net:
@@ -116,7 +138,7 @@ def read_spice(path) -> Net:
     if not path.is_file():
         raise SpiceError("%s: no such file" % path)
     lines: list[tuple[int, str]] = []
-    for no, raw in enumerate(path.read_text().splitlines(), 1):
+    for no, raw in enumerate(_read_utf8(path).splitlines(), 1):
         text = raw.strip()
         if text.startswith("+") and lines and not lines[-1][1].startswith("*"):
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])

@@ -206,9 +206,11 @@ def point(arc: ArcSpec, state: SideState, slew_ps: float, load_ff: float, vdd: f
             "thresholds": th.__dict__}
     params = {"ramp_rise": spice_ps(ramp_rise), "ramp_fall": spice_ps(ramp_fall), "cload": spice_ff(load_ff)}
     params.update({"t%d" % k: spice_ps(starts[k]) for k in range(1, len(starts))})
+    # the figures measure_arc returns; a cached entry lacking one is recomputed (sim/cache.py)
+    fields = tuple("%s_%s" % (mk["edge"], kind) for mk in marks for kind in ("delay", "slew"))
     # run a little past the last phase so the last settle check lies inside the run
     return Point(params=params, tran=(spice_ps(step), spice_ps(t_stop + 5.0), spice_ps(step)),
-                 vectors=[], spec=spec)
+                 vectors=[], spec=spec, fields=fields)
 
 
 def measure_arc(vecs: dict, spec: dict) -> dict:

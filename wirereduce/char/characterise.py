@@ -1,7 +1,8 @@
 """Characterise cells at a corner and write their Liberty (W1; architecture section 7.3).
 
 Algorithm:
-1. Read `char/cells.toml`; import each cell's netlist from the kit into `build/kit/asap7/`.
+1. Read `char/cells.toml`; make sure the cache folder takes entries; import each cell's netlist from the kit
+   into `build/kit/asap7/`.
 2. Resolve the corner and read the kit Liberty header's thresholds and units (section 3.2).
 3. Build deck jobs: every arc in every side state over the index (arcs.py), every input pin in every
    combination of the other inputs (pincap.py); cache keys on the expanded decks (sim/cache.py).
@@ -94,6 +95,7 @@ def plan(cell_names: list[str], corner, build: Path, kit_name: str = "asap7") ->
     th = thresholds(header)
     models, osdi = kit.model_path(corner.process), kit.osdi_path()
     cache = cache_mod.Cache(build / "cache")
+    cache.check_writable()  # an unwritable cache fails here, before any run
     from ..sim.ngspice import find_library  # noqa: F401  (fails early if libngspice is absent)
     version = ngspice_version()
     corner_key = {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
@@ -137,7 +139,7 @@ def characterise(cell_names: list[str], corner, out_dir: Path, build: Path, work
     n = sum(len(j.points) for j in jobs)
     print("char %s at %s (%s, %.3g V, %.4g C%s): %d runs in %d decks"
           % (" ".join(cell_names), corner.name, corner.process, corner.vdd, corner.temp,
-             ", model extrapolation" if corner.extrapolated else "", n, len(jobs)), file=out, flush=True)
+             ", " + corner.flag if corner.extrapolated else "", n, len(jobs)), file=out, flush=True)
     results = run_pool(jobs, workers, build / "runs", cache, label="char %s" % corner.name, out=out)
     print("  cache: %d hits, %d misses" % (cache.hits, cache.misses), file=out)
 

@@ -23,6 +23,7 @@ DECKS = Path(__file__).resolve().parents[1] / "decks"
 SLEW_PS = 20.0
 HALF_PS = 400.0
 T_START_PS = 10.0
+FIELDS = ("rise_capacitance", "fall_capacitance")      # the figures measure_pincap returns
 
 
 def side_combinations(inputs: list[str], pin: str) -> list[dict]:
@@ -54,7 +55,7 @@ def measure_pincap(vecs: dict, spec: dict) -> dict:
     c_rise, c_fall = coulomb_to_fc(q_rise) / vdd, coulomb_to_fc(q_fall) / vdd
     if not (c_rise > 0 and c_fall > 0):
         raise measure.MeasureError("charge over swing not positive (rise %.4g fF, fall %.4g fF)" % (c_rise, c_fall))
-    return {"rise_capacitance": c_rise, "fall_capacitance": c_fall}
+    return dict(zip(FIELDS, (c_rise, c_fall)))
 
 
 def jobs_for_pin(cell: str, pin: str, inputs: list[str], outputs: list[str], ports: list[str], load_ff: float,
@@ -72,6 +73,6 @@ def jobs_for_pin(cell: str, pin: str, inputs: list[str], outputs: list[str], por
                   "ramp_fall": spice_ps(measure.full_ramp(SLEW_PS, th, False)),
                   "cload": spice_ff(load_ff), "t_rise": spice_ps(t_rise), "t_fall": spice_ps(t_fall)}
         job.points.append(Point(params=params, tran=(spice_ps(1.0), spice_ps(t_stop + 5.0), spice_ps(1.0)),
-                                vectors=[spec["source"]], spec=spec))
+                                vectors=[spec["source"]], spec=spec, fields=FIELDS))
         out.append(job)
     return out

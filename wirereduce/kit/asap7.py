@@ -5,15 +5,19 @@
   MOS instance `M...` to `N...` (ngspice's prefix for OSDI devices) and drops `W=` (the BSIM-CMG card
   takes `nfin`).
 - Models: `$PDK_ROOT/asap7/models/ngspice/7nm_{TT,SS,FF}.pm`; OSDI: `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`.
-- NLDM Liberty headers (units, thresholds, nominal conditions; nothing past the header is read) and cell
+- NLDM Liberty headers (units, thresholds, nominal conditions; nothing past the header is read, so a
+  damaged file is seen only where the damage lies in the header; `.gz` files are read through gzip) and cell
   sizes (LEF `SIZE`) from the flow's platform folder `$FLOW_HOME/platforms/asap7/`.
 Nothing of the kit is copied into the repository; imported netlists go to `build/kit/asap7/`.
 """
 from __future__ import annotations
 
 import difflib
+import gzip
+import math
 import os
 import re
+import zlib
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -23,6 +27,10 @@ VT_SUFFIX = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 PROCESSES = ("TT", "SS", "FF")
 # The temperature range the kit's models are characterised over; outside it a run is flagged.
 TEMP_RANGE_C = (-40.0, 125.0)
+# A supply more than this share below the lowest or above the highest `nom_voltage` of the kit's TT, SS, FF
+# Liberty headers (0.63 .. 0.77 V) is flagged too; VDD_TOL_V absorbs the rounding of 0.9 x 0.63.
+VDD_MARGIN = 0.10
+VDD_TOL_V = 1e-9
 HEADER_LIBERTY = "asap7sc7p5t_SEQ_RVT_{process}_nldm_220123.lib"
 
 
@@ -42,16 +50,24 @@ def _env_dir(var: str) -> Path:
 
 @dataclass(frozen=True)
 class Corner:
-    """A resolved corner: process, supply (V), temperature (C), and the sign-off name when it is one."""
+    """A resolved corner: process, supply (V), temperature (C), and the sign-off name when it is one.
+
+    `reasons` says why a corner lies outside the models' range (its temperature, its supply, or both);
+    `extrapolated` is true when there is one.
+    """
     name: str
     process: str
     vdd: float
     temp: float
     extrapolated: bool = False
+    reasons: tuple[str, ...] = ()
 
     @property
     def flag(self) -> str:
-        return "model extrapolation" if self.extrapolated else ""
+        """`model extrapolation (REASON; REASON)`, or "" inside the models' range."""
+        if not self.extrapolated:
+            return ""
+        return "model extrapolation (%s)" % "; ".join(self.reasons) if self.reasons else "model extrapolation"
 
 
 @dataclass
@@ -209,36 +225,95 @@ class Asap7:
             raise KitError("kit NLDM Liberty missing: %s" % path)
         return read_liberty_header(path)
 
+    def nom_voltages(self) -> dict[str, float]:
+        """`nom_voltage` (V) of the kit Liberty header of each process."""
+        if not hasattr(self, "_nom_voltages"):
+            self._nom_voltages = {p: self.liberty_header(p).number("nom_voltage") for p in PROCESSES}
+        return dict(self._nom_voltages)
+
     def corner(self, process: str, temp: float, vdd: float | None = None,
                named: dict[str, tuple[str, float, float]] | None = None) -> Corner:
         """Resolve process and temperature; vdd defaults to the kit header's `nom_voltage` for the process.
 
         `named` maps sign-off corner names to (process, vdd, temp); a match gives that name.
+        Algorithm:
+        1. Refuse an unknown process, a temperature or supply that is not a finite number, a supply <= 0.
+        2. Flag a temperature outside TEMP_RANGE_C.
+        3. Flag a supply below (1 - VDD_MARGIN) x the lowest or above (1 + VDD_MARGIN) x the highest
+           `nom_voltage` of the kit's TT, SS, FF headers.
         """
-        process = process.upper()
+        process = str(process).upper()
         if process not in PROCESSES:
             raise KitError("unknown process %r; the kit has %s" % (process, ", ".join(PROCESSES)))
         if vdd is None:
             vdd = self.liberty_header(process).number("nom_voltage")
-        temp = float(temp)
+        temp, vdd = _finite("temperature", temp, "C"), _finite("vdd", vdd, "V")
+        if vdd <= 0:
+            raise KitError("vdd %g V is not positive" % vdd)
+        reasons = []
         lo, hi = TEMP_RANGE_C
+        if not lo <= temp <= hi:
+            reasons.append("temperature %g C outside %g..%g C" % (temp, lo, hi))
+        noms = self.nom_voltages()
+        v_lo, v_hi = min(noms.values()) * (1 - VDD_MARGIN), max(noms.values()) * (1 + VDD_MARGIN)
+        if vdd < v_lo - VDD_TOL_V or vdd > v_hi + VDD_TOL_V:
+            reasons.append("vdd %g V outside %.4g..%.4g V, the kit's nom_voltage %g..%g V +-%g %%"
+                           % (vdd, v_lo, v_hi, min(noms.values()), max(noms.values()), 100 * VDD_MARGIN))
         name = ("%s_%gc_%gv" % (process.lower(), temp, vdd)).replace(".", "p").replace("-", "m")
         for cname, (cproc, cvdd, ctemp) in (named or {}).items():
             if cproc.upper() == process and abs(cvdd - vdd) < 1e-9 and abs(ctemp - temp) < 1e-9:
                 name = cname
                 break
-        return Corner(name=name, process=process, vdd=float(vdd), temp=temp, extrapolated=not lo <= temp <= hi)
+        return Corner(name=name, process=process, vdd=vdd, temp=temp, extrapolated=bool(reasons),
+                      reasons=tuple(reasons))
+
+
+def _finite(what: str, value, unit: str) -> float:
+    try:
+        x = float(value)
+    except (TypeError, ValueError):
+        raise KitError("%s %r is not a number" % (what, value)) from None
+    if not math.isfinite(x):
+        raise KitError("%s %r %s is not a finite number" % (what, value, unit))
+    return x
+
+
+def open_text(path: Path):
+    """A Liberty or other text file for reading as UTF-8; a name ending `.gz` is read through gzip."""
+    path = Path(path)
+    if path.name.endswith(".gz"):
+        return gzip.open(path, "rt", encoding="utf-8")
+    return open(path, encoding="utf-8")
+
+
+# what reading a missing, unreadable, damaged gzip or non-UTF-8 file raises
+READ_ERRORS = (OSError, EOFError, zlib.error, UnicodeDecodeError)
+
+
+def _read_error(path: Path, exc: Exception) -> str:
+    if isinstance(exc, UnicodeDecodeError):
+        return "%s: not UTF-8 text (byte 0x%02x)" % (path, exc.object[exc.start])
+    if isinstance(exc, OSError) and exc.strerror:
+        return "%s: cannot be read: %s" % (path, exc.strerror)
+    return "%s: cannot be read: %s" % (path, exc)
 
 
 def read_liberty_header(path: Path) -> LibertyHeader:
-    """Simple attributes and unit attributes of the library group, up to its first template or cell."""
+    """Simple attributes and unit attributes of the library group, up to its first template or cell.
+
+    A name ending `.gz` is read through gzip; a missing, unreadable, damaged or non-UTF-8 file is a KitError
+    naming it (only the part read, up to the end of the header, can show damage).
+    """
     head = LibertyHeader(path=Path(path))
-    with open(path) as fh:
-        text = []
-        for line in fh:
-            if re.match(r"\s*(lu_table_template|power_lut_template|cell\s*\(|operating_conditions)", line):
-                break
-            text.append(line)
+    text = []
+    try:
+        with open_text(path) as fh:
+            for line in fh:
+                if re.match(r"\s*(lu_table_template|power_lut_template|cell\s*\(|operating_conditions)", line):
+                    break
+                text.append(line)
+    except READ_ERRORS as exc:
+        raise KitError(_read_error(path, exc)) from None
     body = re.sub(r"/\*.*?\*/", "", "".join(text), flags=re.S)
     if "library" not in body:
         raise KitError("%s: no library group in the header" % path)

@@ -5,7 +5,9 @@ Algorithm:
    the same net.
 2. Start with the driver pin at the origin. Until K branch points carry no branch: pick an existing node of
    the tree (the driver or a branch point), a Manhattan direction and a length uniform in 5..25 um, and
-   draw a wire there; its end is a new branch point. Then each of the K branch points that carries no
+   draw a wire there; its end is a new branch point. The count of branch points with no branch is kept as
+   the tree grows (a new end adds one; a branch point that gets its first branch takes one away), so each
+   draw costs the same at any size: time linear in K. Then each of the K branch points that carries no
    branch gets a stub of 2..8 um that ends in a sink pin.
 3. Every wire is cut into S pi-segments of the clock wire's per-um R and C (segments.py); sink cells are
    assigned round-robin.
@@ -30,17 +32,21 @@ def branch(name: str, seed: int, sinks: int, seg: int, r_per_um: float, c_per_um
     net.coords[net.driver] = (0.0, 0.0)
     points = [net.driver]
     children = {net.driver: 0}
-    while sum(1 for p in points[1:] if children[p] == 0) < sinks:
+    bare = 0                    # branch points (not the driver) that carry no branch
+    while bare < sinks:
         at = points[int(rng.integers(len(points)))]
         dx, dy = DIRS[int(rng.integers(4))]
         length = float(rng.uniform(5.0, 25.0))
         x, y = net.coords[at]
         end = b.node((x + dx * length, y + dy * length))
         b.wire(at, end, length, seg, r_per_um, c_per_um)
+        if at != net.driver and children[at] == 0:
+            bare -= 1
         children[at] += 1
         children[end] = 0
+        bare += 1
         points.append(end)
-    leaves = [p for p in points if children[p] == 0]
+    leaves = [p for p in points[1:] if children[p] == 0]
     for k, leaf in enumerate(leaves):
         dx, dy = DIRS[int(rng.integers(4))]
         length = float(rng.uniform(2.0, 8.0))

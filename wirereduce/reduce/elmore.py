@@ -6,6 +6,9 @@ Algorithm elmore(net, pin_caps, cload):
    it is driven by a voltage, so every sink pin is an internal node of the pencil (mna.py, eq. (1)).
 2. Moments of the voltage transfer H_j(s) = m0_j + m1_j s + ...: m0 = G_xx^-1 B, m1 = -G_xx^-1 C_xx m0.
 3. T_D,j = -m1_j at each sink pin (positive on an RC net; m0_j = 1 on a net with no DC path to ground).
+   A sink pin with no capacitance (a routed SPEF's 0 on the pin node, pin capacitance + cload = 0) carries
+   no state: mna.py eliminated it, v_e = recover [x; u] at every s (C_er = 0), so its moment is
+   m1_e = recover [m1; 0] (the driver port's own m1 is 0 under a unit voltage).
 4. Driving-point admittance moments y_k of the driver port: y1 = C_pp + G_px m1, y_k = G_px m_k (k >= 2).
 5. The O'Brien-Savarino pi-model from y1, y2, y3: C1 = y2^2 / y3 (far), R = -y3^2 / y2^3, C2 = y1 - C1
    (near), matching Y(s) = s C2 + s C1 / (1 + s R C1) in its first three moments.
@@ -65,11 +68,18 @@ def elmore(net: Net, pin_caps: dict[str, float], cload_ff: float = 0.0) -> Elmor
     pen = stamp(loaded)
     m = pen.moments(4)                                         # step 2
     index = {name: i for i, name in enumerate(pen.states)}
+    eliminated = {name: i for i, name in enumerate(pen.eliminated)}
+    m1_e = None
     delays = {}
     for s in net.sinks:
-        if s.node not in index:
-            raise ElmoreError("%s: sink %s carries no state (no capacitance)" % (net.name, s.node))
-        delays[s.node] = float(-m[1][index[s.node], 0])      # step 3
+        if s.node in index:
+            delays[s.node] = float(-m[1][index[s.node], 0])  # step 3
+        elif s.node in eliminated:
+            if m1_e is None:                                  # step 3, a sink with no state
+                m1_e = pen.recover @ np.concatenate([m[1][:, 0], np.zeros(len(pen.ports))])
+            delays[s.node] = float(-m1_e[eliminated[s.node]])
+        else:
+            raise ElmoreError("%s: sink %s is neither a state nor an eliminated node" % (net.name, s.node))
     gpx = pen.Gpx.toarray()
     y1 = float(pen.Cpp.toarray()[0, 0] + (gpx @ m[1])[0, 0])  # step 4
     y2 = float((gpx @ m[2])[0, 0])

@@ -6,11 +6,16 @@ the ngspice version, the thresholds, the measurement code's version and any othe
 OSDI library). The same deck under
 another root keeps its key; one changed byte in anything it reaches changes it. Values are the measured
 figures as JSON in `build/cache/`, written to a temporary file and renamed.
+
+An entry is trusted only when it holds this key, a table of figures, every figure the point's measure
+function returns (`fields`), and only finite real numbers (a bool is no number); any other entry is reported
+in `unreadable` and recomputed.
 """
 from __future__ import annotations
 
 import hashlib
 import json
+import math
 import os
 import re
 from pathlib import Path
@@ -90,6 +95,15 @@ def key(deck_text: str, base: Path, params: dict, corner: dict, ngspice_version:
                      code_version, analysis)
 
 
+def _finite_real(value) -> bool:
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return False
+    try:
+        return math.isfinite(float(value))
+    except OverflowError:               # an integer past the float range
+        return False
+
+
 class Cache:
     """Figures by key under `root`; an unreadable entry is reported and recomputed, never trusted."""
 
@@ -102,7 +116,20 @@ class Cache:
     def _path(self, k: str) -> Path:
         return self.root / k[:2] / (k + ".json")
 
-    def get(self, k: str):
+    def check_writable(self) -> None:
+        """Make the folder, write and remove a probe file: a folder that cannot take entries fails before the
+        first run, not at its end."""
+        probe = self.root / (".probe%d" % os.getpid())
+        try:
+            self.root.mkdir(parents=True, exist_ok=True)
+            probe.write_bytes(b"")
+            probe.unlink()
+        except OSError as exc:
+            raise CacheError("cache folder %s is not writable: %s" % (self.root, exc.strerror or exc)) from None
+
+    def get(self, k: str, fields: tuple[str, ...] = ()):
+        """The figures under key `k`, or None; an entry lacking one of `fields` or holding a figure that is not
+        a finite real number is reported in `unreadable` and counts as a miss."""
         path = self._path(k)
         if not path.is_file():
             self.misses += 1
@@ -111,7 +138,14 @@ class Cache:
             value = json.loads(path.read_text())
             if not isinstance(value, dict) or value.get("key") != k or not isinstance(value.get("figures"), dict):
                 raise ValueError("entry does not hold this key's figures")
-        except (ValueError, OSError) as exc:
+            figures = value["figures"]
+            missing = [f for f in fields if f not in figures]
+            if missing:
+                raise ValueError("entry lacks %s" % ", ".join(missing))
+            bad = [f for f, v in figures.items() if not _finite_real(v)]
+            if bad:
+                raise ValueError("%s = %s is not a finite number" % (bad[0], json.dumps(figures[bad[0]])))
+        except (ValueError, OSError, RecursionError) as exc:
             self.unreadable.append("%s (%s)" % (path, exc))
             self.misses += 1
             return None

@@ -27,9 +27,11 @@ _ERROR = re.compile(
 )
 
 # Time points above this count mean the step control has run away (the largest characterisation run has
-# about 15,000): the point fails, a limit by count, not by seconds. The count is checked when the run
-# ends; ngspice's `stop after N` breakpoint and a halted background run were tried to stop a run at the
-# count and left the session in states that failed later runs, so a run that never ends is not stopped.
+# about 15,000): the point fails, a limit by count, not by seconds. ngspice calls SendData once per accepted
+# time point; the count starts at zero in each `tran`. ngspice's `stop after N` breakpoint and a halted
+# background run were tried to stop a run at the count and left the session in states that failed later
+# runs, so a worker of the pool (sim/pool.py) ends its own process at the count (`Session.on_limit`) and is
+# replaced; a session with no `on_limit` fails the point when the run ends.
 MAX_TIME_POINTS = 100_000
 
 
@@ -96,13 +98,18 @@ class Session:
         self.aborted = False
         self.loaded = False
         self.limit = MAX_TIME_POINTS
+        self.points = 0             # accepted time points of the `tran` under way (SendData calls)
+        self._counting = False
+        # Called once when a `tran` passes `limit` points, from inside ngspice's callback: the pool's worker
+        # ends its process there. None: the run goes on and fails when it ends.
+        self.on_limit = None
         self._lib = ctypes.CDLL(find_library())
         # Keep the callbacks alive for the life of the library.
         self._cb = (
             _SendChar(self._on_char),
             _SendStat(lambda *_: 0),
             _ControlledExit(self._on_exit),
-            _SendData(lambda *_: 0),
+            _SendData(self._on_data),
             _SendInitData(lambda *_: 0),
             _BGThreadRunning(lambda *_: 0),
         )
@@ -125,6 +132,13 @@ class Session:
     # callbacks ------------------------------------------------------------------------------------
     def _on_char(self, text, _ident, _user):
         self.lines.append(text.decode(errors="replace"))
+        return 0
+
+    def _on_data(self, _values, _count, _ident, _user):
+        if self._counting:
+            self.points += 1
+            if self.points == self.limit + 1 and self.on_limit is not None:
+                self.on_limit(self.points)
         return 0
 
     def _on_exit(self, status, _unload, _quit, _ident, _user):
@@ -189,12 +203,16 @@ class Session:
         for key, value in params.items():
             self.command("alterparam %s=%s" % (key, value), what=name)
         self.command("reset", what=name)
-        self.command("tran %s %s 0 %s" % (tstep, tstop, tmax), what=name)
+        self.points, self._counting = 0, True
+        try:
+            self.command("tran %s %s 0 %s" % (tstep, tstop, tmax), what=name)
+        finally:
+            self._counting = False
         out = {"time": self.vector("time", name)}
-        if len(out["time"]) > self.limit:
+        if max(len(out["time"]), self.points) > self.limit:
             self.command("destroy all", what=name)
-            raise NgspiceError("%s: %d time points, above the limit of %d (step control ran away)"
-                               % (name, len(out["time"]), self.limit))
+            raise NgspiceError("%s: point limit: %d time points, above the limit of %d (step control ran away)"
+                               % (name, max(len(out["time"]), self.points), self.limit))
         for vec in vectors:
             out[vec] = self.vector(vec, name)
         self.command("destroy all", what=name)
@@ -208,6 +226,24 @@ class Session:
         if n <= 0 or not info.contents.v_realdata:
             raise NgspiceError("%s: vector '%s' is empty or not real" % (name, vec))
         return np.ctypeslib.as_array(info.contents.v_realdata, shape=(n,)).copy()
+
+
+    def complex_vector(self, vec: str, name: str = "") -> np.ndarray:
+        """A vector of an `.ac` plot as complex numbers (a real vector, such as `frequency`, comes back with
+        zero imaginary parts)."""
+        info = self._lib.ngGet_Vec_Info(vec.encode())
+        if not info:
+            raise NgspiceError("%s: no vector '%s' in plot %s" % (name, vec, self._lib.ngSpice_CurPlot().decode()))
+        n = info.contents.v_length
+        if n <= 0:
+            raise NgspiceError("%s: vector '%s' is empty" % (name, vec))
+        if info.contents.v_compdata:
+            pairs = np.ctypeslib.as_array(ctypes.cast(info.contents.v_compdata, ctypes.POINTER(ctypes.c_double)),
+                                          shape=(n, 2)).copy()
+            return pairs[:, 0] + 1j * pairs[:, 1]
+        if info.contents.v_realdata:
+            return np.ctypeslib.as_array(info.contents.v_realdata, shape=(n,)).astype(complex)
+        raise NgspiceError("%s: vector '%s' holds no data" % (name, vec))
 
 
 def _errors(lines: list[str]) -> list[str]:

@@ -15,7 +15,7 @@ the clock gate `ICGx2_ASAP7_75t_SL` to flops and latches, at SS 0.63 V 125 C (`s
 
 Each makes its own venv (`build/venv`, Python 3.11 with numpy, scipy, pandas, matplotlib, pytest) on
 first use. `make lib` rebuilds every committed Liberty (`lib/CORNER/CELL.lib`); run it after any change to
-`wirereduce/char/`, `wirereduce/decks/` or `wirereduce/sim/measure.py` (a test fails until then).
+`wirereduce/char/`, the characterisation decks (`wirereduce/decks/char_arc.sp`, `pin_cap.sp`) or `wirereduce/sim/measure.py` (a test fails until then).
 
 ## Tools the project needs
 
@@ -30,19 +30,32 @@ first use. `make lib` rebuilds every committed Liberty (`lib/CORNER/CELL.lib`); 
 
     wirereduce char [--cells CELL ...] [--corner ss|ss_hot|TT|SS|FF] [--temp C] [--vdd V] [--out lib] [--jobs N] [--plan]
 
-    wirereduce net --kind htree --levels L --seg S [--span UM] --out DIR
-    wirereduce net --kind branch --seed N [--count K] [--seg S] --out DIR
-    wirereduce net --kind mesh --rlc [--n N] [--pitch UM] [--layer M2] --out DIR
+    wirereduce net --kind htree --levels L --seg S [--span UM] --out DIR [--replace]
+    wirereduce net --kind branch --seed N [--count K] [--seg S] --out DIR [--replace]
+    wirereduce net --kind mesh --rlc [--n N] [--pitch UM] [--layer M2] --out DIR [--replace]
 
 `net` writes `net.sp` (flat subcircuit), `net.spef` (IEEE 1481), `net.json` (ports, sinks, coordinates,
 per-um values, the command) and `net.v` (driver and sinks, for OpenSTA); per-um R and C come from the flow's
 asap7 RC settings, L from a bar's partial inductance. It prints the stamping time and the largest Elmore
 delay with the sinks' pin capacitances at `ss_hot`.
 
-`--corner ss_hot` names a sign-off corner of `signoff/wirereduce.limits.toml`; `--corner SS --temp 125`
-names a process and temperature, the supply then being the kit Liberty's `nom_voltage`. A temperature
-outside -40..125 C runs and is flagged `model extrapolation`. A kit other than asap7, an unknown cell or
-an unknown corner exits 2 with a message naming what is available. `reduce`, `bench`, `rail` and `report` are
+Every file is written whole or not at all (a temporary name, then a rename). A case folder is checked
+before its first file is written; `net` into a folder that holds another net's case, or only part of one,
+exits 2 unless `--replace` is given, which replaces all four files.
+
+`--corner ss_hot` names a sign-off corner of `signoff/wirereduce.limits.toml`, which fixes its temperature
+and supply; `--corner SS --temp 125` names a process and temperature, the supply then being the kit
+Liberty's `nom_voltage`. A temperature outside -40..125 C, or a supply more than 10 % outside the kit
+Liberty headers' voltages (0.63-0.77 V), runs and is flagged `model extrapolation (REASON)` in the output
+and in the Liberty's header comment.
+
+Exit status: 0 done; 1 a run failed (a cell left out of a corner's Liberty, listed with its failures);
+2 an input refused, with one line `wirereduce: ...` naming it (a kit other than asap7, an unknown cell or
+corner, a count below 1, a number that is not finite, a net above 2,000,000 nodes, an output path that is
+a file or not writable); 130 or 143 when SIGINT or SIGTERM stops the command: every worker is ended and
+one line says how many runs finished (their figures stay in the cache). A simulation that passes 100,000
+time points is stopped at that count: its worker ends itself, the point fails with "point limit" and the
+deck's name, and a fresh worker takes its place. `reduce`, `bench`, `rail` and `report` are
 planned (`signoff/pending`).
 
 ## What is built

@@ -31,3 +31,13 @@ its part stands on `signoff/pending`.
 | 1. `clock_prima`/`clock_hprima` pass while a held-out net has no valid reduced model | nothing: the bench is not built | holds for the plan as written: section 7.1 counts only completed model runs, so an `unreduced`, non-passive or unrealised model leaves no ratio and no count | every expected held-out sink and edge (the count taken from `split.toml`) without a ratio from a passive, realised, reduced (k <= n/4) model counts in `METHOD_unmeasured` | not built yet; `brief:review2:1` |
 | 2. AWE's driving-point fit has a positive pole on every RC net | `tools/review2_probes.py` on five RC nets (2-, 3-, 4-branch, a 3-section ladder), exact rational moments; report `docs/results/review2-probes.md`, case 2 | holds. q = 1: the Hankel system is 0 x b1 = -2, no [0/1] fit. q = 2 on the filer's net: 2s/(1 + 2s - s^2), pole +2.414 1/s; b2 equals minus the capacitance-weighted variance of the time constants on all five nets, and a pole with Re > 0 appears at every q from 2 to the net's order. The fit of Y(s)/s: real negative poles at every q; the filer's net recovered exactly at q = 2 (poles -1, -1/3 1/s; R = 1, 3 ohm; C = 1, 1 F); its Hankel condition reaches 1.8e8 (ladder, q = 3) | Pade [q-1/q] of Y(s)/s from m1..m2q, times s; each term a series RC branch; test that a two-branch RC net is recovered exactly; the Hankel condition number printed per order (R4) | not built yet (S6); `brief:review2:2` |
 | 3. the trapezoidal rule rings on the rail's R-L segments at any practical step | `tools/review2_probes.py`: one segment and a 4-segment chain of the paper's values (R 0.2 ohm, L 1 pH, C 0.024 fF), a 0-100 mA load ramp in 20 ps, Python trapezoidal and backward Euler at h = 0.5 and 0.25 ps, ngspice gear and trap; report case 3 | holds in part. During the ramp the trapezoidal error is 5.00 mV (h = 0.5 ps) and 4.99 mV (0.25 ps), against a bound near 1.25 mV; after the ramp the ringing does change with h (9.95 mV p-p at 0.5 ps, 0.159 mV at 0.25 ps on one segment), so "h/2 gives the same amplitude" holds during the ramp only. Backward Euler at 0.5 ps: 0.0006 mV on the linear ramp (its first-order error L (h/2) I'' is zero there), 0.31 mV per segment and 1.23 mV on the chain on a curved (raised-cosine) ramp. The lumped net itself rings (9.1 mV p-p, segment), which no run at 0.005 ps or more follows | top level and flat Python solve by backward Euler at a fixed step, one factorisation; flop currents stay piecewise linear (their compaction, section 6.6), where the method's first-order error vanishes; the h/2 run must move the droop by under a tenth of the bound, so a curved current that needs a smaller step shows; no bound eased | not built yet (S9); `brief:review2:3` |
+
+## Third review (one reviewer, on the orders for the rail, IEKS and run control before they were filed)
+
+| id | finding, in short | closed by | status |
+|---|---|---|---|
+| T1 | a rail load of a few 0.2 mA flops droops ~0.05 mV: every port judged by the 1 mV floor, `rail_control` can never pass | S9: the load sized by one DC solve so the worst own droop is >= 20 mV; flop count and area stated in the case | open (S9) |
+| T2 | the bump drop shared by flat and model widens a 5 % bound past the grid's whole own droop | S9: ratio taken the tighter of the bounds on vdd - v and on v_bump - v_port, both printed | open (S9) |
+| T3 | backward Euler damps the bump-L tank at h and h/2 alike, so the h/2 check passes ~40 % low | S9: step from the poles, h <= T/40 for each oscillatory pole with a residue over a tenth of the bound | open (S9) |
+| T4 | a worker ending itself at the point limit broke `ProcessPoolExecutor` whole; a count summed over a session killed a good deck | R1: `sim/ngspice.py` counts accepted time points per `tran` in the SendData callback; `sim/pool.py` is a pool of its own that replaces only a dead worker. `tests/test_pool.py`: three runs of ~2,000 points under a limit of 3,000 in one session all pass (count per `tran`); a runaway point fails with "point limit: 3001 time points" while a good point on the other worker passes at its first attempt in the same process; the points after a runaway in its chunk run on a fresh worker; a killed worker's points run once more on a fresh worker, and a point that kills every worker fails after the second death; SIGTERM and SIGINT end every worker (exit 143, 130, one line) | closed (R1) |
+| T5 | a true jump entered as a steep segment gives u~_-1 far above a fixed tolerance | S8: equal times are a jump; tolerance scaled by the terms summed | open (S8) |
