@@ -33,7 +33,7 @@ from .kit.asap7 import PROCESSES
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "wirereduce.limits.toml"
-PLANNED = ("reduce", "bench", "rail", "report")
+PLANNED = ("bench", "rail", "report")
 # A generated net above this many nodes is refused before it is generated. Generating a 501 x 501 mesh
 # (251,005 nodes) peaked at 285 MB of Python objects (tracemalloc), so the bound is about 2.3 GB in the
 # generator alone, before the files and the pencil.
@@ -291,6 +291,32 @@ def cmd_net(args) -> int:
     return 0
 
 
+def cmd_reduce(args) -> int:
+    """Exit 0 when the model is written, 1 when it failed a check (not written, the reason printed)."""
+    from .reduce.build import build_model
+    case = Path(args.case)
+    if not (case / "net.spef").is_file():
+        raise InputError("%s: no net.spef in the case folder" % case)
+    check_output_dir(case / "models", "models folder")
+    oc = build_model(case, args.method, args.order)
+    f = oc.figures
+    print("%s %s: k = %d states for p = %d ports, n = %d%s; ||V^T V - I||_max %.2e; moment match %.2e; %.3f s"
+          % (case, oc.name, f["k"], f["p"], f["n"], " (unreduced: k > n/4)" if f["unreduced"] else "",
+             f["orthonormality"], f["moment_mismatch"], f["reduction_seconds"]))
+    if oc.failed:
+        return 1
+    pas = f["passivity"]
+    print("  passive (Theorem 1): least eigenvalue of (G~ + G~^T)/2 %.3g of %.3g, of C~ %.3g of %.3g; of "
+          "Y(jw) + Y(jw)^H %.3g of its largest" % (pas["g_sym_least"], pas["g_sym_scale"], pas["c_least"],
+                                                   pas["c_scale"], pas["y_herm_least_ratio"]))
+    print("  realised: %s" % f["realization"].get("summary", ""))
+    print("  total capacitance %.6g fF against the SPEF's %.6g fF (%.1e relative)"
+          % (f["total_cap_ff"], f["spef_total_cap_ff"], f["total_cap_rel"]))
+    for path in oc.written:
+        print("wrote %s" % path)
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     ap = _Parser(prog="wirereduce", description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="command", required=True)
@@ -322,6 +348,10 @@ def parser() -> argparse.ArgumentParser:
     nt.add_argument("--kit", default="asap7")
     nt.add_argument("--corner", default="ss_hot", help="corner of the Liberty whose pin capacitances load Elmore")
     nt.add_argument("--no-elmore", action="store_true", help="skip the Elmore print (a large study net)")
+    rd = sub.add_parser("reduce", help="reduce a case's net, check the model and write it as a subcircuit")
+    rd.add_argument("case", help="case folder holding net.spef; writes CASE/models/METHOD_qQ.sp and .json")
+    rd.add_argument("--method", choices=("prima",), default="prima")
+    rd.add_argument("--order", type=_at_least(1), required=True, help="q, the block moments matched")
     for name in PLANNED:
         sub.add_parser(name, help="planned (architecture section 12)")
     return ap
@@ -351,7 +381,7 @@ def main(argv: list[str] | None = None) -> int:
             print("wirereduce: %s: not built yet (architecture section 12); see signoff/pending" % args.command,
                   file=sys.stderr)
             return 2
-        return {"net": cmd_net, "char": cmd_char}[args.command](args)
+        return {"net": cmd_net, "char": cmd_char, "reduce": cmd_reduce}[args.command](args)
     except Interrupted as exc:
         try:
             name = signal.Signals(exc.signum).name

@@ -94,7 +94,7 @@ def _finite(x, what: str) -> str:
 # Every conversion below moves the decimal point of the value's shortest repr (decimal.Decimal.scaleb), so a
 # value written and read back is the same float.
 
-_CORE_EXP = {"R": 3, "C": -15, "L": -9, "T": -12}          # core unit = 10**exp SI unit
+_CORE_EXP = {"R": 3, "C": -15, "L": -9, "T": -12, "G": -3}  # core unit = 10**exp SI unit (G: mS, a VCCS)
 _SPICE_SCALE = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15, "a": -18}
 _SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?([a-z]*)$", re.I)
 _DECIMAL_NUMBER = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
@@ -107,7 +107,8 @@ def _decimal(x, what: str) -> Decimal:
 
 
 def spice_si(value, kind: str) -> str:
-    """A core value of an R (kohm), C (fF) or L (nH) as its SI value in SPICE text: '51.4', '1.2e-15'."""
+    """A core value of an R (kohm), C (fF), L (nH) or a transconductance G (mS) as its SI value in SPICE text:
+    '51.4', '1.2e-15'."""
     d = _decimal(value, "%s value" % kind).scaleb(_CORE_EXP[kind])
     return _plain(d)
 

@@ -1,0 +1,132 @@
+"""`wirereduce reduce`: one reduced model of a case, checked and realised, or none (architecture W3-W6).
+
+Algorithm build_model(case, method, order):
+1. Read the case's SPEF (`net.spef`, the net's own R, C, L: section 5.1) and stamp eq. (1) in port-node form
+   (mna.py); pin capacitance and bench loads are never stamped here (design review O1).
+2. Reduce: PRIMA (section 5.2, 6.3). The model's own figures: k, p, n, `unreduced` (k > n/4),
+   ||V^T V - I||_max, the first q block moments' match, elements and nonzeros beside the flat pencil's.
+3. Theorem 1 (section 5.3) on the whole reduced pencil, and Y(jw) + Y(jw)^H at 20 frequencies; G~_xx not
+   singular (condition at most 1e12: congruence keeps passivity but not the rank of G~_xx, and PRIMA at q = 1
+   on an RLC mesh gave a pole at s = 0). A model that fails is not realised.
+4. The model's total capacitance 1^T Y~_1 1 against the SPEF `*D_NET` total within 1e-6 relative (section
+   5.1, design review O1).
+5. Realise it as an ngspice subcircuit in real modal form (section 5.4) and check the subcircuit in ngspice
+   (`.op`, `.ac` at three frequencies) against the Python Y~(s) within 1e-6 relative.
+6. Write `CASE/models/METHOD_qQ.sp` and `METHOD_qQ.json` (figures, passivity, realisation check), each whole
+   or not at all. A model that failed step 3, 4 or 5 is not written, and an earlier file of that name is
+   removed, so no stale model stands in for it.
+"""
+from __future__ import annotations
+
+import json
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..fileio import write_atomic
+from ..mna import stamp
+from ..spef import read_spef
+
+METHODS = ("prima",)
+CAP_TOL = 1e-6
+# A reduced G~_xx beyond this condition has a pole at s = 0 to working precision (PRIMA at q = 1 on the RLC
+# mesh2: 2.4e17); its moments, and so its total capacitance, are rounding.
+GXX_CONDITION_MAX = 1e12
+
+
+class ModelCheckError(RuntimeError):
+    """A reduced model failed one of its checks; it is not written."""
+
+
+@dataclass
+class Outcome:
+    name: str                           # METHOD_qQ
+    written: list[Path] = field(default_factory=list)
+    figures: dict = field(default_factory=dict)
+    failed: str = ""                    # the check that failed, with its figure; "" when written
+
+
+def model_name(method: str, order: int) -> str:
+    return "%s_q%d" % (method, order)
+
+
+def subckt_name(net_name: str, method: str, order: int) -> str:
+    return "%s_%s_q%d" % (net_name, method, order)
+
+
+def build_model(case: Path, method: str, order: int, out=None, session=None,
+                models_dir: Path | None = None) -> Outcome:
+    """Steps 1-6; the model files go to `models_dir` (CASE/models unless given)."""
+    from .passivity import PassivityError, check_passivity
+    from .prima import prima
+    from .realize import RealizationError, check_realization, realize
+
+    case = Path(case)
+    out = sys.stdout if out is None else out
+    if method not in METHODS:
+        raise ValueError("unknown method %r; built: %s" % (method, ", ".join(METHODS)))
+    name = model_name(method, order)
+    models = Path(models_dir) if models_dir is not None else case / "models"
+    paths = [models / (name + ".sp"), models / (name + ".json")]
+    oc = Outcome(name=name)
+
+    net = read_spef(case / "net.spef")                                  # step 1
+    pencil = stamp(net)
+    model = prima(pencil, order, name=net.name)                         # step 2
+    figs = dict(model.figures)
+    figs.update(case=str(case), net=net.name, method=method, order=order, k=model.k, p=model.p, n=model.n_full,
+                unreduced=model.unreduced)
+    oc.figures = figs
+    try:
+        pas = check_passivity(model)                                    # step 3
+        figs["passivity"] = dict(pas.figures, passed=pas.passed)
+        if not pas.passed:
+            raise ModelCheckError("Theorem 1 check failed: %s" % "; ".join(pas.failures))
+        cond = float(np.linalg.cond(model.Gxx)) if model.k else 1.0      # step 3: a pole at s = 0
+        figs["gxx_condition"] = cond
+        if not cond <= GXX_CONDITION_MAX:
+            raise ModelCheckError("G~_xx is singular (condition %.3g, above %g): the model has a pole at s = 0"
+                                  % (cond, GXX_CONDITION_MAX))
+        total = net.total_cap_ff()                                      # step 4
+        mine = model.total_cap_ff()
+        if not total > 0:
+            raise ModelCheckError("the SPEF total capacitance is %r fF: nothing to compare the model's %r fF "
+                                  "with" % (total, mine))
+        rel = abs(mine - total) / total
+        figs.update(total_cap_ff=mine, spef_total_cap_ff=total, total_cap_rel=rel)
+        if not rel <= CAP_TOL:
+            raise ModelCheckError("total capacitance %.9g fF against the SPEF's %.9g fF: %.3g relative, above %g"
+                                  % (mine, total, rel, CAP_TOL))
+        real = realize(model, subckt_name(net.name, method, order))     # step 5
+        figs["realization"] = dict(real.figures)
+        if session is None:
+            from ..sim.ngspice import session as get_session
+            session = get_session()
+        figs["realization_check"] = check_realization(model, real, session)
+    except (ModelCheckError, PassivityError, RealizationError) as exc:                  # step 6: no stale model stands in
+        for p in paths:
+            p.unlink(missing_ok=True)
+        oc.failed = "%s: %s" % (type(exc).__name__, exc)
+        print("%s %s: not written: %s" % (case, name, oc.failed), file=out)
+        return oc
+    models.mkdir(parents=True, exist_ok=True)
+    header = "* generated by wirereduce reduce (wirereduce/reduce/build.py) from %s\n" % (case / "net.spef")
+    write_atomic(paths[0], header + real.text)
+    write_atomic(paths[1], json.dumps(_jsonable(figs), indent=1, sort_keys=True) + "\n")
+    oc.written = paths
+    return oc
+
+
+def _jsonable(value):
+    import numpy as np
+    if isinstance(value, dict):
+        return {str(k): _jsonable(v) for k, v in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_jsonable(v) for v in value]
+    if isinstance(value, np.generic):
+        return value.item()
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    return value

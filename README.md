@@ -55,8 +55,19 @@ corner, a count below 1, a number that is not finite, a net above 2,000,000 node
 a file or not writable); 130 or 143 when SIGINT or SIGTERM stops the command: every worker is ended and
 one line says how many runs finished (their figures stay in the cache). A simulation that passes 100,000
 time points is stopped at that count: its worker ends itself, the point fails with "point limit" and the
-deck's name, and a fresh worker takes its place. `reduce`, `bench`, `rail` and `report` are
-planned (`signoff/pending`).
+deck's name, and a fresh worker takes its place. `bench`, `rail` and `report` are planned
+(`signoff/pending`).
+
+    wirereduce reduce CASE --method prima --order Q
+
+`reduce` reads `CASE/net.spef` (the net's own R, C, L; no pin capacitance), reduces it by PRIMA with Q
+block moments, and writes `CASE/models/prima_qQ.sp` (an ngspice subcircuit, real modal form, ports in the
+net's order) and `prima_qQ.json` (its figures) only when every check passed: Theorem 1 on the whole reduced
+pencil and Y(jw) + Y(jw)^H at 20 frequencies; 1^T Y~_1 1 equal to the SPEF total within 1e-6; the
+subcircuit in ngspice (`.op`, `.ac` at three frequencies) equal to the Python Y~(s) within 1e-6. A model
+that fails one is not written (an older file of that name is removed) and the command exits 1 naming the
+check. It prints k against n; a model with k > n/4 is written but marked `unreduced`, and never counts as
+a reduction.
 
 ## What is built
 
@@ -69,6 +80,8 @@ planned (`signoff/pending`).
 | nets: H-tree, branch, RLC mesh; SPICE and SPEF writers and readers; net.v | `wirereduce/nets/`, `spice.py`, `spef.py`, `netv.py`; cases in `tests/cases/` | built; OpenSTA reads every RC SPEF clean (the RLC mesh: see pending) |
 | MNA pencil, eq. (1) in port-node form (R, C, L, K) | `wirereduce/mna.py` | built; equal to ngspice within 1e-15 (DC and AC) |
 | Elmore on the loaded pencil, pi-model at the driver; OpenSTA's `find_elmore` as peer | `wirereduce/reduce/elmore.py`, `wirereduce/stapeer.py`, `sta/elmore.tcl` | built; equal to OpenSTA within 0.1 % on ht1 and br1 |
+| PRIMA (block Arnoldi, congruence), Theorem 1 check, realisation as an ngspice subcircuit, `reduce` | `wirereduce/reduce/prima.py`, `passivity.py`, `realize.py`, `build.py` | built; `docs/results/prima-scaling.md` |
+| linear playback (ideal ramp through the driver's Thevenin resistance, sinks as pin capacitance + cload) | `wirereduce/playback.py`, `wirereduce/decks/linear_playback.sp` | built; `docs/results/linear-playback.md` |
 | everything else of the brief | | on `signoff/pending` |
 
 | cell | role | group | arcs |
@@ -89,7 +102,7 @@ figures: see `docs/results/` (each report names the command that made it) and CI
 ## Layout
 
     wirereduce/   cli.py units.py circuit.py mna.py spice.py spef.py netv.py libread.py mapcheck.py
-                  stacheck.py stapeer.py kit/ sim/ char/ decks/ nets/ reduce/
+                  stacheck.py stapeer.py playback.py fileio.py kit/ sim/ char/ decks/ nets/ reduce/
     sta/          reads.tcl elmore.tcl (OpenSTA, Tcl)
     tools/        generators of docs/results/*.md
     signoff/      wirereduce.toml, wirereduce.limits.toml (locked copy), pending

@@ -8,21 +8,21 @@ its part stands on `signoff/pending`.
 
 | id | finding, in short | closed by | status |
 |---|---|---|---|
-| O1 | sink pin capacitance counted twice in a played-back PRIMA model | S3: `mna.py` stamps the net's own parasitics only; `tests/test_mna.py` checks 1^T Y_1 1 of the pencil against the total capacitance. S4: the same on every realised model against the SPEF total within 1e-6 | closed in part (S3); the model part S4 |
+| O1 | sink pin capacitance counted twice in a played-back PRIMA model | S3: `mna.py` stamps the net's own parasitics only; `tests/test_mna.py` checks 1^T Y_1 1 of the pencil against the total capacitance. S4: `reduce/build.py` refuses to write a model whose 1^T Y~_1 1 differs from the SPEF `*D_NET` total by more than 1e-6 relative (`tests/test_reduce_build.py`: 0.5e-6 written, 2e-6 not); `tests/test_prima.py` on every RC case at q = 1..3 (measured at most 2e-15); `reduce/realize.py` checks the realised matrices' total against the model's | closed (S3, S4) |
 | O2 | cache keyed on the deck template, so a changed model or a planted fault reads old figures | `tests/test_cache.py`: one changed byte in an included file (and in a nested include, an extra file) changes the key; the same deck under another root keeps it; a corrupt entry is reported and recomputed | closed (S1) |
 | O3 | Elmore and AWE models blind to the bench point's `cload`; T_D sign | S3: `tests/test_elmore.py`, T_D = -m1 on the loaded pencil (pin capacitance plus `cload`) equals a hand 3-segment ladder to 1e-12 and OpenSTA's `sta::find_elmore` on ht1 and br1 within 0.1 %. S6: models per bench point, keyed by `cload` | closed in part (S3); the bench part S6 |
 | O4 | IEKS moments from the integral form; catcher on a figure the fault barely moves | S8: ramp-form moments, zero and non-zero tests, quadrature test as the fault's catcher | open (S8) |
 | O5 | bench step rule off the measured budget | S5: gear, tmax = min(2 ps, slew/5) for flat and model runs. The characteriser's own step rule (tmax a twentieth of the cell's output-slew estimate, 0.25-2 ps) was run against finer ones: ICG at `ss`, largest table difference 0.12 ps (0.4 %); DFFHQNx1 at `ss`, 2 ps against 0.344 ps moved no figure by more than 0.2 ps | open (S5) |
 | L1 | 2 ps floor makes the bench vacuous on short nets | S3: the CI-sized cases' largest Elmore delays (rise pin capacitances at `ss_hot`, `wirereduce net`): ht1 15.7 ps, ht2 44.1 ps, br1 85.2 ps, br2 31.3 ps, br3 30.9 ps, mesh2 43.9 ps. S5 (`clock_wire_delay`, `clock_control`), S9 (`rail_peak_droop`, `rail_control`) | open (S5, S9) |
 | L2 | "no crossing" in a model run was a crash, so `*_unmeasured` could never count | S5: counted in `METHOD_unmeasured`, exit 0; the second review's case 1 widens the count | open (S5) |
-| L3 | a block with no flops gives NaN Norton currents; NaN order-dependent in `max` | S1 part: `tests/test_measure.py` (NaN first and last, empty vectors fail). S4 (absolute deflation), S8 (empty block, NaN an error) | open (S4, S8) |
+| L3 | a block with no flops gives NaN Norton currents; NaN order-dependent in `max` | S1 part: `tests/test_measure.py` (NaN first and last, empty vectors fail). S4: PRIMA's absolute deflation test (`tests/test_prima.py`: a port on a lone resistor to ground and a zero column deflate with no division under `np.errstate(all='raise')`; a near-duplicate column kept at 2x the floor, deflated at 0.5x); `moment_mismatch`, `playback.worst` and the pool's figure check fail on NaN first and last. S8 (empty block, NaN Norton currents) | closed in part (S1, S4); the rail part S8 |
 | L4 | the same as O2, seen from the fault copies | O2's tests; S4-S7 benches run `reduce` themselves | closed in part (S1); the bench part S5 |
 | L5 | the same as O4 | S8 | open (S8) |
 | B1 | clock bench past the sign-off's bench limit | S5: orders by linear playback, committed; 2 held-out points a net in CI | open (S5) |
 | B2 | benches run twice; stage budgets not added up | S1: `.ci/check` prints each stage's time; benches run once inside `signoff run` from S5 | open (S5) |
 | B3 | rail blocks not reduced at all on a 48 x 48 grid | S9: port budget q p <= n_x/4; `unreduced` never passes | open (S9) |
 | B4 | the 64-sink net does not fit any bench limit | S5: the bench prints run count and per-run cost first; the 64-sink net is a study net outside CI | open (S5, S12) |
-| B5 | dense realisation squares the state count | S4: real modal realisation, dense only where ill-conditioned | open (S4) |
+| B5 | dense realisation squares the state count | S4: `reduce/realize.py` real modal form (k + 2kp elements; dense only above an eigenvector condition of 1e8, and says so); `tests/test_realize.py` (modal count below the dense count for k >= 3; the ill-conditioned case keeps the dense form); `docs/results/prima-scaling.md` (a 30,404-state RLC mesh at q = 4: 20 states, 245 elements against 50,613 flat) | closed (S4) |
 
 ## Second review (cases filed on the plan and the specification; nothing was simulated by the filer)
 
