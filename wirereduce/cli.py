@@ -18,6 +18,7 @@ Algorithm main(argv):
 from __future__ import annotations
 
 import argparse
+import json
 import math
 import os
 import re
@@ -33,7 +34,8 @@ from .kit.asap7 import PROCESSES
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "wirereduce.limits.toml"
-PLANNED = ("bench", "rail", "report")
+PLANNED = ("rail", "report")
+DRIVER_CELL = "ICGx2_ASAP7_75t_SL"
 # A generated net above this many nodes is refused before it is generated. Generating a 501 x 501 mesh
 # (251,005 nodes) peaked at 285 MB of Python objects (tracemalloc), so the bound is about 2.3 GB in the
 # generator alone, before the files and the pencil.
@@ -317,6 +319,94 @@ def cmd_reduce(args) -> int:
     return 0
 
 
+def _order_arg(text: str):
+    if text == "auto":
+        return text
+    return _at_least(1)(text)
+
+
+def cmd_bench(args) -> int:
+    """The clock bench (architecture section 7.4) at one corner: exit 0 when every flat run and every model
+    run completed (a model run with no crossing is a measured outcome, counted in METHOD_unmeasured); 1 when a
+    run failed (BenchError, named); 2 for an input refused."""
+    from .bench import BenchError, expected_sink_edges, run_bench
+    from .orders import ORDER_CORNER, choose_order, committed_order, write_orders
+    from .split import read_split
+
+    if args.signoff:
+        # signoff runs the command once per corner, the corners side by side: the cores are shared
+        corner_name = os.environ.get("SIGNOFF_CORNER")
+        if not corner_name:
+            raise InputError("--signoff: SIGNOFF_CORNER is not set (signoff sets it for a [[bench]] command)")
+        args.corner, args.temp, args.vdd = corner_name, None, None
+        if args.jobs is None:
+            args.jobs = max(1, (os.cpu_count() or 2) // 2)
+        files = []
+        for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            value = os.environ.get(var)
+            if not value or not Path(value).is_file():
+                raise InputError("--signoff: %s is %s" % (var, "not set" if not value else "no file: %s" % value))
+            files.append(Path(value))
+        signoff_files = tuple(files)
+    else:
+        signoff_files = None
+    jobs = args.jobs or os.cpu_count() or 1
+    kit = get_kit(args.kit)
+    if args.driver != DRIVER_CELL:
+        kit.find_cell(args.driver)
+        raise InputError("--driver %s: the bench's deck drives from %s only (ENA, SE, CLK -> GCLK)"
+                         % (args.driver, DRIVER_CELL))
+    for cell in args.sinks or ():
+        kit.find_cell(cell)          # an absent cell names the nearest names
+    corner = resolve_corner(kit, args.corner, args.temp, args.vdd)
+    split = read_split(Path(args.split))
+    if args.cases:
+        cases = [Path(c) for c in args.cases]
+        for c in cases:
+            if not (c / "net.json").is_file():
+                raise InputError("%s: no net.json in the case folder" % c)
+    else:
+        cases = [split.case_root / n for n in (split.heldout_nets if args.set == "heldout" else split.tuning_nets)]
+    if args.sinks:
+        for c in cases:
+            info = json.loads((c / "net.json").read_text())
+            have = [s["cell"] for s in info["sinks"]]
+            want = [args.sinks[k % len(args.sinks)] for k in range(len(have))]
+            if have != want:
+                raise InputError("--sinks: case %s has sinks %s (round-robin %s); write the net again with these "
+                                 "--sinks" % (c, ", ".join(dict.fromkeys(have)), ", ".join(args.sinks)))
+    if args.set == "heldout":
+        points = list(split.heldout_points)
+    else:
+        points = [(sl, ld) for sl in split.tuning_slews_ps for ld in split.tuning_loads_ff]
+    methods_orders = {}
+    for method in args.methods:
+        if args.order == "auto":
+            if corner.name != ORDER_CORNER:
+                raise InputError("--order auto chooses at %s (the sign-off corner), not %s" % (ORDER_CORNER,
+                                                                                           corner.name))
+            choice = choose_order(split, method, corner, jobs)
+            write_orders(Path(args.orders), [choice], split)
+            print("wrote %s (%s q=%d)" % (args.orders, method, choice.order))
+            q = choice.order
+        elif args.order is not None:
+            q = args.order
+        else:
+            q = committed_order(method, Path(args.orders))
+        methods_orders[method] = {c.name: q for c in cases}
+    expected = expected_sink_edges(cases, points)
+    line = "bench at %s: %s, %.3g V, %.4g C" % (corner.name, corner.process, corner.vdd, corner.temp)
+    print(line + ("  " + corner.flag if corner.extrapolated else ""), flush=True)
+    try:
+        # one folder a corner: the sign-off runs the corners side by side
+        run_bench(cases, corner, methods_orders, points, expected, jobs, Path(args.out) / corner.name,
+                  signoff=signoff_files)
+    except BenchError as exc:
+        print("wirereduce: bench failed: %s" % _one_line(exc), file=sys.stderr)
+        return 1
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     ap = _Parser(prog="wirereduce", description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="command", required=True)
@@ -352,6 +442,26 @@ def parser() -> argparse.ArgumentParser:
     rd.add_argument("case", help="case folder holding net.spef; writes CASE/models/METHOD_qQ.sp and .json")
     rd.add_argument("--method", choices=("prima",), default="prima")
     rd.add_argument("--order", type=_at_least(1), required=True, help="q, the block moments matched")
+    bn = sub.add_parser("bench", help="transistor clock bench: flat net against each model at held-out points")
+    bn.add_argument("cases", nargs="*", help="case folders (without them: the --set nets of --split)")
+    bn.add_argument("--driver", default=DRIVER_CELL)
+    bn.add_argument("--sinks", nargs="+", help="sink cells, round-robin; each case must hold these")
+    bn.add_argument("--corner", default="ss_hot")
+    bn.add_argument("--temp", type=_finite)
+    bn.add_argument("--vdd", type=_positive)
+    bn.add_argument("--kit", default="asap7")
+    bn.add_argument("--split", default=str(ROOT / "tests" / "cases" / "split.toml"))
+    bn.add_argument("--set", choices=("heldout", "tuning"), default="heldout",
+                    help="the points (and, without cases, the nets) of the split to run")
+    bn.add_argument("--methods", nargs="+", choices=("prima",), default=["prima"])
+    bn.add_argument("--order", type=_order_arg, help="q, or auto (chosen by linear playback on the tuning set and "
+                    "written to --orders); without it the committed order of --orders")
+    bn.add_argument("--orders", default=str(ROOT / "tests" / "cases" / "orders.toml"))
+    bn.add_argument("--out", default="build/bench", help="writes OUT/CORNER/: models, run folders, "
+                    "results/bench_CORNER.csv")
+    bn.add_argument("--jobs", type=_at_least(1))
+    bn.add_argument("--signoff", action="store_true", help="under signoff: the corner from SIGNOFF_CORNER, the "
+                    "cores shared between the corners")
     for name in PLANNED:
         sub.add_parser(name, help="planned (architecture section 12)")
     return ap
@@ -363,7 +473,11 @@ def _input_errors() -> tuple[type, ...]:
     from .sim.cache import CacheError
     from .spef import SpefError
     from .spice import SpiceError
-    return (InputError, KitError, CircuitError, SpefError, SpiceError, LibertyReadError, CacheError)
+    from .playback import PlaybackError
+    from .split import SplitError
+    from .orders import OrderError
+    return (InputError, KitError, CircuitError, SpefError, SpiceError, LibertyReadError, CacheError, PlaybackError,
+            SplitError, OrderError)
 
 
 def _one_line(text) -> str:
@@ -381,7 +495,7 @@ def main(argv: list[str] | None = None) -> int:
             print("wirereduce: %s: not built yet (architecture section 12); see signoff/pending" % args.command,
                   file=sys.stderr)
             return 2
-        return {"net": cmd_net, "char": cmd_char, "reduce": cmd_reduce}[args.command](args)
+        return {"net": cmd_net, "char": cmd_char, "reduce": cmd_reduce, "bench": cmd_bench}[args.command](args)
     except Interrupted as exc:
         try:
             name = signal.Signals(exc.signum).name

@@ -1,0 +1,289 @@
+"""split.py and orders.py (architecture section 8.2): the split file's rules, the expected held-out count, the
+order choice rule on hand-made playback results, the orders file's comparison, one small choice with real
+linear ngspice runs, and check_orders against the committed orders file."""
+import io
+import json
+from pathlib import Path
+
+import pytest
+
+from wirereduce import orders
+from wirereduce.cli import resolve_corner
+from wirereduce.kit import get_kit
+from wirereduce.orders import NetAtOrder, OrderError, judge_step, search
+from wirereduce.playback import compare
+from wirereduce.sim.cache import Cache
+from wirereduce.split import SPLIT_FILE, SplitError, expected_heldout, read_split
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+# ---- split.toml ------------------------------------------------------------------------------------------------
+def _cases(root: Path, names=("t1", "t2", "h1"), sinks=2):
+    for name in names:
+        (root / name).mkdir(parents=True, exist_ok=True)
+        (root / name / "net.json").write_text(json.dumps(
+            {"sinks": [{"pin": "s%d:CLK" % k, "instance": "s%d" % k, "cell": "DFFHQNx1_ASAP7_75t_R"}
+                       for k in range(sinks)]}))
+
+
+def _split(root: Path, tuning_nets='["t1", "t2"]', slews="[10.0, 40.0]", loads="[0.5, 2.0]", heldout_nets='["h1"]',
+           points="[[20.0, 1.0], [80.0, 4.0]]", extra="") -> Path:
+    path = root / "split.toml"
+    path.write_text("[tuning]\nnets = %s\nslews_ps = %s\nloads_ff = %s\n%s\n[heldout]\nnets = %s\npoints = %s\n"
+                    % (tuning_nets, slews, loads, extra, heldout_nets, points))
+    return path
+
+
+def test_the_committed_split_reads_and_keeps_its_sets_apart():
+    s = read_split()
+    assert s.tuning_nets == ("ht2", "br1", "br2", "br3")
+    assert s.tuning_slews_ps == (10.0, 40.0, 160.0) and s.tuning_loads_ff == (0.5, 2.0)
+    assert s.heldout_nets == ("ht4", "br4") and s.heldout_points == ((20.0, 1.0), (80.0, 4.0))
+    assert not set(s.tuning_nets) & set(s.heldout_nets)
+    assert not set(s.tuning_slews_ps) & set(s.heldout_slews_ps)
+    assert not set(s.tuning_loads_ff) & set(s.heldout_loads_ff)
+
+
+def test_expected_heldout_count_on_the_committed_split():
+    got = expected_heldout(read_split())
+    # ht4: 2 points x 16 sinks x 2 edges + br4: 2 x 8 x 2
+    assert len(got) == 2 * 16 * 2 + 2 * 8 * 2 == 96
+    assert len(set(got)) == 96
+    assert sum(1 for e in got if e.case == "br4") == 32
+    assert {e.edge for e in got} == {"rise", "fall"} and {(e.slew_ps, e.cload_ff) for e in got} == {(20.0, 1.0),
+                                                                                                       (80.0, 4.0)}
+
+
+def test_a_small_split_reads(tmp_path):
+    _cases(tmp_path)
+    s = read_split(_split(tmp_path))
+    assert s.tuning_nets == ("t1", "t2") and s.heldout_points == ((20.0, 1.0), (80.0, 4.0))
+    assert len(expected_heldout(s)) == 1 * 2 * 2 * 2
+
+
+@pytest.mark.parametrize("edit, words", [
+    ({"heldout_nets": '["t2"]'}, "net t2 is in both"),
+    ({"points": "[[40.0, 1.0]]"}, "slew 40 ps is in both"),
+    ({"points": "[[20.0, 2.0]]"}, "load 2 fF is in both"),
+    ({"points": "[[19.0, 1.0]]"}, "held-out slew 19 ps is below 20 ps"),
+    ({"points": "[[20.0, 1.0], [19.999, 4.0]]"}, "held-out slew 19.999 ps is below 20 ps"),
+    ({"tuning_nets": '["t1", "nonet"]'}, "names nonet, but .*nonet/net.json does not exist"),
+    ({"heldout_nets": '["gone"]'}, "names gone, but .*gone/net.json does not exist"),
+    ({"tuning_nets": '["t1", "t1"]'}, "gives 't1' twice"),
+    ({"points": "[[20.0, 1.0], [20.0, 1.0]]"}, "twice"),
+    ({"points": "[[20.0, 1.0, 3.0]]"}, "not a pair"),
+    ({"points": "[]"}, "not a non-empty list"),
+    ({"slews": "[nan]"}, "not a finite, positive number"),
+    ({"slews": "[0.0]"}, "not a finite, positive number"),
+    ({"loads": "[-0.5]"}, "not a finite, non-negative number"),
+    ({"loads": "[true]"}, "not a finite, non-negative number"),
+    ({"extra": "slew_ps = [5.0]"}, "unknown key slew_ps"),
+])
+def test_split_rules_fail_naming_the_file(tmp_path, edit, words):
+    _cases(tmp_path)
+    path = _split(tmp_path, **edit)
+    with pytest.raises(SplitError, match=words) as exc:
+        read_split(path)
+    assert str(path) in str(exc.value)
+
+
+def test_heldout_slew_of_20_ps_passes_and_19_fails(tmp_path):
+    _cases(tmp_path)
+    assert read_split(_split(tmp_path, points="[[20.0, 1.0]]")).heldout_slews_ps == (20.0,)
+    with pytest.raises(SplitError, match="below 20 ps"):
+        read_split(_split(tmp_path, points="[[19.0, 1.0]]"))
+
+
+def test_missing_or_garbled_split_fails_naming_it(tmp_path):
+    with pytest.raises(SplitError, match="no such file") as exc:
+        read_split(tmp_path / "split.toml")
+    assert str(tmp_path / "split.toml") in str(exc.value)
+    _cases(tmp_path)
+    path = _split(tmp_path)
+    path.write_text(path.read_text().replace("slews_ps = [10.0, 40.0]", "slews_ps = [10.0, 40.0"))
+    with pytest.raises(SplitError, match="not read as TOML.*line") as exc:
+        read_split(path)
+    assert str(path) in str(exc.value)
+    path.write_text("[tuning]\nnets = [\"t1\"]\nslews_ps = [10.0]\nloads_ff = [0.5]\n")
+    with pytest.raises(SplitError, match=r"no table \[heldout\]"):
+        read_split(path)
+
+
+def test_expected_heldout_fails_on_a_garbled_net_json(tmp_path):
+    _cases(tmp_path)
+    s = read_split(_split(tmp_path))
+    (tmp_path / "h1" / "net.json").write_text('{"sinks": [')
+    with pytest.raises(SplitError, match="h1/net.json: not read as JSON"):
+        expected_heldout(s)
+    (tmp_path / "h1" / "net.json").write_text('{"sinks": []}')
+    with pytest.raises(SplitError, match="no list of sinks"):
+        expected_heldout(s)
+
+
+# ---- the order choice rule on hand-made playback results -----------------------------------------------------------
+def _compared(case: str, model_delays: list[float], flat_delay: float = 40.0) -> list[dict]:
+    """Compared rows of one net: sinks with flat delay 40 ps (bound 2 ps) and the given model delays; slews equal."""
+    flat, model = [], []
+    for k, d in enumerate(model_delays):
+        key = {"case": case, "corner": "ss_hot", "sink": "s%d:CLK" % k, "edge": "rise", "slew_ps": 10.0,
+               "cload_ff": 0.5}
+        flat.append(dict(key, model="flat", delay_ps=flat_delay, pin_slew_ps=30.0))
+        model.append(dict(key, model="prima_q1", delay_ps=d, pin_slew_ps=30.0))
+    return compare(flat, model)
+
+
+def _nets(sizes: dict, failed=()) -> list[NetAtOrder]:
+    return [NetAtOrder(case=c, k=k, n=n, failed="ModelCheckError: planted" if c in failed else "")
+            for c, (k, n) in sizes.items()]
+
+
+def test_worst_ratio_of_half_passes_and_just_above_fails():
+    # 41 ps against 40 ps: error 1 ps over the 2 ps floor, ratio exactly 0.5
+    step = judge_step(1, _nets({"a": (9, 36)}), _nets({"h": (9, 36)}), {"a": _compared("a", [41.0])})
+    assert step.worst["ratio"] == 0.5 and step.passed and step.reasons == []
+    step = judge_step(1, _nets({"a": (9, 36)}), _nets({"h": (9, 36)}), {"a": _compared("a", [41.0002])})
+    assert step.worst["ratio"] == pytest.approx(0.5001) and not step.passed
+    assert "worst ratio 0.5001 > 0.5 at a s0:CLK rise delay" in step.reasons[0]
+
+
+@pytest.mark.parametrize("tuning_size, heldout_size, passes", [
+    ((9, 36), (9, 36), True),        # k = n/4 exactly: a reduction
+    ((10, 39), (9, 36), False),      # 4 k = 40 > 39: unreduced on a tuning net
+    ((9, 36), (10, 39), False),      # unreduced on a held-out net
+])
+def test_size_rule_just_at_and_past_n_over_4(tuning_size, heldout_size, passes):
+    step = judge_step(1, _nets({"a": tuning_size}), _nets({"h": heldout_size}), {"a": _compared("a", [40.5])})
+    assert step.passed is passes
+    if not passes:
+        assert any("unreduced" in r for r in step.reasons)
+
+
+@pytest.mark.parametrize("first, second, worst_case", [(41.2, 40.8, "a"), (40.8, 41.2, "b")])
+def test_worst_over_tuning_nets_in_both_orders(first, second, worst_case):
+    # ratios 0.6 and 0.4 on two nets, given in both orders: the worst is 0.6 on its own net, and q fails
+    sizes = {"a": (9, 36), "b": (9, 36)}
+    step = judge_step(1, _nets(sizes), [], {"a": _compared("a", [first]), "b": _compared("b", [second])})
+    assert step.worst["ratio"] == pytest.approx(0.6) and step.worst["case"] == worst_case and not step.passed
+    assert [n.worst["ratio"] for n in step.tuning] == pytest.approx([(first - 40) / 2, (second - 40) / 2])
+
+
+@pytest.mark.parametrize("delays", [[40.4, 41.4, 40.2], [41.4, 40.2, 40.4], [40.2, 40.4, 41.4]])
+def test_worst_over_sinks_of_one_net_in_any_order(delays):
+    step = judge_step(1, _nets({"a": (9, 36)}), [], {"a": _compared("a", delays)})
+    assert step.worst["ratio"] == pytest.approx(0.7) and step.worst["sink"] == "s%d:CLK" % delays.index(41.4)
+
+
+def test_a_tuning_model_not_written_fails_the_order_and_a_heldout_failure_does_not_count():
+    step = judge_step(1, _nets({"a": (9, 36), "b": (9, 36)}, failed=("b",)), [], {"a": _compared("a", [40.2])})
+    assert not step.passed and "b: model not written" in step.reasons[0]
+    # a held-out net bears on the choice by its size alone
+    step = judge_step(1, _nets({"a": (9, 36)}), _nets({"h": (9, 36)}, failed=("h",)), {"a": _compared("a", [40.2])})
+    assert step.passed
+    with pytest.raises(OrderError, match="no compared rows for a written model"):
+        judge_step(1, _nets({"a": (9, 36)}), [], {})
+
+
+def _fake_steps(table: dict):
+    """measure_step for search(): q -> (tuning model delay, held-out size)."""
+    def measure(q):
+        delay, held = table[q]
+        return judge_step(q, _nets({"a": (9, 36)}), _nets({"h": held}), {"a": _compared("a", [delay])})
+    return measure
+
+
+def test_an_unreduced_model_at_the_smallest_passing_q_moves_to_the_next_q():
+    table = {1: (41.2, (9, 36)),         # ratio 0.6: fails
+             2: (40.4, (10, 39)),        # ratio 0.2, but unreduced on the held-out net
+             3: (40.4, (9, 39)),         # ratio 0.2, reduced everywhere: chosen
+             4: (40.0, (9, 39))}
+    out = io.StringIO()
+    q, steps = search("prima", _fake_steps(table), max_order=8, out=out)
+    assert q == 3 and [s.q for s in steps] == [1, 2, 3] and [s.passed for s in steps] == [False, False, True]
+    assert "prima q=2:" in out.getvalue() and "held-out h: k = 10 > n/4 = 9.75" in out.getvalue()
+
+
+def test_no_order_up_to_the_limit_fails_naming_the_ratios():
+    table = {1: (41.2, (9, 36)),         # ratio 0.6
+             2: (41.1, (9, 36)),         # ratio 0.55
+             3: (40.4, (20, 36))}        # ratio 0.2, unreduced on the held-out net
+    with pytest.raises(OrderError, match=r"no order q = 1..3 passes.*least worst ratio 0.2.*q = 1: worst ratio 0.6 "):
+        search("prima", _fake_steps(table), max_order=3)
+    with pytest.raises(OrderError, match="max order 0"):
+        search("prima", _fake_steps(table), max_order=0)
+
+
+# ---- the orders file ---------------------------------------------------------------------------------------------
+def _choice(ratio_delay=40.4, q=1):
+    step = judge_step(q, _nets({"a": (9, 36)}), _nets({"h": (9, 36)}), {"a": _compared("a", [ratio_delay])})
+    assert step.passed
+    return orders.OrderChoice(method="prima", order=q, corner="ss_hot", steps=[step])
+
+
+def test_orders_file_reads_back_and_a_difference_is_named(tmp_path):
+    _cases(tmp_path, names=("a", "h"))
+    split = read_split(_split(tmp_path, tuning_nets='["a"]', heldout_nets='["h"]'))
+    path = orders.write_orders(tmp_path / "orders.toml", [_choice()], split)
+    text = path.read_text()
+    assert text.startswith("# Generated by wirereduce/orders.py") and "Corner ss_hot: the sign-off corner" in text
+    doc = orders.read_orders(path)
+    assert doc["prima"]["order"] == 1 and doc["corner"] == "ss_hot"
+    assert doc["tuning"] == {"nets": ["a"], "slews_ps": [10.0, 40.0], "loads_ff": [0.5, 2.0]}
+    assert orders.differences(doc, orders.document([_choice()], split)) == []
+    # a worst ratio moved within RATIO_TOL is the same; past it, or another order, or another set, differs
+    assert orders.differences(doc, orders.document([_choice(40.4 + 1e-4)], split)) == []
+    diff = orders.differences(doc, orders.document([_choice(40.4 + 4e-4)], split))
+    assert diff and all("worst_ratio" in d for d in diff)
+    other = orders.document([_choice(q=2)], split)
+    assert "prima.order: 1 in the file, 2 derived" in orders.differences(doc, other)
+    moved = dict(doc, tuning=dict(doc["tuning"], slews_ps=[10.0, 20.0]))
+    assert orders.differences(moved, orders.document([_choice()], split)) == \
+        ["tuning.slews_ps[1]: 20.0 in the file, 40.0 derived"]
+
+
+def test_orders_file_missing_or_garbled_fails_naming_it(tmp_path):
+    with pytest.raises(OrderError, match="no such file") as exc:
+        orders.read_orders(tmp_path / "orders.toml")
+    assert str(tmp_path / "orders.toml") in str(exc.value)
+    (tmp_path / "orders.toml").write_text("[prima]\norder = \n")
+    with pytest.raises(OrderError, match="orders.toml: not read as TOML"):
+        orders.read_orders(tmp_path / "orders.toml")
+    (tmp_path / "orders.toml").write_text("corner = \"ss_hot\"\n")
+    with pytest.raises(OrderError, match="no order of method prima"):
+        orders.committed_order("prima", tmp_path / "orders.toml")
+
+
+def test_orders_are_chosen_at_the_signoff_corner_only():
+    corner = resolve_corner(get_kit("asap7"), "ss", None, None)
+    with pytest.raises(OrderError, match="chosen at ss_hot"):
+        orders.choose_order(read_split(), "prima", corner, 1)
+
+
+# ---- real linear ngspice runs ---------------------------------------------------------------------------------------
+def test_a_small_choice_with_linear_ngspice_runs_writes_and_checks(tmp_path):
+    """br1 tuned at one slew and load, br4's size read: q = 1 (k = 9 of n = 67 and 67); 2 x 4 linear points."""
+    path = tmp_path / "split.toml"
+    path.write_text('[tuning]\nnets = ["br1"]\nslews_ps = [10.0]\nloads_ff = [0.5]\n'
+                    '[heldout]\nnets = ["br4"]\npoints = [[20.0, 1.0]]\n')
+    split = read_split(path, case_root=CASES)
+    corner = resolve_corner(get_kit("asap7"), "ss_hot", None, None)
+    kw = dict(cache=Cache(tmp_path / "cache"), build_dir=tmp_path / "build")
+    choice = orders.choose_order(split, "prima", corner, 2, out=io.StringIO(), **kw)
+    assert choice.order == 1 and choice.chosen.passed
+    sizes = [(n.case, n.k, n.n) for n in choice.chosen.tuning + choice.chosen.heldout]
+    assert sizes == [("br1", 9, 67), ("br4", 9, 67)]
+    assert 0 <= choice.chosen.worst["ratio"] <= 0.5
+    assert (tmp_path / "build" / "br1" / "models" / "prima_q1.sp").is_file()
+    assert not (CASES / "br1" / "models").exists()
+    out = orders.write_orders(tmp_path / "orders.toml", [choice], split)
+    orders.check_orders(out, split, corner, 2, out=io.StringIO(), **kw)
+    out.write_text(out.read_text().replace("order = 1", "order = 2"))
+    with pytest.raises(OrderError, match="prima.order: 2 in the file, 1 derived"):
+        orders.check_orders(out, split, corner, 2, out=io.StringIO(), **kw)
+
+
+def test_check_orders_against_the_committed_file():
+    # derives every method's order again with linear ngspice runs (2 workers) and compares it with the file
+    corner = resolve_corner(get_kit("asap7"), "ss_hot", None, None)
+    orders.check_orders(orders.ORDERS_FILE, read_split(SPLIT_FILE), corner, 2, out=io.StringIO())

@@ -55,8 +55,7 @@ corner, a count below 1, a number that is not finite, a net above 2,000,000 node
 a file or not writable); 130 or 143 when SIGINT or SIGTERM stops the command: every worker is ended and
 one line says how many runs finished (their figures stay in the cache). A simulation that passes 100,000
 time points is stopped at that count: its worker ends itself, the point fails with "point limit" and the
-deck's name, and a fresh worker takes its place. `bench`, `rail` and `report` are planned
-(`signoff/pending`).
+deck's name, and a fresh worker takes its place. `rail` and `report` are planned (`signoff/pending`).
 
     wirereduce reduce CASE --method prima --order Q
 
@@ -68,6 +67,32 @@ subcircuit in ngspice (`.op`, `.ac` at three frequencies) equal to the Python Y~
 that fails one is not written (an older file of that name is removed) and the command exits 1 naming the
 check. It prints k against n; a model with k > n/4 is written but marked `unreduced`, and never counts as
 a reduction.
+
+    wirereduce bench [CASE ...] [--driver ICGx2_ASAP7_75t_SL] [--sinks CELL ...] [--corner SS --temp 125]
+                     [--split tests/cases/split.toml] [--set heldout|tuning] [--order Q|auto] [--jobs N]
+
+The clock bench (architecture section 7.4): the driver's transistor netlist (ENA at vdd, SE at 0, CLK a
+ramp of the point's slew) into the flat net, into each reduced model (`bench` runs `reduce` itself) and into
+the lumped control (the net as one capacitor at GCLK), each sink pin into its cell's transistor netlist
+(D low) plus `cload`; gear, tmax = min(2 ps, slew/5) for every run. Without CASE folders it runs the nets of
+`--set` in the split (the held-out nets ht4 and br4 and their two points), with the order committed in
+`tests/cases/orders.toml` (`--order auto` chooses it again by linear playback on the tuning set only and
+rewrites that file). It prints the run count and the cost of one run first, then, as `name = number`:
+
+| figure | meaning |
+|---|---|
+| `prima_ratio` | worst \|PRIMA - flat\| / max(5 % \|flat\|, 2 ps) over delay (CLK 50 % to pin 50 %) and slew (10-90 %) at every held-out sink, edge and point; no ratio is printed when nothing was compared |
+| `prima_unmeasured` | held-out sink-edges (from the split) with no ratio from a passive, realised, reduced model: a model not written, `unreduced`, or a run with no crossing |
+| `lumped_ratio` | the same ratio for the lumped control; it must be at least 2, or the bench cannot tell a bad model |
+| `wire_delay_ps` | the largest flat wire delay, GCLK 50 % to sink pin 50 %; at least 10 ps, or the 2 ps floor decides |
+| `floor_share` | the share of compared values whose bound was the 2 ps floor |
+| `sim_noise_ratio` | one flat point run again with tolerances ten times tighter: its largest change over a tenth of the bound |
+
+Results go to `OUT/CORNER/results/bench_CORNER.csv` (no waveforms). A failed flat run exits 1; a model run
+without a crossing is a measured outcome and counts in `prima_unmeasured`. The sign-off runs
+`wirereduce bench --signoff` once per corner: the corner, the driver's netlist and the models' header come
+from the sign-off ($SIGNOFF_CORNER, $SIGNOFF_NETLIST, $SIGNOFF_HEADER), and rows `clock_prima`,
+`clock_prima_unmeasured`, `clock_control`, `clock_wire_delay` and `clock_sim_noise` judge the figures.
 
 ## What is built
 
@@ -82,6 +107,7 @@ a reduction.
 | Elmore on the loaded pencil, pi-model at the driver; OpenSTA's `find_elmore` as peer | `wirereduce/reduce/elmore.py`, `wirereduce/stapeer.py`, `sta/elmore.tcl` | built; equal to OpenSTA within 0.1 % on ht1 and br1 |
 | PRIMA (block Arnoldi, congruence), Theorem 1 check, realisation as an ngspice subcircuit, `reduce` | `wirereduce/reduce/prima.py`, `passivity.py`, `realize.py`, `build.py` | built; `docs/results/prima-scaling.md` |
 | linear playback (ideal ramp through the driver's Thevenin resistance, sinks as pin capacitance + cload) | `wirereduce/playback.py`, `wirereduce/decks/linear_playback.sp` | built; `docs/results/linear-playback.md` |
+| transistor clock bench, tuning and held-out split, orders by linear playback | `wirereduce/bench.py`, `decks/clock_bench.sp`, `split.py`, `orders.py`, `tests/cases/split.toml`, `orders.toml` | built; rows `clock_prima*`, `clock_control`, `clock_wire_delay`, `clock_sim_noise` in the sign-off; `docs/results/clock-bench.md` |
 | everything else of the brief | | on `signoff/pending` |
 
 | cell | role | group | arcs |
@@ -102,7 +128,8 @@ figures: see `docs/results/` (each report names the command that made it) and CI
 ## Layout
 
     wirereduce/   cli.py units.py circuit.py mna.py spice.py spef.py netv.py libread.py mapcheck.py
-                  stacheck.py stapeer.py playback.py fileio.py kit/ sim/ char/ decks/ nets/ reduce/
+                  stacheck.py stapeer.py playback.py bench.py split.py orders.py fileio.py
+                  kit/ sim/ char/ decks/ nets/ reduce/
     sta/          reads.tcl elmore.tcl (OpenSTA, Tcl)
     tools/        generators of docs/results/*.md
     signoff/      wirereduce.toml, wirereduce.limits.toml (locked copy), pending

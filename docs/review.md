@@ -12,23 +12,23 @@ its part stands on `signoff/pending`.
 | O2 | cache keyed on the deck template, so a changed model or a planted fault reads old figures | `tests/test_cache.py`: one changed byte in an included file (and in a nested include, an extra file) changes the key; the same deck under another root keeps it; a corrupt entry is reported and recomputed | closed (S1) |
 | O3 | Elmore and AWE models blind to the bench point's `cload`; T_D sign | S3: `tests/test_elmore.py`, T_D = -m1 on the loaded pencil (pin capacitance plus `cload`) equals a hand 3-segment ladder to 1e-12 and OpenSTA's `sta::find_elmore` on ht1 and br1 within 0.1 %. S6: models per bench point, keyed by `cload` | closed in part (S3); the bench part S6 |
 | O4 | IEKS moments from the integral form; catcher on a figure the fault barely moves | S8: ramp-form moments, zero and non-zero tests, quadrature test as the fault's catcher | open (S8) |
-| O5 | bench step rule off the measured budget | S5: gear, tmax = min(2 ps, slew/5) for flat and model runs. The characteriser's own step rule (tmax a twentieth of the cell's output-slew estimate, 0.25-2 ps) was run against finer ones: ICG at `ss`, largest table difference 0.12 ps (0.4 %); DFFHQNx1 at `ss`, 2 ps against 0.344 ps moved no figure by more than 0.2 ps | open (S5) |
-| L1 | 2 ps floor makes the bench vacuous on short nets | S3: the CI-sized cases' largest Elmore delays (rise pin capacitances at `ss_hot`, `wirereduce net`): ht1 15.7 ps, ht2 44.1 ps, br1 85.2 ps, br2 31.3 ps, br3 30.9 ps, mesh2 43.9 ps. S5 (`clock_wire_delay`, `clock_control`), S9 (`rail_peak_droop`, `rail_control`) | open (S5, S9) |
-| L2 | "no crossing" in a model run was a crash, so `*_unmeasured` could never count | S5: counted in `METHOD_unmeasured`, exit 0; the second review's case 1 widens the count | open (S5) |
+| O5 | bench step rule off the measured budget | S5: `decks/clock_bench.sp` runs gear with tmax = min(2 ps, slew/5) for flat, model and lumped runs alike (`tests/test_bench.py`: the deck's step at slews 5, 10, 20 ps); held-out slews >= 20 ps (`wirereduce/split.py` refuses 19.999 ps). The characteriser's own step rule (tmax a twentieth of the cell's output-slew estimate, 0.25-2 ps) was run against finer ones: ICG at `ss`, largest table difference 0.12 ps (0.4 %); DFFHQNx1 at `ss`, 2 ps against 0.344 ps moved no figure by more than 0.2 ps. The noise rerun (tolerances ten times tighter) moved no figure by more than 0.0024 ps (`sim_noise_ratio` 0.0012 at `ss_hot`, row `clock_sim_noise`); with tmax setting the step it shows tolerance noise, not step noise | closed (S5) |
+| L1 | 2 ps floor makes the bench vacuous on short nets | S5: rows `clock_wire_delay` (largest flat wire delay 168 ps at `ss` and `ss_hot`, min 10) and `clock_control` (the net lumped into one capacitor at GCLK: ratio 8.3-8.4, min 2), `floor_share` printed (0: every flat value is above 40 ps), in `signoff run`. S9 (`rail_peak_droop`, `rail_control`) | closed in part (S5); the rail part S9 |
+| L2 | "no crossing" in a model run was a crash, so `*_unmeasured` could never count | S5: `bench.measure_bench` counts a completed model run with no crossing in `METHOD_unmeasured` and gives every other figure (`tests/test_bench.py`); a failed flat run raises `BenchError` and the command exits 1; `b_column_negated` flips `clock_prima_unmeasured` (96) in the sign-off's fault run, not a crash | closed (S5) |
 | L3 | a block with no flops gives NaN Norton currents; NaN order-dependent in `max` | S1 part: `tests/test_measure.py` (NaN first and last, empty vectors fail). S4: PRIMA's absolute deflation test (`tests/test_prima.py`: a port on a lone resistor to ground and a zero column deflate with no division under `np.errstate(all='raise')`; a near-duplicate column kept at 2x the floor, deflated at 0.5x); `moment_mismatch`, `playback.worst` and the pool's figure check fail on NaN first and last. S8 (empty block, NaN Norton currents) | closed in part (S1, S4); the rail part S8 |
-| L4 | the same as O2, seen from the fault copies | O2's tests; S4-S7 benches run `reduce` themselves | closed in part (S1); the bench part S5 |
+| L4 | the same as O2, seen from the fault copies | O2's tests; S5: the bench runs `reduce` itself (`bench.run_bench` calls `build_model`), model files name their case, not its path, so a fault copy elsewhere keys the same unchanged decks; the cache keys on the deck with includes expanded (`tests/test_bench.py`: a model byte changes the key, another root keeps it) | closed (S5) |
 | L5 | the same as O4 | S8 | open (S8) |
-| B1 | clock bench past the sign-off's bench limit | S5: orders by linear playback, committed; 2 held-out points a net in CI | open (S5) |
-| B2 | benches run twice; stage budgets not added up | S1: `.ci/check` prints each stage's time; benches run once inside `signoff run` from S5 | open (S5) |
+| B1 | clock bench past the sign-off's bench limit | S5: orders chosen by linear playback on the tuning set and committed (`tests/cases/orders.toml`, PRIMA q = 1, derived again by `tests/test_orders.py`); 2 held-out nets, 2 points each; measured: 13 runs a corner, about 6 min of CPU a corner with a fresh cache (signoff `--only spec`, 8 cores: 124 s wall, 11.7 min CPU for both corners) | closed (S5) |
+| B2 | benches run twice; stage budgets not added up | S1: `.ci/check` prints each stage's time; S5: the clock bench runs once, inside `signoff run` | closed (S5) |
 | B3 | rail blocks not reduced at all on a 48 x 48 grid | S9: port budget q p <= n_x/4; `unreduced` never passes | open (S9) |
-| B4 | the 64-sink net does not fit any bench limit | S5: the bench prints run count and per-run cost first; the 64-sink net is a study net outside CI | open (S5, S12) |
+| B4 | the 64-sink net does not fit any bench limit | S5: the bench prints the run count and the measured cost of one before the rest (the pool); the 64-sink net ht3 is a study net run outside CI (`docs/results/clock-bench.md`) | closed (S5) |
 | B5 | dense realisation squares the state count | S4: `reduce/realize.py` real modal form (k + 2kp elements; dense only above an eigenvector condition of 1e8, and says so); `tests/test_realize.py` (modal count below the dense count for k >= 3; the ill-conditioned case keeps the dense form); `docs/results/prima-scaling.md` (a 30,404-state RLC mesh at q = 4: 20 states, 245 elements against 50,613 flat) | closed (S4) |
 
 ## Second review (cases filed on the plan and the specification; nothing was simulated by the filer)
 
 | case | what was run here | finding | rule adopted (for the part when it is built) | status |
 |---|---|---|---|---|
-| 1. `clock_prima`/`clock_hprima` pass while a held-out net has no valid reduced model | nothing: the bench is not built | holds for the plan as written: section 7.1 counts only completed model runs, so an `unreduced`, non-passive or unrealised model leaves no ratio and no count | every expected held-out sink and edge (the count taken from `split.toml`) without a ratio from a passive, realised, reduced (k <= n/4) model counts in `METHOD_unmeasured` | not built yet; `brief:review2:1` |
+| 1. `clock_prima`/`clock_hprima` pass while a held-out net has no valid reduced model | S5: `bench.unmeasured_count` over `split.expected_heldout` | holds for the plan as written: section 7.1 counts only completed model runs, so an `unreduced`, non-passive or unrealised model leaves no ratio and no count | every expected held-out sink and edge (the count taken from `split.toml`) without a ratio from a passive, realised, reduced (k <= n/4) model counts in `METHOD_unmeasured` | built for PRIMA (S5): a model not written, `unreduced`, or a run with no crossing counts (`tests/test_bench.py`; the study net ht3 at q = 1, unreduced, counts all 256 of its sink-edges); hprima with S7; `brief:review2:1` |
 | 2. AWE's driving-point fit has a positive pole on every RC net | `tools/review2_probes.py` on five RC nets (2-, 3-, 4-branch, a 3-section ladder), exact rational moments; report `docs/results/review2-probes.md`, case 2 | holds. q = 1: the Hankel system is 0 x b1 = -2, no [0/1] fit. q = 2 on the filer's net: 2s/(1 + 2s - s^2), pole +2.414 1/s; b2 equals minus the capacitance-weighted variance of the time constants on all five nets, and a pole with Re > 0 appears at every q from 2 to the net's order. The fit of Y(s)/s: real negative poles at every q; the filer's net recovered exactly at q = 2 (poles -1, -1/3 1/s; R = 1, 3 ohm; C = 1, 1 F); its Hankel condition reaches 1.8e8 (ladder, q = 3) | Pade [q-1/q] of Y(s)/s from m1..m2q, times s; each term a series RC branch; test that a two-branch RC net is recovered exactly; the Hankel condition number printed per order (R4) | not built yet (S6); `brief:review2:2` |
 | 3. the trapezoidal rule rings on the rail's R-L segments at any practical step | `tools/review2_probes.py`: one segment and a 4-segment chain of the paper's values (R 0.2 ohm, L 1 pH, C 0.024 fF), a 0-100 mA load ramp in 20 ps, Python trapezoidal and backward Euler at h = 0.5 and 0.25 ps, ngspice gear and trap; report case 3 | holds in part. During the ramp the trapezoidal error is 5.00 mV (h = 0.5 ps) and 4.99 mV (0.25 ps), against a bound near 1.25 mV; after the ramp the ringing does change with h (9.95 mV p-p at 0.5 ps, 0.159 mV at 0.25 ps on one segment), so "h/2 gives the same amplitude" holds during the ramp only. Backward Euler at 0.5 ps: 0.0006 mV on the linear ramp (its first-order error L (h/2) I'' is zero there), 0.31 mV per segment and 1.23 mV on the chain on a curved (raised-cosine) ramp. The lumped net itself rings (9.1 mV p-p, segment), which no run at 0.005 ps or more follows | top level and flat Python solve by backward Euler at a fixed step, one factorisation; flop currents stay piecewise linear (their compaction, section 6.6), where the method's first-order error vanishes; the h/2 run must move the droop by under a tenth of the bound, so a curved current that needs a smaller step shows; no bound eased | not built yet (S9); `brief:review2:3` |
 
