@@ -6,7 +6,6 @@ PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 # one thread a process (the pool's workers share the cores; .ci/check sets the same)
 export OPENBLAS_NUM_THREADS := 1
-export OMP_NUM_THREADS := 1
 
 .PHONY: venv run lib check test clean
 

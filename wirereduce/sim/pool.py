@@ -112,7 +112,6 @@ def _die_with_parent() -> None:
 def _worker_main(conn, run_dir: str) -> None:
     # one thread a worker (numpy is imported after this, with the measure functions)
     os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-    os.environ.setdefault("OMP_NUM_THREADS", "1")
     _die_with_parent()
     signal.signal(signal.SIGINT, signal.SIG_IGN)
     Path(run_dir).mkdir(parents=True, exist_ok=True)
