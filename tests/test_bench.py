@@ -555,3 +555,15 @@ def test_the_signoff_header_must_state_the_bench_corner(tmp_path):
             signoff_header(bad, corner)
     with pytest.raises(BenchError, match="not read"):
         signoff_header(tmp_path / "missing.spice", corner)
+
+
+def test_a_method_with_no_order_counts_every_expected_sink_edge_unmeasured():
+    from wirereduce.bench import _Macro, accepted, summary
+    expected = [("ht4", "s0:CLK", e, 20.0, 1.0) for e in ("rise", "fall")]
+    oc = _Macro({"every load": "no order: q = 2 has an unstable pole"})
+    oc.written = []
+    assert not accepted(oc) and "every load" in oc.failed
+    figs = summary({}, {"awe": {"ht4": oc}}, expected, [], None)["figures"]
+    assert figs["awe_unmeasured"] == 2 and figs["awe_compared"] == 0 and "awe_ratio" not in figs
+    part = _Macro({1.0: "unstable"})
+    assert "cload 1 fF: unstable" in part.failed

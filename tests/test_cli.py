@@ -91,6 +91,8 @@ BAD = [
     (["net", "--kind", "htree", "--out", "{file}/case"], ["--out", "{file}", "is a file"]),
     (["net", "--kind", "htree", "--kit", "nokit", "--out", "{dir}"], ["nokit"]),
     (["rail"], ["rail", "not built yet"]),
+    (["report", "--bench", "{dir}"], ["no results", "{dir}"]),
+    (["report", "{file}"], ["{file}"]),
     (["bench", "--driver", "nocell"], ["nocell"]),
     (["bench", "--driver", "INVx1_ASAP7_75t_R"], ["--driver INVx1_ASAP7_75t_R", "ICGx2_ASAP7_75t_SL only"]),
     (["bench", "--sinks", "ASYNC_DFFHx1_ASAP7_75t_SL"], ["ASYNC_DFFHx1_ASAP7_75t_SL", "nearest names"]),

@@ -186,3 +186,14 @@ def test_a_second_osdi_library_is_refused(sess, tmp_path):
     assert session(sess.osdi) is sess
     with pytest.raises(NgspiceError, match="cannot load"):
         session(other)
+
+
+def test_a_singular_op_that_gmin_stepping_completed_is_no_error_only_where_the_deck_says_so():
+    from wirereduce.sim.ngspice import _errors
+    recovered = ["stderr Warning: singular matrix:  check node n.xsink8.n28#t", "stdout Note: Starting dynamic gmin stepping",
+                 "stdout Note: Dynamic gmin stepping completed", "stdout Doing analysis at TEMP = 125.000000"]
+    assert _errors(recovered, gmin_recovers=True) == []
+    assert _errors(recovered) and "singular matrix" in _errors(recovered)[0]          # the characteriser's decks
+    stuck = recovered[:2] + ["stderr Error: Transient op failed, timestep too small"]
+    got = _errors(stuck, gmin_recovers=True)
+    assert any("singular matrix" in e for e in got) and any("timestep too small" in e for e in got)

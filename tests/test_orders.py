@@ -1,6 +1,6 @@
-"""split.py and orders.py (architecture section 8.2): the split file's rules, the expected held-out count, the
-order choice rule on hand-made playback results, the orders file's comparison, one small choice with real
-linear ngspice runs, and check_orders against the committed orders file."""
+"""split.py and orders.py (architecture sections 6.2, 8.2): the split file's rules, the expected held-out count,
+the order choice rules of PRIMA and AWE on hand-made playback results, the orders file's comparison, one small
+choice of each method with real linear ngspice runs, and check_orders against the committed orders file."""
 import io
 import json
 from pathlib import Path
@@ -10,7 +10,7 @@ import pytest
 from wirereduce import orders
 from wirereduce.cli import resolve_corner
 from wirereduce.kit import get_kit
-from wirereduce.orders import NetAtOrder, OrderError, judge_step, search
+from wirereduce.orders import AweModelAt, NetAtOrder, NoOrderError, OrderError, judge_awe_step, judge_step, search
 from wirereduce.playback import compare
 from wirereduce.sim.cache import Cache
 from wirereduce.split import SPLIT_FILE, SplitError, expected_heldout, read_split
@@ -214,6 +214,122 @@ def test_no_order_up_to_the_limit_fails_naming_the_ratios():
         search("prima", _fake_steps(table), max_order=0)
 
 
+# ---- the AWE order rule on hand-made playback results ---------------------------------------------------------------
+def _awe_rows(case: str, cload: float, edge: str, model_delays: list[float], flat_delay: float = 40.0) -> list[dict]:
+    """Compared rows of one AWE model: its own net, load and edge; flat delay 40 ps (bound 2 ps), slews equal."""
+    flat, model = [], []
+    for k, d in enumerate(model_delays):
+        key = {"case": case, "corner": "ss_hot", "sink": "s%d:CLK" % k, "edge": edge, "slew_ps": 10.0,
+               "cload_ff": cload}
+        flat.append(dict(key, model="flat", delay_ps=flat_delay, pin_slew_ps=30.0))
+        model.append(dict(key, model="awe_q2", delay_ps=d, pin_slew_ps=30.0))
+    return compare(flat, model)
+
+
+def _awe_models(delays: dict, missing: dict | None = None):
+    """(models, compared) for judge_awe_step: `delays` maps (case, cload, edge) to model delays, `missing` to why."""
+    missing = missing or {}
+    keys = list(delays) + [k for k in missing if k not in delays]
+    models = [AweModelAt(case=c, cload_ff=l, edge=e, missing=missing.get((c, l, e), "")) for c, l, e in keys]
+    compared = {k: _awe_rows(*k, d) for k, d in delays.items() if k not in missing}
+    return models, compared
+
+
+FOUR = [("a", 0.5, "rise"), ("a", 0.5, "fall"), ("a", 2.0, "rise"), ("a", 2.0, "fall")]
+
+
+def test_awe_a_missing_model_at_one_net_load_and_edge_fails_the_order():
+    models, compared = _awe_models({k: [40.2] for k in FOUR})
+    step = judge_awe_step(2, models, compared)
+    assert step.passed and step.reasons == [] and step.worst["ratio"] == pytest.approx(0.1)
+    # the same rows, but a 2 fF fall model missing: the order fails on that alone (its other ratios are small)
+    why = "a pole with Re >= 0 at 1 sink(s) (s0:CLK)"
+    models, compared = _awe_models({k: [40.2] for k in FOUR[:3]}, missing={FOUR[3]: why})
+    step = judge_awe_step(2, models, compared)
+    assert not step.passed and step.worst["ratio"] == pytest.approx(0.1)
+    assert step.reasons == ["no model at 1 of 4 (net, load, edge): a cload 2 fF fall"]
+    assert [m.missing for m in step.models] == ["", "", "", why]
+    # no model anywhere: no ratio, and the order fails
+    models, compared = _awe_models({}, missing={k: why for k in FOUR})
+    step = judge_awe_step(2, models, compared)
+    assert not step.passed and step.worst is None and "no AWE model was written: no ratio" in step.reasons
+
+
+def test_awe_worst_ratio_of_half_passes_and_just_above_fails():
+    # 41 ps against 40 ps: error 1 ps over the 2 ps floor, ratio exactly 0.5
+    step = judge_awe_step(1, *_awe_models({FOUR[0]: [41.0], FOUR[1]: [40.0]}))
+    assert step.worst["ratio"] == 0.5 and step.passed
+    step = judge_awe_step(1, *_awe_models({FOUR[0]: [40.0], FOUR[1]: [41.0002]}))
+    assert step.worst["ratio"] == pytest.approx(0.5001) and not step.passed
+    assert step.reasons == ["worst ratio 0.5001 > 0.5 at a s0:CLK fall delay (input slew 10 ps, cload 0.5 fF)"]
+
+
+@pytest.mark.parametrize("keys", [(("a", 0.5, "rise"), ("b", 2.0, "fall")), (("b", 2.0, "fall"), ("a", 0.5, "rise"))])
+def test_awe_worst_over_nets_loads_and_edges_in_both_orders(keys):
+    # ratio 0.6 on (a, 0.5 fF, rise), 0.4 on (b, 2 fF, fall), given in both orders: the worst is 0.6 at its place
+    delays = {("a", 0.5, "rise"): [40.4, 41.2], ("b", 2.0, "fall"): [40.8, 40.2]}
+    step = judge_awe_step(3, *_awe_models({k: delays[k] for k in keys}))
+    w = step.worst
+    assert w["ratio"] == pytest.approx(0.6) and (w["case"], w["cload_ff"], w["edge"], w["sink"]) == \
+        ("a", 0.5, "rise", "s1:CLK") and not step.passed
+    assert {m.key: m.worst["ratio"] for m in step.models} == pytest.approx({("a", 0.5, "rise"): 0.6,
+                                                                           ("b", 2.0, "fall"): 0.4})
+
+
+def test_awe_rows_must_be_the_models_own_and_complete():
+    rise = ("a", 0.5, "rise")
+    models, compared = _awe_models({rise: [40.2]})
+    # a model compared at the other edge, or at another load
+    for other in (("a", 0.5, "fall"), ("a", 2.0, "rise")):
+        with pytest.raises(OrderError, match="not at the model's own net, load and edge"):
+            judge_awe_step(1, models, {rise: _awe_rows(*other, [40.2])})
+    with pytest.raises(OrderError, match="no compared rows for a written model"):
+        judge_awe_step(1, models, {})
+    with pytest.raises(OrderError, match="which is no model asked for"):
+        judge_awe_step(1, models, {**compared, ("b", 0.5, "rise"): _awe_rows("b", 0.5, "rise", [40.2])})
+    missing_models, _ = _awe_models({}, missing={rise: "planted"})
+    with pytest.raises(OrderError, match="compared rows of a model that was not written"):
+        judge_awe_step(1, missing_models, compared)
+    with pytest.raises(OrderError, match="given twice"):
+        judge_awe_step(1, models + [AweModelAt(*rise)], compared)
+    with pytest.raises(OrderError, match="edge 'up'"):
+        judge_awe_step(1, [AweModelAt("a", 0.5, "up")], {})
+    with pytest.raises(OrderError, match="no AWE model was asked for"):
+        judge_awe_step(1, [], {})
+
+
+def test_awe_no_order_up_to_the_limit_names_the_awe_rule_and_keeps_the_steps():
+    def measure(q):
+        if q == 1:      # every model, ratio 0.6
+            return judge_awe_step(q, *_awe_models({FOUR[0]: [41.2]}))
+        return judge_awe_step(q, *_awe_models({FOUR[0]: [40.2]}, missing={FOUR[1]: "a singular Hankel system"}))
+    with pytest.raises(NoOrderError, match=r"awe: no order q = 1..3 passes \(an AWE model at every tuning net.*no "
+                                           r"k <= n/4 rule\).*q = 2: no model at 1 of 2") as exc:
+        search("awe", measure, max_order=3)
+    assert [s.q for s in exc.value.steps] == [1, 2, 3] and exc.value.method == "awe"
+    assert "held-out" not in str(exc.value)
+
+
+def test_awe_miss_names_each_kind_with_its_pins():
+    """br2 at q = 2 (its rise pin capacitances, 0.5 fF): sink s6:CLK's [1/2] fit has a pole with Re > 0; br1 at
+    q = 6: every sink's Hankel system and the driving point's are singular (architecture section 6.2)."""
+    from wirereduce.libread import library_path, pin_capacitance
+    from wirereduce.playback import read_case
+    from wirereduce.reduce.awe import awe
+
+    def result(case, q):
+        net, _info = read_case(CASES / case)
+        caps = {s.node: pin_capacitance(library_path("ss_hot", s.cell), s.cell, s.pin)["rise"] for s in net.sinks}
+        return awe(net, caps, 0.5, q)
+
+    assert orders.awe_miss(result("br2", 2)) == "a pole with Re >= 0 at 1 sink(s) (s6:CLK)"
+    assert orders.awe_miss(result("br1", 6)) == (
+        "a singular Hankel system at 8 sink(s) (%s); driving point drv:GCLK: a singular Hankel system in the Y(s)/s "
+        "fit" % ", ".join("s%d:CLK" % k for k in range(8)))
+    with pytest.raises(OrderError, match="has a model: no miss to name"):
+        orders.awe_miss(result("br1", 2))
+
+
 # ---- the orders file ---------------------------------------------------------------------------------------------
 def _choice(ratio_delay=40.4, q=1):
     step = judge_step(q, _nets({"a": (9, 36)}), _nets({"h": (9, 36)}), {"a": _compared("a", [ratio_delay])})
@@ -240,6 +356,77 @@ def test_orders_file_reads_back_and_a_difference_is_named(tmp_path):
     moved = dict(doc, tuning=dict(doc["tuning"], slews_ps=[10.0, 20.0]))
     assert orders.differences(moved, orders.document([_choice()], split)) == \
         ["tuning.slews_ps[1]: 20.0 in the file, 40.0 derived"]
+
+
+def _awe_choice(passes_at: int | None):
+    """AWE steps: q = 1 misses the 2 fF fall model; q = 2 has every model at ratio 0.1 (when `passes_at` is 2)
+    or misses it again."""
+    def measure(q):
+        if q == 2 and passes_at == 2:
+            return judge_awe_step(q, *_awe_models({k: [40.2] for k in FOUR}))
+        return judge_awe_step(q, *_awe_models({k: [40.2] for k in FOUR[:3]},
+                                              missing={FOUR[3]: "a pole with Re >= 0 at 1 sink(s) (s0:CLK)"}))
+    if passes_at is None:
+        with pytest.raises(NoOrderError) as exc:
+            search("awe", measure, max_order=2)
+        return orders.OrderChoice(method="awe", order=None, corner="ss_hot", steps=exc.value.steps,
+                                  failure=str(exc.value))
+    q, steps = search("awe", measure, max_order=2)
+    return orders.OrderChoice(method="awe", order=q, corner="ss_hot", steps=steps)
+
+
+def test_orders_file_with_awe_reads_back_and_says_when_awe_has_no_order(tmp_path):
+    _cases(tmp_path, names=("a", "h"))
+    split = read_split(_split(tmp_path, tuning_nets='["a"]', heldout_nets='["h"]'))
+    path = orders.write_orders(tmp_path / "orders.toml", [_choice(), _awe_choice(2)], split, max_order=2)
+    text = path.read_text()
+    assert "No k <= n/4 rule" in text and "not used for AWE" in text
+    doc = orders.read_orders(path)
+    assert doc["prima"]["order"] == 1 and doc["awe"]["order"] == 2 and doc["awe"]["worst_ratio"] == pytest.approx(0.1)
+    first, chosen = doc["awe"]["seen"]
+    assert first["passed"] is False and first["models"] == [3, 4] and "k_n" not in first
+    assert first["no_model"] == ["a cload 2 fF fall: a pole with Re >= 0 at 1 sink(s) (s0:CLK)"]
+    assert chosen["passed"] is True and chosen["models"] == [4, 4] and chosen["no_model"] == []
+    assert orders.committed_order("awe", path) == 2
+    # no order: the file says so; the bench's committed_order fails naming it; the difference is named
+    none = orders.write_orders(tmp_path / "none.toml", [_choice(), _awe_choice(None)], split, max_order=2)
+    doc_none = orders.read_orders(none)
+    assert "order" not in doc_none["awe"] and doc_none["awe"]["no_order"].startswith("no q = 1..2 passes")
+    assert "# no order" in none.read_text() and len(doc_none["awe"]["seen"]) == 2
+    with pytest.raises(OrderError, match="no order of method awe: no q = 1..2 passes"):
+        orders.committed_order("awe", none)
+    assert orders.committed_order("prima", none) == 1
+    diff = orders.differences(doc_none, doc)
+    assert "awe.no_order: in the file, not derived" in diff and "awe.order: derived (2), not in the file" in diff
+
+
+def test_write_fails_when_awe_has_no_order_and_the_file_says_so(tmp_path, monkeypatch):
+    _cases(tmp_path, names=("a", "h"))
+    split = read_split(_split(tmp_path, tuning_nets='["a"]', heldout_nets='["h"]'))
+    corner = type("Corner", (), {"name": "ss_hot"})()
+    awe_passes = {"at": None}
+
+    def fake_choose(split_, method, corner_, jobs, **kw):
+        if method == "prima":
+            return _choice()
+        choice = _awe_choice(awe_passes["at"])
+        if choice.order is None:
+            raise NoOrderError(choice.failure, "awe", choice.steps)
+        return choice
+
+    monkeypatch.setattr(orders, "choose_order", fake_choose)
+    path = tmp_path / "orders.toml"
+    with pytest.raises(OrderError, match=r"wrote .*orders.toml, which says so: awe: no order q = 1..2 passes"):
+        orders.write_all(path, split, corner, 1, max_order=2)
+    assert "no_order" in orders.read_orders(path)["awe"]
+    # the file agrees with a new derivation: check passes, and says which method has no order
+    got = orders.check_orders(path, split, corner, 1, max_order=2)
+    assert [orders.choice_text(c) for c in got] == ["prima q=1", "awe: no order (the file says so)"]
+    # once AWE passes at q = 2, the same file differs from the derivation, naming the keys
+    awe_passes["at"] = 2
+    with pytest.raises(OrderError, match="awe.order: derived \\(2\\), not in the file"):
+        orders.check_orders(path, split, corner, 1, max_order=2)
+    assert [c.order for c in orders.write_all(path, split, corner, 1, max_order=2)] == [1, 2]
 
 
 def test_orders_file_missing_or_garbled_fails_naming_it(tmp_path):
@@ -277,13 +464,54 @@ def test_a_small_choice_with_linear_ngspice_runs_writes_and_checks(tmp_path):
     assert (tmp_path / "build" / "br1" / "models" / "prima_q1.sp").is_file()
     assert not (CASES / "br1" / "models").exists()
     out = orders.write_orders(tmp_path / "orders.toml", [choice], split)
-    orders.check_orders(out, split, corner, 2, out=io.StringIO(), **kw)
+    orders.check_orders(out, split, corner, 2, methods=("prima",), out=io.StringIO(), **kw)
     out.write_text(out.read_text().replace("order = 1", "order = 2"))
     with pytest.raises(OrderError, match="prima.order: 2 in the file, 1 derived"):
-        orders.check_orders(out, split, corner, 2, out=io.StringIO(), **kw)
+        orders.check_orders(out, split, corner, 2, methods=("prima",), out=io.StringIO(), **kw)
+
+
+def test_a_small_awe_choice_with_linear_ngspice_runs(tmp_path):
+    """br1 tuned at 10 ps and 0.5 fF: q = 1 (one pole a sink; worst ratio 1.04 in docs/results/awe-sweep.md at the
+    same point) fails, q = 2 passes; 4 models a q (none for the held-out br4), each checked in ngspice, played at
+    its own edge only: 2 points each."""
+    path = tmp_path / "split.toml"
+    path.write_text('[tuning]\nnets = ["br1"]\nslews_ps = [10.0]\nloads_ff = [0.5]\n'
+                    '[heldout]\nnets = ["br4"]\npoints = [[20.0, 1.0]]\n')
+    split = read_split(path, case_root=CASES)
+    corner = resolve_corner(get_kit("asap7"), "ss_hot", None, None)
+    out = io.StringIO()
+    choice = orders.choose_order(split, "awe", corner, 2, out=out, cache=Cache(tmp_path / "cache"),
+                                 build_dir=tmp_path / "build")
+    assert choice.order == 2 and [s.passed for s in choice.steps] == [False, True]
+    assert choice.steps[0].worst["ratio"] > 1.0 and choice.chosen.worst["ratio"] <= 0.5
+    assert [m.key for m in choice.chosen.models] == [("br1", 0.5, "rise"), ("br1", 0.5, "fall")]
+    assert all(m.worst["edge"] == m.edge for m in choice.chosen.models)
+    written = sorted(p.name for p in (tmp_path / "build" / "br1" / "models").iterdir())
+    assert written == ["awe_q1_fall_c0p5.sp", "awe_q1_rise_c0p5.sp", "awe_q2_fall_c0p5.sp", "awe_q2_rise_c0p5.sp"]
+    assert not (tmp_path / "build" / "br4").exists() and not (CASES / "br1" / "models").exists()
+    assert "linear playback, awe q=2, ss_hot: 2 to run" in out.getvalue()     # own edge only: 2 models x 1 point
+
+
+def test_awe_model_missing_removes_a_stale_file(tmp_path):
+    """br2 at q = 2 has no AWE model (s6:CLK unstable): an earlier file of that name is removed, not played."""
+    from wirereduce.playback import read_case
+    net, _info = read_case(CASES / "br2")
+    stale = tmp_path / "awe_q2_rise_c0p5.sp"
+    stale.write_text("* an earlier model\n")
+    why, check = orders.awe_model(net, {s.node: 0.6 for s in net.sinks}, 0.5, 2, stale, "clk_awe_q2_rise_c0p5",
+                                  "ss_hot", session=None)
+    assert why == "a pole with Re >= 0 at 1 sink(s) (s6:CLK)" and check is None and not stale.exists()
 
 
 def test_check_orders_against_the_committed_file():
-    # derives every method's order again with linear ngspice runs (2 workers) and compares it with the file
+    """Derives PRIMA's and AWE's orders again with linear ngspice runs (2 workers) and compares them with the file,
+    key by key. Measured on this machine with 2 workers: 12.0 s and 13.1 s in two runs with an empty cache (48
+    flat, 48 PRIMA q = 1 and 168 AWE q = 1..4 points; q = 5..8 have no AWE model to play), about 6 s with
+    build/cache filled. The file says that AWE has no order (no q = 1..8 passes), and a new derivation says the
+    same."""
     corner = resolve_corner(get_kit("asap7"), "ss_hot", None, None)
-    orders.check_orders(orders.ORDERS_FILE, read_split(SPLIT_FILE), corner, 2, out=io.StringIO())
+    got = orders.check_orders(orders.ORDERS_FILE, read_split(SPLIT_FILE), corner, 2, out=io.StringIO())
+    assert [c.method for c in got] == ["prima", "awe"] and got[0].order == 1
+    doc = orders.read_orders(orders.ORDERS_FILE)
+    assert [s["q"] for s in doc["awe"]["seen"]] == list(range(1, orders.MAX_ORDER + 1))
+    assert all("k_n" not in s for s in doc["awe"]["seen"])

@@ -34,8 +34,9 @@ from .kit.asap7 import PROCESSES
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "wirereduce.limits.toml"
-PLANNED = ("rail", "report")
+PLANNED = ("rail",)
 DRIVER_CELL = "ICGx2_ASAP7_75t_SL"
+NO_ORDER_PLAYABLE = ("awe",)     # a method whose committed orders file may say "no order" (orders.toml)
 # A generated net above this many nodes is refused before it is generated. Generating a 501 x 501 mesh
 # (251,005 nodes) peaked at 285 MB of Python objects (tracemalloc), so the bound is about 2.3 GB in the
 # generator alone, before the files and the pencil.
@@ -330,7 +331,7 @@ def cmd_bench(args) -> int:
     run completed (a model run with no crossing is a measured outcome, counted in METHOD_unmeasured); 1 when a
     run failed (BenchError, named); 2 for an input refused."""
     from .bench import BenchError, expected_sink_edges, run_bench
-    from .orders import ORDER_CORNER, choose_order, committed_order, write_orders
+    from .orders import ORDER_CORNER, OrderError, choose_order, committed_order, write_orders
     from .split import read_split
 
     if args.signoff:
@@ -379,8 +380,11 @@ def cmd_bench(args) -> int:
         points = list(split.heldout_points)
     else:
         points = [(sl, ld) for sl in split.tuning_slews_ps for ld in split.tuning_loads_ff]
-    methods_orders = {}
+    methods_orders, no_order = {}, {}
     for method in args.methods:
+        if method == "elmore":                  # no order: one pole a sink, a pi at the driver
+            methods_orders[method] = {c.name: None for c in cases}
+            continue
         if args.order == "auto":
             if corner.name != ORDER_CORNER:
                 raise InputError("--order auto chooses at %s (the sign-off corner), not %s" % (ORDER_CORNER,
@@ -392,7 +396,15 @@ def cmd_bench(args) -> int:
         elif args.order is not None:
             q = args.order
         else:
-            q = committed_order(method, Path(args.orders))
+            try:
+                q = committed_order(method, Path(args.orders))
+            except OrderError as exc:
+                if "no order" not in str(exc) or method not in NO_ORDER_PLAYABLE:
+                    raise
+                # no order passed the tuning rule: nothing is played back, and every expected held-out
+                # sink-edge of the method counts in METHOD_unmeasured (a miss, never a default order)
+                no_order[method] = _one_line(exc)
+                continue
         methods_orders[method] = {c.name: q for c in cases}
     expected = expected_sink_edges(cases, points)
     line = "bench at %s: %s, %.3g V, %.4g C" % (corner.name, corner.process, corner.vdd, corner.temp)
@@ -400,11 +412,26 @@ def cmd_bench(args) -> int:
     try:
         # one folder a corner: the sign-off runs the corners side by side
         run_bench(cases, corner, methods_orders, points, expected, jobs, Path(args.out) / corner.name,
-                  signoff=signoff_files)
+                  signoff=signoff_files, no_order=no_order)
     except BenchError as exc:
         print("wirereduce: bench failed: %s" % _one_line(exc), file=sys.stderr)
         return 1
     return 0
+
+
+def cmd_report(args) -> int:
+    """Exit 0 when written and (with --check-pending) the misses in signoff/pending agree with the results both
+    ways; 1 when they do not (each difference printed); 2 for a missing or garbled results file."""
+    from .report import run_report
+    paths = [Path(p) for p in args.results] or sorted(Path(args.bench).glob("*/results/bench_*.csv"))
+    if not paths:
+        raise InputError("no results: no bench_CORNER.csv under %s/*/results/ (run `wirereduce bench` first)"
+                         % args.bench)
+    pending = Path(args.pending) if (args.check_pending or args.update_pending) else None
+    res = run_report(paths, Path(args.out), pending=pending, update=args.update_pending)
+    for d in res["differences"]:
+        print("pending and results differ: %s" % d)
+    return 1 if res["differences"] else 0
 
 
 def parser() -> argparse.ArgumentParser:
@@ -453,7 +480,8 @@ def parser() -> argparse.ArgumentParser:
     bn.add_argument("--split", default=str(ROOT / "tests" / "cases" / "split.toml"))
     bn.add_argument("--set", choices=("heldout", "tuning"), default="heldout",
                     help="the points (and, without cases, the nets) of the split to run")
-    bn.add_argument("--methods", nargs="+", choices=("prima",), default=["prima"])
+    bn.add_argument("--methods", nargs="+", choices=("prima", "elmore", "awe"), default=["prima", "elmore", "awe"],
+                    help="prima (one model a net); elmore and awe (one model a net and load, section 6.1)")
     bn.add_argument("--order", type=_order_arg, help="q, or auto (chosen by linear playback on the tuning set and "
                     "written to --orders); without it the committed order of --orders")
     bn.add_argument("--orders", default=str(ROOT / "tests" / "cases" / "orders.toml"))
@@ -462,6 +490,15 @@ def parser() -> argparse.ArgumentParser:
     bn.add_argument("--jobs", type=_at_least(1))
     bn.add_argument("--signoff", action="store_true", help="under signoff: the corner from SIGNOFF_CORNER, the "
                     "cores shared between the corners")
+    rp = sub.add_parser("report", help="error tables, histograms and the misses of the bench results")
+    rp.add_argument("results", nargs="*", help="bench_CORNER.csv files (without them: BENCH/*/results/*.csv)")
+    rp.add_argument("--bench", default="build/bench", help="the bench's output folder")
+    rp.add_argument("--out", default="build/report", help="writes OUT/report.md and OUT/histograms.png")
+    rp.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
+    grp = rp.add_mutually_exclusive_group()
+    grp.add_argument("--check-pending", action="store_true",
+                     help="exit 1 unless the brief:miss: rows of --pending and the results agree both ways")
+    grp.add_argument("--update-pending", action="store_true", help="rewrite the brief:miss: rows from the results")
     for name in PLANNED:
         sub.add_parser(name, help="planned (architecture section 12)")
     return ap
@@ -476,7 +513,8 @@ def _input_errors() -> tuple[type, ...]:
     from .playback import PlaybackError
     from .split import SplitError
     from .orders import OrderError
-    return (InputError, KitError, CircuitError, SpefError, SpiceError, LibertyReadError, CacheError, PlaybackError,
+    from .report import ReportError
+    return (ReportError, InputError, KitError, CircuitError, SpefError, SpiceError, LibertyReadError, CacheError, PlaybackError,
             SplitError, OrderError)
 
 
@@ -495,7 +533,8 @@ def main(argv: list[str] | None = None) -> int:
             print("wirereduce: %s: not built yet (architecture section 12); see signoff/pending" % args.command,
                   file=sys.stderr)
             return 2
-        return {"net": cmd_net, "char": cmd_char, "reduce": cmd_reduce, "bench": cmd_bench}[args.command](args)
+        return {"net": cmd_net, "char": cmd_char, "reduce": cmd_reduce, "bench": cmd_bench,
+                "report": cmd_report}[args.command](args)
     except Interrupted as exc:
         try:
             name = signal.Signals(exc.signum).name

@@ -1,10 +1,10 @@
-"""Orders chosen by linear playback on the tuning set (`--order auto`; architecture sections 7.5 and 8.2).
+"""Orders chosen by linear playback on the tuning set (`--order auto`; architecture sections 6.2, 6.3, 7.5, 8.2).
 
-The order of each method is chosen once, at the sign-off corner `ss_hot`, by the linear playback of
-section 7.5 on the tuning set of `tests/cases/split.toml`, and committed in `tests/cases/orders.toml`; the
+The order of each method (PRIMA and AWE) is chosen once, at the sign-off corner `ss_hot`, by the linear playback
+of section 7.5 on the tuning set of `tests/cases/split.toml`, and committed in `tests/cases/orders.toml`; the
 clock bench plays back the committed order and searches none (section 10; design review B1).
 
-Algorithm choose_order(split, method, corner), for q = 1, 2, .., MAX_ORDER:
+Algorithm choose_order(split, "prima", corner), for q = 1, 2, .., MAX_ORDER:
 1. Flat runs, once for every q: each tuning net played back linearly (playback.linear_jobs, section 7.5)
    at every tuning slew and load and both edges.
 2. For every tuning net, build the model of order q (reduce/build.py: eq. (1) in port-node form, PRIMA of
@@ -19,16 +19,38 @@ Algorithm choose_order(split, method, corner), for q = 1, 2, .., MAX_ORDER:
    written, that worst ratio is <= RATIO_LIMIT, and 4 k <= n (section 5.2) on every tuning net and every
    held-out net.
 5. The chosen order is the smallest q that passes; the steps seen (per q: the worst ratio and where, k and
-   n per net, the reasons it failed) are kept. No q up to MAX_ORDER passing is an OrderError naming the
-   worst ratio and the reasons of every q.
+   n per net, the reasons it failed) are kept. No q up to MAX_ORDER passing is a NoOrderError naming the
+   worst ratio and the reasons of every q, and holding the steps seen.
+
+Algorithm choose_order(split, "awe", corner), for q = 1, 2, .., MAX_ORDER (section 6.2: "transistor playback
+uses the order chosen on the tuning set"):
+1. Flat runs as PRIMA's step 1 (the same jobs, so the same cache entries).
+2. For every tuning net (in the split's order), tuning load and edge (rise, fall): the AWE model of the loaded
+   pencil at that edge's pin capacitances (rise_capacitance or fall_capacitance of the project's Liberty at the
+   corner) plus the load (reduce/awe.py awe, eq. H1-H4 and D1), written as a subcircuit (reduce/macromodel.py
+   awe_subckt, eq. S1-S2) into build/orders/CASE/models/ and checked there in ngspice against its Python
+   transfer functions (check_macromodel). No model at q, with its reason (awe_miss), where a sink's [q-1/q]
+   fit has a pole with Re >= 0 or no fit (a singular Hankel system, a repeated pole), where the driving point's
+   Y(s)/s fit has none or a branch with no positive R and C, or where the subcircuit fails its ngspice check;
+   the file of that name is then removed, so no stale model stands in.
+3. Each model played back linearly at every tuning slew at its own load and its own edge only (it holds that
+   edge's pin capacitances), against the flat rows of step 1 at that load and edge (playback.compare).
+4. judge_awe_step: q passes when every (net, load, edge) of step 2 has a model and the worst ratio over every
+   compared row (every tuning net, slew, load, edge, sink, delay and slew; playback.worst, the first in the
+   order of step 2 on a tie) is <= RATIO_LIMIT. There is no k <= n/4 rule: an AWE model is a Pade fit of each
+   sink's transfer and of the driving point, not a projection of the net, so it has no k of the net's n; and
+   the held-out nets are not used at all.
+5. As PRIMA's step 5.
 A failed flat or model run (a point that does not cross, an ngspice error) fails the choice: linear playback
 holds every pin to cross (playback.measure_linear, step 2).
 
 write_orders writes `tests/cases/orders.toml`: its generator and command in a header comment, the corner,
-the rule's limits, the tuning set seen (nets, slews, loads), the held-out nets whose sizes were read, and per
-method the chosen order, the worst ratio there and where, and the steps seen. check_orders derives the
-orders again and compares them with the file, key by key (the worst ratios within RATIO_TOL); a difference
-fails naming the key and both values.
+the rule's limits, the tuning set seen (nets, slews, loads), the held-out nets whose sizes were read (PRIMA),
+and per method the chosen order, the worst ratio there and where, and the steps seen; a method with no order
+gets its table all the same, saying so (`no_order`), and `write` then fails with the reason. check_orders
+derives the orders again and compares them with the file, key by key (the worst ratios within RATIO_TOL); a
+difference fails naming the key and both values. A method with no order agrees with a file that says so; the
+bench, reading the order (committed_order), then fails naming it.
 Units: ps, fF inside; ratios are dimensionless.
 """
 from __future__ import annotations
@@ -54,13 +76,29 @@ ORDER_CORNER = "ss_hot"      # the sign-off corner (architecture section 3.3): o
 RATIO_LIMIT = 0.5            # step 4 (section 8.2): half of the clock bench's bound of 1
 MAX_ORDER = 8                # step 5
 RATIO_TOL = 1e-4             # check_orders: a re-derived worst ratio may move this much (ratio units)
+ORDER_METHODS = ("prima", "awe")    # the methods whose order is chosen here, in the file's order
+EDGES = playback.EDGES
 GENERATOR = "wirereduce/orders.py (choose_order, write_orders)"
-COMMAND = ("PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow build/venv/bin/python -m wirereduce.orders write "
-           "--jobs 2")
+COMMAND_TEMPLATE = ("PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow build/venv/bin/python -m wirereduce.orders write "
+                    "--jobs %d")
+COMMAND = COMMAND_TEMPLATE % 2
+# the rule each method's order meets, as the messages give it
+RULES = {"prima": "worst ratio <= %g over the tuning nets, k <= n/4 on every tuning and held-out net" % RATIO_LIMIT,
+         "awe": "an AWE model at every tuning net, load and edge, worst ratio <= %g over them; no k <= n/4 rule"
+                % RATIO_LIMIT}
 
 
 class OrderError(RuntimeError):
     """No order passes, an orders file that is missing or garbled, or one that differs from a new derivation."""
+
+
+class NoOrderError(OrderError):
+    """No q up to the limit passes (search, step 5); `steps` holds every step seen."""
+
+    def __init__(self, message: str, method: str, steps: list):
+        super().__init__(message)
+        self.method = method
+        self.steps = steps
 
 
 @dataclass
@@ -78,6 +116,25 @@ class NetAtOrder:
 
 
 @dataclass
+class AweModelAt:
+    """One AWE model of order q (AWE step 2): a tuning net at one tuning load and one edge, whose pin
+    capacitances it holds."""
+    case: str
+    cload_ff: float
+    edge: str
+    missing: str = ""                   # why there is no model at this q; "" when written and checked
+    worst: dict | None = None           # the worst compared row of this model
+
+    @property
+    def key(self) -> tuple[str, float, str]:
+        return (self.case, self.cload_ff, self.edge)
+
+    @property
+    def place(self) -> str:
+        return "%s cload %g fF %s" % self.key
+
+
+@dataclass
 class OrderStep:
     q: int
     tuning: list[NetAtOrder]
@@ -85,17 +142,21 @@ class OrderStep:
     worst: dict | None                  # the worst compared row over every tuning net
     passed: bool
     reasons: list[str] = field(default_factory=list)
+    models: list[AweModelAt] = field(default_factory=list)     # AWE: one a tuning net, load and edge
 
 
 @dataclass
 class OrderChoice:
     method: str
-    order: int
+    order: int | None                   # None: no q up to the limit passed (`failure` says why)
     corner: str
     steps: list[OrderStep]
+    failure: str = ""
 
     @property
     def chosen(self) -> OrderStep:
+        if self.order is None:
+            raise OrderError("%s: no order was chosen: %s" % (self.method, self.failure))
         return self.steps[-1]
 
 
@@ -136,6 +197,48 @@ def judge_step(q: int, tuning: list[NetAtOrder], heldout: list[NetAtOrder], comp
     return OrderStep(q=q, tuning=tuning, heldout=heldout, worst=worst, passed=not reasons, reasons=reasons)
 
 
+def judge_awe_step(q: int, models: list[AweModelAt], compared: dict[tuple, list[dict]],
+                   limit: float = RATIO_LIMIT) -> OrderStep:
+    """AWE step 4. `models` in the order of step 2; `compared` maps the key (case, cload, edge) of each model
+    that was written to its compared rows, which must all lie at that model's own case, load and edge."""
+    if not models:
+        raise OrderError("q = %d: no AWE model was asked for" % q)
+    seen, rows, missing = set(), [], []
+    for m in models:
+        if m.edge not in EDGES:
+            raise OrderError("q = %d: %s: edge %r is not one of %s" % (q, m.place, m.edge, ", ".join(EDGES)))
+        if m.key in seen:
+            raise OrderError("q = %d: %s is given twice" % (q, m.place))
+        seen.add(m.key)
+        got = compared.get(m.key)
+        if m.missing:
+            if got is not None:
+                raise OrderError("%s at q = %d: compared rows of a model that was not written" % (m.place, q))
+            missing.append(m)
+            continue
+        if not got:
+            raise OrderError("%s at q = %d: no compared rows for a written model" % (m.place, q))
+        off = [r for r in got if (r["case"], r["cload_ff"], r["edge"]) != m.key]
+        if off:
+            raise OrderError("%s at q = %d: a row compared at %s cload %g fF %s, not at the model's own net, load "
+                             "and edge" % (m.place, q, off[0]["case"], off[0]["cload_ff"], off[0]["edge"]))
+        m.worst = playback.worst(got)
+        rows.extend(got)
+    extra = [k for k in compared if k not in seen]
+    if extra:
+        raise OrderError("q = %d: compared rows of %s cload %g fF %s, which is no model asked for" % ((q,) + extra[0]))
+    reasons = []
+    if missing:
+        reasons.append("no model at %d of %d (net, load, edge): %s" % (len(missing), len(models),
+                                                                      ", ".join(m.place for m in missing)))
+    worst = playback.worst(rows) if rows else None
+    if worst is None:
+        reasons.append("no AWE model was written: no ratio")
+    elif not worst["ratio"] <= limit:
+        reasons.append("worst ratio %.4g > %g at %s" % (worst["ratio"], limit, where(worst)))
+    return OrderStep(q=q, tuning=[], heldout=[], worst=worst, passed=not reasons, reasons=reasons, models=models)
+
+
 def search(method: str, measure_step: Callable[[int], OrderStep], max_order: int = MAX_ORDER,
            out=None) -> tuple[int, list[OrderStep]]:
     """Step 5: the smallest q in 1..max_order whose step passes, with the steps seen up to it."""
@@ -154,15 +257,22 @@ def search(method: str, measure_step: Callable[[int], OrderStep], max_order: int
     seen = ["q = %d: %s" % (s.q, "; ".join(s.reasons)) for s in steps]
     ratios = [s.worst["ratio"] for s in steps if s.worst is not None]
     least = ("least worst ratio %.4g" % min(ratios)) if ratios else "no ratio"
-    raise OrderError("%s: no order q = 1..%d passes (worst ratio <= %g over the tuning nets, k <= n/4 on every "
-                     "tuning and held-out net); %s; %s" % (method, max_order, RATIO_LIMIT, least, " | ".join(seen)))
+    rule = RULES.get(method, RULES["prima"])
+    raise NoOrderError("%s: no order q = 1..%d passes (%s); %s; %s" % (method, max_order, rule, least,
+                                                                      " | ".join(seen)), method, steps)
 
 
 def step_line(method: str, step: OrderStep) -> str:
-    sizes = " ".join("%s %d/%d" % (n.case, n.k, n.n) for n in step.tuning + step.heldout)
     ratio = ("worst ratio %.4g at %s" % (step.worst["ratio"], where(step.worst))) if step.worst else "no ratio"
-    return "%s q=%d: %s; k/n %s: %s" % (method, step.q, ratio, sizes,
-                                       "passes" if step.passed else "fails: " + "; ".join(step.reasons))
+    verdict = "passes" if step.passed else "fails: " + "; ".join(step.reasons)
+    if step.models:
+        lines = ["%s q=%d: %s; models %d of %d: %s" % (method, step.q, ratio, sum(1 for m in step.models
+                                                                                if not m.missing),
+                                                       len(step.models), verdict)]
+        lines += ["  no model at %s: %s" % (m.place, m.missing) for m in step.models if m.missing]
+        return "\n".join(lines)
+    sizes = " ".join("%s %d/%d" % (n.case, n.k, n.n) for n in step.tuning + step.heldout)
+    return "%s q=%d: %s; k/n %s: %s" % (method, step.q, ratio, sizes, verdict)
 
 
 # ---- the runs ------------------------------------------------------------------------------------------------
@@ -174,13 +284,90 @@ def _net_at(case: str, oc) -> NetAtOrder:
     return NetAtOrder(case=case, k=int(k), n=int(n), failed=oc.failed)
 
 
+def load_tag(cload_ff: float) -> str:
+    """A load as it appears in a model's label and subcircuit name: 0.5 fF -> 0p5."""
+    return ("%g" % cload_ff).replace(".", "p").replace("-", "m").replace("+", "")
+
+
+NO_FIT = "no fit (a repeated pole, or a denominator of lower degree than q)"    # reduce/awe.py pade, step 4
+
+
+def awe_miss(res) -> str:
+    """Why an AWE result (reduce/awe.py AweResult) with misses has no model at its order: each kind of miss with
+    its pins, in the net's order, the driving point last. Pole values and condition numbers are not named here
+    (awe's own messages hold them): the committed file holds the kinds and pins, which a new derivation repeats
+    unless a figure crosses its limit (Re p = 0, the Hankel condition limit)."""
+    from .reduce.awe import HANKEL_COND_LIMIT
+
+    if not res.misses:
+        raise OrderError("%s at q = %d has a model: no miss to name" % (res.net, res.q))
+    kinds: dict[str, list[str]] = {}
+    for pin, fit in res.sinks.items():
+        if pin not in res.misses:
+            continue
+        if fit is not None:
+            kind = "a pole with Re >= 0"
+        elif not res.hankel_cond[pin] <= HANKEL_COND_LIMIT:
+            kind = "a singular Hankel system"
+        else:
+            kind = NO_FIT
+        kinds.setdefault(kind, []).append(pin)
+    parts = ["%s at %d sink(s) (%s)" % (kind, len(pins), ", ".join(pins)) for kind, pins in kinds.items()]
+    if res.driving_pin in res.misses:
+        d = res.driving
+        if d is None:
+            why = ("a singular Hankel system" if not res.hankel_cond[res.driving_pin] <= HANKEL_COND_LIMIT
+                   else NO_FIT)
+        elif not d.fit.stable:
+            why = "a pole with Re >= 0"
+        else:
+            complex_poles = sum(1 for p in d.fit.poles if p.imag != 0)
+            why = "%d of %d poles give no positive series R and C (%d complex)" % (len(d.problems), d.fit.q,
+                                                                                 complex_poles)
+        parts.append("driving point %s: %s in the Y(s)/s fit" % (res.driving_pin, why))
+    unnamed = [pin for pin in res.misses if pin not in res.sinks and pin != res.driving_pin]
+    if unnamed:
+        raise OrderError("%s at q = %d: a miss at %s, which is neither a sink nor the driver" % (res.net, res.q,
+                                                                                               unnamed[0]))
+    return "; ".join(parts)
+
+
+def awe_model(net, pin_caps: dict[str, float], cload_ff: float, q: int, path: Path, name: str, corner_name: str,
+              session) -> tuple[str, dict | None]:
+    """AWE step 2 for one (net, load, edge): ("", check figures) when the model was written to `path` and its
+    subcircuit passed check_macromodel; (why, None) when there is none, and then no file stands at `path`."""
+    from .reduce.awe import AweError, awe
+    from .reduce.macromodel import MacromodelError, awe_subckt, check_macromodel
+
+    path = Path(path)
+    path.unlink(missing_ok=True)           # a stale model never stands in for one that is missing
+    try:
+        res = awe(net, pin_caps, cload_ff, q)
+    except AweError as exc:
+        return "no AWE fit: %s" % exc, None
+    if res.misses:
+        return awe_miss(res), None
+    try:
+        text, figures = awe_subckt(net, pin_caps, cload_ff, q, name, corner=corner_name)
+        check = check_macromodel(text, figures, session)
+    except MacromodelError as exc:
+        return "the subcircuit was refused or failed its ngspice check: %s" % exc, None
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_atomic(path, text)
+    return "", check
+
+
 def choose_order(split: Split, method: str, corner, jobs: int, cache=None, build_dir: Path = BUILD_DIR,
-                 max_order: int = MAX_ORDER, lib_dir: Path = playback.LIB_DIR, out=sys.stdout) -> OrderChoice:
-    """Steps 1-5 for one method at `corner` (a resolved kit corner); `jobs` ngspice workers."""
+                 max_order: int = MAX_ORDER, lib_dir: Path = playback.LIB_DIR, out=sys.stdout,
+                 session=None) -> OrderChoice:
+    """Steps 1-5 of `method` (prima or awe) at `corner` (a resolved kit corner); `jobs` ngspice workers; `session`
+    the ngspice session of this process for AWE's subcircuit checks (this process's own unless given)."""
     from .reduce.build import build_model, subckt_name
     from .sim.cache import Cache
     from .sim.pool import run
 
+    if method not in ORDER_METHODS:
+        raise OrderError("no order choice for method %r; the methods here: %s" % (method, ", ".join(ORDER_METHODS)))
     if corner.name != ORDER_CORNER:
         raise OrderError("orders are chosen at %s (the sign-off corner), not at %s" % (ORDER_CORNER, corner.name))
     build_dir = Path(build_dir)
@@ -217,13 +404,72 @@ def choose_order(split: Split, method: str, corner, jobs: int, cache=None, build
         compared = {case: playback.compare(flat_rows[case], got[job.name]) for case, job in model_jobs.items()}
         return judge_step(q, tuning, heldout, compared)                         # step 4
 
+    if method == "awe":
+        measure_step = _awe_steps(split, corner, flat_rows, play, build_dir, lib_dir, session, out)
     order, steps = search(method, measure_step, max_order, out=out)            # step 5
     return OrderChoice(method=method, order=order, corner=corner.name, steps=steps)
 
 
+def _awe_steps(split: Split, corner, flat_rows: dict, play, build_dir: Path, lib_dir: Path, session, out):
+    """AWE steps 2-4 as measure_step(q) for search; the nets and pin capacitances are read once."""
+    import re
+
+    from .libread import library_path, pin_capacitance
+
+    if session is None:
+        from .sim.ngspice import session as get_session
+        session = get_session()
+    slews, loads = split.tuning_slews_ps, split.tuning_loads_ff
+    nets, caps = {}, {}
+    for case in split.tuning_nets:
+        net, _info = playback.read_case(split.case_dir(case))
+        if not re.match(r"^[A-Za-z_][A-Za-z0-9_]*$", net.name):
+            raise OrderError("%s: net name %r cannot begin a SPICE subcircuit name" % (split.case_dir(case), net.name))
+        nets[case] = net
+        caps[case] = {e: {s.node: pin_capacitance(library_path(corner.name, s.cell, lib_dir), s.cell, s.pin)[e]
+                          for s in net.sinks} for e in EDGES}
+
+    def measure_step(q: int) -> OrderStep:
+        models, model_jobs, checks = [], {}, []
+        for case in split.tuning_nets:                                          # step 2
+            net = nets[case]
+            for c in loads:
+                subs, edge_of = {}, {}
+                for e in EDGES:
+                    label = "awe_q%d_%s_c%s" % (q, e, load_tag(c))
+                    name = "%s_%s" % (net.name, label)
+                    path = build_dir / case / "models" / (label + ".sp")
+                    why, check = awe_model(net, caps[case][e], c, q, path, name, corner.name, session)
+                    models.append(AweModelAt(case=case, cload_ff=c, edge=e, missing=why))
+                    if not why:
+                        subs[label], edge_of[label] = (path, name), e
+                        checks.append(max(check["op_error"], check["ac_error_h"], check["ac_error_y"]))
+                if not subs:
+                    continue
+                by_name = {playback.job_name(case, label, corner.name): label for label in subs}
+                for job in playback.linear_jobs(split.case_dir(case), subs, corner, slews, [c], lib_dir=lib_dir):
+                    e = edge_of[by_name[job.name]]                              # step 3: its own edge only
+                    job.points = [pt for pt in job.points if pt.spec["edge"] == e]
+                    model_jobs[(case, c, e)] = job
+        if checks:
+            print("awe q=%d: %d models checked in ngspice against their transfer functions, largest relative error "
+                  "%.3g" % (q, len(checks), max(checks)), file=out)
+        got = play(list(model_jobs.values()), "linear playback, awe q=%d, %s" % (q, corner.name)) \
+            if model_jobs else {}
+        compared = {}
+        for (case, c, e), job in model_jobs.items():
+            flat = [r for r in flat_rows[case] if r["edge"] == e and r["cload_ff"] == c]
+            compared[(case, c, e)] = playback.compare(flat, got[job.name])
+        return judge_awe_step(q, models, compared)                              # step 4
+
+    return measure_step
+
+
 # ---- the orders file ------------------------------------------------------------------------------------------
 def document(choices: list[OrderChoice], split: Split, max_order: int = MAX_ORDER) -> dict:
-    """What orders.toml holds, as a dict (write_orders writes it, check_orders compares it)."""
+    """What orders.toml holds, as a dict (write_orders writes it, check_orders compares it). Per step seen: q,
+    passed, the worst ratio and where (when any model was played), and PRIMA's k and n per net, or AWE's
+    models written and asked for and each (net, load, edge) with no model and why; then the reasons it failed."""
     if not choices:
         raise OrderError("no method's order to write")
     corners = {c.corner for c in choices}
@@ -236,15 +482,34 @@ def document(choices: list[OrderChoice], split: Split, max_order: int = MAX_ORDE
     for c in choices:
         if c.method in doc:
             raise OrderError("method %s given twice" % c.method)
-        w = c.chosen.worst
+        if c.method not in ORDER_METHODS:
+            raise OrderError("method %r has no order rule here" % (c.method,))
+        if not c.steps:
+            raise OrderError("%s: no step seen" % c.method)
         seen = []
         for s in c.steps:
+            if (c.method == "awe") != bool(s.models):
+                raise OrderError("%s q = %d: a step of the other method's kind" % (c.method, s.q))
             entry = {"q": s.q, "passed": s.passed}
             if s.worst is not None:          # no tuning model written: no ratio, and no key for one
                 entry.update(worst_ratio=float(s.worst["ratio"]), worst_at=where(s.worst))
-            entry.update(k_n={n.case: [n.k, n.n] for n in s.tuning + s.heldout}, reasons=list(s.reasons))
+            if c.method == "awe":
+                entry.update(models=[sum(1 for m in s.models if not m.missing), len(s.models)],
+                             no_model=["%s: %s" % (m.place, m.missing) for m in s.models if m.missing])
+            else:
+                entry.update(k_n={n.case: [n.k, n.n] for n in s.tuning + s.heldout})
+            entry.update(reasons=list(s.reasons))
             seen.append(entry)
-        doc[c.method] = {"order": c.order, "worst_ratio": float(w["ratio"]), "worst_at": where(w), "seen": seen}
+        if c.order is None:
+            if any(s.passed for s in c.steps):
+                raise OrderError("%s: no order chosen, yet a step passed" % c.method)
+            doc[c.method] = {"no_order": "no q = 1..%d passes (%s)" % (max_order, RULES[c.method]), "seen": seen}
+        else:
+            if c.order != c.steps[-1].q or not c.steps[-1].passed:
+                raise OrderError("%s: order %d is not the last step seen, or that step did not pass" % (c.method,
+                                                                                                      c.order))
+            w = c.chosen.worst
+            doc[c.method] = {"order": c.order, "worst_ratio": float(w["ratio"]), "worst_at": where(w), "seen": seen}
     return doc
 
 
@@ -267,37 +532,60 @@ def _toml_value(v) -> str:
 
 
 def render(doc: dict, command: str = COMMAND) -> str:
-    methods = [k for k, v in doc.items() if isinstance(v, dict) and "order" in v]
+    methods = [k for k, v in doc.items() if isinstance(v, dict) and "seen" in v]
+    limit = doc["ratio_limit"]
     lines = [
         "# Generated by %s with" % doc["generator"],
         "#   %s" % command,
         "# (a change to this file is made by running that command again); `... -m wirereduce.orders check --jobs 2`",
         "# derives the orders again and fails on any difference (tests/test_orders.py runs it).",
-        "# Each method's order: the smallest q whose model, played back linearly (architecture section 7.5) at every",
-        "# tuning net, slew, load and both edges, has a worst ratio |model - flat| / max(5 %% |flat|, 2 ps) <= %g,"
-        % doc["ratio_limit"],
-        "# and is a reduction (k <= n/4) on every tuning net and every net of [heldout] (section 8.2). The [heldout]",
-        "# nets were reduced to read k and n only; none of them was played back in choosing.",
-        "# Corner %s: the sign-off corner (SS, 125 C). Ratios are dimensionless; slews in ps, loads in fF."
+        "# Corner %s: the sign-off corner (SS, 125 C). A ratio is |model - flat| / max(5 %% |flat|, 2 ps) of the delay"
         % doc["corner"],
-        "",
+        "# or slew at a sink pin, both from linear playback (architecture section 7.5); ratios are dimensionless,",
+        "# slews in ps, loads in fF. Each method's order is the smallest q that meets its rule:",
     ]
+    if "prima" in methods:
+        lines += [
+            "# [prima]: its model, played back at every tuning net, slew, load and both edges, has a worst ratio",
+            "# <= %g, and is a reduction (k <= n/4) on every tuning net and every net of [heldout] (section 8.2)."
+            % limit,
+            "# The [heldout] nets were reduced to read k and n only; none of them was played back in choosing.",
+        ]
+    if "awe" in methods:
+        lines += [
+            "# [awe]: every tuning net, at every tuning load and each edge, has an AWE model at that edge's pin",
+            "# capacitances (section 6.2: every sink's [q-1/q] fit with no pole of Re >= 0, every branch of the",
+            "# driving point's Y(s)/s fit a positive series R and C, the subcircuit checked in ngspice against its",
+            "# transfer functions), and the worst ratio over every tuning net, slew, load and edge, each model played",
+            "# at its own edge and load only, is <= %g. No k <= n/4 rule: an AWE model is a Pade fit of each sink's"
+            % limit,
+            "# transfer and of the driving point, not a projection of the net, so it has no k to set against the",
+            "# net's n; the [heldout] nets are not used for AWE at all. Per q: models = [written, asked for];",
+            "# no_model = each net, load and edge without a model, and why.",
+        ]
+    lines.append("")
     for key in ("generator", "corner", "ratio_limit", "max_order"):
         lines.append("%s = %s" % (key, _toml_value(doc[key])))
     lines += ["", "[tuning]  # the set the orders were chosen on (tests/cases/split.toml)"]
     lines += ["%s = %s" % (k, _toml_value(v)) for k, v in doc["tuning"].items()]
-    lines += ["", "[heldout]  # nets whose k and n were read (k <= n/4); not played back here"]
+    lines += ["", "[heldout]  # nets whose k and n were read for PRIMA (k <= n/4); not played back here, not used "
+                  "for AWE"]
     lines += ["%s = %s" % (k, _toml_value(v)) for k, v in doc["heldout"].items()]
+    notes = {"k_n": "  # k, n per net", "models": "  # written, asked for"}
     for m in methods:
         d = doc[m]
-        lines += ["", "[%s]" % m]
-        for key in ("order", "worst_ratio", "worst_at"):
-            lines.append("%s = %s" % (key, _toml_value(d[key])))
+        lines += ["", "[%s]%s" % (m, "  # no order" if "no_order" in d else "")]
+        for key in ("order", "worst_ratio", "worst_at", "no_order"):
+            if key in d:
+                lines.append("%s = %s" % (key, _toml_value(d[key])))
         for s in d["seen"]:
             lines += ["", "[[%s.seen]]  # q = %d: %s" % (m, s["q"], "chosen" if s["passed"] else "fails")]
             for key, v in s.items():
-                note = "  # k, n per net" if key == "k_n" else ""
-                lines.append("%s = %s%s" % (key, _toml_value(v), note))
+                if isinstance(v, list) and len(v) > 1 and all(isinstance(x, str) for x in v):
+                    # one string a line: a list of places and reasons reads down the page
+                    lines += ["%s = [%s" % (key, notes.get(key, ""))] + ["  %s," % _toml_value(x) for x in v] + ["]"]
+                else:
+                    lines.append("%s = %s%s" % (key, _toml_value(v), notes.get(key, "")))
     text = "\n".join(lines) + "\n"
     if tomllib.loads(text) != doc:      # the text must read back as the document it was made from
         raise OrderError("the orders text does not read back as its document")
@@ -349,17 +637,52 @@ def differences(committed, derived, path: str = "") -> list[str]:
     return out
 
 
+def derive(split: Split, corner, jobs: int, methods: tuple[str, ...] = ORDER_METHODS,
+           **choose_kw) -> list[OrderChoice]:
+    """choose_order for each method; a method with no order up to the limit comes back with order None, the
+    steps seen and the reason (NoOrderError), so that the file can say so."""
+    out = []
+    for m in methods:
+        try:
+            out.append(choose_order(split, m, corner, jobs, **choose_kw))
+        except NoOrderError as exc:
+            out.append(OrderChoice(method=m, order=None, corner=corner.name, steps=exc.steps, failure=str(exc)))
+    return out
+
+
+def no_order_failure(choices: list[OrderChoice]) -> str:
+    """The reasons of the methods with no order, or "" when every method has one."""
+    return "; ".join(c.failure for c in choices if c.order is None)
+
+
+def write_all(path: Path, split: Split, corner, jobs: int, methods: tuple[str, ...] = ORDER_METHODS,
+              command: str = COMMAND, **choose_kw) -> list[OrderChoice]:
+    """`write`: derive every method's order and write the file; a method with no order is written as such and
+    then fails the command with its reason (the rule is not eased)."""
+    choices = derive(split, corner, jobs, methods, **choose_kw)
+    write_orders(path, choices, split, choose_kw.get("max_order", MAX_ORDER), command)
+    failed = no_order_failure(choices)
+    if failed:
+        raise OrderError("wrote %s, which says so: %s" % (path, failed))
+    return choices
+
+
 def check_orders(path: Path, split: Split, corner, jobs: int, methods: tuple[str, ...] | None = None,
                  **choose_kw) -> list[OrderChoice]:
-    """Derive every method's order again and compare with the file; a difference fails naming it."""
-    from .reduce.build import METHODS
+    """Derive every method's order again and compare with the file; a difference fails naming it. A method with
+    no order agrees with a file that says so (its `no_order` and steps seen): the check is of the file against
+    the derivation (section 8.2); the bench, which reads the order (committed_order), fails on it."""
     committed = read_orders(path)
-    derived_choices = [choose_order(split, m, corner, jobs, **choose_kw) for m in (methods or METHODS)]
+    derived_choices = derive(split, corner, jobs, methods or ORDER_METHODS, **choose_kw)
     derived = document(derived_choices, split, choose_kw.get("max_order", MAX_ORDER))
     diff = differences(committed, derived)
     if diff:
         raise OrderError("%s differs from the orders derived again (%d): %s" % (path, len(diff), "; ".join(diff)))
     return derived_choices
+
+
+def choice_text(c: OrderChoice) -> str:
+    return "%s q=%d" % (c.method, c.order) if c.order is not None else "%s: no order (the file says so)" % c.method
 
 
 def committed_order(method: str, path: Path = ORDERS_FILE) -> int:
@@ -368,14 +691,14 @@ def committed_order(method: str, path: Path = ORDERS_FILE) -> int:
     entry = doc.get(method)
     order = entry.get("order") if isinstance(entry, dict) else None
     if isinstance(order, bool) or not isinstance(order, int) or order < 1:
-        raise OrderError("%s: no order of method %s" % (path, method))
+        why = entry.get("no_order") if isinstance(entry, dict) else None
+        raise OrderError("%s: no order of method %s%s" % (path, method, ": %s" % why if isinstance(why, str) else ""))
     return order
 
 
 def main(argv: list[str] | None = None) -> int:
     from .cli import resolve_corner
     from .kit import get_kit
-    from .reduce.build import METHODS
 
     ap = argparse.ArgumentParser(prog="python -m wirereduce.orders", description=__doc__.split("\n")[0])
     ap.add_argument("action", choices=("write", "check"))
@@ -389,12 +712,10 @@ def main(argv: list[str] | None = None) -> int:
     corner = resolve_corner(get_kit("asap7"), ORDER_CORNER, None, None)
     if args.action == "check":
         choices = check_orders(args.orders, split, corner, args.jobs)
-        print("%s: the same as derived again (%s)" % (args.orders, ", ".join("%s q=%d" % (c.method, c.order)
-                                                                           for c in choices)))
+        print("%s: the same as derived again (%s)" % (args.orders, ", ".join(choice_text(c) for c in choices)))
         return 0
-    choices = [choose_order(split, m, corner, args.jobs) for m in METHODS]
-    write_orders(args.orders, choices, split)
-    print("wrote %s (%s)" % (args.orders, ", ".join("%s q=%d" % (c.method, c.order) for c in choices)))
+    choices = write_all(args.orders, split, corner, args.jobs, command=COMMAND_TEMPLATE % args.jobs)
+    print("wrote %s (%s)" % (args.orders, ", ".join(choice_text(c) for c in choices)))
     return 0
 
 

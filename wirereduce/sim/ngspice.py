@@ -103,6 +103,7 @@ class Session:
         # Called once when a `tran` passes `limit` points, from inside ngspice's callback: the pool's worker
         # ends its process there. None: the run goes on and fails when it ends.
         self.on_limit = None
+        self.gmin_recovers = False   # see _errors; set per deck by the pool (DeckJob.gmin_recovers)
         self._lib = ctypes.CDLL(find_library())
         # Keep the callbacks alive for the life of the library.
         self._cb = (
@@ -165,7 +166,7 @@ class Session:
         out = list(self.lines)
         if self.aborted:
             raise NgspiceAbort("%s: ngspice aborted during '%s': %s" % (what, cmd, _errors(out) or out[-3:]))
-        errs = _errors(out)
+        errs = _errors(out, self.gmin_recovers)
         if rc != 0 or errs:
             raise NgspiceError("%s: '%s' failed: %s" % (what or "ngspice", cmd, "; ".join(errs) or "status %d" % rc))
         return out
@@ -246,12 +247,21 @@ class Session:
         raise NgspiceError("%s: vector '%s' holds no data" % (name, vec))
 
 
-def _errors(lines: list[str]) -> list[str]:
-    """Error lines, each with the line after it (ngspice names the element on the next line)."""
+_SINGULAR_WARNING = re.compile(r"^warning: singular matrix", re.I)
+_GMIN_DONE = re.compile(r"dynamic gmin stepping completed", re.I)
+
+
+def _errors(lines: list[str], gmin_recovers: bool = False) -> list[str]:
+    """Error lines, each with the line after it (ngspice names the element on the next line). With
+    `gmin_recovers`, a "Warning: singular matrix" of the operating point that ngspice's dynamic gmin stepping
+    then completed is no error (the clock bench's decks: the op converges, and the transient runs)."""
     texts = [ln.split(" ", 1)[1] if ln.startswith(("stdout ", "stderr ")) else ln for ln in lines]
+    recovered = gmin_recovers and any(_GMIN_DONE.search(t) for t in texts)
     bad = []
     for k, text in enumerate(texts):
         if any(p.search(text) for p in _HARMLESS) or not _ERROR.search(text):
+            continue
+        if recovered and _SINGULAR_WARNING.search(text.strip()):
             continue
         nxt = texts[k + 1].strip() if k + 1 < len(texts) else ""
         bad.append((text.strip() + (" " + nxt if nxt else "")).strip())

@@ -69,6 +69,7 @@ class DeckJob:
     retry_text: str = ""
     retry_on: str = ""
     max_points: int = 0                 # time points a `tran` may take; 0: ngspice.MAX_TIME_POINTS
+    gmin_recovers: bool = False         # an op singular-matrix warning that gmin stepping completed is no error
 
 
 class Interrupted(Exception):
@@ -138,6 +139,7 @@ def _run_chunk(job: DeckJob, indices: list[int], emit) -> None:
     try:
         sess = session(Path(job.osdi))
         sess.limit = job.max_points or MAX_TIME_POINTS
+        sess.gmin_recovers = job.gmin_recovers
         sess.load_deck(job.text, job.name)
     except NgspiceError as exc:
         for i in indices:

@@ -1,0 +1,650 @@
+"""`wirereduce report`: error tables, histograms and the list of misses (architecture sections 4 (W9), 7.4, 9.2,
+9.5).
+
+It reads what the clock bench wrote (OUT/CORNER/results/bench_CORNER.csv, bench.CSV_COLUMNS) and runs no
+simulation. A model is judged as the bench judges it,
+    error = model - flat,   ratio = |error| / max(0.05 |flat|, 2 ps)          (section 7.4),
+on the delay (CLK 50 % to the sink pin 50 %) and the slew (10-90 %) at every sink pin, edge and point.
+
+Algorithm read_results(paths):
+1. Each file is named bench_CORNER.csv and read as UTF-8 CSV; a missing or unreadable file, no header, a
+   column of bench.CSV_COLUMNS missing, or a line whose field count is not the header's fails, naming the file
+   (and line).
+2. Per line: kind is flat, model or lumped and agrees with the label (bench.deck_kind); role driver or sink;
+   edge rise or fall; measured True or False; corner the file name's. slew_ps and cload_ff are finite numbers;
+   delay_ps and pin_slew_ps are finite numbers on a measured line and empty on an unmeasured one; the six
+   comparison fields are finite numbers on a measured sink line of a model or of the control and empty on
+   every other line. Any of these failing fails naming the file, line and column.
+3. Across the files: a (case, corner, label, pin, edge, slew, cload) given twice fails naming both lines;
+   every compared line has its flat sink line, whose delay and slew are the line's flat values, and its error
+   and ratio are playback.ratio's of its flat and model values (a garbled or hand-edited file fails).
+
+Algorithm table(rows), one entry per (method, net, corner); the method is the label's part before `_qQ`
+(prima_q1 -> prima); the lumped label is the control:
+1. Sink lines only (GCLK is measured, not judged). Two labels of one method on one net and corner fail:
+   their misses would share a name.
+2. points: the measured sink-edge points (each gives a delay and a slew value); unmeasured: the model's sink
+   lines with measured False (no crossing in its window, bench.measure_bench step 3).
+3. Worst delay error in ps: the value of largest |error|; in %: of largest |error| / |flat| (a flat value of
+   0 gives no %); the same for the slew; the worst ratio over both figures (playback.worst's rule); each with
+   where. On a tie the first in the files' order is kept.
+4. Verdict: pass when the worst ratio <= 1, at least one point is compared and none is unmeasured (a sink
+   with no crossing is not within the bound); else miss. The control gets no verdict: it must fail by a ratio
+   of at least 2 (row clock_control, section 9.2) and is listed apart, never as trusted.
+
+Algorithm misses(table): one pending row `brief:miss:METHOD/NET/CORNER  ...` per miss (section 9.5), with the
+worst ratio's figure, error (%, ps), sink, edge, point and ratio, and the unmeasured count when there is one.
+
+Algorithm update_pending(path, misses):
+1. Read the list; the block is the lines between BEGIN and END (each once, BEGIN first). A `brief:miss:` row
+   outside the block, or a line in it that is neither blank nor a `brief:miss:` row, fails naming the line.
+2. The block's lines become exactly the given rows (the block is added at the end when absent); every other
+   line is kept as it was. The file is written whole or not at all (fileio.write_atomic).
+
+Algorithm check_pending(path, misses): the differences both ways: a `brief:miss:` row of the list with no
+miss in the results, a miss with no row, a row whose text is not the results' text, a key given twice.
+
+Units: ps, fF inside and in every table; % of |flat|.
+"""
+from __future__ import annotations
+
+import bisect
+import csv
+import io
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from .bench import CSV_COLUMNS, FLAT, LUMPED, deck_kind
+from .fileio import temp_path, write_atomic
+from .playback import EDGES, PlaybackError, ratio as bound_ratio
+
+ROOT = Path(__file__).resolve().parents[1]
+PENDING = ROOT / "signoff" / "pending"
+MISS_PREFIX = "brief:miss:"
+BEGIN = ("# Models that missed the bound at a bench point (section 9.5), one row a method, net and corner, with "
+         "the measured worst error; written by `wirereduce report` from the bench results")
+END = "# End of the models that missed the bound"
+CONTROL_MIN = 2.0          # row clock_control: the lumped control must fail by at least this ratio (section 9.2)
+PASS_MAX = 1.0             # rows clock_METHOD: a model within the bound has ratio <= 1
+HIST_BINS = 10
+BAR_WIDTH = 40             # characters of the longest bar of a terminal histogram
+_FILE = re.compile(r"^bench_([A-Za-z0-9_-]+)\.csv$")
+# METHOD, METHOD_qQ, hprima's METHOD_qQ_bN; a per-load model (Elmore, AWE: built for the point's cload)
+# adds _cC (C the load in fF, '.' written 'p'); its family is the label without _cC
+_LABEL = re.compile(r"^([A-Za-z][A-Za-z0-9]*)((?:_q\d+)?(?:_b\d+)?)(?:_c[0-9p]+)?$")
+_KEY = ("case", "corner", "model", "sink", "edge", "slew_ps", "cload_ff")
+_POINT = ("case", "corner", "sink", "edge", "slew_ps", "cload_ff")
+COMPARED = ("flat_delay_ps", "flat_pin_slew_ps", "delay_error_ps", "delay_ratio", "slew_error_ps", "slew_ratio")
+FIGURES = (("delay", "delay_ps", "flat_delay_ps", "delay_error_ps", "delay_ratio"),
+           ("slew", "pin_slew_ps", "flat_pin_slew_ps", "slew_error_ps", "slew_ratio"))
+_SAME = 1e-9               # relative: a stored value against its recomputation (the CSV holds repr(float))
+
+
+class ReportError(ValueError):
+    """A results file that cannot be read or does not hold together, a garbled pending list."""
+
+
+# ---- reading the bench's results ---------------------------------------------------------------------------
+def method_of(label: str) -> str:
+    """The method of a model label: prima_q1 -> prima, awe_q2_c1 -> awe, lumped -> lumped; a label of another
+    form fails."""
+    m = _LABEL.match(label)
+    if not m:
+        raise ReportError("model label %r is not METHOD, METHOD_qQ, METHOD_qQ_bN or one of those with _cC" % label)
+    return m.group(1)
+
+
+def family_of(label: str) -> str:
+    """The model a label belongs to, its per-load part dropped: awe_q2_c1 -> awe_q2, elmore_c4 -> elmore."""
+    m = _LABEL.match(label)
+    if not m:
+        raise ReportError("model label %r is not METHOD, METHOD_qQ, METHOD_qQ_bN or one of those with _cC" % label)
+    return m.group(1) + m.group(2)
+
+
+def _number(text: str, where: str, column: str) -> float:
+    try:
+        x = float(text)
+    except ValueError:
+        raise ReportError("%s: %s %r is not a number" % (where, column, text)) from None
+    if not math.isfinite(x):
+        raise ReportError("%s: %s is %s, not a finite number" % (where, column, text))
+    return x
+
+
+def _read_file(path: Path) -> list[dict]:
+    """Steps 1 and 2 for one file."""
+    m = _FILE.match(path.name)
+    if not m:
+        raise ReportError("%s: a bench results file is named bench_CORNER.csv" % path)
+    if not path.is_file():
+        raise ReportError("%s: no such results file" % path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as exc:
+        raise ReportError("%s: not read: %s" % (path, exc)) from None
+    reader = csv.reader(io.StringIO(text))
+    try:
+        header = next(reader, None)
+        if not header:
+            raise ReportError("%s: no header line" % path)
+        if len(set(header)) != len(header):
+            raise ReportError("%s:1: a column is named twice" % path)
+        missing = [c for c in CSV_COLUMNS if c not in header]
+        if missing:
+            raise ReportError("%s:1: no column %s" % (path, ", ".join(missing)))
+        col = {c: header.index(c) for c in CSV_COLUMNS}
+        rows = []
+        for fields in reader:
+            where = "%s:%d" % (path, reader.line_num)
+            if len(fields) != len(header):
+                raise ReportError("%s: %d fields, the header has %d" % (where, len(fields), len(header)))
+            raw = {c: fields[i].strip() for c, i in col.items()}
+            rows.append(_parse_row(raw, where, m.group(1), path, reader.line_num))
+    except csv.Error as exc:
+        raise ReportError("%s:%d: not read as CSV: %s" % (path, reader.line_num, exc)) from None
+    if not rows:
+        raise ReportError("%s: a header and no results line" % path)
+    return rows
+
+
+def _parse_row(raw: dict, where: str, corner: str, path: Path, line: int) -> dict:
+    """Step 2 for one line."""
+    label = raw["model"]
+    if not label:
+        raise ReportError("%s: no model label" % where)
+    if raw["kind"] not in ("flat", "model", LUMPED) or raw["kind"] != deck_kind(label):
+        raise ReportError("%s: kind %r of label %s; the bench writes %s" % (where, raw["kind"], label,
+                                                                          deck_kind(label)))
+    method = method_of(label) if raw["kind"] != FLAT else FLAT
+    if raw["role"] not in ("driver", "sink"):
+        raise ReportError("%s: role %r is neither driver nor sink" % (where, raw["role"]))
+    if raw["edge"] not in EDGES:
+        raise ReportError("%s: edge %r is not one of %s" % (where, raw["edge"], ", ".join(EDGES)))
+    if raw["measured"] not in ("True", "False"):
+        raise ReportError("%s: measured %r is neither True nor False" % (where, raw["measured"]))
+    if raw["corner"] != corner:
+        raise ReportError("%s: corner %r in a file of corner %s" % (where, raw["corner"], corner))
+    if not raw["case"] or not raw["sink"]:
+        raise ReportError("%s: no case or no pin name" % where)
+    measured = raw["measured"] == "True"
+    row = {"case": raw["case"], "corner": corner, "model": label, "kind": raw["kind"], "method": method,
+           "sink": raw["sink"], "role": raw["role"], "edge": raw["edge"], "measured": measured,
+           "flag": raw["flag"], "file": str(path), "line": line}
+    for c in ("slew_ps", "cload_ff"):
+        row[c] = _number(raw[c], where, c)
+    if row["slew_ps"] <= 0 or row["cload_ff"] < 0:
+        raise ReportError("%s: slew %s ps, cload %s fF: the slew must be positive, cload not negative"
+                          % (where, raw["slew_ps"], raw["cload_ff"]))
+    for c in ("delay_ps", "pin_slew_ps"):
+        if measured:
+            row[c] = _number(raw[c], where, c)
+        elif raw[c]:
+            raise ReportError("%s: %s %r on a line with measured False" % (where, c, raw[c]))
+        else:
+            row[c] = None
+    row["wire_delay_ps"] = _number(raw["wire_delay_ps"], where, "wire_delay_ps") if raw["wire_delay_ps"] else None
+    compared = measured and row["role"] == "sink" and row["kind"] != FLAT
+    for c in COMPARED:
+        if compared:
+            row[c] = _number(raw[c], where, c)
+        elif raw[c]:
+            raise ReportError("%s: %s %r on a line that is no compared model sink line" % (where, c, raw[c]))
+        else:
+            row[c] = None
+    row["compared"] = compared
+    return row
+
+
+def _close(a: float, b: float) -> bool:
+    return abs(a - b) <= _SAME * max(1.0, abs(a), abs(b))
+
+
+def read_results(paths) -> list[dict]:
+    """Steps 1-3: the lines of every file, parsed, in the files' order; each keeps its file and line."""
+    paths = [Path(p) for p in paths]
+    if not paths:
+        raise ReportError("no results file given")
+    rows: list[dict] = []
+    for p in paths:
+        rows += _read_file(p)
+    seen: dict = {}                                                             # step 3
+    flat: dict = {}
+    for r in rows:
+        key = tuple(r[k] for k in _KEY)
+        if key in seen:
+            raise ReportError("%s:%d: %s %s %s %s slew %g ps cload %g fF of case %s at %s is also at %s"
+                              % (r["file"], r["line"], r["model"], r["sink"], r["edge"], r["role"], r["slew_ps"],
+                                 r["cload_ff"], r["case"], r["corner"], seen[key]))
+        seen[key] = "%s:%d" % (r["file"], r["line"])
+        if r["kind"] == FLAT and r["role"] == "sink":
+            flat[tuple(r[k] for k in _POINT)] = r
+    for r in rows:
+        if not r["compared"]:
+            continue
+        where = "%s:%d" % (r["file"], r["line"])
+        f = flat.get(tuple(r[k] for k in _POINT))
+        if f is None:
+            raise ReportError("%s: %s %s %s has no flat line at the same point in the files read"
+                              % (where, r["model"], r["sink"], r["edge"]))
+        for figure, col, flat_col, err_col, ratio_col in FIGURES:
+            if not _close(f[col], r[flat_col]):
+                raise ReportError("%s: %s %r is not the flat line's %r (%s:%d)" % (
+                    where, flat_col, r[flat_col], f[col], f["file"], f["line"]))
+            try:
+                want = bound_ratio(r[flat_col], r[col])
+            except PlaybackError as exc:
+                raise ReportError("%s: %s: %s" % (where, figure, exc)) from None
+            if not (_close(want["error_ps"], r[err_col]) and _close(want["ratio"], r[ratio_col])):
+                raise ReportError("%s: %s error %r ps, ratio %r; the flat and model values give %r ps, %r"
+                                  % (where, figure, r[err_col], r[ratio_col], want["error_ps"], want["ratio"]))
+    return rows
+
+
+# ---- the table --------------------------------------------------------------------------------------------
+def _values(rows: list[dict]) -> list[dict]:
+    """Compared values, delay then slew of each line, in the files' order."""
+    out = []
+    for r in rows:
+        if not r["compared"]:
+            continue
+        for figure, col, flat_col, err_col, ratio_col in FIGURES:
+            flat_ps, err = r[flat_col], r[err_col]
+            out.append({"figure": figure, "error_ps": err, "flat_ps": flat_ps, "ratio": r[ratio_col],
+                        "pct": None if flat_ps == 0 else 100.0 * err / abs(flat_ps),
+                        "sink": r["sink"], "edge": r["edge"], "slew_ps": r["slew_ps"], "cload_ff": r["cload_ff"],
+                        "file": r["file"], "line": r["line"]})
+    return out
+
+
+def _largest(values: list[dict], key) -> dict | None:
+    """The value of largest key(v) (None keys skipped); the first on a tie."""
+    best = None
+    for v in values:
+        x = key(v)
+        if x is None:
+            continue
+        if best is None or x > best[0]:
+            best = (x, v)
+    return None if best is None else best[1]
+
+
+def where_text(v: dict) -> str:
+    return "sink %s, edge %s, slew %g ps, cload %g fF" % (v["sink"], v["edge"], v["slew_ps"], v["cload_ff"])
+
+
+def table(rows: list[dict]) -> list[dict]:
+    """Steps 1-4: one entry per (method, net, corner), the models first, then the control; each sorted by
+    method, net, corner."""
+    groups: dict = {}
+    for r in rows:                                                              # step 1
+        if r["kind"] == FLAT or r["role"] != "sink":
+            continue
+        key = (r["method"], r["case"], r["corner"])
+        g = groups.setdefault(key, {"labels": [], "lines": [], "files": []})
+        if family_of(r["model"]) not in g["labels"]:
+            g["labels"].append(family_of(r["model"]))
+        if r["file"] not in g["files"]:
+            g["files"].append(r["file"])
+        g["lines"].append(r)
+    out = []
+    for (method, case, corner), g in groups.items():
+        if len(g["labels"]) > 1:
+            raise ReportError("models %s are all of method %s on net %s at %s: one model a method, net and corner"
+                              % (", ".join(g["labels"]), method, case, corner))
+        lines = g["lines"]
+        values = _values(lines)                                                 # step 2
+        unmeasured = [r for r in lines if not r["measured"]]
+        e = {"method": method, "model": g["labels"][0], "net": case, "corner": corner,
+             "control": g["labels"][0] == LUMPED, "files": g["files"],
+             "flag": sorted({r["flag"] for r in lines if r["flag"]}),
+             "points": sum(1 for r in lines if r["compared"]), "values": len(values),
+             "unmeasured": len(unmeasured), "first_unmeasured": unmeasured[0] if unmeasured else None}
+        for figure in ("delay", "slew"):                                        # step 3
+            vs = [v for v in values if v["figure"] == figure]
+            e[figure + "_ps"] = _largest(vs, lambda v: abs(v["error_ps"]))
+            e[figure + "_pct"] = _largest(vs, lambda v: None if v["pct"] is None else abs(v["pct"]))
+        e["worst"] = _largest(values, lambda v: v["ratio"])
+        e["ratio"] = None if e["worst"] is None else e["worst"]["ratio"]
+        if e["control"]:                                                        # step 4
+            e["verdict"] = "control"
+            e["control_ok"] = e["ratio"] is not None and e["ratio"] >= CONTROL_MIN
+            e["why"] = ("no compared value" if e["ratio"] is None else
+                        "fails by ratio %.6g >= %g, as it must" % (e["ratio"], CONTROL_MIN) if e["control_ok"] else
+                        "ratio %.6g < %g: the bench cannot tell this control from a good model"
+                        % (e["ratio"], CONTROL_MIN))
+        else:
+            why = []
+            if e["ratio"] is None:
+                why.append("no compared value")
+            elif e["ratio"] > PASS_MAX:
+                why.append("ratio %.6g > %g" % (e["ratio"], PASS_MAX))
+            if e["unmeasured"]:
+                why.append("%d sink-edges unmeasured" % e["unmeasured"])
+            e["verdict"] = "miss" if why else "pass"
+            e["why"] = "; ".join(why) if why else "ratio %.6g <= %g" % (e["ratio"], PASS_MAX)
+        out.append(e)
+    out.sort(key=lambda e: (e["control"], e["method"], e["net"], e["corner"]))
+    return out
+
+
+# ---- misses and the pending list --------------------------------------------------------------------------
+def _g(x: float) -> str:
+    return "%.4g" % x
+
+
+def misses(entries: list[dict]) -> list[str]:
+    """One pending row per (method, net, corner) whose verdict is miss, in the table's order; the control
+    has no verdict and gives no row."""
+    out = []
+    for e in entries:
+        if e["control"] or e["verdict"] != "miss":
+            continue
+        key = "%s%s/%s/%s" % (MISS_PREFIX, e["method"], e["net"], e["corner"])
+        parts = []
+        w = e["worst"]
+        if w is not None and w["ratio"] > PASS_MAX:
+            pct = "-" if w["pct"] is None else _g(w["pct"])
+            parts.append("worst %s error %s %% (%s ps) at %s (ratio %.6g)" % (w["figure"], pct, _g(w["error_ps"]),
+                                                                           where_text(w), w["ratio"]))
+        if e["unmeasured"]:
+            parts.append("%d sink-edges unmeasured (no crossing in the window), first at %s"
+                         % (e["unmeasured"], where_text(e["first_unmeasured"])))
+        if w is None:
+            parts.append("no compared value")
+        out.append("%s  %s" % (key, "; ".join(parts)))
+    return out
+
+
+def _rows_of(text: str) -> list[tuple[int, str, str]]:
+    """(line number, key, reason) of every row of a pending list (not blank, not a comment)."""
+    out = []
+    for no, line in enumerate(text.splitlines(), 1):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        key, _, reason = s.partition(" ")
+        out.append((no, key, " ".join(reason.split())))
+    return out
+
+
+def _check_misses(miss_rows: list[str]) -> list[tuple[str, str]]:
+    out = []
+    for m in miss_rows:
+        key, _, reason = m.strip().partition(" ")
+        if "\n" in m or not key.startswith(MISS_PREFIX) or not reason.strip():
+            raise ReportError("%r is no pending row `%sMETHOD/NET/CORNER  reason`" % (m, MISS_PREFIX))
+        out.append((key, " ".join(reason.split())))
+    keys = [k for k, _ in out]
+    if len(set(keys)) != len(keys):
+        raise ReportError("the misses name %s twice" % next(k for k in keys if keys.count(k) > 1))
+    return out
+
+
+def _read_pending(path: Path) -> str:
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError("%s: no such pending list" % path)
+    try:
+        return path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as exc:
+        raise ReportError("%s: not read: %s" % (path, exc)) from None
+
+
+def update_pending(path: Path, miss_rows: list[str]) -> bool:
+    """Steps 1-2; True when the file changed."""
+    path = Path(path)
+    rows = _check_misses(miss_rows)
+    text = _read_pending(path)
+    lines = text.splitlines()
+    begins = [i for i, s in enumerate(lines) if s.strip() == BEGIN]             # step 1
+    ends = [i for i, s in enumerate(lines) if s.strip() == END]
+    if len(begins) > 1 or len(ends) > 1 or len(begins) != len(ends) or (begins and ends[0] < begins[0]):
+        raise ReportError("%s: the block of %s rows needs one line %r and, after it, one line %r; found them at "
+                          "lines %s and %s" % (path, MISS_PREFIX, BEGIN, END, [i + 1 for i in begins],
+                                               [i + 1 for i in ends]))
+    lo, hi = (begins[0], ends[0]) if begins else (len(lines), len(lines))
+    for i, s in enumerate(lines):
+        t = s.strip()
+        inside = lo < i < hi
+        if t.startswith(MISS_PREFIX) and not inside:
+            raise ReportError("%s:%d: a %s row outside its block (between %r and %r)" % (path, i + 1, MISS_PREFIX,
+                                                                                        BEGIN, END))
+        if inside and t and not t.startswith(MISS_PREFIX):
+            raise ReportError("%s:%d: %r stands in the block of %s rows, which is rewritten whole"
+                              % (path, i + 1, t[:60], MISS_PREFIX))
+    block = [BEGIN] + ["%s  %s" % kr for kr in rows] + [END]                    # step 2
+    if begins:
+        new = lines[:lo] + block + lines[hi + 1:]
+    else:
+        new = lines + ([""] if lines and lines[-1].strip() else []) + block
+    new_text = "\n".join(new) + "\n"
+    if new_text == text:
+        return False
+    write_atomic(path, new_text)
+    return True
+
+
+def check_pending(path: Path, miss_rows: list[str]) -> list[str]:
+    """The differences between the list's `brief:miss:` rows and the misses, both ways; [] when they agree.
+    A missing or unreadable list fails (ReportError): it is no agreement."""
+    path = Path(path)
+    want = dict(_check_misses(miss_rows))
+    have: dict = {}
+    out = []
+    for no, key, reason in _rows_of(_read_pending(path)):
+        if not key.startswith(MISS_PREFIX):
+            continue
+        if key in have:
+            out.append("%s:%d: %s is also at line %d" % (path, no, key, have[key][0]))
+            continue
+        have[key] = (no, reason)
+        if key not in want:
+            out.append("%s:%d: %s has no miss in the results" % (path, no, key))
+        elif want[key] != reason:
+            out.append("%s:%d: %s reads %r; the results give %r" % (path, no, key, reason, want[key]))
+    for key, reason in want.items():
+        if key not in have:
+            out.append("%s misses in the results (%s) and has no row in %s" % (key, reason, path))
+    return out
+
+
+# ---- histograms -----------------------------------------------------------------------------------------
+def _bins(values: list[float], n: int) -> tuple[list[float], list[int]]:
+    """n bins of equal width from min to max: [e_i, e_i+1), the last closed; one value, or all equal: one bin."""
+    lo, hi = min(values), max(values)
+    if lo == hi:
+        return [lo, hi], [len(values)]
+    edges = [lo + (hi - lo) * i / n for i in range(n)] + [hi]
+    counts = [0] * n
+    for x in values:
+        counts[min(bisect.bisect_right(edges, x) - 1, n - 1)] += 1
+    return edges, counts
+
+
+def _errors(rows: list[dict], method: str, figure: str) -> list[float]:
+    col = "delay_error_ps" if figure == "delay" else "slew_error_ps"
+    return [r[col] for r in rows if r["compared"] and r["method"] == method]
+
+
+def histogram_text(rows: list[dict], method: str, bins: int = HIST_BINS) -> str:
+    """The signed delay errors (ps, model - flat) of one method's compared sink lines, every net and corner of
+    the rows, as a terminal histogram: one line a bin, its edges (ps), its count and a bar."""
+    if bins < 1:
+        raise ReportError("a histogram needs at least one bin, not %d" % bins)
+    values = _errors(rows, method, "delay")
+    corners = sorted({r["corner"] for r in rows if r["compared"] and r["method"] == method})
+    title = "%s%s: signed delay error (ps), model - flat" % (method, " (control)" if method == LUMPED else "")
+    if not values:
+        return "%s: no data (no compared delay)\n" % title
+    edges, counts = _bins(values, bins)
+    top = max(counts)
+    lines = ["%s, %s; %d values, %d bins of %s ps" % (title, ", ".join(corners), len(values), len(counts),
+                                                       _g((edges[-1] - edges[0]) / len(counts)))]
+    labels = ["[%s, %s%s" % (_g(edges[i]), _g(edges[i + 1]), "]" if i == len(counts) - 1 else ")")
+              for i in range(len(counts))]
+    width = max(len(s) for s in labels)
+    digits = len(str(top))
+    for label, c in zip(labels, counts):
+        bar = "#" * (max(1, round(BAR_WIDTH * c / top)) if c else 0)
+        lines.append(("  %s  %*d %s" % (label.rjust(width), digits, c, bar)).rstrip())
+    return "\n".join(lines) + "\n"
+
+
+def histogram_png(rows: list[dict], path: Path, bins: int = 20) -> Path:
+    """One PNG: per method (the control last) a histogram of the signed delay errors and one of the signed
+    slew errors (ps); a method without values says "no data". Written whole or not at all."""
+    from matplotlib.figure import Figure
+
+    methods = sorted({r["method"] for r in rows if r["kind"] == "model"}) + \
+        ([LUMPED] if any(r["kind"] == LUMPED for r in rows) else [])
+    corners = ", ".join(sorted({r["corner"] for r in rows}))
+    fig = Figure(figsize=(10, 2.6 * max(1, len(methods))))
+    if not methods:
+        ax = fig.add_subplot(1, 1, 1)
+        ax.text(0.5, 0.5, "no data: no model or control lines in the results", ha="center", va="center")
+        ax.set_axis_off()
+    for i, method in enumerate(methods):
+        for j, figure in enumerate(("delay", "slew")):
+            ax = fig.add_subplot(len(methods), 2, 2 * i + j + 1)
+            values = _errors(rows, method, figure)
+            name = "%s%s" % (method, " (control)" if method == LUMPED else "")
+            if values:
+                edges, counts = _bins(values, bins)
+                ax.stairs(counts, edges, fill=True)
+                ax.set_title("%s: %s error, %d values (%s)" % (name, figure, len(values), corners), fontsize=9)
+            else:
+                ax.text(0.5, 0.5, "%s: no data" % name, ha="center", va="center", transform=ax.transAxes)
+                ax.set_title("%s: %s error (%s)" % (name, figure, corners), fontsize=9)
+            ax.set_xlabel("model - flat (ps)")
+            ax.set_ylabel("count")
+    fig.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = temp_path(path)
+    try:
+        fig.savefig(tmp, format="png", dpi=100)
+        os.replace(tmp, path)
+    except BaseException:
+        tmp.unlink(missing_ok=True)
+        raise
+    return path
+
+
+# ---- rendering ----------------------------------------------------------------------------------------------
+_HEAD = ("method", "model", "net", "corner", "points", "unmeasured", "delay error (ps)", "delay error (%)",
+         "slew error (ps)", "slew error (%)", "worst ratio", "at", "verdict")
+
+
+def _cells(e: dict) -> tuple:
+    def ps(v):
+        return "-" if v is None else "%.3f" % v["error_ps"]
+
+    def pct(v):
+        return "-" if v is None else "%.2f" % v["pct"]
+    w = e["worst"]
+    at = "-" if w is None else "%s %s" % (w["figure"], where_text(w))
+    return (e["method"], e["model"], e["net"], e["corner"], str(e["points"]), str(e["unmeasured"]),
+            ps(e["delay_ps"]), pct(e["delay_pct"]), ps(e["slew_ps"]), pct(e["slew_pct"]),
+            "-" if e["ratio"] is None else "%.6g" % e["ratio"], at,
+            "%s (%s)%s" % (e["verdict"], e["why"], "".join("; " + f for f in e.get("flag") or ())))
+
+
+def _markdown(head, body) -> list[str]:
+    return (["| " + " | ".join(head) + " |", "|" + "|".join("---" for _ in head) + "|"] +
+            ["| " + " | ".join(r) + " |" for r in body])
+
+
+def _plain(head, body) -> list[str]:
+    widths = [max(len(x) for x in col) for col in zip(head, *body)]
+    lines = ["  ".join(x.ljust(w) for x, w in zip(line, widths)).rstrip() for line in [head] + body]
+    lines.insert(1, "  ".join("-" * w for w in widths))
+    return lines
+
+
+def _sources(rows: list[dict]) -> list[str]:
+    out = []
+    for f in dict.fromkeys(r["file"] for r in rows):
+        mine = [r for r in rows if r["file"] == f]
+        flags = sorted({r["flag"] for r in mine if r["flag"]})
+        out.append("%s: corner %s, %d lines%s" % (f, mine[0]["corner"], len(mine),
+                                                   "; " + ", ".join(flags) if flags else ""))
+    return out
+
+
+def render(rows: list[dict], entries: list[dict], miss_rows: list[str], png: Path | None = None) -> tuple[str, str]:
+    """(Markdown, terminal text) of the report: the model table, the control table, the misses, the
+    histograms; each section says so when it has no data."""
+    models = [e for e in entries if not e["control"]]
+    controls = [e for e in entries if e["control"]]
+    trusted = [e for e in models if e["verdict"] == "pass"]
+    methods = sorted({e["method"] for e in models})
+    caption = ("error = model - flat; ratio = |error| / max(5 % |flat|, 2 ps) (architecture section 7.4); "
+               "worst error in ps and in % of |flat|, each at its own point; points: sink-edge points compared "
+               "(a delay and a slew each)")
+    sections = []      # (title, markdown lines, plain lines)
+    src = _sources(rows)
+    sections.append(("Results read", ["- " + s for s in src], ["  " + s for s in src]))
+    body = [_cells(e) for e in models]
+    sections.append(("Models: worst error per method, net and corner", [caption, ""] + _markdown(_HEAD, body)
+                     if body else ["no data: no model lines in the results"],
+                     [caption] + _plain(_HEAD, body) if body else ["no data: no model lines in the results"]))
+    body = [_cells(e) for e in controls]
+    ctext = "the lumped control must fail by a ratio of at least %g (row clock_control); it is never trusted" \
+        % CONTROL_MIN
+    sections.append(("Control (lumped)", [ctext, ""] + _markdown(_HEAD, body) if body else
+                     ["no data: no control lines in the results"],
+                     [ctext] + _plain(_HEAD, body) if body else ["no data: no control lines in the results"]))
+    tr = ["%s %s on %s at %s (ratio %.6g, %d points)" % (e["method"], e["model"], e["net"], e["corner"],
+                                                          e["ratio"], e["points"]) for e in trusted]
+    sections.append(("Trusted (within the bound at every point read)",
+                     ["- " + t for t in tr] if tr else ["no data: no model passed"],
+                     ["  " + t for t in tr] if tr else ["no data: no model passed"]))
+    sections.append(("Misses (the rows of the pending list)",
+                     ["```"] + miss_rows + ["```"] if miss_rows else ["no data: no model missed"],
+                     ["  " + m for m in miss_rows] if miss_rows else ["no data: no model missed"]))
+    hist = [histogram_text(rows, m) for m in methods + ([LUMPED] if controls else [])]
+    md = []
+    if png is not None:
+        md += ["![signed errors per method](%s)" % Path(png).name, ""]
+    if hist:
+        md += ["```"] + "".join(hist).splitlines() + ["```"]
+    else:
+        md += ["no data: no compared values"]
+    sections.append(("Histograms of the signed delay errors", md,
+                     "".join(hist).splitlines() if hist else ["no data: no compared values"]))
+    md_text = ["# wirereduce report: clock bench errors", ""]
+    plain = ["wirereduce report: clock bench errors"]
+    for title, m, p in sections:
+        md_text += ["## " + title, ""] + m + [""]
+        plain += ["", title + ":"] + p
+    if png is not None:
+        plain += ["", "histograms written to %s" % png]
+    return "\n".join(md_text).rstrip() + "\n", "\n".join(plain) + "\n"
+
+
+def run_report(paths, out_dir: Path, out=sys.stdout, pending: Path | None = None, update: bool = False) -> dict:
+    """Read the results, write OUT/report.md and OUT/histograms.png, print the terminal text. With `pending`:
+    update its block of misses (`update`) or return the differences against it (`differences`)."""
+    rows = read_results(paths)
+    entries = table(rows)
+    miss_rows = misses(entries)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    png = histogram_png(rows, out_dir / "histograms.png")
+    md, text = render(rows, entries, miss_rows, png)
+    write_atomic(out_dir / "report.md", md)
+    print(text, end="", file=out)
+    print("wrote %s" % (out_dir / "report.md"), file=out)
+    result = {"table": entries, "misses": miss_rows, "differences": []}
+    if pending is not None:
+        if update:
+            changed = update_pending(pending, miss_rows)
+            print("%s %s: %d %s rows" % ("wrote" if changed else "unchanged", pending, len(miss_rows), MISS_PREFIX),
+                  file=out)
+        else:
+            result["differences"] = check_pending(pending, miss_rows)
+    return result

@@ -55,7 +55,7 @@ corner, a count below 1, a number that is not finite, a net above 2,000,000 node
 a file or not writable); 130 or 143 when SIGINT or SIGTERM stops the command: every worker is ended and
 one line says how many runs finished (their figures stay in the cache). A simulation that passes 100,000
 time points is stopped at that count: its worker ends itself, the point fails with "point limit" and the
-deck's name, and a fresh worker takes its place. `rail` and `report` are planned (`signoff/pending`).
+deck's name, and a fresh worker takes its place. `rail` is planned (`signoff/pending`).
 
     wirereduce reduce CASE --method prima --order Q
 
@@ -88,11 +88,34 @@ rewrites that file). It prints the run count and the cost of one run first, then
 | `floor_share` | the share of compared values whose bound was the 2 ps floor |
 | `sim_noise_ratio` | one flat point run again with tolerances ten times tighter: its largest change over a tenth of the bound |
 
+The same figures are printed for `elmore` and `awe` (`elmore_ratio`, `awe_unmeasured`, ...): their models are
+built per bench point from the loaded pencil (each sink's mean rise/fall pin capacitance plus that point's
+`cload`), the O'Brien-Savarino pi at the driver and each sink pin driven by a VCVS through one pole (Elmore)
+or the Pade sections of the order chosen on the tuning set (AWE); a fit with a pole of Re >= 0 has no model,
+and its sink-edges count as unmeasured. AWE has no order that passes the tuning rule (`orders.toml`), so the
+bench plays no AWE model (`signoff/pending`, `brief:awe:order`).
+
 Results go to `OUT/CORNER/results/bench_CORNER.csv` (no waveforms). A failed flat run exits 1; a model run
 without a crossing is a measured outcome and counts in `prima_unmeasured`. The sign-off runs
 `wirereduce bench --signoff` once per corner: the corner, the driver's netlist and the models' header come
 from the sign-off ($SIGNOFF_CORNER, $SIGNOFF_NETLIST, $SIGNOFF_HEADER), and rows `clock_prima`,
-`clock_prima_unmeasured`, `clock_control`, `clock_wire_delay` and `clock_sim_noise` judge the figures.
+`clock_prima_unmeasured`, `clock_control`, `clock_wire_delay` and `clock_sim_noise` judge the figures
+(`clock_elmore` and `clock_awe` are printed, stretch).
+
+    wirereduce report [RESULTS ...] [--out build/report] [--check-pending | --update-pending]
+
+`report` reads the bench's `bench_CORNER.csv` files (without arguments: `build/bench/*/results/`) and prints,
+and writes to `OUT/report.md`, per method, net and corner: the worst delay and slew error in ps and %, the
+worst ratio and where, pass or miss (a ratio above 1 or an unmeasured sink-edge), the points compared, the
+corner's `model extrapolation` flag; the lumped control apart (it must fail by 2); a terminal histogram of
+the signed errors per method and `OUT/histograms.png`. Every miss is a `brief:miss:METHOD/NET/CORNER` row of
+`signoff/pending` with its measured worst error: `--update-pending` writes them, `--check-pending` (CI)
+exits 1 when the rows and the results differ either way. A missing or garbled results file exits 2.
+
+    build/venv/bin/python tools/awe_sweep.py
+
+The AWE conditioning study (per q = 1..10: Hankel condition number, unstable poles, linear-playback error) on
+ht2, br1 and mesh2, in `docs/results/awe-sweep.md`.
 
 ## What is built
 
@@ -107,6 +130,7 @@ from the sign-off ($SIGNOFF_CORNER, $SIGNOFF_NETLIST, $SIGNOFF_HEADER), and rows
 | Elmore on the loaded pencil, pi-model at the driver; OpenSTA's `find_elmore` as peer | `wirereduce/reduce/elmore.py`, `wirereduce/stapeer.py`, `sta/elmore.tcl` | built; equal to OpenSTA within 0.1 % on ht1 and br1 |
 | PRIMA (block Arnoldi, congruence), Theorem 1 check, realisation as an ngspice subcircuit, `reduce` | `wirereduce/reduce/prima.py`, `passivity.py`, `realize.py`, `build.py` | built; `docs/results/prima-scaling.md` |
 | linear playback (ideal ramp through the driver's Thevenin resistance, sinks as pin capacitance + cload) | `wirereduce/playback.py`, `wirereduce/decks/linear_playback.sp` | built; `docs/results/linear-playback.md` |
+| AWE (Pade by the Hankel system, Y(s)/s driving point), Elmore and AWE playback models, `report` | `wirereduce/reduce/awe.py`, `macromodel.py`, `wirereduce/report.py` | built; `docs/results/awe-sweep.md`; misses on `signoff/pending` |
 | transistor clock bench, tuning and held-out split, orders by linear playback | `wirereduce/bench.py`, `decks/clock_bench.sp`, `split.py`, `orders.py`, `tests/cases/split.toml`, `orders.toml` | built; rows `clock_prima*`, `clock_control`, `clock_wire_delay`, `clock_sim_noise` in the sign-off; `docs/results/clock-bench.md` |
 | everything else of the brief | | on `signoff/pending` |
 
@@ -128,7 +152,7 @@ figures: see `docs/results/` (each report names the command that made it) and CI
 ## Layout
 
     wirereduce/   cli.py units.py circuit.py mna.py spice.py spef.py netv.py libread.py mapcheck.py
-                  stacheck.py stapeer.py playback.py bench.py split.py orders.py fileio.py
+                  stacheck.py stapeer.py playback.py bench.py split.py orders.py report.py fileio.py
                   kit/ sim/ char/ decks/ nets/ reduce/
     sta/          reads.tcl elmore.tcl (OpenSTA, Tcl)
     tools/        generators of docs/results/*.md

@@ -10,7 +10,7 @@ its part stands on `signoff/pending`.
 |---|---|---|---|
 | O1 | sink pin capacitance counted twice in a played-back PRIMA model | S3: `mna.py` stamps the net's own parasitics only; `tests/test_mna.py` checks 1^T Y_1 1 of the pencil against the total capacitance. S4: `reduce/build.py` refuses to write a model whose 1^T Y~_1 1 differs from the SPEF `*D_NET` total by more than 1e-6 relative (`tests/test_reduce_build.py`: 0.5e-6 written, 2e-6 not); `tests/test_prima.py` on every RC case at q = 1..3 (measured at most 2e-15); `reduce/realize.py` checks the realised matrices' total against the model's | closed (S3, S4) |
 | O2 | cache keyed on the deck template, so a changed model or a planted fault reads old figures | `tests/test_cache.py`: one changed byte in an included file (and in a nested include, an extra file) changes the key; the same deck under another root keeps it; a corrupt entry is reported and recomputed | closed (S1) |
-| O3 | Elmore and AWE models blind to the bench point's `cload`; T_D sign | S3: `tests/test_elmore.py`, T_D = -m1 on the loaded pencil (pin capacitance plus `cload`) equals a hand 3-segment ladder to 1e-12 and OpenSTA's `sta::find_elmore` on ht1 and br1 within 0.1 %. S6: models per bench point, keyed by `cload` | closed in part (S3); the bench part S6 |
+| O3 | Elmore and AWE models blind to the bench point's `cload`; T_D sign | S3: `tests/test_elmore.py`, T_D = -m1 on the loaded pencil (pin capacitance plus `cload`) equals a hand 3-segment ladder to 1e-12 and OpenSTA's `sta::find_elmore` on ht1 and br1 within 0.1 %. S6: the clock bench builds the Elmore and AWE models per bench point from the loaded pencil (the sinks' mean rise/fall pin capacitance plus that point's `cload`), one model a load (`bench.build_macromodels`, labels `elmore_c1`, `awe_q2_c4`), each checked in ngspice against its Python transfer functions (`tests/test_macromodel.py`); a sink pin is driven by a VCVS, so the sink's gate capacitance is counted once, in the loaded pencil | closed (S3, S6) |
 | O4 | IEKS moments from the integral form; catcher on a figure the fault barely moves | S8: ramp-form moments, zero and non-zero tests, quadrature test as the fault's catcher | open (S8) |
 | O5 | bench step rule off the measured budget | S5: `decks/clock_bench.sp` runs gear with tmax = min(2 ps, slew/5) for flat, model and lumped runs alike (`tests/test_bench.py`: the deck's step at slews 5, 10, 20 ps); held-out slews >= 20 ps (`wirereduce/split.py` refuses 19.999 ps). The characteriser's own step rule (tmax a twentieth of the cell's output-slew estimate, 0.25-2 ps) was run against finer ones: ICG at `ss`, largest table difference 0.12 ps (0.4 %); DFFHQNx1 at `ss`, 2 ps against 0.344 ps moved no figure by more than 0.2 ps. The noise rerun (tolerances ten times tighter) moved no figure by more than 0.0024 ps (`sim_noise_ratio` 0.0012 at `ss_hot`, row `clock_sim_noise`); with tmax setting the step it shows tolerance noise, not step noise | closed (S5) |
 | L1 | 2 ps floor makes the bench vacuous on short nets | S5: rows `clock_wire_delay` (largest flat wire delay 168 ps at `ss` and `ss_hot`, min 10) and `clock_control` (the net lumped into one capacitor at GCLK: ratio 8.3-8.4, min 2), `floor_share` printed (0: every flat value is above 40 ps), in `signoff run`. S9 (`rail_peak_droop`, `rail_control`) | closed in part (S5); the rail part S9 |
@@ -29,7 +29,7 @@ its part stands on `signoff/pending`.
 | case | what was run here | finding | rule adopted (for the part when it is built) | status |
 |---|---|---|---|---|
 | 1. `clock_prima`/`clock_hprima` pass while a held-out net has no valid reduced model | S5: `bench.unmeasured_count` over `split.expected_heldout` | holds for the plan as written: section 7.1 counts only completed model runs, so an `unreduced`, non-passive or unrealised model leaves no ratio and no count | every expected held-out sink and edge (the count taken from `split.toml`) without a ratio from a passive, realised, reduced (k <= n/4) model counts in `METHOD_unmeasured` | built for PRIMA (S5): a model not written, `unreduced`, or a run with no crossing counts (`tests/test_bench.py`; the study net ht3 at q = 1, unreduced, counts all 256 of its sink-edges); hprima with S7; `brief:review2:1` |
-| 2. AWE's driving-point fit has a positive pole on every RC net | `tools/review2_probes.py` on five RC nets (2-, 3-, 4-branch, a 3-section ladder), exact rational moments; report `docs/results/review2-probes.md`, case 2 | holds. q = 1: the Hankel system is 0 x b1 = -2, no [0/1] fit. q = 2 on the filer's net: 2s/(1 + 2s - s^2), pole +2.414 1/s; b2 equals minus the capacitance-weighted variance of the time constants on all five nets, and a pole with Re > 0 appears at every q from 2 to the net's order. The fit of Y(s)/s: real negative poles at every q; the filer's net recovered exactly at q = 2 (poles -1, -1/3 1/s; R = 1, 3 ohm; C = 1, 1 F); its Hankel condition reaches 1.8e8 (ladder, q = 3) | Pade [q-1/q] of Y(s)/s from m1..m2q, times s; each term a series RC branch; test that a two-branch RC net is recovered exactly; the Hankel condition number printed per order (R4) | not built yet (S6); `brief:review2:2` |
+| 2. AWE's driving-point fit has a positive pole on every RC net | `tools/review2_probes.py` on five RC nets (2-, 3-, 4-branch, a 3-section ladder), exact rational moments; report `docs/results/review2-probes.md`, case 2 | holds. q = 1: the Hankel system is 0 x b1 = -2, no [0/1] fit. q = 2 on the filer's net: 2s/(1 + 2s - s^2), pole +2.414 1/s; b2 equals minus the capacitance-weighted variance of the time constants on all five nets, and a pole with Re > 0 appears at every q from 2 to the net's order. The fit of Y(s)/s: real negative poles at every q; the filer's net recovered exactly at q = 2 (poles -1, -1/3 1/s; R = 1, 3 ohm; C = 1, 1 F); its Hankel condition reaches 1.8e8 (ladder, q = 3) | Pade [q-1/q] of Y(s)/s from m1..m2q, times s; each term a series RC branch; test that a two-branch RC net is recovered exactly; the Hankel condition number printed per order (R4) | built (S6): `reduce/awe.py` fits Y(s)/s from y_1 .. y_2q, times s, as series RC branches; `tests/test_awe.py` recovers the two-branch net exactly (R = 1, 3; C = 1, 1) and shows the direct fit's +2.414 pole; Hankel conditioning per order in `docs/results/awe-sweep.md` |
 | 3. the trapezoidal rule rings on the rail's R-L segments at any practical step | `tools/review2_probes.py`: one segment and a 4-segment chain of the paper's values (R 0.2 ohm, L 1 pH, C 0.024 fF), a 0-100 mA load ramp in 20 ps, Python trapezoidal and backward Euler at h = 0.5 and 0.25 ps, ngspice gear and trap; report case 3 | holds in part. During the ramp the trapezoidal error is 5.00 mV (h = 0.5 ps) and 4.99 mV (0.25 ps), against a bound near 1.25 mV; after the ramp the ringing does change with h (9.95 mV p-p at 0.5 ps, 0.159 mV at 0.25 ps on one segment), so "h/2 gives the same amplitude" holds during the ramp only. Backward Euler at 0.5 ps: 0.0006 mV on the linear ramp (its first-order error L (h/2) I'' is zero there), 0.31 mV per segment and 1.23 mV on the chain on a curved (raised-cosine) ramp. The lumped net itself rings (9.1 mV p-p, segment), which no run at 0.005 ps or more follows | top level and flat Python solve by backward Euler at a fixed step, one factorisation; flop currents stay piecewise linear (their compaction, section 6.6), where the method's first-order error vanishes; the h/2 run must move the droop by under a tenth of the bound, so a curved current that needs a smaller step shows; no bound eased | not built yet (S9); `brief:review2:3` |
 
 ## Third review (one reviewer, on the orders for the rail, IEKS and run control before they were filed)
