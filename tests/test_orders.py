@@ -416,17 +416,18 @@ def test_write_fails_when_awe_has_no_order_and_the_file_says_so(tmp_path, monkey
 
     monkeypatch.setattr(orders, "choose_order", fake_choose)
     path = tmp_path / "orders.toml"
+    methods = ("prima", "awe")
     with pytest.raises(OrderError, match=r"wrote .*orders.toml, which says so: awe: no order q = 1..2 passes"):
-        orders.write_all(path, split, corner, 1, max_order=2)
+        orders.write_all(path, split, corner, 1, methods=methods, max_order=2)
     assert "no_order" in orders.read_orders(path)["awe"]
     # the file agrees with a new derivation: check passes, and says which method has no order
-    got = orders.check_orders(path, split, corner, 1, max_order=2)
+    got = orders.check_orders(path, split, corner, 1, methods=methods, max_order=2)
     assert [orders.choice_text(c) for c in got] == ["prima q=1", "awe: no order (the file says so)"]
     # once AWE passes at q = 2, the same file differs from the derivation, naming the keys
     awe_passes["at"] = 2
     with pytest.raises(OrderError, match="awe.order: derived \\(2\\), not in the file"):
-        orders.check_orders(path, split, corner, 1, max_order=2)
-    assert [c.order for c in orders.write_all(path, split, corner, 1, max_order=2)] == [1, 2]
+        orders.check_orders(path, split, corner, 1, methods=methods, max_order=2)
+    assert [c.order for c in orders.write_all(path, split, corner, 1, methods=methods, max_order=2)] == [1, 2]
 
 
 def test_orders_file_missing_or_garbled_fails_naming_it(tmp_path):
@@ -504,14 +505,15 @@ def test_awe_model_missing_removes_a_stale_file(tmp_path):
 
 
 def test_check_orders_against_the_committed_file():
-    """Derives PRIMA's and AWE's orders again with linear ngspice runs (2 workers) and compares them with the file,
+    """Derives PRIMA's, hierarchical PRIMA's and AWE's orders again with linear ngspice runs (2 workers) and
+    compares them with the file,
     key by key. Measured on this machine with 2 workers: 12.0 s and 13.1 s in two runs with an empty cache (48
     flat, 48 PRIMA q = 1 and 168 AWE q = 1..4 points; q = 5..8 have no AWE model to play), about 6 s with
     build/cache filled. The file says that AWE has no order (no q = 1..8 passes), and a new derivation says the
     same."""
     corner = resolve_corner(get_kit("asap7"), "ss_hot", None, None)
     got = orders.check_orders(orders.ORDERS_FILE, read_split(SPLIT_FILE), corner, 2, out=io.StringIO())
-    assert [c.method for c in got] == ["prima", "awe"] and got[0].order == 1
+    assert [c.method for c in got] == ["prima", "hprima", "awe"] and got[0].order == 1 and got[1].order == 1
     doc = orders.read_orders(orders.ORDERS_FILE)
     assert [s["q"] for s in doc["awe"]["seen"]] == list(range(1, orders.MAX_ORDER + 1))
     assert all("k_n" not in s for s in doc["awe"]["seen"])

@@ -301,11 +301,16 @@ def cmd_reduce(args) -> int:
     if not (case / "net.spef").is_file():
         raise InputError("%s: no net.spef in the case folder" % case)
     check_output_dir(case / "models", "models folder")
-    oc = build_model(case, args.method, args.order)
+    oc = build_model(case, args.method, args.order, blocks=args.blocks)
     f = oc.figures
-    print("%s %s: k = %d states for p = %d ports, n = %d%s; ||V^T V - I||_max %.2e; moment match %.2e; %.3f s"
-          % (case, oc.name, f["k"], f["p"], f["n"], " (unreduced: k > n/4)" if f["unreduced"] else "",
-             f["orthonormality"], f["moment_mismatch"], f["reduction_seconds"]))
+
+    def num(key, fmt):
+        v = f.get(key)
+        return "-" if v is None else fmt % v
+    print("%s %s: k = %s states for p = %s ports, n = %s%s; ||V^T V - I||_max %s; moment match %s; %s s"
+          % (case, oc.name, num("k", "%d"), num("p", "%d"), num("n", "%d"),
+             " (unreduced: k > n/4)" if f.get("unreduced") else "", num("orthonormality", "%.2e"),
+             num("moment_mismatch", "%.2e"), num("reduction_seconds", "%.3f")))
     if oc.failed:
         return 1
     pas = f["passivity"]
@@ -467,8 +472,9 @@ def parser() -> argparse.ArgumentParser:
     nt.add_argument("--no-elmore", action="store_true", help="skip the Elmore print (a large study net)")
     rd = sub.add_parser("reduce", help="reduce a case's net, check the model and write it as a subcircuit")
     rd.add_argument("case", help="case folder holding net.spef; writes CASE/models/METHOD_qQ.sp and .json")
-    rd.add_argument("--method", choices=("prima",), default="prima")
+    rd.add_argument("--method", choices=("prima", "hprima"), default="prima")
     rd.add_argument("--order", type=_at_least(1), required=True, help="q, the block moments matched")
+    rd.add_argument("--blocks", type=_at_least(1), default=2, help="hprima: blocks of the partition (A1)")
     bn = sub.add_parser("bench", help="transistor clock bench: flat net against each model at held-out points")
     bn.add_argument("cases", nargs="*", help="case folders (without them: the --set nets of --split)")
     bn.add_argument("--driver", default=DRIVER_CELL)
@@ -480,8 +486,9 @@ def parser() -> argparse.ArgumentParser:
     bn.add_argument("--split", default=str(ROOT / "tests" / "cases" / "split.toml"))
     bn.add_argument("--set", choices=("heldout", "tuning"), default="heldout",
                     help="the points (and, without cases, the nets) of the split to run")
-    bn.add_argument("--methods", nargs="+", choices=("prima", "elmore", "awe"), default=["prima", "elmore", "awe"],
-                    help="prima (one model a net); elmore and awe (one model a net and load, section 6.1)")
+    bn.add_argument("--methods", nargs="+", choices=("prima", "hprima", "elmore", "awe"),
+                    default=["prima", "hprima", "elmore", "awe"],
+                    help="prima, hprima (2 blocks; one model a net); elmore and awe (one model a net and load)")
     bn.add_argument("--order", type=_order_arg, help="q, or auto (chosen by linear playback on the tuning set and "
                     "written to --orders); without it the committed order of --orders")
     bn.add_argument("--orders", default=str(ROOT / "tests" / "cases" / "orders.toml"))

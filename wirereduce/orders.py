@@ -76,7 +76,7 @@ ORDER_CORNER = "ss_hot"      # the sign-off corner (architecture section 3.3): o
 RATIO_LIMIT = 0.5            # step 4 (section 8.2): half of the clock bench's bound of 1
 MAX_ORDER = 8                # step 5
 RATIO_TOL = 1e-4             # check_orders: a re-derived worst ratio may move this much (ratio units)
-ORDER_METHODS = ("prima", "awe")    # the methods whose order is chosen here, in the file's order
+ORDER_METHODS = ("prima", "hprima", "awe")    # the methods whose order is chosen here, in the file's order
 EDGES = playback.EDGES
 GENERATOR = "wirereduce/orders.py (choose_order, write_orders)"
 COMMAND_TEMPLATE = ("PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow build/venv/bin/python -m wirereduce.orders write "
@@ -360,7 +360,7 @@ def awe_model(net, pin_caps: dict[str, float], cload_ff: float, q: int, path: Pa
 def choose_order(split: Split, method: str, corner, jobs: int, cache=None, build_dir: Path = BUILD_DIR,
                  max_order: int = MAX_ORDER, lib_dir: Path = playback.LIB_DIR, out=sys.stdout,
                  session=None) -> OrderChoice:
-    """Steps 1-5 of `method` (prima or awe) at `corner` (a resolved kit corner); `jobs` ngspice workers; `session`
+    """Steps 1-5 of `method` (prima, hprima at reduce/build.py's default blocks, or awe) at `corner` (a resolved kit corner); `jobs` ngspice workers; `session`
     the ngspice session of this process for AWE's subcircuit checks (this process's own unless given)."""
     from .reduce.build import build_model, subckt_name
     from .sim.cache import Cache

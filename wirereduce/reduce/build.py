@@ -1,10 +1,14 @@
 """`wirereduce reduce`: one reduced model of a case, checked and realised, or none (architecture W3-W6).
 
-Algorithm build_model(case, method, order):
+Algorithm build_model(case, method, order, blocks):
 1. Read the case's SPEF (`net.spef`, the net's own R, C, L: section 5.1) and stamp eq. (1) in port-node form
    (mna.py); pin capacitance and bench loads are never stamped here (design review O1).
-2. Reduce: PRIMA (section 5.2, 6.3). The model's own figures: k, p, n, `unreduced` (k > n/4),
-   ||V^T V - I||_max, the first q block moments' match, elements and nonzeros beside the flat pencil's.
+2. Reduce: PRIMA (section 5.2, 6.3), or hierarchical PRIMA in `blocks` blocks (section 6.4, hier.py; `blocks`
+   serves hprima only). The model's own figures: k, p, n, `unreduced` (k > n/4), ||V^T V - I||_max, the first
+   q block moments' match, elements and nonzeros beside the flat pencil's; for hprima also the blocks, the
+   common ports, the glued pencil and both levels' figures. An hprima model that hier.py refuses (Theorem 1 on
+   a block or on the final model, ||V^T V - I||_max at either level, the second level's moments, a singular
+   block G~_xx) is not written, as in step 6.
 3. Theorem 1 (section 5.3) on the whole reduced pencil, and Y(jw) + Y(jw)^H at 20 frequencies; G~_xx not
    singular (condition at most 1e12: congruence keeps passivity but not the rank of G~_xx, and PRIMA at q = 1
    on an RLC mesh gave a pole at s = 0). A model that fails is not realised.
@@ -12,9 +16,9 @@ Algorithm build_model(case, method, order):
    5.1, design review O1).
 5. Realise it as an ngspice subcircuit in real modal form (section 5.4) and check the subcircuit in ngspice
    (`.op`, `.ac` at three frequencies) against the Python Y~(s) within 1e-6 relative.
-6. Write `CASE/models/METHOD_qQ.sp` and `METHOD_qQ.json` (figures, passivity, realisation check), each whole
-   or not at all. A model that failed step 3, 4 or 5 is not written, and an earlier file of that name is
-   removed, so no stale model stands in for it.
+6. Write `CASE/models/METHOD_qQ.sp` and `METHOD_qQ.json` (`hprima_qQ_bN.*` for hprima; figures, passivity,
+   realisation check), each whole or not at all. A model that failed step 3, 4 or 5 is not written, and an
+   earlier file of that name is removed, so no stale model stands in for it.
 """
 from __future__ import annotations
 
@@ -29,7 +33,8 @@ from ..fileio import write_atomic
 from ..mna import stamp
 from ..spef import read_spef
 
-METHODS = ("prima",)
+METHODS = ("prima", "hprima")
+BLOCKS = 2                           # hprima's blocks when not given
 CAP_TOL = 1e-6
 # A reduced G~_xx beyond this condition has a pole at s = 0 to working precision (PRIMA at q = 1 on the RLC
 # mesh2: 2.4e17); its moments, and so its total capacitance, are rounding.
@@ -42,23 +47,26 @@ class ModelCheckError(RuntimeError):
 
 @dataclass
 class Outcome:
-    name: str                           # METHOD_qQ
+    name: str                           # METHOD_qQ, hprima_qQ_bN
     written: list[Path] = field(default_factory=list)
     figures: dict = field(default_factory=dict)
     failed: str = ""                    # the check that failed, with its figure; "" when written
 
 
-def model_name(method: str, order: int) -> str:
+def model_name(method: str, order: int, blocks: int = BLOCKS) -> str:
+    if method == "hprima":
+        return "%s_q%d_b%d" % (method, order, blocks)
     return "%s_q%d" % (method, order)
 
 
-def subckt_name(net_name: str, method: str, order: int) -> str:
-    return "%s_%s_q%d" % (net_name, method, order)
+def subckt_name(net_name: str, method: str, order: int, blocks: int = BLOCKS) -> str:
+    return "%s_%s" % (net_name, model_name(method, order, blocks))
 
 
 def build_model(case: Path, method: str, order: int, out=None, session=None,
-                models_dir: Path | None = None) -> Outcome:
-    """Steps 1-6; the model files go to `models_dir` (CASE/models unless given)."""
+                models_dir: Path | None = None, blocks: int = BLOCKS) -> Outcome:
+    """Steps 1-6; the model files go to `models_dir` (CASE/models unless given). `blocks`: hprima's."""
+    from .hier import HierCheckError, hprima
     from .passivity import PassivityError, check_passivity
     from .prima import prima
     from .realize import RealizationError, check_realization, realize
@@ -67,17 +75,33 @@ def build_model(case: Path, method: str, order: int, out=None, session=None,
     out = sys.stdout if out is None else out
     if method not in METHODS:
         raise ValueError("unknown method %r; built: %s" % (method, ", ".join(METHODS)))
-    name = model_name(method, order)
+    name = model_name(method, order, blocks)
     models = Path(models_dir) if models_dir is not None else case / "models"
     paths = [models / (name + ".sp"), models / (name + ".json")]
     oc = Outcome(name=name)
 
     net = read_spef(case / "net.spef")                                  # step 1
     pencil = stamp(net)
-    model = prima(pencil, order, name=net.name)                         # step 2
+    if method == "hprima":                                              # step 2
+        try:
+            model = hprima(net, order, blocks)
+        except HierCheckError as exc:
+            figs = dict(exc.figures)
+            figs.update(case=str(case), net=net.name, method=method, order=order, k=figs.get("states"),
+                        p=len(net.ports), n=pencil.size)
+            oc.figures = figs
+            for p in paths:
+                p.unlink(missing_ok=True)
+            oc.failed = "%s: %s" % (type(exc).__name__, exc)
+            print("%s %s: not written: %s" % (case, name, oc.failed), file=out)
+            return oc
+    else:
+        model = prima(pencil, order, name=net.name)
     figs = dict(model.figures)
     figs.update(case=str(case), net=net.name, method=method, order=order, k=model.k, p=model.p, n=model.n_full,
                 unreduced=model.unreduced)
+    if method == "hprima":
+        figs["blocks"] = blocks
     oc.figures = figs
     try:
         pas = check_passivity(model)                                    # step 3
@@ -99,7 +123,7 @@ def build_model(case: Path, method: str, order: int, out=None, session=None,
         if not rel <= CAP_TOL:
             raise ModelCheckError("total capacitance %.9g fF against the SPEF's %.9g fF: %.3g relative, above %g"
                                   % (mine, total, rel, CAP_TOL))
-        real = realize(model, subckt_name(net.name, method, order))     # step 5
+        real = realize(model, subckt_name(net.name, method, order, blocks))     # step 5
         figs["realization"] = dict(real.figures)
         if session is None:
             from ..sim.ngspice import session as get_session

@@ -57,10 +57,12 @@ one line says how many runs finished (their figures stay in the cache). A simula
 time points is stopped at that count: its worker ends itself, the point fails with "point limit" and the
 deck's name, and a fresh worker takes its place. `rail` is planned (`signoff/pending`).
 
-    wirereduce reduce CASE --method prima --order Q
+    wirereduce reduce CASE --method prima|hprima --order Q [--blocks N]
 
 `reduce` reads `CASE/net.spef` (the net's own R, C, L; no pin capacitance), reduces it by PRIMA with Q
-block moments, and writes `CASE/models/prima_qQ.sp` (an ngspice subcircuit, real modal form, ports in the
+block moments (or hierarchically, `hprima`: recursive spectral bisection into N blocks, each block reduced by
+PRIMA with its common ports, the blocks glued as the paper's eq. (8) and the glued pencil reduced again as
+eq. (9); Theorem 1 and ||V^T V - I|| <= 1e-10 at both levels), and writes `CASE/models/prima_qQ.sp` (an ngspice subcircuit, real modal form, ports in the
 net's order) and `prima_qQ.json` (its figures) only when every check passed: Theorem 1 on the whole reduced
 pencil and Y(jw) + Y(jw)^H at 20 frequencies; 1^T Y~_1 1 equal to the SPEF total within 1e-6; the
 subcircuit in ngspice (`.op`, `.ac` at three frequencies) equal to the Python Y~(s) within 1e-6. A model
@@ -99,8 +101,9 @@ Results go to `OUT/CORNER/results/bench_CORNER.csv` (no waveforms). A failed fla
 without a crossing is a measured outcome and counts in `prima_unmeasured`. The sign-off runs
 `wirereduce bench --signoff` once per corner: the corner, the driver's netlist and the models' header come
 from the sign-off ($SIGNOFF_CORNER, $SIGNOFF_NETLIST, $SIGNOFF_HEADER), and rows `clock_prima`,
-`clock_prima_unmeasured`, `clock_control`, `clock_wire_delay` and `clock_sim_noise` judge the figures
-(`clock_elmore` and `clock_awe` are printed, stretch).
+`clock_prima_unmeasured`, `clock_control`, `clock_wire_delay` and `clock_sim_noise` judge the figures,
+with `clock_hprima` and `clock_hprima_unmeasured` for hierarchical PRIMA (2 blocks) (`clock_elmore` and
+`clock_awe` are printed, stretch).
 
     wirereduce report [RESULTS ...] [--out build/report] [--check-pending | --update-pending]
 
@@ -130,6 +133,7 @@ ht2, br1 and mesh2, in `docs/results/awe-sweep.md`.
 | Elmore on the loaded pencil, pi-model at the driver; OpenSTA's `find_elmore` as peer | `wirereduce/reduce/elmore.py`, `wirereduce/stapeer.py`, `sta/elmore.tcl` | built; equal to OpenSTA within 0.1 % on ht1 and br1 |
 | PRIMA (block Arnoldi, congruence), Theorem 1 check, realisation as an ngspice subcircuit, `reduce` | `wirereduce/reduce/prima.py`, `passivity.py`, `realize.py`, `build.py` | built; `docs/results/prima-scaling.md` |
 | linear playback (ideal ramp through the driver's Thevenin resistance, sinks as pin capacitance + cload) | `wirereduce/playback.py`, `wirereduce/decks/linear_playback.sp` | built; `docs/results/linear-playback.md` |
+| hierarchical PRIMA (partition A1, block PRIMA A2.1, glue eq. (8), second level eq. (9)) | `wirereduce/reduce/hier.py` | built; rows `clock_hprima*`; `docs/results/hprima.md` |
 | AWE (Pade by the Hankel system, Y(s)/s driving point), Elmore and AWE playback models, `report` | `wirereduce/reduce/awe.py`, `macromodel.py`, `wirereduce/report.py` | built; `docs/results/awe-sweep.md`; misses on `signoff/pending` |
 | transistor clock bench, tuning and held-out split, orders by linear playback | `wirereduce/bench.py`, `decks/clock_bench.sp`, `split.py`, `orders.py`, `tests/cases/split.toml`, `orders.toml` | built; rows `clock_prima*`, `clock_control`, `clock_wire_delay`, `clock_sim_noise` in the sign-off; `docs/results/clock-bench.md` |
 | everything else of the brief | | on `signoff/pending` |

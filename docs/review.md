@@ -28,7 +28,7 @@ its part stands on `signoff/pending`.
 
 | case | what was run here | finding | rule adopted (for the part when it is built) | status |
 |---|---|---|---|---|
-| 1. `clock_prima`/`clock_hprima` pass while a held-out net has no valid reduced model | S5: `bench.unmeasured_count` over `split.expected_heldout` | holds for the plan as written: section 7.1 counts only completed model runs, so an `unreduced`, non-passive or unrealised model leaves no ratio and no count | every expected held-out sink and edge (the count taken from `split.toml`) without a ratio from a passive, realised, reduced (k <= n/4) model counts in `METHOD_unmeasured` | built for PRIMA (S5): a model not written, `unreduced`, or a run with no crossing counts (`tests/test_bench.py`; the study net ht3 at q = 1, unreduced, counts all 256 of its sink-edges); hprima with S7; `brief:review2:1` |
+| 1. `clock_prima`/`clock_hprima` pass while a held-out net has no valid reduced model | S5: `bench.unmeasured_count` over `split.expected_heldout` | holds for the plan as written: section 7.1 counts only completed model runs, so an `unreduced`, non-passive or unrealised model leaves no ratio and no count | every expected held-out sink and edge (the count taken from `split.toml`) without a ratio from a passive, realised, reduced (k <= n/4) model counts in `METHOD_unmeasured` | built (S5, S7): `bench.unmeasured_count` over `split.expected_heldout` for PRIMA and hierarchical PRIMA (rows `clock_prima_unmeasured`, `clock_hprima_unmeasured`): a model not written, `unreduced`, or a run with no crossing counts (`tests/test_bench.py`; the study net ht3 at q = 1, unreduced, counts all 256 of its sink-edges) |
 | 2. AWE's driving-point fit has a positive pole on every RC net | `tools/review2_probes.py` on five RC nets (2-, 3-, 4-branch, a 3-section ladder), exact rational moments; report `docs/results/review2-probes.md`, case 2 | holds. q = 1: the Hankel system is 0 x b1 = -2, no [0/1] fit. q = 2 on the filer's net: 2s/(1 + 2s - s^2), pole +2.414 1/s; b2 equals minus the capacitance-weighted variance of the time constants on all five nets, and a pole with Re > 0 appears at every q from 2 to the net's order. The fit of Y(s)/s: real negative poles at every q; the filer's net recovered exactly at q = 2 (poles -1, -1/3 1/s; R = 1, 3 ohm; C = 1, 1 F); its Hankel condition reaches 1.8e8 (ladder, q = 3) | Pade [q-1/q] of Y(s)/s from m1..m2q, times s; each term a series RC branch; test that a two-branch RC net is recovered exactly; the Hankel condition number printed per order (R4) | built (S6): `reduce/awe.py` fits Y(s)/s from y_1 .. y_2q, times s, as series RC branches; `tests/test_awe.py` recovers the two-branch net exactly (R = 1, 3; C = 1, 1) and shows the direct fit's +2.414 pole; Hankel conditioning per order in `docs/results/awe-sweep.md` |
 | 3. the trapezoidal rule rings on the rail's R-L segments at any practical step | `tools/review2_probes.py`: one segment and a 4-segment chain of the paper's values (R 0.2 ohm, L 1 pH, C 0.024 fF), a 0-100 mA load ramp in 20 ps, Python trapezoidal and backward Euler at h = 0.5 and 0.25 ps, ngspice gear and trap; report case 3 | holds in part. During the ramp the trapezoidal error is 5.00 mV (h = 0.5 ps) and 4.99 mV (0.25 ps), against a bound near 1.25 mV; after the ramp the ringing does change with h (9.95 mV p-p at 0.5 ps, 0.159 mV at 0.25 ps on one segment), so "h/2 gives the same amplitude" holds during the ramp only. Backward Euler at 0.5 ps: 0.0006 mV on the linear ramp (its first-order error L (h/2) I'' is zero there), 0.31 mV per segment and 1.23 mV on the chain on a curved (raised-cosine) ramp. The lumped net itself rings (9.1 mV p-p, segment), which no run at 0.005 ps or more follows | top level and flat Python solve by backward Euler at a fixed step, one factorisation; flop currents stay piecewise linear (their compaction, section 6.6), where the method's first-order error vanishes; the h/2 run must move the droop by under a tenth of the bound, so a curved current that needs a smaller step shows; no bound eased | not built yet (S9); `brief:review2:3` |
 
