@@ -105,3 +105,24 @@ class Net:
                 raise CircuitError("%s: port %s is on no element" % (self.name, p))
         if len(set(self.ports)) != len(self.ports):
             raise CircuitError("%s: a port is named twice" % self.name)
+
+
+@dataclass
+class Block(Net):
+    """A net whose ports are given explicitly, not as a driver and sinks: a supply grid, or a block of a grid
+    or of a clock net (architecture sections 6.4, 6.6). mna.stamp keeps `ports` apart as it does a net's
+    driver and sink pins, so a block is stamped and reduced with any ports. It has no driver and no sinks."""
+    driver: str = ""
+    driver_cell: str = ""
+    port_nodes: list[str] = field(default_factory=list)
+
+    @property
+    def ports(self) -> list[str]:
+        return list(self.port_nodes)
+
+    def check(self) -> None:
+        """Net.check, and a block names no driver or sink (its ports are `port_nodes` only)."""
+        if self.driver or self.sinks:
+            raise CircuitError("%s: a block has ports only, no driver or sinks (driver %r, %d sinks)"
+                               % (self.name, self.driver, len(self.sinks)))
+        super().check()

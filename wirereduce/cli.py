@@ -453,10 +453,10 @@ def parser() -> argparse.ArgumentParser:
     ch.add_argument("--jobs", type=_at_least(1), default=os.cpu_count() or 1)
     ch.add_argument("--plan", action="store_true", help="print the resolved corner and stop")
     nt = sub.add_parser("net", help="generate a clock net: net.sp, net.spef, net.json, net.v")
-    nt.add_argument("--kind", choices=("htree", "branch", "mesh"), required=True)
+    nt.add_argument("--kind", choices=("htree", "branch", "mesh", "grid"), required=True)
     nt.add_argument("--out", required=True)
     nt.add_argument("--replace", action="store_true", help="replace the case of another net in --out")
-    nt.add_argument("--name", default="clk")
+    nt.add_argument("--name", help="the net's name (without it: clk, or rail for --kind grid)")
     nt.add_argument("--levels", type=_at_least(1), default=1, help="htree: H stages (4^L sinks)")
     nt.add_argument("--seg", type=_at_least(1), default=4, help="pi-segments per straight wire")
     nt.add_argument("--span", type=_positive, default=100.0, help="htree: side of the square, um")
@@ -470,6 +470,11 @@ def parser() -> argparse.ArgumentParser:
     nt.add_argument("--kit", default="asap7")
     nt.add_argument("--corner", default="ss_hot", help="corner of the Liberty whose pin capacitances load Elmore")
     nt.add_argument("--no-elmore", action="store_true", help="skip the Elmore print (a large study net)")
+    from .nets import grid as grid_mod
+    grid_mod.add_arguments(nt)          # --nodes, --bump-every, --bump-r, --bump-l, --load, --currents
+    cu = sub.add_parser("currents", help="the sink cells' supply currents through one clock rise and fall, as PWL")
+    from . import currents as currents_mod
+    currents_mod.add_arguments(cu)
     rd = sub.add_parser("reduce", help="reduce a case's net, check the model and write it as a subcircuit")
     rd.add_argument("case", help="case folder holding net.spef; writes CASE/models/METHOD_qQ.sp and .json")
     rd.add_argument("--method", choices=("prima", "hprima"), default="prima")
@@ -521,7 +526,8 @@ def _input_errors() -> tuple[type, ...]:
     from .split import SplitError
     from .orders import OrderError
     from .report import ReportError
-    return (ReportError, InputError, KitError, CircuitError, SpefError, SpiceError, LibertyReadError, CacheError, PlaybackError,
+    from .currents import CurrentsError
+    return (CurrentsError, ReportError, InputError, KitError, CircuitError, SpefError, SpiceError, LibertyReadError, CacheError, PlaybackError,
             SplitError, OrderError)
 
 
@@ -540,6 +546,14 @@ def main(argv: list[str] | None = None) -> int:
             print("wirereduce: %s: not built yet (architecture section 12); see signoff/pending" % args.command,
                   file=sys.stderr)
             return 2
+        if args.command == "net" and args.name is None:
+            args.name = "rail" if args.kind == "grid" else "clk"
+        if args.command == "net" and args.kind == "grid":
+            from .nets import grid as grid_mod
+            return grid_mod.main(args)
+        if args.command == "currents":
+            from . import currents as currents_mod
+            return currents_mod.main(args)
         return {"net": cmd_net, "char": cmd_char, "reduce": cmd_reduce, "bench": cmd_bench,
                 "report": cmd_report}[args.command](args)
     except Interrupted as exc:

@@ -1,0 +1,622 @@
+"""Norton currents of a block with its ports shorted, by IEKS, and their check against ngspice (architecture
+sections 5.2, 6.5, 7.1; HiPRIME (DAC 2002), section 3.2: eqs. (4) and (7), Table 1, step A2.2 of Figure 2;
+design review L3, second review case 3).
+
+Units are the core's: G in mS, C in fF (the inductor rows in nH), t and h in ps, current in mA, voltage in V.
+
+A sink (`Sink`) is a PWL current (ieks.Pwl, mA) drawn out of a node of the block, shifted later by delay_ps and
+scaled by its multiplicity (flops on the node). With the ports shorted (u = 0), eq. (4) of the paper is
+
+    G_xx x + C_xx dx/dt = B' i_g(t),       i_N = G_px x + D i_g(t),
+
+with i_g the sinks' delayed PWLs, B' (n x nsrc) holding -multiplicity in the row of each sink's node (a sink
+draws current out of the node; eq. (1)'s rows are currents injected into a node), and D the part of a sink's
+current that reaches a port without passing through a state (below). i_N (mA) is the current that flows out
+of the short into the block at each port, as G_px x of eq. (1) reads it: positive while the sinks draw. The
+Norton source of step A2.3 draws the same i_N out of the port node of the reduced model. ngspice's branch
+current of a 0 V source from the port (+) to ground (-) reads -i_N (one-resistor case in the tests).
+
+Algorithm norton_currents(block, sinks, M, h, t_stop), step A2.2 of the paper's Figure 2:
+  1. Check the input: a circuit.Block with at least one port; M a whole number >= 1; h and t_stop finite and
+     positive with t_stop a whole number of steps h (within 1e-9 relative); each sink on a node of the block
+     (not ground), its PWL passing ieks.check_pwl (finite, times never decrease, zero at both ends), its
+     multiplicity a whole number >= 1, its delay finite, and its first delayed breakpoint at or after 0 ps (the
+     block rests at t = 0, where the integration starts). Every error names the block and the sink.
+  2. Stamp eq. (1) (mna.stamp, capacitance-less nodes eliminated by the Schur complement) and map each sink j
+     into B' (eq. (4)) and D:
+       a. a node that is a state: B'[row, j] = -m_j;
+       b. a port node: the current goes straight into the short, D[port, j] = m_j;
+       c. an eliminated node e (no capacitance): mapped through mna's recovery map, v_e = R_e [x; u] with
+          R_e = -N_ee^-1 G_e,r. The Schur complement moves the injection b_e = -m_j to the kept rows as
+          -G_r,e N_ee^-1 b_e = S R_e^T b_e, S = +1 on node and port rows and -1 on inductor rows (G of eq. (1)
+          is [N E; -E^T 0], so G_r,e = S G_e,r^T): B'[:, j] = S_x R_e,x^T b_e, D[:, j] = -R_e,p^T b_e.
+  3. Delay each PWL (times + delay_ps) and check Lemma 1 on it: u~_-2 and u~_-1 (ieks.moments) within
+     ieks.zero_tolerances.
+  4. Source moments of Table 1 (ieks.moments) with time in units of T = the latest breakpoint of all delayed
+     PWLs (1 ps if that is not positive): u''_j,m = u~_j,m / T^(m+1), m = 0 .. M-1. The scale multiplies each
+     moment vector x_m below by T^-(m+1) and so leaves their span, and V, unchanged; it keeps the vectors of
+     different m at comparable norms.
+  5. Moment vectors of eq. (7), one per moment (all sources at once):
+       x_0 = G_xx^-1 B' u''_0,   x_m = G_xx^-1 (B' u''_m - (C_xx / T) x_m-1),   m = 1 .. M-1,
+     with one sparse LU of G_xx and g = G_xx^-1 B' solved once, so x_m = g u''_m - G_xx^-1 (C_xx / T) x_m-1.
+  6. Orthonormalise x_0 .. x_M-1 into V by modified Gram-Schmidt with one re-orthogonalisation and the
+     deflation rule of section 5.2: x_m is deflated if its norm is zero before, or at most 1e-10 of its
+     largest starting column after. The starting columns of x_m are the terms it sums: g_j u''_j,m for each
+     source j, and G_xx^-1 (C_xx / T) x_m-1; so sources that cancel (or sinks whose PWLs are zero) meet a floor
+     of their own size, an absolute test (design review L3). A block with no state source, or whose vectors
+     all deflate, has an empty V and G_px V x~ = 0 exactly.
+  7. Congruence (eq. (7)): G~ = V^T G_xx V, C~ = V^T C_xx V, B~' = V^T B', G~_px = G_px V.
+  8. Backward Euler at the fixed step h from x~(0) = 0, with ONE LU factorisation of (G~ + C~/h):
+       (G~ + C~/h) x~_n+1 = (C~/h) x~_n + B~' i_g(t_n+1),   t_n = n h,  n = 0 .. t_stop/h,
+     i_g evaluated on each delayed PWL (right-continuous at a jump). The trapezoidal rule rings on the R-L
+     segments, whose sqrt(LC) is far below any practical h (second review case 3); backward Euler damps
+     that mode.
+  9. i_N(t_n) = G~_px x~_n + D i_g(t_n) (mA, one column per port); a value that is not finite is an error
+     (design review L3).
+
+Algorithm flat_currents(block, sinks, h, t_stop), the same shorted block without reduction (V = I): steps 1-2,
+then backward Euler on the whole pencil, (G_xx + C_xx/h) x_n+1 = (C_xx/h) x_n + B' i_g(t_n+1), one sparse LU,
+and i_N = G_px x + D i_g. It separates the reduction's error from the step's.
+
+Algorithm shorted_block_deck(block, sinks, h, t_stop, tmax): decks/shorted_block.sp filled with the block's
+elements (SI values), a 0 V source `VN_<port>` from each port to ground, and each sink as a PWL current
+source `IS<j>` from its node to ground, the PWL's points as in its file, each time written `{dJ+TIME}` and the
+source given `m={mJ}`, with `.param dJ=<delay> mJ=<multiplicity>`; `.options method=gear`; the transient's
+tstep (h), tstop and tmax (h/2 unless the caller states another) stated in the deck's header and run with the
+same values.
+
+Algorithm norton_check(block, sinks, M, h, t_stop, session, tmax), the Norton check of section 6.5:
+  1. ngspice (the caller's libngspice session) runs the deck of shorted_block_deck: i_ref,k(t) = -i(VN_k),
+     turned into mA, at ngspice's own time points (which must run from 0 to t_stop, finite).
+  2. norton_currents at h and at h/2; each i_N interpolated (linearly) to ngspice's times.
+  3. compare_norton, for each: the worst |i_N - i_ref| over time and ports, the port and time where it lies;
+     the peak |i_ref| over all ports and times (grid_peak_ma instead when the caller gives the grid-wide peak
+     of a rail, which must not be below this block's own); norton_ratio = worst / (0.05 x peak), to be <= 1.
+  4. The difference of the two runs, max |i_N(h) - i_N(h/2)| at the times t_n of step h, in mA and as a
+     share of the bound. Figures are returned; `pass` is true when both ratios are at most 1.
+"""
+from __future__ import annotations
+
+import math
+import numbers
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import scipy.linalg as sla
+from scipy.sparse.linalg import splu
+
+from .. import mna
+from ..circuit import GROUND, Block, CircuitError
+from ..spice import SpiceError, spice_node
+from ..units import UnitError, ampere_to_ma, s_to_ps, spice_ps, spice_si
+from . import ieks
+from .ieks import IeksError, Pwl
+
+DEFLATION_REL = 1e-10        # section 5.2: deflate at 1e-10 of the largest starting column's norm
+BOUND_SHARE = 0.05           # section 6.5: worst |error| within 5 % of the grid-wide peak port current
+STEP_WHOLE_REL = 1e-9        # t_stop must be a whole number of steps h within this
+T_END_TOL_PS = 1e-3          # ngspice's last time point may fall short of t_stop by rounding
+TMAX_SHARE = 0.5             # ngspice's tmax = h/2 unless the caller states another
+PAIRS_A_LINE = 4             # PWL points a deck line; the rest on `+` continuation lines
+DECK = Path(__file__).resolve().parents[1] / "decks" / "shorted_block.sp"
+
+
+class NortonError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Sink:
+    """A current drawn out of `node`: the PWL (mA over ps) shifted by delay_ps, times multiplicity."""
+    node: str
+    pwl: Pwl
+    multiplicity: int
+    delay_ps: float
+
+    def label(self, j: int) -> str:
+        return "sink %d (%s on node %s)" % (j, self.pwl.source, self.node)
+
+
+@dataclass(eq=False)
+class NortonResult:
+    block: str
+    ports: list[str]
+    times_ps: np.ndarray             # (nt,) = n h
+    currents_ma: np.ndarray          # (nt, p): i_N, the current from the short into the block at each port
+    V: np.ndarray = field(repr=False)   # (n, k) the IEKS basis
+    figures: dict = field(default_factory=dict)
+
+
+# ---- step 1 --------------------------------------------------------------------------------------------------
+
+def _as_sinks(sinks) -> list[Sink]:
+    out = []
+    for j, s in enumerate(sinks):
+        if isinstance(s, Sink):
+            out.append(s)
+            continue
+        try:
+            node, pwl, mult, delay = s
+        except (TypeError, ValueError):
+            raise NortonError("sink %d: %r is not (node, Pwl, multiplicity, delay_ps)" % (j, s)) from None
+        out.append(Sink(node, pwl, mult, delay))
+    return out
+
+
+def _positive(x, what: str, who: str) -> float:
+    if isinstance(x, (bool, np.bool_)) or not isinstance(x, numbers.Real) or not math.isfinite(x) or x <= 0:
+        raise NortonError("%s: %s = %r is not a finite positive number" % (who, what, x))
+    return float(x)
+
+
+def _steps(h_ps, t_stop_ps, who: str) -> int:
+    h = _positive(h_ps, "step h (ps)", who)
+    t_stop = _positive(t_stop_ps, "t_stop (ps)", who)
+    n = round(t_stop / h)
+    if n < 1 or abs(n * h - t_stop) > STEP_WHOLE_REL * t_stop:
+        raise NortonError("%s: t_stop %r ps is not a whole number of steps h = %r ps" % (who, t_stop, h))
+    return int(n)
+
+
+def check_sinks(block: Block, sinks) -> list[Sink]:
+    """Step 1 for the block and its sinks; returns them as Sink."""
+    if not isinstance(block, Block):
+        raise NortonError("%r is not a circuit.Block (a net with explicit ports)" % (block,))
+    if not block.ports:
+        raise NortonError("%s: the block has no ports; its Norton currents flow at ports" % block.name)
+    sinks = _as_sinks(sinks)
+    nodes = set(block.nodes())
+    for j, s in enumerate(sinks):
+        who = "%s: sink %d on node %s" % (block.name, j, s.node)
+        if s.node == GROUND:
+            raise NortonError("%s: a sink on ground draws nothing from the block" % who)
+        if s.node not in nodes:
+            raise NortonError("%s: the block has no node %s" % (who, s.node))
+        if not isinstance(s.pwl, Pwl):
+            raise NortonError("%s: %r is not an ieks.Pwl" % (who, s.pwl))
+        try:
+            ieks.check_pwl(s.pwl)
+        except IeksError as err:
+            raise NortonError("%s: %s" % (who, err)) from None
+        m = s.multiplicity
+        if isinstance(m, (bool, np.bool_)) or not isinstance(m, numbers.Integral) or m < 1:
+            raise NortonError("%s (%s): multiplicity %r is not a whole number >= 1" % (who, s.pwl.source, m))
+        d = s.delay_ps
+        if isinstance(d, (bool, np.bool_)) or not isinstance(d, numbers.Real) or not math.isfinite(d):
+            raise NortonError("%s (%s): delay %r ps is not a finite number" % (who, s.pwl.source, d))
+        first = float(s.pwl.times_ps[0]) + float(d)
+        if first < 0.0:
+            raise NortonError("%s (%s): its first breakpoint lies at %r ps after the delay of %r ps, before 0 ps, "
+                              "where the block rests and the run starts" % (who, s.pwl.source, first, float(d)))
+    return sinks
+
+
+def delayed(pwl: Pwl, delay_ps: float) -> Pwl:
+    """The PWL shifted later by delay_ps."""
+    return Pwl(times_ps=np.asarray(pwl.times_ps, dtype=float) + float(delay_ps),
+               values_ma=np.asarray(pwl.values_ma, dtype=float).copy(), source=pwl.source, lines=pwl.lines,
+               header=list(pwl.header))
+
+
+def pwl_at(pwl: Pwl, t) -> np.ndarray:
+    """u(t) of a PWL: zero before its first point, straight between points, its last value after the last one;
+    right-continuous at a jump (two points at one time: the later one's value)."""
+    tp = np.asarray(pwl.times_ps, dtype=float)
+    ap = np.asarray(pwl.values_ma, dtype=float)
+    t = np.asarray(t, dtype=float)
+    i = np.searchsorted(tp, t, side="right") - 1
+    out = np.zeros(t.shape)
+    last = i >= tp.size - 1
+    out[last] = ap[-1]
+    mid = (i >= 0) & ~last
+    k = i[mid]
+    # tp[k] <= t < tp[k+1], so the interval has positive length
+    out[mid] = ap[k] + (ap[k + 1] - ap[k]) * (t[mid] - tp[k]) / (tp[k + 1] - tp[k])
+    return out
+
+
+# ---- step 2 --------------------------------------------------------------------------------------------------
+
+def sink_matrices(pencil: mna.Pencil, sinks: list[Sink], name: str) -> tuple[np.ndarray, np.ndarray]:
+    """Step 2: B' (n x nsrc) in the states' rows and D (p x nsrc) to the ports."""
+    n, p = pencil.size, len(pencil.ports)
+    Bx = np.zeros((n, len(sinks)))
+    D = np.zeros((p, len(sinks)))
+    state = {s: i for i, s in enumerate(pencil.states) if not s.startswith("i(")}
+    port = {s: k for k, s in enumerate(pencil.ports)}
+    elim = {s: e for e, s in enumerate(pencil.eliminated)}
+    sign = np.array([-1.0 if s.startswith("i(") else 1.0 for s in pencil.states])
+    for j, s in enumerate(sinks):
+        b = -float(s.multiplicity)            # current injected into the node per mA of the PWL
+        if s.node in state:                   # step 2a
+            Bx[state[s.node], j] = b
+        elif s.node in port:                  # step 2b
+            D[port[s.node], j] = -b
+        elif s.node in elim:                  # step 2c
+            row = pencil.recover.getrow(elim[s.node]).toarray().ravel()
+            Bx[:, j] = sign * row[:n] * b
+            D[:, j] = -row[n:] * b
+        else:
+            raise NortonError("%s: %s: node %s is no state, port or eliminated node of the pencil"
+                              % (name, s.label(j), s.node))
+    return Bx, D
+
+
+# ---- steps 3-6 -----------------------------------------------------------------------------------------------
+
+def source_moments(pwls: list[Pwl], M: int, name: str) -> tuple[np.ndarray, float]:
+    """Steps 3-4: u''_j,m = u~_j,m / T^(m+1) (nsrc x M) of the delayed PWLs, and T (ps)."""
+    latest = max((float(np.max(p.times_ps)) for p in pwls), default=0.0)
+    T = latest if latest > 0.0 else 1.0
+    U = np.zeros((len(pwls), M))
+    for j, pwl in enumerate(pwls):
+        # Step 3: Lemma 1 on the delayed PWL
+        u = ieks.moments(pwl, 0)
+        tol = ieks.zero_tolerances(pwl)
+        for n in (-2, -1):
+            if not abs(u[n + 2]) <= tol[n]:
+                raise NortonError("%s: %s: u~_%d = %r against the zero tolerance %r (Lemma 1)"
+                                  % (name, pwl.source, n, float(u[n + 2]), tol[n]))
+        # Step 4: the same PWL with time in units of T
+        scaled = Pwl(times_ps=pwl.times_ps / T, values_ma=pwl.values_ma, source=pwl.source)
+        try:
+            U[j] = ieks.moments(scaled, M - 1)[2:]
+        except IeksError as err:
+            raise NortonError("%s: %s" % (name, err)) from None
+    return U, T
+
+
+def ieks_basis(pencil: mna.Pencil, Bx: np.ndarray, U: np.ndarray, T: float, name: str):
+    """Steps 5-6: V (n x k) and the figures of the deflation."""
+    n = pencil.size
+    M = U.shape[1]
+    figures = {"moments": M, "deflated": 0, "time_scale_ps": T}
+    if n == 0 or not np.any(Bx):
+        figures["deflated"] = M
+        return np.zeros((n, 0)), figures
+    try:
+        lu = splu(pencil.Gxx.tocsc())
+    except RuntimeError as err:
+        raise NortonError("%s: G_xx of eq. (1) cannot be factored: %s" % (name, err)) from None
+    g = lu.solve(Bx)                                   # G_xx^-1 B', one column per sink
+    if not np.all(np.isfinite(g)):
+        raise NortonError("%s: G_xx^-1 B' holds a value that is not finite" % name)
+    g_norm = np.linalg.norm(g, axis=0)
+    C_T = pencil.Cxx / T
+    basis: list[np.ndarray] = []
+    floors = []
+    x_prev = None
+    for m in range(M):
+        terms = g_norm * np.abs(U[:, m])
+        x = g @ U[:, m]
+        if x_prev is not None:
+            y = lu.solve(np.asarray(C_T @ x_prev))
+            x = x - y
+            terms = np.append(terms, np.linalg.norm(y))
+        if not np.all(np.isfinite(x)):
+            raise NortonError("%s: moment vector x_%d holds a value that is not finite" % (name, m))
+        x_prev = x
+        floor = DEFLATION_REL * float(np.max(terms)) if terms.size else 0.0
+        floors.append(floor)
+        w = x.copy()
+        if np.linalg.norm(w) == 0.0:                  # zero before: deflate (no division is reached)
+            figures["deflated"] += 1
+            continue
+        for _ in range(2):                             # modified Gram-Schmidt, then once more
+            for v in basis:
+                w -= (v @ w) * v
+        norm = float(np.linalg.norm(w))
+        if norm <= floor:
+            figures["deflated"] += 1
+            continue
+        basis.append(w / norm)
+    V = np.column_stack(basis) if basis else np.zeros((n, 0))
+    figures["orthonormality"] = float(np.max(np.abs(V.T @ V - np.eye(V.shape[1])))) if basis else 0.0
+    return V, figures
+
+
+# ---- steps 7-9 -----------------------------------------------------------------------------------------------
+
+def norton_currents(block: Block, sinks, M: int, h_ps: float, t_stop_ps: float,
+                    pencil: mna.Pencil | None = None) -> NortonResult:
+    """Steps 1-9: i_N at t_n = n h, n = 0 .. t_stop/h (module docstring). `pencil`: mna.stamp(block), when the
+    caller has it already."""
+    start = time.perf_counter()
+    # Step 1
+    sinks = check_sinks(block, sinks)
+    name = block.name
+    if isinstance(M, bool) or not isinstance(M, numbers.Integral) or M < 1:
+        raise NortonError("%s: the moment count M = %r is not a whole number >= 1" % (name, M))
+    steps = _steps(h_ps, t_stop_ps, name)
+    h = float(h_ps)
+    # Step 2
+    if pencil is None:
+        try:
+            pencil = mna.stamp(block)
+        except CircuitError as err:
+            raise NortonError("%s: %s" % (name, err)) from None
+    elif pencil.net != name or list(pencil.ports) != list(block.ports):
+        raise NortonError("%s: the pencil given is of %s with ports %s, not of this block"
+                          % (name, pencil.net, pencil.ports[:4]))
+    Bx, D = sink_matrices(pencil, sinks, name)
+    # Steps 3-4
+    pwls = [delayed(s.pwl, s.delay_ps) for s in sinks]
+    U, T = source_moments(pwls, int(M), name)
+    # Steps 5-6
+    V, figures = ieks_basis(pencil, Bx, U, T, name)
+    k = V.shape[1]
+    # Step 7
+    Gr = V.T @ (pencil.Gxx @ V)
+    Cr = V.T @ (pencil.Cxx @ V)
+    Br = V.T @ Bx
+    Gpx = np.asarray(pencil.Gpx @ V)
+    # Step 8
+    times = h * np.arange(steps + 1)
+    ig = np.column_stack([pwl_at(p, times) for p in pwls]) if pwls else np.zeros((steps + 1, 0))
+    X = np.zeros((steps + 1, k))
+    if k:
+        try:
+            factor = sla.lu_factor(Gr + Cr / h)
+        except (ValueError, sla.LinAlgError) as err:
+            raise NortonError("%s: G~ + C~/h cannot be factored: %s" % (name, err)) from None
+        step_map = sla.lu_solve(factor, Cr / h)            # (G~ + C~/h)^-1 C~/h
+        drive = sla.lu_solve(factor, Br) @ ig.T            # (G~ + C~/h)^-1 B~' i_g(t_n), all n
+        if not (np.all(np.isfinite(step_map)) and np.all(np.isfinite(drive))):
+            raise NortonError("%s: backward Euler's step matrices hold a value that is not finite (h = %r ps)"
+                              % (name, h))
+        x = np.zeros(k)
+        for i in range(1, steps + 1):
+            x = step_map @ x + drive[:, i]
+            X[i] = x
+    # Step 9
+    currents = X @ Gpx.T + ig @ D.T
+    bad = ~np.isfinite(currents)
+    if bad.any():
+        i, kp = np.argwhere(bad)[0]
+        raise NortonError("%s: i_N at port %s, t = %r ps, is %r (design review L3)"
+                          % (name, pencil.ports[kp], float(times[i]), float(currents[i, kp])))
+    figures.update({"states": k, "n": pencil.size, "ports": len(pencil.ports), "sinks": len(sinks),
+                    "h_ps": h, "t_stop_ps": float(steps * h), "steps": steps,
+                    "seconds": time.perf_counter() - start})
+    return NortonResult(block=name, ports=list(pencil.ports), times_ps=times, currents_ma=currents, V=V,
+                        figures=figures)
+
+
+def flat_currents(block: Block, sinks, h_ps: float, t_stop_ps: float,
+                  pencil: mna.Pencil | None = None) -> NortonResult:
+    """i_N by backward Euler on the whole pencil, no reduction (module docstring), at t_n = n h."""
+    start = time.perf_counter()
+    sinks = check_sinks(block, sinks)
+    name = block.name
+    steps = _steps(h_ps, t_stop_ps, name)
+    h = float(h_ps)
+    if pencil is None:
+        try:
+            pencil = mna.stamp(block)
+        except CircuitError as err:
+            raise NortonError("%s: %s" % (name, err)) from None
+    Bx, D = sink_matrices(pencil, sinks, name)
+    pwls = [delayed(s.pwl, s.delay_ps) for s in sinks]
+    times = h * np.arange(steps + 1)
+    ig = np.column_stack([pwl_at(p, times) for p in pwls]) if pwls else np.zeros((steps + 1, 0))
+    X = np.zeros((steps + 1, pencil.size))
+    if pencil.size and np.any(Bx):
+        try:
+            lu = splu((pencil.Gxx + pencil.Cxx / h).tocsc())
+        except RuntimeError as err:
+            raise NortonError("%s: G_xx + C_xx/h cannot be factored: %s" % (name, err)) from None
+        C_h = (pencil.Cxx / h).tocsr()
+        drive = ig @ Bx.T
+        x = np.zeros(pencil.size)
+        for i in range(1, steps + 1):
+            x = lu.solve(C_h @ x + drive[i])
+            X[i] = x
+    currents = np.asarray(pencil.Gpx @ X.T).T + ig @ D.T
+    bad = ~np.isfinite(currents)
+    if bad.any():
+        i, kp = np.argwhere(bad)[0]
+        raise NortonError("%s: flat i_N at port %s, t = %r ps, is %r (design review L3)"
+                          % (name, pencil.ports[kp], float(times[i]), float(currents[i, kp])))
+    figures = {"states": pencil.size, "n": pencil.size, "ports": len(pencil.ports), "sinks": len(sinks), "h_ps": h,
+               "t_stop_ps": float(steps * h), "steps": steps, "seconds": time.perf_counter() - start}
+    return NortonResult(block=name, ports=list(pencil.ports), times_ps=times, currents_ma=currents,
+                        V=np.zeros((0, 0)), figures=figures)
+
+
+# ---- the deck ------------------------------------------------------------------------------------------------
+
+def _ma(value: float) -> str:
+    """A current in mA as a SPICE value with SPICE's own `m` scale factor (every digit of the float kept)."""
+    if not math.isfinite(value):
+        raise NortonError("current %r mA is not finite" % value)
+    text = repr(float(value))
+    return (text[:-2] if text.endswith(".0") else text) + "m"
+
+
+def _time_expr(j: int, t_ps: float) -> str:
+    sign = "-" if t_ps < 0 else "+"
+    return "{d%d%s%s}" % (j, sign, spice_ps(abs(float(t_ps))))
+
+
+def _tmax(h_ps, tmax_ps, name: str) -> float:
+    """ngspice's largest step: tmax_ps, or h/2 when it is None (two ngspice steps at least in each step h)."""
+    if tmax_ps is None:
+        return TMAX_SHARE * _positive(h_ps, "step h (ps)", name)
+    return _positive(tmax_ps, "tmax (ps)", name)
+
+
+def shorted_block_deck(block: Block, sinks, h_ps: float, t_stop_ps: float, tmax_ps: float | None = None) -> str:
+    """decks/shorted_block.sp for the block with its ports shorted and its sinks (module docstring); tmax_ps
+    None takes h/2."""
+    sinks = check_sinks(block, sinks)
+    name = block.name
+    _steps(h_ps, t_stop_ps, name)
+    tmax = _tmax(h_ps, tmax_ps, name)
+    block.check()
+    try:
+        elements = []
+        for e in block.elements:
+            if e.kind == "K":
+                elements.append("%s %s %s %r" % (e.name, e.a, e.b, float(e.value)))
+            else:
+                elements.append("%s %s %s %s" % (e.name, spice_node(e.a), spice_node(e.b),
+                                                 spice_si(e.value, e.kind)))
+        ports = ["VN_%s %s 0 0" % (spice_node(p), spice_node(p)) for p in block.ports]
+        params, lines, notes = [], [], []
+        for j, s in enumerate(sinks, start=1):
+            params.append("d%d=%s m%d=%d" % (j, spice_ps(float(s.delay_ps)), j, int(s.multiplicity)))
+            pairs = ["%s %s" % (_time_expr(j, t), _ma(a))
+                     for t, a in zip(s.pwl.times_ps.tolist(), s.pwl.values_ma.tolist())]
+            body = ["IS%d %s 0 pwl(%s" % (j, spice_node(s.node), " ".join(pairs[:PAIRS_A_LINE]))]
+            body += ["+ " + " ".join(pairs[c:c + PAIRS_A_LINE]) for c in range(PAIRS_A_LINE, len(pairs), PAIRS_A_LINE)]
+            body[-1] += ") m={m%d}" % j
+            lines += body
+            notes.append("* IS%d: node %s, %s, multiplicity m%d, delay d%d"
+                         % (j, s.node, Path(s.pwl.source).name, j, j))
+    except (SpiceError, UnitError) as err:
+        raise NortonError("%s: %s" % (name, err)) from None
+    text = DECK.read_text(encoding="utf-8")
+    return text.format(block=name, n_ports=len(block.ports), n_sinks=len(sinks),
+                       tstep=spice_ps(float(h_ps)), tstop=spice_ps(float(t_stop_ps)), tmax=spice_ps(tmax),
+                       params=(".param " + " ".join(params)) if params else "* no sinks: no .param",
+                       elements="\n".join(elements), port_sources="\n".join(ports),
+                       sink_notes="\n".join(notes) if notes else "* no sinks",
+                       sinks="\n".join(lines) if lines else "* no sinks")
+
+
+# ---- the check -----------------------------------------------------------------------------------------------
+
+def ngspice_norton(block: Block, sinks, h_ps: float, t_stop_ps: float, tmax_ps: float | None, session):
+    """Check step 1: ngspice's times (ps), the port currents i_ref = -i(VN_k) (mA, nt x p) and the seconds
+    (deck load and transient); tmax_ps None takes h/2."""
+    tmax_ps = _tmax(h_ps, tmax_ps, block.name)
+    text = shorted_block_deck(block, sinks, h_ps, t_stop_ps, tmax_ps)
+    deck_name = "shorted_block_%s" % block.name
+    vectors = ["vn_%s#branch" % spice_node(p).lower() for p in block.ports]
+    start = time.perf_counter()
+    session.load_deck(text, deck_name)
+    out = session.run_tran(deck_name, {}, spice_ps(float(h_ps)), spice_ps(float(t_stop_ps)),
+                           spice_ps(float(tmax_ps)), vectors)
+    seconds = time.perf_counter() - start
+    times = s_to_ps(np.asarray(out["time"], dtype=float))
+    if times.size < 2 or not np.all(np.isfinite(times)):
+        raise NortonError("%s: ngspice's time vector holds %d points or a value that is not finite"
+                          % (deck_name, times.size))
+    if abs(times[0]) > T_END_TOL_PS or times[-1] < float(t_stop_ps) - T_END_TOL_PS:
+        raise NortonError("%s: ngspice's run spans %r .. %r ps, not 0 .. %r ps"
+                          % (deck_name, float(times[0]), float(times[-1]), float(t_stop_ps)))
+    ref = np.column_stack([-ampere_to_ma(np.asarray(out[v], dtype=float)) for v in vectors])
+    bad = ~np.isfinite(ref)
+    if bad.any():
+        i, k = np.argwhere(bad)[0]
+        raise NortonError("%s: ngspice's current at port %s, t = %r ps, is %r"
+                          % (deck_name, block.ports[k], float(times[i]), float(ref[i, k])))
+    return times, ref, seconds
+
+
+def interpolate(result: NortonResult, times_ps) -> np.ndarray:
+    """Check step 2: i_N of `result` at the given times (linear between t_n), nt x p."""
+    t = np.asarray(times_ps, dtype=float)
+    return np.column_stack([np.interp(t, result.times_ps, result.currents_ma[:, k])
+                            for k in range(len(result.ports))])
+
+
+def _finite_matrix(a, what: str, ports, times) -> np.ndarray:
+    a = np.asarray(a, dtype=float)
+    if a.ndim != 2 or a.shape != (len(times), len(ports)):
+        raise NortonError("%s: shape %s, expected %d times x %d ports" % (what, a.shape, len(times), len(ports)))
+    bad = ~np.isfinite(a)
+    if bad.any():
+        i, k = np.argwhere(bad)[0]
+        raise NortonError("%s: the value at port %s, t = %r ps, is %r (design review L3)"
+                          % (what, ports[k], float(times[i]), float(a[i, k])))
+    return a
+
+
+def worst_error(times_ps, model_ma, ref_ma, ports) -> tuple[float, str, float]:
+    """The largest |model - ref| (mA) over times and ports, its port and time (ps): the first in port order,
+    then time, on a tie. A NaN or infinite value anywhere, or a shape that does not match, fails."""
+    times = np.asarray(times_ps, dtype=float)
+    if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)):
+        raise NortonError("times: %d values, or a value that is not finite; nothing to compare" % times.size)
+    if not ports:
+        raise NortonError("no ports: nothing to compare")
+    model = _finite_matrix(model_ma, "i_N", ports, times)
+    ref = _finite_matrix(ref_ma, "ngspice's port current", ports, times)
+    err = np.abs(model - ref).T                       # (port, time)
+    flat = int(np.argmax(err))
+    k, i = divmod(flat, times.size)
+    return float(err[k, i]), ports[k], float(times[i])
+
+
+def peak_current(times_ps, ref_ma, ports) -> tuple[float, str, float]:
+    """The largest |i_ref| (mA) over times and ports, its port and time: the first in port order, then time,
+    on a tie. A NaN or an infinite value fails."""
+    times = np.asarray(times_ps, dtype=float)
+    ref = np.abs(_finite_matrix(ref_ma, "ngspice's port current", ports, times)).T
+    flat = int(np.argmax(ref))
+    k, i = divmod(flat, times.size)
+    return float(ref[k, i]), ports[k], float(times[i])
+
+
+def norton_ratio(worst_ma: float, peak_ma: float) -> float:
+    """worst / (0.05 x peak); a peak that is not positive, or a figure that is not finite, is undecided and
+    fails (never a ratio of 0)."""
+    for what, x in (("worst error", worst_ma), ("peak port current", peak_ma)):
+        if isinstance(x, bool) or not isinstance(x, numbers.Real) or not math.isfinite(x):
+            raise NortonError("%s %r mA is not a finite number: no ratio" % (what, x))
+    if worst_ma < 0:
+        raise NortonError("worst error %r mA is negative: no ratio" % worst_ma)
+    if peak_ma <= 0:
+        raise NortonError("peak port current %r mA: the bound 5 %% of it is not positive, no ratio" % peak_ma)
+    return float(worst_ma) / (BOUND_SHARE * float(peak_ma))
+
+
+def compare_norton(times_ps, model_ma, ref_ma, ports, grid_peak_ma: float | None = None) -> dict:
+    """Check step 3 on currents at the same times."""
+    worst, w_port, w_time = worst_error(times_ps, model_ma, ref_ma, ports)
+    own, p_port, p_time = peak_current(times_ps, ref_ma, ports)
+    peak = own
+    if grid_peak_ma is not None:
+        peak = _positive(grid_peak_ma, "grid-wide peak port current (mA)", "compare_norton")
+        if peak < own:
+            raise NortonError("grid-wide peak %r mA is below this block's own peak %r mA at port %s"
+                              % (peak, own, p_port))
+    return {"worst_error_ma": worst, "worst_port": w_port, "worst_time_ps": w_time,
+            "block_peak_ma": own, "peak_port": p_port, "peak_time_ps": p_time, "peak_ma": peak,
+            "bound_ma": BOUND_SHARE * peak, "norton_ratio": norton_ratio(worst, peak)}
+
+
+def step_difference(coarse: NortonResult, fine: NortonResult) -> float:
+    """Check step 4: max |i_N(h) - i_N(h/2)| (mA) at the times of step h."""
+    if coarse.currents_ma.shape[0] < 2 or fine.times_ps.size != 2 * coarse.times_ps.size - 1:
+        raise NortonError("%s: the runs at h and h/2 do not share the times of step h" % coarse.block)
+    return float(np.max(np.abs(coarse.currents_ma - fine.currents_ma[::2]))) if coarse.currents_ma.size else 0.0
+
+
+def norton_check(block: Block, sinks, M: int, h_ps: float, t_stop_ps: float, session,
+                 tmax_ps: float | None = None, grid_peak_ma: float | None = None) -> dict:
+    """Check steps 1-4 (module docstring): the figures at h and at h/2, and `pass`; tmax_ps None takes h/2."""
+    sinks = check_sinks(block, sinks)
+    tmax_ps = _tmax(h_ps, tmax_ps, block.name)
+    t_ref, ref, ng_seconds = ngspice_norton(block, sinks, h_ps, t_stop_ps, tmax_ps, session)
+    pencil = mna.stamp(block)
+    figures: dict = {"block": block.name, "ngspice": getattr(session, "version", ""), "ngspice_seconds": ng_seconds,
+                     "ngspice_points": int(t_ref.size), "tmax_ps": float(tmax_ps), "M": int(M),
+                     "bound_share": BOUND_SHARE}
+    runs = {}
+    for key, h in (("h", float(h_ps)), ("h2", float(h_ps) / 2.0)):
+        res = norton_currents(block, sinks, M, h, t_stop_ps, pencil=pencil)
+        runs[key] = res
+        cmp = compare_norton(t_ref, interpolate(res, t_ref), ref, res.ports, grid_peak_ma)
+        figures[key] = dict(cmp, h_ps=h, states=res.figures["states"], deflated=res.figures["deflated"],
+                            ieks_seconds=res.figures["seconds"])
+    diff = step_difference(runs["h"], runs["h2"])
+    figures["h_h2_difference_ma"] = diff
+    figures["h_h2_difference_of_bound"] = diff / figures["h"]["bound_ma"]
+    figures["pass"] = bool(figures["h"]["norton_ratio"] <= 1.0 and figures["h2"]["norton_ratio"] <= 1.0)
+    figures["reference"] = (t_ref, ref)
+    figures["results"] = runs
+    return figures

@@ -115,6 +115,26 @@ the signed errors per method and `OUT/histograms.png`. Every miss is a `brief:mi
 `signoff/pending` with its measured worst error: `--update-pending` writes them, `--check-pending` (CI)
 exits 1 when the rows and the results differ either way. A missing or garbled results file exits 2.
 
+    wirereduce currents --corner ss_hot --out tests/cases/ck_currents [--cells CELL ...]
+    wirereduce net --kind grid --nodes N [--rlc] [--bump-every B] [--bump-r OHM] [--bump-l PH]
+                   [--load I J PWL MULT ARRIVAL_PS ...] --out DIR
+
+`currents` runs each sink cell of `char/cells.toml` through one clock rise and fall (20 ps slew, D low) in the
+project's libngspice session, takes the VDD current minus its leakage, clips it to a window where it starts
+and ends at zero, compacts it to at most 64 breakpoints keeping charge and peak within 1 %, and writes
+`CELL.CORNER.pwl` (times in ps from CLK's 50 % rise, current in mA; the header names the command, the
+leakage and the charge and peak before and after). `net --kind grid` writes a supply mesh with the paper's
+segment values (R 0.2 ohm, L 1 pH with `--rlc`, C 0.024 fF a node), bumps (series R and L to the ideal
+supply, the ports) and flop loads (a PWL of the currents folder, flops a node, clock arrival) as `net.sp`
+and `net.json`.
+
+IEKS (`wirereduce/reduce/ieks.py`, `norton.py`): the moments of each finite PWL source in the ramp form of
+the paper's eqs. (5)-(6) (u~_-2 = u~_-1 = 0), the moment vectors of a block with its ports shorted
+orthonormalised into V, the reduced block integrated by backward Euler at a fixed step, and the Norton
+currents i_N = G_px V x~ at its ports, checked against ngspice of the same shorted block
+(`decks/shorted_block.sp`; bound 5 % of the peak port current). `tools/ieks_scaling.py` times it against
+ngspice on grids of 1,045 to 14,145 nodes (`docs/results/ieks.md`).
+
     build/venv/bin/python tools/awe_sweep.py
 
 The AWE conditioning study (per q = 1..10: Hankel condition number, unstable poles, linear-playback error) on
@@ -133,6 +153,7 @@ ht2, br1 and mesh2, in `docs/results/awe-sweep.md`.
 | Elmore on the loaded pencil, pi-model at the driver; OpenSTA's `find_elmore` as peer | `wirereduce/reduce/elmore.py`, `wirereduce/stapeer.py`, `sta/elmore.tcl` | built; equal to OpenSTA within 0.1 % on ht1 and br1 |
 | PRIMA (block Arnoldi, congruence), Theorem 1 check, realisation as an ngspice subcircuit, `reduce` | `wirereduce/reduce/prima.py`, `passivity.py`, `realize.py`, `build.py` | built; `docs/results/prima-scaling.md` |
 | linear playback (ideal ramp through the driver's Thevenin resistance, sinks as pin capacitance + cload) | `wirereduce/playback.py`, `wirereduce/decks/linear_playback.sp` | built; `docs/results/linear-playback.md` |
+| flops' supply currents (`currents`), supply grid (`net --kind grid`), IEKS moments and Norton currents | `wirereduce/currents.py`, `nets/grid.py`, `reduce/ieks.py`, `reduce/norton.py`, `tests/cases/ck_currents/` | built; `docs/results/ieks.md` (misses on the larger grids: `signoff/pending`) |
 | hierarchical PRIMA (partition A1, block PRIMA A2.1, glue eq. (8), second level eq. (9)) | `wirereduce/reduce/hier.py` | built; rows `clock_hprima*`; `docs/results/hprima.md` |
 | AWE (Pade by the Hankel system, Y(s)/s driving point), Elmore and AWE playback models, `report` | `wirereduce/reduce/awe.py`, `macromodel.py`, `wirereduce/report.py` | built; `docs/results/awe-sweep.md`; misses on `signoff/pending` |
 | transistor clock bench, tuning and held-out split, orders by linear playback | `wirereduce/bench.py`, `decks/clock_bench.sp`, `split.py`, `orders.py`, `tests/cases/split.toml`, `orders.toml` | built; rows `clock_prima*`, `clock_control`, `clock_wire_delay`, `clock_sim_noise` in the sign-off; `docs/results/clock-bench.md` |
@@ -156,7 +177,7 @@ figures: see `docs/results/` (each report names the command that made it) and CI
 ## Layout
 
     wirereduce/   cli.py units.py circuit.py mna.py spice.py spef.py netv.py libread.py mapcheck.py
-                  stacheck.py stapeer.py playback.py bench.py split.py orders.py report.py fileio.py
+                  stacheck.py stapeer.py playback.py bench.py split.py orders.py report.py currents.py fileio.py
                   kit/ sim/ char/ decks/ nets/ reduce/
     sta/          reads.tcl elmore.tcl (OpenSTA, Tcl)
     tools/        generators of docs/results/*.md

@@ -11,13 +11,13 @@ its part stands on `signoff/pending`.
 | O1 | sink pin capacitance counted twice in a played-back PRIMA model | S3: `mna.py` stamps the net's own parasitics only; `tests/test_mna.py` checks 1^T Y_1 1 of the pencil against the total capacitance. S4: `reduce/build.py` refuses to write a model whose 1^T Y~_1 1 differs from the SPEF `*D_NET` total by more than 1e-6 relative (`tests/test_reduce_build.py`: 0.5e-6 written, 2e-6 not); `tests/test_prima.py` on every RC case at q = 1..3 (measured at most 2e-15); `reduce/realize.py` checks the realised matrices' total against the model's | closed (S3, S4) |
 | O2 | cache keyed on the deck template, so a changed model or a planted fault reads old figures | `tests/test_cache.py`: one changed byte in an included file (and in a nested include, an extra file) changes the key; the same deck under another root keeps it; a corrupt entry is reported and recomputed | closed (S1) |
 | O3 | Elmore and AWE models blind to the bench point's `cload`; T_D sign | S3: `tests/test_elmore.py`, T_D = -m1 on the loaded pencil (pin capacitance plus `cload`) equals a hand 3-segment ladder to 1e-12 and OpenSTA's `sta::find_elmore` on ht1 and br1 within 0.1 %. S6: the clock bench builds the Elmore and AWE models per bench point from the loaded pencil (the sinks' mean rise/fall pin capacitance plus that point's `cload`), one model a load (`bench.build_macromodels`, labels `elmore_c1`, `awe_q2_c4`), each checked in ngspice against its Python transfer functions (`tests/test_macromodel.py`); a sink pin is driven by a VCVS, so the sink's gate capacitance is counted once, in the loaded pencil | closed (S3, S6) |
-| O4 | IEKS moments from the integral form; catcher on a figure the fault barely moves | S8: ramp-form moments, zero and non-zero tests, quadrature test as the fault's catcher | open (S8) |
+| O4 | IEKS moments from the integral form; catcher on a figure the fault barely moves | S8: `reduce/ieks.py` takes the moments in the ramp form of eqs. (5)-(6) for n >= -2 (one routine for u~_-2 .. u~_M); `tests/test_ieks.py`: u~_-2, u~_-1 zero within the round-off of the terms summed on unequal intervals, true jumps, a one-sample spike and T5's steep segment, u~_-1 non-zero (the last value) on a PWL that ends high; u~_0 .. u~_5 against adaptive quadrature within 1e-9; the planted `ieks_slope_reversed` is caught by the quadrature test in the sign-off's fault run | closed (S8) |
 | O5 | bench step rule off the measured budget | S5: `decks/clock_bench.sp` runs gear with tmax = min(2 ps, slew/5) for flat, model and lumped runs alike (`tests/test_bench.py`: the deck's step at slews 5, 10, 20 ps); held-out slews >= 20 ps (`wirereduce/split.py` refuses 19.999 ps). The characteriser's own step rule (tmax a twentieth of the cell's output-slew estimate, 0.25-2 ps) was run against finer ones: ICG at `ss`, largest table difference 0.12 ps (0.4 %); DFFHQNx1 at `ss`, 2 ps against 0.344 ps moved no figure by more than 0.2 ps. The noise rerun (tolerances ten times tighter) moved no figure by more than 0.0024 ps (`sim_noise_ratio` 0.0012 at `ss_hot`, row `clock_sim_noise`); with tmax setting the step it shows tolerance noise, not step noise | closed (S5) |
 | L1 | 2 ps floor makes the bench vacuous on short nets | S5: rows `clock_wire_delay` (largest flat wire delay 168 ps at `ss` and `ss_hot`, min 10) and `clock_control` (the net lumped into one capacitor at GCLK: ratio 8.3-8.4, min 2), `floor_share` printed (0: every flat value is above 40 ps), in `signoff run`. S9 (`rail_peak_droop`, `rail_control`) | closed in part (S5); the rail part S9 |
 | L2 | "no crossing" in a model run was a crash, so `*_unmeasured` could never count | S5: `bench.measure_bench` counts a completed model run with no crossing in `METHOD_unmeasured` and gives every other figure (`tests/test_bench.py`); a failed flat run raises `BenchError` and the command exits 1; `b_column_negated` flips `clock_prima_unmeasured` (96) in the sign-off's fault run, not a crash | closed (S5) |
-| L3 | a block with no flops gives NaN Norton currents; NaN order-dependent in `max` | S1 part: `tests/test_measure.py` (NaN first and last, empty vectors fail). S4: PRIMA's absolute deflation test (`tests/test_prima.py`: a port on a lone resistor to ground and a zero column deflate with no division under `np.errstate(all='raise')`; a near-duplicate column kept at 2x the floor, deflated at 0.5x); `moment_mismatch`, `playback.worst` and the pool's figure check fail on NaN first and last. S8 (empty block, NaN Norton currents) | closed in part (S1, S4); the rail part S8 |
+| L3 | a block with no flops gives NaN Norton currents; NaN order-dependent in `max` | S1 part: `tests/test_measure.py` (NaN first and last, empty vectors fail). S4: PRIMA's absolute deflation test (`tests/test_prima.py`); `moment_mismatch`, `playback.worst` and the pool's figure check fail on NaN first and last. S8: `reduce/norton.py`: a block with no sink, zero PWLs or cancelling sinks has an empty V and i_N = 0 exactly, no NaN; NaN in a PWL fails; the Norton bound at 5 % of the peak port current, worst and peak port picked in both orders (`tests/test_norton.py`) | closed (S1, S4, S8) |
 | L4 | the same as O2, seen from the fault copies | O2's tests; S5: the bench runs `reduce` itself (`bench.run_bench` calls `build_model`), model files name their case, not its path, so a fault copy elsewhere keys the same unchanged decks; the cache keys on the deck with includes expanded (`tests/test_bench.py`: a model byte changes the key, another root keeps it) | closed (S5) |
-| L5 | the same as O4 | S8 | open (S8) |
+| L5 | the same as O4 | S8, as O4 | closed (S8) |
 | B1 | clock bench past the sign-off's bench limit | S5: orders chosen by linear playback on the tuning set and committed (`tests/cases/orders.toml`, PRIMA q = 1, derived again by `tests/test_orders.py`); 2 held-out nets, 2 points each; measured: 13 runs a corner, about 6 min of CPU a corner with a fresh cache (signoff `--only spec`, 8 cores: 124 s wall, 11.7 min CPU for both corners) | closed (S5) |
 | B2 | benches run twice; stage budgets not added up | S1: `.ci/check` prints each stage's time; S5: the clock bench runs once, inside `signoff run` | closed (S5) |
 | B3 | rail blocks not reduced at all on a 48 x 48 grid | S9: port budget q p <= n_x/4; `unreduced` never passes | open (S9) |
@@ -40,4 +40,4 @@ its part stands on `signoff/pending`.
 | T2 | the bump drop shared by flat and model widens a 5 % bound past the grid's whole own droop | S9: ratio taken the tighter of the bounds on vdd - v and on v_bump - v_port, both printed | open (S9) |
 | T3 | backward Euler damps the bump-L tank at h and h/2 alike, so the h/2 check passes ~40 % low | S9: step from the poles, h <= T/40 for each oscillatory pole with a residue over a tenth of the bound | open (S9) |
 | T4 | a worker ending itself at the point limit broke `ProcessPoolExecutor` whole; a count summed over a session killed a good deck | R1: `sim/ngspice.py` counts accepted time points per `tran` in the SendData callback; `sim/pool.py` is a pool of its own that replaces only a dead worker. `tests/test_pool.py`: three runs of ~2,000 points under a limit of 3,000 in one session all pass (count per `tran`); a runaway point fails with "point limit: 3001 time points" while a good point on the other worker passes at its first attempt in the same process; the points after a runaway in its chunk run on a fresh worker; a killed worker's points run once more on a fresh worker, and a point that kills every worker fails after the second death; SIGTERM and SIGINT end every worker (exit 143, 130, one line) | closed (R1) |
-| T5 | a true jump entered as a steep segment gives u~_-1 far above a fixed tolerance | S8: equal times are a jump; tolerance scaled by the terms summed | open (S8) |
+| T5 | a true jump entered as a steep segment gives u~_-1 far above a fixed tolerance | S8: `ieks.check_pwl` takes two equal times as a true jump; `ieks.zero_tolerances` scales the zero tests by the terms summed (1e-12 x sum(\|da_k\| + \|dgamma_k\| tau_k) and 1e-12 x sum \|dgamma_k\|); `tests/test_ieks.py` runs T5's case (0.2 mA over 1e-3 ps at 300 ps: tolerance above 1e-8, the old rule's 4e-13 would fail it) | closed (S8) |
