@@ -90,7 +90,7 @@ BAD = [
     (["net", "--kind", "htree", "--out", "{file}"], ["--out", "{file}", "not a folder"]),
     (["net", "--kind", "htree", "--out", "{file}/case"], ["--out", "{file}", "is a file"]),
     (["net", "--kind", "htree", "--kit", "nokit", "--out", "{dir}"], ["nokit"]),
-    (["rail"], ["rail", "not built yet"]),
+    (["rail"], ["--check-segments"]),
     (["net", "--kind", "grid", "--out", "{dir}"], ["--nodes"]),
     (["currents", "--out", "{dir}", "--jobs", "0"], ["--jobs"]),
     (["currents", "--out", "{dir}", "--cells", "nocell"], ["nocell"]),

@@ -34,7 +34,7 @@ from .kit.asap7 import PROCESSES
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "wirereduce.limits.toml"
-PLANNED = ("rail",)
+PLANNED = ()
 DRIVER_CELL = "ICGx2_ASAP7_75t_SL"
 NO_ORDER_PLAYABLE = ("awe",)     # a method whose committed orders file may say "no order" (orders.toml)
 # A generated net above this many nodes is refused before it is generated. Generating a 501 x 501 mesh
@@ -475,6 +475,9 @@ def parser() -> argparse.ArgumentParser:
     cu = sub.add_parser("currents", help="the sink cells' supply currents through one clock rise and fall, as PWL")
     from . import currents as currents_mod
     currents_mod.add_arguments(cu)
+    ra = sub.add_parser("rail", help="the supply rail (section 6.6); built so far: --check-segments")
+    from . import segments_check
+    segments_check.add_arguments(ra)
     rd = sub.add_parser("reduce", help="reduce a case's net, check the model and write it as a subcircuit")
     rd.add_argument("case", help="case folder holding net.spef; writes CASE/models/METHOD_qQ.sp and .json")
     rd.add_argument("--method", choices=("prima", "hprima"), default="prima")
@@ -554,6 +557,9 @@ def main(argv: list[str] | None = None) -> int:
         if args.command == "currents":
             from . import currents as currents_mod
             return currents_mod.main(args)
+        if args.command == "rail":
+            from . import segments_check
+            return segments_check.main(args)
         return {"net": cmd_net, "char": cmd_char, "reduce": cmd_reduce, "bench": cmd_bench,
                 "report": cmd_report}[args.command](args)
     except Interrupted as exc:

@@ -135,6 +135,14 @@ currents i_N = G_px V x~ at its ports, checked against ngspice of the same short
 (`decks/shorted_block.sp`; bound 5 % of the peak port current). `tools/ieks_scaling.py` times it against
 ngspice on grids of 1,045 to 14,145 nodes (`docs/results/ieks.md`).
 
+    wirereduce rail --check-segments [--out docs/results/segments.md]
+
+The paper's segment values (R 0.2 ohm, L 1.0 pH, C 0.024 fF) recomputed before use (architecture section
+6.7): one segment's RC, L/R, sqrt(LC) and resonance; on each ASAP7 metal layer of the flow's `setRC.tcl`
+(read at run time) the length that 0.2 ohm implies, the capacitance that length carries against 0.024 fF,
+and the inductance per um that 1.0 pH implies (`docs/results/segments.md`). The rail itself (HiPRIME on a
+supply grid against flat ngspice) is not built yet (`signoff/pending`).
+
     build/venv/bin/python tools/awe_sweep.py
 
 The AWE conditioning study (per q = 1..10: Hankel condition number, unstable poles, linear-playback error) on
