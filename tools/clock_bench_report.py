@@ -23,13 +23,17 @@ FIGURE = re.compile(r"^(\w+) = ([-+\d.eE]+|nan|inf)\s*$")
 COST = re.compile(r"one run took ([\d.]+) s; (\d+) more")
 TO_RUN = re.compile(r"(\d+) to run, (\d+) from the cache, (\d+) workers")
 ROWS = ("prima_ratio", "prima_unmeasured", "prima_compared", "prima_worst_error_ps", "prima_worst_error_pct",
-        "lumped_ratio", "wire_delay_ps", "floor_share", "sim_noise_ratio", "points")
+        "hprima_ratio", "hprima_unmeasured", "elmore_ratio", "elmore_unmeasured", "elmore_worst_error_pct",
+        "awe_ratio", "awe_unmeasured", "lumped_ratio", "wire_delay_ps", "floor_share", "sim_noise_ratio", "points")
+FAILED = re.compile(r"^wirereduce: bench failed: (.*)$")
+HITS = re.compile(r"^cache hits per deck kind: (.*)$")
 
 
-def read_log(path: Path) -> dict:
-    """Figures, the line under each ('at ...'), the run count and one run's cost; a log with no figure fails."""
+def read_log(path: Path, study: bool = False) -> dict:
+    """Figures, the line under each ('at ...'), the run count, one run's cost, the CPU per deck kind and a
+    failure line; a sign-off log with no figure fails (a study run that failed is reported with its reason)."""
     figures, where, last = {}, {}, None
-    runs = cost = None
+    runs = cost = failed = hits = None
     for line in path.read_text().splitlines():
         m = FIGURE.match(line)
         if m:
@@ -45,14 +49,21 @@ def read_log(path: Path) -> dict:
         m = COST.search(line)
         if m and cost is None:
             cost = float(m.group(1))
-    if not figures:
+        m = FAILED.match(line)
+        if m:
+            failed = m.group(1)
+        m = HITS.match(line)
+        if m:
+            hits = m.group(1)
+    if not figures and not (study and failed):
         raise SystemExit("%s: no figure printed" % path)
-    return {"figures": figures, "where": where, "runs": runs, "cost_s": cost}
+    return {"figures": figures, "where": where, "runs": runs, "cost_s": cost, "failed": failed, "hits": hits}
 
 
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--study", nargs="*", default=[], type=Path)
+    ap.add_argument("--run", default="", help="which run made the logs (e.g. a CI run of a clean clone at a commit)")
     args = ap.parse_args()
     corners = sorted(p.name for p in LOGS.iterdir() if (p / "command.log").is_file()) if LOGS.is_dir() else []
     if not corners:
@@ -66,11 +77,14 @@ def main() -> int:
            "the last `signoff run signoff/wirereduce.toml` (bench `clock`, `wirereduce bench --signoff`): the "
            "held-out nets ht4 (16 sinks) and br4 (8 sinks) of `tests/cases/split.toml`, points (20 ps, 1 fF) and "
            "(80 ps, 4 fF), PRIMA at the committed order (`tests/cases/orders.toml`). Ratio = |model - flat| / "
-           "max(5 %% |flat|, 2 ps), delay and slew at every sink pin, both edges." % commit,
+           "max(5 %% |flat|, 2 ps), delay and slew at every sink pin, both edges.%s"
+           % (commit, (" The logs: %s." % args.run) if args.run else ""),
            "",
            "| figure | %s | bound (row) |" % " | ".join(corners),
            "|---|%s|---|" % "|".join("---" for _ in corners)]
     bounds = {"prima_ratio": "max 1 (`clock_prima`)", "prima_unmeasured": "max 0 (`clock_prima_unmeasured`)",
+              "hprima_ratio": "max 1 (`clock_hprima`)", "hprima_unmeasured": "max 0 (`clock_hprima_unmeasured`)",
+              "elmore_ratio": "max 1 (`clock_elmore`, stretch)", "awe_ratio": "max 1 (`clock_awe`, stretch)",
               "lumped_ratio": "min 2 (`clock_control`)", "wire_delay_ps": "min 10 (`clock_wire_delay`)",
               "sim_noise_ratio": "max 1 (`clock_sim_noise`)"}
     for name in ROWS:
@@ -84,13 +98,14 @@ def main() -> int:
         for name in ROWS:
             if name in data[c]["where"]:
                 out.append("- %s, `%s`: %s" % (c, name, data[c]["where"][name]))
-    out += ["", "| corner | runs | from the cache | workers | one run (s) |", "|---|---|---|---|---|"]
+    out += ["", "| corner | runs | from the cache | workers | one run (s) | CPU per deck kind |",
+            "|---|---|---|---|---|---|"]
     for c in corners:
         r, cost = data[c]["runs"], data[c]["cost_s"]
-        out.append("| %s | %s | %s | %s | %s |" % (c, r[0] if r else "-", r[1] if r else "-", r[2] if r else "-",
-                                                 "%.1f" % cost if cost is not None else "-"))
+        out.append("| %s | %s | %s | %s | %s | %s |" % (c, r[0] if r else "-", r[1] if r else "-", r[2] if r else "-",
+                                                      "%.1f" % cost if cost is not None else "-", data[c]["hits"] or "-"))
     for log in args.study:
-        d = read_log(log)
+        d = read_log(log, study=True)
         out += ["", "## Study run: `%s`" % log.name, "",
                 "A run of `wirereduce bench` outside CI (its log: %s); figures as printed:" % log.name, ""]
         for name, v in d["figures"].items():
@@ -99,6 +114,10 @@ def main() -> int:
         out.append("- runs: %s to run, %s from the cache, %s workers; one run took %s s"
                    % (r[0] if r else "-", r[1] if r else "-", r[2] if r else "-",
                       "%.1f" % d["cost_s"] if d["cost_s"] is not None else "-"))
+        if d["hits"]:
+            out.append("- CPU per deck kind: %s" % d["hits"])
+        if d["failed"]:
+            out.append("- the run failed (a failed flat run is no measured outcome): %s" % d["failed"])
     out.append("")
     OUT.write_text("\n".join(out))
     print("wrote %s" % OUT)
