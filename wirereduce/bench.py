@@ -66,8 +66,6 @@ Units: ps, fF, V inside; SPICE values in SI (units.py).
 from __future__ import annotations
 
 import csv
-import functools
-import hashlib
 import io
 import math
 import re
@@ -155,18 +153,11 @@ def write_lumped(case_dir: Path, models_dir: Path) -> tuple[Path, str]:
 
 
 # ---- decks and points ----------------------------------------------------------------------------------------
-@functools.lru_cache(maxsize=None)
-def _ngspice_version() -> str:
-    from .char.characterise import ngspice_version
-    return ngspice_version()
-
-
 def measurement_version() -> str:
-    """The cache key's version of the code that lays out and measures these runs."""
-    h = hashlib.sha256(measure.MEASURE_VERSION.encode())
-    for f in (Path(measure.__file__), Path(__file__)):
-        h.update(f.read_bytes())
-    return h.hexdigest()
+    """The cache key's version of the code that lays out and measures the bench's runs (playback.py's rule,
+    with this module as the layout)."""
+    from . import playback
+    return playback.measurement_version(__file__)
 
 
 def job_name(case: str, label: str, corner_name: str) -> str:
@@ -321,6 +312,7 @@ def bench_jobs(case_dir: Path, models: dict, corner, points, build: Path = ROOT 
     sink_nodes = [spice_node(s.node) for s in net.sinks]
     sinks = sink_lines(net, kit)                                                # step 2
     corner_key = {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
+    from .playback import _ngspice_version
     version, code = _ngspice_version(), measurement_version()
     template = DECK.read_text()
 

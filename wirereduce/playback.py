@@ -204,10 +204,11 @@ def _ngspice_version() -> str:
     return ngspice_version()
 
 
-def measurement_version() -> str:
-    """The cache key's version of the code that lays out and measures these runs."""
+def measurement_version(layout_file: str = __file__) -> str:
+    """The cache key's version of the code that lays out and measures these runs: sim/measure.py and the
+    module that lays them out (this one, or the clock bench's)."""
     h = hashlib.sha256(measure.MEASURE_VERSION.encode())
-    for f in (Path(measure.__file__), Path(__file__)):
+    for f in (Path(measure.__file__), Path(layout_file)):
         h.update(f.read_bytes())
     return h.hexdigest()
 
