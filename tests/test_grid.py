@@ -315,3 +315,13 @@ def test_a_block_takes_its_ports_as_given_and_no_driver():
         Block(name="blk", elements=els, port_nodes=["d"]).check()
     with pytest.raises(CircuitError, match="a block has ports only"):
         Block(name="blk", driver="a", elements=els, port_nodes=["c"]).check()
+
+
+def test_the_committed_grid_case_reads_back():
+    # tests/cases/grid6: the rail's case; its net.sp and net.json read back as one grid with its 64 loads
+    from wirereduce.nets.grid import read_grid_case
+    case = Path(__file__).resolve().parent / "cases" / "grid6"
+    g = read_grid_case(case)
+    info = json.loads((case / "net.json").read_text())
+    assert len(g.ports) == 4 and len(info["loads"]) == 64
+    assert sum(ld["multiplicity"] for ld in info["loads"]) == 64000

@@ -136,7 +136,9 @@ def test_branch_work_is_linear_in_sinks():
 
 
 # ---- the committed cases are what their commands make -------------------------------------------------
-CASES = sorted((Path(__file__).resolve().parents[1] / "tests" / "cases").glob("*/net.json"))
+# the clock-net cases (a grid case, written by nets/grid.py with its loads, is read back in tests/test_grid.py)
+CASES = sorted(p for p in (Path(__file__).resolve().parents[1] / "tests" / "cases").glob("*/net.json")
+               if "driver" in json.loads(p.read_text()))
 
 
 def test_there_are_committed_cases():

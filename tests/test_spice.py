@@ -1,4 +1,5 @@
 """spice.py: a net as one flat ngspice subcircuit and back."""
+import json
 import re
 import shutil
 import subprocess
@@ -126,7 +127,9 @@ def test_non_utf8_byte_names_file_and_line(tmp_path):
         read_spice(bad)
 
 
-CASES = sorted((Path(__file__).resolve().parents[1] / "tests" / "cases").glob("*/net.sp"))
+# the clock-net cases (a grid case, written by nets/grid.py with its PWL loads, is read back in tests/test_grid.py)
+CASES = sorted(p for p in (Path(__file__).resolve().parents[1] / "tests" / "cases").glob("*/net.sp")
+               if "driver" in json.loads((p.parent / "net.json").read_text()))
 
 
 def test_there_are_committed_cases():

@@ -475,9 +475,12 @@ def parser() -> argparse.ArgumentParser:
     cu = sub.add_parser("currents", help="the sink cells' supply currents through one clock rise and fall, as PWL")
     from . import currents as currents_mod
     currents_mod.add_arguments(cu)
-    ra = sub.add_parser("rail", help="the supply rail (section 6.6); built so far: --check-segments")
+    ra = sub.add_parser("rail", help="the supply rail (section 6.6): HiPRIME on a grid case against flat ngspice; "
+                        "--check-segments: the paper's segment values on the ASAP7 layers")
+    from . import rail as rail_mod
     from . import segments_check
     segments_check.add_arguments(ra)
+    rail_mod.add_arguments(ra)
     rd = sub.add_parser("reduce", help="reduce a case's net, check the model and write it as a subcircuit")
     rd.add_argument("case", help="case folder holding net.spef; writes CASE/models/METHOD_qQ.sp and .json")
     rd.add_argument("--method", choices=("prima", "hprima"), default="prima")
@@ -558,8 +561,17 @@ def main(argv: list[str] | None = None) -> int:
             from . import currents as currents_mod
             return currents_mod.main(args)
         if args.command == "rail":
+            from . import rail as rail_mod
             from . import segments_check
-            return segments_check.main(args)
+            if args.check_segments:
+                return segments_check.main(args)
+            if not args.case:
+                raise InputError("rail: give a grid case folder, or --check-segments")
+            try:
+                return rail_mod.main(args)
+            except rail_mod.RailError as exc:      # a run that cannot be judged (the step rule, a block)
+                print("wirereduce: rail: %s" % _one_line(exc), file=sys.stderr)
+                return 1
         return {"net": cmd_net, "char": cmd_char, "reduce": cmd_reduce, "bench": cmd_bench,
                 "report": cmd_report}[args.command](args)
     except Interrupted as exc:

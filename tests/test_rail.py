@@ -1,0 +1,401 @@
+"""wirereduce/rail.py: the glued pencil of eq. (8) against the flat backward Euler solve, the port ratio with
+the tighter bound of design review T2, the worst port, the step rule of design review T3, the port budget,
+the control model, refused inputs, and one whole run on a small RC grid against ngspice.
+
+The small grids are 8 x 8 nodes in 2 x 2 blocks (24 x 24 for the whole run: an 8 x 8 grid's blocks are too
+small for the port budget q p <= n_x / 4 at any q >= 1 when RC)."""
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wirereduce import mna, rail
+from wirereduce.nets import grid as gridmod
+from wirereduce.nets.grid import Load, grid, grid_case, split_blocks
+from wirereduce.reduce import norton
+
+ROOT = Path(__file__).resolve().parents[1]
+CURRENTS = ROOT / "tests" / "cases" / "ck_currents"
+
+
+def small_grid(rlc=True, mult=40, n=8, every=4):
+    loads = [Load((2, 2), "DFFHQNx1_ASAP7_75t_R.ss_hot.pwl", mult, 20.0),
+             Load((6, 1), "DHLx1_ASAP7_75t_L.ss_hot.pwl", mult, 33.0),
+             Load((1, 6), "SDFHx1_ASAP7_75t_R.ss_hot.pwl", mult, 47.0),
+             Load((6, 6), "DFFASRHQNx1_ASAP7_75t_SL.ss_hot.pwl", mult, 61.0)]
+    return grid("rail", n, 20.0, every, 0.2, 10.0, rlc, loads)
+
+
+def sinks_of(g, names=None):
+    """The loads of the grid as Norton sinks and their leakage per flop (mA)."""
+    out, leak = [], []
+    for rec, f in gridmod._read_loads(g, CURRENTS):
+        if names is None or rec["load"] in names:
+            pwl = norton.Pwl(times_ps=f.times_ps, values_ma=f.currents_ma, source=str(f.path))
+            out.append(norton.Sink(rec["node"], pwl, rec["multiplicity"], rec["arrival_ps"]))
+            leak.append(f.leakage_ma)
+    return out, np.array(leak)
+
+
+def block_runs(g, blocks, h, steps, full=True):
+    """Each block as its own whole pencil (no reduction), its Norton currents by backward Euler on the whole
+    shorted block (norton.flat_currents) and its leakage's DC Norton current."""
+    runs = []
+    for b in blocks:
+        pen = mna.stamp(b)
+        names = {ld["load"] for ld in b.meta["loads"]}
+        sinks, leak = sinks_of(g, names)
+        r = rail.BlockRun(block=b, pencil=pen, model=None, passivity=None, sinks=sinks, leak=leak)
+        r.norton["h"] = norton.flat_currents(b, sinks, h, h * steps, pencil=pen)
+        r.leak_norton = rail._leak_norton(pen, sinks, leak, b.name)
+        runs.append(r)
+    return runs
+
+
+# ---- eq. (8) without reduction equals the flat solve ----------------------------------------------------------
+@pytest.mark.parametrize("rlc", [True, False])
+def test_glued_whole_blocks_equal_the_flat_backward_euler_solve(rlc):
+    # Backward Euler is linear in its inputs, so the shorted blocks' currents (Norton) plus the response to the
+    # port voltages add up to the whole grid's solve at the same h, step by step (superposition).
+    g = small_grid(rlc)
+    blocks = split_blocks(g, 2, 2)
+    ports = rail.grid_ports(g, blocks)
+    h, steps = 0.5, 1300
+    runs = block_runs(g, blocks, h, steps)
+    glued = rail.glue([rail.Piece.of_pencil(r.pencil) for r in runs] + [rail.top_piece(g)], ports)
+    inj, leak = rail._block_injection(runs, "h", ports)
+    v_glued = rail.integrate(glued, inj, leak, h, "glued whole blocks")
+    sinks, leak_all = sinks_of(g)
+    v_flat = rail.flat_solve(g, sinks, leak_all, h, steps, ports)
+    scale = np.max(np.abs(v_flat))
+    assert scale > 1e-4                                      # 0.1 mV and more: not a comparison of zeros
+    assert np.max(np.abs(v_glued - v_flat)) <= 1e-9 * scale
+    # and the leakage alone is in the start: the DC droop is not zero
+    assert np.min(np.abs(v_flat[0])) > 0
+
+
+def test_glue_stamps_each_piece_by_hand():
+    # two one-node pieces on node a (1 mS and 2 fF; 3 mS and 5 fF) and a piece with one state on a and b
+    p1 = rail.Piece("p1", np.zeros((0, 0)), np.zeros((0, 0)), np.zeros((0, 1)), np.zeros((1, 0)),
+                    np.array([[1.0]]), np.array([[2.0]]), ["a"])
+    p2 = rail.Piece("p2", np.array([[4.0]]), np.array([[7.0]]), np.array([[1.0, -1.0]]), np.array([[-1.0], [1.0]]),
+                    np.array([[3.0, 0.0], [0.0, 0.5]]), np.array([[5.0, 0.0], [0.0, 0.0]]), ["a", "b"])
+    gl = rail.glue([p1, p2], ["a", "b"])
+    assert gl.states == 1 and gl.nodes == ["a", "b"]
+    np.testing.assert_array_equal(gl.G, [[4.0, -1.0, 1.0], [-1.0, 4.0, 0.0], [1.0, 0.0, 0.5]])
+    np.testing.assert_array_equal(gl.C, [[7.0, 0.0, 0.0], [0.0, 7.0, 0.0], [0.0, 0.0, 0.0]])
+    # two ports onto one node add (the control model's ties)
+    tied = rail.glue([p2], ["n"], where={"a": "n", "b": "n"})
+    np.testing.assert_array_equal(tied.G, [[4.0, 0.0], [0.0, 3.5]])
+    with pytest.raises(rail.RailError, match="port b is on no node"):
+        rail.glue([p2], ["a"])
+
+
+# ---- the ratio and the tighter bound (design review T2) -------------------------------------------------------
+def two_ports(own_mv=20.0, shared_mv=100.0, n=50):
+    """Port a and its bump node b: b droops by shared_mv, a by shared_mv + own_mv at the peak."""
+    t = np.linspace(0.0, 100.0, n)
+    shape = np.sin(np.pi * t / 100.0)
+    flat = np.column_stack([(shared_mv + own_mv) * shape, shared_mv * shape])
+    return t, flat, ["g:x1y0", "g:x0y0"], {"g:x1y0": "g:x0y0", "g:x0y0": "g:x0y0"}
+
+
+@pytest.mark.parametrize("delta, passes", [(0.999, True), (1.001, False)])
+def test_own_droop_bound_is_the_tighter_one(delta, passes):
+    # vdd bound 5 % of 120 mV = 6 mV; own bound 5 % of 20 mV = 1 mV; an error at port a alone moves its own
+    # droop by the same amount, so the own bound decides
+    t, flat, ports, bumps = two_ports()
+    model = flat.copy()
+    model[25, 0] += delta
+    r = rail.compare_ports(t, flat, model, ports, bumps)[0]
+    assert r["bound_mv"] == pytest.approx(6.0, rel=1e-3) and r["own_bound_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert r["ratio_vdd"] == pytest.approx(delta / r["bound_mv"])
+    assert r["ratio"] == pytest.approx(delta / r["own_bound_mv"]) and r["by"] == "own"
+    assert (r["ratio"] <= 1.0) is passes
+
+
+@pytest.mark.parametrize("delta, passes", [(5.99, True), (6.01, False)])
+def test_shared_error_is_judged_on_vdd_minus_v(delta, passes):
+    # the same error at the port and its bump leaves the own droop exact: the vdd bound (6 mV) decides
+    t, flat, ports, bumps = two_ports()
+    model = flat.copy()
+    model[25, :] += delta
+    r = rail.compare_ports(t, flat, model, ports, bumps)[0]
+    assert r["own_error_mv"] == pytest.approx(0.0, abs=1e-9) and r["by"] == "vdd"
+    assert r["ratio"] == pytest.approx(delta / (0.05 * flat[:, 0].max()))
+    assert (r["ratio"] <= 1.0) is passes
+
+
+def test_bound_floor_just_inside_and_past():
+    assert rail.bound_mv(19.0) == (1.0, True)             # 0.95 mV < 1 mV: the floor
+    bound, floor = rail.bound_mv(21.0)
+    assert bound == pytest.approx(1.05) and not floor
+    assert rail.bound_mv(-30.0)[0] == pytest.approx(1.5)  # a rise above the supply counts by its size
+    for bad in (math.nan, math.inf, None, True):
+        with pytest.raises(rail.RailError):
+            rail.bound_mv(bad)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_worst_port_picked_in_both_orders(order):
+    rows = [{"port": "p%d" % k, "ratio": x} for k, x in enumerate((0.3, 0.9, 0.5))]
+    rows = [rows[k] for k in order]
+    assert rail.worst(rows)["port"] == "p1"
+    tie = [{"port": "a", "ratio": 0.5}, {"port": "b", "ratio": 0.5}]
+    assert rail.worst(tie)["port"] == "a" and rail.worst(tie[::-1])["port"] == "b"
+    with pytest.raises(rail.RailError, match="no compared ports"):
+        rail.worst([])
+
+
+@pytest.mark.parametrize("where", [0, -1])
+def test_nan_first_or_last_fails(where):
+    t, flat, ports, bumps = two_ports()
+    bad = flat.copy()
+    bad[where, 1] = math.nan
+    with pytest.raises(rail.RailError, match="design review L3"):
+        rail.compare_ports(t, bad, flat, ports, bumps)
+    with pytest.raises(rail.RailError, match="design review L3"):
+        rail.compare_ports(t, flat, bad, ports, bumps)
+    rows = [{"port": "a", "ratio": 0.2}, {"port": "b", "ratio": 0.4}]
+    rows[where] = dict(rows[where], ratio=math.nan)
+    with pytest.raises(rail.RailError, match="not a finite number"):
+        rail.worst(rows)
+
+
+def test_garbled_comparison_fails():
+    t, flat, ports, bumps = two_ports()
+    with pytest.raises(rail.RailError, match="shape"):
+        rail.compare_ports(t, flat[:, :1], flat, ports, bumps)
+    with pytest.raises(rail.RailError, match="nothing to compare"):
+        rail.compare_ports([], flat[:0], flat[:0], ports, bumps)
+    with pytest.raises(rail.RailError, match="bump node is no compared port"):
+        rail.compare_ports(t, flat[:, :1], flat[:, :1], ports[:1], bumps)
+
+
+@pytest.mark.parametrize("share, passes", [(0.0999, True), (0.1001, False)])
+def test_h_half_difference_just_inside_and_past(share, passes):
+    t, flat, ports, bumps = two_ports(n=11)
+    fine = np.repeat(flat, 2, axis=0)[:-1]                  # 21 rows: the steps of h/2
+    coarse = flat.copy()
+    coarse[5, :] += share * 6.0                             # a shared move, judged on the 6 mV vdd bound
+    bounds = {p: (6.0, 1.0) for p in ports}
+    d = rail.step_difference(coarse, fine, ports, bumps, bounds)
+    assert d["share"] == pytest.approx(share)
+    assert (d["share"] < rail.STEP_SHARE) is passes
+    with pytest.raises(rail.RailError, match="do not share the times"):
+        rail.step_difference(coarse, fine[:-1], ports, bumps, bounds)
+
+
+# ---- the step rule (design review T3) -------------------------------------------------------------------------
+def tank(L_nh=0.01, C_ff=100.0, R_kohm=1e-5):
+    """Node n: C to ground, and R then L to the supply (a bump tank), as glued pieces."""
+    cap = rail.Piece("cap", np.zeros((0, 0)), np.zeros((0, 0)), np.zeros((0, 1)), np.zeros((1, 0)),
+                     np.zeros((1, 1)), np.array([[C_ff]]), ["t:n"])
+    from wirereduce.circuit import Block, Element
+    top = mna.stamp(Block(name="t", elements=[Element("R", "RB0", "t:n", "t:m", R_kohm),
+                                              Element("L", "LB0", "t:m", "0", L_nh)], port_nodes=["t:n"]))
+    return rail.glue([cap, rail.Piece.of_pencil(top)], ["t:n"])
+
+
+def test_pole_residue_of_a_tank_is_its_ringing():
+    # a current ramp of slope gamma drawn from the tank from t0 on: v = -R i - L gamma (1 - cos w t), the free
+    # part's amplitude L gamma = 0.01 nH x 0.1 mA/ps = 1 mV, period 2 pi sqrt(L C) = 2 pi ps
+    gl = tank()
+    h, steps, t0, gamma = 0.1, 600, 5.0, 0.1
+    t = h * np.arange(steps + 1)
+    inject = (gamma * np.clip(t - t0, 0.0, None))[:, None]
+    poles = rail.pole_residues(gl, inject, h, ["t:n"], {"t:n": "t:n"})
+    assert len(poles) == 1
+    p = poles[0]
+    assert p["period_ps"] == pytest.approx(2 * math.pi, rel=1e-6)
+    assert p["residue_mv"][0] == pytest.approx(1.0, rel=2e-3)
+    assert p["own_residue_mv"][0] == 0.0
+    # a step in slope of half the size halves it: the residue is linear in the drive
+    half = rail.pole_residues(gl, inject / 2, h, ["t:n"], {"t:n": "t:n"})[0]
+    assert half["residue_mv"][0] == pytest.approx(0.5, rel=2e-3)
+
+
+@pytest.mark.parametrize("h, passes", [(2 * math.pi / 40, True), (2 * math.pi / 40 * 1.001, False)])
+def test_step_rule_on_a_tank_with_a_large_residue(h, passes):
+    gl = tank()
+    t = 0.05 * np.arange(1201)
+    inject = (0.1 * np.clip(t - 5.0, 0.0, None))[:, None]
+    poles = rail.pole_residues(gl, inject, 0.05, ["t:n"], {"t:n": "t:n"})
+    bounds = {"t:n": (1.0, 1.0)}                            # residue 1 mV: the whole bound, far above a tenth
+    if passes:
+        fig = rail.step_rule(poles, [], ["t:n"], bounds, h, h)
+        assert fig["mattering"] == 1
+    else:
+        with pytest.raises(rail.RailError, match="step rule .*period 6.283 ps"):
+            rail.step_rule(poles, [], ["t:n"], bounds, h, h)
+        with pytest.raises(rail.RailError, match="step rule"):
+            rail.step_rule(poles, [], ["t:n"], bounds, 0.01, h)      # ngspice's tmax alone past T/40
+
+
+@pytest.mark.parametrize("residue, passes", [(0.0999, True), (0.1001, False)])
+def test_step_rule_residue_just_under_and_over_a_tenth(residue, passes):
+    pole = {"pole": complex(-0.01, 1.0), "period_ps": 2 * math.pi, "residue_mv": np.array([residue, 0.0]),
+            "own_residue_mv": np.array([0.0, 0.0])}
+    bounds = {"a": (1.0, 1.0), "b": (5.0, 1.0)}
+    if passes:
+        assert rail.step_rule([pole], [], ["a", "b"], bounds, 10.0, 10.0)["mattering"] == 0
+    else:
+        with pytest.raises(rail.RailError, match="residue 0.1 of the"):
+            rail.step_rule([pole], [], ["a", "b"], bounds, 10.0, 10.0)
+
+
+def test_bump_tank_without_a_model_pole_near_it_counts():
+    # the tank's own residue is read from the model's poles near its frequency; with none, it cannot be
+    # measured and the rule holds for it
+    tk = {"bump": 0, "l_nh": 0.01, "r_kohm": 5e-5, "c_ff": 38.4, "zeta": 0.003,
+          "pole": complex(-0.0025, 1.61), "period_ps": 3.9}
+    with pytest.raises(rail.RailError, match="bump 0's tank .*unknown"):
+        rail.step_rule([], [dict(tk)], ["a"], {"a": (1.0, 1.0)}, 0.5, 0.5)
+    assert rail.step_rule([], [dict(tk)], ["a"], {"a": (1.0, 1.0)}, 0.09, 0.09)["mattering"] == 1
+
+
+def test_bump_tanks_of_a_grid():
+    # one bump on a 3 x 3 grid: C = 9 x 0.024 fF, L 10 pH, R 0.05 ohm: T = 2 pi sqrt(L C) within the damping
+    g = grid("rail", 3, 10.0, 3, 0.05, 10.0, True)
+    (tk,) = rail.bump_tanks(g)
+    assert tk["c_ff"] == pytest.approx(9 * 0.024)
+    w0 = 1 / math.sqrt(0.01 * 9 * 0.024)
+    assert tk["period_ps"] == pytest.approx(2 * math.pi / (w0 * math.sqrt(1 - tk["zeta"] ** 2)))
+    assert rail.bump_tanks(grid("rail", 3, 10.0, 3, 0.05, 10.0, False)) == []      # RC: no L, no tank
+
+
+# ---- the port budget and the unreduced block ------------------------------------------------------------------
+def test_block_past_the_port_budget_fails():
+    g = small_grid(rlc=False)
+    blocks = split_blocks(g, 2, 2)
+    pens = [mna.stamp(b) for b in blocks]
+    with pytest.raises(rail.RailError, match="would be unreduced"):
+        rail.check_budget(blocks, pens, 1)
+    # a 24 x 24 RC grid's blocks take q = 1 (q p <= n_x / 4) but not q = 2
+    g = small_grid(rlc=False, n=24, every=12)
+    blocks = split_blocks(g, 2, 2)
+    pens = [mna.stamp(b) for b in blocks]
+    rail.check_budget(blocks, pens, 1)
+    with pytest.raises(rail.RailError, match="q p = 2 x"):
+        rail.check_budget(blocks, pens, 2)
+
+
+def write_case(folder, g):
+    grid_case(g, folder, "wirereduce net --kind grid (test)", CURRENTS)
+    return folder
+
+
+def test_run_rail_refuses_an_unreduced_block_before_any_run(tmp_path):
+    case = write_case(tmp_path / "c", small_grid(rlc=False))
+    with pytest.raises(rail.RailError, match="unreduced"):
+        rail.run_rail(case, "ss_hot", 1, (2, 2), 0.5, tmp_path / "out", session=object())
+    assert not (tmp_path / "out").exists()
+
+
+# ---- the control model ----------------------------------------------------------------------------------------
+def test_control_model_fails_by_two_on_the_small_grid():
+    # each block's ports tied into one node: the grid's own droop is gone, so a port whose own droop is well
+    # above the 1 mV floor misses by about own / bound
+    g = small_grid(rlc=True, mult=4000)
+    blocks = split_blocks(g, 2, 2)
+    ports = rail.grid_ports(g, blocks)
+    bumps = rail.bump_of(g, ports)
+    h, steps = 0.5, 1300
+    runs = block_runs(g, blocks, h, steps)
+    top = rail.top_piece(g)
+    ctrl, where, nodes = rail.control_model(g, runs, top, ports)
+    assert len(nodes) == 1                                   # shared cut nodes merge the four blocks' nodes
+    assert ctrl.C[-1, -1] == pytest.approx(g.total_cap_ff())
+    inj, leak = rail._block_injection(runs, "h", nodes, where)
+    v_ctrl = rail.integrate(ctrl, inj, leak, h, "control")
+    sinks, leak_all = sinks_of(g)
+    v_flat = rail.flat_solve(g, sinks, leak_all, h, steps, ports)
+    t = h * np.arange(steps + 1)
+    rows = rail.compare_ports(t, -1e3 * v_flat, -1e3 * v_ctrl[:, [0] * len(ports)], ports, bumps)
+    w = rail.worst(rows)
+    own = max(r["own_flat_peak_mv"] for r in rows)
+    print("\ncontrol on the 8 x 8 RLC grid: worst ratio %.3f at %s (by %s); largest own droop %.3f mV"
+          % (w["ratio"], w["port"], w["by"], own))
+    assert own >= 5.0 and w["ratio"] >= rail.CONTROL_MIN and w["by"] == "own"
+
+
+# ---- inputs ---------------------------------------------------------------------------------------------------
+def test_case_inputs_refused(tmp_path):
+    with pytest.raises(gridmod.GridError, match="not read as a grid case"):
+        rail.read_case(tmp_path, "ss_hot")
+    case = write_case(tmp_path / "c", small_grid())
+    assert rail.read_case(case, "ss_hot").spice_text == (case / "net.sp").read_text()
+    other = rail.read_case(case, "ss")                       # another corner's files, the same loads
+    assert "DFFHQNx1_ASAP7_75t_R.ss.pwl" in other.spice_text and other.spice_text != (case / "net.sp").read_text()
+    with pytest.raises(rail.RailError, match="corner nokit"):
+        rail.read_case(case, "nokit")                        # no PWL files of that corner
+    with pytest.raises(rail.RailError, match="no folder of PWL files"):
+        rail.read_case(case, "ss_hot", tmp_path / "none")
+    text = (case / "net.sp").read_text()
+    (case / "net.sp").write_text(text.replace("IPWL0", "IPWL0 ", 1))
+    with pytest.raises(rail.RailError, match="net.sp differs"):
+        rail.read_case(case, "ss_hot")
+    for bad in (0, -0.5, math.nan, True):
+        with pytest.raises(rail.RailError):
+            rail.window(rail.read_case(case, "ss"), bad)
+
+
+def test_window_is_a_whole_number_of_steps():
+    case = rail.RailCase(folder=Path("."), grid=small_grid(), info={}, corner="ss_hot", case_corner="ss_hot",
+                         loads=gridmod._read_loads(small_grid(), CURRENTS), spice_text="", pwl_dir=CURRENTS)
+    t_stop, steps = rail.window(case, 0.3)
+    latest = max(rec["arrival_ps"] + f.times_ps[-1] for rec, f in case.loads)
+    assert steps * 0.3 == pytest.approx(t_stop) and latest + rail.TAIL_PS <= t_stop < latest + rail.TAIL_PS + 0.3
+
+
+# ---- one whole run against ngspice ----------------------------------------------------------------------------
+def test_whole_run_on_a_small_rc_grid(tmp_path, capsys):
+    # 24 x 24 RC grid, 4 bumps, q = 1: no oscillatory pole; five ngspice runs of a few seconds in all
+    case = write_case(tmp_path / "c", small_grid(rlc=False, n=24, every=12, mult=400))
+    fig = rail.run_rail(case, "ss_hot", 1, (2, 2), 0.5, tmp_path / "out")
+    out = capsys.readouterr().out
+    for name in ("droop_ratio", "droop_unmeasured", "norton_ratio", "grid_droop_mv", "control_ratio"):
+        assert ("\n%s = " % name) in out
+    assert fig["droop_unmeasured"] == 0 and fig["droop_ratio"] <= 1.0 and fig["norton_ratio"] <= 1.0
+    assert fig["flat_python_share"] <= rail.STEP_SHARE and fig["h_h2_share"] < rail.STEP_SHARE
+    csv = (tmp_path / "out" / "results" / "rail_ss_hot.csv").read_text().splitlines()
+    assert csv[0].split(",") == list(rail.CSV_COLUMNS) and len(csv) == 1 + fig["ports"]
+
+
+@pytest.mark.parametrize("r_kohm, rings", [(0.0140, True), (0.0142, False)])
+def test_a_pole_rings_below_a_damping_ratio_of_one_over_root_two(r_kohm, rings):
+    # the tank's damping ratio is R/2 sqrt(C/L) = 50 R: 0.700 counts as oscillatory, 0.710 does not
+    gl = tank(R_kohm=r_kohm)
+    t = 0.05 * np.arange(401)
+    inject = (0.1 * np.clip(t - 5.0, 0.0, None))[:, None]
+    poles = rail.pole_residues(gl, inject, 0.05, ["t:n"], {"t:n": "t:n"})
+    assert len(poles) == (1 if rings else 0)
+
+
+def test_load_sizing_against_a_nodal_solve(tmp_path, capsys):
+    # a 5 x 5 RC grid, one bump at the centre (2, 2), one load at (0, 0): the own droop per mA at every port
+    # from a dense solve of the nodal equations written here
+    g = grid("rail", 5, 20.0, 5, 0.05, 10.0, False, [Load((0, 0), "DFFHQNx1_ASAP7_75t_R.ss_hot.pwl", 3, 20.0)])
+    case = write_case(tmp_path / "c", g)
+    fig = rail.load_sizing(case, (2, 2))
+    n, r, rb = 5, 2e-4, 5e-5
+    idx = {(i, j): j * n + i for j in range(n) for i in range(n)}
+    G = np.zeros((n * n, n * n))
+    for (i, j), a in idx.items():
+        for b in (idx.get((i + 1, j)), idx.get((i, j + 1))):
+            if b is not None:
+                G[a, a] += 1 / r
+                G[b, b] += 1 / r
+                G[a, b] -= 1 / r
+                G[b, a] -= 1 / r
+    G[idx[2, 2], idx[2, 2]] += 1 / rb
+    rhs = np.zeros(n * n)
+    rhs[idx[0, 0]] = 1.0                                     # 1 mA drawn at (0, 0)
+    droop = 1e3 * np.linalg.solve(G, rhs)                    # mV
+    for port, own in fig["own_mv_per_ma"].items():
+        i, j = gridmod._grid_index("rail", port)
+        assert own == pytest.approx(droop[idx[i, j]] - droop[idx[2, 2]], rel=1e-9)
+    assert fig["worst_port"] in ("rail:x0y2", "rail:x2y0")
+    assert fig["ma_for_limit"] == pytest.approx(rail.GRID_DROOP_MIN_MV / fig["own_mv_per_ma"][fig["worst_port"]])
+    assert "worst own droop per mA" in capsys.readouterr().out

@@ -140,8 +140,18 @@ ngspice on grids of 1,045 to 14,145 nodes (`docs/results/ieks.md`).
 The paper's segment values (R 0.2 ohm, L 1.0 pH, C 0.024 fF) recomputed before use (architecture section
 6.7): one segment's RC, L/R, sqrt(LC) and resonance; on each ASAP7 metal layer of the flow's `setRC.tcl`
 (read at run time) the length that 0.2 ohm implies, the capacitance that length carries against 0.024 fF,
-and the inductance per um that 1.0 pH implies (`docs/results/segments.md`). The rail itself (HiPRIME on a
-supply grid against flat ngspice) is not built yet (`signoff/pending`).
+and the inductance per um that 1.0 pH implies (`docs/results/segments.md`).
+
+    wirereduce rail CASE [--pwl DIR] [--corner C] [--order Q] [--blocks BX BY] [--step H] [--out OUT]
+
+HiPRIME on a grid case (`wirereduce/rail.py`): each block reduced by PRIMA with its ports, its Norton
+currents by IEKS with the ports shorted, the blocks glued (eq. (8)) with the bump R and L, the top level
+integrated by backward Euler at h and h/2; the step is checked against the glued model's oscillatory poles
+(h <= T/40 for each with a residue over a tenth of the bound) and the run stops when it fails; flat ngspice
+and a flat backward-Euler solve as the reference; droop ratios per port (the tighter of the bounds on vdd - v
+and on the grid's own droop), the Norton check, the grid's own droop, the control model. The committed case
+`tests/cases/grid6` stops at the step rule (no on-die decoupling in `nets/grid.py` yet), so the rail is not
+in the sign-off yet (`signoff/pending`).
 
     build/venv/bin/python tools/awe_sweep.py
 
