@@ -325,3 +325,16 @@ def test_the_committed_grid_case_reads_back():
     info = json.loads((case / "net.json").read_text())
     assert len(g.ports) == 4 and len(info["loads"]) == 64
     assert sum(ld["multiplicity"] for ld in info["loads"]) == 64000
+
+
+def test_on_die_decoupling_is_one_series_r_and_c_a_node_and_stays_in_its_block():
+    g = gr.grid("g", 4, 20.0, 2, 0.05, 10.0, rlc=False, decap_ff=250.0, decap_r_ohm=5.0)
+    rd = [e for e in g.elements if e.name.startswith("RD")]
+    cd = [e for e in g.elements if e.name.startswith("CD")]
+    assert len(rd) == len(cd) == 16
+    assert rd[0].value == pytest.approx(5.0e-3) and cd[0].value == 250.0      # kohm, fF
+    blocks = gr.split_blocks(g, 2, 2)
+    assert sum(len(b.elements) for b in blocks) + len(gr.top_elements(g)) == len(g.elements)
+    for bad in (-1.0, float("nan")):
+        with pytest.raises(gr.GridError, match="decoupling"):
+            gr.grid("g", 4, 20.0, 2, 0.05, 10.0, rlc=False, decap_ff=250.0, decap_r_ohm=bad)

@@ -67,6 +67,7 @@ _NODE = re.compile(r"^x(\d+)y(\d+)$")
 _SEGMENT = re.compile(r"^[RL]([HV])(\d+)_(\d+)$")      # RH3_4: the segment from (3, 4) towards I + 1
 _NODE_CAP = re.compile(r"^C(\d+)_(\d+)$")
 _BUMP = re.compile(r"^[RL]B(\d+)$")
+_DECAP = re.compile(r"^[RC]D(\d+)_(\d+)$")             # RD3_4, CD3_4: the on-die decoupling at (3, 4)
 
 
 class GridError(CircuitError):
@@ -107,8 +108,10 @@ def _index(grid_name: str, n: int, node) -> tuple[int, int] | None:
 
 
 def grid(name: str, n: int, pitch_um: float, bump_every: int, bump_r_ohm: float, bump_l_ph: float, rlc: bool,
-         loads=()) -> Block:
-    """Steps 1-4: the grid as a Block; its meta holds the parameters, bumps and loads (net.json's record)."""
+         loads=(), decap_ff: float = 0.0, decap_r_ohm: float = 0.0) -> Block:
+    """Steps 1-4: the grid as a Block; its meta holds the parameters, bumps and loads (net.json's record).
+    `decap_ff` > 0: on-die decoupling at every grid node, a capacitor of decap_ff in series with decap_r_ohm to
+    ground (the bump model the rail's step rule asks for: design review T3)."""
     if not isinstance(n, int) or isinstance(n, bool) or n < 2:
         raise GridError("grid %s: %r x %r nodes; a grid needs at least 2 x 2 nodes" % (name, n, n))
     if not (isinstance(pitch_um, (int, float)) and math.isfinite(pitch_um) and pitch_um > 0):
@@ -118,6 +121,10 @@ def grid(name: str, n: int, pitch_um: float, bump_every: int, bump_r_ohm: float,
     for what, v in (("bump R", bump_r_ohm), ("bump L", bump_l_ph))[:2 if rlc else 1]:
         if not (isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) and v > 0):
             raise GridError("grid %s: %s %r is not a positive number" % (name, what, v))
+    if decap_ff:
+        for what, v in (("decoupling C", decap_ff), ("decoupling R", decap_r_ohm)):
+            if not (isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) and v > 0):
+                raise GridError("grid %s: %s %r is not a positive number" % (name, what, v))
     g = Block(name=name)
     els = g.elements
     for j in range(n):
@@ -142,6 +149,11 @@ def grid(name: str, n: int, pitch_um: float, bump_every: int, bump_r_ohm: float,
     for j in range(n):
         for i in range(n):
             els.append(Element("C", "C%d_%d" % (i, j), node_name(name, i, j), GROUND, NODE_C_FF))
+            if decap_ff:
+                mid = "%sd" % node_name(name, i, j)
+                g.coords[mid] = (i * pitch_um, j * pitch_um)
+                els.append(Element("R", "RD%d_%d" % (i, j), node_name(name, i, j), mid, decap_r_ohm * OHM))
+                els.append(Element("C", "CD%d_%d" % (i, j), mid, GROUND, float(decap_ff)))
     # step 3
     at = bump_positions(n, bump_every)
     bumps = []
@@ -182,6 +194,7 @@ def grid(name: str, n: int, pitch_um: float, bump_every: int, bump_r_ohm: float,
                   segment={"r_ohm": SEG_R_OHM, "l_ph": SEG_L_PH if rlc else 0.0, "c_ff": NODE_C_FF},
                   bump={"every": bump_every, "offset": at[0], "r_ohm": float(bump_r_ohm),
                         "l_ph": float(bump_l_ph) if rlc else 0.0},
+                  decap={"c_ff": float(decap_ff), "r_ohm": float(decap_r_ohm)} if decap_ff else None,
                   bumps=bumps, loads=records)
     g.check()
     return g
@@ -225,6 +238,9 @@ def split_blocks(g: Block, bx: int, by: int) -> list[Block]:
             b = first_box((i, j), (i + 1, j) if seg.group(1) == "H" else (i, j + 1))
         elif _NODE_CAP.match(e.name):
             b = first_box(_grid_index(name, e.a))
+        elif _DECAP.match(e.name):
+            m = _DECAP.match(e.name)
+            b = first_box((int(m.group(1)), int(m.group(2))))
         elif _BUMP.match(e.name):
             continue                    # top level
         else:
@@ -321,6 +337,7 @@ def json_record(g: Block, loads: list[tuple[dict, object]], command: str, curren
         "generator": GENERATOR, "command": command, "net": g.name, "kind": "grid",
         "nodes": m["n"], "grid_nodes": m["n"] ** 2, "pitch_um": m["pitch_um"], "rlc": m["rlc"],
         "segment": m["segment"], "bump": m["bump"], "bumps": m["bumps"], "ports": g.ports,
+        "decap": m.get("decap"),
         "currents_dir": str(currents_dir),
         "loads": [dict(rec, leakage_ma=f.leakage_ma, charge_fc=f.charge_fc, peak_ma=f.peak_ma,
                        cell=f.header.get("cell", ""), corner=f.header.get("corner", "").split(" ")[0],
@@ -397,8 +414,9 @@ def read_grid_case(folder) -> Block:
         if info.get("kind") != "grid":
             raise ValueError("kind is %r, not 'grid'" % info.get("kind"))
         loads = [Load(r["node"], r["pwl"], r["multiplicity"], r["arrival_ps"]) for r in info["loads"]]
+        decap = info.get("decap") or {}
         g = grid(info["net"], info["nodes"], info["pitch_um"], info["bump"]["every"], info["bump"]["r_ohm"],
-                 info["bump"]["l_ph"], info["rlc"], loads)
+                 info["bump"]["l_ph"], info["rlc"], loads, decap.get("c_ff", 0.0), decap.get("r_ohm", 0.0))
     except (OSError, UnicodeDecodeError, ValueError, TypeError, KeyError) as err:
         raise GridError("%s: not read as a grid case (%s: %s)" % (path, type(err).__name__, err)) from None
     counts = {k: len(g.by_kind(k)) for k in ("R", "C", "L", "K")}
@@ -431,6 +449,8 @@ def add_arguments(parser) -> None:
     _add(parser, "--load", nargs=5, action="append", default=[], metavar=("I", "J", "PWL", "MULT", "ARRIVAL_PS"),
          help="grid: MULT flops at node (I, J) drawing PWL (a file in --currents), delayed by ARRIVAL_PS")
     _add(parser, "--currents", default="tests/cases/ck_currents", help="grid: the folder of the PWL files")
+    _add(parser, "--decap-ff", type=float, default=0.0, help="grid: on-die decoupling C at every node, fF")
+    _add(parser, "--decap-r", type=float, default=0.0, help="grid: the decoupling's series R, ohm")
 
 
 def main(args) -> int:
@@ -447,7 +467,8 @@ def main(args) -> int:
         except ValueError:
             raise GridError("--load %d: %s %s %s %s %s is not I J PWL MULT ARRIVAL_PS (whole numbers, a file name, "
                             "a whole number, ps)" % (k, i, j, pwl, mult, arrival)) from None
-    g = grid(args.name, args.nodes, args.pitch, args.bump_every, args.bump_r, args.bump_l, args.rlc, loads)
+    g = grid(args.name, args.nodes, args.pitch, args.bump_every, args.bump_r, args.bump_l, args.rlc, loads,
+             args.decap_ff, args.decap_r)
     argv = getattr(args, "argv", None) or sys.argv[1:]
     command = "wirereduce " + " ".join(shlex.quote(a) for a in argv)
     paths = grid_case(g, args.out, command, args.currents, replace=args.replace)

@@ -150,8 +150,9 @@ integrated by backward Euler at h and h/2; the step is checked against the glued
 (h <= T/40 for each with a residue over a tenth of the bound) and the run stops when it fails; flat ngspice
 and a flat backward-Euler solve as the reference; droop ratios per port (the tighter of the bounds on vdd - v
 and on the grid's own droop), the Norton check, the grid's own droop, the control model. The committed case
-`tests/cases/grid6` stops at the step rule (no on-die decoupling in `nets/grid.py` yet), so the rail is not
-in the sign-off yet (`signoff/pending`).
+`tests/cases/grid6` (40 x 40 RLC with on-die decoupling, `net --kind grid --decap-ff 250 --decap-r 5`, 64,000
+flops) gives at ss_hot droop_ratio 0.666, norton_ratio 0.119, grid_droop_mv 26.1, control_ratio 20
+(`tests/cases/grid6/README.md`); the rail is not in the sign-off yet (`signoff/pending`).
 
     build/venv/bin/python tools/awe_sweep.py
 

@@ -57,38 +57,31 @@ M7-class layers in each direction. The values are used as the paper gives them (
 
 ## The rail on this case (ss_hot)
 
-`python -m wirereduce.rail tests/cases/grid6` (its defaults: q = 5, M = 16, h = 0.05 ps, tmax 0.2 ps; one core,
-OPENBLAS_NUM_THREADS=1) stops after 30 s at the step rule (design review T3), before ngspice runs:
+The case now states on-die decoupling (nets/grid.py `--decap-ff 250 --decap-r 5`: a series 5 ohm and 250 fF
+from every grid node to ground, 1600 of each); the command of net.json holds it. Without it (the case as first
+written) `wirereduce rail` stopped at the step rule (design review T3) before ngspice ran:
 
     step rule (design review T3): pole -0.0992103+367.882j rad/ps, period 0.01708 ps, residue 0.834 of the
     bound, needs h and tmax <= T/40 = 0.000427 ps; h = 0.05 ps, tmax = 0.2 ps (84 poles fail the rule; change
     the bump model, not the rule)
 
-The message names the fastest pole past the rule. The poles over a tenth of the bound are the grid's own L-C
-modes (1 pH and 0.024 fF a segment; damping ratios 3e-4 to 6e-3, periods 0.017 to 0.4 ps), with residues up
-to 21 times the bound, and the bump tank (10 pH against the grid's 9.6 fF a bump, period 1.9 ps) at 74 times
-(the glued model's figures with the model's own bounds, a run of rail.py's steps 1-8 outside the command).
-ngspice shows the same: on a 40 x 40 grid of these segments (pitch 5 um, one bump of 0.05 ohm and 0.01 pH, so
-no tank; 16 loads of 400 flops) the droop moved by 30 mV between tmax 0.5 and 0.05 ps and by 15 mV between 0.1
-and 0.05 ps (161 s a run at 0.05 ps). By the rule the bump model changes, not the rule: on-die decoupling with
-its series resistance, which nets/grid.py cannot state yet.
+The poles over a tenth of the bound were the grid's own L-C modes (1 pH and 0.024 fF a segment; damping ratios
+3e-4 to 6e-3, periods 0.017 to 0.4 ps), residues up to 21 times the bound, and the bump tank (10 pH against the
+grid's 9.6 fF a bump, period 1.9 ps) at 74 times. By the rule the bump model changed, not the rule.
 
-Run with that change made in memory (a series 5 ohm, 250 fF from every grid node to ground, 1600 of each;
-every other element, load and PWL as in this case's files), the same run gave, at ss_hot, 90 s wall on one core
-(ngspice 44 s, 3,454 points; the flat Python solve 12 s; 0.64 GB at most):
+`wirereduce rail tests/cases/grid6 --out build/rail` on this case (q = 5, M = 16, h = 0.05 ps, tmax 0.2 ps), at
+ss_hot, 303 s wall on a machine shared with a CI run (90 s on one free core in an earlier run of the same
+grid with the decoupling made in memory):
 
 | figure | value |
 |---|---|
 | droop_ratio | 0.666 (rail:x29y19, on the own droop: 0.707 mV against 1.062 mV at 451.7 ps) |
 | droop_unmeasured | 0 of 83 ports |
 | norton_ratio | 0.119 (block rail_b1_0, at h/2) |
-| grid_droop_mv | 26.1 (rail:x19y20 against rail:x9y29, 529.7 ps) |
+| grid_droop_mv | 26.1 (rail:x19y20, 529.7 ps) |
 | control_ratio | 20 |
 | floor share (the bound that set the ratio) | 0 (own droop: 0.048, vdd - v: 0) |
 | h/2 difference | 0.071 of the bound (rail:x12y19) |
 | flat Python against ngspice | 0.049 of the bound (rail:x32y19) |
 | peak droop (vdd - v) | 86.3 mV |
-| model | 4 blocks, k = 194-201 of n_x = 1520-1599, 878 states glued; flat 6324 states |
-| poles | 26 oscillatory; the largest residues: the bump tank (period 234 ps, 84.7 of the bound), then periods 23.3, 23.3, 20.7 ps (1.38, 1.21, 0.66); least period that matters 9.8 ps, so tmax <= 0.25 ps |
-
-Those figures are of a grid that this folder does not hold; this case's own run ends at the step rule.
+| least period that matters | 9.8 ps, so tmax <= 0.25 ps |
