@@ -414,15 +414,8 @@ def bound_mv(peak_mv: float) -> tuple[float, bool]:
 
 
 def _finite(a, what: str, ports, times) -> np.ndarray:
-    a = np.asarray(a, dtype=float)
-    if a.ndim != 2 or a.shape != (len(times), len(ports)):
-        raise RailError("%s: shape %s, expected %d times x %d ports" % (what, a.shape, len(times), len(ports)))
-    bad = ~np.isfinite(a)
-    if bad.any():
-        n, k = np.argwhere(bad)[0]
-        raise RailError("%s: the value at port %s, t = %r ps, is %r (design review L3)"
-                        % (what, ports[k], float(times[n]), float(a[n, k])))
-    return a
+    """norton.finite_matrix, failing as a RailError."""
+    return norton.finite_matrix(a, what, ports, times, error=RailError)
 
 
 def compare_ports(times, flat_mv, model_mv, ports: list[str], bumps: dict) -> list[dict]:
@@ -984,30 +977,22 @@ def load_sizing(case_dir, blocks=(2, 2), out=None) -> dict:
 
 
 # ---- the command ---------------------------------------------------------------------------------------------
-def _add(parser, *flags, **kw) -> None:
-    """Add an option unless the parser has it already (`rail --check-segments` shares --out and --kit)."""
-    try:
-        parser.add_argument(*flags, **kw)
-    except argparse.ArgumentError:
-        pass
-
-
 def add_arguments(parser) -> None:
     """`wirereduce rail DIR [--pwl PWLDIR] [--corner C] [--order Q] [--blocks BX BY] [--step H] [--tmax T]
     [--moments M] [--out OUT] [--size-load] [--signoff]`, beside `--check-segments` (segments_check), whose
     --out (a Markdown file there) is this command's output folder when DIR is given."""
-    _add(parser, "case", nargs="?", help="a grid case folder (net.sp, net.json), e.g. tests/cases/grid6")
-    _add(parser, "--pwl", help="the folder of the flops' PWL files (without it: the case's currents_dir)")
-    _add(parser, "--corner", default=None, help="the corner of the PWLs (without it: the case's own)")
-    _add(parser, "--order", type=int, default=DEFAULT_ORDER, help="q, PRIMA's block moments for every block")
-    _add(parser, "--blocks", type=int, nargs=2, default=[2, 2], metavar=("BX", "BY"))
-    _add(parser, "--step", type=float, default=DEFAULT_STEP_PS, help="h, the backward Euler step, ps")
-    _add(parser, "--tmax", type=float, default=None, help="ngspice's largest step, ps (without it: %g)"
+    gridmod.add_option(parser, "case", nargs="?", help="a grid case folder (net.sp, net.json), e.g. tests/cases/grid6")
+    gridmod.add_option(parser, "--pwl", help="the folder of the flops' PWL files (without it: the case's currents_dir)")
+    gridmod.add_option(parser, "--corner", default=None, help="the corner of the PWLs (without it: the case's own)")
+    gridmod.add_option(parser, "--order", type=int, default=DEFAULT_ORDER, help="q, PRIMA's block moments for every block")
+    gridmod.add_option(parser, "--blocks", type=int, nargs=2, default=[2, 2], metavar=("BX", "BY"))
+    gridmod.add_option(parser, "--step", type=float, default=DEFAULT_STEP_PS, help="h, the backward Euler step, ps")
+    gridmod.add_option(parser, "--tmax", type=float, default=None, help="ngspice's largest step, ps (without it: %g)"
          % DEFAULT_TMAX_PS)
-    _add(parser, "--moments", type=int, default=NORTON_MOMENTS, help="IEKS moments M of the Norton currents")
-    _add(parser, "--out", help="with DIR: the output folder (OUT/results/rail_CORNER.csv); without it build/rail")
-    _add(parser, "--size-load", action="store_true", help="print the own droop per mA at each port and stop")
-    _add(parser, "--signoff", action="store_true", help="the corner from SIGNOFF_CORNER")
+    gridmod.add_option(parser, "--moments", type=int, default=NORTON_MOMENTS, help="IEKS moments M of the Norton currents")
+    gridmod.add_option(parser, "--out", help="with DIR: the output folder (OUT/results/rail_CORNER.csv); without it build/rail")
+    gridmod.add_option(parser, "--size-load", action="store_true", help="print the own droop per mA at each port and stop")
+    gridmod.add_option(parser, "--signoff", action="store_true", help="the corner from SIGNOFF_CORNER")
 
 
 def main(args) -> int:

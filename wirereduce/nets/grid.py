@@ -427,8 +427,9 @@ def read_grid_case(folder) -> Block:
 
 
 # ---- the command ---------------------------------------------------------------------------------------------
-def _add(parser, *flags, **kw) -> None:
-    """Add an option unless the parser has it already (`net` shares --out, --name, --pitch, --rlc, --replace)."""
+def add_option(parser, *flags, **kw) -> None:
+    """Add an option unless the parser has it already (`net` shares --out, --name, --pitch, --rlc, --replace;
+    `rail` shares --out and --kit with --check-segments)."""
     try:
         parser.add_argument(*flags, **kw)
     except argparse.ArgumentError:
@@ -437,20 +438,20 @@ def _add(parser, *flags, **kw) -> None:
 
 def add_arguments(parser) -> None:
     """Options of `wirereduce net --kind grid`."""
-    _add(parser, "--out", required=True)
-    _add(parser, "--name", default="rail")
-    _add(parser, "--replace", action="store_true", help="replace the case of another net in --out")
-    _add(parser, "--pitch", type=float, default=20.0, help="grid pitch, um")
-    _add(parser, "--rlc", action="store_true", help="grid: segments and bumps with their series L")
-    _add(parser, "--nodes", type=int, help="grid: nodes per side (N x N)")
-    _add(parser, "--bump-every", type=int, default=16, help="grid: a bump every B nodes in both directions")
-    _add(parser, "--bump-r", type=float, default=0.05, help="grid: each bump's series R, ohm")
-    _add(parser, "--bump-l", type=float, default=10.0, help="grid: each bump's series L, pH (with --rlc)")
-    _add(parser, "--load", nargs=5, action="append", default=[], metavar=("I", "J", "PWL", "MULT", "ARRIVAL_PS"),
+    add_option(parser, "--out", required=True)
+    add_option(parser, "--name", default="rail")
+    add_option(parser, "--replace", action="store_true", help="replace the case of another net in --out")
+    add_option(parser, "--pitch", type=float, default=20.0, help="grid pitch, um")
+    add_option(parser, "--rlc", action="store_true", help="grid: segments and bumps with their series L")
+    add_option(parser, "--nodes", type=int, help="grid: nodes per side (N x N)")
+    add_option(parser, "--bump-every", type=int, default=16, help="grid: a bump every B nodes in both directions")
+    add_option(parser, "--bump-r", type=float, default=0.05, help="grid: each bump's series R, ohm")
+    add_option(parser, "--bump-l", type=float, default=10.0, help="grid: each bump's series L, pH (with --rlc)")
+    add_option(parser, "--load", nargs=5, action="append", default=[], metavar=("I", "J", "PWL", "MULT", "ARRIVAL_PS"),
          help="grid: MULT flops at node (I, J) drawing PWL (a file in --currents), delayed by ARRIVAL_PS")
-    _add(parser, "--currents", default="tests/cases/ck_currents", help="grid: the folder of the PWL files")
-    _add(parser, "--decap-ff", type=float, default=0.0, help="grid: on-die decoupling C at every node, fF")
-    _add(parser, "--decap-r", type=float, default=0.0, help="grid: the decoupling's series R, ohm")
+    add_option(parser, "--currents", default="tests/cases/ck_currents", help="grid: the folder of the PWL files")
+    add_option(parser, "--decap-ff", type=float, default=0.0, help="grid: on-die decoupling C at every node, fF")
+    add_option(parser, "--decap-r", type=float, default=0.0, help="grid: the decoupling's series R, ohm")
 
 
 def main(args) -> int:

@@ -523,15 +523,18 @@ def interpolate(result: NortonResult, times_ps) -> np.ndarray:
                             for k in range(len(result.ports))])
 
 
-def _finite_matrix(a, what: str, ports, times) -> np.ndarray:
+def finite_matrix(a, what: str, ports, times, error=None) -> np.ndarray:
+    """A times x ports matrix of finite numbers; a wrong shape or a NaN or infinity fails (NortonError, or the
+    caller's error class), naming the port and time."""
+    error = error or NortonError
     a = np.asarray(a, dtype=float)
     if a.ndim != 2 or a.shape != (len(times), len(ports)):
-        raise NortonError("%s: shape %s, expected %d times x %d ports" % (what, a.shape, len(times), len(ports)))
+        raise error("%s: shape %s, expected %d times x %d ports" % (what, a.shape, len(times), len(ports)))
     bad = ~np.isfinite(a)
     if bad.any():
         i, k = np.argwhere(bad)[0]
-        raise NortonError("%s: the value at port %s, t = %r ps, is %r (design review L3)"
-                          % (what, ports[k], float(times[i]), float(a[i, k])))
+        raise error("%s: the value at port %s, t = %r ps, is %r (design review L3)"
+                    % (what, ports[k], float(times[i]), float(a[i, k])))
     return a
 
 
@@ -543,8 +546,8 @@ def worst_error(times_ps, model_ma, ref_ma, ports) -> tuple[float, str, float]:
         raise NortonError("times: %d values, or a value that is not finite; nothing to compare" % times.size)
     if not ports:
         raise NortonError("no ports: nothing to compare")
-    model = _finite_matrix(model_ma, "i_N", ports, times)
-    ref = _finite_matrix(ref_ma, "ngspice's port current", ports, times)
+    model = finite_matrix(model_ma, "i_N", ports, times)
+    ref = finite_matrix(ref_ma, "ngspice's port current", ports, times)
     err = np.abs(model - ref).T                       # (port, time)
     flat = int(np.argmax(err))
     k, i = divmod(flat, times.size)
@@ -555,7 +558,7 @@ def peak_current(times_ps, ref_ma, ports) -> tuple[float, str, float]:
     """The largest |i_ref| (mA) over times and ports, its port and time: the first in port order, then time,
     on a tie. A NaN or an infinite value fails."""
     times = np.asarray(times_ps, dtype=float)
-    ref = np.abs(_finite_matrix(ref_ma, "ngspice's port current", ports, times)).T
+    ref = np.abs(finite_matrix(ref_ma, "ngspice's port current", ports, times)).T
     flat = int(np.argmax(ref))
     k, i = divmod(flat, times.size)
     return float(ref[k, i]), ports[k], float(times[i])
