@@ -363,6 +363,20 @@ def test_whole_run_on_a_small_rc_grid(tmp_path, capsys):
     assert csv[0].split(",") == list(rail.CSV_COLUMNS) and len(csv) == 1 + fig["ports"]
 
 
+def test_whole_run_with_three_blocks_that_hold_no_flop(tmp_path):
+    # design review L3 on the rail: blocks without loads have Norton currents of exactly zero, never NaN, and
+    # every port still gets a finite ratio
+    loads = [Load((3, 4), "DFFHQNx1_ASAP7_75t_R.ss_hot.pwl", 1600, 20.0),
+             Load((8, 2), "SDFHx1_ASAP7_75t_R.ss_hot.pwl", 800, 47.0)]
+    case = write_case(tmp_path / "c", grid("rail", 24, 20.0, 12, 0.2, 10.0, False, loads))
+    # two dense loads in one block: flat Python and ngspice differ by 0.18, 0.136 and 0.087 of the 1 mV bound at
+    # h = tmax = 0.5, 0.25 and 0.125 ps (reltol 1e-5 moved nothing), so the run's agreement check needs 0.125 ps
+    fig = rail.run_rail(case, "ss_hot", 1, (2, 2), 0.125, tmp_path / "out")
+    empty = [r for r in fig["norton_rows"] if r["block"] != "rail_b0_0"]
+    assert len(empty) == 6 and all(r["ratio"] == 0.0 for r in empty)
+    assert fig["droop_unmeasured"] == 0 and math.isfinite(fig["droop_ratio"]) and fig["droop_ratio"] <= 1.0
+
+
 @pytest.mark.parametrize("r_kohm, rings", [(0.0140, True), (0.0142, False)])
 def test_a_pole_rings_below_a_damping_ratio_of_one_over_root_two(r_kohm, rings):
     # the tank's damping ratio is R/2 sqrt(C/L) = 50 R: 0.700 counts as oscillatory, 0.710 does not
@@ -399,3 +413,89 @@ def test_load_sizing_against_a_nodal_solve(tmp_path, capsys):
     assert fig["worst_port"] in ("rail:x0y2", "rail:x2y0")
     assert fig["ma_for_limit"] == pytest.approx(rail.GRID_DROOP_MIN_MV / fig["own_mv_per_ma"][fig["worst_port"]])
     assert "worst own droop per mA" in capsys.readouterr().out
+
+
+# ---- under the sign-off (Algorithm signoff_rail) --------------------------------------------------------------
+def signoff_env(tmp_path, monkeypatch, corner="ss_hot", temp=125, cell="DFFHQNx1_ASAP7_75t_R", netlist_text=None):
+    """The variables signoff sets for a [[bench]] command: a header of the corner (the kit's models) and a
+    netlist of the bench cell (the kit's import)."""
+    from wirereduce.kit import get_kit
+    kit = get_kit("asap7")
+    work = tmp_path / "signoff"
+    work.mkdir()
+    header = work / "header.spice"
+    header.write_text("* %s\n.include %s\n.temp %s\n.param vdd=0.63\n" % (corner, kit.model_path("SS"), temp))
+    netlist = work / "cells.spice"
+    netlist.write_text(netlist_text if netlist_text is not None
+                       else kit.write_cell(cell, tmp_path / "kit").read_text())
+    for k, v in (("SIGNOFF_CORNER", corner), ("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist),
+                 ("SIGNOFF_DIR", work)):
+        monkeypatch.setenv(k, str(v))
+    return work
+
+
+def test_signoff_rail_remakes_the_bench_cell_s_current_from_the_signoff_netlist(tmp_path, monkeypatch, capsys):
+    case = write_case(tmp_path / "c", small_grid(rlc=False, n=24, every=12, mult=400))
+    work = signoff_env(tmp_path, monkeypatch)
+    seen = {}
+
+    def fake_run(rc, corner, *a, **k):           # the rail itself is run in test_whole_run_on_a_small_rc_grid
+        seen.update(case=rc, corner=corner)
+        return {}
+
+    monkeypatch.setattr(rail, "run_rail", fake_run)
+    fig = rail.signoff_rail(case, 1, (2, 2), 0.5, tmp_path / "out", 0.5, rail.NORTON_MOMENTS,
+                            build=tmp_path / "build")
+    out = capsys.readouterr().out
+    assert seen["corner"] == "ss_hot" and seen["case"].pwl_dir == work / "pwl"
+    fresh = work / "pwl" / "DFFHQNx1_ASAP7_75t_R.ss_hot.pwl"
+    assert "# command: wirereduce rail" in fresh.read_text()             # made here, not the committed copy
+    # the other cells are the committed files; the deck drew the sign-off's header and netlist
+    assert (work / "pwl" / "SDFHx1_ASAP7_75t_R.ss_hot.pwl").read_bytes() == \
+        (CURRENTS / "SDFHx1_ASAP7_75t_R.ss_hot.pwl").read_bytes()
+    # the same deck on the same netlist and models as the committed file: the same charge and peak
+    assert abs(fig["signoff_pwl_charge_change_pct"]) < 0.01 and abs(fig["signoff_pwl_peak_change_pct"]) < 0.01
+    assert "\nsignoff_pwl_charge_change_pct = " in out and fig["signoff_cell"] == "DFFHQNx1_ASAP7_75t_R"
+
+
+@pytest.mark.parametrize("what, message", [
+    ("no corner", "SIGNOFF_CORNER is not set"),
+    ("no netlist file", "SIGNOFF_NETLIST is no file"),
+    ("header of another temperature", "the bench's corner ss_hot is 125 C"),
+    ("netlist of no load cell", "defines none of the case's load cells"),
+    ("netlist of two load cells", "defines DFFHQNx1_ASAP7_75t_R and DHLx1_ASAP7_75t_L"),
+])
+def test_signoff_rail_refuses(tmp_path, monkeypatch, what, message):
+    from wirereduce.kit import get_kit
+    case = write_case(tmp_path / "c", small_grid(rlc=False, n=24, every=12, mult=400))
+    kit = get_kit("asap7")
+    text = None
+    if what == "netlist of no load cell":
+        text = kit.write_cell("INVx1_ASAP7_75t_R", tmp_path / "kit").read_text()
+    elif what == "netlist of two load cells":
+        text = "".join(kit.write_cell(c, tmp_path / "kit").read_text()
+                       for c in ("DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_L"))
+    work = signoff_env(tmp_path, monkeypatch, temp=100 if what.startswith("header") else 125, netlist_text=text)
+    if what == "no corner":
+        monkeypatch.delenv("SIGNOFF_CORNER")
+    elif what == "no netlist file":
+        (work / "cells.spice").unlink()
+    monkeypatch.setattr(rail, "run_rail", lambda *a, **k: pytest.fail("run_rail reached"))
+    with pytest.raises(rail.RailError, match=message):
+        rail.signoff_rail(case, 1, (2, 2), 0.5, tmp_path / "out", 0.5, rail.NORTON_MOMENTS, build=tmp_path / "b")
+
+
+def test_signoff_netlist_with_other_port_order_fails(tmp_path, monkeypatch):
+    from wirereduce import currents as cur
+    from wirereduce.kit import get_kit
+    kit = get_kit("asap7")
+    text = kit.write_cell("DFFHQNx1_ASAP7_75t_R", tmp_path / "kit").read_text()
+    ports = kit.ports("DFFHQNx1_ASAP7_75t_R")
+    line = ".subckt DFFHQNx1_ASAP7_75t_R " + " ".join(ports)
+    assert line in text
+    swapped = " ".join(ports[1:2] + ports[:1] + ports[2:])
+    work = signoff_env(tmp_path, monkeypatch, netlist_text=text.replace(line, ".subckt DFFHQNx1_ASAP7_75t_R "
+                                                                         + swapped))
+    with pytest.raises(cur.CurrentsError, match="has the ports %s" % swapped):
+        cur.run_currents("ss_hot", tmp_path / "pwl", 1, ["DFFHQNx1_ASAP7_75t_R"], tmp_path / "b",
+                         signoff=(work / "header.spice", work / "cells.spice"))

@@ -1,5 +1,6 @@
 """wirereduce/report.py: the bench's results read back, the error table, the misses and the pending list
-(architecture sections 7.4, 9.2, 9.5). Every results file here is hand-written in tmp_path by bench.write_csv."""
+(architecture sections 7.4, 9.2, 9.5), and the rail's results (section 6.6). Every results file here is written
+in tmp_path by bench.write_csv or rail.write_csv."""
 import csv
 import io
 import shutil
@@ -9,8 +10,10 @@ import pytest
 
 from wirereduce.bench import CSV_COLUMNS, write_csv
 from wirereduce.playback import compare
-from wirereduce.report import (BEGIN, END, ReportError, check_pending, histogram_png, histogram_text, misses,
-                               read_results, render, run_report, table, update_pending)
+from wirereduce import rail as railmod
+from wirereduce.cli import main as cli_main
+from wirereduce.report import (BEGIN, END, RAIL_NOT_READ, ReportError, check_pending, histogram_png, histogram_text,
+                               misses, rail_table, read_rail, read_results, render, run_report, table, update_pending)
 
 ROOT = Path(__file__).resolve().parents[1]
 EDGE, SLEW, CLOAD = "rise", 20.0, 1.0
@@ -337,3 +340,173 @@ def test_per_load_models_of_one_method_make_one_entry(tmp_path):
               line("ht1", "elmore_c4", "s0:CLK", 30.5, point=(20.0, 4.0))]
     entries = table(read_results([write(tmp_path / "bench_ss_hot.csv", flat, others)]))
     assert [(e["method"], e["model"], e["points"]) for e in entries] == [("elmore", "elmore", 2)]
+
+
+# ---- the rail's results ------------------------------------------------------------------------------------------
+# Three ports, droops in mV at t = 0, 1, 2 ps (rows: times; columns: b, p1, p2). b is the bump of all three (its own
+# droop is 0). p1's flat peak 19.99 mV: 5 % is 0.9995 mV, so the 1 mV floor is its bound; p2's 20.01 mV: 1.0005 mV.
+# The model is 0.2, 0.3, 0.6 mV off at t = 1: ratios 0.2 / 1, 0.3 / 0.9995, 0.6 / 1.0005 on vdd - v (the own
+# ratios 0, 0.1 / 1, 0.4 / 1 are smaller). The control is 12 mV, 6 mV at every port (own droop 0): ratios 2 / 1 at
+# b (vdd), 9.99 / 1 at p1 and 10.01 / 1 at p2 (own).
+RAIL_TIMES = [0.0, 1.0, 2.0]
+RAIL_PORTS = ["b", "p1", "p2"]
+RAIL_FLAT = [[0.0, 0.0, 0.0], [10.0, 19.99, 20.01], [5.0, 8.0, 9.0]]
+RAIL_MODEL = [[0.0, 0.0, 0.0], [10.2, 20.29, 20.61], [5.0, 8.0, 9.0]]
+RAIL_CONTROL = [[0.0, 0.0, 0.0], [12.0, 12.0, 12.0], [6.0, 6.0, 6.0]]
+
+
+def rail_file(path, flat=RAIL_FLAT, model=RAIL_MODEL, control=RAIL_CONTROL, ports=RAIL_PORTS, bump="b"):
+    """rail.write_csv of rail.compare_ports's rows, the control's ratio put in as run_rail puts it (step 11);
+    control None: rows without one."""
+    bumps = {p: bump for p in ports}
+    rows = railmod.compare_ports(RAIL_TIMES[:len(flat)], flat, model, ports, bumps)
+    if control is not None:
+        for r, c in zip(rows, railmod.compare_ports(RAIL_TIMES[:len(flat)], flat, control, ports, bumps)):
+            r["control_ratio"] = c["ratio"]
+    return railmod.write_csv(path, rows)
+
+
+@pytest.fixture
+def rail_csv(tmp_path):
+    return rail_file(tmp_path / "rail" / "results" / "rail_ss.csv")
+
+
+def test_rail_results_read_back_with_the_floor_share_counted_by_hand(rail_csv):
+    rows = read_rail([rail_csv])
+    assert [(r["port"], r["line"], r["corner"], r["by"], r["floor_rules"]) for r in rows] == [
+        ("b", 2, "ss", "vdd", True), ("p1", 3, "ss", "vdd", True), ("p2", 4, "ss", "vdd", False)]
+    (e,) = rail_table(rows)
+    assert e["corner"] == "ss" and e["ports"] == 3 and e["unmeasured"] == 0 and e["files"] == [str(rail_csv)]
+    w = e["worst"]
+    assert (w["port"], w["by"]) == ("p2", "vdd")
+    assert w["error_mv"] == pytest.approx(0.6) and w["bound_mv"] == pytest.approx(1.0005)
+    assert w["ratio"] == pytest.approx(0.6 / 1.0005) and e["verdict"] == "pass"
+    assert e["peak"] == {"mv": 20.01, "port": "p2"} and e["own_peak"]["port"] == "p2"
+    assert e["own_peak"]["mv"] == pytest.approx(10.01)
+    # floor larger in the bound that set the ratio: b (0.5 mV < 1), p1 (0.9995 < 1), not p2 (1.0005)
+    assert (e["floor"]["count"], e["floor"]["of"], e["floor"]["fraction"]) == (2, 3, 2 / 3)
+    assert (e["floor_vdd"]["count"], e["floor_own"]["count"]) == (2, 3)     # own peaks 0, 9.99, 10.01 mV
+    assert e["control"]["port"] == "p2" and e["control"]["ratio"] == pytest.approx(10.01)
+    assert e["control_ok"] and e["control_missing"] == 0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_rail_worst_port_and_control_picked_with_unequal_ratios_in_either_order(tmp_path, reverse):
+    order = [2, 1, 0] if reverse else [0, 1, 2]
+    pick = lambda m: [[row[k] for k in order] for row in m]          # noqa: E731
+    path = rail_file(tmp_path / "rail_ss.csv", pick(RAIL_FLAT), pick(RAIL_MODEL), pick(RAIL_CONTROL),
+                     [RAIL_PORTS[k] for k in order])
+    (e,) = rail_table(read_rail([path]))
+    assert e["worst"]["port"] == "p2" and e["control"]["port"] == "p2" and e["peak"]["port"] == "p2"
+    assert e["floor"]["count"] == 2
+
+
+def test_rail_verdict_at_a_ratio_of_one_and_just_past_it_and_the_control_at_two(tmp_path):
+    # p's own droop peaks at 50 - 10 = 40 mV: own bound 2 mV; the model's 2 mV more at p gives an own ratio of
+    # exactly 1 (its vdd ratio 2 / 2.5 is smaller); 2.0002 mV gives 1.0001
+    flat = [[0.0, 0.0], [10.0, 50.0]]
+    at_one = rail_file(tmp_path / "a" / "rail_ss.csv", flat, [[0.0, 0.0], [10.0, 52.0]], None, ["b", "p"])
+    past = rail_file(tmp_path / "b" / "rail_ss.csv", flat, [[0.0, 0.0], [10.0, 52.0002]], None, ["b", "p"])
+    (e,) = rail_table(read_rail([at_one]))
+    assert (e["ratio"], e["worst"]["port"], e["worst"]["by"], e["verdict"]) == (1.0, "p", "own", "pass")
+    assert e["worst"]["bound_mv"] == 2.0 and e["floor"]["count"] == 1          # b only: its own bound is the floor
+    (e,) = rail_table(read_rail([past]))
+    assert e["ratio"] == pytest.approx(1.0001) and e["verdict"] == "miss" and "ratio 1.0001 > 1" in e["why"]
+    # no control ratio: rail.write_csv writes nan; read as none, the control undecided, never reached
+    assert "nan" in at_one.read_text().splitlines()[1].split(",")[-1]
+    assert e["control"] is None and e["control_missing"] == 2 and not e["control_ok"]
+    assert e["control_why"].startswith("undecided: no control ratio at 2 of 2 ports")
+    edit(at_one, 2, "control_ratio", "2.0")
+    edit(at_one, 3, "control_ratio", "1.5")
+    (e,) = rail_table(read_rail([at_one]))
+    assert e["control_ok"] and e["control"] == {"ratio": 2.0, "port": "b"}
+    edit(at_one, 2, "control_ratio", "1.9999999")
+    (e,) = rail_table(read_rail([at_one]))
+    assert not e["control_ok"] and e["control_why"].startswith("below 2")
+    edit(at_one, 3, "control_ratio", "nan")
+    (e,) = rail_table(read_rail([at_one]))
+    assert not e["control_ok"] and e["control_missing"] == 1
+
+
+@pytest.mark.parametrize("line_no, column, value, message", [
+    (3, "bound_mv", "0.9995", r":3: bound_mv 0\.9995; max\(5 % of \|flat_peak_droop_mv\| 19\.99, 1 mV\) is 1\.0\b"),
+    (4, "bound_mv", "1.0", r":4: bound_mv 1\.0; max\(5 % of \|flat_peak_droop_mv\| 20\.01, 1 mV\) is 1\.0005"),
+    (4, "own_bound_mv", "0.5", r":4: own_bound_mv 0\.5; max\(5 % of \|flat_peak_own_mv\|"),
+    (4, "ratio_vdd", "0.6", r":4: ratio_vdd 0\.6; worst_error_mv / bound_mv is 0\.59970"),
+    (3, "ratio_own", "0.3", r":3: ratio_own 0\.3; worst_own_error_mv / own_bound_mv is 0\.1"),
+    (2, "ratio", "0.25", r":2: ratio 0\.25 is not the larger of ratio_vdd"),
+    (4, "floor", "floor", r":4: floor 'floor', but the vdd bound that set the ratio is 5 % of the peak"),
+    (3, "floor", "", r":3: floor '', but the vdd bound that set the ratio is the 1 mV floor"),
+    (2, "floor", "yes", r":2: floor 'yes' is neither"),
+    (2, "worst_error_mv", "nan", r":2: worst_error_mv is nan, not a finite number"),
+    (4, "control_ratio", "inf", r":4: control_ratio is inf, not a finite number"),
+    (3, "flat_peak_own_mv", "9.99mV", r":3: flat_peak_own_mv '9\.99mV' is not a number"),
+    (2, "control_ratio", "-2", r":2: control_ratio is -2; an \|error\|, a bound or a ratio is not negative"),
+    (3, "port", "", r":3: no port or no bump name"),
+    (3, "port", "b", r":3: port b is also at line 2"),
+    (4, "bump", "p3", r":4: bump p3 of port p2 is no port of the file"),
+])
+def test_a_garbled_rail_line_fails_naming_the_file_and_line(rail_csv, line_no, column, value, message):
+    read_rail([rail_csv])
+    edit(rail_csv, line_no, column, value)
+    with pytest.raises(ReportError, match=r"rail_ss\.csv" + message):
+        read_rail([rail_csv])
+
+
+def test_a_missing_empty_short_or_misnamed_rail_file_fails(rail_csv, tmp_path):
+    with pytest.raises(ReportError, match=r"rail_ss_hot\.csv: no such rail results file"):
+        read_rail([tmp_path / "rail_ss_hot.csv"])
+    with pytest.raises(ReportError, match="no rail results file given"):
+        read_rail([])
+    with pytest.raises(ReportError, match=r"rail_ss\.csv: corner ss is also in .*rail_ss\.csv"):
+        read_rail([rail_csv, rail_file(tmp_path / "again" / "rail_ss.csv")])
+    text = rail_csv.read_text().splitlines()
+    bad = tmp_path / "bad" / "rail_ss.csv"
+    bad.parent.mkdir()
+    for lines, message in [
+            (text[:2] + [text[2].rsplit(",", 1)[0]] + text[3:], r"rail_ss\.csv:3: 14 fields, the header has 15"),
+            ([], r"rail_ss\.csv: no header line"),
+            (text[:1], r"rail_ss\.csv: a header and no port line"),
+            ([text[0].replace("ratio_own", "own_ratio")] + text[1:],
+             r"rail_ss\.csv:1: the header is not the rail's 15 columns: column 12 is 'own_ratio'"),
+            ([text[0].rsplit(",", 1)[0]] + text[1:], r"rail_ss\.csv:1: .*column 15 is None, the rail writes "
+                                                     r"'control_ratio'")]:
+        bad.write_text("".join(x + "\n" for x in lines))
+        with pytest.raises(ReportError, match=message):
+            read_rail([bad])
+    other = tmp_path / "rail.csv"
+    shutil.copy(rail_csv, other)
+    with pytest.raises(ReportError, match="named rail_CORNER.csv"):
+        read_rail([other])
+
+
+def test_the_rail_section_without_and_with_rail_results(results, rail_csv, tmp_path):
+    rows = read_results([results])
+    md, text = render(rows, table(rows), [])
+    for out in (md, text):
+        assert "Rail: droop error per corner" in out and RAIL_NOT_READ in out and "pass" not in out.split("Rail:")[1]
+    assert RAIL_NOT_READ == "not read: no rail results given (--rail)"
+    out = io.StringIO()
+    got = run_report([results], tmp_path / "report", out=out, rail_paths=[rail_csv])
+    (e,) = got["rail"]
+    assert e["worst"]["port"] == "p2"
+    rail_text = out.getvalue().split("Rail: droop error per corner:")[1]
+    assert "max(5 % of the port's flat peak droop, 1 mV)" in rail_text and str(rail_csv) in rail_text
+    assert "0.667 (2 of 3)" in rail_text and "1.000 (3 of 3)" in rail_text
+    assert "10.01 at p2: reaches 2, as it must" in rail_text and "pass (ratio 0.5997 <= 1)" in rail_text
+    md = (tmp_path / "report" / "report.md").read_text()
+    assert "| ss | 3 | 0.5997 | p2 | vdd | 0.6 | 1.0005 | 20.01 at p2 |" in md
+
+
+def test_cli_report_rail_exits_2_on_an_empty_folder_and_says_not_read_without_it(results, rail_csv, tmp_path,
+                                                                                   capsys):
+    empty = tmp_path / "empty"
+    (empty / "results").mkdir(parents=True)
+    assert cli_main(["report", str(results), "--out", str(tmp_path / "r1"), "--rail", str(empty)]) == 2
+    err = capsys.readouterr().err
+    assert "--rail %s: no rail_CORNER.csv in %s" % (empty, empty / "results") in err
+    assert cli_main(["report", str(results), "--out", str(tmp_path / "r2")]) == 0
+    assert "Rail: droop error per corner:\n%s\n" % RAIL_NOT_READ in capsys.readouterr().out
+    edit(rail_csv, 2, "ratio", "0.1")
+    assert cli_main(["report", str(results), "--out", str(tmp_path / "r3"), "--rail", str(rail_csv.parents[1])]) == 2
+    assert "rail_ss.csv:2: ratio 0.1 is not the larger" in capsys.readouterr().err

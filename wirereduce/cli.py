@@ -426,14 +426,21 @@ def cmd_bench(args) -> int:
 
 def cmd_report(args) -> int:
     """Exit 0 when written and (with --check-pending) the misses in signoff/pending agree with the results both
-    ways; 1 when they do not (each difference printed); 2 for a missing or garbled results file."""
+    ways; 1 when they do not (each difference printed); 2 for a missing or garbled results file, or a --rail
+    folder with no rail_CORNER.csv in its results/. The rail's verdicts are printed; the sign-off judges them."""
     from .report import run_report
     paths = [Path(p) for p in args.results] or sorted(Path(args.bench).glob("*/results/bench_*.csv"))
     if not paths:
         raise InputError("no results: no bench_CORNER.csv under %s/*/results/ (run `wirereduce bench` first)"
                          % args.bench)
+    rail_paths = None
+    if args.rail is not None:
+        rail_paths = sorted(Path(args.rail).glob("results/rail_*.csv"))
+        if not rail_paths:
+            raise InputError("--rail %s: no rail_CORNER.csv in %s (run `wirereduce rail` first)"
+                             % (args.rail, Path(args.rail) / "results"))
     pending = Path(args.pending) if (args.check_pending or args.update_pending) else None
-    res = run_report(paths, Path(args.out), pending=pending, update=args.update_pending)
+    res = run_report(paths, Path(args.out), pending=pending, update=args.update_pending, rail_paths=rail_paths)
     for d in res["differences"]:
         print("pending and results differ: %s" % d)
     return 1 if res["differences"] else 0
@@ -513,6 +520,8 @@ def parser() -> argparse.ArgumentParser:
     rp.add_argument("--bench", default="build/bench", help="the bench's output folder")
     rp.add_argument("--out", default="build/report", help="writes OUT/report.md and OUT/histograms.png")
     rp.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
+    rp.add_argument("--rail", metavar="DIR", help="the rail's output folder: reads DIR/results/rail_*.csv (without "
+                    "it the rail's section says it was not read)")
     grp = rp.add_mutually_exclusive_group()
     grp.add_argument("--check-pending", action="store_true",
                      help="exit 1 unless the brief:miss: rows of --pending and the results agree both ways")

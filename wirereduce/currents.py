@@ -51,6 +51,7 @@ from __future__ import annotations
 import hashlib
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -469,8 +470,11 @@ def _resolve(corner):
     return corner
 
 
-def plan(cells: list[str], corner, build: Path, kit_name: str = "asap7"):
-    """Steps 1-2: one deck job a cell, its point keyed for the cache; returns (jobs, cache, cell outputs)."""
+def plan(cells: list[str], corner, build: Path, kit_name: str = "asap7", signoff: tuple[Path, Path] | None = None):
+    """Steps 1-2: one deck job a cell, its point keyed for the cache; returns (jobs, cache, cell outputs).
+    `signoff`: (header, netlist) that the sign-off hands a [[bench]] command ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
+    the one cell's deck includes that header in place of the kit's models and that netlist in place of the kit
+    import, so the sign-off's cell and corner are the very ones simulated."""
     from .char.characterise import load_cells, ngspice_version, thresholds
     from .kit import get_kit
     from .sim import cache as cache_mod
@@ -485,6 +489,12 @@ def plan(cells: list[str], corner, build: Path, kit_name: str = "asap7"):
         raise CurrentsError("cells named more than once: %s" % ", ".join(twice))
     th = thresholds(kit.liberty_header(corner.process))
     models, osdi = kit.model_path(corner.process), kit.osdi_path()
+    if signoff is not None:
+        from .bench import signoff_header
+        if len(cells) != 1:
+            raise CurrentsError("a sign-off netlist holds one cell; %d cells named" % len(cells))
+        models = signoff_header(signoff[0], corner)
+        signoff_ports = netlist_ports(signoff[1], cells[0])
     cache = cache_mod.Cache(Path(build) / "cache")
     cache.check_writable()
     version, code = ngspice_version(), code_version()
@@ -499,7 +509,13 @@ def plan(cells: list[str], corner, build: Path, kit_name: str = "asap7"):
         if missing:
             raise CurrentsError("%s: pins %s are not ports of the kit netlist (%s)" % (cell, missing, ports))
         sides = side_levels(cell, inputs)
-        netlist = kit.write_cell(cell, Path(build) / "kit" / "asap7")
+        if signoff is not None:
+            if [p.upper() for p in signoff_ports] != [p.upper() for p in ports]:
+                raise CurrentsError("%s in the sign-off netlist %s has the ports %s; the deck connects the kit's %s"
+                                    % (cell, signoff[1], " ".join(signoff_ports), " ".join(ports)))
+            netlist = Path(signoff[1])
+        else:
+            netlist = kit.write_cell(cell, Path(build) / "kit" / "asap7")
         job = DeckJob(name="%s.supply.%s" % (cell, corner.name),
                       text=deck_text(cell, corner, sides, outs, ports, models, netlist),
                       measure="wirereduce.currents:measure_supply_current", osdi=str(osdi),
@@ -514,6 +530,21 @@ def plan(cells: list[str], corner, build: Path, kit_name: str = "asap7"):
     return jobs, cache, outputs
 
 
+def netlist_ports(netlist, cell: str) -> list[str]:
+    """The ports of `cell`'s .subckt line in the sign-off's netlist (a missing or unreadable file, or a cell it
+    does not define, fails); continuation lines (+) are joined."""
+    path = Path(netlist)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as exc:
+        raise CurrentsError("sign-off netlist %s not read: %s" % (path, exc)) from None
+    text = re.sub(r"\n[ \t]*\+", " ", text)
+    m = re.search(r"^[ \t]*\.subckt[ \t]+%s[ \t]+([^\n]*)$" % re.escape(cell), text, re.M | re.I)
+    if not m:
+        raise CurrentsError("sign-off netlist %s defines no .subckt %s" % (path, cell))
+    return [w for w in m.group(1).split() if "=" not in w]
+
+
 def stimulus_text(sides: dict, outputs: list[str]) -> str:
     held = ", ".join("%s %s" % (p, "high" if v else "low") for p, v in sides.items()) or "no side input"
     return ("decks/supply_current.sp: CLK rises at %s ps and falls at %s ps, %s ps slew (10-90 %%) each; %s; "
@@ -523,11 +554,12 @@ def stimulus_text(sides: dict, outputs: list[str]) -> str:
 
 
 def currents(cells: list[str], corner, out_dir: Path, jobs: int, build: Path, command: str,
-             kit_name: str = "asap7", out=sys.stdout) -> list[Outcome]:
-    """Steps 1-8 for `cells` at a resolved corner; one Outcome a cell (a path, or the error)."""
+             kit_name: str = "asap7", out=sys.stdout, signoff: tuple[Path, Path] | None = None) -> list[Outcome]:
+    """Steps 1-8 for `cells` at a resolved corner; one Outcome a cell (a path, or the error). `signoff`: as
+    plan's."""
     from .sim.pool import run as run_pool
     out_dir = Path(out_dir)
-    deck_jobs, cache, outputs = plan(cells, corner, Path(build).resolve(), kit_name)
+    deck_jobs, cache, outputs = plan(cells, corner, Path(build).resolve(), kit_name, signoff)
     print("currents at %s (%s, %.3g V, %.4g C%s): %d decks" % (corner.name, corner.process, corner.vdd, corner.temp,
                                                              ", " + corner.flag if corner.extrapolated else "",
                                                              len(deck_jobs)), file=out, flush=True)
@@ -573,14 +605,14 @@ def report_line(oc: Outcome) -> str:
 
 
 def run_currents(corner, out_dir, jobs: int, cells=None, build="build", command: str = "",
-                 kit_name: str = "asap7", out=sys.stdout) -> list[Path]:
+                 kit_name: str = "asap7", out=sys.stdout, signoff: tuple[Path, Path] | None = None) -> list[Path]:
     """Steps 1-8 at `corner` (a resolved corner, or a sign-off corner's name) for `cells` (all five sinks
     without them): the files written. A cell whose run failed raises CurrentsError naming every failure, after
     the other cells' files are written."""
     corner = _resolve(corner)
     cells = list(cells) if cells else list(SINK_CELLS)
     command = command or "wirereduce currents --corner %s --out %s" % (corner.name, out_dir)
-    outcomes = currents(cells, corner, Path(out_dir), jobs, Path(build), command, kit_name, out)
+    outcomes = currents(cells, corner, Path(out_dir), jobs, Path(build), command, kit_name, out, signoff)
     failed = [oc for oc in outcomes if oc.error]
     for oc in outcomes:
         if oc.path:

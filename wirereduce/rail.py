@@ -9,9 +9,10 @@ steps, the lower bump index on a tie), and its own droop is v_bump - v_port, the
 
 Algorithm run_rail(case_dir, corner, q, blocks, h, out_dir), one corner:
  1. Read the case (nets.grid.read_grid_case) and the flops' PWL files of the corner (CELL.CORNER.pwl in
-    PWLDIR, the case's own files with the corner's name put in). At the case's corner the grid made again
-    with those files (nets.grid.spice_text) must equal the case's net.sp byte for byte: the flat run and the
-    blocks draw the same compacted PWLs. The run window is 0 .. t_stop, t_stop the latest delayed breakpoint
+    PWLDIR, the case's own files with the corner's name put in). At the case's corner, from the case's own
+    PWL folder, the grid made again with those files (nets.grid.spice_text) must equal the case's net.sp
+    byte for byte; from another folder the flat deck is made from that folder's files. Either way the flat
+    run and the blocks draw the same compacted PWLs. The run window is 0 .. t_stop, t_stop the latest delayed breakpoint
     plus TAIL_PS, rounded up to a whole number of steps h.
  2. A1: split the grid into bx x by blocks (nets.grid.split_blocks) and stamp each (mna.stamp, eq. (1)). The
     port budget of section 6.6: q p <= n_x / 4 for each block (p its ports, n_x its states); a block past it
@@ -63,13 +64,27 @@ Algorithm run_rail(case_dir, corner, q, blocks, h, out_dir), one corner:
 11. The control model (architecture section 6.6): each block's ports tied into one node carrying the
     block's whole capacitance and the sum of its Norton currents and leakage (ports shared by blocks merge
     their nodes), the top elements as in step 5, played the same way at h; control_ratio = its worst ratio
-    by step 10 (it must reach 2: the bench can tell a bad model).
+    by step 10 (it must reach 2: the bench can tell a bad model). When the blocks share cut ports (a 2 x 2
+    split) every port lands on one node, the control's own droop is zero, and its ratio is 1 / BOUND_SHARE = 20
+    wherever the own peak is over 20 mV, so rail_peak_droop implies rail_control there; control_ratio_vdd, its
+    worst ratio on vdd - v alone, is printed beside it.
 12. The Norton check (architecture section 6.5) of each block against ngspice of the same shorted block
     (reduce.norton.ngspice_norton at tmax), at h and h/2, each against 5 % of the grid-wide peak port
     current (the largest over the blocks): norton_ratio = the worst.
 13. Write OUT/results/rail_CORNER.csv (one row a port) whole, print the tables and the figures as
     `name = number` lines. An error in any step ends the run with RailError (or the error of the module that
     found it): a check that cannot run is never a pass.
+
+Algorithm signoff_rail(case_dir), the sign-off's [[bench]] rail (`wirereduce rail DIR --signoff`):
+ 1. The corner from SIGNOFF_CORNER; $SIGNOFF_HEADER must state its .temp and .param vdd (bench.signoff_header).
+ 2. The bench cell: the one load cell of the case that $SIGNOFF_NETLIST defines as a .subckt (none, or more
+    than one, fails).
+ 3. Its supply current made afresh from that header and netlist (currents.run_currents, the same deck and
+    compaction as the committed files) into SIGNOFF_DIR/pwl/, beside copies of the case's PWL files of the
+    corner for the other cells; its charge and peak against the committed file's printed
+    (signoff_pwl_charge_change_pct, signoff_pwl_peak_change_pct), so the committed currents cannot drift
+    from the sign-off's cell unseen.
+ 4. run_rail on that folder.
 
 Algorithm load_sizing(case_dir), design review T1: one DC solve of the grid's pencil with the case's loads
 scaled to 1 mA in all, each load's share its multiplicity x its PWL's peak; the own droop per mA at each
@@ -171,11 +186,10 @@ def read_case(case_dir, corner: str, pwl_dir=None) -> RailCase:
     case_corner = corners[0]
     if not isinstance(corner, str) or not corner or any(c in corner for c in "/. \t"):
         raise RailError("corner %r is no corner name" % (corner,))
-    if pwl_dir is None:
-        pwl_dir = Path(info["currents_dir"])
-        if not pwl_dir.is_absolute():
-            pwl_dir = ROOT / pwl_dir
-    pwl_dir = Path(pwl_dir)
+    own_dir = Path(info["currents_dir"])
+    if not own_dir.is_absolute():
+        own_dir = ROOT / own_dir
+    pwl_dir = own_dir if pwl_dir is None else Path(pwl_dir)
     if not pwl_dir.is_dir():
         raise RailError("%s: no folder of PWL files (--pwl)" % pwl_dir)
     suffix = ".%s.pwl" % case_corner
@@ -194,7 +208,7 @@ def read_case(case_dir, corner: str, pwl_dir=None) -> RailCase:
     for rec, f in loads:
         if f.header.get("corner", "").split(" ")[0] != corner:
             raise RailError("%s: its header names corner %r, not %s" % (f.path, f.header.get("corner"), corner))
-    if corner == case_corner:
+    if corner == case_corner and pwl_dir.resolve() == own_dir.resolve():
         text = gridmod.spice_text(gc, loads, info["command"])
         netsp = (folder / "net.sp").read_text(encoding="utf-8")
         if text != netsp:
@@ -758,7 +772,8 @@ def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DE
     print("rail %s at %s: %d x %d grid (%s), %d loads, %d x %d blocks, %d grid ports, q = %d, h = %g ps, tmax = %g "
           "ps, 0 .. %g ps" % (case.folder, corner_name, g.meta["n"], g.meta["n"], "RLC" if g.meta["rlc"] else "RC",
                               len(case.loads), bx, by, len(ports), q, h, tmax, t_stop), file=out, flush=True)
-    # Steps 3-4
+    # Steps 3-4 (hiprime_seconds: steps 3-6 at h alone, the run the paper's Tables 3-4 time)
+    t_hp = time.perf_counter()
     runs = []
     for b, pen in zip(parts, pencils):
         model = prima(pen, int(q), name=b.name)
@@ -771,8 +786,10 @@ def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DE
         names = {ld["load"] for ld in b.meta["loads"]}
         sinks, leak = case.sinks(names), case.leakage(names)
         r = BlockRun(block=b, pencil=pen, model=model, passivity=pas, sinks=sinks, leak=leak)
-        for key, step in (("h", h), ("h2", h / 2)):
-            r.norton[key] = norton.norton_currents(b, sinks, moments, step, t_stop, pencil=pen)
+        r.norton["h"] = norton.norton_currents(b, sinks, moments, h, t_stop, pencil=pen)
+        t0 = time.perf_counter()
+        r.norton["h2"] = norton.norton_currents(b, sinks, moments, h / 2, t_stop, pencil=pen)
+        t_hp += time.perf_counter() - t0          # the h/2 run is a check, not HiPRIME's time
         r.leak_norton = _leak_norton(pen, sinks, leak, b.name)
         runs.append(r)
     # Steps 5-6
@@ -783,6 +800,8 @@ def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DE
     for key, step in (("h", h), ("h2", h / 2)):
         inj[key], leak_nodes = _block_injection(runs, key, ports)
         v_model[key] = integrate(glued, inj[key], leak_nodes, step, "glued model at %g ps" % step)
+        if key == "h":
+            hiprime_seconds = time.perf_counter() - t_hp
     t_model = h * np.arange(steps + 1)
     # Step 7
     t0 = time.perf_counter()
@@ -860,6 +879,9 @@ def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DE
         "grid_droop_mv": float(own[kk]),
         "grid_droop_time_ps": float(t_ng[kk[0]]),
         "control_ratio": w_ctrl["ratio"],
+        # the control ties every port of a 2 x 2 split into one node, so its own droop is zero and its ratio is
+        # 1 / BOUND_SHARE at every port whose own peak is over 20 mV: its ratio on vdd - v alone is printed too
+        "control_ratio_vdd": worst(ctrl_rows, "ratio_vdd")["ratio_vdd"],
         "floor_share": sum(r["floor_rules"] for r in rows) / len(rows),
         "floor_share_vdd": sum(r["floor"] for r in rows) / len(rows),
         "floor_share_own": sum(r["own_floor"] for r in rows) / len(rows),
@@ -875,16 +897,18 @@ def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DE
         "ngspice_points": int(t_ng.size),
         "ngspice_seconds": ng_seconds,
         "python_flat_seconds": py_seconds,
+        "hiprime_seconds": hiprime_seconds,
         "seconds": time.perf_counter() - t_start,
     }
     _print(out, case, runs, rows, w, w_ctrl, w_norton, half, agree_worst, poles, tanks, kk, ports, figures, h, tmax)
     path = write_csv(Path(out_dir) / "results" / ("rail_%s.csv" % corner_name), rows)
     print("wrote %s" % path, file=out)
-    for name in ("droop_ratio", "droop_unmeasured", "norton_ratio", "grid_droop_mv", "control_ratio", "floor_share",
+    for name in ("droop_ratio", "droop_unmeasured", "norton_ratio", "grid_droop_mv", "control_ratio",
+                 "control_ratio_vdd", "floor_share",
                  "floor_share_vdd", "floor_share_own", "h_h2_share", "least_period_ps", "flat_python_share",
                  "worst_error_mv",
                  "peak_droop_mv", "ports", "blocks", "model_states", "flat_states", "ngspice_points",
-                 "ngspice_seconds", "python_flat_seconds", "seconds"):
+                 "ngspice_seconds", "python_flat_seconds", "hiprime_seconds", "seconds"):
         v = figures[name]
         if isinstance(v, float) and not math.isfinite(v):
             continue                    # no pole matters: no least period is printed, never a number for it
@@ -943,6 +967,80 @@ def write_csv(path: Path, rows: list[dict]) -> Path:
                      repr(r.get("control_ratio", math.nan))])
     path.parent.mkdir(parents=True, exist_ok=True)
     return write_atomic(path, buf.getvalue())
+
+
+# ---- under the sign-off ----------------------------------------------------------------------------------------
+def _signoff_files() -> tuple[str, Path, Path, Path]:
+    """SIGNOFF_CORNER, and the files SIGNOFF_HEADER and SIGNOFF_NETLIST and the folder SIGNOFF_DIR, each set."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise RailError("--signoff: SIGNOFF_CORNER is not set (signoff sets it for a [[bench]] command)")
+    files = []
+    for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(var)
+        if not value or not Path(value).is_file():
+            raise RailError("--signoff: %s is %s" % (var, "not set" if not value else "no file: %s" % value))
+        files.append(Path(value))
+    work = os.environ.get("SIGNOFF_DIR")
+    if not work or not Path(work).is_dir():
+        raise RailError("--signoff: SIGNOFF_DIR is %s" % ("not set" if not work else "no folder: %s" % work))
+    return corner, files[0], files[1], Path(work)
+
+
+def bench_cell(netlist: Path, cells: list[str]) -> str:
+    """Step 2 of signoff_rail: the one case cell that the netlist defines as a .subckt."""
+    try:
+        text = Path(netlist).read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as exc:
+        raise RailError("sign-off netlist %s not read: %s" % (netlist, exc)) from None
+    import re
+    defined = {m.group(1) for m in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+    found = sorted(c for c in set(cells) if c in defined)
+    if len(found) != 1:
+        raise RailError("sign-off netlist %s defines %s of the case's load cells (%s); one is the bench's cell"
+                        % (netlist, " and ".join(found) or "none", ", ".join(sorted(set(cells)))))
+    return found[0]
+
+
+def signoff_rail(case_dir, q: int, blocks, h_ps: float, out_dir, tmax_ps: float, moments: int,
+                 out=None, build="build", jobs: int = 1) -> dict:
+    """Algorithm signoff_rail (module docstring)."""
+    import shutil
+    from . import currents as cur
+    out = out or sys.stdout
+    corner, header, netlist, work = _signoff_files()                                       # step 1
+    from .bench import BenchError, signoff_header
+    try:
+        signoff_header(header, cur._resolve(corner))
+    except BenchError as exc:
+        raise RailError(str(exc)) from None
+    committed = read_case(case_dir, corner)
+    cells = [f.header["cell"] for _rec, f in committed.loads]
+    cell = bench_cell(netlist, cells)                                                       # step 2
+    pwl_dir = work / "pwl"                                                                  # step 3
+    pwl_dir.mkdir(parents=True, exist_ok=True)
+    for c in sorted(set(cells)):
+        shutil.copyfile(committed.pwl_dir / ("%s.%s.pwl" % (c, corner)), pwl_dir / ("%s.%s.pwl" % (c, corner)))
+    print("rail under the sign-off at %s: %s's supply current from %s and %s" % (corner, cell, netlist, header),
+          file=out, flush=True)
+    try:
+        cur.run_currents(corner, pwl_dir, jobs, [cell], build, "wirereduce rail %s --signoff (the sign-off's %s)"
+                         % (case_dir, cell), out=out, signoff=(header, netlist))
+    except cur.CurrentsError as exc:
+        raise RailError("the bench cell's supply current: %s" % " ".join(str(exc).split())) from None
+    name = "%s.%s.pwl" % (cell, corner)
+    old, new = cur.read_current_file(committed.pwl_dir / name), cur.read_current_file(pwl_dir / name)
+    change = {"charge": 100 * (float(new.charge_fc) - float(old.charge_fc)) / float(old.charge_fc),
+              "peak": 100 * (float(new.peak_ma) - float(old.peak_ma)) / float(old.peak_ma)}
+    print("%s against the committed %s: charge %+.4f %%, peak %+.4f %%" % (pwl_dir / name, committed.pwl_dir / name,
+                                                                        change["charge"], change["peak"]), file=out)
+    figures = run_rail(read_case(case_dir, corner, pwl_dir), corner, q, blocks, h_ps, out_dir,       # step 4
+                       tmax_ps=tmax_ps, moments=moments, out=out)
+    for k in ("charge", "peak"):
+        print("signoff_pwl_%s_change_pct = %.6g" % (k, change[k]), file=out)
+    figures.update(signoff_cell=cell, signoff_pwl_charge_change_pct=change["charge"],
+                   signoff_pwl_peak_change_pct=change["peak"])
+    return figures
 
 
 # ---- load sizing (design review T1) --------------------------------------------------------------------------
@@ -1005,9 +1103,11 @@ def main(args) -> int:
         return 0
     corner = args.corner
     if getattr(args, "signoff", False):
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            raise RailError("--signoff: SIGNOFF_CORNER is not set")
+        if args.pwl is not None or args.corner is not None:
+            raise RailError("--signoff takes the corner and the bench cell from the sign-off, not --pwl or --corner")
+        signoff_rail(case, args.order, tuple(args.blocks), args.step, args.out or "build/rail",
+                     tmax_ps=args.tmax if args.tmax is not None else DEFAULT_TMAX_PS, moments=args.moments)
+        return 0
     if corner is None:
         info = json.loads((case / "net.json").read_text(encoding="utf-8"))
         corner = str(info["loads"][0].get("corner", "")) if info.get("loads") else ""

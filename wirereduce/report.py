@@ -1,8 +1,8 @@
-"""`wirereduce report`: error tables, histograms and the list of misses (architecture sections 4 (W9), 7.4, 9.2,
-9.5).
+"""`wirereduce report`: error tables, histograms and the list of misses (architecture sections 4 (W9), 6.6, 7.4,
+9.2, 9.5).
 
-It reads what the clock bench wrote (OUT/CORNER/results/bench_CORNER.csv, bench.CSV_COLUMNS) and runs no
-simulation. A model is judged as the bench judges it,
+It reads what the clock bench wrote (OUT/CORNER/results/bench_CORNER.csv, bench.CSV_COLUMNS), with --rail
+what the rail wrote (below), and runs no simulation. A model is judged as the bench judges it,
     error = model - flat,   ratio = |error| / max(0.05 |flat|, 2 ps)          (section 7.4),
 on the delay (CLK 50 % to the sink pin 50 %) and the slew (10-90 %) at every sink pin, edge and point.
 
@@ -44,7 +44,45 @@ Algorithm update_pending(path, misses):
 Algorithm check_pending(path, misses): the differences both ways: a `brief:miss:` row of the list with no
 miss in the results, a miss with no row, a row whose text is not the results' text, a key given twice.
 
-Units: ps, fF inside and in every table; % of |flat|.
+The rail (architecture sections 6.6, 9.2), with --rail: what `wirereduce rail` wrote
+(OUT/results/rail_CORNER.csv, rail.CSV_COLUMNS, one line a port). Per port it is judged as the rail judges it
+(rail.compare_ports, rail.bound_mv),
+    bound_mv = max(0.05 |flat_peak_droop_mv|, 1 mV),   own_bound_mv = max(0.05 |flat_peak_own_mv|, 1 mV),
+    ratio_vdd = worst_error_mv / bound_mv,   ratio_own = worst_own_error_mv / own_bound_mv,
+    ratio = max(ratio_vdd, ratio_own)                                      (the tighter bound, section 6.6),
+on the droop vdd - v and on the grid's own droop v_bump - v.
+
+Algorithm read_rail(paths):
+1. Each file is named rail_CORNER.csv and read as UTF-8 CSV; a missing or unreadable file, no header, a
+   header other than rail.CSV_COLUMNS (names and order), a line whose field count is not the header's, or a
+   header and no line fails, naming the file (and line).
+2. Per line: port and bump are names; every numeric column is a finite number, the errors, bounds and
+   ratios not negative; control_ratio is one too, or `nan`: rail.write_csv writes `nan` for a port without
+   a control ratio, read as none (the control then is not decided, rail_table step 4); floor is `floor` or
+   empty. Any of these failing fails naming the file, line and column.
+3. Per line, the cross-checks (relative 1e-9, the CSV holds repr(float)): bound_mv and own_bound_mv are
+   rail.bound_mv's of the flat peaks; ratio_vdd, ratio_own and ratio are the equations above; the bound that
+   set the ratio is the own one when ratio_own > ratio_vdd, else the vdd one (rail.compare_ports: an equal
+   pair is the vdd one's), and floor is `floor` exactly when the 1 mV floor was the larger term of that bound.
+4. Per file: a port given twice fails naming both lines; a bump that is no port of the file fails (each
+   port's own droop is taken against its bump, itself a compared port). Across files: a corner given twice
+   fails naming both files.
+
+Algorithm rail_table(rows), one entry per corner (sorted by corner):
+1. ports: the lines of the corner; unmeasured: those without a finite ratio (none after read_rail; a rows
+   list made otherwise can hold them).
+2. The worst port: the largest ratio (the first in the file's order on a tie), with the droop that set it
+   (vdd or own), that droop's worst |error| (mV) and its bound (mV).
+3. The largest flat peak droop and flat own droop (mV, of largest magnitude, sign kept), each with its port.
+   Floor shares: ports whose floor column is `floor` (the floor was the larger term of the bound that set
+   the ratio), and ports where it was the larger term of the vdd bound, and of the own bound, each as a
+   count of the ports and a fraction.
+4. The control (section 6.6, row rail_control): its worst ratio is the largest control_ratio, with its
+   port; it reaches rail.CONTROL_MIN when every port has one and that worst is at least CONTROL_MIN. A port
+   without one leaves the control undecided: not reached. It gets no verdict and is never trusted.
+5. Verdict: pass when the worst ratio <= 1 and every port has a finite ratio; else miss.
+
+Units: ps, fF inside and in every table; % of |flat|; the rail's droops, errors and bounds in mV.
 """
 from __future__ import annotations
 
@@ -72,6 +110,8 @@ PASS_MAX = 1.0             # rows clock_METHOD: a model within the bound has rat
 HIST_BINS = 10
 BAR_WIDTH = 40             # characters of the longest bar of a terminal histogram
 _FILE = re.compile(r"^bench_([A-Za-z0-9_-]+)\.csv$")
+_RAIL_FILE = re.compile(r"^rail_([A-Za-z0-9_-]+)\.csv$")
+RAIL_NOT_READ = "not read: no rail results given (--rail)"
 # METHOD, METHOD_qQ, hprima's METHOD_qQ_bN; a per-load model (Elmore, AWE: built for the point's cload)
 # adds _cC (C the load in fF, '.' written 'p'); its family is the label without _cC
 _LABEL = re.compile(r"^([A-Za-z][A-Za-z0-9]*)((?:_q\d+)?(?:_b\d+)?)(?:_c[0-9p]+)?$")
@@ -331,6 +371,179 @@ def table(rows: list[dict]) -> list[dict]:
     return out
 
 
+# ---- the rail's results ------------------------------------------------------------------------------------
+_RAIL_NAMES = ("port", "bump", "floor")
+_RAIL_NOT_NEGATIVE = ("worst_error_mv", "bound_mv", "ratio_vdd", "worst_own_error_mv", "own_bound_mv", "ratio_own",
+                      "ratio", "control_ratio")
+
+
+def _rail_module():
+    """rail.py on first use: it brings numpy and scipy, which the clock bench's report does not need."""
+    from . import rail
+    return rail
+
+
+def _read_rail_file(path: Path, rail) -> list[dict]:
+    """read_rail steps 1-4 (the per-file part of 4) for one file."""
+    m = _RAIL_FILE.match(path.name)
+    if not m:
+        raise ReportError("%s: a rail results file is named rail_CORNER.csv" % path)
+    if not path.is_file():
+        raise ReportError("%s: no such rail results file" % path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as exc:
+        raise ReportError("%s: not read: %s" % (path, exc)) from None
+    columns = tuple(rail.CSV_COLUMNS)
+    reader = csv.reader(io.StringIO(text))
+    rows: list[dict] = []
+    seen: dict = {}
+    try:
+        header = next(reader, None)
+        if not header:
+            raise ReportError("%s: no header line" % path)
+        if tuple(header) != columns:
+            k = next((i for i, (a, b) in enumerate(zip(header, columns)) if a != b), min(len(header), len(columns)))
+            raise ReportError("%s:1: the header is not the rail's %d columns: column %d is %r, the rail writes %r"
+                              % (path, len(columns), k + 1, header[k] if k < len(header) else None,
+                                 columns[k] if k < len(columns) else None))
+        for fields in reader:                                                   # step 1
+            where = "%s:%d" % (path, reader.line_num)
+            if len(fields) != len(columns):
+                raise ReportError("%s: %d fields, the header has %d" % (where, len(fields), len(columns)))
+            raw = dict(zip(columns, (f.strip() for f in fields)))
+            row = _rail_row(raw, where, rail)
+            row.update(corner=m.group(1), file=str(path), line=reader.line_num)
+            if row["port"] in seen:                                             # step 4
+                raise ReportError("%s: port %s is also at line %d" % (where, row["port"], seen[row["port"]]))
+            seen[row["port"]] = reader.line_num
+            rows.append(row)
+    except csv.Error as exc:
+        raise ReportError("%s:%d: not read as CSV: %s" % (path, reader.line_num, exc)) from None
+    if not rows:
+        raise ReportError("%s: a header and no port line" % path)
+    for r in rows:
+        if r["bump"] not in seen:
+            raise ReportError("%s:%d: bump %s of port %s is no port of the file (each own droop is taken against "
+                              "its bump)" % (path, r["line"], r["bump"], r["port"]))
+    return rows
+
+
+def _rail_row(raw: dict, where: str, rail) -> dict:
+    """read_rail steps 2 and 3 for one line."""
+    if not raw["port"] or not raw["bump"]:                                      # step 2
+        raise ReportError("%s: no port or no bump name" % where)
+    if raw["floor"] not in ("floor", ""):
+        raise ReportError("%s: floor %r is neither 'floor' nor empty" % (where, raw["floor"]))
+    row = {c: raw[c] for c in _RAIL_NAMES}
+    for c in raw:
+        if c in _RAIL_NAMES:
+            continue
+        if c == "control_ratio" and raw[c] == "nan":                           # rail.write_csv: no control ratio
+            row[c] = None
+            continue
+        row[c] = _number(raw[c], where, c)
+        if c in _RAIL_NOT_NEGATIVE and row[c] < 0:
+            raise ReportError("%s: %s is %s; an |error|, a bound or a ratio is not negative" % (where, c, raw[c]))
+    for peak, bound in (("flat_peak_droop_mv", "bound_mv"), ("flat_peak_own_mv", "own_bound_mv")):   # step 3
+        want, floor = rail.bound_mv(row[peak])
+        if not _close(want, row[bound]):
+            raise ReportError("%s: %s %r; max(%g %% of |%s| %r, %g mV) is %r"
+                              % (where, bound, row[bound], 100 * rail.BOUND_SHARE, peak, row[peak], rail.FLOOR_MV,
+                                 want))
+        row["floor_" + ("vdd" if bound == "bound_mv" else "own")] = floor
+    for ratio, err, bound in (("ratio_vdd", "worst_error_mv", "bound_mv"),
+                              ("ratio_own", "worst_own_error_mv", "own_bound_mv")):
+        if not _close(row[ratio], row[err] / row[bound]):
+            raise ReportError("%s: %s %r; %s / %s is %r" % (where, ratio, row[ratio], err, bound,
+                                                             row[err] / row[bound]))
+    if not _close(row["ratio"], max(row["ratio_vdd"], row["ratio_own"])):
+        raise ReportError("%s: ratio %r is not the larger of ratio_vdd %r and ratio_own %r"
+                          % (where, row["ratio"], row["ratio_vdd"], row["ratio_own"]))
+    row["by"] = "own" if row["ratio_own"] > row["ratio_vdd"] else "vdd"        # rail.compare_ports: a tie is vdd's
+    row["floor_rules"] = row["floor_" + row["by"]]
+    if row["floor_rules"] != (raw["floor"] == "floor"):
+        raise ReportError("%s: floor %r, but the %s bound that set the ratio is %s" % (
+            where, raw["floor"], row["by"], "the 1 mV floor" if row["floor_rules"] else "5 % of the peak, above 1 mV"))
+    return row
+
+
+def read_rail(paths) -> list[dict]:
+    """Steps 1-4: the port lines of every file, parsed, in the files' order; each keeps its corner, file and
+    line."""
+    rail = _rail_module()
+    paths = [Path(p) for p in paths]
+    if not paths:
+        raise ReportError("no rail results file given")
+    rows: list[dict] = []
+    corners: dict = {}
+    for p in paths:
+        mine = _read_rail_file(p, rail)
+        corner = mine[0]["corner"]
+        if corner in corners:
+            raise ReportError("%s: corner %s is also in %s" % (p, corner, corners[corner]))
+        corners[corner] = p
+        rows += mine
+    return rows
+
+
+def _share(count: int, total: int) -> dict:
+    return {"count": count, "of": total, "fraction": count / total if total else None}
+
+
+def _largest_abs(rows: list[dict], column: str) -> dict:
+    best = _largest(rows, lambda r: abs(r[column]))
+    return {"mv": best[column], "port": best["port"]}
+
+
+def rail_table(rows: list[dict]) -> list[dict]:
+    """Steps 1-5: one entry per corner, sorted by corner."""
+    rail = _rail_module()
+    corners: dict = {}
+    for r in rows:
+        corners.setdefault(r["corner"], []).append(r)
+    out = []
+    for corner in sorted(corners):
+        mine = corners[corner]
+        finite = [r for r in mine if r["ratio"] is not None and math.isfinite(r["ratio"])]         # step 1
+        e = {"corner": corner, "files": list(dict.fromkeys(r["file"] for r in mine)), "ports": len(mine),
+             "unmeasured": len(mine) - len(finite)}
+        w = _largest(finite, lambda r: r["ratio"])                              # step 2
+        e["worst"] = None if w is None else {
+            "ratio": w["ratio"], "port": w["port"], "by": w["by"],
+            "error_mv": w["worst_error_mv"] if w["by"] == "vdd" else w["worst_own_error_mv"],
+            "bound_mv": w["bound_mv"] if w["by"] == "vdd" else w["own_bound_mv"]}
+        e["ratio"] = None if w is None else w["ratio"]
+        e["peak"] = _largest_abs(mine, "flat_peak_droop_mv")                   # step 3
+        e["own_peak"] = _largest_abs(mine, "flat_peak_own_mv")
+        e["floor"] = _share(sum(1 for r in mine if r["floor_rules"]), len(mine))
+        e["floor_vdd"] = _share(sum(1 for r in mine if r["floor_vdd"]), len(mine))
+        e["floor_own"] = _share(sum(1 for r in mine if r["floor_own"]), len(mine))
+        c = _largest(mine, lambda r: r["control_ratio"])                        # step 4
+        missing = sum(1 for r in mine if r["control_ratio"] is None)
+        e["control"] = None if c is None else {"ratio": c["control_ratio"], "port": c["port"]}
+        e["control_missing"] = missing
+        e["control_ok"] = c is not None and not missing and c["control_ratio"] >= rail.CONTROL_MIN
+        if missing:
+            e["control_why"] = ("undecided: no control ratio at %d of %d ports; it must reach %g"
+                                % (missing, len(mine), rail.CONTROL_MIN))
+        elif e["control_ok"]:
+            e["control_why"] = "reaches %g, as it must" % rail.CONTROL_MIN
+        else:
+            e["control_why"] = "below %g: the bench cannot tell this control from a good model" % rail.CONTROL_MIN
+        why = []                                                                # step 5
+        if e["ratio"] is None:
+            why.append("no finite ratio")
+        elif e["ratio"] > PASS_MAX:
+            why.append("ratio %.6g > %g" % (e["ratio"], PASS_MAX))
+        if e["unmeasured"]:
+            why.append("%d ports without a finite ratio" % e["unmeasured"])
+        e["verdict"] = "miss" if why else "pass"
+        e["why"] = "; ".join(why) if why else "ratio %.6g <= %g" % (e["ratio"], PASS_MAX)
+        out.append(e)
+    return out
+
+
 # ---- misses and the pending list --------------------------------------------------------------------------
 def _g(x: float) -> str:
     return "%.4g" % x
@@ -575,9 +788,48 @@ def _sources(rows: list[dict]) -> list[str]:
     return out
 
 
-def render(rows: list[dict], entries: list[dict], miss_rows: list[str], png: Path | None = None) -> tuple[str, str]:
+_RAIL_HEAD = ("corner", "ports", "worst ratio", "at port", "set by", "error (mV)", "bound (mV)",
+              "flat peak droop (mV)", "flat own droop (mV)", "floor share (bound of the ratio)", "floor share vdd",
+              "floor share own", "verdict", "control ratio (must reach %g)")     # % rail.CONTROL_MIN
+
+
+def _share_text(s: dict) -> str:
+    return "%.3f (%d of %d)" % (s["fraction"], s["count"], s["of"])
+
+
+def _rail_cells(e: dict) -> tuple:
+    w, c = e["worst"], e["control"]
+    return (e["corner"], str(e["ports"]), "-" if w is None else "%.6g" % w["ratio"], "-" if w is None else w["port"],
+            "-" if w is None else w["by"], "-" if w is None else "%.6g" % w["error_mv"],
+            "-" if w is None else "%.6g" % w["bound_mv"], "%.4g at %s" % (e["peak"]["mv"], e["peak"]["port"]),
+            "%.4g at %s" % (e["own_peak"]["mv"], e["own_peak"]["port"]), _share_text(e["floor"]),
+            _share_text(e["floor_vdd"]), _share_text(e["floor_own"]), "%s (%s)" % (e["verdict"], e["why"]),
+            "%s at %s: %s" % ("%.4g" % c["ratio"], c["port"], e["control_why"]) if c is not None else e["control_why"])
+
+
+def _rail_section(rail: dict | None) -> tuple[list[str], list[str]]:
+    """(Markdown lines, terminal lines) of the rail's section; RAIL_NOT_READ when no rail file was given."""
+    if rail is None:
+        return [RAIL_NOT_READ], [RAIL_NOT_READ]
+    from .rail import CONTROL_MIN as control_min
+    caption = ("per port: error = model - flat droop, its worst |error| over time against the bound "
+               "max(5 %% of the port's flat peak droop, 1 mV), on the droop vdd - v and on the grid's own droop "
+               "v_bump - v; ratio = the larger of the two ratios (the tighter bound; architecture section 6.6). "
+               "Floor share: ports where the 1 mV floor was the larger term of the bound that set the ratio, "
+               "then of the vdd bound and of the own bound alone. The control (each block's ports tied into one "
+               "node) must reach a ratio of %g (row rail_control); it is never trusted." % control_min)
+    src = ["%s: corner %s, %d ports" % (f, e["corner"], e["ports"]) for e in rail["entries"] for f in e["files"]]
+    body = [_rail_cells(e) for e in rail["entries"]]
+    head = _RAIL_HEAD[:-1] + (_RAIL_HEAD[-1] % control_min,)
+    return ([caption, "", "Read:"] + ["- " + x for x in src] + [""] + _markdown(head, body),
+            [caption, "read:"] + ["  " + x for x in src] + _plain(head, body))
+
+
+def render(rows: list[dict], entries: list[dict], miss_rows: list[str], png: Path | None = None,
+           rail: dict | None = None) -> tuple[str, str]:
     """(Markdown, terminal text) of the report: the model table, the control table, the misses, the
-    histograms; each section says so when it has no data."""
+    histograms, the rail (`rail`: {"rows": read_rail's, "entries": rail_table's}; None: not read); each
+    section says so when it has no data."""
     models = [e for e in entries if not e["control"]]
     controls = [e for e in entries if e["control"]]
     trusted = [e for e in models if e["verdict"] == "pass"]
@@ -616,8 +868,9 @@ def render(rows: list[dict], entries: list[dict], miss_rows: list[str], png: Pat
         md += ["no data: no compared values"]
     sections.append(("Histograms of the signed delay errors", md,
                      "".join(hist).splitlines() if hist else ["no data: no compared values"]))
-    md_text = ["# wirereduce report: clock bench errors", ""]
-    plain = ["wirereduce report: clock bench errors"]
+    sections.append(("Rail: droop error per corner",) + _rail_section(rail))
+    md_text = ["# wirereduce report: clock bench and rail errors", ""]
+    plain = ["wirereduce report: clock bench and rail errors"]
     for title, m, p in sections:
         md_text += ["## " + title, ""] + m + [""]
         plain += ["", title + ":"] + p
@@ -626,20 +879,28 @@ def render(rows: list[dict], entries: list[dict], miss_rows: list[str], png: Pat
     return "\n".join(md_text).rstrip() + "\n", "\n".join(plain) + "\n"
 
 
-def run_report(paths, out_dir: Path, out=sys.stdout, pending: Path | None = None, update: bool = False) -> dict:
-    """Read the results, write OUT/report.md and OUT/histograms.png, print the terminal text. With `pending`:
-    update its block of misses (`update`) or return the differences against it (`differences`)."""
+def run_report(paths, out_dir: Path, out=None, pending: Path | None = None, update: bool = False,
+               rail_paths=None) -> dict:
+    """Read the results (and with `rail_paths` the rail's), write OUT/report.md and OUT/histograms.png, print
+    the terminal text. With `pending`: update its block of misses (`update`) or return the differences against
+    it (`differences`). Without `rail_paths` the rail's section says it was not read and `rail` is None."""
+    out = sys.stdout if out is None else out        # the stream of the call, not of the import
     rows = read_results(paths)
     entries = table(rows)
     miss_rows = misses(entries)
+    rail = None
+    if rail_paths is not None:
+        rail_rows = read_rail(rail_paths)
+        rail = {"rows": rail_rows, "entries": rail_table(rail_rows)}
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     png = histogram_png(rows, out_dir / "histograms.png")
-    md, text = render(rows, entries, miss_rows, png)
+    md, text = render(rows, entries, miss_rows, png, rail)
     write_atomic(out_dir / "report.md", md)
     print(text, end="", file=out)
     print("wrote %s" % (out_dir / "report.md"), file=out)
-    result = {"table": entries, "misses": miss_rows, "differences": []}
+    result = {"table": entries, "misses": miss_rows, "differences": [],
+              "rail": None if rail is None else rail["entries"]}
     if pending is not None:
         if update:
             changed = update_pending(pending, miss_rows)

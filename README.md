@@ -55,7 +55,7 @@ corner, a count below 1, a number that is not finite, a net above 2,000,000 node
 a file or not writable); 130 or 143 when SIGINT or SIGTERM stops the command: every worker is ended and
 one line says how many runs finished (their figures stay in the cache). A simulation that passes 100,000
 time points is stopped at that count: its worker ends itself, the point fails with "point limit" and the
-deck's name, and a fresh worker takes its place. `rail` is planned (`signoff/pending`).
+deck's name, and a fresh worker takes its place.
 
     wirereduce reduce CASE --method prima|hprima --order Q [--blocks N]
 
@@ -105,7 +105,7 @@ from the sign-off ($SIGNOFF_CORNER, $SIGNOFF_NETLIST, $SIGNOFF_HEADER), and rows
 with `clock_hprima` and `clock_hprima_unmeasured` for hierarchical PRIMA (2 blocks) (`clock_elmore` and
 `clock_awe` are printed, stretch).
 
-    wirereduce report [RESULTS ...] [--out build/report] [--check-pending | --update-pending]
+    wirereduce report [RESULTS ...] [--rail build/rail] [--out build/report] [--check-pending | --update-pending]
 
 `report` reads the bench's `bench_CORNER.csv` files (without arguments: `build/bench/*/results/`) and prints,
 and writes to `OUT/report.md`, per method, net and corner: the worst delay and slew error in ps and %, the
@@ -114,6 +114,11 @@ corner's `model extrapolation` flag; the lumped control apart (it must fail by 2
 the signed errors per method and `OUT/histograms.png`. Every miss is a `brief:miss:METHOD/NET/CORNER` row of
 `signoff/pending` with its measured worst error: `--update-pending` writes them, `--check-pending` (CI)
 exits 1 when the rows and the results differ either way. A missing or garbled results file exits 2.
+With `--rail DIR` it also reads the rail's `DIR/results/rail_CORNER.csv` (each row checked against the
+bound it states) and prints per corner the worst port ratio and which droop set it, the largest peak and own
+droop, the control's worst ratio, and the floor share: the ports where the 1 mV floor was the larger term of
+the bound (of the deciding bound, of the vdd bound, of the own bound). Without `--rail` that section says it
+was not read.
 
     wirereduce currents --corner ss_hot --out tests/cases/ck_currents [--cells CELL ...]
     wirereduce net --kind grid --nodes N [--rlc] [--bump-every B] [--bump-r OHM] [--bump-l PH]
@@ -142,17 +147,40 @@ The paper's segment values (R 0.2 ohm, L 1.0 pH, C 0.024 fF) recomputed before u
 (read at run time) the length that 0.2 ohm implies, the capacitance that length carries against 0.024 fF,
 and the inductance per um that 1.0 pH implies (`docs/results/segments.md`).
 
-    wirereduce rail CASE [--pwl DIR] [--corner C] [--order Q] [--blocks BX BY] [--step H] [--out OUT]
+    wirereduce rail CASE [--pwl DIR] [--corner C] [--order Q] [--blocks BX BY] [--step H] [--tmax T] [--out OUT]
+    wirereduce rail CASE --size-load
+    wirereduce rail tests/cases/grid6 --signoff          (what the sign-off's [[bench]] rail runs, once a corner)
 
 HiPRIME on a grid case (`wirereduce/rail.py`): each block reduced by PRIMA with its ports, its Norton
 currents by IEKS with the ports shorted, the blocks glued (eq. (8)) with the bump R and L, the top level
-integrated by backward Euler at h and h/2; the step is checked against the glued model's oscillatory poles
-(h <= T/40 for each with a residue over a tenth of the bound) and the run stops when it fails; flat ngspice
-and a flat backward-Euler solve as the reference; droop ratios per port (the tighter of the bounds on vdd - v
-and on the grid's own droop), the Norton check, the grid's own droop, the control model. The committed case
-`tests/cases/grid6` (40 x 40 RLC with on-die decoupling, `net --kind grid --decap-ff 250 --decap-r 5`, 64,000
-flops) gives at ss_hot droop_ratio 0.666, norton_ratio 0.119, grid_droop_mv 26.1, control_ratio 20
-(`tests/cases/grid6/README.md`); the rail is not in the sign-off yet (`signoff/pending`).
+integrated by backward Euler at h and h/2 with one factorisation; the step is checked against the glued
+model's oscillatory poles and the bump tanks (h and tmax <= T/40 for each whose residue is over a tenth of
+the bound) and the run stops when it fails; flat ngspice and a flat backward-Euler solve in Python as the
+reference (they must agree within a tenth of the bound). `--size-load` prints the grid's own droop per mA at
+each port (one DC solve) for sizing the load. Output: `OUT/results/rail_CORNER.csv` (a row a port) and, as
+`name = number`:
+
+| figure | meaning | row (bound) |
+|---|---|---|
+| `droop_ratio` | worst port's max over time of \|model - flat\| / max(5 % of its peak flat droop, 1 mV), the tighter of the droop vdd - v and the grid's own droop v_bump - v_port | `rail_droop` (max 1) |
+| `droop_unmeasured` | grid ports without a finite ratio from a passive, reduced model | `rail_droop_unmeasured` (max 0) |
+| `norton_ratio` | worst IEKS Norton current error against ngspice of the same shorted block, over 5 % of the grid-wide peak port current, at h and h/2 | `rail_norton` (max 1) |
+| `grid_droop_mv` | largest flat own droop (port against its bump node), mV: the bound is not vacuous | `rail_peak_droop` (min 20) |
+| `control_ratio` | the same worst ratio for the control: each block's ports tied into one node with its capacitance and Norton totals | `rail_control` (min 2) |
+| `floor_share`, `floor_share_vdd`, `floor_share_own` | share of ports whose deciding bound (or the vdd, or the own bound) was the 1 mV floor | printed |
+| `h_h2_share`, `flat_python_share` | the droop at h against h/2, and flat Python against ngspice, as a share of the bound (each must be under 0.1, else the run stops) | printed |
+| `hiprime_seconds`, `python_flat_seconds`, `ngspice_seconds` | the glued model at h (reduction, Norton currents, backward Euler), the flat backward-Euler solve, flat ngspice | printed |
+
+Under the sign-off (`--signoff`) the corner comes from $SIGNOFF_CORNER, and the bench cell
+(DFFHQNx1_ASAP7_75t_R, 16,000 of grid6's 64,000 flops) has its supply current made afresh from
+$SIGNOFF_NETLIST under $SIGNOFF_HEADER (`signoff_pwl_charge_change_pct` and `_peak_` print its change
+against the committed file). The committed case `tests/cases/grid6` (40 x 40 RLC with on-die decoupling,
+`net --kind grid --decap-ff 250 --decap-r 5`; its README states the load sizing, the flop count and area)
+gave in `signoff sim signoff/wirereduce.toml rail --corner ss_hot` (2.1 min): droop_ratio 0.666,
+droop_unmeasured 0 of 83, norton_ratio 0.119, grid_droop_mv 26.1, control_ratio 20, floor share 0, h/2 0.071
+of the bound; at ss (`wirereduce rail tests/cases/grid6 --signoff` with the ss header, 2.0 min): 0.686, 0,
+0.121, 26.1, 20, 0, 0.067. The scaling against the paper's Tables 3 and 4 is `tools/rail_scaling.py`
+(`docs/results/rail-scaling.md`).
 
     build/venv/bin/python tools/awe_sweep.py
 
@@ -176,6 +204,7 @@ ht2, br1 and mesh2, in `docs/results/awe-sweep.md`.
 | hierarchical PRIMA (partition A1, block PRIMA A2.1, glue eq. (8), second level eq. (9)) | `wirereduce/reduce/hier.py` | built; rows `clock_hprima*`; `docs/results/hprima.md` |
 | AWE (Pade by the Hankel system, Y(s)/s driving point), Elmore and AWE playback models, `report` | `wirereduce/reduce/awe.py`, `macromodel.py`, `wirereduce/report.py` | built; `docs/results/awe-sweep.md`; misses on `signoff/pending` |
 | transistor clock bench, tuning and held-out split, orders by linear playback | `wirereduce/bench.py`, `decks/clock_bench.sp`, `split.py`, `orders.py`, `tests/cases/split.toml`, `orders.toml` | built; rows `clock_prima*`, `clock_control`, `clock_wire_delay`, `clock_sim_noise` in the sign-off; `docs/results/clock-bench.md` |
+| the rail: HiPRIME on a supply grid against flat ngspice, the segment check | `wirereduce/rail.py`, `segments_check.py`, `tests/cases/grid6/` | built; rows `rail_droop`, `rail_droop_unmeasured`, `rail_norton`, `rail_peak_droop`, `rail_control` in the sign-off; `docs/results/segments.md`, `rail-scaling.md` |
 | everything else of the brief | | on `signoff/pending` |
 
 | cell | role | group | arcs |
@@ -197,6 +226,7 @@ figures: see `docs/results/` (each report names the command that made it) and CI
 
     wirereduce/   cli.py units.py circuit.py mna.py spice.py spef.py netv.py libread.py mapcheck.py
                   stacheck.py stapeer.py playback.py bench.py split.py orders.py report.py currents.py fileio.py
+                  rail.py segments_check.py
                   kit/ sim/ char/ decks/ nets/ reduce/
     sta/          reads.tcl elmore.tcl (OpenSTA, Tcl)
     tools/        generators of docs/results/*.md

@@ -55,7 +55,7 @@ The segment: by the table *The paper's segment values on the ASAP7 layers* (`wir
 width and 0.0125 kohm/um gives 0.40 ohm per square fully covered; the grid stands for about two fully covered
 M7-class layers in each direction. The values are used as the paper gives them (architecture section 6.7).
 
-## The rail on this case (ss_hot)
+## The rail on this case (ss_hot and ss)
 
 The case now states on-die decoupling (nets/grid.py `--decap-ff 250 --decap-r 5`: a series 5 ohm and 250 fF
 from every grid node to ground, 1600 of each); the command of net.json holds it. Without it (the case as first
@@ -69,19 +69,30 @@ The poles over a tenth of the bound were the grid's own L-C modes (1 pH and 0.02
 3e-4 to 6e-3, periods 0.017 to 0.4 ps), residues up to 21 times the bound, and the bump tank (10 pH against the
 grid's 9.6 fF a bump, period 1.9 ps) at 74 times. By the rule the bump model changed, not the rule.
 
-`wirereduce rail tests/cases/grid6 --out build/rail` on this case (q = 5, M = 16, h = 0.05 ps, tmax 0.2 ps), at
-ss_hot, 303 s wall on a machine shared with a CI run (90 s on one free core in an earlier run of the same
-grid with the decoupling made in memory):
+The runs below (q = 5, M = 16, h = 0.05 ps, tmax 0.2 ps): at ss_hot `wirereduce rail tests/cases/grid6 --out
+build/rail_hot` (83 s wall, the machine shared with other runs); at ss `wirereduce rail tests/cases/grid6
+--signoff --out /tmp/so_ss/out` with SIGNOFF_CORNER=ss, the sign-off's ss header and the kit import of
+DFFHQNx1_ASAP7_75t_R as SIGNOFF_NETLIST (119 s; `--corner ss --out build/rail_ss` gave the same droop figures
+in 107 s). The sign-off runs `wirereduce rail tests/cases/grid6 --signoff` once
+a corner (`signoff sim signoff/wirereduce.toml rail --corner ss_hot`: 2.1 min, the same figures), the supply
+current of DFFHQNx1_ASAP7_75t_R made afresh from the sign-off's netlist (charge and peak 0.0000 % from the
+committed file at both corners).
 
-| figure | value |
-|---|---|
-| droop_ratio | 0.666 (rail:x29y19, on the own droop: 0.707 mV against 1.062 mV at 451.7 ps) |
-| droop_unmeasured | 0 of 83 ports |
-| norton_ratio | 0.119 (block rail_b1_0, at h/2) |
-| grid_droop_mv | 26.1 (rail:x19y20, 529.7 ps) |
-| control_ratio | 20 |
-| floor share (the bound that set the ratio) | 0 (own droop: 0.048, vdd - v: 0) |
-| h/2 difference | 0.071 of the bound (rail:x12y19) |
-| flat Python against ngspice | 0.049 of the bound (rail:x32y19) |
-| peak droop (vdd - v) | 86.3 mV |
-| least period that matters | 9.8 ps, so tmax <= 0.25 ps |
+| figure | ss_hot | ss | row (bound) |
+|---|---|---|---|
+| droop_ratio | 0.666 (rail:x29y19, on the own droop: 0.707 mV against 1.062 mV at 451.7 ps) | 0.686 (rail:x29y19, own: 0.724 mV against 1.055 mV) | rail_droop (max 1) |
+| droop_unmeasured | 0 of 83 ports | 0 of 83 | rail_droop_unmeasured (max 0) |
+| norton_ratio | 0.119 (block rail_b1_0, at h/2) | 0.121 (rail_b1_0, h/2) | rail_norton (max 1) |
+| grid_droop_mv | 26.1 (rail:x19y20, 529.7 ps) | 26.1 (rail:x19y20, 529.5 ps) | rail_peak_droop (min 20) |
+| control_ratio | 20 | 20 | rail_control (min 2) |
+| control_ratio_vdd | 6.63 | not run (the figure was added after the ss run) | printed |
+| floor share (the bound that set the ratio) | 0 (own droop: 0.048, vdd - v: 0) | 0 (0.048, 0) | printed |
+| h/2 difference | 0.071 of the bound (rail:x12y19) | 0.067 (rail:x12y19) | under 0.1, else the run stops |
+| flat Python against ngspice | 0.049 of the bound (rail:x32y19) | 0.053 (rail:x32y19) | under 0.1, else the run stops |
+| peak droop (vdd - v) | 86.3 mV | 86.1 mV | |
+| least period that matters | 9.8 ps, so tmax <= 0.25 ps | 9.8 ps | |
+| HiPRIME, flat Python, flat ngspice | 3.9 s, 8.4 s, 47 s | 4.7 s, 14.9 s, 67 s | |
+
+The control ties all four blocks' ports into one node (the blocks share the cut nodes), so its own droop is
+zero and its ratio is 1 / 0.05 = 20 at every port whose own peak is over 20 mV; `control_ratio_vdd` is its
+ratio on vdd - v alone.
