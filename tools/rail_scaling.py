@@ -1,0 +1,591 @@
+"""The rail's speed against flat backward Euler and flat ngspice on grids of the paper's sizes (a benchmark,
+not a timed test; architecture sections 6.6 and 10; HiPRIME (DAC 2002), section 4, Tables 3 and 4).
+
+Grids (`wirereduce net --kind grid`, nets/grid.py): N x N grid nodes at a 20 um pitch with the paper's segment
+values as nets/grid.py stamps them (R 0.2 ohm, with `--rlc` in series with L 1 pH; C 0.024 fF a grid node), the
+bump model and on-die decoupling of the CI grid (tests/cases/grid6: bump R 0.2 ohm, L 10 pH; --decap-ff 250
+--decap-r 5 at every grid node). Six grids, RC and RLC at about the paper's smallest, 1,000 and largest sizes
+(Table 3, RC: 203 .. 5,003 nodes; Table 4, RLC: 443 .. 5,803 nodes):
+
+    RC   N = 10, 22, 54:  204, 972, 5,841 nodes      RLC  N = 8, 16, 38:  248, 1,000, 5,708 nodes
+
+Nodes are the flat net's nodes (Block.nodes(), net.json's all_nodes): nodes(N) = N^2 grid nodes + N^2
+decoupling mid nodes (R-C) + b^2 bump ports, and with RLC + 2 N (N - 1) segment mid nodes (R-L) + b^2 bump mid
+nodes (R-L): RC 2 N^2 + b^2, RLC 4 N^2 - 2 N + 2 b^2, b^2 the bumps (node_count).
+
+Rules (fixed choices, no random draws):
+  Blocks and q (choose_split). The split is b x b blocks with one bump near the middle of each (a bump every
+  ceil(N / b) nodes, nets/grid.py step 3), as grid6 has 2 x 2 blocks of about 20 segments a side with a bump
+  in each. b starts at b0 = max(2, round((N - 1) / BLOCK_SEGMENTS)), BLOCK_SEGMENTS = 20 (grid6's block
+  side); q is the largest of 1 .. Q_MAX (5, grid6's order) with q p <= n_x / 4 in every block (p its ports,
+  n_x its states: the port budget of architecture section 6.6, which run_rail enforces); when no q >= 1 fits,
+  the split moves to b - 1 (larger blocks: a mesh block's ports grow with its side, its states with its area);
+  past b = 2 the grid is refused (a row with the error). b >= 2 keeps cut ports, so the own droop (port
+  against its bump, design review T2) is measured.
+  Loads (loads_of). An 8 x 8 lattice of load nodes at I, J = floor((2 a + 1) N / 16), a = 0 .. 7 (the middle
+  of eight equal strips; N = 40 gives grid6's 2, 7, .., 37); lattice point (a, b) takes the cell and arrival
+  of grid6's load at lattice point (a, b), read from grid6's net.json (eight regions of 4 x 2 load nodes, each
+  a leaf of the clock net br4 with its Elmore arrival, as grid6's README states them), the cell's PWL of the
+  corner from tests/cases/ck_currents.
+  Multiplicity (multiplicity_for). The same on every load node: m = ceil(DC_OWN_MV / (w S)), w the worst
+  port's own droop per mA of total peak current (rail.load_sizing, one DC solve of a case with one flop a
+  node), S the 64 loads' summed PWL peaks at one flop a node (mA), DC_OWN_MV = 60 mV: every peak at once at
+  DC. With grid6's README figures (0.03027 mV per mA, 1.912 mA summed peaks) this rule gives 1,037 flops a
+  node for its 1,000, whose 57.9 mV at DC became 26.1 mV of transient own droop (the arrivals spread the peaks over 45 ps), so the worst port's own droop is tens of
+  mV and not judged by the 1 mV floor; the table prints the transient figure (grid_droop_mv) of each run,
+  and the flops' area (the kit's cell areas, kit.area_um2) as a share of the area the grid stands for,
+  ((N - 1) x 20 um)^2: a share above 100 % is a load the grid's area could not hold, said under the table.
+  Step and window: rail's h = 0.05 ps, ngspice tmax 0.2 ps, M = 16 IEKS moments (grid6's), the window of
+  rail.window. The two small RLC grids also run at h = 0.0025 ps and tmax 0.01 ps (FINE), as rows of their
+  own: at grid6's step both stop at run_rail's check of flat backward Euler against ngspice (GRIDS says why).
+
+Algorithm, per grid, in one worker process (OPENBLAS_NUM_THREADS=1; ngspice's session sets num_threads=1):
+  1. choose_split: b and q (the rule above) from the block pencils of the grid without loads (mna.stamp).
+  2. Write the case with one flop a node, OUT/cases/NAME_unit, by `wirereduce net --kind grid` (cli.main);
+     its node count must equal node_count; rail.load_sizing on it; m by the rule; write the case
+     OUT/cases/NAME with m flops a node.
+  3. rail.run_rail(case, corner, q, (b, b), h, OUT/runs/NAME, tmax_ps=tmax): HiPRIME (steps 3-6 of its
+     algorithm at h: PRIMA of each block, Theorem 1, IEKS Norton currents, glue of eq. (8), backward Euler of
+     the glued top level; hiprime_seconds), the flat backward Euler solve of the whole pencil in Python with
+     one sparse LU (python_flat_seconds), flat ngspice (ngspice_seconds) and the checks of its steps 8-12.
+     Its log goes to OUT/logs/NAME.log.
+  4. The row: the figures of step 3 and the case's; a step that raises (the port budget, the step rule, a
+     block, ngspice) makes a row with its error text and no figure of the run.
+At most two grids run at once (--jobs 1 or 2). Then write_table writes docs/results/rail-scaling.md; a row
+without an error that lacks a figure, or holds one that is not a finite number, fails (no table).
+
+Run (from the repository): build/venv/bin/python tools/rail_scaling.py --out build/rail_scaling --corner ss_hot
+"""
+from __future__ import annotations
+
+import os
+
+os.environ["OPENBLAS_NUM_THREADS"] = "1"        # before numpy: one thread, as ngspice has
+
+import argparse  # noqa: E402
+import contextlib  # noqa: E402
+import datetime  # noqa: E402
+import json  # noqa: E402
+import math  # noqa: E402
+import multiprocessing as mp  # noqa: E402
+import numbers  # noqa: E402
+import platform  # noqa: E402
+import shlex  # noqa: E402
+import sys  # noqa: E402
+import time  # noqa: E402
+import traceback  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from wirereduce import mna, rail  # noqa: E402
+from wirereduce.kit import KitError, get_kit  # noqa: E402
+from wirereduce.nets import grid as gridmod  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "tools"))
+from ieks_scaling import _commit  # noqa: E402  (the commit that made a table, as the IEKS study names it)
+
+DOC = ROOT / "docs" / "results" / "rail-scaling.md"
+CURRENTS = ROOT / "tests" / "cases" / "ck_currents"
+GRID6 = ROOT / "tests" / "cases" / "grid6" / "net.json"
+# (kind, N, h, ngspice tmax; ps). The two small RLC grids at h = 0.05 ps, tmax 0.2 ps stop at run_rail's check of
+# flat backward Euler against ngspice (0.41 and 0.61 of the bound). On RLC 16 x 16 (own droop at rail:x7y2,
+# against ngspice at tmax 0.01 ps): backward Euler at h = 0.05, 0.01, 0.005 ps is off by 1.22, 0.31, 0.17 mV,
+# ngspice at tmax 0.2 and 0.05 ps by 3.03 and 0.15 mV, where the bound is 1.77 mV. Those rows stay in, and the
+# two grids run again at h = 0.0025 ps and tmax 0.01 ps as rows of their own.
+STEP_PS = rail.DEFAULT_STEP_PS
+FINE = (0.0025, 0.01)
+GRIDS = (("RC", 10, STEP_PS, rail.DEFAULT_TMAX_PS), ("RC", 22, STEP_PS, rail.DEFAULT_TMAX_PS),
+         ("RC", 54, STEP_PS, rail.DEFAULT_TMAX_PS), ("RLC", 8, STEP_PS, rail.DEFAULT_TMAX_PS),
+         ("RLC", 16, STEP_PS, rail.DEFAULT_TMAX_PS), ("RLC", 38, STEP_PS, rail.DEFAULT_TMAX_PS),
+         ("RLC", 8) + FINE, ("RLC", 16) + FINE)
+PITCH_UM = 20.0
+BUMP_R_OHM = 0.2                # grid6's bump model
+BUMP_L_PH = 10.0
+DECAP_FF = 250.0                # grid6's on-die decoupling, a series R and C at every grid node
+DECAP_R_OHM = 5.0
+BLOCK_SEGMENTS = 20             # grid6's block side (39 segments in 2 blocks)
+Q_MAX = rail.DEFAULT_ORDER      # 5, grid6's q
+LATTICE = 8                     # 8 x 8 load nodes, as grid6
+DC_OWN_MV = 60.0                # every peak at once at DC; grid6's 57.9 mV gave 26.1 mV transient
+H_PS = rail.DEFAULT_STEP_PS
+TMAX_PS = rail.DEFAULT_TMAX_PS
+MOMENTS = rail.NORTON_MOMENTS
+MAX_JOBS = 2
+
+# The paper's Tables 3 and 4 (Matlab on a Sun UltraSPARC): circuit size, HiPRIME (s), Back Euler (s), speed-up (x)
+PAPER_RC = ((203, 2.52, 17.1, 6.79), (803, 2.98, 78.3, 26.3), (2403, 4.39, 288.9, 65.8), (5003, 7.93, 760.1, 95.8))
+PAPER_RLC = ((443, 2.76, 29.5, 10.7), (1883, 3.87, 129.8, 33.5), (3843, 6.72, 276.9, 41.2),
+             (5803, 11.81, 427.2, 36.6))
+
+# The figures of a row that ran (write_table): run_rail's, then the case's
+RUN_FIGURES = ("hiprime_seconds", "python_flat_seconds", "ngspice_seconds", "droop_ratio", "flat_python_share",
+               "flat_states", "model_states", "ports", "blocks", "grid_droop_mv")
+CASE_FIGURES = ("kind", "n", "h_ps", "tmax_ps", "nodes", "b", "q", "multiplicity", "flop_area_pct")
+
+
+class ScalingError(ValueError):
+    """A grid or table that cannot be made; the message names the grid, block or figure."""
+
+
+# ---- sizes ---------------------------------------------------------------------------------------------------
+def node_count(n: int, rlc: bool, bumps: int, decap: bool = True) -> int:
+    """The flat net's nodes (module docstring): grid nodes, decoupling mid nodes, bump ports, and with RLC the
+    segments' and bumps' R-L mid nodes."""
+    nodes = n * n + bumps
+    if decap:
+        nodes += n * n
+    if rlc:
+        nodes += 2 * n * (n - 1) + bumps
+    return nodes
+
+
+def bump_every(n: int, b: int) -> int:
+    """A bump every ceil(N / b) nodes: b bumps a side, one near the middle of each block."""
+    return -(-n // b)
+
+
+def make_grid(n: int, rlc: bool, b: int, loads=()) -> gridmod.Block:
+    """The grid of the rule (module docstring) with b x b bumps, in memory."""
+    g = gridmod.grid("rail", n, PITCH_UM, bump_every(n, b), BUMP_R_OHM, BUMP_L_PH, rlc, loads, DECAP_FF,
+                     DECAP_R_OHM)
+    if len(g.meta["bumps"]) != b * b:
+        raise ScalingError("grid %d x %d: a bump every %d nodes gives %d bumps, not %d x %d"
+                           % (n, n, bump_every(n, b), len(g.meta["bumps"]), b, b))
+    return g
+
+
+# ---- blocks and q --------------------------------------------------------------------------------------------
+def largest_q(blocks, q_max: int) -> tuple[int, str]:
+    """The largest q in 1 .. q_max with 4 q p <= n_x in every block, and the block that limits it;
+    `blocks`: (name, p, n_x). 0 when q = 1 does not fit (the limiting block then the one past it)."""
+    if isinstance(q_max, bool) or not isinstance(q_max, numbers.Integral) or q_max < 1:
+        raise ScalingError("q_max = %r is not a whole number >= 1" % (q_max,))
+    blocks = list(blocks)
+    if not blocks:
+        raise ScalingError("no blocks: no q")
+    limit, limiting = None, None
+    for name, p, n_x in blocks:
+        if not all(isinstance(v, numbers.Integral) and not isinstance(v, bool) and v >= 1 for v in (p, n_x)):
+            raise ScalingError("block %s: ports %r and states %r are not whole numbers >= 1" % (name, p, n_x))
+        q = n_x // (4 * p)             # the largest q with 4 q p <= n_x
+        if limit is None or q < limit:
+            limit, limiting = q, name
+    return min(limit, int(q_max)), limiting
+
+
+def block_sizes(n: int, rlc: bool, b: int) -> list[tuple[str, int, int]]:
+    """(name, ports, states) of each block of the b x b split of the grid of the rule."""
+    parts = gridmod.split_blocks(make_grid(n, rlc, b), b, b)
+    return [(p.name, len(p.ports), mna.stamp(p).size) for p in parts]
+
+
+def first_split(n: int) -> int:
+    return max(2, round((n - 1) / BLOCK_SEGMENTS))
+
+
+def choose_split(n: int, rlc: bool, q_max: int = Q_MAX, sizes=block_sizes, b_first: int | None = None) -> dict:
+    """Step 1: b and q by the rule of the module docstring; `sizes(n, rlc, b)` gives (name, p, n_x) per block.
+    Refused (ScalingError) when no q >= 1 fits at b = 2."""
+    b = first_split(n) if b_first is None else b_first
+    tried = []
+    while b >= 2:
+        q, limiting = largest_q(sizes(n, rlc, b), q_max)
+        tried.append((b, q, limiting))
+        if q >= 1:
+            return {"b": b, "q": q, "limiting": limiting, "tried": tried}
+        b -= 1
+    raise ScalingError("grid %d x %d (%s): no q >= 1 keeps q p <= n_x / 4 in every block at %s (the block past "
+                       "it: %s)" % (n, n, "RLC" if rlc else "RC", ", ".join("%d x %d" % (t[0], t[0]) for t in tried),
+                                     tried[-1][2] if tried else "none"))
+
+
+# ---- loads ---------------------------------------------------------------------------------------------------
+def lattice(n: int) -> list[int]:
+    """The load rows (and columns) of an N x N grid: floor((2 a + 1) N / 16), a = 0 .. 7, all distinct."""
+    at = [(2 * a + 1) * n // (2 * LATTICE) for a in range(LATTICE)]
+    if len(set(at)) != LATTICE:
+        raise ScalingError("grid %d x %d: the %d x %d load lattice needs N >= %d" % (n, n, LATTICE, LATTICE, LATTICE))
+    return at
+
+
+def grid6_lattice(path=GRID6) -> dict:
+    """(a, b) -> (cell, arrival ps) of grid6's loads, a and b the rank of the load's I and J among grid6's."""
+    try:
+        info = json.loads(Path(path).read_text(encoding="utf-8"))
+        loads = [(int(r["i"]), int(r["j"]), str(r["cell"]), float(r["arrival_ps"])) for r in info["loads"]]
+    except (OSError, UnicodeDecodeError, ValueError, TypeError, KeyError) as err:
+        raise ScalingError("%s: grid6's loads not read (%s: %s)" % (path, type(err).__name__, err)) from None
+    rows = sorted({i for i, _, _, _ in loads})
+    cols = sorted({j for _, j, _, _ in loads})
+    if len(rows) != LATTICE or len(cols) != LATTICE or len(loads) != LATTICE * LATTICE:
+        raise ScalingError("%s: %d loads on %d x %d rows and columns, not an %d x %d lattice"
+                           % (path, len(loads), len(rows), len(cols), LATTICE, LATTICE))
+    out = {}
+    for i, j, cell, arrival in loads:
+        key = (rows.index(i), cols.index(j))
+        if key in out:
+            raise ScalingError("%s: two loads at lattice point %s" % (path, key))
+        out[key] = (cell, arrival)
+    return out
+
+
+def loads_of(n: int, corner: str, pattern: dict, multiplicity: int) -> list[tuple]:
+    """(I, J, PWL file, multiplicity, arrival) of the 64 loads of an N x N grid (module docstring)."""
+    at = lattice(n)
+    return [(at[a], at[b], "%s.%s.pwl" % (pattern[a, b][0], corner), multiplicity, pattern[a, b][1])
+            for b in range(LATTICE) for a in range(LATTICE)]
+
+
+def multiplicity_for(own_mv_per_ma: float, summed_peak_ma: float, target_mv: float = DC_OWN_MV) -> int:
+    """m = ceil(target / (w S)) flops a node (module docstring); w or S not finite and positive fails."""
+    for what, v in (("own droop per mA", own_mv_per_ma), ("summed peak", summed_peak_ma), ("target", target_mv)):
+        if isinstance(v, bool) or not isinstance(v, numbers.Real) or not math.isfinite(v) or v <= 0:
+            raise ScalingError("load sizing: %s %r is not a finite positive number" % (what, v))
+    return max(1, math.ceil(target_mv / (own_mv_per_ma * summed_peak_ma) - 1e-9))
+
+
+def flop_area_pct(n: int, multiplicity: int, loads, areas: dict) -> float:
+    """The flops' area (um^2, `areas` cell -> um^2) as a percentage of ((N - 1) pitch)^2; a cell without an
+    area fails."""
+    try:
+        flops = multiplicity * sum(float(areas[r["cell"]]) for r in loads)
+    except KeyError as err:
+        raise ScalingError("no cell area for %s" % err.args[0]) from None
+    return 100.0 * flops / ((n - 1) * PITCH_UM) ** 2
+
+
+# ---- one grid ------------------------------------------------------------------------------------------------
+def grid_name(kind: str, n: int, h_ps: float = H_PS, tmax_ps: float = None) -> str:
+    """rc10, rlc8; a run at a step or tmax other than H_PS and TMAX_PS carries them: rlc8_h0.0025_t0.01."""
+    tmax_ps = TMAX_PS if tmax_ps is None else tmax_ps
+    return "%s%d" % (kind.lower(), n) + ("" if (h_ps, tmax_ps) == (H_PS, TMAX_PS) else "_h%g_t%g" % (h_ps, tmax_ps))
+
+
+def net_command(case: Path, n: int, rlc: bool, b: int, loads) -> list[str]:
+    """The arguments of `wirereduce net --kind grid` for the case."""
+    argv = ["net", "--kind", "grid", "--name", "rail", "--nodes", str(n), "--pitch", "%g" % PITCH_UM]
+    argv += ["--rlc"] if rlc else []
+    argv += ["--bump-every", str(bump_every(n, b)), "--bump-r", "%g" % BUMP_R_OHM, "--bump-l", "%g" % BUMP_L_PH,
+             "--decap-ff", "%g" % DECAP_FF, "--decap-r", "%g" % DECAP_R_OHM, "--currents", str(CURRENTS),
+             "--out", str(case), "--replace"]
+    for i, j, pwl, mult, arrival in loads:
+        argv += ["--load", str(i), str(j), pwl, str(mult), "%g" % arrival]
+    return argv
+
+
+def write_case(case: Path, n: int, rlc: bool, b: int, loads) -> dict:
+    """`wirereduce net --kind grid` in this process; its net.json."""
+    from wirereduce import cli
+    rc = cli.main(net_command(case, n, rlc, b, loads))
+    if rc != 0:
+        raise ScalingError("wirereduce net --kind grid for %s ended with status %d (its message above)" % (case, rc))
+    return json.loads((case / "net.json").read_text(encoding="utf-8"))
+
+
+def run_grid(job: tuple) -> dict:
+    """Steps 1-4 for one grid; the row (an error row when a step raises)."""
+    kind, n, h_ps, tmax_ps, corner, out_dir, areas = job
+    rlc = kind == "RLC"
+    name = grid_name(kind, n, h_ps, tmax_ps)
+    out_dir = Path(out_dir)
+    (out_dir / "logs").mkdir(parents=True, exist_ok=True)
+    log_path = out_dir / "logs" / ("%s.log" % name)
+    row = {"kind": kind, "n": n, "h_ps": h_ps, "tmax_ps": tmax_ps, "name": name, "log": str(log_path)}
+    start = time.perf_counter()
+    with open(log_path, "w", encoding="utf-8") as log, contextlib.redirect_stdout(log), \
+            contextlib.redirect_stderr(log):
+        try:
+            split = choose_split(n, rlc)                                                       # step 1
+            row.update(b=split["b"], q=split["q"])
+            print("split: %s" % split, flush=True)
+            pattern = grid6_lattice()                                                          # step 2
+            unit = write_case(out_dir / "cases" / (name + "_unit"), n, rlc, split["b"], loads_of(n, corner, pattern, 1))
+            row["nodes"] = int(unit["all_nodes"])
+            if row["nodes"] != node_count(n, rlc, split["b"] ** 2):
+                raise ScalingError("%s: %d nodes in net.json, node_count gives %d" % (
+                    name, row["nodes"], node_count(n, rlc, split["b"] ** 2)))
+            sizing = rail.load_sizing(out_dir / "cases" / (name + "_unit"), (split["b"], split["b"]), out=log)
+            summed = sum(float(r["peak_ma"]) for r in unit["loads"])
+            m = multiplicity_for(sizing["own_mv_per_ma"][sizing["worst_port"]], summed)
+            row.update(multiplicity=m, own_mv_per_ma=sizing["own_mv_per_ma"][sizing["worst_port"]],
+                       summed_peak_ma=summed, flop_area_pct=flop_area_pct(n, m, unit["loads"], areas))
+            case = out_dir / "cases" / name
+            info = write_case(case, n, rlc, split["b"], loads_of(n, corner, pattern, m))
+            if int(info["all_nodes"]) != row["nodes"]:
+                raise ScalingError("%s: %s nodes, the case with one flop a node %d" % (case, info["all_nodes"],
+                                                                                      row["nodes"]))
+            fig = rail.run_rail(case, corner, split["q"], (split["b"], split["b"]), h_ps,             # step 3
+                                out_dir / "runs" / name, tmax_ps=tmax_ps, moments=MOMENTS, out=log)
+            row.update({k: fig[k] for k in RUN_FIGURES if k in fig})                            # step 4
+            row["rail_seconds"] = fig["seconds"]
+        except Exception as err:        # the row carries the error; the log its traceback
+            traceback.print_exc(file=log)
+            row["error"] = "%s: %s" % (type(err).__name__, " ".join(str(err).split()))
+            row["internal"] = not isinstance(err, (ValueError, RuntimeError, OSError))
+    row["wall_seconds"] = time.perf_counter() - start
+    return row
+
+# ---- the table -----------------------------------------------------------------------------------------------
+def _figure(row: dict, key: str):
+    """A figure of a row that ran: present and a finite number, else ScalingError naming the row."""
+    if key not in row:
+        raise ScalingError("grid %s: figure %s is missing (a run without an error gives every figure)"
+                           % (row.get("name", row.get("n")), key))
+    v = row[key]
+    if key == "kind":
+        if v not in ("RC", "RLC"):
+            raise ScalingError("grid %s: kind %r is neither RC nor RLC" % (row.get("name"), v))
+        return v
+    if isinstance(v, bool) or not isinstance(v, numbers.Real) or not math.isfinite(v):
+        raise ScalingError("grid %s: figure %s = %r is not a finite number" % (row.get("name", row.get("n")), key, v))
+    return v
+
+
+def _cell(row: dict, key: str, fmt: str) -> str:
+    """A case figure of an error row: printed when it was made, else a dash."""
+    v = row.get(key)
+    if isinstance(v, bool) or not isinstance(v, numbers.Real) or not math.isfinite(v):
+        return "-"
+    return fmt % v
+
+
+COLUMNS = ("kind", "N x N", "nodes", "flat states", "blocks", "q", "h (ps)", "tmax (ps)", "model states",
+           "HiPRIME (s)",
+           "flat backward Euler (s)", "speed-up over backward Euler (x)", "flat ngspice (s)",
+           "speed-up over ngspice (x)", "droop ratio of HiPRIME", "backward Euler against ngspice (share of the bound)",
+           "flops a node", "flop area (% of the grid's area)", "own droop (mV)", "error (the run raised)")
+
+
+def table_rows(rows: list[dict]) -> list[str]:
+    """The Markdown rows of the grids' table, by kind then nodes; a row with an error prints it and no figure
+    of the run, a row without one must hold every figure (_figure)."""
+    out = ["| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
+    if not rows:
+        raise ScalingError("no grids: no table")
+
+    def order(r):
+        h = r.get("h_ps")
+        return (str(r.get("kind")), r.get("n") if isinstance(r.get("n"), int) else 0,
+                -h if isinstance(h, (int, float)) else 0)
+
+    for r in sorted(rows, key=order):
+        if "error" in r:
+            err = str(r["error"]).replace("|", "/").strip()
+            if not err:
+                raise ScalingError("grid %s: an empty error text" % r.get("name"))
+            n = r.get("n")
+            out.append("| %s | %s | %s | - | %s | %s | %s | %s | - | - | - | - | - | - | - | - | %s | %s | - | %s |" % (
+                r.get("kind", "-"), "%d x %d" % (n, n) if isinstance(n, int) else "-", _cell(r, "nodes", "%d"),
+                "%d x %d" % (r["b"], r["b"]) if isinstance(r.get("b"), int) else "-",
+                _cell(r, "q", "%d"), _cell(r, "h_ps", "%g"), _cell(r, "tmax_ps", "%g"), _cell(r, "multiplicity", "%d"),
+                _cell(r, "flop_area_pct", "%.0f"), err))
+            continue
+        f = {k: _figure(r, k) for k in CASE_FIGURES + RUN_FIGURES}
+        if f["blocks"] != f["b"] * f["b"]:
+            raise ScalingError("grid %s: run_rail ran %d blocks for a %d x %d split" % (r.get("name"), f["blocks"],
+                                                                                       f["b"], f["b"]))
+        for k in ("hiprime_seconds", "python_flat_seconds", "ngspice_seconds"):
+            if f[k] <= 0:
+                raise ScalingError("grid %s: %s = %r is not positive" % (r.get("name"), k, f[k]))
+        out.append("| %s | %d x %d | %d | %d | %d x %d | %d | %g | %g | %d | %.3f | %.3f | %.2f | %.3f | %.2f "
+                   "| %.3f | %.3f | %d | %.0f | %.1f | |" % (
+                       f["kind"], f["n"], f["n"], f["nodes"], f["flat_states"], f["b"], f["b"], f["q"], f["h_ps"],
+                       f["tmax_ps"],
+                       f["model_states"], f["hiprime_seconds"], f["python_flat_seconds"],
+                       f["python_flat_seconds"] / f["hiprime_seconds"], f["ngspice_seconds"],
+                       f["ngspice_seconds"] / f["hiprime_seconds"], f["droop_ratio"], f["flat_python_share"],
+                       f["multiplicity"], f["flop_area_pct"], f["grid_droop_mv"]))
+    return out
+
+
+def paper_rows() -> list[str]:
+    out = ["| table | kind | circuit size | HiPRIME (s) | Back Euler (s) | speed-up (x) |", "|---|---|---|---|---|---|"]
+    for table, kind, rows in (("3", "RC", PAPER_RC), ("4", "RLC", PAPER_RLC)):
+        for size, hp, be, up in rows:
+            out.append("| %s | %s | %d | %g | %g | %g |" % (table, kind, size, hp, be, up))
+    return out
+
+
+def write_table(rows: list[dict], run: dict) -> str:
+    """docs/results/rail-scaling.md from the rows and the run's record (command, commit, date, cores, jobs,
+    corner, wall seconds, ngspice version)."""
+    for key in ("command", "commit", "date", "nproc", "machine", "jobs", "corner", "wall_seconds"):
+        if key not in run:
+            raise ScalingError("the run's record lacks %s" % key)
+    grid = table_rows(rows)
+    raised = [r for r in rows if "error" in r]
+    lines = [
+        "# The rail's speed: HiPRIME against flat backward Euler and flat ngspice",
+        "",
+        "Generated by tools/rail_scaling.py: `%s` (commit %s), %s, on this machine (%s, nproc %d; "
+        "OPENBLAS_NUM_THREADS=1, ngspice num_threads=1; %d grid%s at once, one worker process a grid), wall clock "
+        "of the whole run %.0f s. Corner %s (the flops' supply currents of tests/cases/ck_currents at %s)."
+        % (run["command"], run["commit"], run["date"], run["machine"], run["nproc"], run["jobs"],
+           "" if run["jobs"] == 1 else "s", run["wall_seconds"], run["corner"], run["corner"]),
+        "",
+    ]
+    lines += grid
+    lines += [
+        "",
+        "%d of %d grids ran; %s." % (len(rows) - len(raised), len(rows),
+                                    "the others raised: the row holds the error and no figure of the run"
+                                    if raised else "none raised"),
+        "",
+        "Flop area above 100 %% of the grid's area (the load sizing's flops would not fit in the area the grid "
+        "stands for; the case is a load for this benchmark, not a floorplan): %s." % (
+            ", ".join("%s %d x %d (%.0f %%)" % (r["kind"], r["n"], r["n"], r["flop_area_pct"]) for r in
+                      sorted(rows, key=lambda r: (str(r.get("kind")), r.get("n") or 0))
+                      if isinstance(r.get("flop_area_pct"), (int, float)) and r["flop_area_pct"] > 100.0)
+            or "none"),
+        "",
+        "Columns, all at corner %s, from the run above (rail.run_rail on each case; seconds are wall clock in "
+        "the grid's worker, perf_counter):" % run["corner"],
+        "",
+        "- nodes: the flat net's nodes (net.json's all_nodes): N^2 grid nodes, N^2 decoupling mid nodes (R-C), one "
+        "port a bump, and for RLC the 2 N (N - 1) segment mid nodes (R-L) and one R-L mid node a bump: RC 2 N^2 + "
+        "b^2, RLC 4 N^2 - 2 N + 2 b^2, b^2 bumps. Flat states: the unknowns of the flat pencil (mna.stamp: node "
+        "voltages and inductor currents, the capacitance-less mid nodes eliminated). Model states: the glued "
+        "top-level pencil of eq. (8) (block model states plus grid ports).",
+        "- blocks, q: b x b blocks, one bump near the middle of each, and PRIMA order q by the rule of "
+        "tools/rail_scaling.py: b from max(2, round((N - 1) / %d)) down to 2, the first b where some q >= 1 keeps "
+        "q p <= n_x / 4 in every block; q the largest such q <= %d." % (BLOCK_SEGMENTS, Q_MAX),
+        "- h, tmax (ps): the backward Euler step of HiPRIME and of the flat solve, and ngspice's largest step (%g "
+        "and %g ps, the CI grid's, unless the row says otherwise). HiPRIME (s): run_rail's hiprime_seconds, steps 3-6 of its algorithm at h: PRIMA of each block, "
+        "Theorem 1, IEKS Norton currents (M = %d) at h, the glue of eq. (8) and backward Euler of the glued top "
+        "level (dense, one LU). Not in it: stamping eq. (1), the h/2 run, the pole and step-rule check, the "
+        "control model and the Norton check against ngspice." % (H_PS, TMAX_PS, MOMENTS),
+        "- flat backward Euler (s): python_flat_seconds, stamping and backward Euler at h of the whole pencil in "
+        "Python, one sparse LU (scipy splu); stamping is in this figure and not in HiPRIME's. Flat ngspice (s): "
+        "ngspice_seconds, deck load and transient of the whole grid (gear, tmax %g ps). Speed-ups: that time "
+        "over HiPRIME's." % TMAX_PS,
+        "- droop ratio of HiPRIME: run_rail's droop_ratio, the worst port's max |v_HiPRIME - v_ngspice| over the "
+        "bound max(5 % of its peak flat droop, 1 mV), on vdd - v and on the own droop, the tighter (architecture "
+        "section 6.6); at most 1 passes. Backward Euler against ngspice: flat_python_share, the same ratio of "
+        "the flat backward Euler solve; run_rail refuses a run where it exceeds 0.1.",
+        "- flops a node: the multiplicity of every one of the 64 loads (the rule of the script: %g mV of own "
+        "droop at DC with every peak at once); flop area: the 64 loads' flops by the kit's cell areas over "
+        "((N - 1) x 20 um)^2; own droop (mV): grid_droop_mv, the largest flat own droop (port "
+        "against its bump) over ports and time." % DC_OWN_MV,
+        "",
+        "The paper's Tables 3 (RC) and 4 (RLC), for reference (HiPRIME (DAC 2002), section 4):",
+        "",
+    ]
+    lines += paper_rows()
+    lines += [
+        "",
+        "What differs. The paper's HiPRIME and Back Euler ran in Matlab on a Sun UltraSPARC V; here HiPRIME is "
+        "Python with numpy and scipy, its top level dense, and backward Euler is one sparse LU of the whole "
+        "pencil in scipy, so the Back Euler columns are different programs on different machines and the "
+        "speed-ups are not the same ratio. The paper's section 4, as read here, states no step, window, "
+        "partition, order or loads for Tables 3 and 4; here they are the CI grid's (h %g ps, q <= %d, M = %d, "
+        "64 load nodes with the flops' PWLs). Our HiPRIME time holds the IEKS Norton currents, PRIMA of every "
+        "block, the glue and the top-level integration, not stamping; what the paper's holds is not stated. "
+        "The grids carry on-die decoupling (a series %g ohm and %g fF at every grid node) and bumps of %g ohm "
+        "and %g pH that the paper's section 4 does not describe, and their node counts include the decoupling "
+        "mid nodes. A flat ngspice run is in no table of the paper beside HiPRIME (its Table 2 "
+        "compares IEKS with Spice)." % (H_PS, Q_MAX, MOMENTS, DECAP_R_OHM, DECAP_FF, BUMP_R_OHM, BUMP_L_PH),
+        "",
+        "Cases, runs and logs: %s (cases/, runs/, logs/, rows.json), not committed." % run["out"],
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# ---- the run -------------------------------------------------------------------------------------------------
+def check_out(out: Path) -> Path:
+    """OUT resolved; inside the repository only under build/ (cases are never written among its files)."""
+    out = Path(out).resolve()
+    if out == ROOT or ROOT in out.parents:
+        if (ROOT / "build") not in out.parents and out != ROOT / "build":
+            raise ScalingError("--out %s is inside the repository but not under build/" % out)
+    return out
+
+
+def cell_areas(cells) -> dict:
+    """cell -> um^2 from the kit (kit.area_um2)."""
+    kit = get_kit("asap7")
+    return {c: kit.area_um2(c) for c in cells}
+
+
+def _plain(x):
+    """numpy scalars in rows.json as Python numbers."""
+    return x.item() if hasattr(x, "item") else str(x)
+
+
+def check_currents(corner: str, pattern: dict) -> None:
+    """Every cell's PWL file at the corner is present before any grid runs."""
+    missing = sorted({"%s.%s.pwl" % (c, corner) for c, _ in pattern.values()
+                      if not (CURRENTS / ("%s.%s.pwl" % (c, corner))).is_file()})
+    if missing:
+        raise ScalingError("corner %s: no PWL file %s in %s" % (corner, ", ".join(missing), CURRENTS))
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--out", required=True, help="cases, runs and logs (under build/ or outside the repository)")
+    ap.add_argument("--corner", required=True, help="the corner of the flops' PWLs, e.g. ss_hot")
+    ap.add_argument("--jobs", type=int, default=1, help="grids at once, 1 or 2")
+    ap.add_argument("--grids", nargs="+", metavar="KIND:N[@H[/TMAX]]", help="a subset, e.g. RC:10 RLC:8@0.0025/0.01 "
+                    "(the table then names only these)")
+    ap.add_argument("--doc", default=str(DOC), help="the Markdown written (default docs/results/rail-scaling.md)")
+    args = ap.parse_args(argv)
+    if not 1 <= args.jobs <= MAX_JOBS:
+        raise SystemExit("--jobs %d: 1 .. %d grids at once" % (args.jobs, MAX_JOBS))
+    grids = list(GRIDS)
+    if args.grids:
+        grids = []
+        for text in args.grids:
+            spec, _, steps = text.partition("@")
+            kind, _, n = spec.partition(":")
+            h, _, tmax = steps.partition("/")
+            try:
+                h_ps, tmax_ps = float(h) if h else H_PS, float(tmax) if tmax else TMAX_PS
+            except ValueError:
+                h_ps = tmax_ps = math.nan
+            if kind not in ("RC", "RLC") or not n.isdigit() or not all(math.isfinite(x) and x > 0
+                                                                        for x in (h_ps, tmax_ps)):
+                raise SystemExit("--grids %s: not KIND:N[@H[/TMAX]] with KIND RC or RLC and H, TMAX in ps" % text)
+            grids.append((kind, int(n), h_ps, tmax_ps))
+    try:
+        out = check_out(Path(args.out))
+        pattern = grid6_lattice()
+        check_currents(args.corner, pattern)
+        areas = cell_areas(sorted({c for c, _ in pattern.values()}))
+    except (ScalingError, KitError) as err:
+        raise SystemExit("rail_scaling: %s" % err) from None
+    out.mkdir(parents=True, exist_ok=True)
+    command = "build/venv/bin/python tools/rail_scaling.py" + "".join(
+        " " + shlex.quote(a) for a in (argv if argv is not None else sys.argv[1:]))
+    start = time.perf_counter()
+    rows = []
+    with mp.get_context("spawn").Pool(min(args.jobs, len(grids)), maxtasksperchild=1) as pool:
+        pending = [(k, n, pool.apply_async(run_grid, ((k, n, h, tmax, args.corner, str(out), areas),)))
+                   for k, n, h, tmax in grids]
+        for kind, n, fut in pending:
+            row = fut.get()
+            rows.append(row)
+            print("%s %d x %d: %s" % (kind, n, n, row.get("error") or "HiPRIME %.3f s, flat backward Euler %.3f s, "
+                  "flat ngspice %.3f s, droop ratio %.3f (%.0f s in all)" % (
+                      row["hiprime_seconds"], row["python_flat_seconds"], row["ngspice_seconds"], row["droop_ratio"],
+                      row["wall_seconds"])), flush=True)
+    wall = time.perf_counter() - start
+    (out / "rows.json").write_text(json.dumps(rows, indent=1, sort_keys=True, default=_plain) + "\n",
+                                   encoding="utf-8")
+    run = {"command": command, "commit": _commit(), "date": datetime.date.today().isoformat(),
+           "nproc": len(os.sched_getaffinity(0)), "machine": platform.machine(), "jobs": args.jobs,
+           "corner": args.corner, "wall_seconds": wall, "out": args.out}
+    text = write_table(rows, run)
+    Path(args.doc).write_text(text, encoding="utf-8")
+    print("wrote %s (%.0f s)" % (args.doc, wall))
+    internal = [r for r in rows if r.get("internal")]
+    if internal:
+        print("internal errors (tracebacks in the logs): %s" % "; ".join("%s: %s" % (r["name"], r["error"])
+                                                                        for r in internal), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
