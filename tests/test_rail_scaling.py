@@ -191,7 +191,7 @@ def test_table_prints_figures_and_the_error_of_a_run_that_raised():
     assert "0.4119" not in "".join(bad_cells[:-1])
     assert RUN["command"] in text and "ss_hot" in text and "nproc 8" in text and "OPENBLAS_NUM_THREADS=1" in text
     assert "| 4 | RLC | 5803 | 11.81 | 427.2 | 36.6 |" in text and "| 3 | RC | 203 | 2.52 | 17.1 | 6.79 |" in text
-    assert "1 of 2 grids ran" in text
+    assert "1 of 2 runs ran" in text
     assert "not a floorplan): RLC 8 x 8 (128 %)." in text                # 80 % fits, 128 % does not
 
 
@@ -247,3 +247,17 @@ def test_a_run_at_another_step_is_named_by_it_and_sorted_after_the_default_step(
         lines = [x for x in rs.write_table(order, RUN).splitlines() if x.startswith("| RLC | 8 x 8 |")]
         assert [(x.split("|")[7].strip(), x.split("|")[8].strip()) for x in lines] == [("0.05", "0.2"),
                                                                                        ("0.0025", "0.01")]
+
+
+def test_findings_name_each_miss_and_the_speed_ranges_in_both_orders():
+    rows = [ran(kind="RLC", n=8, q=1, h_ps=0.0025, droop_ratio=9.284, python_flat_seconds=1.0, hiprime_seconds=0.5),
+            ran(kind="RLC", n=16, q=3, droop_ratio=1.0, python_flat_seconds=3.0, hiprime_seconds=1.0),
+            ran(python_flat_seconds=2.0, hiprime_seconds=0.5)]
+    for order in (rows, rows[::-1]):
+        text = rs.findings(order)
+        assert "RLC: HiPRIME 2.00 to 3.00 x faster" in text and "10.7 to 41.2 x in the paper's Table 4" in text
+        assert "RC: HiPRIME 4.00 to 4.00 x" in text and "6.79 to 95.8 x in the paper's Table 3" in text
+        # 1.0 is within the bound; only the 8 x 8 run misses
+        assert "1 of 3 runs miss" in text and "RLC 8 x 8 at h 0.0025 ps, q 1: ratio 9.284" in text
+    assert "every run that ran is within" in rs.findings([ran()])
+    assert rs.findings([{"kind": "RC", "n": 7, "error": "x"}]) == "No run made figures."

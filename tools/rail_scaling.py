@@ -408,6 +408,31 @@ def paper_rows() -> list[str]:
     return out
 
 
+def findings(rows: list[dict]) -> str:
+    """One paragraph from the rows that ran: the speed-up ranges beside the paper's, and each run whose droop
+    ratio is over 1 (a miss of the bound) with its figures."""
+    done = [r for r in rows if "error" not in r]
+    if not done:
+        return "No run made figures."
+    parts = []
+    for kind, paper in (("RC", PAPER_RC), ("RLC", PAPER_RLC)):
+        mine = [r["python_flat_seconds"] / r["hiprime_seconds"] for r in done if r["kind"] == kind]
+        if mine:
+            parts.append("%s: HiPRIME %.2f to %.2f x faster than flat backward Euler here, against %g to %g x in "
+                         "the paper's Table %s" % (kind, min(mine), max(mine), min(p[3] for p in paper),
+                                                   max(p[3] for p in paper), "3" if kind == "RC" else "4"))
+    missed = [r for r in done if r["droop_ratio"] > 1.0]
+    text = "Speed: " + "; ".join(parts) + "."
+    if missed:
+        text += (" Accuracy: %d of %d runs miss the droop bound (ratio above 1): %s; each such grid's model is "
+                 "a miss of this benchmark, not of the sign-off's grid6." % (
+                     len(missed), len(done), "; ".join("%s %d x %d at h %g ps, q %d: ratio %.3f" % (
+                         r["kind"], r["n"], r["n"], r["h_ps"], r["q"], r["droop_ratio"]) for r in missed)))
+    else:
+        text += " Accuracy: every run that ran is within the droop bound."
+    return text
+
+
 def write_table(rows: list[dict], run: dict) -> str:
     """docs/results/rail-scaling.md from the rows and the run's record (command, commit, date, cores, jobs,
     corner, wall seconds, ngspice version)."""
@@ -429,15 +454,18 @@ def write_table(rows: list[dict], run: dict) -> str:
     lines += grid
     lines += [
         "",
-        "%d of %d grids ran; %s." % (len(rows) - len(raised), len(rows),
-                                    "the others raised: the row holds the error and no figure of the run"
-                                    if raised else "none raised"),
+        "%d of %d runs ran; %s." % (len(rows) - len(raised), len(rows),
+                                   "the others raised: the row holds the error and no figure of the run"
+                                   if raised else "none raised"),
+        "",
+        findings(rows),
         "",
         "Flop area above 100 %% of the grid's area (the load sizing's flops would not fit in the area the grid "
         "stands for; the case is a load for this benchmark, not a floorplan): %s." % (
-            ", ".join("%s %d x %d (%.0f %%)" % (r["kind"], r["n"], r["n"], r["flop_area_pct"]) for r in
-                      sorted(rows, key=lambda r: (str(r.get("kind")), r.get("n") or 0))
-                      if isinstance(r.get("flop_area_pct"), (int, float)) and r["flop_area_pct"] > 100.0)
+            ", ".join(dict.fromkeys(
+                "%s %d x %d (%.0f %%)" % (r["kind"], r["n"], r["n"], r["flop_area_pct"]) for r in
+                sorted(rows, key=lambda r: (str(r.get("kind")), r.get("n") or 0))
+                if isinstance(r.get("flop_area_pct"), (int, float)) and r["flop_area_pct"] > 100.0))
             or "none"),
         "",
         "Columns, all at corner %s, from the run above (rail.run_rail on each case; seconds are wall clock in "
@@ -458,8 +486,8 @@ def write_table(rows: list[dict], run: dict) -> str:
         "control model and the Norton check against ngspice." % (H_PS, TMAX_PS, MOMENTS),
         "- flat backward Euler (s): python_flat_seconds, stamping and backward Euler at h of the whole pencil in "
         "Python, one sparse LU (scipy splu); stamping is in this figure and not in HiPRIME's. Flat ngspice (s): "
-        "ngspice_seconds, deck load and transient of the whole grid (gear, tmax %g ps). Speed-ups: that time "
-        "over HiPRIME's." % TMAX_PS,
+        "ngspice_seconds, deck load and transient of the whole grid (gear, the row's tmax). Speed-ups: that time "
+        "over HiPRIME's.",
         "- droop ratio of HiPRIME: run_rail's droop_ratio, the worst port's max |v_HiPRIME - v_ngspice| over the "
         "bound max(5 % of its peak flat droop, 1 mV), on vdd - v and on the own droop, the tighter (architecture "
         "section 6.6); at most 1 passes. Backward Euler against ngspice: flat_python_share, the same ratio of "
@@ -479,7 +507,8 @@ def write_table(rows: list[dict], run: dict) -> str:
         "Python with numpy and scipy, its top level dense, and backward Euler is one sparse LU of the whole "
         "pencil in scipy, so the Back Euler columns are different programs on different machines and the "
         "speed-ups are not the same ratio. The paper's section 4, as read here, states no step, window, "
-        "partition, order or loads for Tables 3 and 4; here they are the CI grid's (h %g ps, q <= %d, M = %d, "
+        "partition, order or loads for Tables 3 and 4; here they are the CI grid's (h %g ps, q <= %d, M = %d; the two small RLC grids again at h 0.0025 ps, "
+        "tmax 0.01 ps; "
         "64 load nodes with the flops' PWLs). Our HiPRIME time holds the IEKS Norton currents, PRIMA of every "
         "block, the glue and the top-level integration, not stamping; what the paper's holds is not stated. "
         "The grids carry on-die decoupling (a series %g ohm and %g fF at every grid node) and bumps of %g ohm "
