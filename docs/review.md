@@ -38,6 +38,6 @@ its part stands on `signoff/pending`.
 |---|---|---|---|
 | T1 | a rail load of a few 0.2 mA flops droops ~0.05 mV: every port judged by the 1 mV floor, `rail_control` can never pass | S9 part: `rail.load_sizing` prints the grid's own droop per mA at each port (one DC solve; `tests/test_rail.py` against a nodal solve); `tests/cases/grid6/README.md` states 0.0303 mV/mA at worst, 1,000 flops a load node (64,000 in all, 2.9 % of the grid's area), the transient own droop 26.1 mV at ss and ss_hot (`signoff sim signoff/wirereduce.toml rail`), judged by row `rail_peak_droop` (min 20) in `signoff run` | closed (S9) |
 | T2 | the bump drop shared by flat and model widens a 5 % bound past the grid's whole own droop | S9 part: `rail.py` takes each port's ratio the tighter of the bounds on vdd - v and on v_bump - v_port, both printed; `tests/test_rail.py` with each bound deciding, just inside and just past; the planted `rail_own_bound_dropped` (the ratio on vdd - v alone) is caught by that test in `signoff run`. On grid6 the own bound decides the worst port at both corners (ratio 0.686 at ss and 0.666 at ss_hot; 0.061 on vdd - v at that port at both corners) | closed (S9) |
-| T3 | backward Euler damps the bump-L tank at h and h/2 alike, so the h/2 check passes ~40 % low | S9 part: `rail.py` derives the step from the glued model's oscillatory poles and the bump tanks (h and tmax <= T/40 for a residue over a tenth of the bound, else the run stops); `tests/test_rail.py` at T/40 and 1.001 T/40; grid6 without decoupling stopped at that rule (84 poles at a 0.017 ps period), so by the rule the bump model changed: on-die decoupling 5 ohm + 250 fF a node (`net --kind grid --decap-ff 250 --decap-r 5`, `tests/cases/grid6/README.md`); the committed case passes the rule at h = 0.05 ps, tmax 0.2 ps (least period that matters 9.8 ps) | closed (S9) |
+| T3 | backward Euler damps the bump-L tank at h and h/2 alike, so the h/2 check passes ~40 % low | S9 part: `rail.py` derives the step from the glued model's oscillatory poles and the bump tanks (h and tmax <= T/40 for a residue over a tenth of the bound, else the run stops); `tests/test_rail.py` at T/40 and 1.001 T/40; grid6 without decoupling stopped at that rule (84 poles at a 0.017 ps period), so by the rule the bump model changed: on-die decoupling 5 ohm + 250 fF a node (`net --kind grid --decap-ff 250 --decap-r 5`, `tests/cases/grid6/README.md`); the committed case passes the rule at h = 0.05 ps, tmax 0.2 ps (least period that matters 9.8 ps). Seen in the scaling benchmark (`docs/results/rail-scaling.md`): the rule passed on the RLC 8 x 8 and 16 x 16 grids at h = 0.05 ps, tmax 0.2 ps, yet ngspice at tmax 0.2 ps was off by 3.03 mV on the own droop at rail:x7y2 of the 16 x 16 grid against ngspice at 0.01 ps (bound 1.77 mV), and backward Euler at 0.05 ps by 1.22 mV; run_rail's check of flat Python against ngspice (a tenth of the bound) stopped both runs, so no figure came of them. The rule sees oscillatory poles and bump tanks only; the agreement check is what stands behind it | closed (S9); the rule's blind spot is named here and in the closing note |
 | T4 | a worker ending itself at the point limit broke `ProcessPoolExecutor` whole; a count summed over a session killed a good deck | R1: `sim/ngspice.py` counts accepted time points per `tran` in the SendData callback; `sim/pool.py` is a pool of its own that replaces only a dead worker. `tests/test_pool.py`: three runs of ~2,000 points under a limit of 3,000 in one session all pass (count per `tran`); a runaway point fails with "point limit: 3001 time points" while a good point on the other worker passes at its first attempt in the same process; the points after a runaway in its chunk run on a fresh worker; a killed worker's points run once more on a fresh worker, and a point that kills every worker fails after the second death; SIGTERM and SIGINT end every worker (exit 143, 130, one line) | closed (R1) |
 | T5 | a true jump entered as a steep segment gives u~_-1 far above a fixed tolerance | S8: `ieks.check_pwl` takes two equal times as a true jump; `ieks.zero_tolerances` scales the zero tests by the terms summed (1e-12 x sum(\|da_k\| + \|dgamma_k\| tau_k) and 1e-12 x sum \|dgamma_k\|); `tests/test_ieks.py` runs T5's case (0.2 mA over 1e-3 ps at 300 ps: tolerance above 1e-8, the old rule's 4e-13 would fail it) | closed (S8) |
