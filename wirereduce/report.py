@@ -155,17 +155,23 @@ def _number(text: str, where: str, column: str) -> float:
     return x
 
 
-def _read_file(path: Path) -> list[dict]:
-    """Steps 1 and 2 for one file."""
-    m = _FILE.match(path.name)
+def _results_text(path: Path, pattern, named: str, what: str):
+    """The file name's match and the file's UTF-8 text; a name off the pattern, a missing or unreadable file
+    fails naming it."""
+    m = pattern.match(path.name)
     if not m:
-        raise ReportError("%s: a bench results file is named bench_CORNER.csv" % path)
+        raise ReportError("%s: %s" % (path, named))
     if not path.is_file():
-        raise ReportError("%s: no such results file" % path)
+        raise ReportError("%s: no such %s" % (path, what))
     try:
-        text = path.read_text(encoding="utf-8")
+        return m, path.read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as exc:
         raise ReportError("%s: not read: %s" % (path, exc)) from None
+
+
+def _read_file(path: Path) -> list[dict]:
+    """Steps 1 and 2 for one file."""
+    m, text = _results_text(path, _FILE, "a bench results file is named bench_CORNER.csv", "results file")
     reader = csv.reader(io.StringIO(text))
     try:
         header = next(reader, None)
@@ -385,15 +391,7 @@ def _rail_module():
 
 def _read_rail_file(path: Path, rail) -> list[dict]:
     """read_rail steps 1-4 (the per-file part of 4) for one file."""
-    m = _RAIL_FILE.match(path.name)
-    if not m:
-        raise ReportError("%s: a rail results file is named rail_CORNER.csv" % path)
-    if not path.is_file():
-        raise ReportError("%s: no such rail results file" % path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as exc:
-        raise ReportError("%s: not read: %s" % (path, exc)) from None
+    m, text = _results_text(path, _RAIL_FILE, "a rail results file is named rail_CORNER.csv", "rail results file")
     columns = tuple(rail.CSV_COLUMNS)
     reader = csv.reader(io.StringIO(text))
     rows: list[dict] = []
