@@ -99,6 +99,7 @@ import json
 import math
 import numbers
 import os
+import re
 import sys
 import time
 from dataclasses import dataclass, field
@@ -993,7 +994,6 @@ def bench_cell(netlist: Path, cells: list[str]) -> str:
         text = Path(netlist).read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as exc:
         raise RailError("sign-off netlist %s not read: %s" % (netlist, exc)) from None
-    import re
     defined = {m.group(1) for m in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
     found = sorted(c for c in set(cells) if c in defined)
     if len(found) != 1:
