@@ -278,3 +278,9 @@ def test_oserror_on_a_path_exits_2_and_other_errors_keep_their_traceback(capsys,
         monkeypatch.setattr(cli, "cmd_char", internal)
         with pytest.raises(type(exc)):
             cli.main(["char", "--plan"])
+
+
+def test_a_command_not_built_yet_exits_2_naming_the_pending_list(capsys):
+    assert cli.main(["study"]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert err == ["wirereduce: study: not built yet (architecture section 12); see signoff/pending"]

@@ -1,4 +1,5 @@
-"""The `wirereduce` command (architecture section 11): char now; net, reduce, bench, rail, report later.
+"""The `wirereduce` command (architecture section 11): char, net, reduce, bench, currents, rail, report; study is
+not built yet (signoff/pending, brief:study).
 
 Exit status: 0 done; 1 a run that failed (a cell left out of a corner's Liberty); 2 an input the command
 refuses, printed as one line `wirereduce: ...` on stderr naming the input; 128 + the signal's number when
@@ -34,7 +35,7 @@ from .kit.asap7 import PROCESSES
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "wirereduce.limits.toml"
-PLANNED = ()
+PLANNED = ("study",)
 DRIVER_CELL = "ICGx2_ASAP7_75t_SL"
 NO_ORDER_PLAYABLE = ("awe",)     # a method whose committed orders file may say "no order" (orders.toml)
 # A generated net above this many nodes is refused before it is generated. Generating a 501 x 501 mesh
