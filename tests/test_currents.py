@@ -11,6 +11,8 @@ from wirereduce import currents as cu
 from wirereduce.sim.measure import MeasureError
 from wirereduce.sim.pool import Result
 
+from conftest import meas_figures
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ck_currents"
 
@@ -308,16 +310,6 @@ def test_the_run_writes_one_file_a_cell_and_a_failed_cell_none(tmp_path, monkeyp
 
 
 # ---- one real run, against ngspice's own .meas -----------------------------------------------------------------
-MEAS = re.compile(r"^(\w+)\s*=\s*([-+\d.eE]+)")
-
-
-def _meas(lines):
-    out = {}
-    for ln in lines:
-        m = MEAS.match(ln.split(" ", 1)[1] if ln.startswith(("stdout ", "stderr ")) else ln)
-        if m:
-            out[m.group(1).lower()] = float(m.group(2))
-    return out
 
 
 def test_one_real_run_s_leakage_charge_and_peak_equal_ngspice_s_meas(tmp_path):
@@ -352,7 +344,7 @@ def test_one_real_run_s_leakage_charge_and_peak_equal_ngspice_s_meas(tmp_path):
         for line in ("meas tran q_window integ i(vvdd) from=%.15g to=%.15g" % (t0, t1),
                      "meas tran i_quiet avg i(vvdd) from=20p to=100p",
                      "meas tran i_least min i(vvdd) from=%.15g to=%.15g" % (t0, t1)):
-            meas.update(_meas(sess.command(line, cell)))
+            meas.update(meas_figures(sess.command(line, cell)))
     finally:
         sess.command("destroy all", cell)
     leak_ma = -meas["i_quiet"] * 1e3

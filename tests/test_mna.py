@@ -334,3 +334,16 @@ def test_stamp_is_passive():
     for w in (1e-4, 1e-2, 0.3, 3.0, 50.0):
         y = p.admittance(1j * w)
         assert np.linalg.eigvalsh(y + y.conj().T).min() >= -1e-12 * np.abs(y).max(), w
+
+
+def test_node_moments_of_a_state_and_an_eliminated_node_by_hand():
+    # P -R1- n1 -R2- n2, C1 at n1 only: n2 carries no current, so v_n2 = v_n1 = 1 / (1 + s R1 C1)
+    # = 1 - s R1 C1 + (s R1 C1)^2 - ...: moments 1, -R1 C1, (R1 C1)^2 at both nodes
+    net = _net("nm", "P", [("R", "R1", "P", "n1", 2.0), ("C", "C1", "n1", "0", 3.0), ("R", "R2", "n1", "n2", 5.0)])
+    pen = stamp(net)
+    assert pen.states == ["n1"] and pen.eliminated == ["n2"]
+    got = pen.node_moments(pen.moments(3), ["n2", "n1"])
+    for node in ("n1", "n2"):
+        assert got[node] == pytest.approx([1.0, -6.0, 36.0], rel=1e-12)
+    with pytest.raises(KeyError, match="P"):
+        pen.node_moments(pen.moments(3), ["P"])               # a port is neither a state nor eliminated

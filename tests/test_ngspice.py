@@ -15,16 +15,7 @@ from wirereduce.kit import get_kit
 from wirereduce.sim import measure
 from wirereduce.sim.ngspice import NgspiceError, session
 
-MEAS = re.compile(r"^(\w+)\s*=\s*([-+\d.eE]+)")
-
-
-def _meas(lines):
-    out = {}
-    for ln in lines:
-        m = MEAS.match(ln.split(" ", 1)[1] if ln.startswith(("stdout ", "stderr ")) else ln)
-        if m:
-            out[m.group(1).lower()] = float(m.group(2))
-    return out
+from conftest import meas_figures
 
 
 @pytest.fixture(scope="module")
@@ -54,7 +45,7 @@ def test_rc_delay_and_slew_equal_meas_and_hand(sess):
     sess.load_deck(RC_DECK, "rc")
     sess.command("alterparam slew=20p", "rc")
     sess.command("reset", "rc")
-    meas = _meas(sess.command("tran 0.1p 600p 0 0.1p", "rc"))
+    meas = meas_figures(sess.command("tran 0.1p 600p 0 0.1p", "rc"))
     t, vin, vout = sess.vector("time"), sess.vector("in"), sess.vector("out")
     th = measure.Thresholds()
     d_r = measure.delay(t, vin, vout, 1.0, True, True, 0, th) * 1e12
@@ -116,7 +107,7 @@ def icg_point(kit, sess, tmp_path_factory):
     for k, v in pt.params.items():
         sess.command("alterparam %s=%s" % (k, v), "icg")
     sess.command("reset", "icg")
-    meas = _meas(sess.command("tran %s %s 0 %s" % pt.tran, "icg"))
+    meas = meas_figures(sess.command("tran %s %s 0 %s" % pt.tran, "icg"))
     vecs = {n: sess.vector(n) for n in ("time", "clk", "gclk", "vclk#branch")}
     spec = dict(pt.spec, related="clk", pin="gclk")
     return vecs, spec, meas

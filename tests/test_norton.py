@@ -350,3 +350,13 @@ def test_grid_block_norton_currents_against_ngspice(sess):
     print("  flat backward Euler (n = %d) at h: norton_ratio %.3f; IEKS (k = %d) against it: %.5f of the bound"
           % (flat.figures["n"], flat_ratio, h["states"], own))
     assert own <= 0.05 and flat_ratio <= 1.0
+
+
+@pytest.mark.parametrize("solve", ["norton_currents", "flat_currents"])
+def test_a_pencil_of_another_block_is_refused(solve):
+    src = Pwl(times_ps=np.array([0.0, 10.0, 20.0]), values_ma=np.array([0.0, 1.0, 0.0]), source="test")
+    other = Block(name="two", elements=[Element("R", "R1", "two:p", "two:a", 0.1),
+                                        Element("C", "C1", "two:a", "0", 50.0)], port_nodes=["two:p"])
+    args = (one_node(), [("one:a", src, 1, 0.0)]) + ((4,) if solve == "norton_currents" else ()) + (0.5, 30.0)
+    with pytest.raises(NortonError, match="not of this block"):
+        getattr(norton, solve)(*args, pencil=stamp(other))

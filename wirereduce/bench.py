@@ -68,6 +68,7 @@ from __future__ import annotations
 import csv
 import io
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -247,6 +248,22 @@ def flat_copy(case_dir: Path, net: Net, folder: Path) -> tuple[Path, str]:
 
 def _tolerance_text(tight: bool) -> str:
     return "".join(" %s=%r" % (k, v / TIGHTEN if tight else v) for k, v in TOLERANCES)
+
+
+def signoff_env(error=None) -> tuple[str, Path, Path]:
+    """What the sign-off hands a [[bench]] command: SIGNOFF_CORNER, and the files SIGNOFF_HEADER and
+    SIGNOFF_NETLIST, each set and present; else `error` (BenchError unless given) naming the variable."""
+    error = error or BenchError
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise error("--signoff: SIGNOFF_CORNER is not set (signoff sets it for a [[bench]] command)")
+    files = []
+    for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(var)
+        if not value or not Path(value).is_file():
+            raise error("--signoff: %s is %s" % (var, "not set" if not value else "no file: %s" % value))
+        files.append(Path(value))
+    return corner, files[0], files[1]
 
 
 def signoff_header(path: Path, corner) -> Path:

@@ -342,19 +342,12 @@ def cmd_bench(args) -> int:
 
     if args.signoff:
         # signoff runs the command once per corner, the corners side by side: the cores are shared
-        corner_name = os.environ.get("SIGNOFF_CORNER")
-        if not corner_name:
-            raise InputError("--signoff: SIGNOFF_CORNER is not set (signoff sets it for a [[bench]] command)")
+        from .bench import signoff_env
+        corner_name, header, netlist = signoff_env(InputError)
         args.corner, args.temp, args.vdd = corner_name, None, None
         if args.jobs is None:
             args.jobs = max(1, (os.cpu_count() or 2) // 2)
-        files = []
-        for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            value = os.environ.get(var)
-            if not value or not Path(value).is_file():
-                raise InputError("--signoff: %s is %s" % (var, "not set" if not value else "no file: %s" % value))
-            files.append(Path(value))
-        signoff_files = tuple(files)
+        signoff_files = (header, netlist)
     else:
         signoff_files = None
     jobs = args.jobs or os.cpu_count() or 1

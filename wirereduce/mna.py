@@ -146,6 +146,28 @@ class Pencil:
             out[j] = -lu.solve(self.Cxx @ out[j - 1])
         return out
 
+    def node_moments(self, m: np.ndarray, nodes) -> dict[str, np.ndarray]:
+        """The moments m_0 .. m_{K-1} (moments(K)) of each named node's voltage for a unit voltage at the first
+        port: a state's from m, an eliminated node's by `recover` (the port vector is that unit at k = 0 and
+        zero after). A node that is neither raises KeyError naming it."""
+        index = {name: i for i, name in enumerate(self.states)}
+        eliminated = {name: i for i, name in enumerate(self.eliminated)}
+        count = m.shape[0]
+        e_moments = None
+        out = {}
+        for node in nodes:
+            if node in index:
+                out[node] = m[:, index[node], 0].copy()
+            elif node in eliminated:
+                if e_moments is None:
+                    u = np.zeros((count, len(self.ports)))
+                    u[0, 0] = 1.0
+                    e_moments = np.array([self.recover @ np.concatenate([m[k][:, 0], u[k]]) for k in range(count)])
+                out[node] = e_moments[:, eliminated[node]].copy()
+            else:
+                raise KeyError(node)
+        return out
+
 
 def stamp(net: Net) -> Pencil:
     """Eq. (1) of HiPRIME (DAC 2002) for the net, in port-node form, capacitance-less nodes eliminated."""

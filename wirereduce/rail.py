@@ -436,11 +436,7 @@ def _finite(a, what: str, ports, times) -> np.ndarray:
 def compare_ports(times, flat_mv, model_mv, ports: list[str], bumps: dict) -> list[dict]:
     """Step 10 per port: flat_mv and model_mv the droop -v (mV, times x ports; every port's bump among the
     ports). A NaN, an infinity or a shape that does not fit fails."""
-    times = np.asarray(times, dtype=float)
-    if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)):
-        raise RailError("times: %d values, or a value that is not finite; nothing to compare" % times.size)
-    if not ports:
-        raise RailError("no ports: nothing to compare")
+    times = norton.compared_times(times, ports, error=RailError)
     flat = _finite(flat_mv, "flat droop", ports, times)
     model = _finite(model_mv, "model droop", ports, times)
     col = {p: k for k, p in enumerate(ports)}
@@ -972,20 +968,13 @@ def write_csv(path: Path, rows: list[dict]) -> Path:
 
 # ---- under the sign-off ----------------------------------------------------------------------------------------
 def _signoff_files() -> tuple[str, Path, Path, Path]:
-    """SIGNOFF_CORNER, and the files SIGNOFF_HEADER and SIGNOFF_NETLIST and the folder SIGNOFF_DIR, each set."""
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not corner:
-        raise RailError("--signoff: SIGNOFF_CORNER is not set (signoff sets it for a [[bench]] command)")
-    files = []
-    for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        value = os.environ.get(var)
-        if not value or not Path(value).is_file():
-            raise RailError("--signoff: %s is %s" % (var, "not set" if not value else "no file: %s" % value))
-        files.append(Path(value))
+    """bench.signoff_env's corner, header and netlist, and the folder SIGNOFF_DIR, each set."""
+    from .bench import signoff_env
+    corner, header, netlist = signoff_env(RailError)
     work = os.environ.get("SIGNOFF_DIR")
     if not work or not Path(work).is_dir():
         raise RailError("--signoff: SIGNOFF_DIR is %s" % ("not set" if not work else "no folder: %s" % work))
-    return corner, files[0], files[1], Path(work)
+    return corner, header, netlist, Path(work)
 
 
 def bench_cell(netlist: Path, cells: list[str]) -> str:

@@ -363,18 +363,23 @@ def table(rows: list[dict]) -> list[dict]:
                         "ratio %.6g < %g: the bench cannot tell this control from a good model"
                         % (e["ratio"], CONTROL_MIN))
         else:
-            why = []
-            if e["ratio"] is None:
-                why.append("no compared value")
-            elif e["ratio"] > PASS_MAX:
-                why.append("ratio %.6g > %g" % (e["ratio"], PASS_MAX))
-            if e["unmeasured"]:
-                why.append("%d sink-edges unmeasured" % e["unmeasured"])
-            e["verdict"] = "miss" if why else "pass"
-            e["why"] = "; ".join(why) if why else "ratio %.6g <= %g" % (e["ratio"], PASS_MAX)
+            e["verdict"], e["why"] = verdict(e["ratio"], "%d sink-edges unmeasured" % e["unmeasured"]
+                                             if e["unmeasured"] else "", "no compared value")
         out.append(e)
     out.sort(key=lambda e: (e["control"], e["method"], e["net"], e["corner"]))
     return out
+
+
+def verdict(ratio, unmeasured_text: str, no_ratio_text: str) -> tuple[str, str]:
+    """Pass when a ratio was compared, it is <= PASS_MAX and nothing went unmeasured; else miss. (verdict, why)."""
+    why = []
+    if ratio is None:
+        why.append(no_ratio_text)
+    elif ratio > PASS_MAX:
+        why.append("ratio %.6g > %g" % (ratio, PASS_MAX))
+    if unmeasured_text:
+        why.append(unmeasured_text)
+    return ("miss", "; ".join(why)) if why else ("pass", "ratio %.6g <= %g" % (ratio, PASS_MAX))
 
 
 # ---- the rail's results ------------------------------------------------------------------------------------
@@ -529,15 +534,8 @@ def rail_table(rows: list[dict]) -> list[dict]:
             e["control_why"] = "reaches %g, as it must" % rail.CONTROL_MIN
         else:
             e["control_why"] = "below %g: the bench cannot tell this control from a good model" % rail.CONTROL_MIN
-        why = []                                                                # step 5
-        if e["ratio"] is None:
-            why.append("no finite ratio")
-        elif e["ratio"] > PASS_MAX:
-            why.append("ratio %.6g > %g" % (e["ratio"], PASS_MAX))
-        if e["unmeasured"]:
-            why.append("%d ports without a finite ratio" % e["unmeasured"])
-        e["verdict"] = "miss" if why else "pass"
-        e["why"] = "; ".join(why) if why else "ratio %.6g <= %g" % (e["ratio"], PASS_MAX)
+        e["verdict"], e["why"] = verdict(e["ratio"], "%d ports without a finite ratio" % e["unmeasured"]   # step 5
+                                         if e["unmeasured"] else "", "no finite ratio")
         out.append(e)
     return out
 

@@ -264,21 +264,10 @@ def loaded_moments(net: Net, pin_caps: dict[str, float], cload_ff: float, count:
     if len(pen.ports) != 1:
         raise AweError("%s: the loaded pencil has ports %s; AWE drives the driver pin alone" % (net.name, pen.ports))
     m = pen.moments(count)                                                      # step 2
-    index = {name: i for i, name in enumerate(pen.states)}
-    eliminated = {name: i for i, name in enumerate(pen.eliminated)}
-    e_moments = None
-    sink_moments = {}
-    for s in net.sinks:
-        if s.node in index:
-            sink_moments[s.node] = m[:, index[s.node], 0].copy()
-        elif s.node in eliminated:
-            if e_moments is None:
-                u = np.zeros((count, 1))
-                u[0, 0] = 1.0
-                e_moments = np.array([pen.recover @ np.concatenate([m[k][:, 0], u[k]]) for k in range(count)])
-            sink_moments[s.node] = e_moments[:, eliminated[s.node]].copy()
-        else:
-            raise AweError("%s: sink %s is neither a state nor an eliminated node" % (net.name, s.node))
+    try:
+        sink_moments = pen.node_moments(m, [s.node for s in net.sinks])
+    except KeyError as err:
+        raise AweError("%s: sink %s is neither a state nor an eliminated node" % (net.name, err.args[0])) from None
     gpx = pen.Gpx.toarray()                                                     # step 3
     y = np.array([float((gpx @ m[k])[0, 0]) if pen.size else 0.0 for k in range(count)])
     gpp = float(pen.Gpp.toarray()[0, 0])

@@ -67,19 +67,11 @@ def elmore(net: Net, pin_caps: dict[str, float], cload_ff: float = 0.0) -> Elmor
     loaded = loaded_net(net, pin_caps, cload_ff)
     pen = stamp(loaded)
     m = pen.moments(4)                                         # step 2
-    index = {name: i for i, name in enumerate(pen.states)}
-    eliminated = {name: i for i, name in enumerate(pen.eliminated)}
-    m1_e = None
-    delays = {}
-    for s in net.sinks:
-        if s.node in index:
-            delays[s.node] = float(-m[1][index[s.node], 0])  # step 3
-        elif s.node in eliminated:
-            if m1_e is None:                                  # step 3, a sink with no state
-                m1_e = pen.recover @ np.concatenate([m[1][:, 0], np.zeros(len(pen.ports))])
-            delays[s.node] = float(-m1_e[eliminated[s.node]])
-        else:
-            raise ElmoreError("%s: sink %s is neither a state nor an eliminated node" % (net.name, s.node))
+    try:                                                       # step 3, a sink with no state recovered
+        node_m = pen.node_moments(m, [s.node for s in net.sinks])
+    except KeyError as err:
+        raise ElmoreError("%s: sink %s is neither a state nor an eliminated node" % (net.name, err.args[0])) from None
+    delays = {node: float(-mk[1]) for node, mk in node_m.items()}
     gpx = pen.Gpx.toarray()
     y1 = float(pen.Cpp.toarray()[0, 0] + (gpx @ m[1])[0, 0])  # step 4
     y2 = float((gpx @ m[2])[0, 0])

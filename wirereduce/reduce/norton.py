@@ -332,14 +332,7 @@ def norton_currents(block: Block, sinks, M: int, h_ps: float, t_stop_ps: float,
     steps = _steps(h_ps, t_stop_ps, name)
     h = float(h_ps)
     # Step 2
-    if pencil is None:
-        try:
-            pencil = mna.stamp(block)
-        except CircuitError as err:
-            raise NortonError("%s: %s" % (name, err)) from None
-    elif pencil.net != name or list(pencil.ports) != list(block.ports):
-        raise NortonError("%s: the pencil given is of %s with ports %s, not of this block"
-                          % (name, pencil.net, pencil.ports[:4]))
+    pencil = pencil_of(block, pencil)
     Bx, D = sink_matrices(pencil, sinks, name)
     # Steps 3-4
     pwls = [delayed(s.pwl, s.delay_ps) for s in sinks]
@@ -392,11 +385,7 @@ def flat_currents(block: Block, sinks, h_ps: float, t_stop_ps: float,
     name = block.name
     steps = _steps(h_ps, t_stop_ps, name)
     h = float(h_ps)
-    if pencil is None:
-        try:
-            pencil = mna.stamp(block)
-        except CircuitError as err:
-            raise NortonError("%s: %s" % (name, err)) from None
+    pencil = pencil_of(block, pencil)
     Bx, D = sink_matrices(pencil, sinks, name)
     pwls = [delayed(s.pwl, s.delay_ps) for s in sinks]
     times = h * np.arange(steps + 1)
@@ -538,14 +527,35 @@ def finite_matrix(a, what: str, ports, times, error=None) -> np.ndarray:
     return a
 
 
+def compared_times(times_ps, ports, error=None) -> np.ndarray:
+    """The times (ps) of a comparison as a 1-D array of finite values, with at least one port; else `error`
+    (NortonError unless given)."""
+    error = error or NortonError
+    times = np.asarray(times_ps, dtype=float)
+    if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)):
+        raise error("times: %d values, or a value that is not finite; nothing to compare" % times.size)
+    if not ports:
+        raise error("no ports: nothing to compare")
+    return times
+
+
+def pencil_of(block, pencil=None):
+    """The block's pencil: stamped here, or the one given, which must be this block's (its name and ports)."""
+    if pencil is None:
+        try:
+            return mna.stamp(block)
+        except CircuitError as err:
+            raise NortonError("%s: %s" % (block.name, err)) from None
+    if pencil.net != block.name or list(pencil.ports) != list(block.ports):
+        raise NortonError("%s: the pencil given is of %s with ports %s, not of this block"
+                          % (block.name, pencil.net, pencil.ports[:4]))
+    return pencil
+
+
 def worst_error(times_ps, model_ma, ref_ma, ports) -> tuple[float, str, float]:
     """The largest |model - ref| (mA) over times and ports, its port and time (ps): the first in port order,
     then time, on a tie. A NaN or infinite value anywhere, or a shape that does not match, fails."""
-    times = np.asarray(times_ps, dtype=float)
-    if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)):
-        raise NortonError("times: %d values, or a value that is not finite; nothing to compare" % times.size)
-    if not ports:
-        raise NortonError("no ports: nothing to compare")
+    times = compared_times(times_ps, ports)
     model = finite_matrix(model_ma, "i_N", ports, times)
     ref = finite_matrix(ref_ma, "ngspice's port current", ports, times)
     err = np.abs(model - ref).T                       # (port, time)
