@@ -320,7 +320,7 @@ def _rows(ratios):
     ([None, None], None, None),
 ])
 def test_stop_and_least_order(ratios, stop, least):
-    from wirereduce.reduce.awe import least_order, stop_order
+    from wirereduce.awe_study import least_order, stop_order
     rows = _rows(ratios)
     assert stop_order(rows)[0] == stop
     assert least_order(rows) == least
@@ -328,7 +328,7 @@ def test_stop_and_least_order(ratios, stop, least):
 
 @pytest.mark.parametrize("ratios", [[float("nan"), 0.1], [0.1, float("nan")]])
 def test_stop_and_least_order_fail_on_nan_first_and_last(ratios):
-    from wirereduce.reduce.awe import least_order, stop_order
+    from wirereduce.awe_study import least_order, stop_order
     with pytest.raises(AweError, match="not a number"):
         stop_order(_rows(ratios))
     with pytest.raises(AweError, match="not a number"):
@@ -340,9 +340,9 @@ def test_play_sweep_on_ht1(tmp_path):
     ngspice and played back; q = 6 has none (every sink's Hankel system singular) and its ratio stays None."""
     from pathlib import Path
 
-    from wirereduce.cli import resolve_corner
+    from wirereduce.options import resolve_corner
     from wirereduce.kit import get_kit
-    from wirereduce.reduce.awe import play_sweep
+    from wirereduce.awe_study import play_sweep
     from wirereduce.sim.cache import Cache
 
     corner = resolve_corner(get_kit("asap7"), "ss_hot", None, None)

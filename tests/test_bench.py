@@ -15,7 +15,7 @@ from wirereduce import bench
 from wirereduce.bench import (BenchError, accepted, bench_jobs, bench_rows, compare_bench, expected_sink_edges,
                               lumped_subckt, measure_bench, noise_check, summary, unmeasured_count, write_csv)
 from wirereduce.circuit import Element, Net, Sink
-from wirereduce.cli import resolve_corner
+from wirereduce.options import resolve_corner
 from wirereduce.kit import get_kit
 from wirereduce.playback import PlaybackError, read_case
 from wirereduce.reduce.build import Outcome

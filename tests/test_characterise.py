@@ -7,7 +7,7 @@ import pytest
 
 from wirereduce.char import characterise as ch
 from wirereduce.char import pincap
-from wirereduce.cli import resolve_corner
+from wirereduce.options import resolve_corner
 from wirereduce.kit import get_kit
 from wirereduce.sim.cache import CacheError
 from wirereduce.sim.pool import Result

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from wirereduce import currents as cu
+from wirereduce.pwlfile import read_current_file
 from wirereduce.sim.measure import MeasureError
 from wirereduce.sim.pool import Result
 
@@ -190,7 +191,7 @@ def test_the_pwl_file_reads_back(tmp_path):
     text, written = cu.pwl_text(header_for(t, i, tc, ic), tc, ic)
     path = tmp_path / "DFFHQNx1_ASAP7_75t_R.ss_hot.pwl"
     path.write_text(text)
-    back = cu.read_current_file(path)
+    back = read_current_file(path)
     assert back.header["cell"] == "DFFHQNx1_ASAP7_75t_R" and back.header["command"].startswith("wirereduce currents")
     assert back.leakage_ma == 7.3e-6 and back.charge_fc == pytest.approx(written["charge_fc"], rel=1e-8)
     np.testing.assert_allclose(back.times_ps, tc, rtol=1e-8, atol=1e-9)
@@ -214,7 +215,7 @@ def test_a_garbled_pwl_file_fails_naming_the_file(tmp_path, edit, message):
     path = tmp_path / "x.pwl"
     path.write_text(edit(text))
     with pytest.raises(cu.CurrentsError, match=re.escape(str(path))) as err:
-        cu.read_current_file(path)
+        read_current_file(path)
     assert message in str(err.value)
 
 
@@ -224,12 +225,12 @@ def test_decreasing_time_missing_file_and_non_utf8_fail(tmp_path):
     path = tmp_path / "x.pwl"
     path.write_text(head + "0 0\n5 1\n4 0\n")
     with pytest.raises(cu.CurrentsError, match=r"x.pwl:10: time 4 ps is before"):
-        cu.read_current_file(path)
+        read_current_file(path)
     with pytest.raises(cu.CurrentsError, match="cannot be read"):
-        cu.read_current_file(tmp_path / "none.pwl")
+        read_current_file(tmp_path / "none.pwl")
     path.write_bytes(head.encode() + b"0 0\n1 \xff\n")
     with pytest.raises(cu.CurrentsError, match=r"x.pwl:9: not UTF-8"):
-        cu.read_current_file(path)
+        read_current_file(path)
 
 
 def test_the_committed_currents_read_back():
@@ -237,7 +238,7 @@ def test_the_committed_currents_read_back():
     names = sorted(p.name for p in CASES.glob("*.pwl"))
     assert names == sorted("%s.%s.pwl" % (c, k) for c in cu.SINK_CELLS for k in ("ss", "ss_hot"))
     for name in names:
-        f = cu.read_current_file(CASES / name)
+        f = read_current_file(CASES / name)
         cell, corner = name.split(".")[:2]
         assert f.header["cell"] == cell and f.header["corner"].split()[0] == corner
         assert f.header["command"].startswith("wirereduce currents --corner %s" % corner)
@@ -274,7 +275,7 @@ def synthetic_vectors(pt, corner, leak_ma=2e-5, peak_ma=0.03):
 def test_the_run_writes_one_file_a_cell_and_a_failed_cell_none(tmp_path, monkeypatch):
     """The pool replaced by the measure function on synthetic vectors; the second cell's run fails."""
     from wirereduce.char import characterise
-    from wirereduce.cli import resolve_corner
+    from wirereduce.options import resolve_corner
     from wirereduce.kit import get_kit
     corner = resolve_corner(get_kit("asap7"), "ss_hot", None, None)
     monkeypatch.setattr(characterise, "ngspice_version", lambda: "45")
@@ -299,7 +300,7 @@ def test_the_run_writes_one_file_a_cell_and_a_failed_cell_none(tmp_path, monkeyp
     with pytest.raises(cu.CurrentsRunError, match="DLLx1_ASAP7_75t_R at ss_hot: .*planted failure"):
         cu.run_currents(corner, tmp_path / "out", 1, cells=cells, build=tmp_path / "build", command="test", out=log)
     assert not stale.exists()
-    f = cu.read_current_file(tmp_path / "out" / "DFFHQNx1_ASAP7_75t_R.ss_hot.pwl")
+    f = read_current_file(tmp_path / "out" / "DFFHQNx1_ASAP7_75t_R.ss_hot.pwl")
     assert f.leakage_ma == pytest.approx(2e-5, rel=1e-6)
     assert f.peak_ma == pytest.approx(0.03, rel=1e-3)
     # the pulses' charge: 0.03 mA x sqrt(pi) x 5 ps x 1.6
@@ -316,7 +317,7 @@ def test_one_real_run_s_leakage_charge_and_peak_equal_ngspice_s_meas(tmp_path):
     """DFFHQNx1_ASAP7_75t_R at ss_hot in the project's libngspice session; ngspice's `meas tran ... integ` of
     I(VVDD) over the same window, less the leakage over it, against the charge before and after compaction."""
     from wirereduce.char.characterise import load_cells, thresholds
-    from wirereduce.cli import resolve_corner
+    from wirereduce.options import resolve_corner
     from wirereduce.kit import get_kit
     from wirereduce.sim.ngspice import session
     kit = get_kit("asap7")
@@ -358,10 +359,10 @@ def test_one_real_run_s_leakage_charge_and_peak_equal_ngspice_s_meas(tmp_path):
     t, i = cu.breakpoints(figs, cell)
     text, written = cu.pwl_text(dict(figs, cell=cell, corner="ss_hot", command="test", stimulus="test"), t, i)
     (tmp_path / "f.pwl").write_text(text)
-    back = cu.read_current_file(tmp_path / "f.pwl")
+    back = read_current_file(tmp_path / "f.pwl")
     assert back.charge_fc == pytest.approx(q_ngspice_fc, rel=cu.LIMIT)
     # the committed file of this cell and corner came from the same deck through the pool
-    committed = cu.read_current_file(CASES / ("%s.ss_hot.pwl" % cell))
+    committed = read_current_file(CASES / ("%s.ss_hot.pwl" % cell))
     assert committed.charge_fc == pytest.approx(back.charge_fc, rel=1e-3)
     assert committed.peak_ma == pytest.approx(back.peak_ma, rel=1e-3)
     print("charge %.6g fC (ngspice .meas integ less leakage %.6g fC); after compaction %.6g fC"

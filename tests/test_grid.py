@@ -194,7 +194,7 @@ def test_net_json_reads_back(tmp_path):
 
 
 def test_net_sp_holds_ports_first_and_the_loads(tmp_path):
-    from wirereduce.currents import read_current_file
+    from wirereduce.pwlfile import read_current_file
     g, paths = write(tmp_path)
     text = paths[0].read_text()
     assert ".subckt rail bump0__VDD bump1__VDD bump2__VDD bump3__VDD\n" in text
@@ -210,7 +210,7 @@ def test_net_sp_holds_ports_first_and_the_loads(tmp_path):
 def test_ngspice_reads_the_grid_and_its_dc_droop_equals_the_pencil(tmp_path):
     """The written subcircuit in the project's libngspice session: `.op` droop at the load's node against the
     Block's pencil with the same DC sink (the leakage sources; the PWLs are zero at t = 0)."""
-    from wirereduce.currents import read_current_file
+    from wirereduce.pwlfile import read_current_file
     from wirereduce.kit import get_kit
     from wirereduce.sim.ngspice import session
     g, paths = write(tmp_path, rlc=True, loads=[((1, 1), PWL, 1000, 40.0)])
@@ -231,7 +231,7 @@ def test_ngspice_draws_the_loads_charge_through_the_ports(tmp_path):
     """A transient of the written subcircuit: the charge through the supply (ngspice's `meas ... integ`) equals
     multiplicity x (the file's charge + its leakage x the run), so the PWL's times, units and multiplicity
     reach ngspice as written."""
-    from wirereduce.currents import read_current_file
+    from wirereduce.pwlfile import read_current_file
     from wirereduce.kit import get_kit
     from wirereduce.sim.ngspice import session
     g = gr.grid("rail", 3, 10.0, 3, 0.05, 10.0, rlc=True, loads=[((0, 2), PWL, 10, 40.0)])

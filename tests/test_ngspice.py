@@ -10,7 +10,7 @@ import pytest
 
 from wirereduce.char import arcs, pincap
 from wirereduce.char.characterise import thresholds
-from wirereduce.cli import resolve_corner
+from wirereduce.options import resolve_corner
 from wirereduce.kit import get_kit
 from wirereduce.sim import measure
 from wirereduce.sim.ngspice import NgspiceError, session

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from wirereduce import orders
-from wirereduce.cli import resolve_corner
+from wirereduce.options import resolve_corner
 from wirereduce.kit import get_kit
 from wirereduce.orders import AweModelAt, NetAtOrder, NoOrderError, OrderError, judge_awe_step, judge_step, search
 from wirereduce.playback import compare
@@ -472,7 +472,7 @@ def test_a_small_choice_with_linear_ngspice_runs_writes_and_checks(tmp_path):
 
 
 def test_a_small_awe_choice_with_linear_ngspice_runs(tmp_path):
-    """br1 tuned at 10 ps and 0.5 fF: q = 1 (one pole a sink; worst ratio 1.04 in docs/results/awe-sweep.md at the
+    """br1 tuned at 10 ps and 0.5 fF: q = 1 (one pole a sink; worst ratio 1.04 in doc/results/awe-sweep.md at the
     same point) fails, q = 2 passes; 4 models a q (none for the held-out br4), each checked in ngspice, played at
     its own edge only: 2 points each."""
     path = tmp_path / "split.toml"

@@ -12,7 +12,7 @@ import pytest
 from scipy.optimize import brentq
 
 from wirereduce.circuit import Element, Net, Sink
-from wirereduce.cli import resolve_corner
+from wirereduce.options import resolve_corner
 from wirereduce.kit import get_kit
 from wirereduce.libread import LibertyReadError, library_path, pin_capacitance
 from wirereduce.playback import (PlaybackError, compare, floor_share, format_table, linear_jobs, measure_linear,

@@ -5,7 +5,7 @@ with a table value and ngspice values (one per side state), the difference to th
 in %, and its share of the bound max(5 %, 2 ps); the `reference` median. Nothing is simulated here.
 
 Run: build/venv/bin/python tools/arcs_report.py   (after `signoff run signoff/wirereduce.toml`)
-Writes docs/results/arcs.md (generated; it names this command and the commit).
+Writes doc/results/arcs.md (generated; it names this command and the commit).
 """
 from __future__ import annotations
 
@@ -16,7 +16,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 REPORT = ROOT / "build" / "signoff" / "wirereduce" / "report.json"
-OUT = ROOT / "docs" / "results" / "arcs.md"
+OUT = ROOT / "doc" / "results" / "arcs.md"
 
 
 def rows(report: dict) -> dict:

@@ -2,17 +2,17 @@
 
 For each case (architecture section 6.2, requirement R4), at corner ss_hot, input slew 10 ps and cload 0.5 fF
 (a slew and a load of the [tuning] set of tests/cases/split.toml; no point of its [heldout] set is played here):
-1. reduce/awe.py play_sweep: AWE of the loaded pencil (pin capacitance of each edge + cload) at q = 1..10; per q
+1. awe_study.py play_sweep: AWE of the loaded pencil (pin capacitance of each edge + cload) at q = 1..10; per q
    the Hankel condition number (worst over the sinks and both edges), the poles with Re >= 0, the sinks with no
    fit (a singular Hankel system); an order with a model at both edges (every sink stable, the driving point's
    Y(s)/s fit realisable as series RC branches) is written as a subcircuit, checked in ngspice, and played back
    linearly against the flat net (section 7.5) with the Elmore model beside it.
-2. Per case, from the measured table (reduce/awe.py stop_order, least_order): the order where the error stops
+2. Per case, from the measured table (awe_study.py stop_order, least_order): the order where the error stops
    falling as q grows over the orders with a model (the first whose next order with a model has a worst ratio
    not below its own, else the last with a model), and the order of the least worst ratio.
 
 Run: PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow build/venv/bin/python tools/awe_sweep.py [--jobs N]
-Writes docs/results/awe-sweep.md (generated; it names this command and the commit) and
+Writes doc/results/awe-sweep.md (generated; it names this command and the commit) and
 build/report/awe_sweep.png (not committed).
 """
 from __future__ import annotations
@@ -27,9 +27,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from wirereduce.cli import resolve_corner  # noqa: E402
+from wirereduce.options import resolve_corner  # noqa: E402
 from wirereduce.kit import get_kit  # noqa: E402
-from wirereduce.reduce.awe import HANKEL_COND_LIMIT, least_order, play_sweep, stop_order  # noqa: E402
+from wirereduce.awe_study import least_order, play_sweep, stop_order  # noqa: E402
+from wirereduce.reduce.awe import HANKEL_COND_LIMIT  # noqa: E402
 from wirereduce.sim.cache import Cache  # noqa: E402
 
 CASES = ("ht2", "br1", "mesh2")
@@ -38,7 +39,7 @@ CORNER = "ss_hot"
 SLEW_PS = 10.0
 CLOAD_FF = 0.5
 MAX_WORKERS = 3
-OUT = ROOT / "docs" / "results" / "awe-sweep.md"
+OUT = ROOT / "doc" / "results" / "awe-sweep.md"
 PNG = ROOT / "build" / "report" / "awe_sweep.png"
 COMMAND = "PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow build/venv/bin/python tools/awe_sweep.py"
 

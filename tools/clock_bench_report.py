@@ -6,7 +6,7 @@ measured cost of one run. Nothing is simulated here.
 
 Run: build/venv/bin/python tools/clock_bench_report.py [--study LOG ...]
      (after `signoff run signoff/wirereduce.toml`; a study log is the output of a `wirereduce bench` run)
-Writes docs/results/clock-bench.md (generated; it names this command and the commit).
+Writes doc/results/clock-bench.md (generated; it names this command and the commit).
 """
 from __future__ import annotations
 
@@ -18,7 +18,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LOGS = ROOT / "build" / "signoff" / "wirereduce" / "spec" / "clock"
-OUT = ROOT / "docs" / "results" / "clock-bench.md"
+OUT = ROOT / "doc" / "results" / "clock-bench.md"
 FIGURE = re.compile(r"^(\w+) = ([-+\d.eE]+|nan|inf)\s*$")
 COST = re.compile(r"one run took ([\d.]+) s; (\d+) more")
 TO_RUN = re.compile(r"(\d+) to run, (\d+) from the cache, (\d+) workers")

@@ -14,7 +14,7 @@ For each case (br1-br4, ht1, ht2, ht4, mesh2) and order q = 1, 2:
    second level, the second level's moment match against the glued pencil and the seconds of each level.
 
 Run: build/venv/bin/python tools/hprima_table.py [--corner ss_hot] [--jobs N (at most 3)]
-Writes docs/results/hprima.md (generated; it names this command and the commit).
+Writes doc/results/hprima.md (generated; it names this command and the commit).
 """
 from __future__ import annotations
 
@@ -29,7 +29,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from wirereduce import playback  # noqa: E402
-from wirereduce.cli import resolve_corner  # noqa: E402
+from wirereduce.options import resolve_corner  # noqa: E402
 from wirereduce.kit import get_kit  # noqa: E402
 from wirereduce.reduce.build import build_model, subckt_name  # noqa: E402
 from wirereduce.sim.cache import Cache  # noqa: E402
@@ -40,7 +40,7 @@ BLOCKS = (2, 4)
 SLEWS_PS = (20.0, 80.0, 160.0)
 LOADS_FF = (1.0, 4.0)
 MAX_JOBS = 3
-OUT = ROOT / "docs" / "results" / "hprima.md"
+OUT = ROOT / "doc" / "results" / "hprima.md"
 COMMAND = "build/venv/bin/python tools/hprima_table.py"
 
 

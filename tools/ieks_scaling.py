@@ -21,7 +21,7 @@ Per grid, in one worker process (one thread: OPENBLAS_NUM_THREADS=1, and ngspice
 The grids run side by side, one worker each (at most 3 ngspice sessions).
 
 Run: build/venv/bin/python tools/ieks_scaling.py
-Writes docs/results/ieks.md (generated; it names this command and the commit) and one JSON a grid in
+Writes doc/results/ieks.md (generated; it names this command and the commit) and one JSON a grid in
 build/ieks_scaling/.
 """
 from __future__ import annotations
@@ -49,7 +49,7 @@ from wirereduce.mna import stamp  # noqa: E402
 from wirereduce.nets.grid import grid, node_name, split_blocks  # noqa: E402
 from wirereduce.reduce import ieks, norton  # noqa: E402
 
-OUT = ROOT / "docs" / "results" / "ieks.md"
+OUT = ROOT / "doc" / "results" / "ieks.md"
 PARTS = ROOT / "build" / "ieks_scaling"
 CURRENTS = ROOT / "tests" / "cases" / "ck_currents"
 CELLS = ("DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_L", "DLLx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R",

@@ -10,7 +10,7 @@ For each case of tests/cases (the clock nets: br1-br3, ht1-ht3, mesh2) and each 
    delay and slew, and the share of values bounded by the 2 ps floor.
 
 Run: build/venv/bin/python tools/linear_playback_table.py [--corner ss_hot] [--jobs N]
-Writes docs/results/linear-playback.md (generated; it names this command and the commit).
+Writes doc/results/linear-playback.md (generated; it names this command and the commit).
 """
 from __future__ import annotations
 
@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from wirereduce import playback  # noqa: E402
-from wirereduce.cli import resolve_corner  # noqa: E402
+from wirereduce.options import resolve_corner  # noqa: E402
 from wirereduce.kit import get_kit  # noqa: E402
 from wirereduce.reduce.build import build_model, subckt_name  # noqa: E402
 from wirereduce.sim.cache import Cache  # noqa: E402
@@ -35,7 +35,7 @@ CASES = ("br1", "br2", "br3", "ht1", "ht2", "ht3", "mesh2")
 ORDERS = (1, 2, 4, 6)
 SLEWS_PS = (20.0, 80.0, 160.0)
 LOADS_FF = (1.0, 4.0)
-OUT = ROOT / "docs" / "results" / "linear-playback.md"
+OUT = ROOT / "doc" / "results" / "linear-playback.md"
 
 
 def main() -> int:

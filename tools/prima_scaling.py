@@ -8,7 +8,7 @@ the realisation (reduce/realize.py: modal form, elements) beside the flat net's 
 nonzeros. Nothing is simulated here.
 
 Run: build/venv/bin/python tools/prima_scaling.py
-Writes docs/results/prima-scaling.md (generated; it names this command and the commit).
+Writes doc/results/prima-scaling.md (generated; it names this command and the commit).
 """
 from __future__ import annotations
 
@@ -26,7 +26,7 @@ from wirereduce.reduce.prima import prima  # noqa: E402
 from wirereduce.reduce.realize import realize  # noqa: E402
 from wirereduce.spef import read_spef  # noqa: E402
 
-OUT = ROOT / "docs" / "results" / "prima-scaling.md"
+OUT = ROOT / "doc" / "results" / "prima-scaling.md"
 MESH = ROOT / "build" / "scaling" / "mesh101"
 ORDERS = (1, 2, 4)
 

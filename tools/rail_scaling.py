@@ -51,7 +51,7 @@ Algorithm, per grid, in one worker process (OPENBLAS_NUM_THREADS=1; ngspice's se
      Its log goes to OUT/logs/NAME.log.
   4. The row: the figures of step 3 and the case's; a step that raises (the port budget, the step rule, a
      block, ngspice) makes a row with its error text and no figure of the run.
-At most two grids run at once (--jobs 1 or 2). Then write_table writes docs/results/rail-scaling.md; a row
+At most two grids run at once (--jobs 1 or 2). Then write_table writes doc/results/rail-scaling.md; a row
 without an error that lacks a figure, or holds one that is not a finite number, fails (no table).
 
 Run (from the repository): build/venv/bin/python tools/rail_scaling.py --out build/rail_scaling --corner ss_hot
@@ -86,7 +86,7 @@ from wirereduce.nets import grid as gridmod  # noqa: E402
 sys.path.insert(0, str(ROOT / "tools"))
 from ieks_scaling import _commit  # noqa: E402  (the commit that made a table, as the IEKS study names it)
 
-DOC = ROOT / "docs" / "results" / "rail-scaling.md"
+DOC = ROOT / "doc" / "results" / "rail-scaling.md"
 CURRENTS = ROOT / "tests" / "cases" / "ck_currents"
 GRID6 = ROOT / "tests" / "cases" / "grid6" / "net.json"
 # (kind, N, h, ngspice tmax; ps). The two small RLC grids at h = 0.05 ps, tmax 0.2 ps stop at run_rail's check of
@@ -434,7 +434,7 @@ def findings(rows: list[dict]) -> str:
 
 
 def write_table(rows: list[dict], run: dict) -> str:
-    """docs/results/rail-scaling.md from the rows and the run's record (command, commit, date, cores, jobs,
+    """doc/results/rail-scaling.md from the rows and the run's record (command, commit, date, cores, jobs,
     corner, wall seconds, ngspice version)."""
     for key in ("command", "commit", "date", "nproc", "machine", "jobs", "corner", "wall_seconds"):
         if key not in run:
@@ -558,7 +558,7 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=1, help="grids at once, 1 or 2")
     ap.add_argument("--grids", nargs="+", metavar="KIND:N[@H[/TMAX]]", help="a subset, e.g. RC:10 RLC:8@0.0025/0.01 "
                     "(the table then names only these)")
-    ap.add_argument("--doc", default=str(DOC), help="the Markdown written (default docs/results/rail-scaling.md)")
+    ap.add_argument("--doc", default=str(DOC), help="the Markdown written (default doc/results/rail-scaling.md)")
     args = ap.parse_args(argv)
     if not 1 <= args.jobs <= MAX_JOBS:
         raise SystemExit("--jobs %d: 1 .. %d grids at once" % (args.jobs, MAX_JOBS))

@@ -1,7 +1,7 @@
 """Review-2 probes: case 2 (AWE driving-point Pade) and case 3 (trapezoidal ringing on rail R-L segments).
 
 Run:  build/venv/bin/python tools/review2_probes.py [--run-dir /tmp/review2]
-Prints the tables and writes docs/results/review2-probes.md.
+Prints the tables and writes doc/results/review2-probes.md.
 
 Case 2, algorithm:
   1. Moments of Y(s) from the MNA pencil (G + sC) x = B:  G x0 = B,  G xk = -C x(k-1),  m_k = -x_k[i_src]   (eq. 1)
@@ -33,7 +33,7 @@ import numpy as np
 import scipy.linalg as sla
 
 ROOT = Path(__file__).resolve().parents[1]
-REPORT = ROOT / "docs" / "results" / "review2-probes.md"
+REPORT = ROOT / "doc" / "results" / "review2-probes.md"
 COMMAND = "build/venv/bin/python tools/review2_probes.py"
 
 

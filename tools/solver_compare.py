@@ -9,7 +9,7 @@ Algorithm:
 4. Print and write, per cell, the largest difference of each figure kind (ps, fF) and where it is.
 
 Run: build/venv/bin/python tools/solver_compare.py --corner ss [--cells CELL ...] [--jobs N]
-Writes docs/results/solvers.md (generated; it names this command and the commit).
+Writes doc/results/solvers.md (generated; it names this command and the commit).
 """
 from __future__ import annotations
 
@@ -23,10 +23,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from wirereduce.char import characterise as ch  # noqa: E402
-from wirereduce.cli import resolve_corner  # noqa: E402
+from wirereduce.options import resolve_corner  # noqa: E402
 from wirereduce.sim.pool import run  # noqa: E402
 
-REPORT = ROOT / "docs" / "results" / "solvers.md"
+REPORT = ROOT / "doc" / "results" / "solvers.md"
 
 
 def subset(job, n_loads: int):

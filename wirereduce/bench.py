@@ -75,6 +75,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import bounds
 from .circuit import Net
 from .fileio import write_atomic
 from .playback import (DRIVER_CELL, DRIVER_PIN, EDGES, PlaybackError, compare, format_table, ratio, read_case,
@@ -105,7 +106,7 @@ TIE_OHM = 1e-3            # lumped control: each sink pin tied to GCLK (ngspice 
 # tighter" is against stated values
 TOLERANCES = (("reltol", 1e-3), ("abstol", 1e-12), ("vntol", 1e-6), ("chgtol", 1e-14))
 TIGHTEN = 10.0
-NOISE_SHARE = 0.1         # sim_noise_ratio: |tight - flat| over a tenth of the bound
+NOISE_SHARE = bounds.NOISE_SHARE
 # the sinks' ports other than CLK, supplies and outputs: level held (section 7.4)
 HELD = {"D": "0", "SE": "0", "SI": "0", "RESETN": "VDD", "SETN": "VDD"}
 OUTPUTS = ("Q", "QN")

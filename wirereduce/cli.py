@@ -23,18 +23,14 @@ import json
 import math
 import os
 import re
-import shlex
 import signal
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 from .kit import KitError, get_kit
-from .kit.asap7 import PROCESSES
+from .options import ROOT, InputError, check_output_dir, command_line, resolve_corner
 
-ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "wirereduce.limits.toml"
 PLANNED = ("study",)
 DRIVER_CELL = "ICGx2_ASAP7_75t_SL"
 NO_ORDER_PLAYABLE = ("awe",)     # a method whose committed orders file may say "no order" (orders.toml)
@@ -45,10 +41,6 @@ MAX_NODES = 2_000_000
 HTREE_LEVELS_COUNTED = 40       # net_nodes works out 4^L only up to here; past it the floor already fails
 # net names: SPEF identifiers (letters, digits, '_') that SPICE also takes as a subcircuit name (no '__')
 _NET_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
-
-
-class InputError(Exception):
-    """An input the command refuses; main prints it as one line and exits 2."""
 
 
 class _Parser(argparse.ArgumentParser):
@@ -94,20 +86,6 @@ def _positive(text: str) -> float:
 
 
 # checks ------------------------------------------------------------------------------------------------
-def check_output_dir(path, flag: str) -> Path:
-    """An output folder: an existing folder this process can write in, or a path whose nearest existing
-    ancestor is one (the folder is made later)."""
-    path = Path(path)
-    if path.exists() and not path.is_dir():
-        raise InputError("%s %s: exists and is not a folder" % (flag, path))
-    probe = path
-    while not probe.exists() and probe != probe.parent:
-        probe = probe.parent
-    if not probe.is_dir():
-        raise InputError("%s %s: %s is a file, so no folder can be made there" % (flag, path, probe))
-    if not os.access(probe, os.W_OK | os.X_OK):
-        raise InputError("%s %s: %s is not writable" % (flag, path, probe))
-    return path
 
 
 def net_nodes(args) -> tuple[int, str]:
@@ -132,45 +110,7 @@ def net_nodes(args) -> tuple[int, str]:
     return nodes, "exact for --n %d%s" % (n, " --rlc" if args.rlc else "")
 
 
-def signoff_corners(path: Path = LIMITS) -> dict[str, tuple[str, float, float]]:
-    """The specification's corners: name -> (process, vdd, temp), from the locked limits file."""
-    if not path.is_file():
-        raise KitError("locked limits file missing: %s" % path)
-    try:
-        with open(path, "rb") as fh:
-            data = tomllib.load(fh)
-        return {c["name"]: (c["process"], float(c["vdd"]), float(c["temp"])) for c in data.get("corner", [])}
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as exc:
-        raise KitError("%s: corners not read: %s %s" % (path, type(exc).__name__, exc)) from None
 
-
-def resolve_corner(kit, corner: str, temp: float | None, vdd: float | None):
-    """`--corner ss_hot` names a sign-off corner; `--corner SS --temp 125` names process and temperature.
-
-    A sign-off corner fixes its temperature and supply: with --temp or --vdd it is refused, unless its name
-    is also a process (`ss`), which then takes them.
-    """
-    named = signoff_corners()
-    is_process = corner.upper() in PROCESSES
-    if corner in named and temp is None and vdd is None:
-        proc, cvdd, ctemp = named[corner]
-        return kit.corner(proc, ctemp, cvdd, named=named)
-    if corner in named and not is_process:
-        proc, cvdd, ctemp = named[corner]
-        given = " and ".join(f for f, v in (("--temp", temp), ("--vdd", vdd)) if v is not None)
-        raise KitError("--corner %s is a sign-off corner and fixes its temperature and supply (%s, %g C, %g V); "
-                       "drop %s, or name a process (%s) with --temp and --vdd"
-                       % (corner, proc.upper(), ctemp, cvdd, given, ", ".join(PROCESSES)))
-    if not is_process:
-        raise KitError("unknown corner %r; sign-off corners: %s; or a process %s with --temp"
-                       % (corner, ", ".join(named), ", ".join(PROCESSES)))
-    if temp is None:
-        temp = kit.liberty_header(corner.upper()).number("nom_temperature")
-    return kit.corner(corner.upper(), temp, vdd, named=named)
-
-
-def _command(args) -> str:
-    return "wirereduce " + " ".join(shlex.quote(a) for a in args.argv)
 
 
 # subcommands -------------------------------------------------------------------------------------------
@@ -197,7 +137,7 @@ def cmd_char(args) -> int:
     if args.plan:
         return 0
     t0 = time.perf_counter()
-    outcomes = characterise(cells, corner, out_dir, build, args.jobs, _command(args), kit_name=args.kit)
+    outcomes = characterise(cells, corner, out_dir, build, args.jobs, command_line(args), kit_name=args.kit)
     bad = 0
     for oc in outcomes:
         if oc.path:
@@ -274,7 +214,7 @@ def cmd_net(args) -> int:
         raise InputError("net --kind %s: %s" % (args.kind, exc)) from None
     t_gen = time.perf_counter() - t0
     try:
-        paths = case_mod.write_case(net, out, _command(args), replace=args.replace)
+        paths = case_mod.write_case(net, out, command_line(args), replace=args.replace)
     except case_error as exc:
         raise InputError("--out %s: %s" % (out, exc)) from None
     print("net %s (%s): %d sinks, %d R, %d C, %d L, %.4g fF; generated in %.3f s, written in %.3f s"

@@ -697,7 +697,7 @@ def committed_order(method: str, path: Path = ORDERS_FILE) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    from .cli import resolve_corner
+    from .options import resolve_corner
     from .kit import get_kit
 
     ap = argparse.ArgumentParser(prog="python -m wirereduce.orders", description=__doc__.split("\n")[0])

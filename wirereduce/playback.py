@@ -54,6 +54,7 @@ import re
 import sys
 from pathlib import Path
 
+from . import bounds
 from .circuit import Net
 from .libread import (LibertyReadError, library_path, library_units, pin_capacitance, timing_table)
 from .reduce.elmore import elmore
@@ -76,8 +77,8 @@ SETTLE_SHARE = 0.01        # a sink pin within 1 % of the swing of its rail at t
 T_END_TOL_PS = 1e-3        # ngspice's last time point may fall short of t_stop by rounding
 SLEW_CHECK_PS = 1e-3       # the source ramp's measured 10-90 % time against the point's slew
 TMAX_PS = 2.0              # the bench's step rule: tmax = min(2 ps, slew / 5) (section 7.1)
-BOUND_SHARE = 0.05         # ratio = |error| / max(5 % |flat|, 2 ps) (section 7.4)
-BOUND_FLOOR_PS = 2.0
+BOUND_SHARE = bounds.CLOCK_SHARE
+BOUND_FLOOR_PS = bounds.CLOCK_FLOOR_PS
 _LABEL = re.compile(r"^[A-Za-z0-9_-]+$")
 
 

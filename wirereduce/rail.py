@@ -109,10 +109,11 @@ import numpy as np
 import scipy.linalg as sla
 from scipy.sparse.linalg import splu
 
-from . import mna
+from . import bounds, mna
 from .circuit import GROUND, Block, CircuitError, Element
 from .fileio import write_atomic
 from .nets import grid as gridmod
+from .pwlfile import read_current_file
 from .reduce import norton
 from .reduce.ieks import Pwl
 from .reduce.passivity import check_passivity
@@ -121,9 +122,9 @@ from .spice import spice_node
 from .units import s_to_ps, spice_ps
 
 ROOT = Path(__file__).resolve().parents[1]
-BOUND_SHARE = 0.05            # section 6.6: 5 % of the port's peak flat droop
-FLOOR_MV = 1.0                # and at least 1 mV
-STEP_SHARE = 0.1              # a tenth of the bound: h/2 difference, Python against ngspice, residues
+BOUND_SHARE = bounds.RAIL_SHARE
+FLOOR_MV = bounds.RAIL_FLOOR_MV
+STEP_SHARE = bounds.STEP_SHARE
 PERIOD_STEPS = 40             # design review T3: h <= T/40 for a pole that matters
 OSCILLATORY_ZETA = 1 / math.sqrt(2)   # a pole rings (|H(jw)| has a resonant peak) only below this damping ratio
 TANK_BAND = 2.0               # model poles within this factor of a bump tank's frequency stand for it
@@ -136,8 +137,8 @@ NORTON_MOMENTS = 16           # IEKS moments M (section 6.5). On grid6 with the 
 DEFAULT_ORDER = 5             # the command's q, h and tmax: the values grid6's README states
 DEFAULT_STEP_PS = 0.05
 DEFAULT_TMAX_PS = 0.2
-GRID_DROOP_MIN_MV = 20.0      # row rail_peak_droop (section 9.2)
-CONTROL_MIN = 2.0             # row rail_control
+GRID_DROOP_MIN_MV = bounds.GRID_DROOP_MIN_MV
+CONTROL_MIN = bounds.RAIL_CONTROL_MIN
 T_END_TOL_PS = 1e-3           # ngspice's last point may fall short of t_stop by rounding
 CSV_COLUMNS = ("port", "bump", "flat_peak_droop_mv", "model_peak_droop_mv", "worst_error_mv", "bound_mv",
                "ratio_vdd", "flat_peak_own_mv", "model_peak_own_mv", "worst_own_error_mv", "own_bound_mv",
@@ -1018,7 +1019,7 @@ def signoff_rail(case_dir, q: int, blocks, h_ps: float, out_dir, tmax_ps: float,
     except cur.CurrentsError as exc:
         raise RailError("the bench cell's supply current: %s" % " ".join(str(exc).split())) from None
     name = "%s.%s.pwl" % (cell, corner)
-    old, new = cur.read_current_file(committed.pwl_dir / name), cur.read_current_file(pwl_dir / name)
+    old, new = read_current_file(committed.pwl_dir / name), read_current_file(pwl_dir / name)
     change = {"charge": 100 * (float(new.charge_fc) - float(old.charge_fc)) / float(old.charge_fc),
               "peak": 100 * (float(new.peak_ma) - float(old.peak_ma)) / float(old.peak_ma)}
     print("%s against the committed %s: charge %+.4f %%, peak %+.4f %%" % (pwl_dir / name, committed.pwl_dir / name,

@@ -95,6 +95,7 @@ import re
 import sys
 from pathlib import Path
 
+from . import bounds
 from .bench import CSV_COLUMNS, FLAT, LUMPED, deck_kind
 from .fileio import temp_path, write_atomic
 from .playback import EDGES, PlaybackError, ratio as bound_ratio
@@ -105,8 +106,8 @@ MISS_PREFIX = "brief:miss:"
 BEGIN = ("# Models that missed the bound at a bench point (section 9.5), one row a method, net and corner, with "
          "the measured worst error; written by `wirereduce report` from the bench results")
 END = "# End of the models that missed the bound"
-CONTROL_MIN = 2.0          # row clock_control: the lumped control must fail by at least this ratio (section 9.2)
-PASS_MAX = 1.0             # rows clock_METHOD: a model within the bound has ratio <= 1
+CONTROL_MIN = bounds.CLOCK_CONTROL_MIN
+PASS_MAX = bounds.PASS_MAX
 HIST_BINS = 10
 BAR_WIDTH = 40             # characters of the longest bar of a terminal histogram
 _FILE = re.compile(r"^bench_([A-Za-z0-9_-]+)\.csv$")
@@ -452,7 +453,7 @@ def _rail_row(raw: dict, where: str, rail) -> dict:
         want, floor = rail.bound_mv(row[peak])
         if not _close(want, row[bound]):
             raise ReportError("%s: %s %r; max(%g %% of |%s| %r, %g mV) is %r"
-                              % (where, bound, row[bound], 100 * rail.BOUND_SHARE, peak, row[peak], rail.FLOOR_MV,
+                              % (where, bound, row[bound], 100 * bounds.RAIL_SHARE, peak, row[peak], bounds.RAIL_FLOOR_MV,
                                  want))
         row["floor_" + ("vdd" if bound == "bound_mv" else "own")] = floor
     for ratio, err, bound in (("ratio_vdd", "worst_error_mv", "bound_mv"),
@@ -501,7 +502,6 @@ def _largest_abs(rows: list[dict], column: str) -> dict:
 
 def rail_table(rows: list[dict]) -> list[dict]:
     """Steps 1-5: one entry per corner, sorted by corner."""
-    rail = _rail_module()
     corners: dict = {}
     for r in rows:
         corners.setdefault(r["corner"], []).append(r)
@@ -526,14 +526,14 @@ def rail_table(rows: list[dict]) -> list[dict]:
         missing = sum(1 for r in mine if r["control_ratio"] is None)
         e["control"] = None if c is None else {"ratio": c["control_ratio"], "port": c["port"]}
         e["control_missing"] = missing
-        e["control_ok"] = c is not None and not missing and c["control_ratio"] >= rail.CONTROL_MIN
+        e["control_ok"] = c is not None and not missing and c["control_ratio"] >= bounds.RAIL_CONTROL_MIN
         if missing:
             e["control_why"] = ("undecided: no control ratio at %d of %d ports; it must reach %g"
-                                % (missing, len(mine), rail.CONTROL_MIN))
+                                % (missing, len(mine), bounds.RAIL_CONTROL_MIN))
         elif e["control_ok"]:
-            e["control_why"] = "reaches %g, as it must" % rail.CONTROL_MIN
+            e["control_why"] = "reaches %g, as it must" % bounds.RAIL_CONTROL_MIN
         else:
-            e["control_why"] = "below %g: the bench cannot tell this control from a good model" % rail.CONTROL_MIN
+            e["control_why"] = "below %g: the bench cannot tell this control from a good model" % bounds.RAIL_CONTROL_MIN
         e["verdict"], e["why"] = verdict(e["ratio"], "%d ports without a finite ratio" % e["unmeasured"]   # step 5
                                          if e["unmeasured"] else "", "no finite ratio")
         out.append(e)
@@ -786,7 +786,7 @@ def _sources(rows: list[dict]) -> list[str]:
 
 _RAIL_HEAD = ("corner", "ports", "worst ratio", "at port", "set by", "error (mV)", "bound (mV)",
               "flat peak droop (mV)", "flat own droop (mV)", "floor share (bound of the ratio)", "floor share vdd",
-              "floor share own", "verdict", "control ratio (must reach %g)")     # % rail.CONTROL_MIN
+              "floor share own", "verdict", "control ratio (must reach %g)")
 
 
 def _share_text(s: dict) -> str:
@@ -807,7 +807,7 @@ def _rail_section(rail: dict | None) -> tuple[list[str], list[str]]:
     """(Markdown lines, terminal lines) of the rail's section; RAIL_NOT_READ when no rail file was given."""
     if rail is None:
         return [RAIL_NOT_READ], [RAIL_NOT_READ]
-    from .rail import CONTROL_MIN as control_min
+    control_min = bounds.RAIL_CONTROL_MIN
     caption = ("per port: error = model - flat droop, its worst |error| over time against the bound "
                "max(5 %% of the port's flat peak droop, 1 mV), on the droop vdd - v and on the grid's own droop "
                "v_bump - v; ratio = the larger of the two ratios (the tighter bound; architecture section 6.6). "

@@ -350,8 +350,8 @@ def main(args) -> int:
         if out.is_dir():
             raise SegmentCheckError("--out %s: is a folder; the table is written to a file" % out)
         if hasattr(args, "argv"):
-            from .cli import _command
-            command = _command(args)
+            from .options import command_line
+            command = command_line(args)
         else:
             command = " ".join(getattr(args, "command_line", None) or ["wirereduce", "rail", "--check-segments",
                                                                          "--out", str(out)])

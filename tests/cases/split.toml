@@ -14,7 +14,7 @@
 # RC clock trees, the kind the held-out set holds. ht1 (4 sinks, 20 unknowns) is too small to tune on; ht3
 # (64 sinks) is a study net, run outside CI (design review B4). mesh2 (an RLC mesh) is out: no held-out net is
 # an RLC net, and its PRIMA model at q = 1 is refused (G~_xx singular, a pole at s = 0; see
-# docs/results/linear-playback.md), which by the order rule would push every RC net to q = 2, unreduced at
+# doc/results/linear-playback.md), which by the order rule would push every RC net to q = 2, unreduced at
 # these sizes (k = 2 p > n/4).
 nets = ["ht2", "br1", "br2", "br3"]
 slews_ps = [10.0, 40.0, 160.0]

@@ -275,7 +275,7 @@ def split_blocks(g: Block, bx: int, by: int) -> list[Block]:
 # ---- the case folder ------------------------------------------------------------------------------------------
 def _read_loads(g: Block, currents_dir: Path) -> list[tuple[dict, object]]:
     """Step 1 of grid_case."""
-    from ..currents import CurrentsError, read_current_file
+    from ..pwlfile import CurrentsError, read_current_file
     out = []
     for rec in g.meta.get("loads", []):
         path = Path(currents_dir) / rec["pwl"]

@@ -1,1 +1,1 @@
-"""Reduction methods (architecture section 6): Elmore now; AWE, PRIMA, hierarchical PRIMA later."""
+"""Wire reduction: Elmore, AWE, PRIMA, hierarchical PRIMA and IEKS Norton currents."""

@@ -87,7 +87,7 @@ import numpy as np
 import scipy.linalg as sla
 from scipy.sparse.linalg import splu
 
-from .. import mna
+from .. import bounds, mna
 from ..circuit import GROUND, Block, CircuitError
 from ..spice import SpiceError, spice_node
 from ..units import UnitError, ampere_to_ma, s_to_ps, spice_ps, spice_si
@@ -95,7 +95,7 @@ from . import ieks
 from .ieks import IeksError, Pwl
 
 DEFLATION_REL = 1e-10        # section 5.2: deflate at 1e-10 of the largest starting column's norm
-BOUND_SHARE = 0.05           # section 6.5: worst |error| within 5 % of the grid-wide peak port current
+BOUND_SHARE = bounds.NORTON_SHARE
 STEP_WHOLE_REL = 1e-9        # t_stop must be a whole number of steps h within this
 T_END_TOL_PS = 1e-3          # ngspice's last time point may fall short of t_stop by rounding
 TMAX_SHARE = 0.5             # ngspice's tmax = h/2 unless the caller states another

@@ -1,0 +1,71 @@
+"""Inputs the commands share: sign-off corners, output folders, the command line as recorded."""
+from __future__ import annotations
+
+import os
+import shlex
+import tomllib
+from pathlib import Path
+
+from .kit import KitError
+from .kit.asap7 import PROCESSES
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "wirereduce.limits.toml"
+
+
+class InputError(Exception):
+    """An input the command refuses; the command line prints it as one line and exits 2."""
+
+
+def check_output_dir(path, flag: str) -> Path:
+    """An output folder: an existing folder this process can write in, or a path whose nearest existing
+    ancestor is one (the folder is made later)."""
+    path = Path(path)
+    if path.exists() and not path.is_dir():
+        raise InputError("%s %s: exists and is not a folder" % (flag, path))
+    probe = path
+    while not probe.exists() and probe != probe.parent:
+        probe = probe.parent
+    if not probe.is_dir():
+        raise InputError("%s %s: %s is a file, so no folder can be made there" % (flag, path, probe))
+    if not os.access(probe, os.W_OK | os.X_OK):
+        raise InputError("%s %s: %s is not writable" % (flag, path, probe))
+    return path
+
+def signoff_corners(path: Path = LIMITS) -> dict[str, tuple[str, float, float]]:
+    """The specification's corners: name -> (process, vdd, temp), from the locked limits file."""
+    if not path.is_file():
+        raise KitError("locked limits file missing: %s" % path)
+    try:
+        with open(path, "rb") as fh:
+            data = tomllib.load(fh)
+        return {c["name"]: (c["process"], float(c["vdd"]), float(c["temp"])) for c in data.get("corner", [])}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as exc:
+        raise KitError("%s: corners not read: %s %s" % (path, type(exc).__name__, exc)) from None
+
+def resolve_corner(kit, corner: str, temp: float | None, vdd: float | None):
+    """`--corner ss_hot` names a sign-off corner; `--corner SS --temp 125` names process and temperature.
+
+    A sign-off corner fixes its temperature and supply: with --temp or --vdd it is refused, unless its name
+    is also a process (`ss`), which then takes them.
+    """
+    named = signoff_corners()
+    is_process = corner.upper() in PROCESSES
+    if corner in named and temp is None and vdd is None:
+        proc, cvdd, ctemp = named[corner]
+        return kit.corner(proc, ctemp, cvdd, named=named)
+    if corner in named and not is_process:
+        proc, cvdd, ctemp = named[corner]
+        given = " and ".join(f for f, v in (("--temp", temp), ("--vdd", vdd)) if v is not None)
+        raise KitError("--corner %s is a sign-off corner and fixes its temperature and supply (%s, %g C, %g V); "
+                       "drop %s, or name a process (%s) with --temp and --vdd"
+                       % (corner, proc.upper(), ctemp, cvdd, given, ", ".join(PROCESSES)))
+    if not is_process:
+        raise KitError("unknown corner %r; sign-off corners: %s; or a process %s with --temp"
+                       % (corner, ", ".join(named), ", ".join(PROCESSES)))
+    if temp is None:
+        temp = kit.liberty_header(corner.upper()).number("nom_temperature")
+    return kit.corner(corner.upper(), temp, vdd, named=named)
+
+def command_line(args) -> str:
+    return "wirereduce " + " ".join(shlex.quote(a) for a in args.argv)

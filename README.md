@@ -138,14 +138,14 @@ the paper's eqs. (5)-(6) (u~_-2 = u~_-1 = 0), the moment vectors of a block with
 orthonormalised into V, the reduced block integrated by backward Euler at a fixed step, and the Norton
 currents i_N = G_px V x~ at its ports, checked against ngspice of the same shorted block
 (`decks/shorted_block.sp`; bound 5 % of the peak port current). `tools/ieks_scaling.py` times it against
-ngspice on grids of 1,045 to 14,145 nodes (`docs/results/ieks.md`).
+ngspice on grids of 1,045 to 14,145 nodes (`doc/results/ieks.md`).
 
-    wirereduce rail --check-segments [--out docs/results/segments.md]
+    wirereduce rail --check-segments [--out doc/results/segments.md]
 
 The paper's segment values (R 0.2 ohm, L 1.0 pH, C 0.024 fF) recomputed before use (architecture section
 6.7): one segment's RC, L/R, sqrt(LC) and resonance; on each ASAP7 metal layer of the flow's `setRC.tcl`
 (read at run time) the length that 0.2 ohm implies, the capacitance that length carries against 0.024 fF,
-and the inductance per um that 1.0 pH implies (`docs/results/segments.md`).
+and the inductance per um that 1.0 pH implies (`doc/results/segments.md`).
 
     wirereduce rail CASE [--pwl DIR] [--corner C] [--order Q] [--blocks BX BY] [--step H] [--tmax T] [--out OUT]
     wirereduce rail CASE --size-load
@@ -180,12 +180,12 @@ gave in `signoff sim signoff/wirereduce.toml rail --corner ss_hot` (2.1 min): dr
 droop_unmeasured 0 of 83, norton_ratio 0.119, grid_droop_mv 26.1, control_ratio 20, floor share 0, h/2 0.071
 of the bound; at ss (`wirereduce rail tests/cases/grid6 --signoff` with the ss header, 2.0 min): 0.686, 0,
 0.121, 26.1, 20, 0, 0.067. The scaling against the paper's Tables 3 and 4 is `tools/rail_scaling.py`
-(`docs/results/rail-scaling.md`).
+(`doc/results/rail-scaling.md`).
 
     build/venv/bin/python tools/awe_sweep.py
 
 The AWE conditioning study (per q = 1..10: Hankel condition number, unstable poles, linear-playback error) on
-ht2, br1 and mesh2, in `docs/results/awe-sweep.md`.
+ht2, br1 and mesh2, in `doc/results/awe-sweep.md`.
 
 ## What is built
 
@@ -198,13 +198,13 @@ ht2, br1 and mesh2, in `docs/results/awe-sweep.md`.
 | nets: H-tree, branch, RLC mesh; SPICE and SPEF writers and readers; net.v | `wirereduce/nets/`, `spice.py`, `spef.py`, `netv.py`; cases in `tests/cases/` | built; OpenSTA reads every RC SPEF clean (the RLC mesh: see pending) |
 | MNA pencil, eq. (1) in port-node form (R, C, L, K) | `wirereduce/mna.py` | built; equal to ngspice within 1e-15 (DC and AC) |
 | Elmore on the loaded pencil, pi-model at the driver; OpenSTA's `find_elmore` as peer | `wirereduce/reduce/elmore.py`, `wirereduce/stapeer.py`, `sta/elmore.tcl` | built; equal to OpenSTA within 0.1 % on ht1 and br1 |
-| PRIMA (block Arnoldi, congruence), Theorem 1 check, realisation as an ngspice subcircuit, `reduce` | `wirereduce/reduce/prima.py`, `passivity.py`, `realize.py`, `build.py` | built; `docs/results/prima-scaling.md` |
-| linear playback (ideal ramp through the driver's Thevenin resistance, sinks as pin capacitance + cload) | `wirereduce/playback.py`, `wirereduce/decks/linear_playback.sp` | built; `docs/results/linear-playback.md` |
-| flops' supply currents (`currents`), supply grid (`net --kind grid`), IEKS moments and Norton currents | `wirereduce/currents.py`, `nets/grid.py`, `reduce/ieks.py`, `reduce/norton.py`, `tests/cases/ck_currents/` | built; `docs/results/ieks.md` (misses on the larger grids: `signoff/pending`) |
-| hierarchical PRIMA (partition A1, block PRIMA A2.1, glue eq. (8), second level eq. (9)) | `wirereduce/reduce/hier.py` | built; rows `clock_hprima*`; `docs/results/hprima.md` |
-| AWE (Pade by the Hankel system, Y(s)/s driving point), Elmore and AWE playback models, `report` | `wirereduce/reduce/awe.py`, `macromodel.py`, `wirereduce/report.py` | built; `docs/results/awe-sweep.md`; misses on `signoff/pending` |
-| transistor clock bench, tuning and held-out split, orders by linear playback | `wirereduce/bench.py`, `decks/clock_bench.sp`, `split.py`, `orders.py`, `tests/cases/split.toml`, `orders.toml` | built; rows `clock_prima*`, `clock_control`, `clock_wire_delay`, `clock_sim_noise` in the sign-off; `docs/results/clock-bench.md` |
-| the rail: HiPRIME on a supply grid against flat ngspice, the segment check | `wirereduce/rail.py`, `segments_check.py`, `tests/cases/grid6/` | built; rows `rail_droop`, `rail_droop_unmeasured`, `rail_norton`, `rail_peak_droop`, `rail_control` in the sign-off; `docs/results/segments.md`, `rail-scaling.md` |
+| PRIMA (block Arnoldi, congruence), Theorem 1 check, realisation as an ngspice subcircuit, `reduce` | `wirereduce/reduce/prima.py`, `passivity.py`, `realize.py`, `build.py` | built; `doc/results/prima-scaling.md` |
+| linear playback (ideal ramp through the driver's Thevenin resistance, sinks as pin capacitance + cload) | `wirereduce/playback.py`, `wirereduce/decks/linear_playback.sp` | built; `doc/results/linear-playback.md` |
+| flops' supply currents (`currents`), supply grid (`net --kind grid`), IEKS moments and Norton currents | `wirereduce/currents.py`, `nets/grid.py`, `reduce/ieks.py`, `reduce/norton.py`, `tests/cases/ck_currents/` | built; `doc/results/ieks.md` (misses on the larger grids: `signoff/pending`) |
+| hierarchical PRIMA (partition A1, block PRIMA A2.1, glue eq. (8), second level eq. (9)) | `wirereduce/reduce/hier.py` | built; rows `clock_hprima*`; `doc/results/hprima.md` |
+| AWE (Pade by the Hankel system, Y(s)/s driving point), Elmore and AWE playback models, `report` | `wirereduce/reduce/awe.py`, `macromodel.py`, `wirereduce/report.py` | built; `doc/results/awe-sweep.md`; misses on `signoff/pending` |
+| transistor clock bench, tuning and held-out split, orders by linear playback | `wirereduce/bench.py`, `decks/clock_bench.sp`, `split.py`, `orders.py`, `tests/cases/split.toml`, `orders.toml` | built; rows `clock_prima*`, `clock_control`, `clock_wire_delay`, `clock_sim_noise` in the sign-off; `doc/results/clock-bench.md` |
+| the rail: HiPRIME on a supply grid against flat ngspice, the segment check | `wirereduce/rail.py`, `segments_check.py`, `tests/cases/grid6/` | built; rows `rail_droop`, `rail_droop_unmeasured`, `rail_norton`, `rail_peak_droop`, `rail_control` in the sign-off; `doc/results/segments.md`, `rail-scaling.md` |
 | everything else of the brief | | on `signoff/pending` |
 
 | cell | role | group | arcs |
@@ -220,7 +220,7 @@ ht2, br1 and mesh2, in `docs/results/awe-sweep.md`.
 Setup, hold, recovery, removal, pulse width, power and leakage are not characterised yet (`signoff/pending`).
 
 Reference median of the driver's delays and slews against the kit's tables at `ss` and the other
-figures: see `docs/results/` (each report names the command that made it) and CI's output.
+figures: see `doc/results/` (each report names the command that made it) and CI's output.
 
 ## Layout
 
@@ -229,9 +229,9 @@ figures: see `docs/results/` (each report names the command that made it) and CI
                   rail.py segments_check.py
                   kit/ sim/ char/ decks/ nets/ reduce/
     sta/          reads.tcl elmore.tcl (OpenSTA, Tcl)
-    tools/        generators of docs/results/*.md
+    tools/        generators of doc/results/*.md
     signoff/      wirereduce.toml, wirereduce.limits.toml (locked copy), pending
     lib/          committed Liberty samples, one per cell and corner
-    docs/         review.md (the review table), results/
+    doc/         review.md (the review table), results/
     tests/        unit tests; cases/, fixtures/, faults/ as the steps add them
     .ci/          run (CI), check (the test command), venv

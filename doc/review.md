@@ -21,15 +21,15 @@ its part stands on `signoff/pending`.
 | B1 | clock bench past the sign-off's bench limit | S5: orders chosen by linear playback on the tuning set and committed (`tests/cases/orders.toml`, PRIMA q = 1, derived again by `tests/test_orders.py`); 2 held-out nets, 2 points each; measured: 13 runs a corner, about 6 min of CPU a corner with a fresh cache (signoff `--only spec`, 8 cores: 124 s wall, 11.7 min CPU for both corners) | closed (S5) |
 | B2 | benches run twice; stage budgets not added up | S1: `.ci/check` prints each stage's time; S5: the clock bench runs once, inside `signoff run` | closed (S5) |
 | B3 | rail blocks not reduced at all on a 48 x 48 grid | S9: `rail.py` checks the port budget q p <= n_x/4 per block and refuses an `unreduced` block before any run (`tests/test_rail.py`); grid6's four blocks (n_x 1,520-1,599, 40-41 ports, q = 5) reduce to k = 194-201, and an unreduced block would leave its ports without a ratio, counted by row `rail_droop_unmeasured` (0 at ss and ss_hot, `signoff sim signoff/wirereduce.toml rail`) | closed (S9) |
-| B4 | the 64-sink net does not fit any bench limit | S5: the bench prints the run count and the measured cost of one before the rest (the pool); the 64-sink net ht3 is a study net run outside CI (`docs/results/clock-bench.md`) | closed (S5) |
-| B5 | dense realisation squares the state count | S4: `reduce/realize.py` real modal form (k + 2kp elements; dense only above an eigenvector condition of 1e8, and says so); `tests/test_realize.py` (modal count below the dense count for k >= 3; the ill-conditioned case keeps the dense form); `docs/results/prima-scaling.md` (a 30,404-state RLC mesh at q = 4: 20 states, 245 elements against 50,613 flat) | closed (S4) |
+| B4 | the 64-sink net does not fit any bench limit | S5: the bench prints the run count and the measured cost of one before the rest (the pool); the 64-sink net ht3 is a study net run outside CI (`doc/results/clock-bench.md`) | closed (S5) |
+| B5 | dense realisation squares the state count | S4: `reduce/realize.py` real modal form (k + 2kp elements; dense only above an eigenvector condition of 1e8, and says so); `tests/test_realize.py` (modal count below the dense count for k >= 3; the ill-conditioned case keeps the dense form); `doc/results/prima-scaling.md` (a 30,404-state RLC mesh at q = 4: 20 states, 245 elements against 50,613 flat) | closed (S4) |
 
 ## Second review (cases filed on the plan and the specification; nothing was simulated by the filer)
 
 | case | what was run here | finding | rule adopted (for the part when it is built) | status |
 |---|---|---|---|---|
 | 1. `clock_prima`/`clock_hprima` pass while a held-out net has no valid reduced model | S5: `bench.unmeasured_count` over `split.expected_heldout` | holds for the plan as written: section 7.1 counts only completed model runs, so an `unreduced`, non-passive or unrealised model leaves no ratio and no count | every expected held-out sink and edge (the count taken from `split.toml`) without a ratio from a passive, realised, reduced (k <= n/4) model counts in `METHOD_unmeasured` | built (S5, S7): `bench.unmeasured_count` over `split.expected_heldout` for PRIMA and hierarchical PRIMA (rows `clock_prima_unmeasured`, `clock_hprima_unmeasured`): a model not written, `unreduced`, or a run with no crossing counts (`tests/test_bench.py`; the study net ht3 at q = 1, unreduced, counts all 256 of its sink-edges) |
-| 2. AWE's driving-point fit has a positive pole on every RC net | `tools/review2_probes.py` on five RC nets (2-, 3-, 4-branch, a 3-section ladder), exact rational moments; report `docs/results/review2-probes.md`, case 2 | holds. q = 1: the Hankel system is 0 x b1 = -2, no [0/1] fit. q = 2 on the filer's net: 2s/(1 + 2s - s^2), pole +2.414 1/s; b2 equals minus the capacitance-weighted variance of the time constants on all five nets, and a pole with Re > 0 appears at every q from 2 to the net's order. The fit of Y(s)/s: real negative poles at every q; the filer's net recovered exactly at q = 2 (poles -1, -1/3 1/s; R = 1, 3 ohm; C = 1, 1 F); its Hankel condition reaches 1.8e8 (ladder, q = 3) | Pade [q-1/q] of Y(s)/s from m1..m2q, times s; each term a series RC branch; test that a two-branch RC net is recovered exactly; the Hankel condition number printed per order (R4) | built (S6): `reduce/awe.py` fits Y(s)/s from y_1 .. y_2q, times s, as series RC branches; `tests/test_awe.py` recovers the two-branch net exactly (R = 1, 3; C = 1, 1) and shows the direct fit's +2.414 pole; Hankel conditioning per order in `docs/results/awe-sweep.md` |
+| 2. AWE's driving-point fit has a positive pole on every RC net | `tools/review2_probes.py` on five RC nets (2-, 3-, 4-branch, a 3-section ladder), exact rational moments; report `doc/results/review2-probes.md`, case 2 | holds. q = 1: the Hankel system is 0 x b1 = -2, no [0/1] fit. q = 2 on the filer's net: 2s/(1 + 2s - s^2), pole +2.414 1/s; b2 equals minus the capacitance-weighted variance of the time constants on all five nets, and a pole with Re > 0 appears at every q from 2 to the net's order. The fit of Y(s)/s: real negative poles at every q; the filer's net recovered exactly at q = 2 (poles -1, -1/3 1/s; R = 1, 3 ohm; C = 1, 1 F); its Hankel condition reaches 1.8e8 (ladder, q = 3) | Pade [q-1/q] of Y(s)/s from m1..m2q, times s; each term a series RC branch; test that a two-branch RC net is recovered exactly; the Hankel condition number printed per order (R4) | built (S6): `reduce/awe.py` fits Y(s)/s from y_1 .. y_2q, times s, as series RC branches; `tests/test_awe.py` recovers the two-branch net exactly (R = 1, 3; C = 1, 1) and shows the direct fit's +2.414 pole; Hankel conditioning per order in `doc/results/awe-sweep.md` |
 | 3. the trapezoidal rule rings on the rail's R-L segments at any practical step | `tools/review2_probes.py`: one segment and a 4-segment chain of the paper's values (R 0.2 ohm, L 1 pH, C 0.024 fF), a 0-100 mA load ramp in 20 ps, Python trapezoidal and backward Euler at h = 0.5 and 0.25 ps, ngspice gear and trap; report case 3 | holds in part. During the ramp the trapezoidal error is 5.00 mV (h = 0.5 ps) and 4.99 mV (0.25 ps), against a bound near 1.25 mV; after the ramp the ringing does change with h (9.95 mV p-p at 0.5 ps, 0.159 mV at 0.25 ps on one segment), so "h/2 gives the same amplitude" holds during the ramp only. Backward Euler at 0.5 ps: 0.0006 mV on the linear ramp (its first-order error L (h/2) I'' is zero there), 0.31 mV per segment and 1.23 mV on the chain on a curved (raised-cosine) ramp. The lumped net itself rings (9.1 mV p-p, segment), which no run at 0.005 ps or more follows | top level and flat Python solve by backward Euler at a fixed step, one factorisation; flop currents stay piecewise linear (their compaction, section 6.6), where the method's first-order error vanishes; the h/2 run must move the droop by under a tenth of the bound, so a curved current that needs a smaller step shows; no bound eased | built (S8, S9): the Norton system (`reduce/norton.py`), the rail's top level and the flat Python solve (`wirereduce/rail.py`) by backward Euler at a fixed step with one factorisation, judged in `signoff run` by the rail rows; on grid6 the h/2 run moves the droop by 0.067 (ss) and 0.071 (ss_hot) of the bound, flat Python against ngspice 0.053 and 0.049 |
 
 ## Third review (one reviewer, on the orders for the rail, IEKS and run control before they were filed)
@@ -38,6 +38,6 @@ its part stands on `signoff/pending`.
 |---|---|---|---|
 | T1 | a rail load of a few 0.2 mA flops droops ~0.05 mV: every port judged by the 1 mV floor, `rail_control` can never pass | S9 part: `rail.load_sizing` prints the grid's own droop per mA at each port (one DC solve; `tests/test_rail.py` against a nodal solve); `tests/cases/grid6/README.md` states 0.0303 mV/mA at worst, 1,000 flops a load node (64,000 in all, 2.9 % of the grid's area), the transient own droop 26.1 mV at ss and ss_hot (`signoff sim signoff/wirereduce.toml rail`), judged by row `rail_peak_droop` (min 20) in `signoff run` | closed (S9) |
 | T2 | the bump drop shared by flat and model widens a 5 % bound past the grid's whole own droop | S9 part: `rail.py` takes each port's ratio the tighter of the bounds on vdd - v and on v_bump - v_port, both printed; `tests/test_rail.py` with each bound deciding, just inside and just past; the planted `rail_own_bound_dropped` (the ratio on vdd - v alone) is caught by that test in `signoff run`. On grid6 the own bound decides the worst port at both corners (ratio 0.686 at ss and 0.666 at ss_hot; 0.061 on vdd - v at that port at both corners) | closed (S9) |
-| T3 | backward Euler damps the bump-L tank at h and h/2 alike, so the h/2 check passes ~40 % low | S9 part: `rail.py` derives the step from the glued model's oscillatory poles and the bump tanks (h and tmax <= T/40 for a residue over a tenth of the bound, else the run stops); `tests/test_rail.py` at T/40 and 1.001 T/40; grid6 without decoupling stopped at that rule (84 poles at a 0.017 ps period), so by the rule the bump model changed: on-die decoupling 5 ohm + 250 fF a node (`net --kind grid --decap-ff 250 --decap-r 5`, `tests/cases/grid6/README.md`); the committed case passes the rule at h = 0.05 ps, tmax 0.2 ps (least period that matters 9.8 ps). Seen in the scaling benchmark (`docs/results/rail-scaling.md`): the rule passed on the RLC 8 x 8 and 16 x 16 grids at h = 0.05 ps, tmax 0.2 ps, yet ngspice at tmax 0.2 ps was off by 3.03 mV on the own droop at rail:x7y2 of the 16 x 16 grid against ngspice at 0.01 ps (bound 1.77 mV), and backward Euler at 0.05 ps by 1.22 mV; run_rail's check of flat Python against ngspice (a tenth of the bound) stopped both runs, so no figure came of them. The rule sees oscillatory poles and bump tanks only; the agreement check is what stands behind it | closed (S9); the rule's blind spot is named here and in the closing note |
+| T3 | backward Euler damps the bump-L tank at h and h/2 alike, so the h/2 check passes ~40 % low | S9 part: `rail.py` derives the step from the glued model's oscillatory poles and the bump tanks (h and tmax <= T/40 for a residue over a tenth of the bound, else the run stops); `tests/test_rail.py` at T/40 and 1.001 T/40; grid6 without decoupling stopped at that rule (84 poles at a 0.017 ps period), so by the rule the bump model changed: on-die decoupling 5 ohm + 250 fF a node (`net --kind grid --decap-ff 250 --decap-r 5`, `tests/cases/grid6/README.md`); the committed case passes the rule at h = 0.05 ps, tmax 0.2 ps (least period that matters 9.8 ps). Seen in the scaling benchmark (`doc/results/rail-scaling.md`): the rule passed on the RLC 8 x 8 and 16 x 16 grids at h = 0.05 ps, tmax 0.2 ps, yet ngspice at tmax 0.2 ps was off by 3.03 mV on the own droop at rail:x7y2 of the 16 x 16 grid against ngspice at 0.01 ps (bound 1.77 mV), and backward Euler at 0.05 ps by 1.22 mV; run_rail's check of flat Python against ngspice (a tenth of the bound) stopped both runs, so no figure came of them. The rule sees oscillatory poles and bump tanks only; the agreement check is what stands behind it | closed (S9); the rule's blind spot is named here and in the closing note |
 | T4 | a worker ending itself at the point limit broke `ProcessPoolExecutor` whole; a count summed over a session killed a good deck | R1: `sim/ngspice.py` counts accepted time points per `tran` in the SendData callback; `sim/pool.py` is a pool of its own that replaces only a dead worker. `tests/test_pool.py`: three runs of ~2,000 points under a limit of 3,000 in one session all pass (count per `tran`); a runaway point fails with "point limit: 3001 time points" while a good point on the other worker passes at its first attempt in the same process; the points after a runaway in its chunk run on a fresh worker; a killed worker's points run once more on a fresh worker, and a point that kills every worker fails after the second death; SIGTERM and SIGINT end every worker (exit 143, 130, one line) | closed (R1) |
 | T5 | a true jump entered as a steep segment gives u~_-1 far above a fixed tolerance | S8: `ieks.check_pwl` takes two equal times as a true jump; `ieks.zero_tolerances` scales the zero tests by the terms summed (1e-12 x sum(\|da_k\| + \|dgamma_k\| tau_k) and 1e-12 x sum \|dgamma_k\|); `tests/test_ieks.py` runs T5's case (0.2 mA over 1e-3 ps at 300 ps: tolerance above 1e-8, the old rule's 4e-13 would fail it) | closed (S8) |
