@@ -14,9 +14,10 @@ $(PY):
 
 venv: $(PY)
 
-# Main job: characterise the default cells at the sign-off corner into build/lib/ss_hot/.
+# main job: the clock bench on the held-out nets at ss_hot, then the report of every model's error
 run: $(PY)
-	$(VENV)/bin/wirereduce char --corner ss_hot --out build/lib --jobs $(JOBS)
+	$(VENV)/bin/wirereduce bench --corner ss_hot --out build/bench --jobs $(JOBS)
+	$(VENV)/bin/wirereduce report build/bench/ss_hot/results/bench_ss_hot.csv --out build/report
 
 # Rebuild every committed Liberty (after any change to char/, decks/ or sim/measure.py).
 lib: $(PY)

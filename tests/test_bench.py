@@ -17,6 +17,7 @@ from wirereduce.bench import (BenchError, accepted, bench_jobs, bench_rows, comp
 from wirereduce.circuit import Element, Net, Sink
 from wirereduce.options import resolve_corner
 from wirereduce.kit import get_kit
+from wirereduce.nets.case import CaseFilesError, check_case_files
 from wirereduce.playback import PlaybackError, read_case
 from wirereduce.reduce.build import Outcome
 from wirereduce.sim import cache as cache_mod
@@ -481,8 +482,12 @@ def test_bench_rows_and_csv_one_row_a_pin_edge_and_point(tmp_path, corner):
     rows = bench_rows(job, [Result(job.name, 0, True, figures=figs)])
     assert len(rows) == 2 * 5 and {r["role"] for r in rows} == {"driver", "sink"}
     assert rows[1] == dict(rows[1], sink="s0:CLK", edge="rise", delay_ps=50.0, wire_delay_ps=20.0, measured=True)
-    path = write_csv(tmp_path / "out" / "results" / "bench_ss_hot.csv", rows, [], "model extrapolation (x)")
-    got = list(csv.DictReader(path.open()))
+    header = bench.run_header([CASES / "ht1"], "ss_hot", {CASES / "ht1": check_case_files(CASES / "ht1")}, "test")
+    path = write_csv(tmp_path / "out" / "results" / "bench_ss_hot.csv", rows, [], "model extrapolation (x)",
+                     header=header)
+    lines = path.read_text().splitlines()
+    assert lines[:2] == ["# case: tests/cases/ht1", "# corner: ss_hot"] and lines[-1] == "# rows: 10"
+    got = list(csv.DictReader([x for x in lines if not x.startswith("#")]))
     assert len(got) == 10 and got[1]["sink"] == "s0:CLK" and float(got[1]["delay_ps"]) == 50.0
     assert {r["flag"] for r in got} == {"model extrapolation (x)"}
     assert got[0]["wire_delay_ps"] == "" and got[0]["role"] == "driver"
@@ -567,3 +572,53 @@ def test_a_method_with_no_order_counts_every_expected_sink_edge_unmeasured():
     assert figs["awe_unmeasured"] == 2 and figs["awe_compared"] == 0 and "awe_ratio" not in figs
     part = _Macro({1.0: "unstable"})
     assert "cload 1 fF: unstable" in part.failed
+
+
+# ---- the run a results file names ----------------------------------------------------------------------------------
+def test_run_header_names_cases_corner_commit_command_and_each_case_file(tmp_path):
+    copy = tmp_path / "br4"
+    shutil.copytree(CASES / "br4", copy)
+    cases = [CASES / "ht1", copy]
+    hashes = {c: check_case_files(c) for c in cases}
+    header = bench.run_header(cases, "ss", hashes, "wirereduce bench x")
+    keys = [k for k, _ in header]
+    assert keys == ["case", "case", "corner", "commit", "command"] + ["sha256"] * 6
+    assert header[0] == ("case", "tests/cases/ht1") and header[1] == ("case", copy.resolve().as_posix())
+    assert header[2:5] == [("corner", "ss"), ("commit", bench.commit_id()), ("command", "wirereduce bench x")]
+    import hashlib
+    for _, value in header[5:]:
+        digest, path = value.split(" ", 1)
+        full = Path(path) if Path(path).is_absolute() else bench.ROOT / path
+        assert hashlib.sha256(full.read_bytes()).hexdigest() == digest
+    assert {Path(v.split(" ", 1)[1]).name for _, v in header[5:]} == {"net.json", "net.sp", "net.spef"}
+
+
+def test_commit_is_the_checkout_s_head_or_unknown_saying_why(tmp_path):
+    import subprocess
+    head = subprocess.run(["git", "-C", str(bench.ROOT), "rev-parse", "HEAD"], capture_output=True, text=True)
+    assert head.returncode == 0, head.stderr
+    assert bench.commit_id() == head.stdout.strip()
+    assert bench.commit_id(tmp_path).startswith("unknown (%s is not a git checkout" % tmp_path)
+    inside = bench.ROOT / "tests"
+    assert bench.commit_id(inside) == "unknown (%s is not a git checkout: it lies inside %s)" % (inside, bench.ROOT)
+
+
+def test_results_text_counts_its_rows_last_and_refuses_a_line_end_in_the_header():
+    text = bench.results_text([("case", "c"), ("corner", "ss")], "a,b\n1,2\n3,4\n", 2)
+    assert text == "# case: c\n# corner: ss\na,b\n1,2\n3,4\n# rows: 2\n"
+    with pytest.raises(BenchError, match="line end"):
+        bench.results_text([("command", "a\nb")], "a\n", 0)
+
+
+def test_run_bench_refuses_a_case_file_other_than_net_json_records_before_any_run(tmp_path, corner, monkeypatch):
+    import wirereduce.reduce.build as build_mod
+    monkeypatch.setattr(build_mod, "build_model", lambda *a, **k: pytest.fail("a model was built"))
+    for name in ("net.sp", "net.spef"):
+        case = tmp_path / name / "ht1"
+        shutil.copytree(CASES / "ht1", case)
+        with open(case / name, "a") as fh:
+            fh.write("* one more line\n")
+        with pytest.raises(CaseFilesError, match=re.escape(str(case / name)) + " has sha256 .* but its net.json"):
+            bench.run_bench([case], corner, {"prima": {"ht1": 1}}, [(20.0, 1.0)], [], 1, tmp_path / "out",
+                            build=tmp_path / "b")
+    assert not (tmp_path / "out").exists()

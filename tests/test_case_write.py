@@ -5,7 +5,9 @@ import os
 import pytest
 
 from wirereduce.circuit import Element, Sink
-from wirereduce.nets.case import CASE_FILES, CaseError, case_texts, write_case
+from wirereduce.circuit import CircuitError
+from wirereduce.nets.case import (CASE_FILES, HASHED, LOCK_NAME, CaseError, CaseFilesError, case_texts,
+                                  check_case_files, folder_lock, record_file_hashes, write_case)
 from wirereduce.netv import VerilogError
 from wirereduce.spef import SpefError, read_spef
 from wirereduce.spice import read_spice
@@ -185,3 +187,176 @@ def test_the_same_command_again_writes_the_net_as_it_is_now(tmp_path):
     net.elements.append(Element("C", "C4", "u2:CLK", "0", 0.5))
     write_case(net, tmp_path, CMD_A)
     assert read_spice(tmp_path / "net.sp").by_kind("C")[-1].name == "C4"
+
+
+# ---- the sha256 of net.sp and net.spef in net.json -------------------------------------------------------------
+def test_net_json_records_the_sha256_of_net_sp_and_net_spef_as_written(tmp_path):
+    import hashlib
+    write_case(net_a(), tmp_path, CMD_A)
+    files = json.loads((tmp_path / "net.json").read_text())["files"]
+    assert files == {name: hashlib.sha256((tmp_path / name).read_bytes()).hexdigest() for name in HASHED}
+    got = check_case_files(tmp_path)
+    assert got["net.json"] == hashlib.sha256((tmp_path / "net.json").read_bytes()).hexdigest()
+    assert {k: got[k] for k in HASHED} == files
+
+
+@pytest.mark.parametrize("name", HASHED)
+def test_a_case_file_changed_after_writing_is_refused_naming_it(tmp_path, name):
+    write_case(net_a(), tmp_path, CMD_A)
+    data = (tmp_path / name).read_bytes()
+    (tmp_path / name).write_bytes(data + b"\n")
+    with pytest.raises(CaseFilesError, match=r"%s has sha256 \w+, but its net.json records \w+" % (tmp_path / name)):
+        check_case_files(tmp_path)
+    (tmp_path / name).write_bytes(data)
+    check_case_files(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(CaseFilesError, match=r"%s: not read" % (tmp_path / name)):
+        check_case_files(tmp_path)
+
+
+@pytest.mark.parametrize("garble", ["no files", "one missing", "not hex", "not json", "no net.json"])
+def test_a_net_json_without_the_hashes_is_refused_saying_to_write_the_case_again(tmp_path, garble):
+    write_case(net_a(), tmp_path, CMD_A)
+    info = json.loads((tmp_path / "net.json").read_text())
+    if garble == "no files":
+        del info["files"]
+    elif garble == "one missing":
+        del info["files"]["net.spef"]
+    elif garble == "not hex":
+        info["files"]["net.sp"] = info["files"]["net.sp"].upper()
+    (tmp_path / "net.json").write_text(json.dumps(info))
+    if garble == "not json":
+        (tmp_path / "net.json").write_text("{")
+    elif garble == "no net.json":
+        (tmp_path / "net.json").unlink()
+    message = "net.json: not read" if garble in ("not json", "no net.json") else \
+        "net.json records no sha256 of net.sp.*: write the case again with the command in"
+    with pytest.raises(CaseFilesError, match=message):
+        check_case_files(tmp_path)
+
+
+def test_record_file_hashes_adds_them_to_an_older_net_json_and_nothing_else(tmp_path):
+    write_case(net_a(), tmp_path, CMD_A)
+    whole = (tmp_path / "net.json").read_text()
+    info = json.loads(whole)
+    del info["files"]
+    (tmp_path / "net.json").write_text(json.dumps(info, indent=1, sort_keys=True) + "\n")
+    assert record_file_hashes(tmp_path) is True
+    assert (tmp_path / "net.json").read_text() == whole
+    assert record_file_hashes(tmp_path) is False
+    (tmp_path / "net.json").write_text(json.dumps(info))                # another layout: refused, left as it is
+    with pytest.raises(CaseError, match="not in the form"):
+        record_file_hashes(tmp_path)
+    assert (tmp_path / "net.json").read_text() == json.dumps(info)
+
+
+# ---- two runs into one folder --------------------------------------------------------------------------------
+ROUNDS = 12
+SLOW_WRITE_S = 0.05       # each temp write held this long, so that two runs overlap in every round
+
+
+def _racer(which, out, start, results):
+    """One run of a round, in its own process: write_case (or grid_case) with every temp write slowed."""
+    import time
+    import wirereduce.nets.case as case_mod
+    import wirereduce.nets.grid as grid_mod
+    writer = grid_mod if which.startswith("grid") else case_mod
+    real = writer.write_temp
+
+    def slow(path, text):
+        time.sleep(SLOW_WRITE_S)
+        return real(path, text)
+    writer.write_temp = slow
+    start.wait()
+    try:
+        if which == "a":
+            write_case(net_a(), out, CMD_A)
+        elif which == "b":
+            write_case(net_b(), out, CMD_B)
+        else:
+            grid_mod.grid_case(_grid(which), out, "wirereduce net --kind grid (%s)" % which, _currents())
+        results.put((which, "written"))
+    except (CaseError, CircuitError) as exc:
+        results.put((which, "refused: %s" % exc))
+    except BaseException as exc:            # anything else is reported to the test, never lost in the child
+        results.put((which, "failed: %s: %s" % (type(exc).__name__, exc)))
+
+
+def _currents():
+    from pathlib import Path
+    return Path(__file__).resolve().parent / "cases" / "ck_currents"
+
+
+def _grid(which):
+    from wirereduce.nets.grid import grid
+    return grid("rail", 3 if which == "grid3" else 4, 10.0, 2, 0.05, 10.0, rlc=False,
+                loads=[((1, 1), "DFFHQNx1_ASAP7_75t_R.ss_hot.pwl", 2, 40.0)])
+
+
+def _race(tmp_path, pair):
+    import multiprocessing
+    ctx = multiprocessing.get_context("fork")
+    winners = []
+    for k in range(ROUNDS):
+        out = tmp_path / ("round%d" % k) / "case"
+        start, results = ctx.Barrier(2), ctx.Queue()
+        procs = [ctx.Process(target=_racer, args=(which, out, start, results)) for which in pair]
+        for p in procs:
+            p.start()
+        got = dict(results.get(timeout=120) for _ in procs)
+        for p in procs:
+            p.join(timeout=120)
+            assert p.exitcode == 0
+        outcomes = sorted(v.split(":")[0] for v in got.values())
+        assert outcomes == ["refused", "written"], (k, got)
+        (winner,) = [w for w, v in got.items() if v == "written"]
+        (loser,) = [v for v in got.values() if v != "written"]
+        assert "holds the case of net" in loser, loser
+        assert not [n for n in listing(out) if n.startswith(".")], listing(out)
+        winners.append((winner, out))
+    return winners
+
+
+def test_two_clock_net_runs_into_one_new_folder_one_writes_and_the_other_is_refused(tmp_path):
+    for winner, out in _race(tmp_path, ("a", "b")):
+        net, cmd = (net_a(), CMD_A) if winner == "a" else (net_b(), CMD_B)
+        assert contents(out) == {k: v.encode() for k, v in case_texts(net, cmd).items()}
+        check_case_files(out)
+
+
+def test_two_grid_runs_into_one_new_folder_one_writes_and_the_other_is_refused(tmp_path):
+    from wirereduce.nets.grid import HASHED as GRID_HASHED, read_grid_case
+    for winner, out in _race(tmp_path, ("grid3", "grid4")):
+        assert read_grid_case(out).meta["n"] == (3 if winner == "grid3" else 4)
+        check_case_files(out, GRID_HASHED)
+
+
+def test_the_net_command_waits_for_a_held_folder_and_then_refuses_the_case_it_finds(tmp_path):
+    """`wirereduce net` into a folder whose lock this test holds: it must block on the lock (seen in
+    /proc/locks), and once the test has put another net's case there and let go, exit 2 with one line."""
+    import subprocess
+    import sys
+    import time
+    out = tmp_path / "case"
+    argv = [sys.executable, "-m", "wirereduce.cli", "net", "--kind", "htree", "--levels", "1", "--seg", "1",
+            "--out", str(out), "--no-elmore"]
+    with folder_lock(out):
+        proc = subprocess.Popen(argv, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        inode = os.stat(out / LOCK_NAME).st_ino
+        waiting = False
+        for _ in range(1200):                       # polls of 0.05 s: startup is about 2 s
+            with open("/proc/locks") as fh:
+                waiting = any(f[1] == "->" and f[5] == str(proc.pid) and f[6].endswith(":%d" % inode)
+                              for f in (ln.split() for ln in fh) if len(f) > 6)
+            if waiting or proc.poll() is not None:
+                break
+            time.sleep(0.05)
+        assert waiting and proc.poll() is None, proc.communicate()
+        for name, text in case_texts(net_b(), CMD_B).items():
+            (out / name).write_text(text)
+    stdout, stderr = proc.communicate(timeout=120)
+    assert proc.returncode == 2, (stdout, stderr)
+    lines = stderr.strip().splitlines()
+    assert len(lines) == 1 and "holds the case of net rail3" in lines[0], lines
+    assert contents(out) == {k: v.encode() for k, v in case_texts(net_b(), CMD_B).items()}
+    assert listing(out) == sorted(CASE_FILES)

@@ -71,9 +71,11 @@ BAD = [
     (["net", "--kind", "htree", "--span", "nan", "--out", "{dir}"], ["--span"]),
     (["net", "--kind", "htree", "--levels", "9", "--out", "{dir}"], ["too large", "2,097,145 nodes", "2,000,000"]),
     (["net", "--kind", "htree", "--levels", "1000000", "--out", "{dir}"], ["too large", "--levels 1000000"]),
-    (["net", "--kind", "branch", "--count", "0", "--out", "{dir}"], ["--count"]),
+    (["net", "--kind", "branch", "--seed", "1", "--count", "0", "--out", "{dir}"], ["--count"]),
+    (["net", "--kind", "branch", "--count", "3", "--out", "{dir}"], ["--kind branch", "--seed is required"]),
     (["net", "--kind", "branch", "--seed", "-1", "--out", "{dir}"], ["--seed"]),
-    (["net", "--kind", "branch", "--count", "166667", "--out", "{dir}"], ["too large", "--count 166667"]),
+    (["net", "--kind", "branch", "--seed", "1", "--count", "166667", "--out", "{dir}"],
+     ["too large", "--count 166667"]),
     (["net", "--kind", "mesh", "--n", "0", "--out", "{dir}"], ["--n"]),
     (["net", "--kind", "mesh", "--n", "1", "--out", "{dir}"], ["--n 1", "odd"]),
     (["net", "--kind", "mesh", "--n", "4", "--out", "{dir}"], ["--n 4", "odd"]),
@@ -92,6 +94,11 @@ BAD = [
     (["net", "--kind", "htree", "--kit", "nokit", "--out", "{dir}"], ["nokit"]),
     (["rail"], ["--check-segments"]),
     (["net", "--kind", "grid", "--out", "{dir}"], ["--nodes"]),
+    (["net", "--kind", "grid", "--nodes", "1415", "--out", "{dir}"], ["too large", "--nodes 1415"]),
+    (["char", "--corner", "SS", "--temp", "-273.16", "--plan"], ["--temp", "absolute zero"]),
+    (["rail", "{dir}"], ["no such case folder"]),
+    (["rail", "{dir}", "--check-segments"], ["--check-segments", "CASE"]),
+    (["rail", "{file}", "--moments", "0"], ["--moments"]),
     (["currents", "--out", "{dir}", "--jobs", "0"], ["--jobs"]),
     (["currents", "--out", "{dir}", "--cells", "nocell"], ["nocell"]),
     (["report", "--bench", "{dir}"], ["no results", "{dir}"]),
@@ -235,8 +242,9 @@ def test_another_nets_case_needs_replace(tmp_path, capsys):
 
 def test_net_records_its_own_command_line(tmp_path, capsys):
     out = tmp_path / "case"
-    assert run(["net", "--kind", "branch", "--count", "3", "--out", out], capsys)[0] == 0
-    assert '"command": "wirereduce net --kind branch --count 3 --out %s"' % out in (out / "net.json").read_text()
+    assert run(["net", "--kind", "branch", "--seed", "2", "--count", "3", "--out", out], capsys)[0] == 0
+    assert ('"command": "wirereduce net --kind branch --seed 2 --count 3 --out %s"' % out
+            in (out / "net.json").read_text())
 
 
 # error classes ----------------------------------------------------------------------------------------------

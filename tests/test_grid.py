@@ -338,3 +338,15 @@ def test_on_die_decoupling_is_one_series_r_and_c_a_node_and_stays_in_its_block()
     for bad in (-1.0, float("nan")):
         with pytest.raises(gr.GridError, match="decoupling"):
             gr.grid("g", 4, 20.0, 2, 0.05, 10.0, rlc=False, decap_ff=250.0, decap_r_ohm=bad)
+
+
+def test_net_json_records_the_sha256_of_net_sp_as_written(tmp_path):
+    import hashlib
+    from wirereduce.nets.case import CaseFilesError, check_case_files
+    _, paths = write(tmp_path)
+    info = json.loads(paths[1].read_text())
+    assert info["files"] == {"net.sp": hashlib.sha256(paths[0].read_bytes()).hexdigest()}
+    assert set(check_case_files(tmp_path / "case", gr.HASHED)) == {"net.json", "net.sp"}
+    paths[0].write_bytes(paths[0].read_bytes().replace(b"\n", b" \n", 1))
+    with pytest.raises(CaseFilesError, match=r"case/net.sp has sha256 \w+, but its net.json records"):
+        check_case_files(tmp_path / "case", gr.HASHED)

@@ -16,7 +16,7 @@ from wirereduce.reduce.hier import (HierCheckError, HierError, Partition, block_
                                     partition, pencil_moments, second_level)
 from wirereduce.reduce.model import moment_mismatch
 from wirereduce.reduce.passivity import PassivityResult, check_passivity
-from wirereduce.reduce.prima import prima
+from wirereduce.reduce.prima import PrimaError, prima
 from wirereduce.spef import read_spef
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -340,7 +340,8 @@ def test_figures_name_both_levels():
 # ---------------------------------------------------------------------------------------------------
 # A3: the second level, eq. (9), and the final model on the cases.
 
-MESH2_Q1_WHY = ("PRIMA at q = 1 on the RLC mesh gives each block a singular G~_xx (condition ~1e16; flat PRIMA "
+MESH2_Q1_WHY = ("PRIMA at q = 1 on the RLC mesh gives each block a singular G~_xx (condition ~1e16, refused by prima on any "
+                "machine; flat PRIMA "
                 "q = 1 on mesh2 is refused for the same reason), so G' of eq. (8) is singular and hprima refuses "
                 "the model")
 
@@ -351,7 +352,7 @@ def case_points(raises):
             for c in ("ht2", "br1", "mesh2") for q in (1, 2) for b in (2, 4)]
 
 
-@pytest.mark.parametrize("case,q,blocks", case_points(AssertionError))
+@pytest.mark.parametrize("case,q,blocks", case_points(PrimaError))
 def test_second_level_basis_is_orthonormal_and_matches_the_glued_moments(case, q, blocks):
     # the steps one by one, with no refusal in between: the assertions here are the catch
     net, flat = case_net(case)
@@ -500,7 +501,11 @@ def test_mesh2_at_q1_is_refused_for_its_singular_block_models():
         hprima(net, 1, 2)
     f = exc.value.figures
     assert f["states"] is None and len(f["block_figures"]) == 2
-    assert hprima(net, 1, 2, order_block=2).figures["passivity_final"]["passed"]
+    # blocks at q = 2 are sound, but the second level at q = 1 has the same singular G~_xx
+    with pytest.raises(HierCheckError, match="second level \\(eq. \\(9\\)\\): G~_xx is singular") as exc:
+        hprima(net, 1, 2, order_block=2)
+    assert exc.value.figures["gxx_condition"] > 1e12
+    assert hprima(net, 2, 2).figures["passivity_final"]["passed"]
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -540,3 +545,11 @@ def test_build_refuses_hprima_on_mesh2_at_q1_and_removes_an_old_file(case_copy):
     assert oc.failed.startswith("HierCheckError: clk hprima q=1 blocks=2 refused: block 0: G~_xx is singular")
     assert not stale.exists() and oc.written == []
     assert oc.figures["k"] is None and oc.figures["n"] == 68
+
+
+def test_a_block_with_a_near_singular_g_is_refused_naming_the_block():
+    from test_prima import ladder
+    net = ladder(12, sinks=3)
+    net.elements += [Element("R", "Rh", "lad:3", "lad:h", 1e20), Element("C", "Ch", "lad:h", "0", 1.0)]
+    with pytest.raises(HierCheckError, match="block \\d: lad_b\\d: G_xx of eq. \\(1\\) cannot be factored: pivot"):
+        hprima(net, 1, 2)

@@ -517,3 +517,15 @@ def test_check_orders_against_the_committed_file():
     doc = orders.read_orders(orders.ORDERS_FILE)
     assert [s["q"] for s in doc["awe"]["seen"]] == list(range(1, orders.MAX_ORDER + 1))
     assert all("k_n" not in s for s in doc["awe"]["seen"])
+
+
+@pytest.mark.parametrize("derived,same", [("worst ratio 1.05 > 0.5 at br1 s4:CLK fall delay", True),
+                                          ("worst ratio 1.03 > 0.5 at br1 s4:CLK fall delay", True),
+                                          ("worst ratio 1.06 > 0.5 at br1 s4:CLK fall delay", False),
+                                          ("worst ratio 1.04 > 0.5 at br1 s5:CLK fall delay", False),
+                                          ("worst ratio 1.04 > 0.5 at br1 s4:CLK rise delay", False)])
+def test_a_reason_text_agrees_by_the_value_of_its_numbers(derived, same):
+    committed = {"prima": {"reasons": ["worst ratio 1.04 > 0.5 at br1 s4:CLK fall delay"]}}
+    got = orders.differences(committed, {"prima": {"reasons": [derived]}})
+    assert (got == []) is same
+    assert (orders.differences({"prima": {"reasons": [derived]}}, committed) == []) is same

@@ -154,7 +154,7 @@ def test_admittance_that_cannot_be_computed_fails():
 @pytest.mark.parametrize("case", ["br1", "br2", "br3", "ht1", "ht2", "ht3", "mesh2"])
 def test_prima_models_of_the_committed_cases_pass(case):
     p = stamp(read_spef(CASES / case / "net.spef"))
-    for q in (1, 2, 3):
+    for q in (1, 2, 3) if case != "mesh2" else (2, 3):         # mesh2 at q = 1: G~_xx singular, refused
         r = check_passivity(prima(p, q))
         assert r.passed, (case, q, r.failures)
         assert r.figures["first_check_passed"] and r.figures["second_check_passed"]

@@ -15,6 +15,7 @@ from wirereduce.circuit import Element, Net, Sink
 from wirereduce.options import resolve_corner
 from wirereduce.kit import get_kit
 from wirereduce.libread import LibertyReadError, library_path, pin_capacitance
+from wirereduce.nets.case import record_file_hashes
 from wirereduce.playback import (PlaybackError, compare, floor_share, format_table, linear_jobs, measure_linear,
                                  play, playback_rows, ratio, read_case, thevenin_kohm, worst)
 from wirereduce.sim import cache as cache_mod
@@ -236,7 +237,8 @@ def _rc_case(folder, c_net=C_NET, name="rc"):
     write_spice(net, folder / "net.sp")
     (folder / "net.json").write_text(json.dumps({
         "net": name, "driver": {"cell": net.driver_cell, "pin": net.driver},
-        "sinks": [{"cell": DFF, "instance": "s0", "pin": "s0:CLK"}], "ports": net.ports}))
+        "sinks": [{"cell": DFF, "instance": "s0", "pin": "s0:CLK"}], "ports": net.ports}, indent=1, sort_keys=True) + "\n")
+    record_file_hashes(folder, ("net.sp",))
     return folder
 
 

@@ -75,6 +75,10 @@ def ladder(n_nodes, sinks=0, name="lad", ground_kohm=None):
 @pytest.mark.parametrize("q", [1, 2, 3])
 def test_first_q_block_moments_equal_the_full_pencil(case, q):
     _, p = case_pencil(case)
+    if (case, q) == ("mesh2", 1):
+        with pytest.raises(PrimaError, match="clk: G~_xx is singular \\(condition .*, above 1e\\+12\\)"):
+            prima(p, q)
+        return
     model = prima(p, q)
     full = dense_admittance_moments(p, q)
     reduced = model.moments(q)
@@ -99,7 +103,7 @@ def test_admittance_equals_the_full_pencil_at_small_s_and_departs_at_large_s(cas
 @pytest.mark.parametrize("case", ALL_CASES)
 def test_basis_is_orthonormal_and_the_congruence_is_v_t_g_v(case):
     _, p = case_pencil(case)
-    for q in (1, 2, 3):
+    for q in (1, 2, 3) if case != "mesh2" else (2, 3):
         m = prima(p, q)
         V = m.V
         assert m.figures["orthonormality"] <= 1e-10
@@ -129,7 +133,7 @@ def test_figures_count_the_flat_and_the_reduced_pencil():
     assert f["nonzeros_reduced"] == m.elements()
     assert f["reduction_seconds"] > 0
     net_l, p_l = case_pencil("mesh2")
-    assert prima(p_l, 1).figures["elements_flat"] == len(net_l.elements)   # 44 R (folded into L rows), 29 C, 44 L
+    assert prima(p_l, 2).figures["elements_flat"] == len(net_l.elements)   # 44 R (folded into L rows), 29 C, 44 L
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -239,3 +243,33 @@ def test_singular_g_xx_fails_naming_the_net():
     G[2, :] = 0.0
     with pytest.raises(PrimaError, match="lad: G_xx of eq. \\(1\\) cannot be factored"):
         prima(dataclasses.replace(p, Gxx=sp.csr_matrix(G), _lu={}), 1)
+
+
+# ---------------------------------------------------------------------------------------------------
+# Checked factorisation of G_xx: refused on any machine, never NaN moments.
+
+def _with_conductance_to(node: str, conductance_ms: float, base):
+    """ladder(4) plus a node hanging from `node` by `conductance_ms` and a capacitor to ground."""
+    net = base
+    net.elements += [Element("R", "Rh", node, "lad:h", 1.0 / conductance_ms if conductance_ms else 1.0),
+                     Element("C", "Ch", "lad:h", "0", 1.0)]
+    return net
+
+
+def test_a_node_with_no_dc_path_made_by_hand_is_refused_naming_the_net():
+    p = stamp(_with_conductance_to("lad:2", 1.0, ladder(4, sinks=1)))
+    G = p.Gxx.toarray()
+    h = p.states.index("lad:h")
+    G[h, :] = G[:, h] = 0.0                    # the hanging node keeps its capacitor, loses its resistor
+    with pytest.raises(PrimaError, match="lad: G_xx of eq. \\(1\\) cannot be factored"):
+        prima(dataclasses.replace(p, Gxx=sp.csr_matrix(G), _lu={}), 1)
+
+
+@pytest.mark.parametrize("conductance,refused", [(1e-20, True), (1e-6, False)])
+def test_a_near_singular_g_xx_is_refused_and_a_weak_one_is_not(conductance, refused):
+    p = stamp(_with_conductance_to("lad:2", conductance, ladder(4, sinks=1)))
+    if refused:
+        with pytest.raises(PrimaError, match="lad: G_xx of eq. \\(1\\) cannot be factored: pivot"):
+            prima(p, 1)
+    else:
+        assert prima(p, 1).figures["moment_mismatch"] <= 1e-8

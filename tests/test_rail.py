@@ -4,6 +4,7 @@ the control model, refused inputs, and one whole run on a small RC grid against 
 
 The small grids are 8 x 8 nodes in 2 x 2 blocks (24 x 24 for the whole run: an 8 x 8 grid's blocks are too
 small for the port budget q p <= n_x / 4 at any q >= 1 when RC)."""
+import io
 import math
 from pathlib import Path
 
@@ -12,6 +13,7 @@ import pytest
 
 from wirereduce import mna, rail
 from wirereduce.nets import grid as gridmod
+from wirereduce.nets.case import CaseFilesError
 from wirereduce.nets.grid import Load, grid, grid_case, split_blocks
 from wirereduce.reduce import norton
 
@@ -334,8 +336,9 @@ def test_case_inputs_refused(tmp_path):
         rail.read_case(case, "ss_hot", tmp_path / "none")
     text = (case / "net.sp").read_text()
     (case / "net.sp").write_text(text.replace("IPWL0", "IPWL0 ", 1))
-    with pytest.raises(rail.RailError, match="net.sp differs"):
+    with pytest.raises(CaseFilesError, match="net.sp has sha256"):        # an input error: exit 2
         rail.read_case(case, "ss_hot")
+    (case / "net.sp").write_text(text)
     for bad in (0, -0.5, math.nan, True):
         with pytest.raises(rail.RailError):
             rail.window(rail.read_case(case, "ss"), bad)
@@ -359,8 +362,10 @@ def test_whole_run_on_a_small_rc_grid(tmp_path, capsys):
         assert ("\n%s = " % name) in out
     assert fig["droop_unmeasured"] == 0 and fig["droop_ratio"] <= 1.0 and fig["norton_ratio"] <= 1.0
     assert fig["flat_python_share"] <= rail.STEP_SHARE and fig["h_h2_share"] < rail.STEP_SHARE
-    csv = (tmp_path / "out" / "results" / "rail_ss_hot.csv").read_text().splitlines()
-    assert csv[0].split(",") == list(rail.CSV_COLUMNS) and len(csv) == 1 + fig["ports"]
+    lines = (tmp_path / "out" / "results" / "rail_ss_hot.csv").read_text().splitlines()
+    body = [x for x in lines if not x.startswith("#")]
+    assert body[0].split(",") == list(rail.CSV_COLUMNS) and len(body) == 1 + fig["ports"]
+    assert lines[-1] == "# rows: %d" % fig["ports"]
 
 
 def test_whole_run_with_three_blocks_that_hold_no_flop(tmp_path):
@@ -499,3 +504,65 @@ def test_signoff_netlist_with_other_port_order_fails(tmp_path, monkeypatch):
     with pytest.raises(cur.CurrentsError, match="has the ports %s" % swapped):
         cur.run_currents("ss_hot", tmp_path / "pwl", 1, ["DFFHQNx1_ASAP7_75t_R"], tmp_path / "b",
                          signoff=(work / "header.spice", work / "cells.spice"))
+
+
+# ---- the case files and the results file name their run ------------------------------------------------------
+@pytest.mark.parametrize("corner", ["ss_hot", "ss"])
+def test_read_case_refuses_a_net_sp_other_than_net_json_records_at_any_corner(tmp_path, corner):
+    from wirereduce.nets.case import CaseFilesError
+    case = write_case(tmp_path / "c", small_grid())
+    assert set(rail.read_case(case, corner).files) == {"net.json", "net.sp"}
+    with open(case / "net.sp", "a") as fh:
+        fh.write("* one more line\n")
+    with pytest.raises(CaseFilesError, match=r"c/net.sp has sha256 \w+, but its net.json records"):
+        rail.read_case(case, corner)
+
+
+def test_read_case_refuses_a_net_json_without_the_hash(tmp_path):
+    import json
+    from wirereduce.nets.case import CaseFilesError
+    case = write_case(tmp_path / "c", small_grid())
+    info = json.loads((case / "net.json").read_text())
+    del info["files"]
+    (case / "net.json").write_text(json.dumps(info, indent=1, sort_keys=True) + "\n")
+    with pytest.raises(CaseFilesError, match="records no sha256 of net.sp.*write the case again"):
+        rail.read_case(case, "ss_hot")
+
+
+def test_the_rail_command_exits_2_on_a_changed_net_sp_before_any_run(tmp_path, monkeypatch, capsys):
+    from wirereduce import cli
+    case = write_case(tmp_path / "c", small_grid())
+    with open(case / "net.sp", "a") as fh:
+        fh.write("* one more line\n")
+    monkeypatch.setattr(rail, "split_blocks", lambda *a, **k: pytest.fail("the run began"), raising=False)
+    monkeypatch.setattr(gridmod, "split_blocks", lambda *a, **k: pytest.fail("the run began"))
+    assert cli.main(["rail", str(case), "--out", str(tmp_path / "out")]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "net.sp has sha256" in err[0], err
+    assert not (tmp_path / "out").exists()
+
+
+def test_rail_csv_opens_with_its_run_and_ends_with_its_row_count(tmp_path):
+    case = rail.read_case(write_case(tmp_path / "c", small_grid()), "ss")
+    rows = rail.compare_ports([0.0, 1.0], [[0.0, 0.0], [10.0, 20.0]], [[0.0, 0.0], [10.1, 20.3]], ["b", "p"],
+                              {"b": "b", "p": "b"})
+    path = rail.write_csv(tmp_path / "out" / "rail_ss.csv", rows, rail.results_header(case, "ss", "wirereduce rail x"))
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# case: %s" % (tmp_path / "c").resolve().as_posix()
+    assert lines[1:4] == ["# corner: ss", "# commit: %s" % __import__("wirereduce.bench").bench.commit_id(),
+                          "# command: wirereduce rail x"]
+    assert sorted(ln.rsplit("/", 1)[1] for ln in lines[4:6]) == ["net.json", "net.sp"]
+    assert lines[4].startswith("# sha256: ") and lines[6].split(",") == list(rail.CSV_COLUMNS)
+    assert len(lines) == 7 + 2 + 1 and lines[-1] == "# rows: 2"
+    bare = rail.RailCase(folder=tmp_path / "c", grid=case.grid, info={}, corner="ss", case_corner="ss_hot",
+                         loads=[], spice_text="", pwl_dir=CURRENTS)
+    with pytest.raises(rail.RailError, match="not read by rail.read_case"):
+        rail.results_header(bare, "ss")
+
+
+def test_load_sizing_refuses_a_net_sp_its_net_json_does_not_record(tmp_path):
+    case = write_case(tmp_path / "c", small_grid())
+    assert rail.load_sizing(case, out=io.StringIO())["worst_port"]
+    (case / "net.sp").write_text((case / "net.sp").read_text() + "* edited\n")
+    with pytest.raises(CaseFilesError, match="net.sp has sha256"):
+        rail.load_sizing(case, out=io.StringIO())

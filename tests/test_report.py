@@ -3,12 +3,14 @@
 in tmp_path by bench.write_csv or rail.write_csv."""
 import csv
 import io
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from wirereduce.bench import CSV_COLUMNS, write_csv
+from wirereduce.bench import CSV_COLUMNS, run_header, write_csv
+from wirereduce.nets.case import check_case_files
 from wirereduce.playback import compare
 from wirereduce import rail as railmod
 from wirereduce.cli import main as cli_main
@@ -16,6 +18,7 @@ from wirereduce.report import (BEGIN, END, RAIL_NOT_READ, ReportError, check_pen
                                misses, rail_table, read_rail, read_results, render, run_report, table, update_pending)
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 EDGE, SLEW, CLOAD = "rise", 20.0, 1.0
 
 
@@ -35,15 +38,41 @@ def write(path, flat, others, flag=""):
         keys = {(r["case"], r["sink"], r["edge"], r["slew_ps"], r["cload_ff"]) for r in mine}
         compared += compare([f for f in flat if (f["case"], f["sink"], f["edge"], f["slew_ps"], f["cload_ff"]) in keys],
                             mine)
-    return write_csv(path, flat + others, compared, flag)
+    names = list(dict.fromkeys(r["case"] for r in flat + others))
+    return write_csv(path, flat + others, compared, flag, header=header_of([CASES / n for n in names],
+                                                                           (flat + others)[0]["corner"]))
+
+
+def header_of(cases, corner, names=("net.sp", "net.spef")):
+    return run_header(cases, corner, {c: check_case_files(c, names) for c in cases}, "wirereduce (test)")
+
+
+def parts(path):
+    """(run header lines, column and results lines, the row count line) of a results file."""
+    lines = path.read_text().splitlines()
+    k = next(i for i, x in enumerate(lines) if not x.startswith("#"))
+    return lines[:k], lines[k:-1], lines[-1:]
+
+
+def at(path, line_no):
+    """The line in the file of line `line_no` of the columns and results (1 = the column line)."""
+    return len(parts(path)[0]) + line_no
+
+
+def rewrite(path, body, count=True):
+    """The file's columns and results made `body`, its run header kept, its row count made to agree."""
+    head, _, tail = parts(path)
+    tail = ["# rows: %d" % max(len(body) - 1, 0)] if count else tail
+    path.write_text("".join(x + "\n" for x in head + body + tail))
 
 
 def edit(path, line_no, column, value):
-    """Set one field of one line (1 = the header) of a CSV."""
-    rows = list(csv.reader(path.open()))
+    """Set one field of one line (1 = the column line) of a results file."""
+    rows = list(csv.reader(parts(path)[1]))
     rows[line_no - 1][rows[0].index(column)] = value
-    with path.open("w", newline="") as fh:
-        csv.writer(fh, lineterminator="\n").writerows(rows)
+    buf = io.StringIO()
+    csv.writer(buf, lineterminator="\n").writerows(rows)
+    rewrite(path, buf.getvalue().splitlines())
 
 
 @pytest.fixture
@@ -108,45 +137,49 @@ def test_worst_picked_with_unequal_values_in_either_order(tmp_path, reverse):
 # ---- garbled or missing input --------------------------------------------------------------------------------
 @pytest.mark.parametrize("where", ["first", "last"])
 def test_a_nan_on_the_first_or_the_last_line_fails_naming_the_line(results, where):
-    n = len(results.read_text().splitlines())
+    n = len(parts(results)[1])
     no = 2 if where == "first" else n
     edit(results, no, "delay_ps", "nan")
-    with pytest.raises(ReportError, match=r"bench_ss_hot\.csv:%d: delay_ps is nan, not a finite number" % no):
+    with pytest.raises(ReportError, match=r"bench_ss_hot\.csv:%d: delay_ps is nan, not a finite number"
+                       % at(results, no)):
         read_results([results])
 
 
 def test_a_value_that_is_no_number_fails_naming_the_line(results):
     edit(results, 3, "cload_ff", "1fF")
-    with pytest.raises(ReportError, match=r"bench_ss_hot\.csv:3: cload_ff '1fF' is not a number"):
+    with pytest.raises(ReportError, match=r"bench_ss_hot\.csv:%d: cload_ff '1fF' is not a number" % at(results, 3)):
         read_results([results])
 
 
 def test_a_missing_file_and_a_missing_column_fail_naming_them(results, tmp_path):
     with pytest.raises(ReportError, match=r"bench_ss\.csv: no such results file"):
         read_results([results, tmp_path / "bench_ss.csv"])
-    rows = list(csv.reader(results.open()))
+    rows = list(csv.reader(parts(results)[1]))
     k = rows[0].index("slew_ratio")
     cut = tmp_path / "cut" / "bench_ss_hot.csv"
     cut.parent.mkdir()
-    with cut.open("w", newline="") as fh:
-        csv.writer(fh, lineterminator="\n").writerows([r[:k] + r[k + 1:] for r in rows])
-    with pytest.raises(ReportError, match=r"cut/bench_ss_hot\.csv:1: no column slew_ratio"):
+    shutil.copy(results, cut)
+    buf = io.StringIO()
+    csv.writer(buf, lineterminator="\n").writerows([r[:k] + r[k + 1:] for r in rows])
+    rewrite(cut, buf.getvalue().splitlines())
+    with pytest.raises(ReportError, match=r"cut/bench_ss_hot\.csv:%d: no column slew_ratio" % at(cut, 1)):
         read_results([cut])
     with pytest.raises(ReportError, match="no results file given"):
         read_results([])
 
 
 def test_a_short_line_an_empty_file_and_a_wrong_name_fail(results, tmp_path):
-    text = results.read_text().splitlines()
-    results.write_text("\n".join(text[:2] + [text[2].rsplit(",", 1)[0]] + text[3:]) + "\n")
-    with pytest.raises(ReportError, match=r"bench_ss_hot\.csv:3: 19 fields, the header has 20"):
+    text = parts(results)[1]
+    rewrite(results, text[:2] + [text[2].rsplit(",", 1)[0]] + text[3:])
+    with pytest.raises(ReportError, match=r"bench_ss_hot\.csv:%d: 19 fields, the header has 20" % at(results, 3)):
         read_results([results])
     empty = tmp_path / "e" / "bench_ss.csv"
     empty.parent.mkdir()
     empty.write_text("")
-    with pytest.raises(ReportError, match="no header line"):
+    with pytest.raises(ReportError, match="an empty file"):
         read_results([empty])
-    empty.write_text(",".join(CSV_COLUMNS) + "\n")
+    head = [x for x in parts(results)[0] if not x.startswith("# corner:")] + ["# corner: ss"]
+    empty.write_text("".join(x + "\n" for x in head + [",".join(CSV_COLUMNS), "# rows: 0"]))
     with pytest.raises(ReportError, match="a header and no results line"):
         read_results([empty])
     other = tmp_path / "results.csv"
@@ -160,24 +193,25 @@ def test_a_hand_edited_ratio_a_lost_flat_line_and_a_line_given_twice_fail(result
     copy.parent.mkdir()
     shutil.copy(results, copy)
     edit(copy, 4, "delay_ratio", "0.5")          # line 4: prima_q1 of ht1, ratio 1
-    with pytest.raises(ReportError, match=r"bench_ss_hot\.csv:4: delay error 2.0 ps, ratio 0.5"):
+    with pytest.raises(ReportError, match=r"bench_ss_hot\.csv:%d: delay error 2.0 ps, ratio 0.5" % at(copy, 4)):
         read_results([copy])
-    lines = results.read_text().splitlines()
-    copy.write_text("\n".join(lines[:1] + lines[2:]) + "\n")       # ht1's flat line gone
+    lines = parts(results)[1]
+    rewrite(copy, lines[:1] + lines[2:])       # ht1's flat line gone
     with pytest.raises(ReportError, match="has no flat line at the same point"):
         read_results([copy])
     shutil.copy(results, copy)
-    with pytest.raises(ReportError, match=r"c/bench_ss_hot\.csv:2: .* is also at .*bench_ss_hot\.csv:2"):
+    with pytest.raises(ReportError, match=r"c/bench_ss_hot\.csv:%d: .* is also at .*bench_ss_hot\.csv:%d"
+                       % (at(copy, 2), at(results, 2))):
         read_results([results, copy])
 
 
 def test_a_corner_other_than_the_file_name_and_a_kind_unlike_the_label_fail(results):
     edit(results, 2, "corner", "ss")
-    with pytest.raises(ReportError, match=r":2: corner 'ss' in a file of corner ss_hot"):
+    with pytest.raises(ReportError, match=r":%d: corner 'ss' in a file of corner ss_hot" % at(results, 2)):
         read_results([results])
     edit(results, 2, "corner", "ss_hot")
     edit(results, 4, "kind", "lumped")
-    with pytest.raises(ReportError, match=r":4: kind 'lumped' of label prima_q1"):
+    with pytest.raises(ReportError, match=r":%d: kind 'lumped' of label prima_q1" % at(results, 4)):
         read_results([results])
 
 
@@ -313,6 +347,57 @@ def test_check_pending_finds_differences_both_ways(tmp_path):
         check_pending(tmp_path / "nothing", [])
 
 
+MISS_C = ("brief:miss:elmore/br4/ss  worst slew error -9.139 % (-29.09 ps) at sink s1:CLK, edge fall, slew 20 ps, "
+          "cload 1 fF (ratio 1.82773)")
+
+
+@pytest.mark.parametrize("ratio,agrees", [("1.82772", True), ("1.82774", True),       # a last digit either way
+                                          ("1.82781", True), ("1.82765", True),       # just inside 5e-5
+                                          ("1.82784", False), ("1.82762", False),     # just past it
+                                          ("1.8277", True), ("1.828", False)])
+def test_check_pending_compares_each_number_by_value(tmp_path, ratio, agrees):
+    path = tmp_path / "pending"
+    shutil.copy(ROOT / "signoff" / "pending", path)
+    update_pending(path, [MISS_C])
+    result = MISS_C.replace("ratio 1.82773", "ratio %s" % ratio)
+    assert (check_pending(path, [result]) == []) is agrees
+    # the same the other way round: the committed row holds the other value
+    update_pending(path, [result])
+    assert (check_pending(path, [MISS_C]) == []) is agrees
+
+
+@pytest.mark.parametrize("changed", ["worst delay error -9.139", "at sink s2:CLK", "edge rise", "slew 40 ps",
+                                     "-29.09 ps) at sink s1:CLK, edge fall, slew 20 ps, cload 1 fF (ratio 1.82773) x"])
+def test_check_pending_keeps_the_words_and_the_point_exact(tmp_path, changed):
+    path = tmp_path / "pending"
+    shutil.copy(ROOT / "signoff" / "pending", path)
+    update_pending(path, [MISS_C])
+    original = {"worst delay error -9.139": "worst slew error -9.139", "at sink s2:CLK": "at sink s1:CLK",
+                "edge rise": "edge fall", "slew 40 ps": "slew 20 ps"}.get(changed)
+    result = MISS_C.replace(original, changed) if original else MISS_C.replace(changed[:-2], changed)
+    assert result != MISS_C
+    assert len(check_pending(path, [result])) == 1
+
+
+def test_check_pending_finds_a_missing_and_an_extra_row(tmp_path):
+    path = tmp_path / "pending"
+    shutil.copy(ROOT / "signoff" / "pending", path)
+    update_pending(path, [MISS_C])
+    (missing,) = check_pending(path, [MISS_C, MISS_B])
+    assert missing.startswith("brief:miss:awe/ht2/ss misses in the results")
+    (extra,) = check_pending(path, [])
+    assert "brief:miss:elmore/br4/ss has no miss in the results" in extra
+
+
+@pytest.mark.parametrize("a,b,same", [("1.82773", "1.82772", True), ("-29.09", "-29.08", True),
+                                      ("-29.09", "-29.07", False), ("0", "0.0", True), ("1e-3", "0.001", True), ("20", "21", False), ("7", "7", True),
+                                      ("nan", "nan", False)])
+def test_same_number_on_printed_figures(a, b, same):
+    from wirereduce.printed import same_number
+    from wirereduce.report import PENDING_REL
+    assert same_number(a, b, PENDING_REL) is same and same_number(b, a, PENDING_REL) is same
+
+
 def test_a_run_outside_the_models_range_carries_its_flag_into_the_report_row(tmp_path):
     # R18: a 150 C run is flagged `model extrapolation` in its results and in its report row
     flag = "model extrapolation (temperature 150 C outside -40..125 C)"
@@ -363,7 +448,8 @@ def rail_file(path, flat=RAIL_FLAT, model=RAIL_MODEL, control=RAIL_CONTROL, port
     if control is not None:
         for r, c in zip(rows, railmod.compare_ports(RAIL_TIMES[:len(flat)], flat, control, ports, bumps)):
             r["control_ratio"] = c["ratio"]
-    return railmod.write_csv(path, rows)
+    corner = path.name[len("rail_"):-len(".csv")]
+    return railmod.write_csv(path, rows, header_of([CASES / "grid6"], corner, ("net.sp",)))
 
 
 @pytest.fixture
@@ -374,7 +460,8 @@ def rail_csv(tmp_path):
 def test_rail_results_read_back_with_the_floor_share_counted_by_hand(rail_csv):
     rows = read_rail([rail_csv])
     assert [(r["port"], r["line"], r["corner"], r["by"], r["floor_rules"]) for r in rows] == [
-        ("b", 2, "ss", "vdd", True), ("p1", 3, "ss", "vdd", True), ("p2", 4, "ss", "vdd", False)]
+        ("b", at(rail_csv, 2), "ss", "vdd", True), ("p1", at(rail_csv, 3), "ss", "vdd", True),
+        ("p2", at(rail_csv, 4), "ss", "vdd", False)]
     (e,) = rail_table(rows)
     assert e["corner"] == "ss" and e["ports"] == 3 and e["unmeasured"] == 0 and e["files"] == [str(rail_csv)]
     w = e["worst"]
@@ -413,7 +500,7 @@ def test_rail_verdict_at_a_ratio_of_one_and_just_past_it_and_the_control_at_two(
     (e,) = rail_table(read_rail([past]))
     assert e["ratio"] == pytest.approx(1.0001) and e["verdict"] == "miss" and "ratio 1.0001 > 1" in e["why"]
     # no control ratio: rail.write_csv writes nan; read as none, the control undecided, never reached
-    assert "nan" in at_one.read_text().splitlines()[1].split(",")[-1]
+    assert "nan" in parts(at_one)[1][1].split(",")[-1]
     assert e["control"] is None and e["control_missing"] == 2 and not e["control_ok"]
     assert e["control_why"].startswith("undecided: no control ratio at 2 of 2 ports")
     edit(at_one, 2, "control_ratio", "2.0")
@@ -429,27 +516,28 @@ def test_rail_verdict_at_a_ratio_of_one_and_just_past_it_and_the_control_at_two(
 
 
 @pytest.mark.parametrize("line_no, column, value, message", [
-    (3, "bound_mv", "0.9995", r":3: bound_mv 0\.9995; max\(5 % of \|flat_peak_droop_mv\| 19\.99, 1 mV\) is 1\.0\b"),
-    (4, "bound_mv", "1.0", r":4: bound_mv 1\.0; max\(5 % of \|flat_peak_droop_mv\| 20\.01, 1 mV\) is 1\.0005"),
-    (4, "own_bound_mv", "0.5", r":4: own_bound_mv 0\.5; max\(5 % of \|flat_peak_own_mv\|"),
-    (4, "ratio_vdd", "0.6", r":4: ratio_vdd 0\.6; worst_error_mv / bound_mv is 0\.59970"),
-    (3, "ratio_own", "0.3", r":3: ratio_own 0\.3; worst_own_error_mv / own_bound_mv is 0\.1"),
-    (2, "ratio", "0.25", r":2: ratio 0\.25 is not the larger of ratio_vdd"),
-    (4, "floor", "floor", r":4: floor 'floor', but the vdd bound that set the ratio is 5 % of the peak"),
-    (3, "floor", "", r":3: floor '', but the vdd bound that set the ratio is the 1 mV floor"),
-    (2, "floor", "yes", r":2: floor 'yes' is neither"),
-    (2, "worst_error_mv", "nan", r":2: worst_error_mv is nan, not a finite number"),
-    (4, "control_ratio", "inf", r":4: control_ratio is inf, not a finite number"),
-    (3, "flat_peak_own_mv", "9.99mV", r":3: flat_peak_own_mv '9\.99mV' is not a number"),
-    (2, "control_ratio", "-2", r":2: control_ratio is -2; an \|error\|, a bound or a ratio is not negative"),
-    (3, "port", "", r":3: no port or no bump name"),
-    (3, "port", "b", r":3: port b is also at line 2"),
-    (4, "bump", "p3", r":4: bump p3 of port p2 is no port of the file"),
+    (3, "bound_mv", "0.9995", r"bound_mv 0\.9995; max\(5 % of \|flat_peak_droop_mv\| 19\.99, 1 mV\) is 1\.0\b"),
+    (4, "bound_mv", "1.0", r"bound_mv 1\.0; max\(5 % of \|flat_peak_droop_mv\| 20\.01, 1 mV\) is 1\.0005"),
+    (4, "own_bound_mv", "0.5", r"own_bound_mv 0\.5; max\(5 % of \|flat_peak_own_mv\|"),
+    (4, "ratio_vdd", "0.6", r"ratio_vdd 0\.6; worst_error_mv / bound_mv is 0\.59970"),
+    (3, "ratio_own", "0.3", r"ratio_own 0\.3; worst_own_error_mv / own_bound_mv is 0\.1"),
+    (2, "ratio", "0.25", r"ratio 0\.25 is not the larger of ratio_vdd"),
+    (4, "floor", "floor", r"floor 'floor', but the vdd bound that set the ratio is 5 % of the peak"),
+    (3, "floor", "", r"floor '', but the vdd bound that set the ratio is the 1 mV floor"),
+    (2, "floor", "yes", r"floor 'yes' is neither"),
+    (2, "worst_error_mv", "nan", r"worst_error_mv is nan, not a finite number"),
+    (4, "control_ratio", "inf", r"control_ratio is inf, not a finite number"),
+    (3, "flat_peak_own_mv", "9.99mV", r"flat_peak_own_mv '9\.99mV' is not a number"),
+    (2, "control_ratio", "-2", r"control_ratio is -2; an \|error\|, a bound or a ratio is not negative"),
+    (3, "port", "", r"no port or no bump name"),
+    (3, "port", "b", r"port b is also at line {b}"),
+    (4, "bump", "p3", r"bump p3 of port p2 is no port of the file"),
 ])
 def test_a_garbled_rail_line_fails_naming_the_file_and_line(rail_csv, line_no, column, value, message):
     read_rail([rail_csv])
     edit(rail_csv, line_no, column, value)
-    with pytest.raises(ReportError, match=r"rail_ss\.csv" + message):
+    where = r"rail_ss\.csv:%d: " % at(rail_csv, line_no)
+    with pytest.raises(ReportError, match=where + message.format(b=at(rail_csv, 2))):
         read_rail([rail_csv])
 
 
@@ -460,18 +548,21 @@ def test_a_missing_empty_short_or_misnamed_rail_file_fails(rail_csv, tmp_path):
         read_rail([])
     with pytest.raises(ReportError, match=r"rail_ss\.csv: corner ss is also in .*rail_ss\.csv"):
         read_rail([rail_csv, rail_file(tmp_path / "again" / "rail_ss.csv")])
-    text = rail_csv.read_text().splitlines()
+    text = parts(rail_csv)[1]
     bad = tmp_path / "bad" / "rail_ss.csv"
     bad.parent.mkdir()
+    first = at(rail_csv, 1)
     for lines, message in [
-            (text[:2] + [text[2].rsplit(",", 1)[0]] + text[3:], r"rail_ss\.csv:3: 14 fields, the header has 15"),
+            (text[:2] + [text[2].rsplit(",", 1)[0]] + text[3:],
+             r"rail_ss\.csv:%d: 14 fields, the header has 15" % (first + 2)),
             ([], r"rail_ss\.csv: no header line"),
             (text[:1], r"rail_ss\.csv: a header and no port line"),
             ([text[0].replace("ratio_own", "own_ratio")] + text[1:],
-             r"rail_ss\.csv:1: the header is not the rail's 15 columns: column 12 is 'own_ratio'"),
-            ([text[0].rsplit(",", 1)[0]] + text[1:], r"rail_ss\.csv:1: .*column 15 is None, the rail writes "
-                                                     r"'control_ratio'")]:
-        bad.write_text("".join(x + "\n" for x in lines))
+             r"rail_ss\.csv:%d: the header is not the rail's 15 columns: column 12 is 'own_ratio'" % first),
+            ([text[0].rsplit(",", 1)[0]] + text[1:], r"rail_ss\.csv:%d: .*column 15 is None, the rail writes "
+                                                     r"'control_ratio'" % first)]:
+        shutil.copy(rail_csv, bad)
+        rewrite(bad, lines)
         with pytest.raises(ReportError, match=message):
             read_rail([bad])
     other = tmp_path / "rail.csv"
@@ -509,4 +600,166 @@ def test_cli_report_rail_exits_2_on_an_empty_folder_and_says_not_read_without_it
     assert "Rail: droop error per corner:\n%s\n" % RAIL_NOT_READ in capsys.readouterr().out
     edit(rail_csv, 2, "ratio", "0.1")
     assert cli_main(["report", str(results), "--out", str(tmp_path / "r3"), "--rail", str(rail_csv.parents[1])]) == 2
-    assert "rail_ss.csv:2: ratio 0.1 is not the larger" in capsys.readouterr().err
+    assert "rail_ss.csv:%d: ratio 0.1 is not the larger" % at(rail_csv, 2) in capsys.readouterr().err
+
+
+# ---- the run a results file names --------------------------------------------------------------------------------
+def test_a_whole_results_file_is_read_with_its_run(results):
+    head, body, tail = parts(results)
+    assert head[:3] == ["# case: tests/cases/ht1", "# case: tests/cases/br1", "# corner: ss_hot"]
+    assert head[3].startswith("# commit: ") and head[4] == "# command: wirereduce (test)"
+    assert len(head) == 5 + 2 * 3 and tail == ["# rows: %d" % (len(body) - 1)]
+    rows = read_results([results])
+    assert len(rows) == len(body) - 1 and [r["line"] for r in rows] == [at(results, k) for k in range(2, len(body) + 1)]
+
+
+def test_a_file_without_its_run_header_is_refused(results, tmp_path, capsys):
+    head, body, tail = parts(results)
+    bare = tmp_path / "bare" / "bench_ss_hot.csv"
+    bare.parent.mkdir()
+    for lines in (body, body + tail):                  # as written before results named their run, and with a count
+        bare.write_text("".join(x + "\n" for x in lines))
+        with pytest.raises(ReportError, match=r"bare/bench_ss_hot\.csv: no run header"):
+            read_results([bare])
+    assert cli_main(["report", str(bare), "--out", str(tmp_path / "r")]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and err[0].startswith("wirereduce: %s: no run header" % bare), err
+
+
+def test_a_file_cut_at_any_line_end_or_within_a_line_is_refused(results, tmp_path, capsys):
+    lines = results.read_text().splitlines()
+    cut = tmp_path / "cut" / "bench_ss_hot.csv"
+    cut.parent.mkdir()
+    for n in range(len(lines)):
+        cut.write_text("".join(x + "\n" for x in lines[:n]))
+        with pytest.raises(ReportError, match=r"cut/bench_ss_hot\.csv"):
+            read_results([cut])
+    cut.write_text("".join(x + "\n" for x in lines[:-1]))          # only the row count gone
+    with pytest.raises(ReportError, match=r"no `# rows: N` line at its end .*: the file is cut"):
+        read_results([cut])
+    cut.write_text(results.read_text()[:-1])                        # the row count line without its line end
+    with pytest.raises(ReportError, match=r"its last line \(%d\) has no line end: the file is cut" % len(lines)):
+        read_results([cut])
+    half = len(lines) // 2
+    cut.write_text("".join(x + "\n" for x in lines[:half]))
+    assert cli_main(["report", str(cut), "--out", str(tmp_path / "r")]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and str(cut) in err[0], err
+
+
+@pytest.mark.parametrize("delta", [-1, 1])
+def test_a_row_count_that_disagrees_either_way_is_refused(results, delta):
+    head, body, _ = parts(results)
+    n = len(body) - 1
+    results.write_text("".join(x + "\n" for x in head + body + ["# rows: %d" % (n + delta)]))
+    with pytest.raises(ReportError, match=r":%d: `# rows: %d`, but %d results lines stand above it"
+                       % (len(head) + len(body) + 1, n + delta, n)):
+        read_results([results])
+
+
+def test_a_comment_line_among_the_results_is_refused(results):
+    head, body, tail = parts(results)
+    results.write_text("".join(x + "\n" for x in head + body[:2] + ["# rows: 1"] + body[2:] + tail))
+    with pytest.raises(ReportError, match=r":%d: a `#` line among the results" % (len(head) + 3)):
+        read_results([results])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda h: [x for x in h if not x.startswith("# commit:")], r"has no `# commit:` line"),
+    (lambda h: [x for x in h if not x.startswith(("# command:", "# corner:"))],
+     r"has no `# corner:`, no `# command:` line"),
+    (lambda h: [x for x in h if not x.startswith("# case:")], r"has no `# case:` line"),
+    (lambda h: h + ["# corner: ss_hot"], r":%d: a second `# corner:` line"),
+    (lambda h: h + ["# date: today"], r":%d: '# date: today' is no run header line"),
+    (lambda h: h + ["# sha256: 1234 tests/cases/ht1/net.sp"], r":%d: `# sha256: 1234 .*` is not a sha256 and a path"),
+    (lambda h: [x for x in h if not x.endswith("br1/net.spef")], r"names case tests/cases/br1 but no sha256 of its "
+                                                                  r"net.spef"),
+    (lambda h: [x.replace("# case: tests/cases/br1", "# case: tests/cases/br2") for x in h],
+     r"names case tests/cases/br2 but no sha256 of its net.json"),
+])
+def test_a_run_header_with_a_line_missing_twice_unknown_or_garbled_is_refused(results, change, message):
+    head, body, tail = parts(results)
+    new = change(head)
+    results.write_text("".join(x + "\n" for x in new + body + tail))
+    with pytest.raises(ReportError, match=r"bench_ss_hot\.csv.*" + (message % len(new) if "%d" in message else message)):
+        read_results([results])
+
+
+def test_a_line_of_a_case_the_header_does_not_name_is_refused(tmp_path):
+    flat = [line("ht1", "flat", "s0:CLK", 100.0), line("br1", "flat", "s0:CLK", 100.0)]
+    path = write_csv(tmp_path / "bench_ss_hot.csv", flat, [], "", header=header_of([CASES / "ht1"], "ss_hot"))
+    with pytest.raises(ReportError, match=r":%d: case br1 is none of the run header's \(ht1\)" % at(path, 3)):
+        read_results([path])
+
+
+def test_a_stale_file_is_refused_naming_the_case_file_that_changed(tmp_path, capsys):
+    case = tmp_path / "cases" / "ht1"
+    shutil.copytree(CASES / "ht1", case)
+    flat, model = [line("ht1", "flat", "s0:CLK", 100.0)], [line("ht1", "prima_q1", "s0:CLK", 101.0)]
+    path = write_csv(tmp_path / "bench_ss_hot.csv", flat + model, compare(flat, model), "",
+                     header=header_of([case], "ss_hot"))
+    assert len(read_results([path])) == 2
+    for name in ("net.json", "net.sp", "net.spef"):
+        before = (case / name).read_bytes()
+        (case / name).write_bytes(before + b" ")
+        with pytest.raises(ReportError, match=r"stale: %s has sha256 \w+ now, \w+ when the run read it"
+                           % re.escape((case / name).resolve().as_posix())):
+            read_results([path])
+        (case / name).write_bytes(before)
+    assert len(read_results([path])) == 2
+    (case / "net.spef").unlink()
+    with pytest.raises(ReportError, match=r"net.spef, a case file of the run, is not read"):
+        read_results([path])
+    (case / "net.spef").write_bytes((CASES / "ht1" / "net.spef").read_bytes() + b"\n")
+    assert cli_main(["report", str(path), "--out", str(tmp_path / "r")]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and err[0].startswith("wirereduce: %s:" % path) and "stale" in err[0], err
+
+
+def test_a_file_whose_corner_is_not_its_name_s_is_refused(tmp_path):
+    flat = [line("ht1", "flat", "s0:CLK", 100.0)]
+    path = write_csv(tmp_path / "bench_ss_hot.csv", flat, [], "", header=header_of([CASES / "ht1"], "ss"))
+    with pytest.raises(ReportError, match=r"bench_ss_hot\.csv:2: corner ss in its run header, ss_hot in its name"):
+        read_results([path])
+    rail = rail_file(tmp_path / "rail" / "rail_ss.csv")
+    head, body, tail = parts(rail)
+    rail.write_text("".join(x + "\n" for x in [x.replace("# corner: ss", "# corner: ss_hot") for x in head] + body +
+                            tail))
+    with pytest.raises(ReportError, match=r"rail_ss\.csv:2: corner ss_hot in its run header, ss in its name"):
+        read_rail([rail])
+
+
+@pytest.mark.parametrize("how, message", [
+    ("bare", r"no run header"), ("cut", r"no `# rows: N` line at its end"), ("recount", r"`# rows: 9`, but 3"),
+    ("stale", r"stale: .*grid6/net\.sp"), ("no net.sp", r"names case tests/cases/grid6 but no sha256 of its net.sp")])
+def test_a_rail_file_without_its_run_cut_or_stale_is_refused(rail_csv, tmp_path, monkeypatch, how, message):
+    head, body, tail = parts(rail_csv)
+    if how == "bare":
+        head = []
+    elif how == "cut":
+        tail = []
+    elif how == "recount":
+        tail = ["# rows: 9"]
+    elif how == "no net.sp":
+        head = [x for x in head if not x.endswith("grid6/net.sp")]
+    else:
+        # the same run read in a tree whose grid6 has another net.sp
+        monkeypatch.setattr("wirereduce.report.ROOT", tmp_path)
+        copy = tmp_path / "tests" / "cases" / "grid6"
+        shutil.copytree(CASES / "grid6", copy)
+        (copy / "net.sp").write_text("* another grid\n")
+    rail_csv.write_text("".join(x + "\n" for x in head + body + tail))
+    with pytest.raises(ReportError, match=r"rail_ss\.csv.*" + message):
+        read_rail([rail_csv])
+
+
+def test_check_pending_from_the_command_line_reads_the_new_files(results, rail_csv, tmp_path, capsys):
+    pending = pending_without_misses(tmp_path / "pending")
+    argv = ["report", str(results), "--out", str(tmp_path / "r"), "--pending", str(pending), "--rail",
+            str(rail_csv.parents[1])]
+    assert cli_main(argv + ["--check-pending"]) == 1
+    assert "pending and results differ: brief:miss:prima/br1/ss_hot" in capsys.readouterr().out
+    assert cli_main(argv + ["--update-pending"]) == 0
+    assert cli_main(argv + ["--check-pending"]) == 0
+    out = capsys.readouterr().out
+    assert "Rail: droop error per corner:" in out and str(rail_csv) in out

@@ -10,6 +10,7 @@ from scipy import integrate
 from wirereduce import segments_check as sc
 from wirereduce.kit import KitError, get_kit
 from wirereduce.nets.mesh import MU0_NH_PER_UM, bar_inductance_nh_per_um
+from wirereduce.printed import same_text
 
 REAL_PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7"
 
@@ -71,7 +72,9 @@ def test_m2_row_by_hand_from_the_flow_file():
     assert any("M1 capacitance fixed up" in n for n in _row(table, "M1").notes)
     assert _row(table, "M8").absent and _row(table, "M9").absent
     text = sc.render(table)
-    assert "| M2 | 4 | 0.0462311 | 0.184542 | 0.004326 | 0.0007983 | 0.0333 | 231.2 |" in text
+    row = next(line for line in text.splitlines() if line.startswith("| M2 |"))
+    head = "|".join(row.split("|")[:9]) + "|"
+    assert same_text(head, "| M2 | 4 | 0.0462311 | 0.184542 | 0.004326 | 0.0007983 | 0.0333 | 231.2 |", 1e-6)
 
 
 def test_layer_absent_from_the_file_is_listed_absent(tmp_path, monkeypatch):

@@ -70,6 +70,8 @@ import io
 import math
 import os
 import re
+import shlex
+import subprocess
 import sys
 from pathlib import Path
 
@@ -78,6 +80,7 @@ import numpy as np
 from . import bounds
 from .circuit import Net
 from .fileio import write_atomic
+from .nets.case import HASHED, check_case_files
 from .playback import (DRIVER_CELL, DRIVER_PIN, EDGES, PlaybackError, compare, format_table, ratio, read_case,
                        subckt_ports, tmax_ps, worst)
 from .sim import cache as cache_mod
@@ -680,9 +683,76 @@ CSV_COLUMNS = ("case", "corner", "model", "kind", "sink", "role", "edge", "slew_
                "delay_ratio", "slew_error_ps", "slew_ratio", "flag")
 
 
-def write_csv(path: Path, rows: list[dict], compared: list[dict], flag: str = "") -> Path:
-    """OUT/results/bench_CORNER.csv: one row a (case, label, pin, edge, point), with the comparison where
-    there is one, and the corner's `model extrapolation` flag (or nothing) on every row; no waveforms."""
+RESULT_FILES = ("net.json",) + HASHED      # the case files a bench results file names by sha256
+
+
+def case_label(path) -> str:
+    """A case folder as a results header names it: relative to the project's root when inside it (a copy of
+    the tree elsewhere names the same cases alike), else absolute."""
+    path = Path(path).resolve()
+    try:
+        return path.relative_to(ROOT).as_posix()
+    except ValueError:
+        return path.as_posix()
+
+
+def commit_id(root: Path = ROOT) -> str:
+    """`git rev-parse HEAD` of the project, or `unknown (...)` saying why there is none."""
+    try:
+        res = subprocess.run(["git", "-C", str(root), "rev-parse", "--show-toplevel", "HEAD"], capture_output=True,
+                             text=True, timeout=60)
+    except (OSError, subprocess.SubprocessError) as exc:
+        return "unknown (git did not run: %s)" % " ".join(str(exc).split())
+    if res.returncode != 0:
+        said = (res.stderr.strip().splitlines() or ["status %d" % res.returncode])[0]
+        return "unknown (%s is not a git checkout: git says %s)" % (root, said)
+    lines = res.stdout.split("\n")
+    # a tree copied into another checkout must not take that checkout's commit
+    if len(lines) < 2 or Path(lines[0]).resolve() != Path(root).resolve():
+        return "unknown (%s is not a git checkout: it lies inside %s)" % (root, lines[0])
+    return lines[1].strip()
+
+
+def command_text() -> str:
+    """The command line of this process, as `wirereduce ...` when it is the wirereduce command."""
+    argv = list(sys.argv)
+    program = Path(argv[0]) if argv else Path()
+    if program.name == "wirereduce" or Path(__file__).resolve().parent in program.resolve().parents:
+        return "wirereduce " + shlex.join(argv[1:])
+    return shlex.join(argv)
+
+
+def run_header(cases, corner_name: str, hashes: dict, command: str | None = None) -> list[tuple[str, str]]:
+    """The `# key: value` lines that open a results file: each case folder, the corner, the commit, the
+    command, and the sha256 of each case file (`hashes`: case folder -> {file name: sha256}, as the run read
+    them, nets.case.check_case_files)."""
+    command = command or command_text()
+    # an argument holding a line end would cut the header line: it is written escaped
+    command = command.replace("\r", "\\r").replace("\n", "\\n")
+    lines = [("case", case_label(c)) for c in cases]
+    lines += [("corner", corner_name), ("commit", commit_id()), ("command", command)]
+    for c in cases:
+        for name, digest in sorted(hashes[c].items()):
+            lines.append(("sha256", "%s %s" % (digest, (Path(case_label(c)) / name).as_posix())))
+    return lines
+
+
+def results_text(header: list[tuple[str, str]], body: str, rows: int) -> str:
+    """A results file: the run header, the column line and rows, and `# rows: N` last, so a file cut at a line
+    end is told from a whole one."""
+    head = []
+    for key, value in header:
+        if "\n" in value or "\r" in value:
+            raise BenchError("results header %s: %r holds a line end" % (key, value))
+        head.append("# %s: %s\n" % (key, value))
+    return "".join(head) + body + "# rows: %d\n" % rows
+
+
+def write_csv(path: Path, rows: list[dict], compared: list[dict], flag: str = "", *,
+              header: list[tuple[str, str]]) -> Path:
+    """OUT/results/bench_CORNER.csv: the run header (run_header), then one row a (case, label, pin, edge,
+    point), with the comparison where there is one, and the corner's `model extrapolation` flag (or nothing)
+    on every row; no waveforms. The last line states the row count."""
     by = {}
     for c in compared:
         by[(c["model"],) + tuple(c[k] for k in _POINT) + (c["figure"],)] = c
@@ -700,7 +770,7 @@ def write_csv(path: Path, rows: list[dict], compared: list[dict], flag: str = ""
                     fmt(d["error_ps"]) if d else "", fmt(d["ratio"]) if d else "",
                     fmt(s["error_ps"]) if s else "", fmt(s["ratio"]) if s else "", flag])
     path.parent.mkdir(parents=True, exist_ok=True)
-    return write_atomic(path, buf.getvalue())
+    return write_atomic(path, results_text(header, buf.getvalue(), len(rows)))
 
 
 MACROMODELS = ("elmore", "awe")      # built per bench point's cload from the loaded pencil (section 6.1)
@@ -767,10 +837,14 @@ class _Macro:
 
 def run_bench(cases, corner, methods_orders: dict, points, expected, jobs: int, out_dir: Path,
               build: Path = ROOT / "build", kit_name: str = "asap7", noise_point=None, out=sys.stdout,
-              signoff: tuple[Path, Path] | None = None, no_order: dict | None = None) -> dict:
+              signoff: tuple[Path, Path] | None = None, no_order: dict | None = None,
+              command: str | None = None) -> dict:
     """The clock bench at one corner; returns the figures (name -> number) it printed. `signoff`: the
-    sign-off's (header, driver netlist), see bench_jobs.
+    sign-off's (header, driver netlist), see bench_jobs. `command`: the command line the results name
+    (without it, this process's).
 
+    0. Each case's net.sp and net.spef must have the sha256 its net.json records (nets.case.check_case_files,
+       CaseFilesError otherwise), before any model is built or any deck runs.
     1. Per case and method: build_model(case, method, q, models_dir=OUT/CASE/models) with q =
        methods_orders[method][case]; a model not written or `unreduced` is not played back and its expected
        sink-edges count in METHOD_unmeasured. The lumped control is written to OUT/CASE/models/lumped.sp.
@@ -780,7 +854,8 @@ def run_bench(cases, corner, methods_orders: dict, points, expected, jobs: int, 
        per deck kind.
     4. A failed run of any deck (flat, model, lumped, noise) raises BenchError; a model run with no crossing
        at a sink is a measured outcome (counted, not raised).
-    5. Compare, summarise, print `name = number` lines, the per-sink table and write OUT/results/bench_CORNER.csv.
+    5. Compare, summarise, print `name = number` lines, the per-sink table and write OUT/results/bench_CORNER.csv
+       under a header naming the run (run_header).
     """
     from .reduce.build import build_model, model_name, subckt_name
     from .sim.pool import run
@@ -801,6 +876,8 @@ def run_bench(cases, corner, methods_orders: dict, points, expected, jobs: int, 
     for method, orders in methods_orders.items():
         if not isinstance(orders, dict) or set(orders) != set(names):
             raise BenchError("orders of %s: give one q per case (%s), not %r" % (method, ", ".join(names), orders))
+    hashes = {c: check_case_files(c) for c in case_dirs}                        # step 0
+    header = run_header(case_dirs, corner.name, hashes, command)
 
     outcomes: dict = {m: {} for m in methods_orders}                            # step 1
     session = None
@@ -933,6 +1010,7 @@ def run_bench(cases, corner, methods_orders: dict, points, expected, jobs: int, 
         table = format_table(all_compared).split("\n", 1)[1]
         print("clock bench (architecture section 7.4) at %s: error = model - flat, ratio = |error| / "
               "max(5 %% |flat|, 2 ps)\n%s" % (corner.name, table), end="", file=out)
-    path = write_csv(out_dir / "results" / ("bench_%s.csv" % corner.name), all_rows, all_compared, corner.flag)
+    path = write_csv(out_dir / "results" / ("bench_%s.csv" % corner.name), all_rows, all_compared, corner.flag,
+                     header=header)
     print("wrote %s" % path, file=out)
     return figs

@@ -1,13 +1,16 @@
-"""The `wirereduce` command (architecture section 11): char, net, reduce, bench, currents, rail, report; study is
-not built yet (signoff/pending, brief:study).
+"""Command line of wirereduce, with the subcommands char, net, currents, reduce, bench, rail and report.
 
-Exit status: 0 done; 1 a run that failed (a cell left out of a corner's Liberty); 2 an input the command
-refuses, printed as one line `wirereduce: ...` on stderr naming the input; 128 + the signal's number when
-SIGINT or SIGTERM stops the command (130, 143), with one line saying what was finished.
+The subcommand study is not built yet (signoff/pending, brief:study).
+
+Exit status: 0 done; 1 a run that failed (a cell left out of a corner's Liberty, a reduced model that
+failed a check, a rail run that cannot be judged); 2 an input the command refuses, printed as one line
+`wirereduce: ...` on stderr naming the input; 128 + the signal's number when SIGINT or SIGTERM stops the
+command (130, 143), with one line saying what was finished.
 
 Algorithm main(argv):
 1. Parse the arguments; a malformed or out-of-range value (a count below 1, a temperature or supply that
-   is not a finite number, a supply <= 0, `--cells` with no names) is refused by the parser, as one line.
+   is not a finite number, a temperature below -273.15 C, a supply <= 0, `--cells` with no names) is
+   refused by the parser, as one line.
 2. Run the subcommand. Each checks its inputs before its first costly step: the kit and its cells, the
    corner, the output folders, the size of a net (estimated from its arguments, see net_nodes), the
    Liberty files it reads.
@@ -19,6 +22,7 @@ Algorithm main(argv):
 from __future__ import annotations
 
 import argparse
+import io
 import json
 import math
 import os
@@ -29,7 +33,7 @@ import time
 from pathlib import Path
 
 from .kit import KitError, get_kit
-from .options import ROOT, InputError, check_output_dir, command_line, resolve_corner
+from .options import ROOT, InputError, at_least, celsius, check_output_dir, command_line, positive, resolve_corner
 
 PLANNED = ("study",)
 DRIVER_CELL = "ICGx2_ASAP7_75t_SL"
@@ -51,40 +55,6 @@ class _Parser(argparse.ArgumentParser):
         raise InputError(where + message)
 
 
-# argument types ----------------------------------------------------------------------------------------
-def _integer(text: str) -> int:
-    try:
-        return int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError("%r is not an integer" % text) from None
-
-
-def _at_least(low: int):
-    def parse(text: str) -> int:
-        value = _integer(text)
-        if value < low:
-            raise argparse.ArgumentTypeError("must be at least %d, got %d" % (low, value))
-        return value
-    return parse
-
-
-def _finite(text: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError("%r is not a number" % text) from None
-    if not math.isfinite(value):
-        raise argparse.ArgumentTypeError("%r is not a finite number" % text)
-    return value
-
-
-def _positive(text: str) -> float:
-    value = _finite(text)
-    if value <= 0:
-        raise argparse.ArgumentTypeError("must be positive, got %s" % text)
-    return value
-
-
 # checks ------------------------------------------------------------------------------------------------
 
 
@@ -96,6 +66,8 @@ def net_nodes(args) -> tuple[int, str]:
         W = 2 K is used (a random recursive tree has about half its points as leaves; seeds 1, 2, 3 at
         K = 100, 1000, 5000 and S = 2 gave 1 + (2.97 .. 3.05) K S nodes).
     mesh: N^2 grid nodes and 4 sink pins; with --rlc one more node in each of the 2 N (N - 1) + 4 wires.
+    grid: N^2 grid nodes and a port for each of the B^2 bumps; with --rlc one mid node in each of the
+        2 N (N - 1) segments and in each bump; with --decap-ff one node between each decoupling R and C.
     """
     if args.kind == "htree":
         if args.levels > HTREE_LEVELS_COUNTED:     # 4^L is not worked out for a huge L: its floor is enough
@@ -105,12 +77,29 @@ def net_nodes(args) -> tuple[int, str]:
                                                                                                args.seg)
     if args.kind == "branch":
         return 1 + 3 * args.count * args.seg, "expected for --count %d --seg %d" % (args.count, args.seg)
+    if args.kind == "grid":
+        n, every = args.nodes, args.bump_every
+        # bump rows as nets/grid.py bump_positions places them, counted without a list. A spacing below 1 is
+        # left for the generator to refuse.
+        bumps = len(range(((n - 1) % every) // 2, n, every)) ** 2 if every >= 1 else 0
+        nodes = n * n + bumps
+        if args.rlc:
+            nodes += 2 * n * (n - 1) + bumps
+        if args.decap_ff:
+            nodes += n * n
+        return nodes, "exact for --nodes %d%s%s" % (n, " --rlc" if args.rlc else "",
+                                                     " --decap-ff" if args.decap_ff else "")
     n = args.n
     nodes = n * n + 4 + ((2 * n * (n - 1) + 4) if args.rlc else 0)
     return nodes, "exact for --n %d%s" % (n, " --rlc" if args.rlc else "")
 
 
-
+def check_net_size(args) -> None:
+    nodes, how = net_nodes(args)
+    if nodes > MAX_NODES:
+        shown = format(nodes, ",") if nodes < 10 ** 15 else "about 10^%d" % int(math.log10(nodes))
+        raise InputError("net too large: %s nodes (%s), above the bound of %s nodes"
+                         % (shown, how, format(MAX_NODES, ",")))
 
 
 # subcommands -------------------------------------------------------------------------------------------
@@ -164,11 +153,10 @@ def cmd_net(args) -> int:
     if args.kind == "mesh" and (args.n < 3 or args.n % 2 == 0):
         raise InputError("--n %d: the mesh needs an odd count of nodes per side, at least 3 (its driver sits at "
                          "the centre node)" % args.n)
-    nodes, how = net_nodes(args)
-    if nodes > MAX_NODES:
-        shown = format(nodes, ",") if nodes < 10 ** 15 else "about 10^%d" % int(math.log10(nodes))
-        raise InputError("net too large: %s nodes (%s), above the bound of %s nodes"
-                         % (shown, how, format(MAX_NODES, ",")))
+    if args.kind == "branch" and args.seed is None:
+        raise InputError("net --kind branch: --seed is required (the seed draws the tree, so it is part of the "
+                         "case's command)")
+    check_net_size(args)
     kit = get_kit(args.kit)
     sinks = args.sinks or SINKS
     table = load_cells()["cell"]
@@ -242,7 +230,9 @@ def cmd_reduce(args) -> int:
     if not (case / "net.spef").is_file():
         raise InputError("%s: no net.spef in the case folder" % case)
     check_output_dir(case / "models", "models folder")
-    oc = build_model(case, args.method, args.order, blocks=args.blocks)
+    # build_model prints its refusal to the stream it is given, so that is caught and sent to stderr as one line
+    told = io.StringIO()
+    oc = build_model(case, args.method, args.order, out=told, blocks=args.blocks)
     f = oc.figures
 
     def num(key, fmt):
@@ -253,7 +243,9 @@ def cmd_reduce(args) -> int:
              " (unreduced: k > n/4)" if f.get("unreduced") else "", num("orthonormality", "%.2e"),
              num("moment_mismatch", "%.2e"), num("reduction_seconds", "%.3f")))
     if oc.failed:
+        print("wirereduce: reduce: %s %s: not written: %s" % (case, oc.name, _one_line(oc.failed)), file=sys.stderr)
         return 1
+    sys.stdout.write(told.getvalue())
     pas = f["passivity"]
     print("  passive (Theorem 1): least eigenvalue of (G~ + G~^T)/2 %.3g of %.3g, of C~ %.3g of %.3g; of "
           "Y(jw) + Y(jw)^H %.3g of its largest" % (pas["g_sym_least"], pas["g_sym_scale"], pas["c_least"],
@@ -269,7 +261,7 @@ def cmd_reduce(args) -> int:
 def _order_arg(text: str):
     if text == "auto":
         return text
-    return _at_least(1)(text)
+    return at_least(1)(text)
 
 
 def cmd_bench(args) -> int:
@@ -277,6 +269,7 @@ def cmd_bench(args) -> int:
     run completed (a model run with no crossing is a measured outcome, counted in METHOD_unmeasured); 1 when a
     run failed (BenchError, named); 2 for an input refused."""
     from .bench import BenchError, expected_sink_edges, run_bench
+    from .nets.case import check_case_files
     from .orders import ORDER_CORNER, OrderError, choose_order, committed_order, write_orders
     from .split import read_split
 
@@ -307,6 +300,8 @@ def cmd_bench(args) -> int:
                 raise InputError("%s: no net.json in the case folder" % c)
     else:
         cases = [split.case_root / n for n in (split.heldout_nets if args.set == "heldout" else split.tuning_nets)]
+    for c in cases:
+        check_case_files(c)
     if args.sinks:
         for c in cases:
             info = json.loads((c / "net.json").read_text())
@@ -351,11 +346,45 @@ def cmd_bench(args) -> int:
     try:
         # one folder a corner: the sign-off runs the corners side by side
         run_bench(cases, corner, methods_orders, points, expected, jobs, Path(args.out) / corner.name,
-                  signoff=signoff_files, no_order=no_order)
+                  signoff=signoff_files, no_order=no_order, command=command_line(args))
     except BenchError as exc:
         print("wirereduce: bench failed: %s" % _one_line(exc), file=sys.stderr)
         return 1
     return 0
+
+
+def _rail_run_errors() -> tuple[type, ...]:
+    from .factor import FactorError
+    from .rail import RailError
+    from .reduce.ieks import IeksError
+    from .reduce.norton import NortonError
+    from .reduce.passivity import PassivityError
+    from .reduce.prima import PrimaError
+    from .sim.ngspice import NgspiceError
+    return (RailError, NortonError, IeksError, PrimaError, PassivityError, FactorError, NgspiceError)
+
+
+def cmd_rail(args) -> int:
+    """Exit 0 when every figure was made (the sign-off judges them); 1 when a run cannot be judged (the step
+    rule, a block, a Norton current, ngspice); 2 for an input refused, before any run."""
+    from . import rail as rail_mod
+    from . import segments_check
+    if args.check_segments:
+        alone = vars(parser().parse_args(["rail", "--check-segments"]))
+        given = ["CASE %s" % args.case if key == "case" else "--" + key.replace("_", "-")
+                 for key, value in vars(args).items()
+                 if key not in ("command", "check_segments", "out", "kit", "argv") and value != alone.get(key)]
+        if given:
+            raise InputError("rail: --check-segments runs alone, without a case folder or the run's options "
+                             "(given: %s)" % ", ".join(given))
+        return segments_check.main(args)
+    if not args.case:
+        raise InputError("rail: give a grid case folder, or --check-segments")
+    try:
+        return rail_mod.main(args)
+    except _rail_run_errors() as exc:
+        print("wirereduce: rail: %s" % _one_line(exc), file=sys.stderr)
+        return 1
 
 
 def cmd_report(args) -> int:
@@ -381,30 +410,30 @@ def cmd_report(args) -> int:
 
 
 def parser() -> argparse.ArgumentParser:
-    ap = _Parser(prog="wirereduce", description=__doc__.split("\n")[0])
+    ap = _Parser(prog="wirereduce", description=" ".join(__doc__.split("\n\n")[0].split()))
     sub = ap.add_subparsers(dest="command", required=True)
     ch = sub.add_parser("char", help="characterise cells at a corner and write their Liberty")
     ch.add_argument("--cells", nargs="+", help="cells of char/cells.toml (without --cells: all)")
     ch.add_argument("--corner", default="ss_hot", help="a sign-off corner (ss, ss_hot) or a process (TT, SS, FF)")
-    ch.add_argument("--temp", type=_finite, help="temperature in C (with a process)")
-    ch.add_argument("--vdd", type=_positive, help="supply in V (without it: the kit Liberty's nom_voltage)")
+    ch.add_argument("--temp", type=celsius, help="temperature in C (with a process), not below -273.15")
+    ch.add_argument("--vdd", type=positive, help="supply in V (without it: the kit Liberty's nom_voltage)")
     ch.add_argument("--kit", default="asap7")
     ch.add_argument("--out", default="lib", help="Liberty folder; writes OUT/CORNER/CELL.lib")
     ch.add_argument("--build", default="build", help="cache, imported netlists and run folders")
-    ch.add_argument("--jobs", type=_at_least(1), default=os.cpu_count() or 1)
+    ch.add_argument("--jobs", type=at_least(1), default=os.cpu_count() or 1)
     ch.add_argument("--plan", action="store_true", help="print the resolved corner and stop")
     nt = sub.add_parser("net", help="generate a clock net: net.sp, net.spef, net.json, net.v")
     nt.add_argument("--kind", choices=("htree", "branch", "mesh", "grid"), required=True)
     nt.add_argument("--out", required=True)
     nt.add_argument("--replace", action="store_true", help="replace the case of another net in --out")
     nt.add_argument("--name", help="the net's name (without it: clk, or rail for --kind grid)")
-    nt.add_argument("--levels", type=_at_least(1), default=1, help="htree: H stages (4^L sinks)")
-    nt.add_argument("--seg", type=_at_least(1), default=4, help="pi-segments per straight wire")
-    nt.add_argument("--span", type=_positive, default=100.0, help="htree: side of the square, um")
-    nt.add_argument("--seed", type=_at_least(0), default=1, help="branch: the generator's seed")
-    nt.add_argument("--count", type=_at_least(1), default=8, help="branch: sinks")
-    nt.add_argument("--n", type=_at_least(1), default=5, help="mesh: nodes per side (odd, at least 3)")
-    nt.add_argument("--pitch", type=_positive, default=20.0, help="mesh: grid pitch, um")
+    nt.add_argument("--levels", type=at_least(1), default=1, help="htree: H stages (4^L sinks)")
+    nt.add_argument("--seg", type=at_least(1), default=4, help="pi-segments per straight wire")
+    nt.add_argument("--span", type=positive, default=100.0, help="htree: side of the square, um")
+    nt.add_argument("--seed", type=at_least(0), help="branch: the generator's seed (required)")
+    nt.add_argument("--count", type=at_least(1), default=8, help="branch: sinks")
+    nt.add_argument("--n", type=at_least(1), default=5, help="mesh: nodes per side (odd, at least 3)")
+    nt.add_argument("--pitch", type=positive, default=20.0, help="mesh: grid pitch, um")
     nt.add_argument("--layer", default="M2", help="mesh: routing layer (its RC, width and thickness)")
     nt.add_argument("--rlc", action="store_true", help="mesh: series L from the bar's partial inductance")
     nt.add_argument("--sinks", nargs="+", help="sink cells, round-robin (without --sinks: the five sinks)")
@@ -425,15 +454,15 @@ def parser() -> argparse.ArgumentParser:
     rd = sub.add_parser("reduce", help="reduce a case's net, check the model and write it as a subcircuit")
     rd.add_argument("case", help="case folder holding net.spef; writes CASE/models/METHOD_qQ.sp and .json")
     rd.add_argument("--method", choices=("prima", "hprima"), default="prima")
-    rd.add_argument("--order", type=_at_least(1), required=True, help="q, the block moments matched")
-    rd.add_argument("--blocks", type=_at_least(1), default=2, help="hprima: blocks of the partition (A1)")
+    rd.add_argument("--order", type=at_least(1), required=True, help="q, the block moments matched")
+    rd.add_argument("--blocks", type=at_least(1), default=2, help="hprima: blocks of the partition (A1)")
     bn = sub.add_parser("bench", help="transistor clock bench: flat net against each model at held-out points")
     bn.add_argument("cases", nargs="*", help="case folders (without them: the --set nets of --split)")
     bn.add_argument("--driver", default=DRIVER_CELL)
     bn.add_argument("--sinks", nargs="+", help="sink cells, round-robin; each case must hold these")
     bn.add_argument("--corner", default="ss_hot")
-    bn.add_argument("--temp", type=_finite)
-    bn.add_argument("--vdd", type=_positive)
+    bn.add_argument("--temp", type=celsius)
+    bn.add_argument("--vdd", type=positive)
     bn.add_argument("--kit", default="asap7")
     bn.add_argument("--split", default=str(ROOT / "tests" / "cases" / "split.toml"))
     bn.add_argument("--set", choices=("heldout", "tuning"), default="heldout",
@@ -446,7 +475,7 @@ def parser() -> argparse.ArgumentParser:
     bn.add_argument("--orders", default=str(ROOT / "tests" / "cases" / "orders.toml"))
     bn.add_argument("--out", default="build/bench", help="writes OUT/CORNER/: models, run folders, "
                     "results/bench_CORNER.csv")
-    bn.add_argument("--jobs", type=_at_least(1))
+    bn.add_argument("--jobs", type=at_least(1))
     bn.add_argument("--signoff", action="store_true", help="under signoff: the corner from SIGNOFF_CORNER, the "
                     "cores shared between the corners")
     rp = sub.add_parser("report", help="error tables, histograms and the misses of the bench results")
@@ -499,23 +528,13 @@ def main(argv: list[str] | None = None) -> int:
             args.name = "rail" if args.kind == "grid" else "clk"
         if args.command == "net" and args.kind == "grid":
             from .nets import grid as grid_mod
+            if args.nodes is not None:
+                check_net_size(args)
             return grid_mod.main(args)
         if args.command == "currents":
             from . import currents as currents_mod
             return currents_mod.main(args)
-        if args.command == "rail":
-            from . import rail as rail_mod
-            from . import segments_check
-            if args.check_segments:
-                return segments_check.main(args)
-            if not args.case:
-                raise InputError("rail: give a grid case folder, or --check-segments")
-            try:
-                return rail_mod.main(args)
-            except rail_mod.RailError as exc:      # a run that cannot be judged (the step rule, a block)
-                print("wirereduce: rail: %s" % _one_line(exc), file=sys.stderr)
-                return 1
-        return {"net": cmd_net, "char": cmd_char, "reduce": cmd_reduce, "bench": cmd_bench,
+        return {"net": cmd_net, "char": cmd_char, "reduce": cmd_reduce, "bench": cmd_bench, "rail": cmd_rail,
                 "report": cmd_report}[args.command](args)
     except Interrupted as exc:
         try:

@@ -52,9 +52,9 @@ from dataclasses import dataclass, field
 import numpy as np
 import scipy.sparse as sp
 from scipy.sparse.csgraph import connected_components
-from scipy.sparse.linalg import splu
 
 from .circuit import GROUND, CircuitError, Net
+from .factor import sparse_lu
 
 
 def _names(items, limit: int = 8) -> str:
@@ -90,10 +90,10 @@ class Pencil:
             for key in [key for key in self._lu if key != 0]:
                 del self._lu[key]
             if s == 0:
-                mat = self.Gxx.tocsc()
+                self._lu[s] = sparse_lu(self.Gxx, "%s: G_xx of eq. (1)" % self.net)
             else:
-                mat = (self.Gxx.astype(complex) + s * self.Cxx).tocsc()
-            self._lu[s] = splu(mat)
+                self._lu[s] = sparse_lu(self.Gxx.astype(complex) + s * self.Cxx,
+                                        "%s: G_xx + s C_xx at s = %s rad/ps" % (self.net, s))
         return self._lu[s]
 
     def _port_vector(self, u) -> np.ndarray:

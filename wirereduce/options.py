@@ -1,6 +1,8 @@
-"""Inputs the commands share: sign-off corners, output folders, the command line as recorded."""
+"""Inputs the commands share: argument types, sign-off corners, output folders, the command line as recorded."""
 from __future__ import annotations
 
+import argparse
+import math
 import os
 import shlex
 import tomllib
@@ -13,8 +15,53 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "wirereduce.limits.toml"
 
 
+ABSOLUTE_ZERO_C = -273.15
+
+
 class InputError(Exception):
     """An input the command refuses; the command line prints it as one line and exits 2."""
+
+
+# argument types
+def integer(text: str) -> int:
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError("%r is not an integer" % text) from None
+
+
+def at_least(low: int):
+    def parse(text: str) -> int:
+        value = integer(text)
+        if value < low:
+            raise argparse.ArgumentTypeError("must be at least %d, got %d" % (low, value))
+        return value
+    return parse
+
+
+def finite(text: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError("%r is not a number" % text) from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError("%r is not a finite number" % text)
+    return value
+
+
+def positive(text: str) -> float:
+    value = finite(text)
+    if value <= 0:
+        raise argparse.ArgumentTypeError("must be positive, got %s" % text)
+    return value
+
+
+def celsius(text: str) -> float:
+    """A temperature in C. Below absolute zero it is refused; outside the models' range it runs, flagged."""
+    value = finite(text)
+    if value < ABSOLUTE_ZERO_C:
+        raise argparse.ArgumentTypeError("%s C is below absolute zero (%g C)" % (text, ABSOLUTE_ZERO_C))
+    return value
 
 
 def check_output_dir(path, flag: str) -> Path:

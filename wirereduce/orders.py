@@ -67,6 +67,7 @@ from typing import Callable
 
 from . import playback
 from .fileio import write_atomic
+from .printed import same_text
 from .split import SPLIT_FILE, Split, read_split
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -631,6 +632,10 @@ def differences(committed, derived, path: str = "") -> list[str]:
     if path.endswith("worst_ratio") and all(isinstance(v, float) for v in (committed, derived)):
         if not abs(committed - derived) <= RATIO_TOL:
             out.append("%s: %r in the file, %r derived (more than %g apart)" % (path, committed, derived, RATIO_TOL))
+        return out
+    if isinstance(committed, str) and isinstance(derived, str):
+        if not same_text(committed, derived, RATIO_TOL):
+            out.append("%s: %s in the file, %s derived" % (path, _toml_value(committed), _toml_value(derived)))
         return out
     if type(committed) is not type(derived) or committed != derived:
         out.append("%s: %s in the file, %s derived" % (path, _toml_value(committed), _toml_value(derived)))

@@ -57,6 +57,7 @@ from pathlib import Path
 from . import bounds
 from .circuit import Net
 from .libread import (LibertyReadError, library_path, library_units, pin_capacitance, timing_table)
+from .nets.case import check_case_files
 from .reduce.elmore import elmore
 from .sim import cache as cache_mod
 from .sim import measure
@@ -170,6 +171,7 @@ def read_case(case_dir: Path) -> tuple[Net, dict]:
     if net.driver_cell != DRIVER_CELL:
         raise PlaybackError("%s: driver cell %s; linear playback knows the Thevenin resistance of %s only"
                             % (info_path, net.driver_cell, DRIVER_CELL))
+    check_case_files(folder, ("net.sp",))
     return net, info
 
 

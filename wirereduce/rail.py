@@ -8,7 +8,8 @@ or where a bump lands (a bump node), as split_blocks gives them; its bump is the
 steps, the lower bump index on a tie), and its own droop is v_bump - v_port, the grid's part of the droop.
 
 Algorithm run_rail(case_dir, corner, q, blocks, h, out_dir), one corner:
- 1. Read the case (nets.grid.read_grid_case) and the flops' PWL files of the corner (CELL.CORNER.pwl in
+ 1. Read the case (nets.grid.read_grid_case; its net.sp must have the sha256 that net.json records,
+    nets.case.check_case_files, else an input error) and the flops' PWL files of the corner (CELL.CORNER.pwl in
     PWLDIR, the case's own files with the corner's name put in). At the case's corner, from the case's own
     PWL folder, the grid made again with those files (nets.grid.spice_text) must equal the case's net.sp
     byte for byte; from another folder the flat deck is made from that folder's files. Either way the flat
@@ -71,7 +72,9 @@ Algorithm run_rail(case_dir, corner, q, blocks, h, out_dir), one corner:
 12. The Norton check (architecture section 6.5) of each block against ngspice of the same shorted block
     (reduce.norton.ngspice_norton at tmax), at h and h/2, each against 5 % of the grid-wide peak port
     current (the largest over the blocks): norton_ratio = the worst.
-13. Write OUT/results/rail_CORNER.csv (one row a port) whole, print the tables and the figures as
+13. Write OUT/results/rail_CORNER.csv (one row a port) whole, under a header naming the run (bench.run_header:
+    the case, corner, commit, command and the sha256 of net.json and net.sp as read in step 1) and with its row
+    count last, print the tables and the figures as
     `name = number` lines. An error in any step ends the run with RailError (or the error of the module that
     found it): a check that cannot run is never a pass.
 
@@ -107,10 +110,10 @@ from pathlib import Path
 
 import numpy as np
 import scipy.linalg as sla
-from scipy.sparse.linalg import splu
 
 from . import bounds, mna
 from .circuit import GROUND, Block, CircuitError, Element
+from .factor import dense_lu, dense_solve, sparse_lu
 from .fileio import write_atomic
 from .nets import grid as gridmod
 from .pwlfile import read_current_file
@@ -160,6 +163,7 @@ class RailCase:
     loads: list                    # (record, currents.CurrentFile) as nets.grid reads them
     spice_text: str                # the grid with the corner's PWLs (net.sp itself at the case's corner)
     pwl_dir: Path
+    files: dict = field(default_factory=dict)     # sha256 of net.json and net.sp as read
 
     def sinks(self, names=None) -> list[norton.Sink]:
         """The loads as Norton sinks (all, or those whose load index is in `names`)."""
@@ -178,8 +182,10 @@ class RailCase:
 
 def read_case(case_dir, corner: str, pwl_dir=None) -> RailCase:
     """Step 1 of run_rail, without the window."""
+    from .nets.case import check_case_files
     folder = Path(case_dir)
     g = gridmod.read_grid_case(folder)
+    files = check_case_files(folder, gridmod.HASHED)
     info = json.loads((folder / "net.json").read_text(encoding="utf-8"))
     corners = sorted({str(r.get("corner", "")) for r in info["loads"]})
     if len(corners) != 1 or not corners[0]:
@@ -221,7 +227,7 @@ def read_case(case_dir, corner: str, pwl_dir=None) -> RailCase:
         text = gridmod.spice_text(gc, loads, "%s, its PWLs at corner %s from %s (wirereduce rail)"
                                   % (info["command"], corner, pwl_dir))
     return RailCase(folder=folder, grid=gc, info=info, corner=corner, case_corner=case_corner, loads=loads,
-                    spice_text=text, pwl_dir=pwl_dir)
+                    spice_text=text, pwl_dir=pwl_dir, files=files)
 
 
 def window(case: RailCase, h_ps: float) -> tuple[float, int]:
@@ -360,15 +366,12 @@ def integrate(glued: Glued, inject: np.ndarray, leak: np.ndarray, h_ps: float, w
     rows = glued.rows(glued.nodes)
     f_leak = np.zeros(glued.size)
     f_leak[rows] = -np.asarray(leak, dtype=float)
-    try:
-        z = sla.lu_solve(sla.lu_factor(glued.G, check_finite=True), f_leak)
-        factor = sla.lu_factor(glued.G + glued.C / h)
-    except (ValueError, sla.LinAlgError) as err:
-        raise RailError("%s: the glued pencil cannot be factored: %s" % (what, err)) from None
-    step_map = sla.lu_solve(factor, glued.C / h)
+    z = dense_solve(glued.G, f_leak, "%s: the glued G" % what, RailError)
+    factor = dense_lu(glued.G + glued.C / h, "%s: the glued G + C/h at h = %r ps" % (what, h), RailError)
+    step_map = factor.solve(glued.C / h)
     F = np.zeros((glued.size, inject.shape[0]))
     F[rows] = -inject.T
-    drive = sla.lu_solve(factor, F + f_leak[:, None])
+    drive = factor.solve(F + f_leak[:, None])
     if not (np.all(np.isfinite(z)) and np.all(np.isfinite(step_map)) and np.all(np.isfinite(drive))):
         raise RailError("%s: the DC start or backward Euler's step matrices hold a value that is not finite "
                         "(a singular glued G, h = %r ps)" % (what, h))
@@ -404,11 +407,9 @@ def flat_solve(g: Block, sinks, leak_ma, h_ps: float, steps: int, nodes: list[st
     leak = np.asarray(leak_ma, dtype=float)
     if leak.shape != (len(pwls),) or not np.all(np.isfinite(leak)):
         raise RailError("%s: %d leakage values (or one not finite) for %d loads" % (g.name, leak.size, len(pwls)))
-    try:
-        x = splu(pencil.Gxx.tocsc()).solve(Bx @ leak) if len(leak) else np.zeros(pencil.size)
-        lu = splu((pencil.Gxx + pencil.Cxx / h).tocsc())
-    except RuntimeError as err:
-        raise RailError("%s: the flat pencil cannot be factored: %s" % (g.name, err)) from None
+    flat_what = "%s: the flat G_xx" % g.name
+    x = sparse_lu(pencil.Gxx, flat_what, RailError).solve(Bx @ leak) if len(leak) else np.zeros(pencil.size)
+    lu = sparse_lu(pencil.Gxx + pencil.Cxx / h, "%s: the flat G_xx + C_xx/h at h = %r ps" % (g.name, h), RailError)
     C_h = (pencil.Cxx / h).tocsr()
     out = np.empty((steps + 1, len(rows)))
     out[0] = x[rows]
@@ -702,7 +703,7 @@ def _leak_norton(pen: mna.Pencil, sinks, leak: np.ndarray, name: str) -> np.ndar
     if not sinks:
         return np.zeros(len(pen.ports))
     Bx, D = norton.sink_matrices(pen, sinks, name)
-    x = splu(pen.Gxx.tocsc()).solve(Bx @ leak) if pen.size else np.zeros(0)
+    x = sparse_lu(pen.Gxx, "%s: G_xx of eq. (1)" % name, RailError).solve(Bx @ leak) if pen.size else np.zeros(0)
     return np.asarray(pen.Gpx @ x).ravel() + D @ leak
 
 
@@ -899,7 +900,8 @@ def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DE
         "seconds": time.perf_counter() - t_start,
     }
     _print(out, case, runs, rows, w, w_ctrl, w_norton, half, agree_worst, poles, tanks, kk, ports, figures, h, tmax)
-    path = write_csv(Path(out_dir) / "results" / ("rail_%s.csv" % corner_name), rows)
+    path = write_csv(Path(out_dir) / "results" / ("rail_%s.csv" % corner_name), rows,
+                     results_header(case, corner_name))
     print("wrote %s" % path, file=out)
     for name in ("droop_ratio", "droop_unmeasured", "norton_ratio", "grid_droop_mv", "control_ratio",
                  "control_ratio_vdd", "floor_share",
@@ -952,8 +954,22 @@ def _print(out, case, runs, rows, w, w_ctrl, w_norton, half, agree, poles, tanks
             t["bump"], t["l_nh"] * 1e3, t["r_kohm"] * 1e3, t["c_ff"], t["period_ps"], t["share"]), file=out)
 
 
-def write_csv(path: Path, rows: list[dict]) -> Path:
-    """OUT/results/rail_CORNER.csv, one row a port, whole."""
+RESULT_FILES = ("net.json",) + gridmod.HASHED      # the case files a rail results file names by sha256
+
+
+def results_header(case: RailCase, corner_name: str, command: str | None = None) -> list[tuple[str, str]]:
+    """The run header of the case's results at `corner_name` (bench.run_header), from the hashes read_case
+    took; a case read otherwise has none, and fails."""
+    from .bench import run_header
+    if set(case.files) != set(RESULT_FILES):
+        raise RailError("%s: the case was not read by rail.read_case, so its files' sha256 are not known"
+                        % case.folder)
+    return run_header([case.folder], corner_name, {case.folder: case.files}, command)
+
+
+def write_csv(path: Path, rows: list[dict], header: list[tuple[str, str]]) -> Path:
+    """OUT/results/rail_CORNER.csv: the run header, one row a port, the row count last; whole."""
+    from .bench import results_text
     buf = io.StringIO()
     wr = csv.writer(buf, lineterminator="\n")
     wr.writerow(CSV_COLUMNS)
@@ -964,7 +980,7 @@ def write_csv(path: Path, rows: list[dict]) -> Path:
                      repr(r["own_ratio"]), repr(r["ratio"]), "floor" if r["floor_rules"] else "",
                      repr(r.get("control_ratio", math.nan))])
     path.parent.mkdir(parents=True, exist_ok=True)
-    return write_atomic(path, buf.getvalue())
+    return write_atomic(path, results_text(header, buf.getvalue(), len(rows)))
 
 
 # ---- under the sign-off ----------------------------------------------------------------------------------------
@@ -1037,7 +1053,9 @@ def signoff_rail(case_dir, q: int, blocks, h_ps: float, out_dir, tmax_ps: float,
 def load_sizing(case_dir, blocks=(2, 2), out=None) -> dict:
     """Algorithm load_sizing (module docstring): own droop per mA of total peak current at each port."""
     out = out or sys.stdout
+    from .nets.case import check_case_files
     folder = Path(case_dir)
+    check_case_files(folder, gridmod.HASHED)
     g = gridmod.read_grid_case(folder)
     info = json.loads((folder / "net.json").read_text(encoding="utf-8"))
     parts = gridmod.split_blocks(g, *blocks)
@@ -1049,7 +1067,7 @@ def load_sizing(case_dir, blocks=(2, 2), out=None) -> dict:
         raise RailError("%s: no loads with a positive peak to size" % (folder / "net.json"))
     unit = [norton.Sink(r["node"], None, 1, 0.0) for r in info["loads"]]
     Bx, _ = norton.sink_matrices(pen, unit, g.name)
-    x = splu(pen.Gxx.tocsc()).solve(Bx @ (weights / weights.sum()))
+    x = sparse_lu(pen.Gxx, "%s: G_xx of eq. (1)" % g.name, RailError).solve(Bx @ (weights / weights.sum()))
     state = {s: k for k, s in enumerate(pen.states)}
     droop = {p: -1e3 * x[state[p]] for p in ports}               # mV per mA
     own = {p: droop[p] - droop[bumps[p]] for p in ports}
@@ -1069,48 +1087,136 @@ def add_arguments(parser) -> None:
     """`wirereduce rail DIR [--pwl PWLDIR] [--corner C] [--order Q] [--blocks BX BY] [--step H] [--tmax T]
     [--moments M] [--out OUT] [--size-load] [--signoff]`, beside `--check-segments` (segments_check), whose
     --out (a Markdown file there) is this command's output folder when DIR is given."""
+    from .options import at_least, positive
     gridmod.add_option(parser, "case", nargs="?", help="a grid case folder (net.sp, net.json), e.g. tests/cases/grid6")
     gridmod.add_option(parser, "--pwl", help="the folder of the flops' PWL files (without it: the case's currents_dir)")
     gridmod.add_option(parser, "--corner", default=None, help="the corner of the PWLs (without it: the case's own)")
-    gridmod.add_option(parser, "--order", type=int, default=DEFAULT_ORDER, help="q, PRIMA's block moments for every block")
-    gridmod.add_option(parser, "--blocks", type=int, nargs=2, default=[2, 2], metavar=("BX", "BY"))
-    gridmod.add_option(parser, "--step", type=float, default=DEFAULT_STEP_PS, help="h, the backward Euler step, ps")
-    gridmod.add_option(parser, "--tmax", type=float, default=None, help="ngspice's largest step, ps (without it: %g)"
-         % DEFAULT_TMAX_PS)
-    gridmod.add_option(parser, "--moments", type=int, default=NORTON_MOMENTS, help="IEKS moments M of the Norton currents")
+    gridmod.add_option(parser, "--order", type=at_least(1), default=DEFAULT_ORDER,
+                       help="q, PRIMA's block moments for every block")
+    gridmod.add_option(parser, "--blocks", type=at_least(1), nargs=2, default=[2, 2], metavar=("BX", "BY"))
+    gridmod.add_option(parser, "--step", type=positive, default=DEFAULT_STEP_PS, help="h, the backward Euler step, ps")
+    gridmod.add_option(parser, "--tmax", type=positive, default=None, help="ngspice's largest step, ps (without it: %g)"
+                       % DEFAULT_TMAX_PS)
+    gridmod.add_option(parser, "--moments", type=at_least(1), default=NORTON_MOMENTS,
+                       help="IEKS moments M of the Norton currents")
     gridmod.add_option(parser, "--out", help="with DIR: the output folder (OUT/results/rail_CORNER.csv); without it build/rail")
     gridmod.add_option(parser, "--size-load", action="store_true", help="print the own droop per mA at each port and stop")
     gridmod.add_option(parser, "--signoff", action="store_true", help="the corner from SIGNOFF_CORNER")
 
 
+def check_case(folder: Path) -> dict:
+    """A case folder before any work: net.sp and net.json present, net.sp text, net.json a grid case whose
+    recorded segment values are the ones its grid is made with, and each load's peak a positive number.
+    Returns net.json; a fault raises InputError naming the folder and the file."""
+    from .options import InputError
+    if not folder.is_dir():
+        raise InputError("rail %s: no such case folder" % folder)
+    for name in gridmod.CASE_FILES:
+        if not (folder / name).is_file():
+            raise InputError("rail %s: no %s in the case folder (a grid case holds %s)"
+                             % (folder, name, " and ".join(gridmod.CASE_FILES)))
+    data = (folder / "net.sp").read_bytes()
+    try:
+        data.decode("utf-8")
+    except UnicodeDecodeError as exc:
+        raise InputError("rail %s: net.sp is not a SPICE text file (byte 0x%02x at offset %d is not UTF-8)"
+                         % (folder, data[exc.start], exc.start)) from None
+    try:
+        g = gridmod.read_grid_case(folder)
+    except CircuitError as exc:
+        raise InputError("rail %s: %s" % (folder, exc)) from None
+    info = json.loads((folder / "net.json").read_text(encoding="utf-8"))
+
+    def number(value) -> bool:
+        return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+    # read_grid_case makes the segments from the generator's constants, so a recorded value that differs
+    # would describe another grid than the one simulated
+    recorded = info.get("segment") if isinstance(info.get("segment"), dict) else {}
+    for key, made in g.meta["segment"].items():
+        value = recorded.get(key)
+        if not number(value) or value < 0 or (value == 0 and key != "l_ph"):
+            raise InputError("rail %s: segment.%s = %r in net.json is not a %s number"
+                             % (folder, key, value, "finite, non-negative" if key == "l_ph" else "positive"))
+        if not math.isclose(value, made, rel_tol=1e-12, abs_tol=0.0):
+            raise InputError("rail %s: segment.%s = %r in net.json, but the grid is made with %r (nets/grid.py)"
+                             % (folder, key, value, made))
+    for rec in info["loads"]:
+        peak = rec.get("peak_ma") if isinstance(rec, dict) else None
+        if not number(peak) or peak <= 0:
+            raise InputError("rail %s: load %s: peak_ma = %r in net.json is not a positive number"
+                             % (folder, rec.get("load") if isinstance(rec, dict) else rec, peak))
+    return info
+
+
+def check_blocks(blocks, n: int) -> tuple[int, int]:
+    from .options import InputError
+    bx, by = blocks
+    if not (1 <= bx <= n - 1 and 1 <= by <= n - 1):
+        raise InputError("rail: --blocks %d %d: a %d x %d grid takes 1 .. %d blocks a side" % (bx, by, n, n, n - 1))
+    return bx, by
+
+
+def check_output(out_dir: Path, corner: str) -> None:
+    """The folders the run writes (OUT/CORNER/, OUT/results/) and its CSV, before any run."""
+    from .options import InputError, check_output_dir
+    for folder in (out_dir, out_dir / corner, out_dir / "results"):
+        check_output_dir(folder, "--out")
+    csv_path = out_dir / "results" / ("rail_%s.csv" % corner)
+    if csv_path.is_dir():
+        raise InputError("--out %s: %s is a folder, not the results file" % (out_dir, csv_path))
+
+
+def read_input(case: Path, corner: str, pwl_dir) -> RailCase:
+    """read_case, with its refusals as InputError: nothing has run yet."""
+    from .options import InputError
+    try:
+        return read_case(case, corner, pwl_dir)
+    except (RailError, CircuitError, UnicodeDecodeError) as exc:
+        raise InputError("rail %s: %s" % (case, exc)) from None
+
+
 def main(args) -> int:
-    """Run the rail at one corner; 0 when every figure was made (the sign-off judges them), errors raise."""
+    """Run the rail at one corner; 0 when every figure was made (the sign-off judges them). An input is
+    refused by InputError before any run; a run that cannot be judged raises RailError."""
+    from .options import InputError
     if not getattr(args, "case", None):
-        raise RailError("rail: a case folder is needed (or --check-segments)")
+        raise InputError("rail: a case folder is needed (or --check-segments)")
     case = Path(args.case)
+    info = check_case(case)
+    blocks = check_blocks(args.blocks, info["nodes"])
     if getattr(args, "size_load", False):
-        load_sizing(case, tuple(args.blocks))
+        load_sizing(case, blocks)
         return 0
-    corner = args.corner
+    out_dir = Path(args.out or "build/rail")
+    tmax = args.tmax if args.tmax is not None else DEFAULT_TMAX_PS
     if getattr(args, "signoff", False):
         if args.pwl is not None or args.corner is not None:
-            raise RailError("--signoff takes the corner and the bench cell from the sign-off, not --pwl or --corner")
-        signoff_rail(case, args.order, tuple(args.blocks), args.step, args.out or "build/rail",
-                     tmax_ps=args.tmax if args.tmax is not None else DEFAULT_TMAX_PS, moments=args.moments)
+            raise InputError("rail: --signoff takes the corner and the bench cell from the sign-off, not --pwl or "
+                             "--corner")
+        try:
+            corner = _signoff_files()[0]
+        except RailError as exc:
+            raise InputError("rail: %s" % exc) from None
+        read_input(case, corner, None)
+        check_output(out_dir, corner)
+        signoff_rail(case, args.order, blocks, args.step, out_dir, tmax_ps=tmax, moments=args.moments)
         return 0
+    corner = args.corner
     if corner is None:
-        info = json.loads((case / "net.json").read_text(encoding="utf-8"))
-        corner = str(info["loads"][0].get("corner", "")) if info.get("loads") else ""
-    run_rail(case, corner, args.order, tuple(args.blocks), args.step, args.out or "build/rail", pwl_dir=args.pwl,
-             tmax_ps=args.tmax if args.tmax is not None else DEFAULT_TMAX_PS, moments=args.moments)
+        corner = str(info["loads"][0].get("corner", "")) if info["loads"] else ""
+    rail_case = read_input(case, corner, args.pwl)
+    check_output(out_dir, corner)
+    run_rail(rail_case, corner, args.order, blocks, args.step, out_dir, tmax_ps=tmax, moments=args.moments)
     return 0
 
 
 if __name__ == "__main__":
+    from .options import InputError
     _parser = argparse.ArgumentParser(prog="python -m wirereduce.rail")
     add_arguments(_parser)
     try:
         sys.exit(main(_parser.parse_args()))
-    except (RailError, CircuitError, ValueError) as exc:
+    except (InputError, RailError, CircuitError, ValueError) as exc:
         print("wirereduce rail: %s" % " ".join(str(exc).split()), file=sys.stderr)
         sys.exit(2)

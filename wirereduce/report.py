@@ -6,10 +6,22 @@ what the rail wrote (below), and runs no simulation. A model is judged as the be
     error = model - flat,   ratio = |error| / max(0.05 |flat|, 2 ps)          (section 7.4),
 on the delay (CLK 50 % to the sink pin 50 %) and the slew (10-90 %) at every sink pin, edge and point.
 
+Algorithm run_lines(path, text, corner, files), the run header every results file opens with, and its row
+count:
+1. The file ends with a line end. It opens with `# KEY: VALUE` lines, KEY one of case (one a case folder),
+   corner, commit, command (each once) and sha256 (`HASH PATH`, one a case file); no such line at all, an
+   unknown key, or one of them missing or given twice fails.
+2. Its last line is `# rows: N`, N the count of lines between the column line and it; a missing or
+   disagreeing count (a file cut at a line end) fails, as does a `#` line among the results.
+3. A stale file fails: a corner other than the file name's, a case whose files of `files` have no sha256
+   line, or a sha256 line whose file (relative to the project's root, or absolute) is not on disk or now has
+   another sha256.
+
 Algorithm read_results(paths):
-1. Each file is named bench_CORNER.csv and read as UTF-8 CSV; a missing or unreadable file, no header, a
-   column of bench.CSV_COLUMNS missing, or a line whose field count is not the header's fails, naming the file
-   (and line).
+1. Each file is named bench_CORNER.csv and read as UTF-8 CSV under its run header (run_lines, with
+   bench.RESULT_FILES); a missing or unreadable file, no column line, a column of bench.CSV_COLUMNS missing, a
+   line whose field count is not the column line's, or a case that is none of the header's fails, naming the
+   file (and line; lines are counted in the file, header included).
 2. Per line: kind is flat, model or lumped and agrees with the label (bench.deck_kind); role driver or sink;
    edge rise or fall; measured True or False; corner the file name's. slew_ps and cload_ff are finite numbers;
    delay_ps and pin_slew_ps are finite numbers on a measured line and empty on an unmeasured one; the six
@@ -53,9 +65,10 @@ The rail (architecture sections 6.6, 9.2), with --rail: what `wirereduce rail` w
 on the droop vdd - v and on the grid's own droop v_bump - v.
 
 Algorithm read_rail(paths):
-1. Each file is named rail_CORNER.csv and read as UTF-8 CSV; a missing or unreadable file, no header, a
-   header other than rail.CSV_COLUMNS (names and order), a line whose field count is not the header's, or a
-   header and no line fails, naming the file (and line).
+1. Each file is named rail_CORNER.csv and read as UTF-8 CSV under its run header (run_lines, with
+   rail.RESULT_FILES); a missing or unreadable file, no column line, one other than rail.CSV_COLUMNS (names and
+   order), a line whose field count is not the column line's, or a column line and no port line fails, naming
+   the file (and line).
 2. Per line: port and bump are names; every numeric column is a finite number, the errors, bounds and
    ratios not negative; control_ratio is one too, or `nan`: rail.write_csv writes `nan` for a port without
    a control ratio, read as none (the control then is not decided, rail_table step 4); floor is `floor` or
@@ -88,6 +101,7 @@ from __future__ import annotations
 
 import bisect
 import csv
+import hashlib
 import io
 import math
 import os
@@ -96,8 +110,9 @@ import sys
 from pathlib import Path
 
 from . import bounds
-from .bench import CSV_COLUMNS, FLAT, LUMPED, deck_kind
+from .bench import CSV_COLUMNS, FLAT, LUMPED, RESULT_FILES, deck_kind
 from .fileio import temp_path, write_atomic
+from .printed import same_text
 from .playback import EDGES, PlaybackError, ratio as bound_ratio
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -112,6 +127,11 @@ HIST_BINS = 10
 BAR_WIDTH = 40             # characters of the longest bar of a terminal histogram
 _FILE = re.compile(r"^bench_([A-Za-z0-9_-]+)\.csv$")
 _RAIL_FILE = re.compile(r"^rail_([A-Za-z0-9_-]+)\.csv$")
+_RUN_LINE = re.compile(r"^# ([a-z0-9]+): (.*)$")
+_ROWS_LINE = re.compile(r"^# rows: (\d+)$")
+_SHA_VALUE = re.compile(r"^([0-9a-f]{64}) (\S.*)$")
+RUN_KEYS = ("case", "corner", "commit", "command", "sha256")
+RUN_ONCE = ("corner", "commit", "command")
 RAIL_NOT_READ = "not read: no rail results given (--rail)"
 # METHOD, METHOD_qQ, hprima's METHOD_qQ_bN; a per-load model (Elmore, AWE: built for the point's cload)
 # adds _cC (C the load in fF, '.' written 'p'); its family is the label without _cC
@@ -121,6 +141,9 @@ _POINT = ("case", "corner", "sink", "edge", "slew_ps", "cload_ff")
 COMPARED = ("flat_delay_ps", "flat_pin_slew_ps", "delay_error_ps", "delay_ratio", "slew_error_ps", "slew_ratio")
 FIGURES = (("delay", "delay_ps", "flat_delay_ps", "delay_error_ps", "delay_ratio"),
            ("slew", "pin_slew_ps", "flat_pin_slew_ps", "slew_error_ps", "slew_ratio"))
+# a committed figure of a pending row against this run's: below the bench's own rerun noise (about 1e-4 of a
+# ratio at sim_noise_ratio 0.0012), above the 5.5e-6 seen between two machines
+PENDING_REL = 5e-5
 _SAME = 1e-9               # relative: a stored value against its recomputation (the CSV holds repr(float))
 
 
@@ -170,29 +193,112 @@ def _results_text(path: Path, pattern, named: str, what: str):
         raise ReportError("%s: not read: %s" % (path, exc)) from None
 
 
+def _case_file(text: str) -> Path:
+    path = Path(text)
+    return path if path.is_absolute() else ROOT / path
+
+
+def run_lines(path: Path, text: str, corner: str, files) -> tuple[dict, list[tuple[int, str]]]:
+    """Steps 1-3 of run_lines: the header's values (key -> [(line, value)]) and the column and results lines,
+    each with its line number in the file."""
+    if not text:
+        raise ReportError("%s: an empty file" % path)
+    lines = text.split("\n")
+    if lines[-1]:
+        raise ReportError("%s: its last line (%d) has no line end: the file is cut" % (path, len(lines)))
+    lines.pop()
+    head: dict = {key: [] for key in RUN_KEYS}                                  # step 1
+    k = 0
+    while k < len(lines) and lines[k].startswith("#") and not _ROWS_LINE.match(lines[k]):
+        m = _RUN_LINE.match(lines[k])
+        if not m or m.group(1) not in head:
+            raise ReportError("%s:%d: %r is no run header line (# KEY: VALUE, KEY one of %s)"
+                              % (path, k + 1, lines[k], ", ".join(RUN_KEYS)))
+        head[m.group(1)].append((k + 1, m.group(2)))
+        k += 1
+    if k == 0:
+        raise ReportError("%s: no run header (no `# case:`, `# corner:`, `# commit:`, `# command:` and `# sha256:` "
+                          "lines before its columns): not a results file that names its run; run it again" % path)
+    missing = [key for key in RUN_KEYS if not head[key]]
+    if missing:
+        raise ReportError("%s: its run header has no %s line" % (path, ", no ".join("`# %s:`" % key for key in missing)))
+    for key in RUN_ONCE:
+        if len(head[key]) > 1:
+            raise ReportError("%s:%d: a second `# %s:` line in the run header" % (path, head[key][1][0], key))
+    body = list(enumerate(lines[k:], k + 1))
+    m = _ROWS_LINE.match(body[-1][1]) if body else None                         # step 2
+    if not m:
+        raise ReportError("%s: no `# rows: N` line at its end (its last line is %d): the file is cut"
+                          % (path, len(lines)))
+    body.pop()
+    stray = [no for no, line in body if line.startswith("#")]
+    if stray:
+        raise ReportError("%s:%d: a `#` line among the results" % (path, stray[0]))
+    given, found = int(m.group(1)), max(len(body) - 1, 0)
+    if given != found:
+        raise ReportError("%s:%d: `# rows: %d`, but %d results lines stand above it: the file is cut or edited"
+                          % (path, len(lines), given, found))
+    (no, named), = head["corner"]                                               # step 3
+    if named != corner:
+        raise ReportError("%s:%d: corner %s in its run header, %s in its name: a file of another run"
+                          % (path, no, named, corner))
+    digests = {}
+    for no, value in head["sha256"]:
+        sha = _SHA_VALUE.match(value)
+        if not sha:
+            raise ReportError("%s:%d: `# sha256: %s` is not a sha256 and a path" % (path, no, value))
+        digests[sha.group(2)] = (no, sha.group(1))
+    for _no, case in head["case"]:
+        for name in files:
+            if (Path(case) / name).as_posix() not in digests:
+                raise ReportError("%s: its run header names case %s but no sha256 of its %s" % (path, case, name))
+    for name, (no, want) in digests.items():
+        try:
+            got = hashlib.sha256(_case_file(name).read_bytes()).hexdigest()
+        except OSError as exc:
+            raise ReportError("%s:%d: %s, a case file of the run, is not read (%s): the results cannot be checked "
+                              "against their case" % (path, no, name, exc.strerror or exc)) from None
+        if got != want:
+            raise ReportError("%s:%d: stale: %s has sha256 %s now, %s when the run read it; run it again"
+                              % (path, no, name, got, want))
+    return head, body
+
+
+def _fields(path: Path, no: int, line: str) -> list[str]:
+    try:
+        return next(csv.reader([line]), [])
+    except csv.Error as exc:
+        raise ReportError("%s:%d: not read as CSV: %s" % (path, no, exc)) from None
+
+
 def _read_file(path: Path) -> list[dict]:
     """Steps 1 and 2 for one file."""
     m, text = _results_text(path, _FILE, "a bench results file is named bench_CORNER.csv", "results file")
-    reader = csv.reader(io.StringIO(text))
-    try:
-        header = next(reader, None)
-        if not header:
-            raise ReportError("%s: no header line" % path)
-        if len(set(header)) != len(header):
-            raise ReportError("%s:1: a column is named twice" % path)
-        missing = [c for c in CSV_COLUMNS if c not in header]
-        if missing:
-            raise ReportError("%s:1: no column %s" % (path, ", ".join(missing)))
-        col = {c: header.index(c) for c in CSV_COLUMNS}
-        rows = []
-        for fields in reader:
-            where = "%s:%d" % (path, reader.line_num)
-            if len(fields) != len(header):
-                raise ReportError("%s: %d fields, the header has %d" % (where, len(fields), len(header)))
-            raw = {c: fields[i].strip() for c, i in col.items()}
-            rows.append(_parse_row(raw, where, m.group(1), path, reader.line_num))
-    except csv.Error as exc:
-        raise ReportError("%s:%d: not read as CSV: %s" % (path, reader.line_num, exc)) from None
+    run, lines = run_lines(path, text, m.group(1), RESULT_FILES)
+    if not lines:
+        raise ReportError("%s: no column line below its run header" % path)
+    (first, line), lines = lines[0], lines[1:]
+    header = _fields(path, first, line)
+    if not header:
+        raise ReportError("%s:%d: no column line below its run header" % (path, first))
+    if len(set(header)) != len(header):
+        raise ReportError("%s:%d: a column is named twice" % (path, first))
+    missing = [c for c in CSV_COLUMNS if c not in header]
+    if missing:
+        raise ReportError("%s:%d: no column %s" % (path, first, ", ".join(missing)))
+    col = {c: header.index(c) for c in CSV_COLUMNS}
+    cases = {Path(case).name: case for _no, case in run["case"]}
+    rows = []
+    for no, line in lines:
+        where = "%s:%d" % (path, no)
+        fields = _fields(path, no, line)
+        if len(fields) != len(header):
+            raise ReportError("%s: %d fields, the header has %d" % (where, len(fields), len(header)))
+        raw = {c: fields[i].strip() for c, i in col.items()}
+        row = _parse_row(raw, where, m.group(1), path, no)
+        if row["case"] not in cases:
+            raise ReportError("%s: case %s is none of the run header's (%s)" % (where, row["case"], ", ".join(cases)))
+        rows.append(row)
     if not rows:
         raise ReportError("%s: a header and no results line" % path)
     return rows
@@ -399,31 +505,30 @@ def _read_rail_file(path: Path, rail) -> list[dict]:
     """read_rail steps 1-4 (the per-file part of 4) for one file."""
     m, text = _results_text(path, _RAIL_FILE, "a rail results file is named rail_CORNER.csv", "rail results file")
     columns = tuple(rail.CSV_COLUMNS)
-    reader = csv.reader(io.StringIO(text))
+    _run, lines = run_lines(path, text, m.group(1), rail.RESULT_FILES)
     rows: list[dict] = []
     seen: dict = {}
-    try:
-        header = next(reader, None)
-        if not header:
-            raise ReportError("%s: no header line" % path)
-        if tuple(header) != columns:
-            k = next((i for i, (a, b) in enumerate(zip(header, columns)) if a != b), min(len(header), len(columns)))
-            raise ReportError("%s:1: the header is not the rail's %d columns: column %d is %r, the rail writes %r"
-                              % (path, len(columns), k + 1, header[k] if k < len(header) else None,
-                                 columns[k] if k < len(columns) else None))
-        for fields in reader:                                                   # step 1
-            where = "%s:%d" % (path, reader.line_num)
-            if len(fields) != len(columns):
-                raise ReportError("%s: %d fields, the header has %d" % (where, len(fields), len(columns)))
-            raw = dict(zip(columns, (f.strip() for f in fields)))
-            row = _rail_row(raw, where, rail)
-            row.update(corner=m.group(1), file=str(path), line=reader.line_num)
-            if row["port"] in seen:                                             # step 4
-                raise ReportError("%s: port %s is also at line %d" % (where, row["port"], seen[row["port"]]))
-            seen[row["port"]] = reader.line_num
-            rows.append(row)
-    except csv.Error as exc:
-        raise ReportError("%s:%d: not read as CSV: %s" % (path, reader.line_num, exc)) from None
+    header = _fields(path, lines[0][0], lines[0][1]) if lines else []
+    if not header:
+        raise ReportError("%s: no header line below its run header" % path)
+    first = lines[0][0]
+    if tuple(header) != columns:
+        k = next((i for i, (a, b) in enumerate(zip(header, columns)) if a != b), min(len(header), len(columns)))
+        raise ReportError("%s:%d: the header is not the rail's %d columns: column %d is %r, the rail writes %r"
+                          % (path, first, len(columns), k + 1, header[k] if k < len(header) else None,
+                             columns[k] if k < len(columns) else None))
+    for no, line in lines[1:]:                                                  # step 1
+        where = "%s:%d" % (path, no)
+        fields = _fields(path, no, line)
+        if len(fields) != len(columns):
+            raise ReportError("%s: %d fields, the header has %d" % (where, len(fields), len(columns)))
+        raw = dict(zip(columns, (f.strip() for f in fields)))
+        row = _rail_row(raw, where, rail)
+        row.update(corner=m.group(1), file=str(path), line=no)
+        if row["port"] in seen:                                                 # step 4
+            raise ReportError("%s: port %s is also at line %d" % (where, row["port"], seen[row["port"]]))
+        seen[row["port"]] = no
+        rows.append(row)
     if not rows:
         raise ReportError("%s: a header and no port line" % path)
     for r in rows:
@@ -653,7 +758,7 @@ def check_pending(path: Path, miss_rows: list[str]) -> list[str]:
         have[key] = (no, reason)
         if key not in want:
             out.append("%s:%d: %s has no miss in the results" % (path, no, key))
-        elif want[key] != reason:
+        elif not same_text(reason, want[key], PENDING_REL):
             out.append("%s:%d: %s reads %r; the results give %r" % (path, no, key, reason, want[key]))
     for key, reason in want.items():
         if key not in have:

@@ -32,9 +32,11 @@ Reading (read_spef):
 5. Every node must reach a port or ground through R, L or C elements (union-find over the elements; a C
    entry joins its node to ground); a node that reaches neither (an island of R and L with no C, or an *N
    node on no element) is an error naming the node.
-6. Any fault (missing *END, an undeclared node, R not positive, a value that is no number, an unknown
-   unit, a line of no known form, a total that differs, a floating node) raises SpefError naming the file
-   and line.
+6. Every sink pin must reach the driver through R and L elements alone. A pin tied to the net by a
+   capacitor only, or by nothing, has no DC path to the driver and is an error naming the pin.
+7. Any fault (missing *END, an undeclared node, R not positive, a value that is no number, an unknown
+   unit, a line of no known form, a total that differs, a floating node, a sink with no DC path) raises
+   SpefError naming the file and line.
 Elements come back grouped by section: C, then R, then L, each in file order.
 """
 from __future__ import annotations
@@ -255,6 +257,7 @@ class _Reader:
         elements: list[Element] = []
         declared: set[str] = set()
         node_lines: dict[str, int] = {}         # node other than a pin -> line of its first use
+        pin_lines: dict[str, int] = {}
         section = None
         ended = False
         for no, words in lines[1:]:
@@ -276,6 +279,7 @@ class _Reader:
                     if node in declared:
                         self.fail(no, "pin %s is declared twice" % node)
                     declared.add(node)
+                    pin_lines[node] = no
                     if xy is not None:
                         coords[node] = xy
                     if direction == "O":
@@ -316,6 +320,7 @@ class _Reader:
             self.fail(lines[0][0], str(err))
         self.check_total(lines[0][0], name, lines[0][1][2], total_ff, net)
         self.check_floating(net, node_lines)
+        self.check_driven(net, pin_lines)
         return net
 
     def check_total(self, no: int, name: str, total_text: str, total_ff: float, net: Net) -> None:
@@ -359,6 +364,30 @@ class _Reader:
                     " ..." if len(others) > 5 else "")
             self.fail(node_lines[first], "node %s reaches neither a port nor ground through R, L or C "
                                          "elements%s" % (first, more))
+
+    def check_driven(self, net: Net, pin_lines: dict[str, int]) -> None:
+        """Reading step 6: every sink pin reaches the driver through R and L (union-find)."""
+        parent: dict[str, str] = {}
+
+        def root(n: str) -> str:
+            parent.setdefault(n, n)
+            while parent[n] != n:
+                parent[n] = parent[parent[n]]
+                n = parent[n]
+            return n
+
+        for e in net.elements:
+            if e.kind in ("R", "L"):
+                ra, rb = root(e.a), root(e.b)
+                if ra != rb:
+                    parent[ra] = rb
+        cut = [s.node for s in net.sinks if root(s.node) != root(net.driver)]
+        if cut:
+            more = ""
+            if len(cut) > 1:
+                more = " (and %s%s)" % (" ".join(cut[1:6]), " ..." if len(cut) > 6 else "")
+            self.fail(pin_lines[cut[0]], "sink pin %s has no DC path to the driver %s: no chain of *RES or *INDUC "
+                                         "entries joins them%s" % (cut[0], net.driver, more))
 
     def conn(self, no: int, words: list[str]):
         if len(words) < 3:

@@ -171,7 +171,7 @@ def sources(phases: tuple[Phase, ...], related: str) -> str:
 # KLU runs these decks three to ten times faster than the sparse solver, with figures equal within 0.004 ps
 # where both ran (SDFHx1 at ss), but it fails on the DC state of some cells: a singular matrix (DLLx1 at ss,
 # SDFHx1 at ss_hot), or node voltages of 1e45 V and "timestep too small" (BUFx2 at ss_hot). A point whose
-# KLU run fails is run again, whole, on the sparse solver (sim/pool.py); doc/results/solvers.md compares
+# KLU run fails is run again, whole, on the sparse solver (sim/pool.py); docs/results/solvers.md compares
 # the two solvers' figures.
 SOLVERS = {"klu": "KLU solver; a point whose run fails runs again on the sparse solver",
            "sparse": "sparse solver: the second run of a point whose KLU run failed"}

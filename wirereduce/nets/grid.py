@@ -62,6 +62,7 @@ NODE_C_FF = 0.024
 OHM = 1e-3                       # kohm per ohm
 PH = 1e-3                        # nH per pH
 CASE_FILES = ("net.sp", "net.json")
+HASHED = ("net.sp",)             # the files net.json records by sha256
 GENERATOR = "wirereduce net --kind grid (wirereduce/nets/grid.py)"
 _NODE = re.compile(r"^x(\d+)y(\d+)$")
 _SEGMENT = re.compile(r"^[RL]([HV])(\d+)_(\d+)$")      # RH3_4: the segment from (3, 4) towards I + 1
@@ -374,34 +375,29 @@ def _check_folder(out: Path, g: Block, command: str, replace: bool) -> None:
 
 def grid_case(g: Block, out, command: str, currents_dir, replace: bool = False) -> list[Path]:
     """Steps 1-4 of grid_case: OUT/net.sp and OUT/net.json, both new or neither."""
+    from .case import FILES_KEY, folder_lock, sha256_text
     out = Path(out)
     loads = _read_loads(g, Path(currents_dir))
-    texts = {"net.sp": spice_text(g, loads, command),
-             "net.json": json.dumps(json_record(g, loads, command, currents_dir), indent=1, sort_keys=True) + "\n"}
+    spice = spice_text(g, loads, command)
+    record = json_record(g, loads, command, currents_dir)
+    record[FILES_KEY] = {"net.sp": sha256_text(spice)}
+    texts = {"net.sp": spice, "net.json": json.dumps(record, indent=1, sort_keys=True) + "\n"}
     _check_folder(out, g, command, replace)
-    made = not out.exists()
-    try:
-        out.mkdir(parents=True, exist_ok=True)
-    except OSError as err:
-        raise GridError("%s: the case folder cannot be made: %s" % (out, err.strerror or err)) from None
-    temps: dict[str, Path] = {}
-    renamed: list[Path] = []
-    try:
-        for name in CASE_FILES:
-            temps[name] = write_temp(out / name, texts[name])
-        (out / "net.json").unlink(missing_ok=True)
-        for name in CASE_FILES:                 # net.json last
-            os.replace(temps.pop(name), out / name)
-            renamed.append(out / name)
-    except BaseException:
-        for path in list(temps.values()) + renamed:
-            path.unlink(missing_ok=True)
-        if made:
-            try:
-                out.rmdir()
-            except OSError:
-                pass
-        raise
+    with folder_lock(out, GridError):
+        _check_folder(out, g, command, replace)
+        temps: dict[str, Path] = {}
+        renamed: list[Path] = []
+        try:
+            for name in CASE_FILES:
+                temps[name] = write_temp(out / name, texts[name])
+            (out / "net.json").unlink(missing_ok=True)
+            for name in CASE_FILES:             # net.json last
+                os.replace(temps.pop(name), out / name)
+                renamed.append(out / name)
+        except BaseException:
+            for path in list(temps.values()) + renamed:
+                path.unlink(missing_ok=True)
+            raise
     return [out / name for name in CASE_FILES]
 
 

@@ -1,8 +1,10 @@
 """`wirereduce reduce`: one reduced model of a case, checked and realised, or none (architecture W3-W6).
 
 Algorithm build_model(case, method, order, blocks):
-1. Read the case's SPEF (`net.spef`, the net's own R, C, L: section 5.1) and stamp eq. (1) in port-node form
-   (mna.py); pin capacitance and bench loads are never stamped here (design review O1).
+1. Check net.sp and net.spef against the sha256 that net.json records (nets.case.check_case_files; a
+   mismatch, or a net.json without them, is refused as an input, CaseFilesError). Read the case's SPEF
+   (`net.spef`, the net's own R, C, L: section 5.1) and stamp eq. (1) in port-node form (mna.py); pin
+   capacitance and bench loads are never stamped here (design review O1).
 2. Reduce: PRIMA (section 5.2, 6.3), or hierarchical PRIMA in `blocks` blocks (section 6.4, hier.py; `blocks`
    serves hprima only). The model's own figures: k, p, n, `unreduced` (k > n/4), ||V^T V - I||_max, the first
    q block moments' match, elements and nonzeros beside the flat pencil's; for hprima also the blocks, the
@@ -27,8 +29,6 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-
 from ..fileio import write_atomic
 from ..mna import stamp
 from ..spef import read_spef
@@ -36,9 +36,6 @@ from ..spef import read_spef
 METHODS = ("prima", "hprima")
 BLOCKS = 2                           # hprima's blocks when not given
 CAP_TOL = 1e-6
-# A reduced G~_xx beyond this condition has a pole at s = 0 to working precision (PRIMA at q = 1 on the RLC
-# mesh2: 2.4e17); its moments, and so its total capacitance, are rounding.
-GXX_CONDITION_MAX = 1e12
 
 
 class ModelCheckError(RuntimeError):
@@ -66,9 +63,10 @@ def subckt_name(net_name: str, method: str, order: int, blocks: int = BLOCKS) ->
 def build_model(case: Path, method: str, order: int, out=None, session=None,
                 models_dir: Path | None = None, blocks: int = BLOCKS) -> Outcome:
     """Steps 1-6; the model files go to `models_dir` (CASE/models unless given). `blocks`: hprima's."""
+    from ..nets.case import check_case_files
     from .hier import HierCheckError, hprima
     from .passivity import PassivityError, check_passivity
-    from .prima import prima
+    from .prima import GXX_CONDITION_MAX, PrimaError, gxx_condition, prima
     from .realize import RealizationError, check_realization, realize
 
     case = Path(case)
@@ -80,7 +78,8 @@ def build_model(case: Path, method: str, order: int, out=None, session=None,
     paths = [models / (name + ".sp"), models / (name + ".json")]
     oc = Outcome(name=name)
 
-    net = read_spef(case / "net.spef")                                  # step 1
+    check_case_files(case)                                              # step 1
+    net = read_spef(case / "net.spef")
     pencil = stamp(net)
     if method == "hprima":                                              # step 2
         try:
@@ -96,7 +95,18 @@ def build_model(case: Path, method: str, order: int, out=None, session=None,
             print("%s %s: not written: %s" % (case, name, oc.failed), file=out)
             return oc
     else:
-        model = prima(pencil, order, name=net.name)
+        try:
+            model = prima(pencil, order, name=net.name)
+        except PrimaError as exc:
+            figs = dict(exc.figures)
+            figs.update(case=str(case), net=net.name, method=method, order=order, k=figs.get("states"),
+                        p=len(net.ports), n=pencil.size)
+            oc.figures = figs
+            for p in paths:
+                p.unlink(missing_ok=True)
+            oc.failed = "%s: %s" % (type(exc).__name__, exc)
+            print("%s %s: not written: %s" % (case, name, oc.failed), file=out)
+            return oc
     figs = dict(model.figures)
     figs.update(case=str(case), net=net.name, method=method, order=order, k=model.k, p=model.p, n=model.n_full,
                 unreduced=model.unreduced)
@@ -108,7 +118,7 @@ def build_model(case: Path, method: str, order: int, out=None, session=None,
         figs["passivity"] = dict(pas.figures, passed=pas.passed)
         if not pas.passed:
             raise ModelCheckError("Theorem 1 check failed: %s" % "; ".join(pas.failures))
-        cond = float(np.linalg.cond(model.Gxx)) if model.k else 1.0      # step 3: a pole at s = 0
+        cond = gxx_condition(model.Gxx)                                 # step 3: a pole at s = 0
         figs["gxx_condition"] = cond
         if not cond <= GXX_CONDITION_MAX:
             raise ModelCheckError("G~_xx is singular (condition %.3g, above %g): the model has a pole at s = 0"

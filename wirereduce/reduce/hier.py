@@ -79,17 +79,17 @@ from scipy.sparse.csgraph import connected_components
 from scipy.sparse.linalg import ArpackError, ArpackNoConvergence, eigsh
 
 from ..circuit import GROUND, CircuitError, Element, Net, Sink
+from ..factor import dense_solve
 from ..mna import Pencil, stamp
 from .model import ReducedModel, admittance_moments, moment_mismatch
 from .passivity import check_passivity
-from .prima import _block_arnoldi, flat_branches, prima
+from .prima import GXX_CONDITION_MAX, PrimaError, _block_arnoldi, flat_branches, gxx_condition, prima
 
 ORTHONORMALITY_MAX = 1e-10      # section 6.4: ||V^T V - I||_max at both levels
 MOMENT_MISMATCH_MAX = 1e-8      # the second level's first q block moments against the glued pencil's
 FIEDLER_SHIFT = -1e-3           # shift-invert about a point below 0, so L - sigma I factors
 FIEDLER_TIE_REL = 1e-9          # Fiedler entries this close (of the largest magnitude) are ordered by name
 GLUE_CONDITION_MAX = 1e12       # G'_ee of a capacitance-less common port, step 8
-GXX_CONDITION_MAX = 1e12        # a block's G~_xx beyond this has a pole at s = 0 to working precision (step 13)
 
 
 class HierError(CircuitError):
@@ -328,7 +328,8 @@ def glue(net: Net, part: Partition, models: list[ReducedModel]) -> Glued:
         if not cond <= GLUE_CONDITION_MAX:
             raise HierError("%s: common port %s has no capacitance and G' of eq. (8) cannot be inverted on it "
                             "(condition %.3g); it cannot be eliminated" % (net.name, _names(eliminated), cond))
-        recover = -np.linalg.solve(G_ee, G[np.ix_(e_idx, r_idx)])
+        recover = -dense_solve(G_ee, G[np.ix_(e_idx, r_idx)], "%s: G'_ee of common port %s" % (net.name, _names(eliminated)),
+                               HierError)
         Gr = G[np.ix_(r_idx, r_idx)] + G[np.ix_(r_idx, e_idx)] @ recover
     else:
         recover = np.zeros((0, len(r_idx)))
@@ -384,7 +385,7 @@ def hprima(net: Net, order: int, blocks: int, order_block: int | None = None) ->
     part = partition(net, blocks)                                                      # steps 1-4
     t1 = time.perf_counter()
 
-    block_models, block_figs = [], []                                                  # steps 5-6
+    block_models, block_figs, refused = [], [], []                                     # steps 5-6
     common = set(part.common)
     for b in range(part.count):
         bnet = block_net(net, part, b)
@@ -393,7 +394,13 @@ def hprima(net: Net, order: int, blocks: int, order_block: int | None = None) ->
         except CircuitError as err:
             raise HierError("%s: hprima block %d (ports %s) cannot be stamped: %s"
                             % (label, b, _names(part.ports[b]), err)) from None
-        bm = prima(bpencil, q_block, name=bnet.name)
+        try:
+            bm = prima(bpencil, q_block, name=bnet.name)
+        except PrimaError as exc:
+            refused.append(_refused_block(b, exc))
+            block_figs.append({"block": b, "ports": len(part.ports[b]), "n": bpencil.size, "k": None,
+                               "gxx_condition": exc.figures.get("gxx_condition"), "refused": str(exc)})
+            continue
         pas = check_passivity(bm)
         block_models.append(bm)
         f = bm.figures
@@ -401,27 +408,28 @@ def hprima(net: Net, order: int, blocks: int, order_block: int | None = None) ->
             "block": b, "nodes": len(part.nodes[b]), "elements": len(part.elements[b]), "ports": bm.p,
             "common_ports": sum(1 for q in bm.ports if q in common), "n": bm.n_full, "k": bm.k,
             "unreduced": bm.unreduced, "orthonormality": f["orthonormality"], "moment_mismatch": f["moment_mismatch"],
-            "deflated_columns": f["deflated_columns"], "gxx_condition": _condition(bm.Gxx),
+            "deflated_columns": f["deflated_columns"], "gxx_condition": _condition(bm.Gxx), "refused": "",
             "passive": pas.passed, "passivity_failures": pas.failures,
             "g_sym_least_ratio": _ratio(pas.figures["g_sym_least"], pas.figures["g_sym_scale"]),
             "c_least_ratio": _ratio(pas.figures["c_least"], pas.figures["c_scale"]),
         })
     t2 = time.perf_counter()
-    ortho_blocks = max(bf["orthonormality"] for bf in block_figs)
-    worst_block = max(range(part.count), key=lambda b: (block_figs[b]["orthonormality"], -b))
+    built = [bf for bf in block_figs if not bf["refused"]]
+    ortho_blocks = max((bf["orthonormality"] for bf in built), default=0.0)
+    worst_block = max(built, key=lambda bf: (bf["orthonormality"], -bf["block"]))["block"] if built else None
     figs = {
         "blocks": part.count,
         "order_block": q_block,
         "block_figures": block_figs,
-        "block_unreduced": [bf["block"] for bf in block_figs if bf["unreduced"]],
+        "block_unreduced": [bf["block"] for bf in built if bf["unreduced"]],
         "common_ports": list(part.common),
         "common_port_count": len(part.common),
         "ports": len(net.ports),
         "n": flat.size,
         "orthonormality_blocks": ortho_blocks,
         "orthonormality_blocks_worst": worst_block,
-        "moment_mismatch_blocks": max(bf["moment_mismatch"] for bf in block_figs),
-        "passivity_blocks_passed": all(bf["passive"] for bf in block_figs),
+        "moment_mismatch_blocks": max((bf["moment_mismatch"] for bf in built), default=None),
+        "passivity_blocks_passed": all(bf["passive"] for bf in built) and not refused,
         "elements_flat": flat_branches(flat),
         "nonzeros_flat": int(flat.Gxx.nnz + flat.B.nnz + flat.Gpx.nnz + flat.Gpp.nnz + flat.Cxx.nnz
                              + flat.Cpp.nnz),
@@ -430,16 +438,16 @@ def hprima(net: Net, order: int, blocks: int, order_block: int | None = None) ->
     }
     # Step 13, for the blocks
     failures = ["block %d fails Theorem 1: %s" % (bf["block"], "; ".join(bf["passivity_failures"]))
-                for bf in block_figs if not bf["passive"]]
+                for bf in built if not bf["passive"]]
     if not ortho_blocks <= ORTHONORMALITY_MAX:
         failures.append("block %d: ||V^T V - I||_max = %.3g, above %g" % (worst_block, ortho_blocks,
                                                                           ORTHONORMALITY_MAX))
-    singular = [bf for bf in block_figs if not bf["gxx_condition"] <= GXX_CONDITION_MAX]
-    if singular:
+    singular = [bf for bf in built if not bf["gxx_condition"] <= GXX_CONDITION_MAX]
+    failures += refused
+    if singular or refused:
         # congruence keeps passivity, not the rank of G~_xx (PRIMA at q = 1 on an RLC net); the glued G' of
         # eq. (8) would be singular, so there is no second level
-        failures += ["block %d: G~_xx is singular (condition %.3g, above %g), so G' of eq. (8) is too"
-                     % (bf["block"], bf["gxx_condition"], GXX_CONDITION_MAX) for bf in singular]
+        failures += [_singular_block(bf["block"], bf["gxx_condition"]) for bf in singular]
         figs.update(states=None, unreduced=None, orthonormality=None, moment_mismatch=None,
                     reduction_seconds=t2 - t0)
         raise HierCheckError("%s hprima q=%d blocks=%d refused: %s" % (label, order, part.count, "; ".join(failures)),
@@ -451,6 +459,13 @@ def hprima(net: Net, order: int, blocks: int, order_block: int | None = None) ->
     t4 = time.perf_counter()
 
     # Step 12
+    condition = gxx_condition(model.Gxx)
+    if not condition <= GXX_CONDITION_MAX:
+        figs.update(states=model.k, unreduced=model.unreduced, gxx_condition=condition, orthonormality=None,
+                    moment_mismatch=None, reduction_seconds=t4 - t0)
+        raise HierCheckError("%s hprima q=%d blocks=%d refused: second level (eq. (9)): G~_xx is singular "
+                             "(condition %.3g, above %g): the model has a pole at s = 0"
+                             % (label, order, part.count, condition, GXX_CONDITION_MAX), figs)
     ortho_second = orthonormality(model.V)
     mismatch = moment_mismatch(model.moments(order), pencil_moments(glued.pencil, order))
     q_flat = min(order, q_block)
@@ -492,7 +507,20 @@ def hprima(net: Net, order: int, blocks: int, order_block: int | None = None) ->
 
 
 def _condition(a: np.ndarray) -> float:
-    return float(np.linalg.cond(a)) if a.size else 1.0
+    return gxx_condition(a)
+
+
+def _singular_block(block: int, condition: float) -> str:
+    return ("block %d: G~_xx is singular (condition %.3g, above %g), so G' of eq. (8) is too"
+            % (block, condition, GXX_CONDITION_MAX))
+
+
+def _refused_block(block: int, exc: PrimaError) -> str:
+    """A block model PRIMA refused, named by its block; a singular G~_xx in the words of step 13."""
+    condition = exc.figures.get("gxx_condition")
+    if condition is not None and not condition <= GXX_CONDITION_MAX:
+        return _singular_block(block, condition)
+    return "block %d: %s" % (block, exc)
 
 
 def _ratio(least: float, scale: float) -> float:

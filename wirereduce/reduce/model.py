@@ -18,6 +18,8 @@ from dataclasses import dataclass, field
 import numpy as np
 import scipy.sparse as sp
 
+from ..factor import dense_lu, dense_solve
+
 
 @dataclass(eq=False)
 class ReducedModel:
@@ -61,12 +63,13 @@ class ReducedModel:
         """Y~(s) in mS, s in rad/ps."""
         y = (self.Gpp + s * self.Cpp).astype(complex)
         if self.k:
-            y += self.Gpx @ np.linalg.solve(self.Gxx + s * self.Cxx, self.B.astype(complex))
+            y += self.Gpx @ dense_solve(self.Gxx + s * self.Cxx, self.B.astype(complex),
+                                        "%s %s model: G~_xx + s C~_xx at s = %s rad/ps" % (self.net, self.method, s))
         return y
 
     def moments(self, count: int) -> np.ndarray:
         """Block moments Y~_0 .. Y~_{count-1} of Y~(s) = sum_j Y~_j s^j, shape (count, p, p)."""
-        m = _state_moments(self.Gxx, self.Cxx, self.B, count)
+        m = _state_moments(self.Gxx, self.Cxx, self.B, count, "%s %s model: G~_xx" % (self.net, self.method))
         return admittance_moments(m, self.Gpx, self.Gpp, self.Cpp, count)
 
     def total_cap_ff(self) -> float:
@@ -114,17 +117,16 @@ class ReducedModel:
                 raise ValueError("%s %s model: %s holds a value that is not finite" % (self.net, self.method, name))
 
 
-def _state_moments(Gxx, Cxx, B, count: int) -> np.ndarray:
+def _state_moments(Gxx, Cxx, B, count: int, what: str = "G~_xx") -> np.ndarray:
     """m_0 = G_xx^-1 B, m_{j+1} = -G_xx^-1 C_xx m_j (eq. (1) expanded about s = 0), dense."""
     k, p = B.shape
     out = np.zeros((count, k, p))
     if count == 0 or k == 0:
         return out
-    import scipy.linalg as sla
-    lu = sla.lu_factor(Gxx)
-    out[0] = sla.lu_solve(lu, B)
+    lu = dense_lu(Gxx, what)
+    out[0] = lu.solve(B)
     for j in range(1, count):
-        out[j] = -sla.lu_solve(lu, Cxx @ out[j - 1])
+        out[j] = -lu.solve(Cxx @ out[j - 1])
     return out
 
 

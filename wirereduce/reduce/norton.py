@@ -84,10 +84,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-import scipy.linalg as sla
-from scipy.sparse.linalg import splu
 
 from .. import bounds, mna
+from ..factor import dense_lu, sparse_lu
 from ..circuit import GROUND, Block, CircuitError
 from ..spice import SpiceError, spice_node
 from ..units import UnitError, ampere_to_ma, s_to_ps, spice_ps, spice_si
@@ -276,13 +275,8 @@ def ieks_basis(pencil: mna.Pencil, Bx: np.ndarray, U: np.ndarray, T: float, name
     if n == 0 or not np.any(Bx):
         figures["deflated"] = M
         return np.zeros((n, 0)), figures
-    try:
-        lu = splu(pencil.Gxx.tocsc())
-    except RuntimeError as err:
-        raise NortonError("%s: G_xx of eq. (1) cannot be factored: %s" % (name, err)) from None
+    lu = sparse_lu(pencil.Gxx, "%s: G_xx of eq. (1)" % name, NortonError)
     g = lu.solve(Bx)                                   # G_xx^-1 B', one column per sink
-    if not np.all(np.isfinite(g)):
-        raise NortonError("%s: G_xx^-1 B' holds a value that is not finite" % name)
     g_norm = np.linalg.norm(g, axis=0)
     C_T = pencil.Cxx / T
     basis: list[np.ndarray] = []
@@ -350,15 +344,9 @@ def norton_currents(block: Block, sinks, M: int, h_ps: float, t_stop_ps: float,
     ig = np.column_stack([pwl_at(p, times) for p in pwls]) if pwls else np.zeros((steps + 1, 0))
     X = np.zeros((steps + 1, k))
     if k:
-        try:
-            factor = sla.lu_factor(Gr + Cr / h)
-        except (ValueError, sla.LinAlgError) as err:
-            raise NortonError("%s: G~ + C~/h cannot be factored: %s" % (name, err)) from None
-        step_map = sla.lu_solve(factor, Cr / h)            # (G~ + C~/h)^-1 C~/h
-        drive = sla.lu_solve(factor, Br) @ ig.T            # (G~ + C~/h)^-1 B~' i_g(t_n), all n
-        if not (np.all(np.isfinite(step_map)) and np.all(np.isfinite(drive))):
-            raise NortonError("%s: backward Euler's step matrices hold a value that is not finite (h = %r ps)"
-                              % (name, h))
+        factor = dense_lu(Gr + Cr / h, "%s: G~ + C~/h at h = %r ps" % (name, h), NortonError)
+        step_map = factor.solve(Cr / h)                    # (G~ + C~/h)^-1 C~/h
+        drive = factor.solve(Br) @ ig.T                    # (G~ + C~/h)^-1 B~' i_g(t_n), all n
         x = np.zeros(k)
         for i in range(1, steps + 1):
             x = step_map @ x + drive[:, i]
@@ -392,10 +380,7 @@ def flat_currents(block: Block, sinks, h_ps: float, t_stop_ps: float,
     ig = np.column_stack([pwl_at(p, times) for p in pwls]) if pwls else np.zeros((steps + 1, 0))
     X = np.zeros((steps + 1, pencil.size))
     if pencil.size and np.any(Bx):
-        try:
-            lu = splu((pencil.Gxx + pencil.Cxx / h).tocsc())
-        except RuntimeError as err:
-            raise NortonError("%s: G_xx + C_xx/h cannot be factored: %s" % (name, err)) from None
+        lu = sparse_lu(pencil.Gxx + pencil.Cxx / h, "%s: G_xx + C_xx/h at h = %r ps" % (name, h), NortonError)
         C_h = (pencil.Cxx / h).tocsr()
         drive = ig @ Bx.T
         x = np.zeros(pencil.size)

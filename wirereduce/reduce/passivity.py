@@ -29,6 +29,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from ..factor import FactorError
 from .model import ReducedModel
 
 C_ASYMMETRY_REL = 1e-12      # section 5.3
@@ -84,7 +85,7 @@ def check_passivity(model: ReducedModel) -> PassivityResult:
     try:
         fig["g_sym_least"], fig["g_sym_scale"] = _least_and_scale((G + G.T) / 2)
         fig["c_least"], fig["c_scale"] = _least_and_scale((C + C.T) / 2)
-    except (PassivityError, np.linalg.LinAlgError) as err:
+    except (PassivityError, FactorError, np.linalg.LinAlgError) as err:
         raise PassivityError("passivity check of %s cannot run: %s" % (label, err)) from None
     if fig["g_sym_least"] < -EIGEN_REL * fig["g_sym_scale"]:
         first = False
@@ -109,7 +110,7 @@ def check_passivity(model: ReducedModel) -> PassivityResult:
             # the least ratio; among equal ratios (one port: -1 wherever Re Y < 0) the least eigenvalue
             if worst is None or (ratio, least) < worst[:2]:
                 worst = (ratio, least, scale, float(w))
-    except (PassivityError, np.linalg.LinAlgError) as err:
+    except (PassivityError, FactorError, np.linalg.LinAlgError) as err:
         raise PassivityError("passivity check of %s cannot run: %s" % (label, err)) from None
     fig["y_herm_least_ratio"], fig["y_herm_least"], fig["y_herm_scale"], fig["y_herm_worst_rad_per_ps"] = worst
     fig["y_band_rad_per_ps"] = (float(omegas[0]), float(omegas[-1]))

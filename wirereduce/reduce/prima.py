@@ -33,16 +33,22 @@ import time
 
 import numpy as np
 import scipy.sparse as sp
-from scipy.sparse.linalg import splu
-
+from ..factor import FactorError, sparse_lu
 from ..mna import Pencil
 from .model import ReducedModel, admittance_moments, moment_mismatch, node_branches
 
 DEFLATION_REL = 1e-10        # section 5.2: deflate at 1e-10 of the largest starting column's norm
+# A reduced G~_xx beyond this condition has a pole at s = 0 to working precision (PRIMA at q = 1 on the RLC
+# mesh2: 2.4e17); its moments, and so its total capacitance, are rounding.
+GXX_CONDITION_MAX = 1e12
 
 
 class PrimaError(ValueError):
-    pass
+    """A pencil or order PRIMA refuses, or a model it cannot check; `figures` holds what was measured."""
+
+    def __init__(self, message: str, figures: dict | None = None):
+        super().__init__(message)
+        self.figures = dict(figures or {})
 
 
 def prima(pencil: Pencil, order: int, name: str | None = None) -> ReducedModel:
@@ -66,18 +72,28 @@ def prima(pencil: Pencil, order: int, name: str | None = None) -> ReducedModel:
                          B=B, Gpx=Gpx, Gpp=pencil.Gpp.toarray(), Cpp=pencil.Cpp.toarray(), n_full=n, V=V)
     seconds = time.perf_counter() - start
     model.check_finite()
+    condition = gxx_condition(model.Gxx)
+    if not condition <= GXX_CONDITION_MAX:
+        raise PrimaError("%s: G~_xx is singular (condition %.3g, above %g): the model has a pole at s = 0"
+                         % (label, condition, GXX_CONDITION_MAX),
+                         {"states": model.k, "ports": p, "n": n, "gxx_condition": condition})
 
     # Step 6
-    full = admittance_moments(pencil.moments(order), pencil.Gpx, pencil.Gpp, pencil.Cpp, order)
+    try:
+        full = admittance_moments(pencil.moments(order), pencil.Gpx, pencil.Gpp, pencil.Cpp, order)
+        mismatch = moment_mismatch(model.moments(order), full)
+    except FactorError as exc:
+        raise PrimaError(str(exc), {"states": model.k, "ports": p, "n": n, "gxx_condition": condition}) from None
     k = model.k
     model.figures.update({
         "states": k,
+        "gxx_condition": condition,
         "ports": p,
         "n": n,
         "unreduced": model.unreduced,
         "deflated_columns": deflated,
         "orthonormality": float(np.max(np.abs(V.T @ V - np.eye(k)))) if k else 0.0,
-        "moment_mismatch": moment_mismatch(model.moments(order), full),
+        "moment_mismatch": mismatch,
         "elements_flat": flat_branches(pencil),
         "nonzeros_flat": int(pencil.Gxx.nnz + pencil.B.nnz + pencil.Gpx.nnz + pencil.Gpp.nnz
                              + pencil.Cxx.nnz + pencil.Cpp.nnz),
@@ -113,14 +129,9 @@ def _block_arnoldi(pencil: Pencil, q: int, label: str) -> tuple[np.ndarray, int]
     if n == 0:
         return np.zeros((0, 0)), p
     # Step 2
-    try:
-        lu = splu(pencil.Gxx.tocsc())
-    except RuntimeError as err:
-        raise PrimaError("%s: G_xx of eq. (1) cannot be factored: %s" % (label, err)) from None
+    lu = sparse_lu(pencil.Gxx, "%s: G_xx of eq. (1)" % label, PrimaError)
     # Step 3
     block = lu.solve(pencil.B.toarray().astype(float))
-    if not np.all(np.isfinite(block)):
-        raise PrimaError("%s: R = G_xx^-1 B holds a value that is not finite" % label)
     tol = DEFLATION_REL * float(np.max(np.linalg.norm(block, axis=0)))
     # Step 4
     basis: list[np.ndarray] = []
@@ -128,8 +139,6 @@ def _block_arnoldi(pencil: Pencil, q: int, label: str) -> tuple[np.ndarray, int]
     for j in range(q):
         if j > 0:
             block = -lu.solve(np.asarray(pencil.Cxx @ block))
-            if not np.all(np.isfinite(block)):
-                raise PrimaError("%s: block %d of the Arnoldi process holds a value that is not finite" % (label, j))
         kept = []
         for i in range(block.shape[1]):
             w = block[:, i].copy()
@@ -151,6 +160,14 @@ def _block_arnoldi(pencil: Pencil, q: int, label: str) -> tuple[np.ndarray, int]
         block = np.column_stack(kept)
     V = np.column_stack(basis) if basis else np.zeros((n, 0))
     return V, deflated
+
+
+def gxx_condition(Gxx: np.ndarray) -> float:
+    """2-norm condition of a reduced G~_xx; 1 for a model of no state, infinite where it is not finite."""
+    if Gxx.size == 0:
+        return 1.0
+    condition = float(np.linalg.cond(Gxx))
+    return condition if np.isfinite(condition) else float("inf")
 
 
 def flat_branches(pencil: Pencil) -> int:

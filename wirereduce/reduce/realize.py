@@ -72,6 +72,7 @@ from dataclasses import dataclass, field
 import numpy as np
 import scipy.linalg as sla
 
+from ..factor import dense_lu, dense_solve
 from ..spice import SpiceError, spice_node
 from ..units import ampere_to_ma, hz_to_rad_per_ps, spice_si
 from .model import ReducedModel
@@ -116,18 +117,22 @@ class Realization:
         """Step 7: Y_r(s) = G_pp,r + s C_pp,r + C_r (sI - A_r)^-1 B_r in mS, s in rad/ps."""
         y = (self.Gpp + s * self.Cpp).astype(complex)
         if self.k:
-            y += self.C @ np.linalg.solve(s * np.eye(self.k) - self.A, self.B.astype(complex))
+            y += self.C @ dense_solve(s * np.eye(self.k) - self.A, self.B.astype(complex),
+                                      "realised sI - A at s = %s rad/ps" % s, RealizationError)
         return y
 
     def dc_states(self) -> np.ndarray:
         """The states' DC response to unit port voltages, -A_r^-1 B_r (V per V), shape (k, p)."""
-        return -np.linalg.solve(self.A, self.B) if self.k else np.zeros((0, self.B.shape[1]))
+        if not self.k:
+            return np.zeros((0, self.B.shape[1]))
+        return -dense_solve(self.A, self.B, "realised A", RealizationError)
 
     def total_cap_ff(self) -> float:
         """1^T Y_r,1 1 with Y_r,1 = C_pp,r - C_r A_r^-2 B_r (the s term of Y_r about s = 0)."""
         y1 = self.Cpp.copy()
         if self.k:
-            y1 = y1 - self.C @ np.linalg.solve(self.A, np.linalg.solve(self.A, self.B))
+            lu = dense_lu(self.A, "realised A", RealizationError)
+            y1 = y1 - self.C @ lu.solve(lu.solve(self.B))
         one = np.ones(self.Cpp.shape[0])
         return float(one @ y1 @ one)
 
@@ -194,12 +199,14 @@ def realize(model: ReducedModel, subckt_name: str) -> Realization:
 
     # Step 5
     poles = np.linalg.eigvals(A) if k else np.zeros(0, dtype=complex)
-    Bw = np.linalg.solve(T, Bz) if k else Bz
+    Bw = dense_solve(T, Bz, "%s: eigenvectors T" % who, RealizationError) if k else Bz
     Cw = Cz @ T
-    response = np.abs(np.linalg.solve(Lam, Bw)) if k else np.abs(Bw)
+    response = np.abs(dense_solve(Lam, Bw, "%s: Lambda" % who, RealizationError)) if k else np.abs(Bw)
     if form == "dense":
         for omega in check_omegas(poles):
-            response = np.maximum(response, np.abs(np.linalg.solve(1j * omega * np.eye(k) - Lam, Bw)))
+            shifted = 1j * omega * np.eye(k) - Lam
+            response = np.maximum(response, np.abs(dense_solve(shifted, Bw, "%s: j omega - Lambda" % who,
+                                                               RealizationError)))
     d = np.ones(k)
     for rows in blocks:
         peak = float(np.max(response[rows, :])) if p else 0.0
@@ -450,7 +457,8 @@ def _branch_currents(model: ReducedModel, s: complex, U: np.ndarray) -> np.ndarr
     port = np.abs(model.Gpp + s * model.Cpp)[:, :, None] * np.abs(U)[None, :, :]
     out = port.max(axis=1)
     if model.k:
-        X = np.linalg.solve(model.Gxx + s * model.Cxx, (model.B @ U).astype(complex))
+        X = dense_solve(model.Gxx + s * model.Cxx, (model.B @ U).astype(complex),
+                        "%s: G~_xx + s C~_xx at s = %s rad/ps" % (label(model), s), RealizationError)
         out = np.maximum(out, (np.abs(model.Gpx)[:, :, None] * np.abs(X)[None, :, :]).max(axis=1))
     return out
 

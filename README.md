@@ -232,6 +232,6 @@ figures: see `doc/results/` (each report names the command that made it) and CI'
     tools/        generators of doc/results/*.md
     signoff/      wirereduce.toml, wirereduce.limits.toml (locked copy), pending
     lib/          committed Liberty samples, one per cell and corner
-    doc/         review.md (the review table), results/
+    doc/          design_review.rst (review findings), results/
     tests/        unit tests; cases/, fixtures/, faults/ as the steps add them
     .ci/          run (CI), check (the test command), venv
