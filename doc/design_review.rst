@@ -273,15 +273,23 @@ its fixes is built yet.
    * - U3
      - A routed net with under 5.3 ps of wire passes with no wire at all, hidden by another net's figures.
      - high
-     - Not built yet. Each row should take the least over nets of each net's figure, with the wire part's
-       ratio printed.
-     - No pending row. Rows ``clock_control`` and ``clock_wire_delay`` take the worst over nets today.
+     - ``lumped_ratio`` and ``wire_delay_ps`` are the least over nets of each net's worst control ratio and
+       largest wire delay, each net's figure is printed, and the wire part (GCLK to sink pin) has a ratio of
+       its own (``METHOD_wire_ratio``, ``lumped_wire_ratio``).
+     - ``test_bench.py::test_the_control_and_the_wire_delay_are_the_least_over_nets_of_each_net_s_own``,
+       ``test_bench.py::test_the_wire_part_is_compared_from_gclk_to_the_pin``, rows ``clock_control`` and
+       ``clock_wire_delay`` in ``signoff run``
    * - U4
      - The clock bench's 752 s of CPU a corner grows with the coming steps to 63-67 min of CI on 2 cores.
      - medium
-     - Not built. The levers are the window from the net's time constant, hPRIMA runs skipped where Y(s)
-       equals PRIMA's within 1e-6, and the third bench corner on one net.
-     - Pending ``brief:bench:study_ht3`` (the window)
+     - The window is six of the net's own time constants R_th C_tot after each ramp (the flat pins settled
+       within 3.0 to 4.65 of them on ht4, br4 and mesh3). hPRIMA's transistor runs are skipped where its
+       realised Y(s) equals PRIMA's within 1e-6, and its figures are carried and marked. The third bench
+       corner is not built (it comes with the corners step).
+     - ``test_bench.py::test_the_net_s_time_constant_by_hand_at_one_point``,
+       ``test_bench.py::test_hprima_that_equals_prima_is_carried_and_a_different_model_is_not``,
+       ``test_report.py::test_figures_carried_from_an_equal_model_say_so``; CPU per corner in
+       *Clock bench* (``doc/results/clock-bench.md``)
    * - U5
      - Toggling D so that QN falls moves one flop's CLK pin slew by 0.020 ps, so a 0.01 ps limit on pin
        figures fails.

@@ -1,15 +1,13 @@
-# OpenSTA reads one net's parasitics (wirereduce/stacheck.py).
-# Set before sourcing: libs (a list of Liberty files), verilog, top, spef.
-# Steps: read_liberty each library; read_verilog; link_design; read_spef; report_parasitic_annotation
-# where this OpenSTA has it.
-
 foreach lib $libs {
   read_liberty $lib
 }
 read_verilog $verilog
 link_design $top
 read_spef $spef
+
+# report_parasitic_annotation is not in every OpenSTA build, so it is called only where it exists
 if {[llength [info commands report_parasitic_annotation]]} {
   report_parasitic_annotation -report_unannotated
 }
+
 puts "wirereduce.stacheck: done"

@@ -1,4 +1,4 @@
-"""Shared fixtures: the project root, and a marker for the one small transistor deck."""
+"""The project root fixture and the reader of ngspice `.meas` lines, shared by the tests."""
 import re
 from pathlib import Path
 
@@ -9,8 +9,9 @@ MEAS = re.compile(r"^(\w+)\s*=\s*([-+\d.eE]+)")
 
 
 def meas_figures(lines) -> dict:
-    """`name = number` lines that ngspice printed (a session's captured lines, `stdout `/`stderr ` prefixed or
-    not), by lower-case name: the second simulation a measurement is compared with."""
+    """Figures from the `name = number` lines ngspice printed, by lower-case name.
+
+    The lines may carry a session's `stdout ` or `stderr ` prefix."""
     out = {}
     for ln in lines:
         m = MEAS.match(ln.split(" ", 1)[1] if ln.startswith(("stdout ", "stderr ")) else ln)

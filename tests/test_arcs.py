@@ -1,4 +1,4 @@
-"""char/arcs.py without ngspice: phase parsing, layout, PWL sources, the slowest state."""
+"""char/arcs.py checked without ngspice."""
 import pytest
 
 from wirereduce.char import arcs

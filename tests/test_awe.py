@@ -1,6 +1,4 @@
-"""reduce/awe.py: Pade fits by the Hankel system against closed forms (architecture section 6.2; R4; second
-review, case 2). Units kohm, fF, ps; the two-branch net of the review is in these units (R 1 and 3 kohm, C 1 fF
-each)."""
+"""AWE Pade fits of reduce/awe.py against closed forms (kohm, fF, ps)."""
 import math
 
 import numpy as np
@@ -60,7 +58,7 @@ def moments_of(poles, residues, count):
     return np.array([np.real(-np.sum(r / p ** (k + 1))) for k in range(count)])
 
 
-# ---- closed forms --------------------------------------------------------------------------------------------
+# closed forms
 def test_one_pole_rc_against_its_closed_form():
     # H = 1 / (1 + s R C_tot), C_tot = C + pin + cload; Y = s C_tot / (1 + s R C_tot)
     r, c, pin, cload = 2.0, 3.0, 0.4, 1.1
@@ -135,7 +133,7 @@ def test_awe_at_q1_equals_elmore_on_a_ladder():
     assert res.delays_ps()["s0:A"] == pytest.approx(td, rel=1e-12)
 
 
-# ---- the driving point (second review, case 2) ---------------------------------------------------------------
+# driving point
 def test_two_branch_net_recovered_exactly_by_the_y_over_s_fit():
     res = awe(two_branch(), zero_caps(two_branch()), 0.0, 2)
     assert res.y_moments == pytest.approx([0.0, 2.0, -4.0, 10.0, -28.0], abs=1e-12)
@@ -185,7 +183,7 @@ def test_a_complex_driving_point_pole_is_unrealisable():
     assert not dp.realisable and dp.branches == [] and all("complex" in t for t in dp.problems)
 
 
-# ---- limits and failures --------------------------------------------------------------------------------------
+# limits and failures
 def test_singular_hankel_system_fails_naming_the_order():
     # a one-pole transfer has moments (-T)^k: its 2 x 2 Hankel matrix has rank 1
     res = awe(one_rc(), {"s0:A": 0.0}, 0.0, 1)
@@ -200,8 +198,7 @@ def test_singular_hankel_system_fails_naming_the_order():
 
 
 def _moments_with_condition(target):
-    """m = 1, -1, 1 - d, x: the 2 x 2 Hankel [[m1, m0], [m2, m1]] of condition `target` (d by brentq); the time
-    scale of step 1 stays about 1 ps."""
+    """Moments whose 2 x 2 Hankel matrix [[m1, m0], [m2, m1]] has condition `target`, at a time scale near 1 ps."""
     def moments(d):
         return [1.0, -1.0, 1.0 - d, -1.0 + 3 * d]
 
@@ -271,7 +268,7 @@ def test_missing_pin_capacitance_fails():
         awe(one_rc(), {}, 0.0, 1)
 
 
-# ---- unstable fits are misses ------------------------------------------------------------------------------------
+# unstable fits
 def test_an_unstable_sink_fit_is_a_miss_with_its_reason():
     net = small_tree()
     res = awe(net, zero_caps(net), 0.0, 2)
@@ -302,7 +299,7 @@ def test_worst_condition_in_both_orders_and_nan_first_and_last(conds, pick):
         worst_condition({}, [])
 
 
-# ---- the order read from the sweep ---------------------------------------------------------------------------------
+# order from the sweep
 def _rows(ratios):
     from wirereduce.reduce.awe import SweepRow
     return [SweepRow(q=q + 1, sink_cond=1.0, worst_sink="s", driving_cond=1.0, unstable_poles=0, singular=0,
@@ -336,8 +333,7 @@ def test_stop_and_least_order_fail_on_nan_first_and_last(ratios):
 
 
 def test_play_sweep_on_ht1(tmp_path):
-    """ht1 (4 sinks) at ss_hot, slew 10 ps, cload 0.5 fF, q = 1, 2, 6: each order with a model is checked in
-    ngspice and played back; q = 6 has none (every sink's Hankel system singular) and its ratio stays None."""
+    """ht1 at q = 1, 2, 6: each order with a model is checked in ngspice and played back, q = 6 has none."""
     from pathlib import Path
 
     from wirereduce.options import resolve_corner
@@ -364,3 +360,56 @@ def test_play_sweep_on_ht1(tmp_path):
     assert rows[1].ratio < rows[0].ratio
     assert all(max(c["op_error"], c["ac_error_h"], c["ac_error_y"]) <= 1e-6 for c in got.checks.values())
     assert sorted(p.name for p in (tmp_path / "models").iterdir())[0].startswith("awe_q1_fall_cload0p5")
+
+
+# per-sink fallback
+def _fit_with_pole(real: float):
+    from wirereduce.reduce.awe import PadeFit
+    return PadeFit(what="f", q=2, tau_ps=1.0, a=np.zeros(2), b=np.ones(3),
+                   poles=np.array([-0.5 + 0j, real + 0j]), residues=np.array([1.0 + 0j, 1.0 + 0j]), hankel_cond=1.0)
+
+
+@pytest.mark.parametrize("real,order", [(1e-6, 1), (-1e-6, 2), (0.0, 1)])
+def test_a_pole_just_right_of_the_axis_falls_back_and_one_just_left_does_not(real, order):
+    from wirereduce.reduce.awe import highest_good
+    fits = {2: _fit_with_pole(real), 1: _fit_with_pole(-0.25)}
+
+    def fit_at(q):
+        fit = fits[q]
+        return fit, 1.0, "" if fit.stable else "unstable"
+    got, fit, _, why = highest_good(2, fit_at)
+    assert (got, why) == (order, "") and fit is fits[order]
+
+
+def test_no_stable_order_keeps_the_top_order_s_reason():
+    from wirereduce.reduce.awe import highest_good
+    got = highest_good(3, lambda q: (None, 1e20, "singular at %d" % q))
+    assert got == (3, None, 1e20, "singular at 3")
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_one_sink_falls_back_to_q1_while_the_other_keeps_q(flip):
+    # small_tree at q = 2: s2:A's [1/2] fit has a pole with Re > 0, s3:A's is stable; both sink orders
+    net = small_tree()
+    if flip:
+        net.sinks.reverse()
+    res = awe(net, zero_caps(net), 0.0, 2, fallback=True)
+    assert res.orders["s2:A"] == 1 and res.orders["s3:A"] == 2 and not res.misses
+    assert res.fell_back == ["s2:A"] + ([net.driver] if res.orders[net.driver] < 2 else [])
+    assert res.sinks["s2:A"].stable and res.sinks["s2:A"].q == 1
+    # the q' = 1 fit is the single pole at -1/T_D
+    t_d = -res.sink_moments["s2:A"][1] / res.sink_moments["s2:A"][0]
+    assert res.sinks["s2:A"].poles[0].real == pytest.approx(-1.0 / t_d, rel=1e-12)
+    strict = awe(net, zero_caps(net), 0.0, 2)
+    assert "s2:A" in strict.misses and strict.orders["s2:A"] == 2
+
+
+def test_the_fallback_model_is_realised_and_checked_in_ngspice():
+    from wirereduce.reduce.macromodel import awe_subckt, check_macromodel
+    from wirereduce.sim.ngspice import session
+    net = small_tree()
+    text, fig = awe_subckt(net, zero_caps(net), 0.0, 2, "tree_q2", corner="ss_hot")
+    assert fig["orders"]["s2:A"] == 1 and fig["orders"]["s3:A"] == 2 and fig["fell_back"][0] == "s2:A"
+    assert "q' 1;" in text and "q' 2;" in text
+    check = check_macromodel(text, fig, session())
+    assert check["ac_error_h"] <= check["limit"] and check["ac_error_y"] <= check["limit"]

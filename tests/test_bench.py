@@ -1,8 +1,6 @@
-"""bench.py: the transistor clock bench (architecture section 7.4). Measurement on synthetic waveforms (known
-crossings; a model's missing crossing counted, a flat one failing), the unmeasured count (second review,
-case 1), the summary's worst picks in both orders, the lumped control, the deck text, the noise check, and
-one small transistor deck: ht1 flat against ht1 flat as a model at one point, error 0."""
+"""The transistor clock bench of bench.py, mostly on synthetic waveforms."""
 import csv
+import math
 import io
 import re
 import shutil
@@ -21,6 +19,7 @@ from wirereduce.nets.case import CaseFilesError, check_case_files
 from wirereduce.playback import PlaybackError, read_case
 from wirereduce.reduce.build import Outcome
 from wirereduce.sim import cache as cache_mod
+from wirereduce.sim import measure
 from wirereduce.sim.measure import MeasureError
 from wirereduce.units import spice_ps
 
@@ -35,10 +34,10 @@ def corner():
     return resolve_corner(get_kit("asap7"), "ss_hot", None, None)
 
 
-# ---- measure_bench on synthetic waveforms -------------------------------------------------------------------------
-# CLK: 20 ps slew (25 ps full ramp) rising at 50 ps, falling at 500 ps; 50 % at 62.5 and 512.5 ps.
-# GCLK: 50 ps ramps from 70 and 520 ps (50 % at 95 and 545 ps; slew 40 ps).
-# Sink k: 100 ps ramps from 80 + 10k and 530 + 10k ps (50 % at 130 + 10k and 580 + 10k ps; slew 80 ps).
+# synthetic waveforms
+# clk has a 20 ps slew (25 ps full ramp) rising at 50 ps and falling at 500 ps, 50 % at 62.5 and 512.5 ps
+# gclk ramps for 50 ps from 70 and 520 ps, 50 % at 95 and 545 ps, slew 40 ps
+# sink k ramps for 100 ps from 80 + 10k and 530 + 10k ps, 50 % at 130 + 10k and 580 + 10k ps, slew 80 ps
 T_RISE, T_FALL, T_STOP = 50.0, 500.0, 1000.0
 
 
@@ -166,7 +165,7 @@ def test_garbled_runs_fail_flat_or_model(flat):
         measure_bench(vecs, spec)
 
 
-# ---- rows, comparison, unmeasured count, summary ------------------------------------------------------------------
+# comparison and summary
 def _bench_row(case, label, sink, edge, delay, slew, wire=None, point=(20.0, 1.0), role="sink"):
     return {"case": case, "model": label, "kind": bench.deck_kind(label), "corner": "ss_hot", "sink": sink,
             "role": role, "edge": edge, "slew_ps": point[0], "cload_ff": point[1], "delay_ps": delay,
@@ -273,7 +272,9 @@ def test_summary_worst_figures_in_both_orders(reverse):
     assert figs["prima_worst_error_ps"] == pytest.approx(3.0)
     assert figs["prima_worst_error_pct"] == pytest.approx(3.0)
     assert figs["lumped_ratio"] == pytest.approx(30.0 / 5.0)
-    assert figs["wire_delay_ps"] == 25.0 and where["wire_delay_ps"] == "c2 s1:CLK rise slew 20 ps cload 1 fF"
+    # each net's largest wire delay (c1 21 ps, c2 25 ps), and of those the least
+    assert figs["wire_delay_ps_c1"] == 21.0 and figs["wire_delay_ps_c2"] == 25.0
+    assert figs["wire_delay_ps"] == 21.0 and where["wire_delay_ps"].startswith("c1 s1:CLK")
     assert figs["prima_unmeasured"] == 0 and figs["points"] == 2
     assert figs["floor_share"] == 0.0                 # 100-201 ps: 5 % is above 2 ps everywhere
 
@@ -305,7 +306,7 @@ def test_a_flat_sink_row_without_its_wire_delay_fails_the_summary():
         summary({}, {}, [], f, None)
 
 
-# ---- noise check --------------------------------------------------------------------------------------------------
+# noise check
 @pytest.mark.parametrize("reverse", [False, True])
 def test_noise_check_takes_the_largest_in_both_orders(reverse):
     flat = {"d_rise_a": 100.0, "s_rise_a": 30.0, "w_rise_a": 10.0, "unmeasured": 0}
@@ -327,7 +328,7 @@ def test_noise_check_fails_on_other_figures_none_or_nan():
         noise_check({"d_rise_a": 1.0}, {"d_rise_a": float("nan")})
 
 
-# ---- the lumped control -------------------------------------------------------------------------------------------
+# lumped control
 def _net(caps=(1.5, 2.25, 0.125)):
     els = [Element("R", "R1", "drv:GCLK", "clk:1", 0.1), Element("R", "R2", "clk:1", "s0:CLK", 0.2),
            Element("R", "R3", "clk:1", "s1:CLK", 0.3)]
@@ -363,7 +364,7 @@ def test_lumped_subckt_refuses_a_net_without_capacitance_or_a_bad_name():
         lumped_subckt(_net(), "1x")
 
 
-# ---- deck text ----------------------------------------------------------------------------------------------------
+# deck text
 def test_deck_text_includes_sources_and_step_rule(tmp_path, corner):
     kit = get_kit("asap7")
     jobs = bench_jobs(CASES / "ht1", {"flat": None}, corner, [(5.0, 0.0), (10.0, 1.0), (20.0, 4.0)],
@@ -392,11 +393,13 @@ def test_deck_text_includes_sources_and_step_rule(tmp_path, corner):
         "* sparse solver: the second run of a point whose KLU run failed.")
     # tmax = min(2 ps, slew / 5): 1 ps at 5 ps, 2 ps at 10 ps (the limit) and at 20 ps
     assert [p.tran[2] for p in jobs[0].points] == [spice_ps(1.0), spice_ps(2.0), spice_ps(2.0)] == ["1p", "2p", "2p"]
+    net, _ = read_case(CASES / "ht1")
     for p in jobs[0].points:
         ramp = p.spec["slew_ps"] / 0.8
-        assert p.spec["t_fall"] == pytest.approx((50.0 + ramp + bench.SETTLE_PS) * 1e-12)
-        assert p.spec["t_stop"] == pytest.approx((50.0 + 2 * (ramp + bench.SETTLE_PS)) * 1e-12)
-        assert p.tran[1] == spice_ps(50.0 + 2 * (ramp + bench.SETTLE_PS))
+        settle = bench.SETTLE_TAUS * bench.time_constant_ps(net, "ss_hot", p.spec["slew_ps"], p.spec["cload_ff"])
+        assert p.spec["t_fall"] == pytest.approx((50.0 + ramp + settle) * 1e-12)
+        assert p.spec["t_stop"] == pytest.approx((50.0 + 2 * (ramp + settle)) * 1e-12)
+        assert p.tran[1] == spice_ps(50.0 + 2 * (ramp + settle))
     # the DFFASRHQN sink of ht4: RESETN and SETN held high
     text4 = bench_jobs(CASES / "ht4", {"flat": None}, corner, [(20.0, 1.0)], build=tmp_path / "build")[0].text
     assert "XSINK4 VSS VDD s4__CLK 0 VDD VDD sink4_QN DFFASRHQNx1_ASAP7_75t_SL" in text4
@@ -470,7 +473,7 @@ def test_keys_follow_the_model_bytes_and_not_the_root(tmp_path, corner):
     assert again["bench.ht1.m.ss_hot"] != keys[0]["bench.ht1.m.ss_hot"]
 
 
-# ---- rows and the CSV ---------------------------------------------------------------------------------------------
+# rows and CSV
 def test_bench_rows_and_csv_one_row_a_pin_edge_and_point(tmp_path, corner):
     from wirereduce.sim.pool import Result
     job = bench_jobs(CASES / "ht1", {"flat": None}, corner, [(20.0, 1.0)], build=tmp_path / "b")[0]
@@ -518,12 +521,10 @@ def test_expected_sink_edges_of_the_committed_cases():
     assert ("ht4", "s15:CLK", "fall", 80.0, 4.0) in got
 
 
-# ---- one small transistor deck ------------------------------------------------------------------------------------
+# transistor deck
 @pytest.mark.transistor
 def test_ht1_flat_against_itself_as_a_model_gives_error_zero(tmp_path, corner):
-    """The one transistor run of these tests: ht1 (4 sinks) flat and a copy of its net.sp as a model, one
-    point, on the pool with 2 workers; every delay and slew equal, so every ratio is 0 and nothing is
-    unmeasured."""
+    """ht1 flat against a copy of its own net.sp as a model: every ratio is 0 and nothing is unmeasured."""
     from wirereduce.sim.pool import run
     case = CASES / "ht1"
     net, _ = read_case(case)
@@ -574,7 +575,7 @@ def test_a_method_with_no_order_counts_every_expected_sink_edge_unmeasured():
     assert "cload 1 fF: unstable" in part.failed
 
 
-# ---- the run a results file names ----------------------------------------------------------------------------------
+# run header
 def test_run_header_names_cases_corner_commit_command_and_each_case_file(tmp_path):
     copy = tmp_path / "br4"
     shutil.copytree(CASES / "br4", copy)
@@ -622,3 +623,82 @@ def test_run_bench_refuses_a_case_file_other_than_net_json_records_before_any_ru
             bench.run_bench([case], corner, {"prima": {"ht1": 1}}, [(20.0, 1.0)], [], 1, tmp_path / "out",
                             build=tmp_path / "b")
     assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_control_and_the_wire_delay_are_the_least_over_nets_of_each_net_s_own(reverse):
+    # c1's control misses by 6 (30 ps on 100 ps), c2's by 2.4 (12 ps on 100 ps): c2 must show it alone
+    lumped = []
+    for case, errors in (("c1", (30.0, 2.0)), ("c2", (12.0, 1.0))):
+        f, m = _flat_and_model(case, errors=errors)
+        lumped += compare_bench(f, [dict(r, model="lumped") for r in m])[0]
+    f1, _ = _flat_and_model("c1")
+    f2, _ = _flat_and_model("c2")
+    f2 = [dict(r, wire_delay_ps=r["wire_delay_ps"] + 30.0) for r in f2]     # c2's wires 50 and 51 ps
+    flat = f1 + f2
+    if reverse:
+        lumped, flat = lumped[::-1], flat[::-1]
+    s = summary({}, {}, [], flat, lumped)
+    figs, where = s["figures"], s["where"]
+    assert figs["lumped_ratio"] == pytest.approx(12.0 / 5.0) and where["lumped_ratio"].startswith("c2 lumped s0:CLK")
+    assert figs["lumped_ratio_c1"] == pytest.approx(30.0 / 5.0) and figs["lumped_ratio_c2"] == pytest.approx(2.4)
+    assert figs["wire_delay_ps"] == 21.0 and figs["wire_delay_ps_c2"] == 51.0
+    # one net whose control would pass is not hidden by another's
+    assert not figs["lumped_ratio"] >= 2.5
+
+
+def test_the_wire_part_is_compared_from_gclk_to_the_pin():
+    # flat: GCLK 50 ps, pin 80 ps (wire 30); model: GCLK 52, pin 84 (wire 32): 2 ps on a 2 ps floor -> ratio 1
+    flat = [_bench_row("c1", "flat", "drv:GCLK", "rise", 50.0, 100.0, role="driver"),
+            _bench_row("c1", "flat", "s0:CLK", "rise", 80.0, 100.0, wire=30.0)]
+    model = [_bench_row("c1", "lumped", "drv:GCLK", "rise", 52.0, 100.0, role="driver"),
+             _bench_row("c1", "lumped", "s0:CLK", "rise", 84.0, 100.0)]
+    (row,) = bench.wire_compare(flat, model)
+    assert row["figure"] == "wire" and row["flat_ps"] == pytest.approx(30.0) and row["model_ps"] == pytest.approx(32.0)
+    assert row["ratio"] == pytest.approx(1.0)
+    # an unmeasured model pin is left out
+    assert bench.wire_compare(flat, [model[0], dict(model[1], delay_ps=None, measured=False)]) == []
+    s = summary({}, {}, [], flat, None, {"lumped": [row]})
+    assert s["figures"]["lumped_wire_ratio"] == pytest.approx(1.0) and s["figures"]["lumped_wire_ratio_c1"] == 1.0
+
+
+def test_the_net_s_time_constant_by_hand_at_one_point():
+    from wirereduce.libread import library_path, pin_capacitance
+    from wirereduce.playback import thevenin_kohm
+    net, _ = read_case(CASES / "br4")
+    r_th = max(thevenin_kohm("ss_hot", "rise", 20.0), thevenin_kohm("ss_hot", "fall", 20.0))
+    caps = [pin_capacitance(library_path("ss_hot", s.cell), s.cell, s.pin) for s in net.sinks]
+    c_tot = net.total_cap_ff() + sum(max(c["rise"], c["fall"]) for c in caps) + 1.0 * len(net.sinks)
+    assert bench.time_constant_ps(net, "ss_hot", 20.0, 1.0) == pytest.approx(r_th * c_tot, rel=1e-12)
+    # about 3.6 kohm and 55 fF: the br4 flat pins settled 4.6 of these after the rise began
+    assert 150.0 < bench.time_constant_ps(net, "ss_hot", 20.0, 1.0) < 250.0
+    # a larger load, a longer time constant
+    assert bench.time_constant_ps(net, "ss_hot", 20.0, 4.0) > bench.time_constant_ps(net, "ss_hot", 20.0, 1.0) + 80
+
+
+@pytest.mark.parametrize("settle", [0.0, -1.0, math.nan, math.inf, True])
+def test_a_window_without_a_positive_settle_is_refused(settle):
+    th = measure.Thresholds()
+    with pytest.raises(PlaybackError, match="settle time"):
+        bench.window(20.0, th, settle)
+
+
+def test_hprima_that_equals_prima_is_carried_and_a_different_model_is_not(tmp_path):
+    from wirereduce.reduce.build import build_model
+    case = tmp_path / "ht2"
+    shutil.copytree(CASES / "ht2", case)
+    shutil.rmtree(case / "models", ignore_errors=True)
+    prima1 = build_model(case, "prima", 1, out=io.StringIO())
+    hprima1 = build_model(case, "hprima", 1, out=io.StringIO(), blocks=2)
+    prima2 = build_model(case, "prima", 2, out=io.StringIO())
+    assert not (prima1.failed or hprima1.failed or prima2.failed)
+    same = bench.admittance_difference(prima1.realization, hprima1.realization)
+    other = bench.admittance_difference(prima1.realization, prima2.realization)
+    assert same <= bench.SAME_Y_REL < other
+    # both ways round the figure is the same
+    assert bench.admittance_difference(hprima1.realization, prima1.realization) == pytest.approx(same, abs=1e-15)
+    outcomes = {"prima": {"ht2": prima1}}
+    assert bench._same_model("hprima", "ht2", outcomes, hprima1) == ("prima_q1", same)
+    assert bench._same_model("hprima", "ht2", {"prima": {"ht2": prima2}}, hprima1) is None
+    assert bench._same_model("hprima", "ht2", {}, hprima1) is None            # no PRIMA model to carry
+    assert bench._same_model("prima", "ht2", outcomes, prima1) is None        # only hierarchical PRIMA is carried

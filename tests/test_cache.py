@@ -1,4 +1,4 @@
-"""sim/cache.py: keys on resolved content, and entries that are reported when unreadable (section 7.1)."""
+"""Cache keys of sim/cache.py on resolved deck content, and unreadable entries reported as misses."""
 import json
 import re
 import shutil
@@ -27,7 +27,7 @@ def point_key(root, deck=DECK, files=(), **change):
     return key(deck, root, files=files, **{**POINT, **change})
 
 
-# expand and key -----------------------------------------------------------------------------------------
+# expand and key
 
 def test_expand_puts_the_included_bytes_in_place_of_the_path(tmp_path):
     root = write_kit(tmp_path)
@@ -149,7 +149,7 @@ def test_a_change_in_the_deck_text_changes_the_key(tmp_path):
     assert point_key(root, DECK.replace("X1 a b", "X1 a c")) != point_key(root)
 
 
-# Cache --------------------------------------------------------------------------------------------------
+# cache entries
 
 K = "ab" + "0" * 62
 FIGURES = {"rise_delay": 12.5, "rise_slew": 30.25}
@@ -198,7 +198,7 @@ def test_corrupt_entry_is_a_reported_miss_and_put_repairs_it(tmp_path, entry):
     assert (cache.hits, cache.misses, len(cache.unreadable)) == (1, 1, 1)
 
 
-# figures checked against the point's fields ----------------------------------------------------------------
+# figures against the point's fields
 FIELDS = ("rise_delay", "rise_slew")
 
 
@@ -247,7 +247,7 @@ def test_deeply_nested_entry_is_a_reported_miss(tmp_path):
     assert cache.get(K, fields=FIELDS) is None and len(cache.unreadable) == 1
 
 
-# a cache folder that takes no entries fails before the first run --------------------------------------------
+# writable cache folder
 def test_writable_folder_is_made_and_left_clean(tmp_path):
     cache = Cache(tmp_path / "build" / "cache")
     cache.check_writable()

@@ -59,7 +59,7 @@ def test_four_files_from_the_writers(tmp_path):
 
 
 def test_a_net_one_writer_refuses_writes_nothing(tmp_path):
-    """net.v's check (cell pins) runs before net.sp or net.spef is written; before, both were left behind."""
+    """net.v's cell pin check runs before net.sp or net.spef is written."""
     net = net_a()
     net.sinks[0] = Sink("u1:CLK", "u1", "NOSUCHCELL", "CLK")
     out = tmp_path / "case"
@@ -73,7 +73,7 @@ def test_a_net_one_writer_refuses_writes_nothing(tmp_path):
 
 
 def test_a_net_spef_refuses_writes_nothing(tmp_path):
-    """A K element: SPICE takes it, SPEF does not, so net.sp must not be left alone."""
+    """A K element is taken by SPICE but refused by SPEF, and then no net.sp may be left behind."""
     net = rlc_net(coupled=True)
     with pytest.raises(SpefError, match="K1"):
         write_case(net, tmp_path, CMD_B)
@@ -189,7 +189,7 @@ def test_the_same_command_again_writes_the_net_as_it_is_now(tmp_path):
     assert read_spice(tmp_path / "net.sp").by_kind("C")[-1].name == "C4"
 
 
-# ---- the sha256 of net.sp and net.spef in net.json -------------------------------------------------------------
+# case file hashes
 def test_net_json_records_the_sha256_of_net_sp_and_net_spef_as_written(tmp_path):
     import hashlib
     write_case(net_a(), tmp_path, CMD_A)
@@ -250,7 +250,7 @@ def test_record_file_hashes_adds_them_to_an_older_net_json_and_nothing_else(tmp_
     assert (tmp_path / "net.json").read_text() == json.dumps(info)
 
 
-# ---- two runs into one folder --------------------------------------------------------------------------------
+# two runs into one folder
 ROUNDS = 12
 SLOW_WRITE_S = 0.05       # each temp write held this long, so that two runs overlap in every round
 
@@ -332,8 +332,7 @@ def test_two_grid_runs_into_one_new_folder_one_writes_and_the_other_is_refused(t
 
 
 def test_the_net_command_waits_for_a_held_folder_and_then_refuses_the_case_it_finds(tmp_path):
-    """`wirereduce net` into a folder whose lock this test holds: it must block on the lock (seen in
-    /proc/locks), and once the test has put another net's case there and let go, exit 2 with one line."""
+    """`wirereduce net` blocks on a held folder lock, then refuses the other net's case it finds there."""
     import subprocess
     import sys
     import time

@@ -1,4 +1,4 @@
-"""char/characterise.py without ngspice: table orientation, and a failed run leaves the cell out."""
+"""char/characterise.py checked without ngspice."""
 import io
 import re
 

@@ -1,5 +1,4 @@
-"""cli.py in-process: every bad input exits 2 with one line on stderr naming it; the value just inside each
-limit runs; interrupts exit 128 + signal; internal errors keep their traceback."""
+"""Exit codes and one-line errors of cli.py, run in-process."""
 import signal
 import types
 
@@ -144,7 +143,7 @@ def test_unwritable_output_folder_exits_2(tmp_path, capsys):
                 "run as root too")
 
 
-# limits: the value at the limit runs, the one past it is refused ----------------------------------------
+# limits
 def test_jobs_1_runs_and_0_is_refused(capsys):
     assert run(["char", "--jobs", "1", "--plan"], capsys)[0] == 0
     refused(["char", "--jobs", "0", "--plan"], capsys, "--jobs")
@@ -227,7 +226,7 @@ def test_branch_node_estimate_within_5_percent(seed):
     assert cli.net_nodes(args)[0] == pytest.approx(got, rel=0.05)
 
 
-# case folders ---------------------------------------------------------------------------------------------
+# case folders
 def test_another_nets_case_needs_replace(tmp_path, capsys):
     out = tmp_path / "case"
     first = ["net", "--kind", "htree", "--out", out, "--no-elmore"]
@@ -247,7 +246,7 @@ def test_net_records_its_own_command_line(tmp_path, capsys):
             in (out / "net.json").read_text())
 
 
-# error classes ----------------------------------------------------------------------------------------------
+# error classes
 def test_generator_value_error_exits_2(tmp_path, capsys, monkeypatch):
     import wirereduce.nets.htree as htree_mod
 
@@ -291,4 +290,16 @@ def test_oserror_on_a_path_exits_2_and_other_errors_keep_their_traceback(capsys,
 def test_a_command_not_built_yet_exits_2_naming_the_pending_list(capsys):
     assert cli.main(["study"]) == 2
     err = capsys.readouterr().err.strip().splitlines()
-    assert err == ["wirereduce: study: not built yet (architecture section 12); see signoff/pending"]
+    assert err == ["wirereduce: study: not built yet; see signoff/pending, brief:study"]
+
+
+@pytest.mark.parametrize("given", [["A,B", "C"], ["A", "B,C"], ["A,B,C"], ["A", "B", "C"]])
+def test_sinks_are_read_by_spaces_or_commas(given):
+    args = cli.parser().parse_args(["bench", "--sinks"] + given)
+    assert args.sinks == ["A", "B", "C"]
+
+
+@pytest.mark.parametrize("given", ["A,,B", ",A", "A,"])
+def test_an_empty_sink_name_is_refused(given):
+    with pytest.raises(cli.InputError, match="empty cell name"):
+        cli.parser().parse_args(["bench", "--sinks", given])

@@ -1,5 +1,4 @@
-"""currents.py: the window clip, the compaction and its 1 % check, the PWL file, and one real supply-current run
-whose leakage, charge and peak are compared with ngspice's own `.meas` on the same run."""
+"""Supply currents of currents.py, checked by hand and against ngspice's `.meas` on one run."""
 import io
 import re
 from pathlib import Path
@@ -19,8 +18,7 @@ CASES = ROOT / "tests" / "cases" / "ck_currents"
 
 
 def two_pulses(first: float, second: float, step: float = 0.25):
-    """Hand-made window: two Gaussian pulses (mA) of the given heights at 100 ps and 250 ps, widths 8 ps and
-    12 ps, a small negative dip before the first; ends exactly zero."""
+    """Two Gaussian pulses (mA) at 100 and 250 ps, 8 and 12 ps wide, after a small dip, ending at exactly zero."""
     t = np.arange(0.0, 400.0 + step / 2, step)
     i = (first * np.exp(-((t - 100) / 8) ** 2) + second * np.exp(-((t - 250) / 12) ** 2)
          - 0.1 * max(first, second) * np.exp(-((t - 80) / 4) ** 2))
@@ -28,7 +26,7 @@ def two_pulses(first: float, second: float, step: float = 0.25):
     return t, i
 
 
-# ---- compaction ----------------------------------------------------------------------------------------------
+# compaction
 @pytest.mark.parametrize("first, second", [(1.0, 0.4), (0.4, 1.0)])
 def test_compaction_keeps_the_larger_pulse_s_peak_and_the_charge_in_both_orders(first, second):
     t, i = two_pulses(first, second)
@@ -134,7 +132,7 @@ def test_garbled_waveforms_fail(bad):
             cu.compact(t, i)
 
 
-# ---- window clip ---------------------------------------------------------------------------------------------
+# window clip
 def quiet_run(extra_at=None, extra=0.0):
     """A run of 0..900 ps: zero but one pulse of peak 1.0 mA from 110 to 140 ps; `extra` mA at `extra_at` ps."""
     t = np.arange(0.0, 900.25, 0.5)
@@ -177,7 +175,7 @@ def test_activity_at_the_run_s_ends_or_no_activity_fails():
         cu.clip_window(t, i, [(1000, 1100)])
 
 
-# ---- the file ------------------------------------------------------------------------------------------------
+# PWL file
 def header_for(t, i, tc, ic):
     e = cu.check_compaction(t, i, tc, ic)
     return dict(e, cell="DFFHQNx1_ASAP7_75t_R", corner="ss_hot (SS, 0.63 V, 125 C)",
@@ -248,7 +246,7 @@ def test_the_committed_currents_read_back():
             assert 0 <= err <= 100 * cu.LIMIT
 
 
-# ---- the deck's inputs and the run's plumbing ------------------------------------------------------------------
+# deck inputs and run plumbing
 def test_an_input_with_no_stated_level_or_a_cell_that_is_no_sink_fails(tmp_path):
     with pytest.raises(cu.CurrentsError, match="inputs SN have no level"):
         cu.side_levels("X", ["CLK", "D", "SN"])
@@ -258,8 +256,7 @@ def test_an_input_with_no_stated_level_or_a_cell_that_is_no_sink_fails(tmp_path)
 
 
 def synthetic_vectors(pt, corner, leak_ma=2e-5, peak_ma=0.03):
-    """What a run gives: CLK's ramps as the point's parameters place them, and a supply current of the
-    leakage plus one pulse after each CLK edge."""
+    """Vectors of a run: CLK ramps placed by the point's parameters, and leakage plus a pulse after each edge."""
     t = np.arange(0.0, cu.T_STOP_PS + 0.25, 0.5)
     ramp = cu.measure.full_ramp(cu.SLEW_PS, cu.measure.Thresholds(), True)
     clk = np.interp(t, [0, cu.T_RISE_PS, cu.T_RISE_PS + ramp, cu.T_FALL_PS, cu.T_FALL_PS + ramp, cu.T_STOP_PS],
@@ -310,12 +307,9 @@ def test_the_run_writes_one_file_a_cell_and_a_failed_cell_none(tmp_path, monkeyp
     assert "wrote %s" % (tmp_path / "out" / "DFFHQNx1_ASAP7_75t_R.ss_hot.pwl") in log.getvalue()
 
 
-# ---- one real run, against ngspice's own .meas -----------------------------------------------------------------
-
-
+# ngspice run
 def test_one_real_run_s_leakage_charge_and_peak_equal_ngspice_s_meas(tmp_path):
-    """DFFHQNx1_ASAP7_75t_R at ss_hot in the project's libngspice session; ngspice's `meas tran ... integ` of
-    I(VVDD) over the same window, less the leakage over it, against the charge before and after compaction."""
+    """DFFHQNx1_ASAP7_75t_R at ss_hot: leakage, charge and peak against ngspice's `.meas` on the same run."""
     from wirereduce.char.characterise import load_cells, thresholds
     from wirereduce.options import resolve_corner
     from wirereduce.kit import get_kit

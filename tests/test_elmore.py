@@ -1,4 +1,4 @@
-"""reduce/elmore.py: a hand ladder, the worst sink in both orders, OpenSTA as a peer (R3)."""
+"""Elmore delays of reduce/elmore.py by hand and against OpenSTA's find_elmore."""
 from pathlib import Path
 
 import pytest
@@ -91,7 +91,7 @@ def test_opensta_output_garbled_or_short_fails():
         parse_elmore_output(["elmore rise s0/CLK = 1.5e-11x"] + good[1:], ["s0:CLK"])
 
 
-# a sink pin with no capacitance (item: a routed SPEF's 0 on pin nodes) --------------------------------------
+# sink pin without capacitance
 def short_ladder(c2):
     """drv:GCLK -R1- n1 -R2- s0:CLK; C1 at n1, C2 at s0 (none when c2 = 0)."""
     el = [Element("R", "R1", "drv:GCLK", "lad:1", 2.0), Element("C", "C1", "lad:1", GROUND, 3.0),

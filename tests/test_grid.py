@@ -1,5 +1,4 @@
-"""nets/grid.py: counts of a small grid by hand, the DC droop against a numpy solve, the block split, the
-refusals, and net.json read back; circuit.Block stamped with its own ports."""
+"""Supply grids of nets/grid.py, and circuit.Block."""
 import argparse
 import json
 from pathlib import Path
@@ -16,7 +15,7 @@ CURRENTS = ROOT / "tests" / "cases" / "ck_currents"
 PWL = "DFFHQNx1_ASAP7_75t_R.ss_hot.pwl"
 
 
-# ---- counts by hand ----------------------------------------------------------------------------------------------
+# counts by hand
 def test_a_4x4_rc_grid_by_hand():
     """16 grid nodes; 2 x 4 x 3 = 24 segments; bumps every 2 from ((4 - 1) mod 2) // 2 = 0: at 0 and 2 in both
     directions, 4 bumps; nodes 16 + 4 ports = 20; elements 24 R + 16 C + 4 bump R = 44."""
@@ -49,7 +48,7 @@ def test_bumps_sit_in_the_middle(n, every, at):
     assert gr.bump_positions(n, every) == at
 
 
-# ---- DC droop --------------------------------------------------------------------------------------------------
+# DC droop
 def numpy_droop(n, r_seg, r_bump, bumps, load_ij, current):
     """Droop (V) at every grid node of an n x n resistor grid, bumps to an ideal supply, by a dense solve of
     the nodal equations assembled here from the geometry (kohm, mA)."""
@@ -108,7 +107,7 @@ def test_dc_droop_of_the_rlc_grid_equals_the_rc_grid():
         assert rlc[node] == pytest.approx(v, rel=1e-10)
 
 
-# ---- block split -----------------------------------------------------------------------------------------------
+# block split
 @pytest.mark.parametrize("rlc", [False, True])
 @pytest.mark.parametrize("bx, by", [(2, 2), (3, 2), (1, 1)])
 def test_the_split_covers_every_element_once_and_ports_are_the_shared_nodes(rlc, bx, by):
@@ -144,7 +143,7 @@ def test_a_bad_split_fails_naming_it():
     assert len(gr.split_blocks(g, 3, 3)) == 9
 
 
-# ---- refusals --------------------------------------------------------------------------------------------------
+# refusals
 @pytest.mark.parametrize("kwargs, message", [
     (dict(n=1), r"grid rail: 1 x 1 nodes; a grid needs at least 2 x 2"),
     (dict(n=0), r"0 x 0 nodes"),
@@ -171,7 +170,7 @@ def test_the_rc_grid_takes_no_bump_l():
     assert g.meta["bump"]["l_ph"] == 0.0 and not g.by_kind("L")
 
 
-# ---- the case folder -------------------------------------------------------------------------------------------
+# case folder
 def write(tmp_path, rlc=True, loads=(((1, 1), PWL, 3, 40.0), ((2, 0), "DHLx1_ASAP7_75t_L.ss_hot.pwl", 1, 55.5))):
     g = gr.grid("rail", 4, 10.0, 2, 0.05, 10.0, rlc=rlc, loads=list(loads))
     paths = gr.grid_case(g, tmp_path / "case", "wirereduce net --kind grid --nodes 4", CURRENTS)
@@ -208,8 +207,7 @@ def test_net_sp_holds_ports_first_and_the_loads(tmp_path):
 
 
 def test_ngspice_reads_the_grid_and_its_dc_droop_equals_the_pencil(tmp_path):
-    """The written subcircuit in the project's libngspice session: `.op` droop at the load's node against the
-    Block's pencil with the same DC sink (the leakage sources; the PWLs are zero at t = 0)."""
+    """ngspice's `.op` droop at the load node equals the pencil's under the leakage alone (PWLs are 0 at t = 0)."""
     from wirereduce.pwlfile import read_current_file
     from wirereduce.kit import get_kit
     from wirereduce.sim.ngspice import session
@@ -228,9 +226,7 @@ def test_ngspice_reads_the_grid_and_its_dc_droop_equals_the_pencil(tmp_path):
 
 
 def test_ngspice_draws_the_loads_charge_through_the_ports(tmp_path):
-    """A transient of the written subcircuit: the charge through the supply (ngspice's `meas ... integ`) equals
-    multiplicity x (the file's charge + its leakage x the run), so the PWL's times, units and multiplicity
-    reach ngspice as written."""
+    """The charge ngspice draws through the supply is multiplicity x (the file's charge + leakage x run time)."""
     from wirereduce.pwlfile import read_current_file
     from wirereduce.kit import get_kit
     from wirereduce.sim.ngspice import session
@@ -304,7 +300,7 @@ def test_the_command(tmp_path, capsys):
         gr.main(ap.parse_args(["--out", str(tmp_path / "d"), "--nodes", "5", "--load", "2", "x", PWL, "8", "30"]))
 
 
-# ---- circuit.Block -------------------------------------------------------------------------------------------
+# circuit.Block
 def test_a_block_takes_its_ports_as_given_and_no_driver():
     els = [Element("R", "R1", "a", "b", 1.0), Element("C", "C1", "b", "0", 1.0), Element("R", "R2", "b", "c", 1.0)]
     blk = Block(name="blk", elements=els, port_nodes=["c", "a"])

@@ -1,5 +1,4 @@
-"""hier.py: hierarchical PRIMA (architecture section 6.4; HiPRIME (DAC 2002), Figure 2 steps A1, A2.1, A3,
-eqs. (8) and (9), Theorem 1), on the committed cases and hand nets."""
+"""Hierarchical PRIMA of reduce/hier.py (HiPRIME, Figure 2 and eqs. (8)-(9)) on the cases and hand nets."""
 import json
 import random
 import shutil
@@ -72,9 +71,7 @@ def exact_block_models(net, part):
     return out
 
 
-# ---------------------------------------------------------------------------------------------------
-# A1: the partition.
-
+# partition (HiPRIME step A1)
 def test_one_block_is_the_net_itself_and_gives_prima_of_the_net():
     net, flat = case_net("ht2")
     part = partition(net, 1)
@@ -197,9 +194,7 @@ def test_garbled_arguments_fail(kwargs, message):
         hprima(chain(6), **kwargs)
 
 
-# ---------------------------------------------------------------------------------------------------
-# A2.1 and A3: block models and the glue of eq. (8).
-
+# block models and glue, eq. (8)
 @pytest.mark.parametrize("case", ["ht2", "br1", "mesh2"])
 def test_glued_exact_block_models_give_the_flat_net_at_every_s(case):
     # eq. (8) loses nothing when each block model spans its block's whole state space
@@ -337,9 +332,7 @@ def test_figures_name_both_levels():
     assert f["passivity_final"]["passed"] and f["passivity_blocks_passed"]
 
 
-# ---------------------------------------------------------------------------------------------------
-# A3: the second level, eq. (9), and the final model on the cases.
-
+# second level, eq. (9)
 MESH2_Q1_WHY = ("PRIMA at q = 1 on the RLC mesh gives each block a singular G~_xx (condition ~1e16, refused by prima on any "
                 "machine; flat PRIMA "
                 "q = 1 on mesh2 is refused for the same reason), so G' of eq. (8) is singular and hprima refuses "
@@ -416,9 +409,7 @@ def test_blocks_below_the_second_levels_order_match_the_flat_net_to_their_own_or
     assert moment_mismatch(m.moments(4), pencil_moments(flat, 4)) > 1e-4
 
 
-# ---------------------------------------------------------------------------------------------------
-# Step 13: refusals, each limit just inside and just past.
-
+# refusals at each limit
 @pytest.mark.parametrize("value,refused", [(0.5e-10, False), (2e-10, True)])
 def test_second_level_orthonormality_limit(monkeypatch, value, refused):
     real = hier.orthonormality
@@ -508,9 +499,7 @@ def test_mesh2_at_q1_is_refused_for_its_singular_block_models():
     assert hprima(net, 2, 2).figures["passivity_final"]["passed"]
 
 
-# ---------------------------------------------------------------------------------------------------
-# build_model(case, "hprima", q, blocks=N).
-
+# build_model
 @pytest.fixture
 def case_copy(tmp_path):
     def make(name):
@@ -553,3 +542,26 @@ def test_a_block_with_a_near_singular_g_is_refused_naming_the_block():
     net.elements += [Element("R", "Rh", "lad:3", "lad:h", 1e20), Element("C", "Ch", "lad:h", "0", 1.0)]
     with pytest.raises(HierCheckError, match="block \\d: lad_b\\d: G_xx of eq. \\(1\\) cannot be factored: pivot"):
         hprima(net, 1, 2)
+
+
+def test_build_names_and_writes_a_model_with_blocks_below_the_second_levels_order(case_copy):
+    case = case_copy("ht2")
+    oc = build.build_model(case, "hprima", 2, blocks=2, order_block=1)
+    assert not oc.failed and oc.name == "hprima_q2_b2_k1"
+    models = case / "models"
+    assert oc.written == [models / "hprima_q2_b2_k1.sp", models / "hprima_q2_b2_k1.json"]
+    assert ".subckt clk_hprima_q2_b2_k1 drv__GCLK" in oc.written[0].read_text()
+    assert json.loads(oc.written[1].read_text())["order_block"] == 1
+
+    # blocks at q = 1 leave flat PRIMA's Krylov space at q = 2, so the two Y(s) part
+    reference = build.build_model(case, "prima", 2)
+    assert not reference.failed
+    gap = max(rel_error(oc.realization.admittance(s), reference.realization.admittance(s))
+              for s in (0.01j, 0.1j, 1.0j, 10.0j))
+    assert gap > 1e-6
+
+    # without a block order, or with the second level's own, the names stay
+    assert build.model_name("hprima", 2, 2) == build.model_name("hprima", 2, 2, None) == "hprima_q2_b2"
+    assert build.model_name("hprima", 2, 2, 2) == "hprima_q2_b2"
+    assert build.subckt_name("clk", "hprima", 1, 4) == "clk_hprima_q1_b4"
+    assert build.model_name("prima", 2, 4, 1) == "prima_q2"

@@ -1,9 +1,7 @@
-"""reduce/ieks.py: IEKS moments of finite PWL sources (architecture section 6.5; HiPRIME (DAC 2002), Lemma 1,
-eqs. (5)-(6), Table 1; design review O4, L3, T5).
+"""IEKS moments of finite PWL sources in reduce/ieks.py (HiPRIME, Lemma 1, eqs. (5)-(6) and Table 1).
 
-The quadrature reference keeps the time origin at 0 ps with times up to 599 ps (no shift, no scaling): run on
-its two PWLs the ramp form and scipy.integrate.quad differed by at most 4e-16 relative at m = 0 .. 5, far inside
-the 1e-9 bound, so the origin needs no moving.
+The quadrature reference keeps the time origin at 0 ps, unshifted and unscaled. On its two PWLs the ramp form
+and scipy.integrate.quad differ by at most 4e-16 relative at m = 0 .. 5, far inside the 1e-9 bound.
 """
 import math
 import re
@@ -16,15 +14,15 @@ from wirereduce.reduce import ieks
 from wirereduce.reduce.ieks import (IeksError, Pwl, check_pwl, moments, moments_checked, ramp_moments, read_pwl,
                                     zero_tolerances)
 
-QUAD_REL = 1e-9          # architecture section 6.5: u~_0 .. u~_5 against quadrature
+QUAD_REL = 1e-9          # u~_0 .. u~_5 against quadrature
 M_QUAD = 5
 
-# Uneven PWLs that start and end at 0 mA (times in ps, current in mA).
+# uneven PWLs from and to 0 mA (ps, mA)
 UNEQUAL = ([0.0, 37.5, 41.0, 120.0, 133.25, 310.0, 587.0], [0.0, 0.8, 1.9, 0.35, 1.2, 0.6, 0.0])
 JUMPS = ([12.0, 95.0, 95.0, 180.5, 260.0, 260.0, 402.0, 599.0],          # up at 95 ps, down at 260 ps
          [0.0, 0.0, 2.4, 1.1, 3.0, 0.9, 0.2, 0.0])
 SPIKE = ([0.0, 203.0, 203.7, 205.1, 480.0], [0.0, 0.0, 4.2, 0.0, 0.0])    # one sample high, unequal sides
-T5_STEEP = ([0.0, 300.0, 300.001, 452.0, 600.0], [0.0, 0.0, 0.2, 0.2, 0.0])  # third review T5: a jump as a ramp
+T5_STEEP = ([0.0, 300.0, 300.001, 452.0, 600.0], [0.0, 0.0, 0.2, 0.2, 0.0])  # a jump drawn as a ramp
 ZERO_CASES = {"unequal_intervals": UNEQUAL, "true_jumps": JUMPS, "one_sample_spike": SPIKE, "t5_steep_jump": T5_STEEP}
 QUAD_CASES = {"unequal_intervals": UNEQUAL, "true_jumps": JUMPS}
 
@@ -69,8 +67,7 @@ def write(tmp_path, text, name="src.pwl"):
     return path
 
 
-# --- Lemma 1: u~_-2 = u~_-1 = 0 within the round-off of the terms summed (design review T5) ---------------------
-
+# u~_-2 and u~_-1 vanish (Lemma 1)
 @pytest.mark.parametrize("case", sorted(ZERO_CASES))
 def test_minus_moments_zero_on_uneven_pwls(case):
     pwl = make(ZERO_CASES[case], case)
@@ -83,13 +80,13 @@ def test_minus_moments_zero_on_uneven_pwls(case):
 
 
 def test_t5_tolerance_scaled_by_terms():
-    """T5: 0.2 mA over 1e-3 ps at 300 ps; slopes of 200 mA/ps, terms dgamma tau of 6e4 mA."""
+    """A rise of 0.2 mA over 1e-3 ps at 300 ps: slopes of 200 mA/ps and terms dgamma tau of 6e4 mA."""
     pwl = make(T5_STEEP, "t5")
     tol = zero_tolerances(pwl)
     tau, da, dgamma = ieks.ramp_terms(pwl)
     assert np.max(np.abs(dgamma)) == pytest.approx(200.0, rel=1e-6)
     assert tol[-1] == pytest.approx(1e-12 * (np.sum(np.abs(da)) + np.sum(np.abs(dgamma) * tau)), rel=1e-12)
-    assert tol[-1] > 1e-8                       # the sum |a_j| rule of the plan would give 4e-13 here
+    assert tol[-1] > 1e-8                       # a bound on the sum of |a_j| alone would give 4e-13
 
 
 def test_ends_high_gives_nonzero_u_minus1():
@@ -123,8 +120,7 @@ def test_step_hand_case():
     assert u == pytest.approx([0.0, 2.0, -100.0, 2500.0], rel=1e-15)
 
 
-# --- u~_0 .. u~_5 against quadrature ----------------------------------------------------------------------------
-
+# quadrature
 @pytest.mark.parametrize("case", sorted(QUAD_CASES))
 def test_moments_against_quadrature(case):
     pwl = make(QUAD_CASES[case], case)
@@ -162,8 +158,7 @@ def test_quadrature_comparison_sees_first_and_last_moment(where):
     assert (err > QUAD_REL).tolist() == [m == where for m in range(M_QUAD + 1)]
 
 
-# --- the moment count M -------------------------------------------------------------------------------------
-
+# moment count
 def test_moment_count_limits():
     pwl = make(UNEQUAL, "unequal")
     assert moments(pwl, 0).shape == (3,)
@@ -183,8 +178,7 @@ def test_moment_overflow_is_an_error():
         moments(pwl, 120)
 
 
-# --- reading and checking the PWL ---------------------------------------------------------------------------
-
+# reading the PWL
 GOOD = "# run: char ss_hot DFFHQNx1\n0 0\n12.5 0.75\n12.5 1.5\n40 0\n"
 
 

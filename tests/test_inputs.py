@@ -1,5 +1,4 @@
-"""Inputs the command line refuses before any costly step: grid sizes, rail cases and options, temperatures,
-the branch seed, a SPEF sink with no DC path to its driver; reduce's refusal on stderr; --help."""
+"""Command-line inputs refused before any costly step."""
 import json
 import shutil
 import types
@@ -228,7 +227,7 @@ def test_reduce_refusal_goes_to_stderr(tmp_path, capsys, monkeypatch):
     assert "not written" not in out and "Theorem 1" not in out
 
 
-# a sink with no DC path to the driver
+# sinks without a DC path
 SPEF = """*SPEF "IEEE 1481-1998"
 *DESIGN "top"
 *DIVIDER /

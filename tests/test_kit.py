@@ -1,4 +1,4 @@
-"""kit/asap7.py: lookup, import, corners, header; every error a clear message (architecture section 3.3)."""
+"""Cell lookup, netlist import, corners and Liberty header of kit/asap7.py, and their error messages."""
 import gzip
 import re
 import subprocess
@@ -50,7 +50,7 @@ def test_import_renames_mos_and_drops_w(kit):
 
 
 def test_import_keeps_blank_lines_and_continuations():
-    # a blank line is not an instance (a bug once turned it into "N")
+    # a blank line must not be taken for an instance and renamed to "N"
     text = ".subckt X A B\n\nM0 A B VSS VSS nmos_rvt L=2e-08 W=5.4e-08 nfin=2\n+ $X=1\n.ends\n"
     out = import_netlist(text).splitlines()
     assert out[1] == ""

@@ -1,4 +1,4 @@
-"""Committed Liberty: generator and source hash, kit header thresholds and units (R17), table shape."""
+"""The committed Liberty files and the writer in char/liberty.py."""
 import re
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""libread.py: pin capacitances read back from the project's Liberty; a missing or garbled one fails."""
+"""Pin capacitances and timing tables read by libread.py from Liberty files."""
 import gzip
 import re
 
@@ -54,7 +54,7 @@ def test_committed_library_matches_a_known_pin():
     assert 0.2 < caps["rise"] < 1.0 and 0.2 < caps["fall"] < 1.0
 
 
-# gzip, and read errors that name the file -----------------------------------------------------------------
+# gzip and read errors
 def test_gzipped_liberty_reads_the_same_as_the_plain_one(tmp_path):
     plain, packed = tmp_path / "x.lib", tmp_path / "x.lib.gz"
     plain.write_text(LIB)
@@ -109,7 +109,7 @@ def test_overflowing_or_malformed_capacitance_fails(tmp_path, value):
         pin_capacitance(p, "A", "CLK")
 
 
-# timing_table: NLDM tables of a timing arc ----------------------------------------------------------------
+# NLDM tables
 TABLES = """/* a hand-written library: two side states of A -> Z, one of B -> Z */
 library (t) {
   time_unit : "1ps";

@@ -1,5 +1,4 @@
-"""reduce/macromodel.py: the Elmore and AWE models for playback as ngspice subcircuits, checked in ngspice
-(architecture sections 6.1, 6.2; design review O3). Units kohm, fF, ps; s in rad/ps."""
+"""Elmore and AWE subcircuits of reduce/macromodel.py, checked in ngspice (kohm, fF, ps, s in rad/ps)."""
 import math
 import re
 
@@ -143,7 +142,7 @@ def test_a_complex_pair_as_one_second_order_section(sess):
 def test_an_unstable_fit_is_refused_with_no_subcircuit():
     net = small_tree()
     with pytest.raises(MacromodelError, match=r"no AWE model at q = 2: s2:A: .*Re >= 0"):
-        awe_subckt(net, zero_caps(net), 0.0, 2, "tree_q2", corner="ss_hot")
+        awe_subckt(net, zero_caps(net), 0.0, 2, "tree_q2", corner="ss_hot", fallback=False)
     # the same net at q = 1 has a model
     text, fig = awe_subckt(net, zero_caps(net), 0.0, 1, "tree_q1", corner="ss_hot")
     assert ".subckt tree_q1" in text and fig["q"] == 1

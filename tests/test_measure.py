@@ -1,7 +1,7 @@
-"""sim/measure.py: crossings, delay, slew, settling and charge against hand values (architecture section 7.2).
+"""Crossings, delay, slew, settling and charge of sim/measure.py against hand values.
 
-Times are in ps and volts in V unless a test says otherwise; grids and levels are binary fractions so that
-an interpolated crossing can be compared with `==`.
+Times are in ps and voltages in V unless a test says otherwise. Grids and levels are binary fractions, so an
+interpolated crossing can be compared with `==`.
 """
 import math
 
@@ -24,8 +24,7 @@ def ramp_pair(t0_in, t0_out, full=20.0, in_rising=True, out_rising=False, stop=1
     return t, edge(t0_in, in_rising), edge(t0_out, out_rising)
 
 
-# crossing -----------------------------------------------------------------------------------------------
-
+# crossing
 def test_crossing_on_a_grid_point():
     t = np.array([0.0, 1.0, 2.0, 3.0])
     v = np.array([0.0, 0.25, 0.5, 1.0])
@@ -136,8 +135,7 @@ def test_level_or_start_not_finite_fails(level, after):
         crossing([0.0, 1.0], [0.0, 1.0], level, True, after)
 
 
-# delay --------------------------------------------------------------------------------------------------
-
+# delay
 def test_delay_input_rise_output_fall():
     # input 50 % at 10 + 10 = 20 ps, output 50 % at 25.125 + 10 = 35.125 ps (between grid points)
     t, vin, vout = ramp_pair(10.0, 25.125)
@@ -178,8 +176,7 @@ def test_delay_supply_not_positive_fails(vdd):
         delay(t, vin, vout, vdd, True, False, 0.0, TH)
 
 
-# slew ---------------------------------------------------------------------------------------------------
-
+# slew
 def test_slew_rise_10_90():
     # 0 -> VDD in 80 ps from 10 ps: 10 % at 18 ps, 90 % at 82 ps
     t = np.arange(0.0, 120.25, 0.25)
@@ -246,8 +243,7 @@ def test_slew_edge_just_short_of_and_just_past_the_far_threshold(rising, extreme
             slew(t, v, VDD, rising, 0.0, TH)
 
 
-# Thresholds ---------------------------------------------------------------------------------------------
-
+# thresholds
 @pytest.mark.parametrize("share", [0.0, -0.1, 1.0001, math.nan, math.inf])
 @pytest.mark.parametrize("name", ["input_rise", "output_fall", "slew_upper_rise", "slew_derate"])
 def test_thresholds_reject_a_share_outside_0_1(name, share):
@@ -270,8 +266,7 @@ def test_thresholds_reject_lower_not_below_upper(kw):
         Thresholds(**kw)
 
 
-# settled ------------------------------------------------------------------------------------------------
-
+# settled
 @pytest.mark.parametrize("value, ok", [(VDD - 0.0069, True), (VDD - 0.0071, False),
                                        (VDD + 0.0069, True), (VDD + 0.0071, False)])
 def test_settled_just_inside_and_just_outside_the_tolerance(value, ok):
@@ -313,8 +308,7 @@ def test_settled_not_finite_arguments_fail(at, target, tol):
         settled(np.array([0.0, 10.0]), np.full(2, VDD), at, target, tol)
 
 
-# charge -------------------------------------------------------------------------------------------------
-
+# charge
 # 0 -> 2 mA over 1 ps, 2 mA for 1 ps, back to 0 over 1 ps
 T_PWL = np.array([0.0, 1.0, 2.0, 3.0])
 I_PWL = np.array([0.0, 2.0, 2.0, 0.0])

@@ -1,4 +1,4 @@
-"""mna.py: eq. (1) of HiPRIME (DAC 2002) in port-node form (plan section 5.1), by hand and against ngspice."""
+"""MNA stamps of mna.py (eq. (1) of HiPRIME in port-node form), by hand and against ngspice."""
 import math
 import re
 import shutil
@@ -21,9 +21,7 @@ def _net(name, driver, elements, sinks=()):
                elements=[Element(*e) for e in elements])
 
 
-# ---------------------------------------------------------------------------------------------------
-# 1. A hand-stamped R-L-K-C circuit, then ngspice.
-
+# hand-stamped RLKC circuit
 RLKC = [("R", "R1", "P", "n1", 1.5), ("L", "L1", "n1", "n2", 0.8), ("L", "L2", "n2", "n3", 1.2),
         ("K", "K1", "L1", "L2", 0.3), ("C", "C1", "n1", "0", 2.5), ("C", "C2", "n2", "0", 1.5),
         ("C", "C3", "n3", "0", 3.0), ("R", "R2", "n3", "0", 4.0)]
@@ -114,7 +112,7 @@ def rlkc_against_ngspice(tmp_path, vdc=0.7, vac=1.0, f_hz=20e9):
     for analysis, s, u, measured in (("dc", 0.0, vdc, op), ("ac", 1j * hz_to_rad_per_ps(f_hz), vac, ac)):
         v = p.voltages([u], s)
         x = dict(zip(p.states, p.response(np.array([u]), s)))
-        # i(VP) flows into the source's + node from the circuit: the port current is its negative.
+        # i(VP) flows into the source's + node from the circuit, so the port current is its negative
         i_port = (p.admittance(s) @ np.array([u]))[0]
         pairs = [(v[n], measured["v(%s)" % n]) for n in ("n1", "n2", "n3")]
         pairs += [(x["i(L1)"], ampere_to_ma(measured["i(l1)"])), (x["i(L2)"], ampere_to_ma(measured["i(l2)"]))]
@@ -130,9 +128,7 @@ def test_rlkc_dc_and_ac_equal_ngspice(tmp_path):
     assert worst["dc"] <= REL and worst["ac"] <= REL, worst
 
 
-# ---------------------------------------------------------------------------------------------------
-# 2. Schur elimination of capacitance-less nodes against the full unreduced matrices.
-
+# Schur elimination of capacitance-less nodes
 VIAS = [("R", "R1", "P", "a", 0.5), ("C", "C1", "a", "0", 2.0), ("R", "R2", "a", "m1", 0.3),
         ("R", "R3", "m1", "m2", 0.2), ("L", "L1", "m2", "b", 0.4), ("C", "C2", "b", "0", 1.5),
         ("R", "R4", "b", "s1:CLK", 0.6), ("R", "R6", "b", "w", 0.25), ("L", "L2", "w", "c", 0.3),
@@ -186,7 +182,7 @@ def test_schur_elimination_keeps_y_and_every_node_voltage():
 
 
 def test_elimination_folds_a_via_into_the_inductor_row():
-    # P -R1- m -L1- n (m has no capacitance): the L1 row gains R1 on its diagonal, a series R-L.
+    # P -R1- m -L1- n with no capacitance at m: the L1 row gains R1 on its diagonal, a series R-L
     p = stamp(_net("series", "P", [("R", "R1", "P", "m", 0.5), ("L", "L1", "m", "n", 0.2),
                                    ("C", "C1", "n", "0", 1.0), ("R", "R2", "n", "0", 2.0)]))
     assert p.eliminated == ["m"] and p.states == ["n", "i(L1)"]
@@ -194,9 +190,7 @@ def test_elimination_folds_a_via_into_the_inductor_row():
     assert np.allclose(p.B.toarray(), [[0], [1]], rtol=0, atol=1e-15)
 
 
-# ---------------------------------------------------------------------------------------------------
-# 3. The first admittance moment holds the total capacitance.
-
+# admittance moments
 def _rc_tree(n_nodes=40, seed=7):
     rng = np.random.default_rng(seed)
     nodes = ["clk:%d" % i for i in range(n_nodes)]
@@ -244,9 +238,7 @@ def test_moments_follow_the_recursion_and_match_y():
     assert np.allclose(series, p.response(np.eye(3), s), rtol=1e-12, atol=0)
 
 
-# ---------------------------------------------------------------------------------------------------
-# 4. Errors name the element or node.
-
+# errors naming the element or node
 def test_coupling_of_one_or_more_is_refused_by_element_and_by_stamp():
     with pytest.raises(CircuitError, match="K1"):
         Element("K", "K1", "L1", "L2", 1.0)
@@ -275,7 +267,7 @@ def test_node_with_no_dc_path_is_named():
     elements = RLKC + [("R", "R9", "x", "y", 1.0), ("C", "C9", "x", "0", 1.0), ("C", "C10", "y", "0", 1.0)]
     with pytest.raises(CircuitError, match="node x, y has no DC path"):
         stamp(_net("island", "P", elements))
-    # A capacitor is no DC path.
+    # a capacitor is no DC path
     with pytest.raises(CircuitError, match="node z has no DC path"):
         stamp(_net("cap_only", "P", RLKC + [("C", "C9", "n3", "z", 1.0), ("C", "C10", "z", "0", 1.0)]))
 
@@ -322,9 +314,7 @@ def test_node_reaching_ground_through_no_capacitor_is_named():
         stamp(_net("floating_pair", "P", elements))
 
 
-# ---------------------------------------------------------------------------------------------------
-# 5. Passivity of the stamp.
-
+# passivity
 def test_stamp_is_passive():
     elements = VIAS + [("R", "Rg", "c", "0", 5.0), ("C", "Cps", "s1:CLK", "s2:CLK", 0.2)]
     p = stamp(_net("rlc", "P", elements, sinks=["s1:CLK", "s2:CLK"]))
@@ -347,3 +337,19 @@ def test_node_moments_of_a_state_and_an_eliminated_node_by_hand():
         assert got[node] == pytest.approx([1.0, -6.0, 36.0], rel=1e-12)
     with pytest.raises(KeyError, match="P"):
         pen.node_moments(pen.moments(3), ["P"])               # a port is neither a state nor eliminated
+
+
+@pytest.mark.parametrize("anchor_kohm,refused", [(1e16, True), (1e6, False)])
+def test_capacitance_less_nodes_whose_g_block_is_singular_are_refused(anchor_kohm, refused):
+    # m1 and m2 carry no capacitance and reach the ports through anchor_kohm each, so their block of G is
+    # [[1 + g, -1], [-1, 1 + g]] in mS with g = 1 / anchor_kohm: eigenvalues g and 2 + g, condition about 2 / g
+    el = [Element("R", "Ra", "drv:GCLK", "m1", anchor_kohm), Element("R", "Rm", "m1", "m2", 1.0),
+          Element("R", "Rs", "m2", "s1:CLK", anchor_kohm), Element("C", "Cs", "s1:CLK", "0", 1.0),
+          Element("R", "Rd", "drv:GCLK", "s1:CLK", 1e18)]
+    net = Net("hang", "drv:GCLK", "ICGx2_ASAP7_75t_SL", sinks=[Sink("s1:CLK", "s1", "DFFHQNx1_ASAP7_75t_R", "CLK")],
+              elements=el)
+    if refused:
+        with pytest.raises(CircuitError, match="hang: G on the capacitance-less nodes with m1 is singular"):
+            stamp(net)
+    else:
+        assert stamp(net).eliminated == ["m1", "m2"]

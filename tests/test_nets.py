@@ -1,4 +1,4 @@
-"""Net generators and the `wirereduce net` command (architecture section 8.1)."""
+"""Net generators and the `wirereduce net` command."""
 import json
 import math
 import shlex
@@ -83,7 +83,7 @@ def test_a_coupling_of_an_inductor_with_itself_or_twice_fails():
         net.check()
 
 
-# ---- R1 item 6: the branch generator's work is linear in its sinks -------------------------------------
+# branch generator work
 GENERATOR_FILES = {wirereduce.nets.branch.__file__, wirereduce.nets.segments.__file__,
                    wirereduce.circuit.__file__}
 
@@ -118,8 +118,7 @@ def lines_run(fn, budget: float = math.inf) -> int:
 
 
 def test_branch_work_is_linear_in_sinks():
-    """4,000 and 16,000 sinks: the lines run grow by under 8 (linear is 4, the old scan of all points on
-    every draw was near 16; 12.9 from 250 to 1,000 sinks). The larger run is stopped at 8 x the smaller's."""
+    """From 4,000 to 16,000 sinks the lines run grow by under 8 (linear work gives 4, a scan of every point 16)."""
     nets = {}
 
     def make(n):
@@ -135,8 +134,8 @@ def test_branch_work_is_linear_in_sinks():
     assert large / small < 8, (small, large)
 
 
-# ---- the committed cases are what their commands make -------------------------------------------------
-# the clock-net cases (a grid case, written by nets/grid.py with its loads, is read back in tests/test_grid.py)
+# committed cases
+# clock nets only, the grid case is read back in tests/test_grid.py
 CASES = sorted(p for p in (Path(__file__).resolve().parents[1] / "tests" / "cases").glob("*/net.json")
                if "driver" in json.loads(p.read_text()))
 
@@ -147,8 +146,7 @@ def test_there_are_committed_cases():
 
 @pytest.mark.parametrize("info_path", CASES, ids=lambda p: p.parent.name)
 def test_committed_case_is_remade_byte_for_byte(tmp_path, info_path):
-    """The command in net.json, with --out in tmp_path: net.sp, net.spef and net.v the same bytes, net.json
-    the same but for its command."""
+    """The command in net.json remakes net.sp, net.spef and net.v byte for byte, and net.json but for its command."""
     info = json.loads(info_path.read_text())
     args = shlex.split(info["command"])
     assert args[:2] == ["wirereduce", "net"], info["command"]

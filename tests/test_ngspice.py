@@ -1,7 +1,4 @@
-"""sim/ngspice.py and the measurements against ngspice's own `.meas` on the same run (section 7.2).
-
-The one transistor deck of the unit tests: one point of the ICG's char_arc deck at ss.
-"""
+"""sim/ngspice.py sessions, and measurements against ngspice's own `.meas` on the same run."""
 import re
 from pathlib import Path
 

@@ -1,19 +1,4 @@
-"""reduce/norton.py: Norton currents of a block with its ports shorted, by IEKS, and their check against ngspice
-(architecture sections 5.2, 6.5; HiPRIME (DAC 2002), section 3.2, eq. (7), step A2.2 of Figure 2; design review
-L3, second review case 3).
-
-The step of the accuracy test, h = 0.5 ps (and h/2 = 0.25 ps): a segment of the paper's values has
-L/R = 1 pH / 0.2 ohm = 5 ps and sqrt(LC) = sqrt(1 pH x 0.024 fF) = 0.005 ps. Backward Euler at h = 0.5 ps,
-100 times sqrt(LC), damps the L-C mode, which the Norton currents at shorted ports barely hold; h is a tenth of
-L/R, so the R-L modes are followed. The flops' PWLs drop by up to 2.5 % of their peak within 0.05 ps (their
-fall near 412.5 ps after the clock arrival), far below h: i_N, straight between its steps, cannot follow that
-drop, and most of the error against ngspice lies there. Arrival times are whole ps (architecture section 6.6),
-so those breakpoints fall on the 0.5 ps grid. Run on this block (grid_block below) before the limits were set:
-norton_ratio 0.603 at h = 0.5 ps, 0.505 at 0.25 ps and 0.337 at 0.125 ps for backward Euler on the whole pencil
-(no reduction), and 0.603, 0.505 and 0.336 for IEKS with M = 8 (k = 8 of n = 381), whose own difference from
-the whole-pencil solve was 0.0005, 0.0015 and 0.0045 of the bound; ngspice at tmax 0.25 ps (3,041 points) and
-0.0625 ps (10,172 points) gave the same ratios to four digits.
-"""
+"""Norton currents of reduce/norton.py (HiPRIME, section 3.2 and eq. (7)) by hand and against ngspice."""
 import math
 
 import numpy as np
@@ -36,7 +21,7 @@ CURRENTS = ROOT / "tests" / "cases" / "ck_currents"
 
 @pytest.fixture(scope="module")
 def sess():
-    # One session a process: the one another test file made (with or without OSDI) serves linear decks too.
+    # one session a process: the one another test file made, with or without OSDI, serves linear decks too
     return session()
 
 
@@ -56,11 +41,10 @@ def ramp_response(t, t0, tau):
     return s - tau * (1.0 - np.exp(-s / tau))
 
 
-# ---- 1. closed forms ---------------------------------------------------------------------------------------------
-
+# closed forms
 def test_one_node_block_against_the_closed_form():
-    # i_N = -v_a / R with tau dv/dt + v = -R i(t): tau di_N/dt + i_N = i(t), tau = RC = 5 ps; the PWL rises
-    # from 0 to I in tr = 0.2 ps at t0 = 10 ps (step-like) and falls after t_stop.
+    # i_N = -v_a / R with tau dv/dt + v = -R i(t), so tau di_N/dt + i_N = i(t) with tau = RC = 5 ps. The PWL
+    # rises from 0 to I in tr = 0.2 ps at t0 = 10 ps and falls after t_stop
     R, C, I, t0, tr = 0.1, 50.0, 2.0, 10.0, 0.2
     tau = R * C
     src = pwl([t0, t0 + tr, 300.0, 300.2], [0.0, I, I, 0.0], "step")
@@ -77,9 +61,9 @@ def test_one_node_block_against_the_closed_form():
 
 
 def test_sink_on_an_eliminated_node_mapped_through_the_recovery_map():
-    # p -R1- e -R2- a, C at a; e has no capacitance and is eliminated. A step I at e (a true jump at t0):
-    # i_N = I [R2 + R1 (1 - exp(-(t - t0)/tau))] / (R1 + R2), tau = C (R1 + R2); the R2/(R1+R2) share reaches
-    # the port at once (D of step 2c), the rest through the state.
+    # p -R1- e -R2- a with C at a and e eliminated, and a true jump I at e at t0:
+    # i_N = I [R2 + R1 (1 - exp(-(t - t0)/tau))] / (R1 + R2) with tau = C (R1 + R2). The R2/(R1 + R2) share
+    # reaches the port at once through D, the rest through the state
     R1, R2, C, I, t0 = 0.3, 0.1, 25.0, 1.5, 5.0
     blk = Block(name="div", elements=[Element("R", "R1", "div:p", "div:e", R1),
                                       Element("R", "R2", "div:e", "div:a", R2),
@@ -102,8 +86,7 @@ def test_sink_on_a_port_goes_straight_into_the_short():
     assert np.array_equal(res.currents_ma[:, 0], want)
 
 
-# ---- 2. empty and deflating blocks (design review L3) -----------------------------------------------------------
-
+# empty and deflating blocks
 def small_mesh(n=4) -> Block:
     g = grid("m", n, 20.0, 2, 0.05, 10.0, True)
     return split_blocks(g, 1, 1)[0]
@@ -127,8 +110,8 @@ def test_zero_pwl_sinks_deflate_to_exact_zero():
 
 
 def test_cancelling_sinks_deflate_by_the_absolute_floor():
-    # The same PWL drawn and returned at one node: each source alone is large, their sum zero or round-off;
-    # the floor of step 6 is set by the terms summed, so nothing is normalised from round-off.
+    # the same PWL drawn and returned at one node sums to zero or round-off, and the deflation floor is set by
+    # the terms summed, so nothing is normalised from round-off
     blk = small_mesh()
     p = pwl([3.0, 8.0, 12.5, 20.0], [0.0, 1.3, 0.4, 0.0], "p")
     minus = pwl(p.times_ps, -p.values_ma, "minus_p")
@@ -146,8 +129,7 @@ def test_a_lone_sink_keeps_columns():
     assert res.figures["orthonormality"] <= 1e-10
 
 
-# ---- 3. input that must fail ------------------------------------------------------------------------------------
-
+# bad input
 GOOD = pwl([1.0, 4.0, 9.0], [0.0, 0.5, 0.0], "good")
 
 
@@ -190,8 +172,7 @@ def test_not_a_block_or_no_ports_fails():
         norton_currents(one_node(), [], 4, 0.5, 20.0, pencil=other)
 
 
-# ---- 4. the comparison: ratio, worst and peak picks, NaN --------------------------------------------------------
-
+# comparison
 TIMES = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
 REF = np.array([[0.0, 0.0], [1.0, -0.5], [2.0, -1.0], [1.0, -0.5], [0.0, 0.0]])     # peak 2 mA at port a, 2 ps
 
@@ -225,7 +206,7 @@ def test_worst_and_peak_ports_picked_in_both_orders(order):
 def test_nan_first_or_last_fails(where, at):
     model, ref = REF.copy(), REF.copy()
     (model if where == "model" else ref)[at] = math.nan
-    with pytest.raises(NortonError, match=r"is nan \(design review L3\)"):
+    with pytest.raises(NortonError, match=r"is nan, not a finite number"):
         compare_norton(TIMES, model, ref, ["a", "b"])
 
 
@@ -245,8 +226,7 @@ def test_undecided_or_garbled_comparison_fails():
             norton_ratio(0.1, bad)
 
 
-# ---- 5. the deck and ngspice ------------------------------------------------------------------------------------
-
+# deck and ngspice
 def test_deck_carries_the_same_pwl_delay_and_multiplicity():
     src = ieks.read_pwl(CURRENTS / "DFFHQNx1_ASAP7_75t_R.ss_hot.pwl")
     text = shorted_block_deck(one_node(), [Sink("one:a", src, 7, 21.0)], 0.5, 600.0, 0.25)
@@ -273,8 +253,8 @@ def test_deck_carries_the_same_pwl_delay_and_multiplicity():
 
 
 def test_ngspice_sign_on_one_resistor(sess):
-    # ngspice's i(VN) is the current into the source's + terminal (the port) from the block: a sink of I inside
-    # reads -I there once the capacitor has settled, while i_N = G_px x reads +I.
+    # ngspice's i(VN) is the current into the source's + terminal (the port) from the block, so a sink of I
+    # inside reads -I there once the capacitor has settled, while i_N = G_px x reads +I
     I = 0.8
     blk = one_node(0.1, 5.0)                             # tau = 0.5 ps
     src = pwl([2.0, 2.5, 40.0, 40.5], [0.0, I, I, 0.0], "plateau")
@@ -289,8 +269,8 @@ def test_ngspice_sign_on_one_resistor(sess):
 
 
 def test_sinks_on_inductor_mid_nodes_against_ngspice(sess):
-    # A mid node between a segment's R and L has no capacitance and is eliminated: its sink reaches the states
-    # with the sign S = -1 on inductor rows (step 2c). A wrong sign there would move i_N by the whole sink.
+    # a mid node between a segment's R and L is eliminated, and its sink reaches the states with the sign -1 on
+    # inductor rows. A wrong sign there would move i_N by the whole sink
     blk = small_mesh(4)
     assert "m:x1y1h" in stamp(blk).eliminated and "m:x2y1v" in stamp(blk).eliminated
     a = ieks.read_pwl(CURRENTS / "DHLx1_ASAP7_75t_L.ss_hot.pwl")
@@ -299,12 +279,15 @@ def test_sinks_on_inductor_mid_nodes_against_ngspice(sess):
     assert fig["pass"], {k: fig[k] for k in ("h", "h2")}
 
 
-# ---- 6. THE accuracy test: one block of a small RLC grid against ngspice ---------------------------------------
-
+# accuracy on a grid block
 LOADS = [Load((5, 5), "DFFHQNx1_ASAP7_75t_R.ss_hot.pwl", 100, 20.0),
          Load((3, 7), "DHLx1_ASAP7_75t_L.ss_hot.pwl", 100, 33.0),
          Load((7, 3), "SDFHx1_ASAP7_75t_R.ss_hot.pwl", 100, 47.0),
          Load((6, 9), "DFFASRHQNx1_ASAP7_75t_SL.ss_hot.pwl", 100, 61.0)]
+# h = 0.5 ps is a tenth of a segment's L/R (1 pH / 0.2 ohm = 5 ps), so the R-L modes are followed, and backward
+# Euler damps the L-C mode (sqrt(LC) = 0.005 ps). Most of the error against ngspice comes from the flops' PWLs,
+# which drop by up to 2.5 % of their peak within 0.05 ps where i_N is straight between steps. Arrival times are
+# whole ps, so the breakpoints fall on the 0.5 ps grid.
 M_ACCURACY, H_PS, T_STOP_PS, TMAX_PS = 8, 0.5, 600.0, 0.25
 
 
@@ -335,15 +318,14 @@ def test_grid_block_norton_currents_against_ngspice(sess):
     assert h["states"] < stamp(blk).size / 4
     assert h["norton_ratio"] <= 1.0 and h2["norton_ratio"] <= 1.0 and fig["pass"]
 
-    # The check is not vacuous: a factor of 2 and a reversed sign on the same reference fail.
+    # a factor of 2 and a reversed sign on the same reference must fail
     t_ref, ref = fig["reference"]
     res = fig["results"]["h"]
     model = norton.interpolate(res, t_ref)
     for wrong in (2.0 * model, -model):
         assert compare_norton(t_ref, wrong, ref, res.ports)["norton_ratio"] > 1.0
 
-    # The reduction's own share: IEKS against backward Euler on the whole pencil at the same h (flat_currents),
-    # which itself meets ngspice as IEKS does.
+    # reduction's own share, against backward Euler on the whole pencil at the same h
     flat = flat_currents(blk, sinks, H_PS, T_STOP_PS)
     own = np.max(np.abs(res.currents_ma - flat.currents_ma)) / h["bound_ma"]
     flat_ratio = compare_norton(t_ref, norton.interpolate(flat, t_ref), ref, res.ports)["norton_ratio"]

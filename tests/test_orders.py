@@ -1,6 +1,4 @@
-"""split.py and orders.py (architecture sections 6.2, 8.2): the split file's rules, the expected held-out count,
-the order choice rules of PRIMA and AWE on hand-made playback results, the orders file's comparison, one small
-choice of each method with real linear ngspice runs, and check_orders against the committed orders file."""
+"""The tuning split of split.py and the order choices of orders.py."""
 import io
 import json
 from pathlib import Path
@@ -19,13 +17,13 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
-# ---- split.toml ------------------------------------------------------------------------------------------------
+# split.toml
 def _cases(root: Path, names=("t1", "t2", "h1"), sinks=2):
     for name in names:
         (root / name).mkdir(parents=True, exist_ok=True)
         (root / name / "net.json").write_text(json.dumps(
             {"sinks": [{"pin": "s%d:CLK" % k, "instance": "s%d" % k, "cell": "DFFHQNx1_ASAP7_75t_R"}
-                       for k in range(sinks)]}))
+                       for k in range(sinks)], "elements": {"R": 1, "C": 1, "L": 0, "K": 0}}))
 
 
 def _split(root: Path, tuning_nets='["t1", "t2"]', slews="[10.0, 40.0]", loads="[0.5, 2.0]", heldout_nets='["h1"]',
@@ -48,10 +46,10 @@ def test_the_committed_split_reads_and_keeps_its_sets_apart():
 
 def test_expected_heldout_count_on_the_committed_split():
     got = expected_heldout(read_split())
-    # ht4: 2 points x 16 sinks x 2 edges + br4: 2 x 8 x 2
-    assert len(got) == 2 * 16 * 2 + 2 * 8 * 2 == 96
-    assert len(set(got)) == 96
-    assert sum(1 for e in got if e.case == "br4") == 32
+    # ht4: 2 points x 16 sinks x 2 edges + br4: 2 x 8 x 2 + the RLC mesh3: 2 x 4 x 2
+    assert len(got) == 2 * 16 * 2 + 2 * 8 * 2 + 2 * 4 * 2 == 112
+    assert len(set(got)) == 112
+    assert sum(1 for e in got if e.case == "br4") == 32 and sum(1 for e in got if e.case == "mesh3") == 16
     assert {e.edge for e in got} == {"rise", "fall"} and {(e.slew_ps, e.cload_ff) for e in got} == {(20.0, 1.0),
                                                                                                        (80.0, 4.0)}
 
@@ -122,7 +120,7 @@ def test_expected_heldout_fails_on_a_garbled_net_json(tmp_path):
         expected_heldout(s)
 
 
-# ---- the order choice rule on hand-made playback results -----------------------------------------------------------
+# PRIMA order rule
 def _compared(case: str, model_delays: list[float], flat_delay: float = 40.0) -> list[dict]:
     """Compared rows of one net: sinks with flat delay 40 ps (bound 2 ps) and the given model delays; slews equal."""
     flat, model = [], []
@@ -214,7 +212,7 @@ def test_no_order_up_to_the_limit_fails_naming_the_ratios():
         search("prima", _fake_steps(table), max_order=0)
 
 
-# ---- the AWE order rule on hand-made playback results ---------------------------------------------------------------
+# AWE order rule
 def _awe_rows(case: str, cload: float, edge: str, model_delays: list[float], flat_delay: float = 40.0) -> list[dict]:
     """Compared rows of one AWE model: its own net, load and edge; flat delay 40 ps (bound 2 ps), slews equal."""
     flat, model = [], []
@@ -311,8 +309,7 @@ def test_awe_no_order_up_to_the_limit_names_the_awe_rule_and_keeps_the_steps():
 
 
 def test_awe_miss_names_each_kind_with_its_pins():
-    """br2 at q = 2 (its rise pin capacitances, 0.5 fF): sink s6:CLK's [1/2] fit has a pole with Re > 0; br1 at
-    q = 6: every sink's Hankel system and the driving point's are singular (architecture section 6.2)."""
+    """br2 at q = 2 has a pole with Re > 0 at s6:CLK, and br1 at q = 6 has every Hankel system singular."""
     from wirereduce.libread import library_path, pin_capacitance
     from wirereduce.playback import read_case
     from wirereduce.reduce.awe import awe
@@ -330,7 +327,7 @@ def test_awe_miss_names_each_kind_with_its_pins():
         orders.awe_miss(result("br1", 2))
 
 
-# ---- the orders file ---------------------------------------------------------------------------------------------
+# orders file
 def _choice(ratio_delay=40.4, q=1):
     step = judge_step(q, _nets({"a": (9, 36)}), _nets({"h": (9, 36)}), {"a": _compared("a", [ratio_delay])})
     assert step.passed
@@ -448,9 +445,9 @@ def test_orders_are_chosen_at_the_signoff_corner_only():
         orders.choose_order(read_split(), "prima", corner, 1)
 
 
-# ---- real linear ngspice runs ---------------------------------------------------------------------------------------
+# linear ngspice runs
 def test_a_small_choice_with_linear_ngspice_runs_writes_and_checks(tmp_path):
-    """br1 tuned at one slew and load, br4's size read: q = 1 (k = 9 of n = 67 and 67); 2 x 4 linear points."""
+    """br1 tuned at one slew and load, with br4's size read, chooses q = 1 (k = 9 of n = 67)."""
     path = tmp_path / "split.toml"
     path.write_text('[tuning]\nnets = ["br1"]\nslews_ps = [10.0]\nloads_ff = [0.5]\n'
                     '[heldout]\nnets = ["br4"]\npoints = [[20.0, 1.0]]\n')
@@ -472,9 +469,7 @@ def test_a_small_choice_with_linear_ngspice_runs_writes_and_checks(tmp_path):
 
 
 def test_a_small_awe_choice_with_linear_ngspice_runs(tmp_path):
-    """br1 tuned at 10 ps and 0.5 fF: q = 1 (one pole a sink; worst ratio 1.04 in doc/results/awe-sweep.md at the
-    same point) fails, q = 2 passes; 4 models a q (none for the held-out br4), each checked in ngspice, played at
-    its own edge only: 2 points each."""
+    """br1 tuned at 10 ps and 0.5 fF: q = 1 fails and q = 2 passes, each model played at its own edge only."""
     path = tmp_path / "split.toml"
     path.write_text('[tuning]\nnets = ["br1"]\nslews_ps = [10.0]\nloads_ff = [0.5]\n'
                     '[heldout]\nnets = ["br4"]\npoints = [[20.0, 1.0]]\n')
@@ -494,29 +489,42 @@ def test_a_small_awe_choice_with_linear_ngspice_runs(tmp_path):
 
 
 def test_awe_model_missing_removes_a_stale_file(tmp_path):
-    """br2 at q = 2 has no AWE model (s6:CLK unstable): an earlier file of that name is removed, not played."""
+    """A net with a DC path to ground has no AWE fit at any order: an earlier file of that name is removed."""
+    from wirereduce.circuit import Element
     from wirereduce.playback import read_case
     net, _info = read_case(CASES / "br2")
+    net.elements.append(Element("R", "Rleak", net.sinks[0].node, "0", 1000.0))
     stale = tmp_path / "awe_q2_rise_c0p5.sp"
     stale.write_text("* an earlier model\n")
     why, check = orders.awe_model(net, {s.node: 0.6 for s in net.sinks}, 0.5, 2, stale, "clk_awe_q2_rise_c0p5",
                                   "ss_hot", session=None)
-    assert why == "a pole with Re >= 0 at 1 sink(s) (s6:CLK)" and check is None and not stale.exists()
+    assert why.startswith("no AWE fit:") and "draws DC current" in why and check is None and not stale.exists()
+
+
+def test_awe_model_falls_back_where_a_sink_is_unstable_at_q(tmp_path):
+    """br2 at q = 2: s6:CLK's [1/2] fit has a pole with Re >= 0, so that sink takes q' = 1 and the model is written."""
+    from wirereduce.playback import read_case
+    from wirereduce.sim.ngspice import session
+    net, _info = read_case(CASES / "br2")
+    path = tmp_path / "awe_q2_rise_c0p5.sp"
+    why, check = orders.awe_model(net, {s.node: 0.6 for s in net.sinks}, 0.5, 2, path, "clk_awe_q2_rise_c0p5",
+                                  "ss_hot", session=session())
+    assert why == "" and path.is_file() and "s6:CLK: T_D" in path.read_text()
+    assert "q' 1;" in path.read_text() and check["ac_error_h"] <= check["limit"]
 
 
 def test_check_orders_against_the_committed_file():
-    """Derives PRIMA's, hierarchical PRIMA's and AWE's orders again with linear ngspice runs (2 workers) and
-    compares them with the file,
-    key by key. Measured on this machine with 2 workers: 12.0 s and 13.1 s in two runs with an empty cache (48
-    flat, 48 PRIMA q = 1 and 168 AWE q = 1..4 points; q = 5..8 have no AWE model to play), about 6 s with
-    build/cache filled. The file says that AWE has no order (no q = 1..8 passes), and a new derivation says the
-    same."""
+    """The orders of PRIMA, hierarchical PRIMA and AWE, and of PRIMA and hierarchical PRIMA on the RLC nets,
+    derived again in ngspice, agree with the file key by key."""
     corner = resolve_corner(get_kit("asap7"), "ss_hot", None, None)
     got = orders.check_orders(orders.ORDERS_FILE, read_split(SPLIT_FILE), corner, 2, out=io.StringIO())
-    assert [c.method for c in got] == ["prima", "hprima", "awe"] and got[0].order == 1 and got[1].order == 1
+    assert [(c.method, c.order) for c in got] == [("prima", 1), ("hprima", 1), ("awe", 2), ("prima_rlc", 2),
+                                                  ("hprima_rlc", 2)]
     doc = orders.read_orders(orders.ORDERS_FILE)
-    assert [s["q"] for s in doc["awe"]["seen"]] == list(range(1, orders.MAX_ORDER + 1))
+    assert [s["q"] for s in doc["awe"]["seen"]] == [1, 2] and not doc["awe"]["seen"][0]["passed"]
     assert all("k_n" not in s for s in doc["awe"]["seen"])
+    # the RLC mesh at q = 1 is refused (singular G~_xx), so its order is 2 and the RC nets' stays 1
+    assert not doc["prima_rlc"]["seen"][0]["passed"] and "G~_xx is singular" in doc["prima_rlc"]["seen"][0]["reasons"][0]
 
 
 @pytest.mark.parametrize("derived,same", [("worst ratio 1.05 > 0.5 at br1 s4:CLK fall delay", True),
@@ -529,3 +537,47 @@ def test_a_reason_text_agrees_by_the_value_of_its_numbers(derived, same):
     got = orders.differences(committed, {"prima": {"reasons": [derived]}})
     assert (got == []) is same
     assert (orders.differences({"prima": {"reasons": [derived]}}, committed) == []) is same
+
+
+def _rlc_cases(root: Path, names):
+    for name in names:
+        (root / name).mkdir(parents=True, exist_ok=True)
+        (root / name / "net.json").write_text(json.dumps(
+            {"sinks": [{"pin": "s0:CLK", "instance": "s0", "cell": "DFFHQNx1_ASAP7_75t_R"}],
+             "elements": {"R": 4, "C": 4, "L": 4, "K": 0}}))
+
+
+def test_rlc_nets_read_apart_and_play_as_their_own_split(tmp_path):
+    _cases(tmp_path)
+    _rlc_cases(tmp_path, ("r1", "r2"))
+    text = _split(tmp_path).read_text().replace("loads_ff = [0.5, 2.0]\n", "loads_ff = [0.5, 2.0]\nrlc_nets = [\"r1\"]\n")
+    text = text.replace("[heldout]\n", "[heldout]\nrlc_nets = [\"r2\"]\n")
+    (tmp_path / "split.toml").write_text(text)
+    s = read_split(tmp_path / "split.toml")
+    assert s.tuning_rlc_nets == ("r1",) and s.heldout_rlc_nets == ("r2",) and s.all_heldout_nets == ("h1", "r2")
+    assert s.rlc().tuning_nets == ("r1",) and s.rlc().heldout_nets == ("r2",)
+    assert s.rlc().tuning_slews_ps == s.tuning_slews_ps and s.rlc().heldout_points == s.heldout_points
+    assert len(expected_heldout(s)) == (2 + 1) * 2 * 2
+
+
+@pytest.mark.parametrize("tuning_rlc,heldout_rlc,words", [
+    ('["t1"]', '["r2"]', r"\[tuning\] rlc_nets holds t1, an RC net"),
+    ('["r1"]', '["h1"]', r"net h1 is in both|\[heldout\] rlc_nets holds h1, an RC net"),
+    ('["r1"]', '["r1"]', "net r1 is in both"),
+])
+def test_an_rlc_list_holding_an_rc_net_or_a_net_twice_is_refused(tmp_path, tuning_rlc, heldout_rlc, words):
+    _cases(tmp_path)
+    _rlc_cases(tmp_path, ("r1", "r2"))
+    text = _split(tmp_path).read_text().replace("loads_ff = [0.5, 2.0]\n",
+                                                "loads_ff = [0.5, 2.0]\nrlc_nets = %s\n" % tuning_rlc)
+    text = text.replace("[heldout]\n", "[heldout]\nrlc_nets = %s\n" % heldout_rlc)
+    (tmp_path / "split.toml").write_text(text)
+    with pytest.raises(SplitError, match=words):
+        read_split(tmp_path / "split.toml")
+
+
+def test_an_rlc_net_among_the_rc_nets_is_refused(tmp_path):
+    _cases(tmp_path)
+    _rlc_cases(tmp_path, ("r1",))
+    with pytest.raises(SplitError, match=r"\[tuning\] nets holds r1, an RLC net"):
+        read_split(_split(tmp_path, tuning_nets='["t1", "r1"]'))

@@ -1,4 +1,4 @@
-"""passivity.py: Theorem 1 of HiPRIME (DAC 2002) on the whole reduced pencil, and Y(jw) + Y(jw)^H (section 5.3)."""
+"""Passivity checks of reduce/passivity.py: Theorem 1 of HiPRIME on the reduced pencil, and Y(jw) + Y(jw)^H."""
 from pathlib import Path
 
 import numpy as np
@@ -38,9 +38,7 @@ def model_with_c(state_eigenvalues, port_cap):
     return model(Cxx=Q @ np.diag(state_eigenvalues) @ Q.T, Cpp=[[port_cap]], **PASSIVE_G)
 
 
-# ---------------------------------------------------------------------------------------------------
-# 1. The limits of steps 3 and 4: -2e-10 x scale fails, -0.5e-10 x scale passes; the negative one first or last.
-
+# limits of Theorem 1
 @pytest.mark.parametrize("order", ["first", "last"])
 @pytest.mark.parametrize("ratio,passes", [(-2e-10, False), (-0.5e-10, True)])
 def test_g_symmetric_part_just_past_the_limit(order, ratio, passes):
@@ -73,9 +71,7 @@ def test_c_asymmetry_just_past_the_limit(asymmetry, passes):
     assert passes or any(f.startswith("C~ is not symmetric") for f in r.failures)
 
 
-# ---------------------------------------------------------------------------------------------------
-# 2. The second check agrees with the first; the worst frequency is found at either end of the band.
-
+# second check on Y(jw)
 def test_negative_resistor_at_a_port_fails_both_checks_at_low_frequency():
     # port -1 kohm- x (1 fF), -2 kohm from the port to ground: Y = 0.5 + 0.1 s - 1/(1 + s) mS,
     # Re Y(jw) = 0.5 - 1/(1 + w^2) < 0 below 1 rad/ps
@@ -117,9 +113,7 @@ def test_frequency_grid_spans_the_pole_magnitudes():
     assert check_passivity(stateless).passed
 
 
-# ---------------------------------------------------------------------------------------------------
-# 3. Garbled input is an error, never a pass.
-
+# garbled input
 def test_nan_fails():
     m = model_with_c([1.0, 0.5], 0.5)
     m.Cxx[1, 1] = np.nan
@@ -148,9 +142,7 @@ def test_admittance_that_cannot_be_computed_fails():
         check_passivity(m)
 
 
-# ---------------------------------------------------------------------------------------------------
-# 4. Every PRIMA model of the committed cases passes both checks.
-
+# committed cases
 @pytest.mark.parametrize("case", ["br1", "br2", "br3", "ht1", "ht2", "ht3", "mesh2"])
 def test_prima_models_of_the_committed_cases_pass(case):
     p = stamp(read_spef(CASES / case / "net.spef"))

@@ -1,4 +1,4 @@
-"""signoff/pending: the one list of unmet figures (architecture section 9.5)."""
+"""The list of unmet figures in signoff/pending."""
 import re
 from pathlib import Path
 

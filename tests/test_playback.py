@@ -1,6 +1,4 @@
-"""playback.py: linear playback (architecture section 7.5): the ratio and the worst, the driver's Thevenin
-resistance from Liberty, one RC point against its closed form and ngspice's own .meas, a model equal to the
-flat net and one with twice its capacitance, and cases that cannot be read."""
+"""Linear playback of playback.py, by hand and in ngspice."""
 import io
 import json
 import math
@@ -32,7 +30,7 @@ def corner():
     return resolve_corner(get_kit("asap7"), "ss_hot", None, None)
 
 
-# ---- ratio, worst, floor share -------------------------------------------------------------------------------
+# ratio, worst and floor share
 def _row(sink, flat_d, model_d, flat_s=100.0, model_s=100.0, model="m"):
     key = {"case": "c", "corner": "ss_hot", "sink": sink, "edge": "rise", "slew_ps": 20.0, "cload_ff": 0.0}
     return (dict(key, model="flat", delay_ps=flat_d, pin_slew_ps=flat_s),
@@ -109,9 +107,9 @@ def test_format_table_has_units_in_its_headers():
         format_table([])
 
 
-# ---- the driver's Thevenin resistance ---------------------------------------------------------------------------
-# Two `when` states give cell_rise and two give cell_fall; the slowest state differs from point to point, so the
-# table read is neither state's alone. Loads 1, 3, 6 fF; slews 10, 20, 40 ps. Every table's corners differ.
+# driver Thevenin resistance
+# two `when` states give cell_rise and two give cell_fall, and the slowest state differs from point to point,
+# so the table read is neither state's alone (loads 1, 3, 6 fF, slews 10, 20, 40 ps, no two corners equal)
 ICG_LIB = """library (icg) {
   time_unit : "1ps";
   capacitive_load_unit (1,ff);
@@ -225,7 +223,7 @@ def test_thevenin_of_the_committed_driver_is_a_few_kohm():
     assert 1.0 < r["rise"] < 10.0 and 1.0 < r["fall"] < 10.0
 
 
-# ---- a one-segment RC net against its closed form and ngspice's .meas ---------------------------------------
+# one-segment RC net
 R_NET, C_NET, CLOAD = 0.5, 10.0, 1.0       # kohm, fF, fF
 
 
@@ -293,8 +291,7 @@ def test_one_rc_point_against_the_closed_form_and_ngspice_meas(tmp_path, corner)
         tau, ramp = r * c, slew / 0.8
         cross = {x: brentq(lambda u: ramp_rc(u, tau, ramp) - x, 0.0, ramp + 50 * tau, xtol=1e-9)
                  for x in (0.1, 0.5, 0.9)}
-        # the gap is ngspice's integration error at tmax = min(2 ps, slew/5) = 2 ps; runs made for this test
-        # gave 0.02-0.05 ps at this point
+        # the gap is ngspice's integration error at tmax = min(2 ps, slew/5) = 2 ps, about 0.02-0.05 ps here
         assert got["d_%s_s0__CLK" % edge] == pytest.approx(cross[0.5] - ramp / 2, abs=0.1)
         assert got["s_%s_s0__CLK" % edge] == pytest.approx(cross[0.9] - cross[0.1], abs=0.1)
     # the same deck on the pool gives the same figures
@@ -302,7 +299,7 @@ def test_one_rc_point_against_the_closed_form_and_ngspice_meas(tmp_path, corner)
     assert [r.figures for r in res] == [pytest.approx(f, abs=1e-9) for f in figures]
 
 
-# ---- a model equal to the flat net, and one with twice its capacitance ------------------------------------------
+# equal and doubled models
 def _model_file(folder, name, scale_c):
     text = (folder / "net.sp").read_text()
     out = []
@@ -351,7 +348,7 @@ def test_a_changed_model_byte_changes_the_key_and_the_flat_keys_stay(tmp_path, c
     assert not set(p.key for p in a[1].points) & set(p.key for p in b[1].points)
 
 
-# ---- measurement failures -------------------------------------------------------------------------------------
+# measurement failures
 def _vectors(sink_top=0.63, slew=20.0):
     t = np.linspace(0.0, 400e-12, 4001)
     ramp = slew / 0.8 * 1e-12
@@ -389,7 +386,7 @@ def test_measure_linear_figures_and_failures():
         measure_linear(start, dict(SPEC, settle_at_end=False))
 
 
-# ---- cases and models that cannot be read ---------------------------------------------------------------------
+# unreadable cases and models
 @pytest.mark.parametrize("missing", ["net.json", "net.sp"])
 def test_a_missing_case_file_fails_naming_it(tmp_path, corner, missing):
     case = _rc_case(tmp_path / "rc")

@@ -1,4 +1,4 @@
-"""sim/pool.py: failed points keep their message and get no figure; the cache serves a second run."""
+"""The ngspice worker pool of sim/pool.py."""
 import io
 import os
 import signal
@@ -82,7 +82,7 @@ def test_a_point_that_fails_on_the_retry_pattern_runs_again_from_the_other_deck(
     assert not any(r.ok for r in res) and "(retry)" in res[0].error
 
 
-# The pool survives a worker's death (design review T4; sim/pool.py steps 5-7) ------------------------------
+# point limits and worker deaths
 LONG = ("0.1p", "200p", "0.1p")          # about 2,000 accepted time points on DECK
 RUNAWAY = ("0.01p", "200p", "0.01p")     # about 20,000
 
@@ -112,7 +112,7 @@ def _deck_job(name, measure, points, max_points=0):
 
 
 def test_the_point_limit_counts_each_run_alone(tmp_path):
-    # (a) three runs of about 2,000 points in one session under a limit of 3,000: each passes
+    # three runs of about 2,000 points in one session under a limit of 3,000: each passes
     job = _deck_job("three", "measure_sleep", [(LONG, {"sleep": 0})] * 3, max_points=3000)
     res = run([job], 1, tmp_path / "runs", None, out=io.StringIO())["three"]
     assert all(r.ok for r in res), [r.error for r in res]
@@ -121,7 +121,7 @@ def test_the_point_limit_counts_each_run_alone(tmp_path):
 
 
 def test_a_runaway_point_fails_alone_and_a_good_point_beside_it_is_not_touched(tmp_path):
-    # (b) the runaway on one worker, a good point holding the other worker meanwhile
+    # the runaway on one worker, a good point holding the other worker meanwhile
     runaway = _deck_job("runaway", "measure_sleep", [(RUNAWAY, {"sleep": 0})], max_points=3000)
     good = _deck_job("good", "measure_sleep", [(LONG, {"sleep": 3})])
     out = io.StringIO()
@@ -145,7 +145,7 @@ def test_the_points_after_a_runaway_in_its_chunk_run_on_a_fresh_worker(tmp_path)
 
 
 def test_a_killed_worker_s_points_run_once_more_on_a_fresh_worker(tmp_path):
-    # (c) point 1 runs alone first (the cost print), with the marker already made; then the chunk [0, 2],
+    # point 1 runs alone first (the cost print), with the marker already made; then the chunk [0, 2],
     # where point 0 kills its worker once: both points of the chunk run again on a fresh worker
     marker = tmp_path / "marker"
     spec = {"marker": str(marker)}

@@ -1,4 +1,4 @@
-"""prima.py: block Arnoldi and congruence (architecture sections 5.2, 6.3), on the committed cases and hand nets."""
+"""PRIMA of reduce/prima.py (block Arnoldi and congruence) on the committed cases and hand nets."""
 import dataclasses
 from pathlib import Path
 
@@ -68,9 +68,7 @@ def ladder(n_nodes, sinks=0, name="lad", ground_kohm=None):
     return Net(name, "drv:GCLK", "ICGx2_ASAP7_75t_SL", sinks=pins, elements=el)
 
 
-# ---------------------------------------------------------------------------------------------------
-# 1. Moments, Y(s), orthonormality, total capacitance.
-
+# moments, Y(s) and orthonormality
 @pytest.mark.parametrize("case", ["br1", "mesh2"])
 @pytest.mark.parametrize("q", [1, 2, 3])
 def test_first_q_block_moments_equal_the_full_pencil(case, q):
@@ -136,9 +134,7 @@ def test_figures_count_the_flat_and_the_reduced_pencil():
     assert prima(p_l, 2).figures["elements_flat"] == len(net_l.elements)   # 44 R (folded into L rows), 29 C, 44 L
 
 
-# ---------------------------------------------------------------------------------------------------
-# 2. Deflation (design review L3: no division by a zero column).
-
+# deflation
 def test_port_on_a_resistor_to_ground_only_deflates_without_a_division():
     net = ladder(6, sinks=2)
     net.sinks.append(Sink("s9:CLK", "s9", "DFFHQNx1_ASAP7_75t_R", "CLK"))
@@ -189,9 +185,7 @@ def test_nearly_equal_column_is_kept_just_above_the_floor_and_deflated_just_belo
     assert m.figures["deflated_columns"] == (0 if kept else 1)
 
 
-# ---------------------------------------------------------------------------------------------------
-# 3. The n/4 limit.
-
+# the n/4 limit
 @pytest.mark.parametrize("n_nodes,q,unreduced", [(4, 1, False), (3, 1, True), (8, 2, False), (7, 2, True)])
 def test_k_above_a_quarter_of_n_is_unreduced(n_nodes, q, unreduced):
     p = stamp(ladder(n_nodes))
@@ -207,9 +201,7 @@ def test_ht1_at_q1_sits_on_the_limit():
     assert m2.k == 10 and m2.unreduced
 
 
-# ---------------------------------------------------------------------------------------------------
-# 4. Garbled input fails.
-
+# garbled input
 @pytest.mark.parametrize("order,message", [(0, "at least 1"), (-2, "at least 1"), (1.5, "not a whole number"),
                                            (True, "not a whole number")])
 def test_bad_order_fails(order, message):
@@ -245,9 +237,7 @@ def test_singular_g_xx_fails_naming_the_net():
         prima(dataclasses.replace(p, Gxx=sp.csr_matrix(G), _lu={}), 1)
 
 
-# ---------------------------------------------------------------------------------------------------
-# Checked factorisation of G_xx: refused on any machine, never NaN moments.
-
+# checked factorisation of G_xx
 def _with_conductance_to(node: str, conductance_ms: float, base):
     """ladder(4) plus a node hanging from `node` by `conductance_ms` and a capacitor to ground."""
     net = base

@@ -1,9 +1,7 @@
-"""wirereduce/rail.py: the glued pencil of eq. (8) against the flat backward Euler solve, the port ratio with
-the tighter bound of design review T2, the worst port, the step rule of design review T3, the port budget,
-the control model, refused inputs, and one whole run on a small RC grid against ngspice.
+"""The supply rail of rail.py, from the glued pencil of eq. (8) to whole runs against ngspice.
 
-The small grids are 8 x 8 nodes in 2 x 2 blocks (24 x 24 for the whole run: an 8 x 8 grid's blocks are too
-small for the port budget q p <= n_x / 4 at any q >= 1 when RC)."""
+The small grids are 8 x 8 nodes in 2 x 2 blocks. Whole runs use 24 x 24 nodes, because the blocks of an 8 x 8
+RC grid are too small for the port budget q p <= n_x / 4 at any q >= 1."""
 import io
 import math
 from pathlib import Path
@@ -55,11 +53,11 @@ def block_runs(g, blocks, h, steps, full=True):
     return runs
 
 
-# ---- eq. (8) without reduction equals the flat solve ----------------------------------------------------------
+# eq. (8) without reduction
 @pytest.mark.parametrize("rlc", [True, False])
 def test_glued_whole_blocks_equal_the_flat_backward_euler_solve(rlc):
-    # Backward Euler is linear in its inputs, so the shorted blocks' currents (Norton) plus the response to the
-    # port voltages add up to the whole grid's solve at the same h, step by step (superposition).
+    # backward Euler is linear in its inputs, so the shorted blocks' Norton currents plus the response to the
+    # port voltages add up to the whole grid's solve at the same h, step by step
     g = small_grid(rlc)
     blocks = split_blocks(g, 2, 2)
     ports = rail.grid_ports(g, blocks)
@@ -94,7 +92,7 @@ def test_glue_stamps_each_piece_by_hand():
         rail.glue([p2], ["a"])
 
 
-# ---- the ratio and the tighter bound (design review T2) -------------------------------------------------------
+# port ratio and bounds
 def two_ports(own_mv=20.0, shared_mv=100.0, n=50):
     """Port a and its bump node b: b droops by shared_mv, a by shared_mv + own_mv at the peak."""
     t = np.linspace(0.0, 100.0, n)
@@ -155,9 +153,9 @@ def test_nan_first_or_last_fails(where):
     t, flat, ports, bumps = two_ports()
     bad = flat.copy()
     bad[where, 1] = math.nan
-    with pytest.raises(rail.RailError, match="design review L3"):
+    with pytest.raises(rail.RailError, match="is nan, not a finite number"):
         rail.compare_ports(t, bad, flat, ports, bumps)
-    with pytest.raises(rail.RailError, match="design review L3"):
+    with pytest.raises(rail.RailError, match="is nan, not a finite number"):
         rail.compare_ports(t, flat, bad, ports, bumps)
     rows = [{"port": "a", "ratio": 0.2}, {"port": "b", "ratio": 0.4}]
     rows[where] = dict(rows[where], ratio=math.nan)
@@ -189,7 +187,7 @@ def test_h_half_difference_just_inside_and_past(share, passes):
         rail.step_difference(coarse, fine[:-1], ports, bumps, bounds)
 
 
-# ---- the step rule (design review T3) -------------------------------------------------------------------------
+# step rule
 def tank(L_nh=0.01, C_ff=100.0, R_kohm=1e-5):
     """Node n: C to ground, and R then L to the supply (a bump tank), as glued pieces."""
     cap = rail.Piece("cap", np.zeros((0, 0)), np.zeros((0, 0)), np.zeros((0, 1)), np.zeros((1, 0)),
@@ -267,7 +265,7 @@ def test_bump_tanks_of_a_grid():
     assert rail.bump_tanks(grid("rail", 3, 10.0, 3, 0.05, 10.0, False)) == []      # RC: no L, no tank
 
 
-# ---- the port budget and the unreduced block ------------------------------------------------------------------
+# port budget
 def test_block_past_the_port_budget_fails():
     g = small_grid(rlc=False)
     blocks = split_blocks(g, 2, 2)
@@ -295,7 +293,7 @@ def test_run_rail_refuses_an_unreduced_block_before_any_run(tmp_path):
     assert not (tmp_path / "out").exists()
 
 
-# ---- the control model ----------------------------------------------------------------------------------------
+# control model
 def test_control_model_fails_by_two_on_the_small_grid():
     # each block's ports tied into one node: the grid's own droop is gone, so a port whose own droop is well
     # above the 1 mV floor misses by about own / bound
@@ -322,7 +320,7 @@ def test_control_model_fails_by_two_on_the_small_grid():
     assert own >= 5.0 and w["ratio"] >= rail.CONTROL_MIN and w["by"] == "own"
 
 
-# ---- inputs ---------------------------------------------------------------------------------------------------
+# inputs
 def test_case_inputs_refused(tmp_path):
     with pytest.raises(gridmod.GridError, match="not read as a grid case"):
         rail.read_case(tmp_path, "ss_hot")
@@ -352,7 +350,7 @@ def test_window_is_a_whole_number_of_steps():
     assert steps * 0.3 == pytest.approx(t_stop) and latest + rail.TAIL_PS <= t_stop < latest + rail.TAIL_PS + 0.3
 
 
-# ---- one whole run against ngspice ----------------------------------------------------------------------------
+# whole runs against ngspice
 def test_whole_run_on_a_small_rc_grid(tmp_path, capsys):
     # 24 x 24 RC grid, 4 bumps, q = 1: no oscillatory pole; five ngspice runs of a few seconds in all
     case = write_case(tmp_path / "c", small_grid(rlc=False, n=24, every=12, mult=400))
@@ -369,8 +367,8 @@ def test_whole_run_on_a_small_rc_grid(tmp_path, capsys):
 
 
 def test_whole_run_with_three_blocks_that_hold_no_flop(tmp_path):
-    # design review L3 on the rail: blocks without loads have Norton currents of exactly zero, never NaN, and
-    # every port still gets a finite ratio
+    # blocks without loads have Norton currents of exactly zero, never NaN, and every port still gets a finite
+    # ratio
     loads = [Load((3, 4), "DFFHQNx1_ASAP7_75t_R.ss_hot.pwl", 1600, 20.0),
              Load((8, 2), "SDFHx1_ASAP7_75t_R.ss_hot.pwl", 800, 47.0)]
     case = write_case(tmp_path / "c", grid("rail", 24, 20.0, 12, 0.2, 10.0, False, loads))
@@ -420,7 +418,7 @@ def test_load_sizing_against_a_nodal_solve(tmp_path, capsys):
     assert "worst own droop per mA" in capsys.readouterr().out
 
 
-# ---- under the sign-off (Algorithm signoff_rail) --------------------------------------------------------------
+# under the sign-off
 def signoff_env(tmp_path, monkeypatch, corner="ss_hot", temp=125, cell="DFFHQNx1_ASAP7_75t_R", netlist_text=None):
     """The variables signoff sets for a [[bench]] command: a header of the corner (the kit's models) and a
     netlist of the bench cell (the kit's import)."""
@@ -506,7 +504,7 @@ def test_signoff_netlist_with_other_port_order_fails(tmp_path, monkeypatch):
                          signoff=(work / "header.spice", work / "cells.spice"))
 
 
-# ---- the case files and the results file name their run ------------------------------------------------------
+# case files and results header
 @pytest.mark.parametrize("corner", ["ss_hot", "ss"])
 def test_read_case_refuses_a_net_sp_other_than_net_json_records_at_any_corner(tmp_path, corner):
     from wirereduce.nets.case import CaseFilesError

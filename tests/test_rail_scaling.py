@@ -1,6 +1,4 @@
-"""tools/rail_scaling.py: the size rule (node counts of made grids against counts by hand), the block and q
-chooser at the port budget q p <= n_x / 4, the load lattice and multiplicity, and the table writer on figures
-given here. No rail run and no ngspice."""
+"""tools/rail_scaling.py on hand counts and given figures, with no rail run and no ngspice."""
 import importlib.util
 import json
 import math
@@ -17,10 +15,10 @@ rs = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(rs)
 
 
-# ---- the size rule -------------------------------------------------------------------------------------------
+# size rule
 @pytest.mark.parametrize("rlc, by_hand", [
-    # 8 x 8, 2 x 2 bumps. RC: 64 grid + 64 decoupling mid + 4 bump ports = 132.
-    # RLC: 64 grid + 64 decoupling mid + 2 * 8 * 7 = 112 segment mid + 4 bump mid + 4 bump ports = 248.
+    # 8 x 8 with 2 x 2 bumps, RC: 64 grid + 64 decoupling mid + 4 bump ports = 132
+    # RLC: 64 grid + 64 decoupling mid + 2 * 8 * 7 = 112 segment mid + 4 bump mid + 4 bump ports = 248
     (False, 132), (True, 248)])
 def test_node_count_of_a_written_case_against_a_count_by_hand(tmp_path, rlc, by_hand):
     pattern = rs.grid6_lattice()
@@ -48,7 +46,7 @@ def test_one_bump_near_the_middle_of_each_block():
     assert rs.bump_every(54, 3) == 18 and [b["i"] for b in rs.make_grid(54, False, 3).meta["bumps"]][:3] == [8, 26, 44]
 
 
-# ---- the block and q chooser ---------------------------------------------------------------------------------
+# block and q chooser
 def test_largest_q_just_inside_and_past_the_budget():
     assert rs.largest_q([("a", 3, 24)], 5) == (2, "a")          # 4 q p = 24 <= 24 at q = 2
     assert rs.largest_q([("a", 3, 23)], 5) == (1, "a")          # one state short of q = 2
@@ -110,7 +108,7 @@ def test_first_split_from_the_grid_side():
     assert [rs.first_split(n) for n in (8, 40, 54, 70)] == [2, 2, 3, 3]
 
 
-# ---- loads ---------------------------------------------------------------------------------------------------
+# loads
 def test_lattice_is_grid6_s_at_forty_and_refused_below_eight():
     assert rs.lattice(40) == [2, 7, 12, 17, 22, 27, 32, 37]
     assert rs.lattice(8) == list(range(8))
@@ -155,7 +153,7 @@ def test_a_missing_corner_file_is_refused():
         rs.check_currents("nokit_corner", rs.grid6_lattice())
 
 
-# ---- the table -----------------------------------------------------------------------------------------------
+# table
 def ran(**over):
     row = {"kind": "RC", "n": 10, "h_ps": 0.05, "tmax_ps": 0.2, "name": "rc10", "nodes": 204, "b": 2, "q": 1, "multiplicity": 1473,
            "hiprime_seconds": 0.5, "python_flat_seconds": 2.0, "ngspice_seconds": 4.0, "droop_ratio": 0.471,

@@ -1,9 +1,7 @@
-"""realize.py: reduced models as ngspice subcircuits in real modal form, checked in ngspice (architecture
-section 5.4; design review B5 and O1).
+"""Reduced models of reduce/realize.py as ngspice subcircuits in real modal form, checked in ngspice.
 
-The models are written in this file: matrices given directly, or the pencil of a small net (mna.stamp)
-projected with an orthonormal V from numpy.linalg.qr of its first block moments. One PRIMA model of a
-committed case (mesh2, RLC) is realised too.
+The models are given here as matrices, or as the pencil of a small net projected on an orthonormal basis of its
+first block moments.
 """
 import dataclasses
 import re
@@ -21,7 +19,7 @@ from wirereduce.sim.ngspice import NgspiceError, session
 
 @pytest.fixture(scope="module")
 def sess():
-    # One session a process: the one another test file made (with or without OSDI) serves linear decks too.
+    # one session a process: the one another test file made, with or without OSDI, serves linear decks too
     return session()
 
 
@@ -121,9 +119,7 @@ def test_source_branch_current_sign_on_a_resistor(sess):
     assert sess.vector("vs#branch", "branch_sign")[0] == pytest.approx(-1e-3, rel=1e-12)
 
 
-# ---------------------------------------------------------------------------------------------------
-# 1. Each model realised, its algebra against Y~(s), then ngspice .op and .ac.
-
+# realised models in ngspice
 @pytest.mark.parametrize("which", sorted(MODELS))
 def test_model_realised_and_equal_in_ngspice(which, sess):
     model = MODELS[which]()
@@ -156,9 +152,7 @@ def test_prima_model_of_the_rlc_mesh_case(sess, root):
     assert figs["ac_worst"] <= CHECK_REL and figs["op_error"] <= CHECK_REL
 
 
-# ---------------------------------------------------------------------------------------------------
-# 2. Form, elements, scaling, text.
-
+# form, elements and text
 def test_rlc_model_has_complex_pairs_as_2x2_blocks():
     real = realize(rlc_line(), "rlc_line")
     assert real.form == "modal" and real.figures["complex_pairs"] >= 1
@@ -240,9 +234,7 @@ def test_port_blocks_written_as_branches():
     assert len(re.findall(r"^Gp\d_p\d \S+ 0 \S+ 0 ", ns.text, re.M)) == 4
 
 
-# ---------------------------------------------------------------------------------------------------
-# 3. Dense form when the eigenvectors are nearly parallel: just past the limit and just inside it.
-
+# dense form
 def test_nearly_parallel_eigenvectors_keep_the_dense_form(sess):
     model = near_defective(4.0 / (2 * EIGVEC_COND_LIMIT))
     real = realize(model, "near_defective")
@@ -250,8 +242,8 @@ def test_nearly_parallel_eigenvectors_keep_the_dense_form(sess):
     assert real.form == "dense"
     assert real.figures["note"].startswith("dense: eigenvector condition ")
     assert "dense: eigenvector condition" in real.text
-    # x1's DC response is about delta; scaled by DC alone its input VCCS would be above 1e4 S. The largest response over
-    # DC and the check frequencies keeps every state at 1 V or less there.
+    # x1's DC response is about delta, so scaling by DC alone would put its input VCCS above 1e4 S. Scaling by
+    # the largest response over DC and the check frequencies keeps every state at 1 V or less there
     assert np.max(np.abs(real.A)) < 10 and np.max(np.abs(real.B)) < 10
     peak = np.abs(real.dc_states())
     for w in real.check_omegas():
@@ -266,9 +258,7 @@ def test_eigenvectors_just_inside_the_limit_give_modal_form():
     assert real.form == "modal" and "note" not in real.figures
 
 
-# ---------------------------------------------------------------------------------------------------
-# 4. Models that must not be realised.
-
+# refused models
 def test_indefinite_cxx_fails_cholesky_and_names_the_model():
     model = _model([[1.0, 0.0], [0.0, 1.0]], [[1.0, 0.0], [0.0, -1e-3]], [[1.0], [1.0]], [[-1.0, -1.0]],
                    [[2.0]], [[0.0]], ["d:Z"], net="indefinite")
@@ -363,9 +353,7 @@ def test_bad_subcircuit_name_fails(name):
         realize(one_state_rc(), name)
 
 
-# ---------------------------------------------------------------------------------------------------
-# 5. The ngspice check fails on a wrong subcircuit.
-
+# failing ngspice checks
 def _negate(text, pattern):
     """The text with the value of the matching line of largest magnitude negated."""
     hits = [m for m in re.finditer(r"^(?:%s) \S+ \S+ \S+ \S+ (?P<value>\S+)$" % pattern, text, re.M)]
@@ -429,9 +417,7 @@ def test_check_deck_drives_each_copy_at_one_port():
     assert deck.count("\nX") == 2
 
 
-# ---------------------------------------------------------------------------------------------------
-# 6. relative_error: worst entry in both orders, the limit, undecided inputs.
-
+# relative_error
 @pytest.mark.parametrize("order", ["worst_first", "worst_last"])
 def test_relative_error_names_the_worst_entry_in_either_order(order):
     ref = np.array([1.0, -2.0, 4.0])

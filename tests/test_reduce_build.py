@@ -92,7 +92,7 @@ def test_the_condition_limit_just_past_and_just_inside(ht1, monkeypatch):
         assert (not oc.failed) == written, oc.failed
 
 
-# ---- the case files against net.json ------------------------------------------------------------------------
+# case files against net.json
 @pytest.mark.parametrize("name", ["net.sp", "net.spef"])
 def test_reduce_refuses_a_case_file_that_differs_from_net_json(ht1, capsys, name):
     (ht1 / name).write_bytes((ht1 / name).read_bytes().replace(b"\n", b"\r\n", 1))

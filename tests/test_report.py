@@ -1,6 +1,6 @@
-"""wirereduce/report.py: the bench's results read back, the error table, the misses and the pending list
-(architecture sections 7.4, 9.2, 9.5), and the rail's results (section 6.6). Every results file here is written
-in tmp_path by bench.write_csv or rail.write_csv."""
+"""report.py on bench and rail results, the miss rows and the pending list.
+
+Every results file here is written in tmp_path by bench.write_csv or rail.write_csv."""
 import csv
 import io
 import re
@@ -85,7 +85,7 @@ def results(tmp_path):
     return write(tmp_path / "bench_ss_hot.csv", flat, others)
 
 
-# ---- the bound --------------------------------------------------------------------------------------------------
+# bound
 def test_a_miss_just_past_the_bound_and_a_pass_at_exactly_one(results):
     entries = table(read_results([results]))
     got = {(e["method"], e["net"]): e for e in entries}
@@ -134,7 +134,7 @@ def test_worst_picked_with_unequal_values_in_either_order(tmp_path, reverse):
     assert e["ratio"] == pytest.approx(1.2) and e["worst"]["sink"] == "s1:CLK" and e["worst"]["figure"] == "delay"
 
 
-# ---- garbled or missing input --------------------------------------------------------------------------------
+# garbled or missing input
 @pytest.mark.parametrize("where", ["first", "last"])
 def test_a_nan_on_the_first_or_the_last_line_fails_naming_the_line(results, where):
     n = len(parts(results)[1])
@@ -171,7 +171,8 @@ def test_a_missing_file_and_a_missing_column_fail_naming_them(results, tmp_path)
 def test_a_short_line_an_empty_file_and_a_wrong_name_fail(results, tmp_path):
     text = parts(results)[1]
     rewrite(results, text[:2] + [text[2].rsplit(",", 1)[0]] + text[3:])
-    with pytest.raises(ReportError, match=r"bench_ss_hot\.csv:%d: 19 fields, the header has 20" % at(results, 3)):
+    n = len(CSV_COLUMNS)
+    with pytest.raises(ReportError, match=r"bench_ss_hot\.csv:%d: %d fields, the header has %d" % (at(results, 3), n - 1, n)):
         read_results([results])
     empty = tmp_path / "e" / "bench_ss.csv"
     empty.parent.mkdir()
@@ -223,7 +224,7 @@ def test_two_orders_of_one_method_on_one_net_and_corner_fail(tmp_path):
         table(read_results([path]))
 
 
-# ---- report sections -----------------------------------------------------------------------------------------
+# report sections
 def test_a_section_without_data_says_no_data(tmp_path):
     flat = [line("ht1", "flat", "s0:CLK", 100.0)]
     only_control = read_results([write(tmp_path / "bench_ss_hot.csv", flat, [line("ht1", "lumped", "s0:CLK", 80.0)])])
@@ -288,7 +289,7 @@ def pending_without_misses(path):
     return path
 
 
-# ---- the pending list ----------------------------------------------------------------------------------------
+# pending list
 MISS_A = "brief:miss:prima/br1/ss_hot  worst delay error 5.001 % (5.001 ps) at sink s0:CLK (ratio 1.0001)"
 MISS_B = "brief:miss:awe/ht2/ss  worst slew error -12 % (-9 ps) at sink s3:CLK (ratio 1.8)"
 
@@ -399,7 +400,7 @@ def test_same_number_on_printed_figures(a, b, same):
 
 
 def test_a_run_outside_the_models_range_carries_its_flag_into_the_report_row(tmp_path):
-    # R18: a 150 C run is flagged `model extrapolation` in its results and in its report row
+    # a 150 C run is flagged `model extrapolation` in its results and in its report row
     flag = "model extrapolation (temperature 150 C outside -40..125 C)"
     path = write(tmp_path / "bench_ss_150c.csv", [line("ht1", "flat", "s0:CLK", 20.0, corner="ss_150c")],
                  [line("ht1", "prima_q1", "s0:CLK", 20.5, corner="ss_150c")], flag=flag)
@@ -427,12 +428,13 @@ def test_per_load_models_of_one_method_make_one_entry(tmp_path):
     assert [(e["method"], e["model"], e["points"]) for e in entries] == [("elmore", "elmore", 2)]
 
 
-# ---- the rail's results ------------------------------------------------------------------------------------------
-# Three ports, droops in mV at t = 0, 1, 2 ps (rows: times; columns: b, p1, p2). b is the bump of all three (its own
-# droop is 0). p1's flat peak 19.99 mV: 5 % is 0.9995 mV, so the 1 mV floor is its bound; p2's 20.01 mV: 1.0005 mV.
-# The model is 0.2, 0.3, 0.6 mV off at t = 1: ratios 0.2 / 1, 0.3 / 0.9995, 0.6 / 1.0005 on vdd - v (the own
-# ratios 0, 0.1 / 1, 0.4 / 1 are smaller). The control is 12 mV, 6 mV at every port (own droop 0): ratios 2 / 1 at
-# b (vdd), 9.99 / 1 at p1 and 10.01 / 1 at p2 (own).
+# rail results
+# three ports b, p1 and p2 with droops in mV at t = 0, 1, 2 ps, b being the bump of all three (own droop 0)
+# p1's flat peak is 19.99 mV, so its 5 % (0.9995 mV) falls under the 1 mV floor, and p2's 20.01 mV gives 1.0005 mV
+# the model is 0.2, 0.3, 0.6 mV off at t = 1, ratios 0.2 / 1, 0.3 / 0.9995, 0.6 / 1.0005 on vdd - v, and the own
+# ratios 0, 0.1 / 1, 0.4 / 1 are smaller
+# the control is 12 mV, 6 mV at every port with own droop 0, ratios 2 / 1 at b (vdd), 9.99 / 1 at p1 and
+# 10.01 / 1 at p2 (own)
 RAIL_TIMES = [0.0, 1.0, 2.0]
 RAIL_PORTS = ["b", "p1", "p2"]
 RAIL_FLAT = [[0.0, 0.0, 0.0], [10.0, 19.99, 20.01], [5.0, 8.0, 9.0]]
@@ -441,8 +443,7 @@ RAIL_CONTROL = [[0.0, 0.0, 0.0], [12.0, 12.0, 12.0], [6.0, 6.0, 6.0]]
 
 
 def rail_file(path, flat=RAIL_FLAT, model=RAIL_MODEL, control=RAIL_CONTROL, ports=RAIL_PORTS, bump="b"):
-    """rail.write_csv of rail.compare_ports's rows, the control's ratio put in as run_rail puts it (step 11);
-    control None: rows without one."""
+    """rail.write_csv of rail.compare_ports's rows, with the control's ratio put in as run_rail does unless None."""
     bumps = {p: bump for p in ports}
     rows = railmod.compare_ports(RAIL_TIMES[:len(flat)], flat, model, ports, bumps)
     if control is not None:
@@ -603,7 +604,7 @@ def test_cli_report_rail_exits_2_on_an_empty_folder_and_says_not_read_without_it
     assert "rail_ss.csv:%d: ratio 0.1 is not the larger" % at(rail_csv, 2) in capsys.readouterr().err
 
 
-# ---- the run a results file names --------------------------------------------------------------------------------
+# run header
 def test_a_whole_results_file_is_read_with_its_run(results):
     head, body, tail = parts(results)
     assert head[:3] == ["# case: tests/cases/ht1", "# case: tests/cases/br1", "# corner: ss_hot"]
@@ -763,3 +764,17 @@ def test_check_pending_from_the_command_line_reads_the_new_files(results, rail_c
     assert cli_main(argv + ["--check-pending"]) == 0
     out = capsys.readouterr().out
     assert "Rail: droop error per corner:" in out and str(rail_csv) in out
+
+
+def test_figures_carried_from_an_equal_model_say_so(tmp_path):
+    flat = [line("ht1", "flat", "s0:CLK", 20.0)]
+    others = [line("ht1", "prima_q1", "s0:CLK", 20.5),
+              dict(line("ht1", "hprima_q1_b2", "s0:CLK", 20.5), carried_from="prima_q1")]
+    path = write(tmp_path / "bench_ss_hot.csv", flat, others)
+    rows = read_results([path])
+    entries = table(rows)
+    by_method = {e["method"]: e for e in entries}
+    assert by_method["hprima"]["carried"] == ["prima_q1"] and by_method["prima"]["carried"] == []
+    markdown, plain = render(rows, entries, [])
+    for text in (markdown, plain):
+        assert text.count("figures of prima_q1, whose Y(s) it equals, carried with no run") == 1

@@ -1,4 +1,4 @@
-"""segments_check.py: the paper's segment values on the ASAP7 layers (architecture section 6.7), by hand."""
+"""The paper's segment values on the ASAP7 layers in segments_check.py, by hand."""
 import argparse
 import math
 import os
@@ -56,7 +56,7 @@ def test_segment_time_constants_by_hand():
 
 
 def test_m2_row_by_hand_from_the_flow_file():
-    # facts: M2 0.0462 kohm/um, 0.185 fF/um (rounded, so 0.5 %): 0.2 ohm / 46.2 ohm/um = 0.004329 um;
+    # M2 0.0462 kohm/um, 0.185 fF/um (rounded, so 0.5 %): 0.2 ohm / 46.2 ohm/um = 0.004329 um;
     # 0.185 x 0.004329 = 8.009e-4 fF = 0.03337 x 0.024 fF; 1 pH / 0.004329 um = 231.0 pH/um
     table = sc.segment_table(get_kit("asap7"))
     m2 = _row(table, "M2")

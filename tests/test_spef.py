@@ -186,7 +186,7 @@ def test_missing_file(tmp_path):
         read_spef(tmp_path / "none.spef")
 
 
-# ---- reading steps 4 and 5: total capacitance and floating nodes; undecodable bytes ----------------------
+# total capacitance, floating nodes and undecodable bytes
 CASES = sorted((Path(__file__).resolve().parents[1] / "tests" / "cases").glob("*/net.spef"))
 D_NET_RC = "*D_NET clk0 0.6599999999999999"       # the RC net's caps: 0.35 + 0.21 + 0.1 fF
 
@@ -273,7 +273,7 @@ def test_internal_node_on_no_element_is_floating(tmp_path):
 
 
 def test_island_with_a_cap_reaches_ground_and_is_read(tmp_path):
-    """An R island whose node has a C reaches ground through it: read (reading step 5's rule)."""
+    """An R island whose node has a C reaches ground through that C and is read."""
     bad, _ = _edit(tmp_path, rc_net(), {D_NET_RC: ["*D_NET clk0 0.76"],
                                         "3 u1:CLK 0.1": ["3 u1:CLK 0.1", "4 clk0:8 0.1"],
                                         "4 clk0:2 u2:CLK 0.3333333333333333":

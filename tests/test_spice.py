@@ -127,7 +127,7 @@ def test_non_utf8_byte_names_file_and_line(tmp_path):
         read_spice(bad)
 
 
-# the clock-net cases (a grid case, written by nets/grid.py with its PWL loads, is read back in tests/test_grid.py)
+# clock-net cases only, the grid case is read back in tests/test_grid.py
 CASES = sorted(p for p in (Path(__file__).resolve().parents[1] / "tests" / "cases").glob("*/net.sp")
                if "driver" in json.loads((p.parent / "net.json").read_text()))
 

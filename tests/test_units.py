@@ -1,4 +1,4 @@
-"""units.py: SPICE values from core units, and Liberty header units (architecture section 3.1)."""
+"""SPICE values from core units, and Liberty header units, in units.py."""
 import math
 
 import numpy as np

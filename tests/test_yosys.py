@@ -1,4 +1,4 @@
-"""Yosys maps a flop and latch pipeline with the committed Liberty at ss_hot (R16; wirereduce/mapcheck.py)."""
+"""Yosys maps a flop and latch pipeline with the committed Liberty at ss_hot (wirereduce/mapcheck.py)."""
 from pathlib import Path
 
 import pytest

@@ -1,11 +1,7 @@
 """Per cell and corner, the sign-off's own comparison of our Liberty with its fresh ngspice runs.
 
-Reads the report of the last `signoff run` (build/signoff/wirereduce/report.json): for every `arcs` item
-with a table value and ngspice values (one per side state), the difference to the nearest of them in ps and
-in %, and its share of the bound max(5 %, 2 ps); the `reference` median. Nothing is simulated here.
-
-Run: build/venv/bin/python tools/arcs_report.py   (after `signoff run signoff/wirereduce.toml`)
-Writes doc/results/arcs.md (generated; it names this command and the commit).
+Writes doc/results/arcs.md from build/signoff/wirereduce/report.json, so `signoff run signoff/wirereduce.toml`
+must have run first. Run it as `build/venv/bin/python tools/arcs_report.py`. Nothing is simulated.
 """
 from __future__ import annotations
 
@@ -47,6 +43,7 @@ def main() -> int:
     if "arcs" not in report.get("checks", {}):
         print("the sign-off report has no arcs check")
         return 1
+
     worst = rows(report)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                             cwd=ROOT).stdout.strip() or "unknown"
@@ -67,6 +64,7 @@ def main() -> int:
                      % (cell, corner, n, name, table, sim, err, pct, ratio))
     lines += ["", "Reference (the kit's tables, plain netlist): " +
               "; ".join("%s: %s" % (i["name"], i["text"]) for i in ref)]
+
     text = "\n".join(lines) + "\n"
     OUT.write_text(text)
     print(text)

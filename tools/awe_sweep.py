@@ -1,19 +1,9 @@
 """AWE at orders 1..10 on ht2, br1 and mesh2: Hankel conditioning, unstable poles, linear-playback error.
 
-For each case (architecture section 6.2, requirement R4), at corner ss_hot, input slew 10 ps and cload 0.5 fF
-(a slew and a load of the [tuning] set of tests/cases/split.toml; no point of its [heldout] set is played here):
-1. awe_study.py play_sweep: AWE of the loaded pencil (pin capacitance of each edge + cload) at q = 1..10; per q
-   the Hankel condition number (worst over the sinks and both edges), the poles with Re >= 0, the sinks with no
-   fit (a singular Hankel system); an order with a model at both edges (every sink stable, the driving point's
-   Y(s)/s fit realisable as series RC branches) is written as a subcircuit, checked in ngspice, and played back
-   linearly against the flat net (section 7.5) with the Elmore model beside it.
-2. Per case, from the measured table (awe_study.py stop_order, least_order): the order where the error stops
-   falling as q grows over the orders with a model (the first whose next order with a model has a worst ratio
-   not below its own, else the last with a model), and the order of the least worst ratio.
-
-Run: PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow build/venv/bin/python tools/awe_sweep.py [--jobs N]
-Writes doc/results/awe-sweep.md (generated; it names this command and the commit) and
-build/report/awe_sweep.png (not committed).
+Writes doc/results/awe-sweep.md and build/report/awe_sweep.png. Every order with a model at both edges is
+realised, checked in ngspice and played back linearly against the flat net beside the Elmore model. The slew
+and load are a point of the [tuning] set of tests/cases/split.toml. Run it as
+`PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow build/venv/bin/python tools/awe_sweep.py [--jobs N]`.
 """
 from __future__ import annotations
 
@@ -50,6 +40,7 @@ def main() -> int:
     args = ap.parse_args()
     if not 1 <= args.jobs <= MAX_WORKERS:
         ap.error("--jobs must be 1..%d" % MAX_WORKERS)
+
     corner = resolve_corner(get_kit("asap7"), CORNER, None, None)
     cache = Cache(ROOT / "build" / "cache")
     t0 = time.perf_counter()
@@ -61,6 +52,7 @@ def main() -> int:
         played.append(res)
         for line in _lines(res):
             print(line, flush=True)
+
     seconds = time.perf_counter() - t0
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"

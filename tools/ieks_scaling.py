@@ -1,28 +1,8 @@
-"""IEKS Norton currents against ngspice of the same shorted grid: time and error, side by side in one run (a study,
-not a timed test; architecture sections 6.5 and 10; HiPRIME (DAC 2002), Table 2).
+"""IEKS Norton currents against ngspice of the same shorted grid, time and error side by side.
 
-Grids (nets/grid.py): N x N grid nodes with the paper's segment values (R 0.2 ohm in series with L 1 pH, C 0.024
-fF a grid node), a bump every 16 nodes; the whole grid is one block (split_blocks(grid, 1, 1)) whose ports are
-the bump nodes, shorted (the bump R and L are not part of it). Sizes N = 19, 52, 69: 1,045, 8,008 and 14,145
-nodes with the segments' mid nodes, about the paper's 1,000 (Table 3's range), 7,861 and 14,081.
-
-Sinks: 50, at distinct grid nodes that are no bump node, drawn with numpy's default_rng(SEED); each takes the
-five cells' ss_hot supply currents (tests/cases/ck_currents) in turn, multiplicity MULT, and a whole-ps delay
-drawn from 13 .. 113 ps (the PWLs start at -12.5 ps).
-
-Per grid, in one worker process (one thread: OPENBLAS_NUM_THREADS=1, and ngspice's num_threads=1):
-  1. stamp eq. (1) (mna.stamp), timed;
-  2. IEKS Norton currents (reduce/norton.py, norton_currents: moments, basis, backward Euler at h), timed;
-  3. ngspice of the same shorted grid (norton.ngspice_norton: deck load and transient, gear, tmax), timed;
-  3a. backward Euler on the whole pencil at the same h (norton.flat_currents, no reduction), timed: it
-      separates the reduction's error from the step's;
-  4. the error of steps 2 and 3a against step 3 (norton.compare_norton: worst |error| over time and ports, as a share
-     of 5 % of the peak port current), and the difference of step 2 at h and at h/2.
-The grids run side by side, one worker each (at most 3 ngspice sessions).
-
-Run: build/venv/bin/python tools/ieks_scaling.py
-Writes doc/results/ieks.md (generated; it names this command and the commit) and one JSON a grid in
-build/ieks_scaling/.
+Writes doc/results/ieks.md, beside Table 2 of the HiPRIME paper, and one JSON a grid in build/ieks_scaling/.
+Each grid runs in its own one-thread worker process, at most 3 at once. Run it as
+`build/venv/bin/python tools/ieks_scaling.py`. It is a study, not a timed test.
 """
 from __future__ import annotations
 
@@ -55,21 +35,23 @@ CURRENTS = ROOT / "tests" / "cases" / "ck_currents"
 CELLS = ("DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_L", "DLLx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R",
          "DFFASRHQNx1_ASAP7_75t_SL")
 CORNER = "ss_hot"
+# 1,045, 8,008 and 14,145 nodes with the segments' mid nodes, near the paper's 1,000, 7,861 and 14,081
 SIZES = (19, 52, 69)
 SINKS = 50
 MULT = 100
-DELAYS_PS = (13, 113)
+DELAYS_PS = (13, 113)           # the PWLs start at -12.5 ps
 SEED = 7
 BUMP_EVERY = 16
 M = 96
 H_PS = 0.5
 T_STOP_PS = 600.0
 TMAX_PS = 0.25
-PAPER = {7861: (1.46, 697.13, 477.48), 14081: (3.88, 2728.18, 703.14)}   # Table 2: IEKS s, Spice s, speedup
+PAPER = {7861: (1.46, 697.13, 477.48), 14081: (3.88, 2728.18, 703.14)}   # HiPRIME Table 2: IEKS s, Spice s, speed-up
 
 
 def sinks_of(g, n: int, count: int, seed: int):
-    """`count` sinks at distinct grid nodes that are no bump node (module docstring)."""
+    """`count` sinks at distinct grid nodes that are no bump node, drawn with default_rng(seed): the cells'
+    PWLs in turn, MULT flops a node and a whole-ps delay in DELAYS_PS."""
     rng = np.random.default_rng(seed)
     pwls = {c: ieks.read_pwl(CURRENTS / ("%s.%s.pwl" % (c, CORNER))) for c in CELLS}
     bumps = {b["node"] for b in g.meta["bumps"]}
@@ -89,27 +71,31 @@ def sinks_of(g, n: int, count: int, seed: int):
 
 
 def run_size(args: tuple) -> dict:
-    """Steps 1-4 for one grid; the figures as a JSON-ready dict."""
+    """Stamp, IEKS, ngspice and flat backward Euler on one grid; the figures as a JSON-ready dict."""
     n, count, seed, M_, h, t_stop, tmax = args
     from wirereduce.sim.ngspice import session
     g = grid("g%d" % n, n, 20.0, BUMP_EVERY, 0.05, 10.0, True)
     blk = split_blocks(g, 1, 1)[0]
     sinks = sinks_of(g, n, count, seed)
-    # Step 1
+
     t0 = time.perf_counter()
     pencil = stamp(blk)
     t_stamp = time.perf_counter() - t0
-    # Step 2
+
+    # IEKS at h and h/2
     t0 = time.perf_counter()
     res = norton.norton_currents(blk, sinks, M_, h, t_stop, pencil=pencil)
     t_ieks = time.perf_counter() - t0
     fine = norton.norton_currents(blk, sinks, M_, h / 2, t_stop, pencil=pencil)
-    # Step 3
+
+    # ngspice reference
     sess = session()
     t_ref, ref, t_ng = norton.ngspice_norton(blk, sinks, h, t_stop, tmax, sess)
-    # Step 3a
+
+    # flat backward Euler at the same h, to separate the reduction's error from the step's
     flat = norton.flat_currents(blk, sinks, h, t_stop, pencil=pencil)
-    # Step 4
+
+    # errors against ngspice
     cmp = norton.compare_norton(t_ref, norton.interpolate(res, t_ref), ref, res.ports)
     cmp_flat = norton.compare_norton(t_ref, norton.interpolate(flat, t_ref), ref, res.ports)
     own = float(np.max(np.abs(res.currents_ma - flat.currents_ma))) / cmp["bound_ma"]

@@ -1,16 +1,8 @@
 """PRIMA on every committed case at orders 1, 2, 4 and 6, each model played back linearly against the flat net.
 
-For each case of tests/cases (the clock nets: br1-br3, ht1-ht3, mesh2) and each order q:
-1. `wirereduce reduce` (reduce/build.py): PRIMA, Theorem 1 on the whole reduced pencil and Y(jw) + Y(jw)^H,
-   total capacitance against the SPEF, realisation checked in ngspice; models to build/linear/CASE/models/.
-2. Linear playback (playback.py, architecture section 7.5) of the flat net and every written model at
-   slews 20, 80, 160 ps, cload 1 and 4 fF, both edges, at the corner given (default ss_hot).
-3. Per model: k against n (`unreduced` when k > n/4), the passivity margins (least eigenvalue of
-   (G~ + G~^T)/2 and of C~ over the largest magnitude), the worst ratio |error| / max(5 % |flat|, 2 ps) over
-   delay and slew, and the share of values bounded by the 2 ps floor.
-
-Run: build/venv/bin/python tools/linear_playback_table.py [--corner ss_hot] [--jobs N]
-Writes doc/results/linear-playback.md (generated; it names this command and the commit).
+Writes doc/results/linear-playback.md: per model the states, the passivity margins, the worst ratio and the
+share of values held by the 2 ps floor. Models go to build/linear/CASE/models/. Run it as
+`build/venv/bin/python tools/linear_playback_table.py [--corner ss_hot] [--jobs N]`.
 """
 from __future__ import annotations
 
@@ -44,6 +36,7 @@ def main() -> int:
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     ap.add_argument("--cases", nargs="+", default=list(CASES))
     args = ap.parse_args()
+
     corner = resolve_corner(get_kit("asap7"), args.corner, None, None)
     cache = Cache(ROOT / "build" / "cache")
     rows = []
@@ -74,6 +67,7 @@ def main() -> int:
                            floor=playback.floor_share(cmp), error_ps=w["error_ps"], flat_ps=w["flat_ps"])
             rows.append(row)
             print(_line(row), flush=True)
+
     seconds = time.perf_counter() - t0
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"

@@ -1,14 +1,8 @@
-"""PRIMA reduction time against pencil size, and realised elements against the flat net's (a benchmark, not a
-timed test).
+"""PRIMA reduction time against pencil size, and realised elements against the flat net's.
 
-Nets: the committed study net ht3 (64 sinks) and an RLC clock mesh of about 50,000 unknowns before the
-capacitance-less via nodes are eliminated (`wirereduce net --kind mesh --rlc --n 101`, made in build/). For
-each net and order q: stamp time (eq. (1), mna.py), PRIMA time (reduce/prima.py), Theorem 1 check time, and
-the realisation (reduce/realize.py: modal form, elements) beside the flat net's elements and the pencil's
-nonzeros. Nothing is simulated here.
-
-Run: build/venv/bin/python tools/prima_scaling.py
-Writes doc/results/prima-scaling.md (generated; it names this command and the commit).
+Writes doc/results/prima-scaling.md for the study net ht3 and an RLC clock mesh of about 50,000 unknowns,
+made once in build/scaling/mesh101. Run it as `build/venv/bin/python tools/prima_scaling.py`. It is a
+benchmark, not a timed test, and nothing is simulated.
 """
 from __future__ import annotations
 
@@ -69,6 +63,7 @@ def main() -> int:
                              read=t_read, stamp=t_stamp, prima=t_prima, passivity=t_pas, realize=t_real,
                              passed=pas.passed, elements=elements, form=form))
             print(rows[-1], flush=True)
+
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     lines = [

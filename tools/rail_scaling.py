@@ -1,60 +1,10 @@
-"""The rail's speed against flat backward Euler and flat ngspice on grids of the paper's sizes (a benchmark,
-not a timed test; architecture sections 6.6 and 10; HiPRIME (DAC 2002), section 4, Tables 3 and 4).
+"""The rail's speed against flat backward Euler and flat ngspice on grids of the HiPRIME paper's sizes.
 
-Grids (`wirereduce net --kind grid`, nets/grid.py): N x N grid nodes at a 20 um pitch with the paper's segment
-values as nets/grid.py stamps them (R 0.2 ohm, with `--rlc` in series with L 1 pH; C 0.024 fF a grid node), the
-bump model and on-die decoupling of the CI grid (tests/cases/grid6: bump R 0.2 ohm, L 10 pH; --decap-ff 250
---decap-r 5 at every grid node). Six grids, RC and RLC at about the paper's smallest, 1,000 and largest sizes
-(Table 3, RC: 203 .. 5,003 nodes; Table 4, RLC: 443 .. 5,803 nodes):
-
-    RC   N = 10, 22, 54:  204, 972, 5,841 nodes      RLC  N = 8, 16, 38:  248, 1,000, 5,708 nodes
-
-Nodes are the flat net's nodes (Block.nodes(), net.json's all_nodes): nodes(N) = N^2 grid nodes + N^2
-decoupling mid nodes (R-C) + b^2 bump ports, and with RLC + 2 N (N - 1) segment mid nodes (R-L) + b^2 bump mid
-nodes (R-L): RC 2 N^2 + b^2, RLC 4 N^2 - 2 N + 2 b^2, b^2 the bumps (node_count).
-
-Rules (fixed choices, no random draws):
-  Blocks and q (choose_split). The split is b x b blocks with one bump near the middle of each (a bump every
-  ceil(N / b) nodes, nets/grid.py step 3), as grid6 has 2 x 2 blocks of about 20 segments a side with a bump
-  in each. b starts at b0 = max(2, round((N - 1) / BLOCK_SEGMENTS)), BLOCK_SEGMENTS = 20 (grid6's block
-  side); q is the largest of 1 .. Q_MAX (5, grid6's order) with q p <= n_x / 4 in every block (p its ports,
-  n_x its states: the port budget of architecture section 6.6, which run_rail enforces); when no q >= 1 fits,
-  the split moves to b - 1 (larger blocks: a mesh block's ports grow with its side, its states with its area);
-  past b = 2 the grid is refused (a row with the error). b >= 2 keeps cut ports, so the own droop (port
-  against its bump, design review T2) is measured.
-  Loads (loads_of). An 8 x 8 lattice of load nodes at I, J = floor((2 a + 1) N / 16), a = 0 .. 7 (the middle
-  of eight equal strips; N = 40 gives grid6's 2, 7, .., 37); lattice point (a, b) takes the cell and arrival
-  of grid6's load at lattice point (a, b), read from grid6's net.json (eight regions of 4 x 2 load nodes, each
-  a leaf of the clock net br4 with its Elmore arrival, as grid6's README states them), the cell's PWL of the
-  corner from tests/cases/ck_currents.
-  Multiplicity (multiplicity_for). The same on every load node: m = ceil(DC_OWN_MV / (w S)), w the worst
-  port's own droop per mA of total peak current (rail.load_sizing, one DC solve of a case with one flop a
-  node), S the 64 loads' summed PWL peaks at one flop a node (mA), DC_OWN_MV = 60 mV: every peak at once at
-  DC. With grid6's README figures (0.03027 mV per mA, 1.912 mA summed peaks) this rule gives 1,037 flops a
-  node for its 1,000, whose 57.9 mV at DC became 26.1 mV of transient own droop (the arrivals spread the peaks over 45 ps), so the worst port's own droop is tens of
-  mV and not judged by the 1 mV floor; the table prints the transient figure (grid_droop_mv) of each run,
-  and the flops' area (the kit's cell areas, kit.area_um2) as a share of the area the grid stands for,
-  ((N - 1) x 20 um)^2: a share above 100 % is a load the grid's area could not hold, said under the table.
-  Step and window: rail's h = 0.05 ps, ngspice tmax 0.2 ps, M = 16 IEKS moments (grid6's), the window of
-  rail.window. The two small RLC grids also run at h = 0.0025 ps and tmax 0.01 ps (FINE), as rows of their
-  own: at grid6's step both stop at run_rail's check of flat backward Euler against ngspice (GRIDS says why).
-
-Algorithm, per grid, in one worker process (OPENBLAS_NUM_THREADS=1; ngspice's session sets num_threads=1):
-  1. choose_split: b and q (the rule above) from the block pencils of the grid without loads (mna.stamp).
-  2. Write the case with one flop a node, OUT/cases/NAME_unit, by `wirereduce net --kind grid` (cli.main);
-     its node count must equal node_count; rail.load_sizing on it; m by the rule; write the case
-     OUT/cases/NAME with m flops a node.
-  3. rail.run_rail(case, corner, q, (b, b), h, OUT/runs/NAME, tmax_ps=tmax): HiPRIME (steps 3-6 of its
-     algorithm at h: PRIMA of each block, Theorem 1, IEKS Norton currents, glue of eq. (8), backward Euler of
-     the glued top level; hiprime_seconds), the flat backward Euler solve of the whole pencil in Python with
-     one sparse LU (python_flat_seconds), flat ngspice (ngspice_seconds) and the checks of its steps 8-12.
-     Its log goes to OUT/logs/NAME.log.
-  4. The row: the figures of step 3 and the case's; a step that raises (the port budget, the step rule, a
-     block, ngspice) makes a row with its error text and no figure of the run.
-At most two grids run at once (--jobs 1 or 2). Then write_table writes doc/results/rail-scaling.md; a row
-without an error that lacks a figure, or holds one that is not a finite number, fails (no table).
-
-Run (from the repository): build/venv/bin/python tools/rail_scaling.py --out build/rail_scaling --corner ss_hot
+Writes doc/results/rail-scaling.md, beside Tables 3 and 4 of the HiPRIME paper (section 4), and keeps the
+cases, runs, logs and rows.json under --out. The grids carry grid6's bumps, decoupling and load pattern, and
+each runs in its own one-thread worker process. Run it as
+`build/venv/bin/python tools/rail_scaling.py --out build/rail_scaling --corner ss_hot`. It is a benchmark,
+not a timed test.
 """
 from __future__ import annotations
 
@@ -84,16 +34,17 @@ from wirereduce.kit import KitError, get_kit  # noqa: E402
 from wirereduce.nets import grid as gridmod  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tools"))
-from ieks_scaling import _commit  # noqa: E402  (the commit that made a table, as the IEKS study names it)
+from ieks_scaling import _commit  # noqa: E402
 
 DOC = ROOT / "doc" / "results" / "rail-scaling.md"
 CURRENTS = ROOT / "tests" / "cases" / "ck_currents"
 GRID6 = ROOT / "tests" / "cases" / "grid6" / "net.json"
-# (kind, N, h, ngspice tmax; ps). The two small RLC grids at h = 0.05 ps, tmax 0.2 ps stop at run_rail's check of
-# flat backward Euler against ngspice (0.41 and 0.61 of the bound). On RLC 16 x 16 (own droop at rail:x7y2,
-# against ngspice at tmax 0.01 ps): backward Euler at h = 0.05, 0.01, 0.005 ps is off by 1.22, 0.31, 0.17 mV,
-# ngspice at tmax 0.2 and 0.05 ps by 3.03 and 0.15 mV, where the bound is 1.77 mV. Those rows stay in, and the
-# two grids run again at h = 0.0025 ps and tmax 0.01 ps as rows of their own.
+# (kind, N, h, ngspice tmax), times in ps. RC N = 10, 22, 54 give 204, 972 and 5,841 nodes, RLC N = 8, 16, 38
+# give 248, 1,000 and 5,708, near the smallest, 1,000 and largest sizes of the paper's Tables 3 and 4.
+# The two small RLC grids also run at FINE as rows of their own, because at the default step they stop at
+# run_rail's check of flat backward Euler against ngspice (0.41 and 0.61 of the bound). On RLC 16 x 16 (own
+# droop at rail:x7y2, against ngspice at tmax 0.01 ps), backward Euler at h = 0.05, 0.01, 0.005 ps is off by
+# 1.22, 0.31, 0.17 mV and ngspice at tmax 0.2 and 0.05 ps by 3.03 and 0.15 mV, where the bound is 1.77 mV.
 STEP_PS = rail.DEFAULT_STEP_PS
 FINE = (0.0025, 0.01)
 GRIDS = (("RC", 10, STEP_PS, rail.DEFAULT_TMAX_PS), ("RC", 22, STEP_PS, rail.DEFAULT_TMAX_PS),
@@ -108,18 +59,20 @@ DECAP_R_OHM = 5.0
 BLOCK_SEGMENTS = 20             # grid6's block side (39 segments in 2 blocks)
 Q_MAX = rail.DEFAULT_ORDER      # 5, grid6's q
 LATTICE = 8                     # 8 x 8 load nodes, as grid6
-DC_OWN_MV = 60.0                # every peak at once at DC; grid6's 57.9 mV gave 26.1 mV transient
+# every peak at once at DC, which keeps the transient own droop at tens of mV and clear of the 1 mV floor
+# (grid6's 57.9 mV at DC gave 26.1 mV)
+DC_OWN_MV = 60.0
 H_PS = rail.DEFAULT_STEP_PS
 TMAX_PS = rail.DEFAULT_TMAX_PS
 MOMENTS = rail.NORTON_MOMENTS
 MAX_JOBS = 2
 
-# The paper's Tables 3 and 4 (Matlab on a Sun UltraSPARC): circuit size, HiPRIME (s), Back Euler (s), speed-up (x)
+# HiPRIME Tables 3 and 4 (Matlab on a Sun UltraSPARC): circuit size, HiPRIME (s), Back Euler (s), speed-up (x)
 PAPER_RC = ((203, 2.52, 17.1, 6.79), (803, 2.98, 78.3, 26.3), (2403, 4.39, 288.9, 65.8), (5003, 7.93, 760.1, 95.8))
 PAPER_RLC = ((443, 2.76, 29.5, 10.7), (1883, 3.87, 129.8, 33.5), (3843, 6.72, 276.9, 41.2),
              (5803, 11.81, 427.2, 36.6))
 
-# The figures of a row that ran (write_table): run_rail's, then the case's
+# figures of a row that ran, run_rail's then the case's
 RUN_FIGURES = ("hiprime_seconds", "python_flat_seconds", "ngspice_seconds", "droop_ratio", "flat_python_share",
                "flat_states", "model_states", "ports", "blocks", "grid_droop_mv")
 CASE_FIGURES = ("kind", "n", "h_ps", "tmax_ps", "nodes", "b", "q", "multiplicity", "flop_area_pct")
@@ -129,10 +82,10 @@ class ScalingError(ValueError):
     """A grid or table that cannot be made; the message names the grid, block or figure."""
 
 
-# ---- sizes ---------------------------------------------------------------------------------------------------
 def node_count(n: int, rlc: bool, bumps: int, decap: bool = True) -> int:
-    """The flat net's nodes (module docstring): grid nodes, decoupling mid nodes, bump ports, and with RLC the
-    segments' and bumps' R-L mid nodes."""
+    """The flat net's nodes as net.json's all_nodes counts them: RC 2 N^2 + b^2 and RLC 4 N^2 - 2 N + 2 b^2
+    for b^2 bumps (grid nodes, decoupling mid nodes, bump ports, and with RLC the segments' and bumps' R-L
+    mid nodes)."""
     nodes = n * n + bumps
     if decap:
         nodes += n * n
@@ -147,7 +100,7 @@ def bump_every(n: int, b: int) -> int:
 
 
 def make_grid(n: int, rlc: bool, b: int, loads=()) -> gridmod.Block:
-    """The grid of the rule (module docstring) with b x b bumps, in memory."""
+    """The grid with grid6's pitch, bumps and decoupling and b x b bumps, in memory."""
     g = gridmod.grid("rail", n, PITCH_UM, bump_every(n, b), BUMP_R_OHM, BUMP_L_PH, rlc, loads, DECAP_FF,
                      DECAP_R_OHM)
     if len(g.meta["bumps"]) != b * b:
@@ -156,7 +109,6 @@ def make_grid(n: int, rlc: bool, b: int, loads=()) -> gridmod.Block:
     return g
 
 
-# ---- blocks and q --------------------------------------------------------------------------------------------
 def largest_q(blocks, q_max: int) -> tuple[int, str]:
     """The largest q in 1 .. q_max with 4 q p <= n_x in every block, and the block that limits it;
     `blocks`: (name, p, n_x). 0 when q = 1 does not fit (the limiting block then the one past it)."""
@@ -176,18 +128,22 @@ def largest_q(blocks, q_max: int) -> tuple[int, str]:
 
 
 def block_sizes(n: int, rlc: bool, b: int) -> list[tuple[str, int, int]]:
-    """(name, ports, states) of each block of the b x b split of the grid of the rule."""
+    """(name, ports, states) of each block of the b x b split of the grid."""
     parts = gridmod.split_blocks(make_grid(n, rlc, b), b, b)
     return [(p.name, len(p.ports), mna.stamp(p).size) for p in parts]
 
 
 def first_split(n: int) -> int:
+    """b0 = max(2, round((N - 1) / BLOCK_SEGMENTS)), blocks of about grid6's side."""
     return max(2, round((n - 1) / BLOCK_SEGMENTS))
 
 
 def choose_split(n: int, rlc: bool, q_max: int = Q_MAX, sizes=block_sizes, b_first: int | None = None) -> dict:
-    """Step 1: b and q by the rule of the module docstring; `sizes(n, rlc, b)` gives (name, p, n_x) per block.
-    Refused (ScalingError) when no q >= 1 fits at b = 2."""
+    """b and q of a grid: b from first_split down to 2, the first where some q >= 1 keeps q p <= n_x / 4 in
+    every block, and q the largest such q <= q_max. `sizes(n, rlc, b)` gives (name, p, n_x) per block.
+
+    Refused (ScalingError) when no q >= 1 fits at b = 2. The split never goes below 2 x 2, so cut ports
+    remain and the own droop (port against its bump) is measured."""
     b = first_split(n) if b_first is None else b_first
     tried = []
     while b >= 2:
@@ -201,7 +157,6 @@ def choose_split(n: int, rlc: bool, q_max: int = Q_MAX, sizes=block_sizes, b_fir
                                      tried[-1][2] if tried else "none"))
 
 
-# ---- loads ---------------------------------------------------------------------------------------------------
 def lattice(n: int) -> list[int]:
     """The load rows (and columns) of an N x N grid: floor((2 a + 1) N / 16), a = 0 .. 7, all distinct."""
     at = [(2 * a + 1) * n // (2 * LATTICE) for a in range(LATTICE)]
@@ -232,14 +187,16 @@ def grid6_lattice(path=GRID6) -> dict:
 
 
 def loads_of(n: int, corner: str, pattern: dict, multiplicity: int) -> list[tuple]:
-    """(I, J, PWL file, multiplicity, arrival) of the 64 loads of an N x N grid (module docstring)."""
+    """(I, J, PWL file, multiplicity, arrival) of the 64 loads of an N x N grid: lattice point (a, b) takes
+    the cell and arrival of grid6's load at the same point."""
     at = lattice(n)
     return [(at[a], at[b], "%s.%s.pwl" % (pattern[a, b][0], corner), multiplicity, pattern[a, b][1])
             for b in range(LATTICE) for a in range(LATTICE)]
 
 
 def multiplicity_for(own_mv_per_ma: float, summed_peak_ma: float, target_mv: float = DC_OWN_MV) -> int:
-    """m = ceil(target / (w S)) flops a node (module docstring); w or S not finite and positive fails."""
+    """m = ceil(target / (w S)) flops a node, w the worst port's own droop per mA of total peak current and S
+    the loads' summed peaks at one flop a node; w or S not finite and positive fails."""
     for what, v in (("own droop per mA", own_mv_per_ma), ("summed peak", summed_peak_ma), ("target", target_mv)):
         if isinstance(v, bool) or not isinstance(v, numbers.Real) or not math.isfinite(v) or v <= 0:
             raise ScalingError("load sizing: %s %r is not a finite positive number" % (what, v))
@@ -256,7 +213,6 @@ def flop_area_pct(n: int, multiplicity: int, loads, areas: dict) -> float:
     return 100.0 * flops / ((n - 1) * PITCH_UM) ** 2
 
 
-# ---- one grid ------------------------------------------------------------------------------------------------
 def grid_name(kind: str, n: int, h_ps: float = H_PS, tmax_ps: float = None) -> str:
     """rc10, rlc8; a run at a step or tmax other than H_PS and TMAX_PS carries them: rlc8_h0.0025_t0.01."""
     tmax_ps = TMAX_PS if tmax_ps is None else tmax_ps
@@ -285,7 +241,7 @@ def write_case(case: Path, n: int, rlc: bool, b: int, loads) -> dict:
 
 
 def run_grid(job: tuple) -> dict:
-    """Steps 1-4 for one grid; the row (an error row when a step raises)."""
+    """One grid's row: split, load sizing and the rail run, or an error row when a step raises."""
     kind, n, h_ps, tmax_ps, corner, out_dir, areas = job
     rlc = kind == "RLC"
     name = grid_name(kind, n, h_ps, tmax_ps)
@@ -297,10 +253,12 @@ def run_grid(job: tuple) -> dict:
     with open(log_path, "w", encoding="utf-8") as log, contextlib.redirect_stdout(log), \
             contextlib.redirect_stderr(log):
         try:
-            split = choose_split(n, rlc)                                                       # step 1
+            split = choose_split(n, rlc)
             row.update(b=split["b"], q=split["q"])
             print("split: %s" % split, flush=True)
-            pattern = grid6_lattice()                                                          # step 2
+
+            # load sizing on the case with one flop a node
+            pattern = grid6_lattice()
             unit = write_case(out_dir / "cases" / (name + "_unit"), n, rlc, split["b"], loads_of(n, corner, pattern, 1))
             row["nodes"] = int(unit["all_nodes"])
             if row["nodes"] != node_count(n, rlc, split["b"] ** 2):
@@ -311,14 +269,18 @@ def run_grid(job: tuple) -> dict:
             m = multiplicity_for(sizing["own_mv_per_ma"][sizing["worst_port"]], summed)
             row.update(multiplicity=m, own_mv_per_ma=sizing["own_mv_per_ma"][sizing["worst_port"]],
                        summed_peak_ma=summed, flop_area_pct=flop_area_pct(n, m, unit["loads"], areas))
+
+            # the case with m flops a node
             case = out_dir / "cases" / name
             info = write_case(case, n, rlc, split["b"], loads_of(n, corner, pattern, m))
             if int(info["all_nodes"]) != row["nodes"]:
                 raise ScalingError("%s: %s nodes, the case with one flop a node %d" % (case, info["all_nodes"],
                                                                                       row["nodes"]))
-            fig = rail.run_rail(case, corner, split["q"], (split["b"], split["b"]), h_ps,             # step 3
+
+            # HiPRIME, flat backward Euler and flat ngspice
+            fig = rail.run_rail(case, corner, split["q"], (split["b"], split["b"]), h_ps,
                                 out_dir / "runs" / name, tmax_ps=tmax_ps, moments=MOMENTS, out=log)
-            row.update({k: fig[k] for k in RUN_FIGURES if k in fig})                            # step 4
+            row.update({k: fig[k] for k in RUN_FIGURES if k in fig})
             row["rail_seconds"] = fig["seconds"]
         except Exception as err:        # the row carries the error; the log its traceback
             traceback.print_exc(file=log)
@@ -327,7 +289,6 @@ def run_grid(job: tuple) -> dict:
     row["wall_seconds"] = time.perf_counter() - start
     return row
 
-# ---- the table -----------------------------------------------------------------------------------------------
 def _figure(row: dict, key: str):
     """A figure of a row that ran: present and a finite number, else ScalingError naming the row."""
     if key not in row:
@@ -522,7 +483,6 @@ def write_table(rows: list[dict], run: dict) -> str:
     return "\n".join(lines)
 
 
-# ---- the run -------------------------------------------------------------------------------------------------
 def check_out(out: Path) -> Path:
     """OUT resolved; inside the repository only under build/ (cases are never written among its files)."""
     out = Path(out).resolve()

@@ -1,16 +1,16 @@
-"""Review-2 probes: case 2 (AWE driving-point Pade) and case 3 (trapezoidal ringing on rail R-L segments).
+"""Two probes: the AWE driving-point Pade fit (case 2) and trapezoidal ringing on rail R-L segments (case 3).
 
-Run:  build/venv/bin/python tools/review2_probes.py [--run-dir /tmp/review2]
-Prints the tables and writes doc/results/review2-probes.md.
+Prints the tables and writes doc/results/review2-probes.md, whose methods line cites the steps and equations
+below. Run it as `build/venv/bin/python tools/review2_probes.py [--run-dir /tmp/review2]`.
 
-Case 2, algorithm:
+Case 2:
   1. Moments of Y(s) from the MNA pencil (G + sC) x = B:  G x0 = B,  G xk = -C x(k-1),  m_k = -x_k[i_src]   (eq. 1)
   2. Pade [q-1/q] denominator from the Hankel system  sum_{j=1..q} b_j f_{k-j} = -f_k,  k = q..2q-1         (eq. 2)
   3. Numerator  a_i = sum_{j=0..i} b_j f_{i-j},  i = 0..q-1                                                 (eq. 3)
      direct: f_k = m_k (m0..m_{2q-1});  fix: f_k = m_{k+1} (m1..m_2q), then Y = s N/D
   4. Fix only: residues r_i = N(p_i)/D'(p_i); series-RC branch R_i = 1/r_i, C_i = -r_i/p_i                   (eq. 4)
   Steps 1-3 in exact rational arithmetic (Fraction); poles by numpy.roots; cond(H) in float64.
-Case 3, algorithm:
+Case 3:
   5. MNA  C x' + G x = b(t), inductor current an unknown; DC operating point at t = 0                       (eq. 5)
   6. Trapezoidal  (2C/h + G) x_{n+1} = (2C/h - G) x_n + b_{n+1} + b_n,  one LU per h                      (eq. 6)
   7. Backward Euler  (C/h + G) x_{n+1} = (C/h) x_n + b_{n+1},  one LU per h                               (eq. 7)
@@ -37,7 +37,7 @@ REPORT = ROOT / "doc" / "results" / "review2-probes.md"
 COMMAND = "build/venv/bin/python tools/review2_probes.py"
 
 
-# ----------------------------------------------------------------------------- case 2: exact moments and Pade
+# case 2, exact moments and Pade
 
 def solve_exact(A, b):
     """Gauss-Jordan in Fractions; returns (x, status, rank); status 'ok', 'singular-consistent' or 'singular-inconsistent'."""
@@ -220,7 +220,7 @@ def case2():
     return rows_net, rows_q, notes
 
 
-# ----------------------------------------------------------------------------- case 3: rail R-L segments
+# case 3, rail R-L segments
 
 VDD, RSEG, LSEG, CNODE, IMAX, TRAMP, TSTOP = 0.7, 0.2, 1.0e-12, 0.024e-15, 0.1, 20e-12, 60e-12
 
@@ -430,7 +430,7 @@ def case3(run_dir):
     rows, modes, cos_rows, checks, keyed = [], [], [], {}, {}
     for nseg, deck, cname in ((1, DECK_SEGMENT, "rail_segment"), (4, DECK_CHAIN4, "rail_chain4")):
         runs = []
-        ref_t, ref_d, ref_m = None, None, None
+        ref_t, ref_d = None, None
         for meth, tstep, tmax in (("gear", "0.001p", "0.005p"), ("gear", "0.01p", "0.05p"), ("trap", "0.01p", "0.05p"),
                                   ("trap", "0.0001p", "0.0005p")):
             tag = "%s_%s_tmax%s" % (cname, meth, tmax.replace(".", "p"))
@@ -488,7 +488,7 @@ def case3(run_dir):
 NAMES = {"trap": "trapezoidal", "be": "backward Euler"}
 
 
-# ----------------------------------------------------------------------------- report
+# report
 
 def table(head, rows):
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]

@@ -1,15 +1,9 @@
 """Second simulation of characterisation figures: KLU (with its sparse re-runs) against the sparse solver.
 
-Algorithm:
-1. Plan every cell of char/cells.toml at the corner (char/characterise.py, steps 1-3).
-2. From every arc deck take the four corner points of the index and its middle point; from every pin
-   capacitance deck its one point.
-3. Run them twice: as characterised (KLU, a failed point again on the sparse solver; figures from the
-   cache when there), and on the sparse solver alone (each job's `retry_text`, no cache).
-4. Print and write, per cell, the largest difference of each figure kind (ps, fF) and where it is.
-
-Run: build/venv/bin/python tools/solver_compare.py --corner ss [--cells CELL ...] [--jobs N]
-Writes doc/results/solvers.md (generated; it names this command and the commit).
+Writes doc/results/solvers.md: per cell, the largest difference of each figure kind between the decks run as
+characterised and run on the sparse solver alone (uncached), at the four corners and the middle of every arc
+deck's index and at every pin-capacitance point. Run it as
+`build/venv/bin/python tools/solver_compare.py --corner ss [--cells CELL ...] [--jobs N]`.
 """
 from __future__ import annotations
 
@@ -30,6 +24,7 @@ REPORT = ROOT / "doc" / "results" / "solvers.md"
 
 
 def subset(job, n_loads: int):
+    """Indices of the points compared: the four corners of the index and its middle, or a deck's one point."""
     if len(job.points) == 1:
         return [0]
     n = len(job.points)
@@ -45,11 +40,12 @@ def main() -> int:
     ap.add_argument("--build", default=str(ROOT / "build"))
     ap.add_argument("--cells", nargs="*", help="cells of char/cells.toml (default: all)")
     args = ap.parse_args()
+
     kit = ch.get_kit("asap7")
     corner = resolve_corner(kit, args.corner, None, None)
     cells = args.cells or list(ch.load_cells()["cell"])
     p = ch.plan(cells, corner, Path(args.build).resolve())
-    chosen, sparse = [], []
+    chosen = []
     for name, (spec, jobs, slews, loads, netlist) in p.cells.items():
         for job in jobs:
             idx = subset(job, len(loads))
@@ -61,6 +57,7 @@ def main() -> int:
             for pt in b.points:
                 pt.key = ""
             chosen.append((name, a, b))
+
     res_a = run([a for _, a, _ in chosen], args.jobs, Path(args.build) / "runs", p.cache, "as characterised")
     res_b = run([b for _, _, b in chosen], args.jobs, Path(args.build) / "runs", None, "sparse alone")
     worst: dict = {}
@@ -78,6 +75,7 @@ def main() -> int:
                     where = "slew %g ps, load %g fF" % (pt.spec["slew_ps"], pt.spec["load_ff"]) \
                         if "slew_ps" in pt.spec else ", ".join("%s=%d" % kv for kv in pt.spec["side"].items())
                     worst[(name, kind)] = (d, va, rb.figures[key], "%s %s" % (a.name.split(".")[1], where))
+
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                             cwd=ROOT).stdout.strip() or "unknown"
     n_pts = sum(len(a.points) for _, a, _ in chosen)

@@ -65,8 +65,8 @@ def _where(w: dict) -> str:
 
 def play_sweep(case_dir, corner, slew_ps: float, cload_ff: float, orders=range(1, 11), workers: int = 1,
                run_root=None, cache=None, models_dir=None, session=None, out=None) -> PlayedSweep:
-    """Algorithm play_sweep: the AWE sweep at each edge's pin capacitances, the linear playback of every order
-    with a model at both edges, and of the Elmore model at the same points."""
+    """The AWE sweep at each edge's pin capacitances, with the linear playback of every order that has a model at
+    both edges and of the Elmore model at the same points."""
     case_dir = Path(case_dir).resolve()
     out = io.StringIO() if out is None else out
     orders = list(orders)
@@ -74,9 +74,13 @@ def play_sweep(case_dir, corner, slew_ps: float, cload_ff: float, orders=range(1
     models_dir = Path(models_dir) if models_dir is not None else case_dir / "models"
     if run_root is None:
         raise AweError("play_sweep: no run folder given")
+
+    # sweep at each edge's pin capacitances
     caps = {e: {s.node: pin_capacitance(library_path(corner.name, s.cell), s.cell, s.pin)[e] for s in net.sinks}
             for e in playback.EDGES}
     rows = {e: sweep(net, caps[e], cload_ff, orders) for e in playback.EDGES}
+
+    # models, each checked in ngspice
     if session is None:
         from .sim.ngspice import session as get_session
         session = get_session()
@@ -99,6 +103,8 @@ def play_sweep(case_dir, corner, slew_ps: float, cload_ff: float, orders=range(1
             label = "awe_q%d_%s" % (q, e)
             add(label, *awe_subckt(net, caps[e], cload_ff, q, "%s_%s" % (net.name, label), corner=corner.name))
             labels[(q, e)] = label
+
+    # linear playback and the worst ratio per model
     jobs = playback.linear_jobs(case_dir, models, corner, [slew_ps], [cload_ff])
     played = playback.play(jobs, workers, run_root, cache, out=out)
 

@@ -1,67 +1,6 @@
-"""The transistor clock bench (architecture section 7.4, W7; rows of section 9.2).
+"""The transistor clock bench: the flat net, its reduced models and the lumped control between the ICG and the flops.
 
-The driver's transistor netlist (ICGx2_ASAP7_75t_SL, ENA at vdd, SE at 0) drives the net, flat or as a model
-subcircuit, into every sink's transistor netlist; one run a point (slew, cload) makes one rise and one fall
-of CLK. The flat net is the reference; each reduced model and the lumped control are played back at the
-same points with the same options and step rule, and judged by
-    error = model - flat,   ratio = |error| / max(0.05 |flat|, 2 ps)
-on the delay (CLK 50 % to the sink pin 50 %) and the slew (10-90 %) at every sink pin and edge.
-
-Algorithm bench_jobs(case, models, corner, points):
-1. Read the case (playback.read_case: net.json and net.sp agree, the driver is ICGx2_ASAP7_75t_SL); import
-   the driver's and every sink cell's netlist from the kit into BUILD/kit/asap7 (kit.write_cell).
-2. Per sink, its ports from the kit netlist: VSS, VDD; CLK on the sink pin's node; D, SE, SI held low,
-   RESETN and SETN held high (inactive); Q, QN left open. Any other port fails, naming the cell and port.
-3. One deck a (case, label): decks/clock_bench.sp with the subcircuit's file included; its `.subckt` ports
-   must be the net's (driver pin, then sink pins; playback.subckt_ports), and its name no word of the deck or
-   of the cell netlists (ngspice would read a node of that name on an instance line as the subcircuit: the
-   flat net.sp is included as a copy whose subcircuit is renamed NET_flat, flat_copy). KLU, with the sparse
-   solver as a whole-point retry (DeckJob.retry_text), as the characteriser runs its decks.
-4. Per point (slew, cload): CLK rests low until T_RISE_PS, rises in a ramp of full swing slew / 0.8 (the
-   kit header's thresholds and derate, section 3.2), stays high for SETTLE_PS past the ramp's end, falls in
-   the same ramp, and the run stops SETTLE_PS past the fall ramp's end:
-       t_fall = t_rise + ramp + settle,   t_stop = t_rise + 2 (ramp + settle);
-   tmax = min(2 ps, slew / 5) for flat, model and lumped runs alike (design review O5). In a flat run every
-   sink pin and GCLK must have settled within 1 % of the swing at t_rise, t_fall and t_stop (measure_bench,
-   step 4), so a settle time too short fails the point instead of passing it.
-5. Cache keys as char/characterise.py builds them: sha256 of the deck with every include expanded (the
-   net or model subcircuit, the cell netlists, the kit models) and of the OSDI library, the parameters, the
-   analysis and measurement spec, the corner, the ngspice version, the thresholds and a version of this
-   code (sim/cache.py): a rebuilt model never meets an old entry (design review O2, L4).
-
-Algorithm measure_bench(vectors, spec), one run:
-1. Every vector is present, finite and as long as `time`; time strictly increases; the run reached t_stop;
-   CLK's 10-90 % time equals the point's slew. Any of these failing fails the point, flat or model.
-2. Per edge, in its window (rise: t_rise..t_fall; fall: t_fall..t_stop): at GCLK and at every sink pin the
-   delay from CLK's 50 % crossing to the pin's 50 % crossing (`d_EDGE_PIN`) and the pin's 10-90 % slew
-   (`s_EDGE_PIN`); at every sink pin the wire delay from GCLK's 50 % to the pin's 50 % (`w_EDGE_PIN`).
-3. Flat run: a missing crossing fails the point. Model run (design review L2): a sink and edge whose delay
-   or slew has no crossing in its window is a measured outcome: its three figures are left out and counted
-   in `unmeasured`; every other figure is given. GCLK alike, counted in `unmeasured_gclk`; a wire delay
-   is given where GCLK and the pin both cross.
-4. Flat run: every sink pin and GCLK within 1 % of the swing of 0 at t_rise, of vdd at t_fall and of 0 at
-   t_stop (settled before each edge and at the end).
-
-Algorithm compare_bench(flat_rows, model_rows): the model's measured sink rows against the flat rows at the
-same (case, sink, edge, slew, cload) by playback.compare (error, bound, ratio; a NaN, a point given twice or
-a model point the flat run lacks fails); the flat points the model left unmeasured are returned apart.
-
-Algorithm summary(compared, outcomes, expected, flat_rows, lumped):
-1. Per method, the rows of models that are passive, realised and reduced (k <= n/4): the worst ratio
-   (`METHOD_ratio`, playback.worst), the worst error in ps and in % of |flat|, each with where, and the count
-   of compared values. No such rows: no ratio is printed, never 0.
-2. `METHOD_unmeasured` = the expected sink-edges (case, sink, edge, slew, cload; the caller's, from the
-   split) without a delay and a slew ratio from such a model (second review, case 1): a model not written,
-   `unreduced`, or a run with no crossing all count. A compared sink-edge that is not expected fails.
-3. `lumped_ratio`: the control's worst ratio (it must fail by at least 2, design review L1).
-4. `wire_delay_ps`: the largest flat wire delay over every sink, edge and point; `floor_share`: the share
-   of flat delay and slew values at the sinks whose bound is the 2 ps floor (playback.ratio's `floor`).
-
-Algorithm noise_check(flat, tight): one flat point run again with reltol, abstol, vntol and chgtol ten
-times tighter (TOLERANCES / TIGHTEN); sim_noise_ratio = max over every delay and slew figure of
-|tight - flat| / (0.1 max(0.05 |flat|, 2 ps)); it must be <= 1 (section 7.4).
-
-Units: ps, fF, V inside; SPICE values in SI (units.py).
+Times are in ps, capacitances in fF and voltages in V. SPICE values are written in SI units.
 """
 from __future__ import annotations
 
@@ -93,24 +32,23 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = Path(__file__).resolve().parent / "decks" / "clock_bench.sp"
 FLAT, LUMPED = "flat", "lumped"                 # labels of the reference and of the control
 KINDS = (FLAT, "model", LUMPED)                 # deck kinds, for the cache counts
-T_RISE_PS = 50.0          # CLK low from t = 0 to here: the gate's latch (transparent while CLK is low) holds ENA
-# Each edge's window past its ramp's end (step 4). Measured at ss_hot, flat, 2.5 ns windows: the sink pins of
-# ht4 (16 sinks) came within 1 % of vdd 1927 ps after CLK began to rise at (80 ps, 4 fF), 1204 ps at
-# (20 ps, 1 fF), br4 (8 sinks) 1373 ps at (80 ps, 4 fF); falls settled sooner (1547, 956, 1161 ps). 2200 ps
-# is 1827 ps (the slowest, less its 100 ps ramp) and a fifth more. A net or point that needs longer fails
-# the flat settle check (measure_bench, step 4); it is not measured with a pin still moving.
-SETTLE_PS = 2200.0
+T_RISE_PS = 50.0          # CLK stays low this long so that the ICG latch, transparent while CLK is low, takes ENA
+# settle time after each ramp, in units of the net's own time constant R_th C_tot (the driver's Thevenin
+# resistance at the corner and slew, times the net's capacitance with every sink's pin and cload). At ss_hot the
+# flat GCLK and sink pins of ht4 and br4 came within 1 % of the rail 3.0 to 4.65 of these after CLK began to
+# move. A point that needs longer fails the flat settle check instead of being measured early.
+SETTLE_TAUS = 6.0
 SETTLE_SHARE = 0.01       # settled: within 1 % of the swing
+SAME_Y_REL = 1e-6         # two realised models whose Y(s) agree this well are one model, played once
 T_END_TOL_PS = 1e-3       # ngspice's last time point may fall short of t_stop by rounding
 SLEW_CHECK_PS = 1e-3      # CLK's measured 10-90 % time against the point's slew
-TIE_OHM = 1e-3            # lumped control: each sink pin tied to GCLK (ngspice takes no 0 ohm resistor)
-# The four tolerances as ngspice 45 starts with them (its `option` command on a deck without .options printed
-# abstol 1e-12 A, chgtol 1e-14 C, vntol 1e-06 V, reltol 0.001), written into every deck so that "ten times
-# tighter" is against stated values
+TIE_OHM = 1e-3            # sink pin to GCLK in the lumped control, because ngspice refuses a 0 ohm resistor
+# ngspice 45's own defaults (its `option` command on a deck without .options), written into every deck so
+# that the noise check tightens stated values
 TOLERANCES = (("reltol", 1e-3), ("abstol", 1e-12), ("vntol", 1e-6), ("chgtol", 1e-14))
 TIGHTEN = 10.0
 NOISE_SHARE = bounds.NOISE_SHARE
-# the sinks' ports other than CLK, supplies and outputs: level held (section 7.4)
+# sink inputs held at a fixed level
 HELD = {"D": "0", "SE": "0", "SI": "0", "RESETN": "VDD", "SETN": "VDD"}
 OUTPUTS = ("Q", "QN")
 SUPPLIES = ("VSS", "VDD")
@@ -122,11 +60,9 @@ class BenchError(RuntimeError):
     """A bench that cannot give its figures: a failed flat run, a failed run of any deck, a harness fault."""
 
 
-# ---- the lumped control ------------------------------------------------------------------------------------
 def lumped_subckt(net: Net, name: str) -> str:
-    """The control model (section 7.4, design review L1): the net's total capacitance (Net.total_cap_ff) in
-    one capacitor at the driver pin, every sink pin tied to the driver pin through TIE_OHM; ports as the
-    net's (driver pin, then sink pins)."""
+    """The lumped control: the net's total capacitance in one capacitor at the driver pin, each sink pin tied
+    to it through TIE_OHM. The ports are the net's (driver pin, then sink pins)."""
     if not re.match(r"^[A-Za-z_][A-Za-z0-9_]*$", name):
         raise PlaybackError("lumped subcircuit name %r is no SPICE subcircuit name" % name)
     if not net.sinks:
@@ -148,7 +84,7 @@ def lumped_subckt(net: Net, name: str) -> str:
 
 
 def write_lumped(case_dir: Path, models_dir: Path) -> tuple[Path, str]:
-    """lumped_subckt of the case's flat net, written to MODELS/lumped.sp; (file, subcircuit name)."""
+    """Write the case's lumped control to MODELS/lumped.sp and return (file, subcircuit name)."""
     net, _ = read_case(case_dir)
     name = "%s_lumped" % net.name
     path = Path(models_dir) / "lumped.sp"
@@ -157,10 +93,8 @@ def write_lumped(case_dir: Path, models_dir: Path) -> tuple[Path, str]:
     return path, name
 
 
-# ---- decks and points ----------------------------------------------------------------------------------------
 def measurement_version() -> str:
-    """The cache key's version of the code that lays out and measures the bench's runs (playback.py's rule,
-    with this module as the layout)."""
+    """Cache-key version of the code that lays out and measures the bench runs."""
     from . import playback
     return playback.measurement_version(__file__)
 
@@ -181,13 +115,30 @@ def deck_kind(label: str) -> str:
     return FLAT if label in (FLAT, FLAT + "-tight") else LUMPED if label == LUMPED else "model"
 
 
-def window(slew_ps: float, th: measure.Thresholds) -> dict:
-    """Step 4: t_rise, t_fall, t_stop and the ramp's full swing (ps) of a point at `slew_ps`."""
+def window(slew_ps: float, th: measure.Thresholds, settle_ps: float) -> dict:
+    """t_rise, t_fall, t_stop and the full-swing ramp time (ps) of a point at `slew_ps` whose net settles
+    within `settle_ps` of each ramp's end."""
     ramp = measure.full_ramp(slew_ps, th, rising=True)
     if ramp != measure.full_ramp(slew_ps, th, rising=False):
         raise PlaybackError("rise and fall slew thresholds differ; the deck's ramp takes one")
-    t_fall = T_RISE_PS + ramp + SETTLE_PS
-    return {"ramp": ramp, "t_rise": T_RISE_PS, "t_fall": t_fall, "t_stop": t_fall + ramp + SETTLE_PS}
+    if isinstance(settle_ps, bool) or not isinstance(settle_ps, (int, float)) or not settle_ps > 0 \
+            or not math.isfinite(settle_ps):
+        raise PlaybackError("settle time %r ps is not a positive number" % (settle_ps,))
+    t_fall = T_RISE_PS + ramp + settle_ps
+    return {"ramp": ramp, "t_rise": T_RISE_PS, "t_fall": t_fall, "t_stop": t_fall + ramp + settle_ps,
+            "settle": settle_ps}
+
+
+def time_constant_ps(net: Net, corner_name: str, slew_ps: float, cload_ff: float, lib_dir: Path | None = None) -> float:
+    """R_th C_tot (ps): the driver's larger Thevenin resistance of the two edges at `slew_ps`, times the net's
+    capacitance with each sink's larger pin capacitance and `cload_ff` at every sink pin."""
+    from .libread import library_path, pin_capacitance
+    from .playback import LIB_DIR, thevenin_kohm
+    lib_dir = LIB_DIR if lib_dir is None else lib_dir
+    r_th = max(thevenin_kohm(corner_name, e, slew_ps, lib_dir) for e in EDGES)
+    pins = sum(max(pin_capacitance(library_path(corner_name, s.cell, lib_dir), s.cell, s.pin).values())
+               for s in net.sinks)
+    return r_th * (net.total_cap_ff() + pins + cload_ff * len(net.sinks))
 
 
 def _points(points) -> list[tuple[float, float]]:
@@ -209,7 +160,8 @@ def _points(points) -> list[tuple[float, float]]:
 
 
 def sink_lines(net: Net, kit) -> list[str]:
-    """Step 2: one instance line a sink; an unknown port fails naming the cell and port."""
+    """One instance line per sink. A port that is not the clock pin, a supply, a held input or an output
+    raises PlaybackError."""
     lines = []
     for k, s in enumerate(net.sinks):
         conns = []
@@ -231,9 +183,9 @@ def sink_lines(net: Net, kit) -> list[str]:
 
 
 def flat_copy(case_dir: Path, net: Net, folder: Path) -> tuple[Path, str]:
-    """The case's net.sp with its subcircuit renamed NET_flat, written to FOLDER/flat.sp: a net named as a
-    node of the cell netlists (the cases' `clk` against the node CLK of the kit's parasitic subcircuits) is
-    read by ngspice as that subcircuit on every instance line naming the node ("too few nodes")."""
+    """Copy the case's net.sp to FOLDER/flat.sp with its subcircuit renamed NET_flat."""
+    # ngspice takes a node that shares a subcircuit's name for that subcircuit on every instance line ("too few
+    # nodes"). The cases' nets are named clk and the kit's parasitic cell netlists have a node CLK.
     src = Path(case_dir) / "net.sp"
     name = "%s_flat" % net.name
     text, n = re.subn(r"^(\.subckt|\.ends)(\s+)%s\b" % re.escape(net.name), r"\1\2%s" % name, src.read_text(),
@@ -242,7 +194,7 @@ def flat_copy(case_dir: Path, net: Net, folder: Path) -> tuple[Path, str]:
         raise PlaybackError("%s: %d .subckt/.ends lines of %s, not 2" % (src, n, net.name))
     path = Path(folder) / "flat.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
-    # no path in the text: the cache key hashes these bytes, and a copy of the tree under another root keeps it
+    # keep paths out of the header, because the cache key hashes these bytes and a copied tree must hit the cache
     header = "* net.sp of case %s with its subcircuit %s renamed %s (wirereduce/bench.py, flat_copy)\n" % (
         Path(case_dir).name, net.name, name)
     if not path.is_file() or path.read_text() != header + text:
@@ -255,8 +207,9 @@ def _tolerance_text(tight: bool) -> str:
 
 
 def signoff_env(error=None) -> tuple[str, Path, Path]:
-    """What the sign-off hands a [[bench]] command: SIGNOFF_CORNER, and the files SIGNOFF_HEADER and
-    SIGNOFF_NETLIST, each set and present; else `error` (BenchError unless given) naming the variable."""
+    """(corner, header, netlist) from SIGNOFF_CORNER, SIGNOFF_HEADER and SIGNOFF_NETLIST.
+
+    An unset variable or a missing file raises `error` (BenchError by default) naming the variable."""
     error = error or BenchError
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
@@ -271,8 +224,7 @@ def signoff_env(error=None) -> tuple[str, Path, Path]:
 
 
 def signoff_header(path: Path, corner) -> Path:
-    """The sign-off's corner header ($SIGNOFF_HEADER: the models' .include, .temp, .param vdd): it must state
-    this corner's temperature and supply, or the bench's figures would be another corner's."""
+    """The sign-off's corner header ($SIGNOFF_HEADER), checked to state this corner's .temp and .param vdd."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -291,12 +243,12 @@ def signoff_header(path: Path, corner) -> Path:
 def bench_jobs(case_dir: Path, models: dict, corner, points, build: Path = ROOT / "build",
                kit_name: str = "asap7", tight: bool = False, signoff: tuple[Path, Path] | None = None
                ) -> list[DeckJob]:
-    """Steps 1-5: one deck job a (case, label); `models` maps a label to (subcircuit file, subcircuit name),
-    "flat" to None (the case's net.sp). Points: (slew_ps, cload_ff) pairs. `tight`: every deck with the four
-    tolerances ten times tighter (the noise check; flat only, labelled flat-tight). `signoff`: (header,
-    netlist) that the sign-off hands a [[bench]] command ($SIGNOFF_HEADER, $SIGNOFF_NETLIST): the deck
-    includes that header in place of its own models, .temp and the kit import of the driver, and that netlist
-    for the driver, so the sign-off's driver and corner are the very ones simulated."""
+    """One deck job per (case, label), with a point per (slew_ps, cload_ff) pair.
+
+    `models` maps a label to (subcircuit file, subcircuit name), and "flat" to None for the case's net.sp.
+    With `tight` the flat deck runs with its four tolerances ten times tighter (the noise check, labelled
+    flat-tight). With `signoff` (header, netlist) the deck includes the sign-off's corner header in place of
+    the kit models and .temp, and the sign-off's driver netlist in place of the kit's."""
     from .char.arcs import SOLVERS
     from .char.characterise import thresholds
     from .kit import get_kit
@@ -310,7 +262,9 @@ def bench_jobs(case_dir: Path, models: dict, corner, points, build: Path = ROOT 
         raise PlaybackError("no model to play back")
     if tight and set(models) != {FLAT}:
         raise PlaybackError("the tighter-tolerance run is of the flat net only, not %s" % ", ".join(models))
-    net, _info = read_case(case_dir)                                            # step 1
+
+    # case, kit and cell netlists
+    net, _info = read_case(case_dir)
     kit = get_kit(kit_name)
     th = thresholds(kit.liberty_header(corner.process))
     models_path, osdi = kit.model_path(corner.process), kit.osdi_path()
@@ -325,13 +279,16 @@ def bench_jobs(case_dir: Path, models: dict, corner, points, build: Path = ROOT 
         corner_lines = ".include %s" % header
     else:
         corner_lines = ".temp %s\n.include %s" % (corner.temp, models_path)
+
+    # ports of the driver and sinks
     driver_ports = kit.ports(DRIVER_CELL)
     if sorted(driver_ports) != sorted(list(DRIVER_PORTS) + [DRIVER_PIN]):
         raise PlaybackError("%s: ports %s, not %s" % (DRIVER_CELL, " ".join(driver_ports),
                                                       " ".join(list(DRIVER_PORTS) + [DRIVER_PIN])))
     driver_node = spice_node(net.driver)
     sink_nodes = [spice_node(s.node) for s in net.sinks]
-    sinks = sink_lines(net, kit)                                                # step 2
+    sinks = sink_lines(net, kit)
+
     corner_key = {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
     from .playback import _ngspice_version
     version, code = _ngspice_version(), measurement_version()
@@ -342,7 +299,7 @@ def bench_jobs(case_dir: Path, models: dict, corner, points, build: Path = ROOT 
             net=net.name, label=label, kind=kind, subckt=sub_name, driver_cell=DRIVER_CELL, n_sinks=len(net.sinks),
             sink_list=", ".join("%s %s (%s %s)" % (n, s.instance, s.cell, s.pin)
                                 for n, s in zip(sink_nodes, net.sinks)),
-            ramp_per_slew=repr(measure.full_ramp(1.0, th, rising=True)), settle_ps="%g" % SETTLE_PS,
+            ramp_per_slew=repr(measure.full_ramp(1.0, th, rising=True)),
             vdd=corner.vdd, t_rise=spice_ps(T_RISE_PS), corner_lines=corner_lines,
             cell_includes="\n".join(".include %s" % p for p in netlists), subckt_file=sub_file,
             solver=solver, solver_note=SOLVERS[solver], tolerances=_tolerance_text(tight),
@@ -350,14 +307,14 @@ def bench_jobs(case_dir: Path, models: dict, corner, points, build: Path = ROOT 
             port_nodes=" ".join([driver_node] + sink_nodes), sinks="\n".join(sinks),
             sink_loads="\n".join("CLOAD%d %s 0 {cload}" % (k, n) for k, n in enumerate(sink_nodes)))
 
-    # every word of the included cell netlists and of the deck's own lines: a subcircuit of that name would
-    # take the place of a node in ngspice's reading of an instance line (the cases' nets are named clk, and
-    # the kit cells' parasitic subcircuits have a node CLK)
+    # a model's subcircuit name must be no word of the deck or of the cell netlists it includes, because
+    # ngspice would read a node of that name on an instance line as the subcircuit.
     taken = {w.lower() for p in netlists for w in p.read_text().split()}
     taken |= {w.lower() for w in deck("x", "x", "x", "x", "klu").split() if not w.startswith(("{", "'"))}
     taken -= {"x"}
+
     jobs = []
-    for label, model in models.items():                                         # step 3
+    for label, model in models.items():
         if not isinstance(label, str) or not _LABEL.match(label) or label == FLAT + "-tight":
             raise PlaybackError("model label %r is not letters, digits, '_' and '-'" % (label,))
         given = isinstance(model, (tuple, list)) and len(model) == 2
@@ -386,8 +343,9 @@ def bench_jobs(case_dir: Path, models: dict, corner, points, build: Path = ROOT 
                       retry_text=deck(name_label, kind, sub_file, sub_name, "sparse"))
         digest = cache_mod.deck_digest(text, sub_file.parent, files=(osdi,))
         is_flat = kind == FLAT
-        for slew, c in pts:                                                     # step 4
-            w = window(slew, th)
+
+        for slew, c in pts:
+            w = window(slew, th, SETTLE_TAUS * time_constant_ps(net, corner.name, slew, c))
             step = tmax_ps(slew)
             params = {"slew": spice_ps(slew), "cload": spice_ff(c), "t_rise": spice_ps(w["t_rise"]),
                       "t_fall": spice_ps(w["t_fall"])}
@@ -401,16 +359,15 @@ def bench_jobs(case_dir: Path, models: dict, corner, points, build: Path = ROOT 
             pt = Point(params=params, tran=(spice_ps(step), spice_ps(w["t_stop"]), spice_ps(step)),
                        vectors=["clk", driver_node.lower()] + [n.lower() for n in sink_nodes], spec=spec,
                        fields=fields)
-            pt.key = cache_mod.point_key(digest, params, corner_key, version, th.__dict__, code,     # step 5
+            pt.key = cache_mod.point_key(digest, params, corner_key, version, th.__dict__, code,
                                          analysis={"tran": list(pt.tran), "vectors": pt.vectors, "spec": spec})
             job.points.append(pt)
         jobs.append(job)
     return jobs
 
 
-# ---- measurement -------------------------------------------------------------------------------------------
 def _checked_vectors(vecs: dict, spec: dict) -> tuple[np.ndarray, dict]:
-    """Step 1: the vectors as float arrays; a missing, short, NaN or garbled one fails the point."""
+    """The vectors as float arrays. A missing, short or non-finite one raises MeasureError."""
     if "time" not in vecs:
         raise measure.MeasureError("no time vector")
     t = np.asarray(vecs["time"], dtype=float)
@@ -437,11 +394,15 @@ def _cut(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> tuple[np.ndarray
 
 
 def measure_bench(vecs: dict, spec: dict) -> dict:
-    """Steps 1-4 of measure_bench: figures (ps) `d_EDGE_PIN`, `s_EDGE_PIN` (GCLK and sinks), `w_EDGE_PIN`
-    (sinks), and in a model run `unmeasured` and `unmeasured_gclk` (counts)."""
+    """Figures of one run (ps): `d_EDGE_PIN` and `s_EDGE_PIN` at GCLK and the sinks, `w_EDGE_PIN` at the
+    sinks, and in a model run the counts `unmeasured` and `unmeasured_gclk`.
+
+    In a flat run every pin must cross and settle. A model pin that does not cross in its window is counted."""
     th = measure.Thresholds(**spec["thresholds"])
     vdd, flat = spec["vdd"], spec["flat"]
-    t, v = _checked_vectors(vecs, spec)                                         # step 1
+
+    # run length and CLK slew
+    t, v = _checked_vectors(vecs, spec)
     if t[-1] < spec["t_stop"] - T_END_TOL_PS * PS:
         raise measure.MeasureError("the run ended at %.6g s, before t_stop %.6g s" % (t[-1], spec["t_stop"]))
     clk = v[spec["clk"]]
@@ -453,7 +414,9 @@ def measure_bench(vecs: dict, spec: dict) -> dict:
     windows = {"rise": (spec["t_rise"], spec["t_fall"]), "fall": (spec["t_fall"], spec["t_stop"])}
     out: dict = {}
     unmeasured = unmeasured_gclk = 0
-    for edge in EDGES:                                                          # step 2
+
+    # delay, slew and wire delay per edge
+    for edge in EDGES:
         rising = edge == "rise"
         t0, t1 = windows[edge]
         tw, clk_w = _cut(t, clk, t0, t1)
@@ -470,7 +433,7 @@ def measure_bench(vecs: dict, spec: dict) -> dict:
             d, s, gclk_w = figures(drv_name, drv_vec, "GCLK")
             out["d_%s_%s" % (edge, drv_name)], out["s_%s_%s" % (edge, drv_name)] = d, s
         except measure.MeasureError:
-            if flat:                                                            # step 3
+            if flat:
                 raise
             unmeasured_gclk += 1
             gclk_w = None
@@ -492,7 +455,9 @@ def measure_bench(vecs: dict, spec: dict) -> dict:
                     raise
                 continue
             out["w_%s_%s" % (edge, name)] = s_to_ps(wd)
-    if flat:                                                                    # step 4
+
+    # flat settle check
+    if flat:
         tol = SETTLE_SHARE * vdd
         for name, vec in [spec["driver"]] + [tuple(p) for p in spec["sinks"]]:
             for at, target, what in ((spec["t_rise"], 0.0, "before the rise edge"),
@@ -505,11 +470,10 @@ def measure_bench(vecs: dict, spec: dict) -> dict:
     return out
 
 
-# ---- rows ------------------------------------------------------------------------------------------------------
 def bench_rows(job: DeckJob, results: list) -> list[dict]:
-    """One row a (pin, edge, point) of a finished job: GCLK (role driver) and every sink (role sink), with
-    delay_ps, pin_slew_ps, wire_delay_ps (sinks) and `measured`; an unmeasured model sink-edge has None
-    figures. A point that failed or did not run fails, naming the points."""
+    """One row per (pin, edge, point) of a finished job, for GCLK (role driver) and every sink (role sink).
+
+    An unmeasured model sink-edge has None figures. A point that failed or did not run raises BenchError."""
     case, label, corner = job_meta(job.name)
     if len(results) != len(job.points):
         raise BenchError("%s: %d results for %d points" % (job.name, len(results), len(job.points)))
@@ -536,13 +500,12 @@ def bench_rows(job: DeckJob, results: list) -> list[dict]:
     return rows
 
 
-# ---- comparison --------------------------------------------------------------------------------------------------
 _POINT = ("case", "corner", "sink", "edge", "slew_ps", "cload_ff")
 
 
 def compare_bench(flat_rows: list[dict], model_rows: list[dict]) -> tuple[list[dict], list[dict]]:
-    """(compared rows, unmeasured flat rows): the model's measured sink rows against the flat sink rows by
-    playback.compare; the flat points whose model sink-edge is unmeasured are returned apart."""
+    """The model's measured sink rows compared with the flat sink rows, and apart from them the flat rows
+    whose model sink-edge is unmeasured."""
     flat = [r for r in flat_rows if r["role"] == "sink"]
     model = [r for r in model_rows if r["role"] == "sink"]
     if any(not r["measured"] for r in flat):
@@ -574,14 +537,14 @@ def expected_sink_edges(case_dirs, points) -> list[tuple]:
 
 
 def accepted(outcome) -> bool:
-    """A model that counts (second review, case 1): written (passive, realised) and reduced (k <= n/4)."""
+    """True for a model that counts: written (passive and realised) and reduced (k <= n/4)."""
     return bool(outcome is not None and not outcome.failed and outcome.written
                 and outcome.figures.get("unreduced") is False)
 
 
 def unmeasured_count(expected, compared_rows: list[dict]) -> int:
-    """Step 2 of summary: expected sink-edges without both a delay and a slew ratio in `compared_rows` (the
-    rows of accepted models only). A compared sink-edge not expected, or an expected one given twice, fails."""
+    """The expected sink-edges without both a delay and a slew ratio in `compared_rows` (rows of accepted
+    models only). A compared sink-edge that is not expected, or an expected one given twice, raises BenchError."""
     want = [_key(*k) for k in expected]
     if len(set(want)) != len(want):
         raise BenchError("the expected sink-edges name one twice")
@@ -596,7 +559,7 @@ def unmeasured_count(expected, compared_rows: list[dict]) -> int:
 
 
 def _worst_error(rows: list[dict]) -> dict:
-    """The largest |error| (ps) and the largest |error| / |flat| (%), each with its row; first on a tie."""
+    """The rows of the largest |error| (ps) and of the largest |error| / |flat| (%), the first on a tie."""
     big_ps = big_pct = None
     for r in rows:
         if big_ps is None or abs(r["error_ps"]) > abs(big_ps["error_ps"]):
@@ -613,18 +576,59 @@ def _where(r: dict) -> str:
                                                       r["slew_ps"], r["cload_ff"])
 
 
-def summary(compared: dict, outcomes: dict, expected, flat_rows: list[dict], lumped_rows: list[dict] | None) -> dict:
-    """Steps 1-4. `compared`: method -> compared rows of that method's models (every case); `outcomes`:
-    method -> {case: build Outcome}; rows of a model that is not accepted are left out of its ratio.
-    Returns figures (name -> number) and `where` lines (name -> text)."""
+def wire_compare(flat_rows: list[dict], model_rows: list[dict]) -> list[dict]:
+    """The wire part (GCLK 50 % to sink pin 50 %) of a model's runs against the flat runs', as compared rows
+    of figure "wire"; a sink-edge the model did not measure is left out."""
+    def wires(rows):
+        gclk = {(r["case"], r["edge"], r["slew_ps"], r["cload_ff"]): r["delay_ps"]
+                for r in rows if r["role"] == "driver" and r["measured"]}
+        out = {}
+        for r in rows:
+            key = (r["case"], r["edge"], r["slew_ps"], r["cload_ff"])
+            if r["role"] == "sink" and r["measured"] and key in gclk:
+                out[key[:2] + (r["sink"],) + key[2:]] = (r, r["delay_ps"] - gclk[key])
+        return out
+    flat, model = wires(flat_rows), wires(model_rows)
+    got = []
+    for key, (r, value) in model.items():
+        if key not in flat:
+            continue
+        reference = flat[key][1]
+        got.append(dict({k: r[k] for k in ("case", "model", "sink", "edge", "slew_ps", "cload_ff")}, figure="wire",
+                        flat_ps=reference, model_ps=value, **ratio(reference, value)))
+    return got
+
+
+def _least_of_worst(rows: list[dict]) -> tuple[dict, dict]:
+    """Per case the row of its worst ratio, and of those the least: ({case: row}, the least row); the first
+    case in the rows' order on a tie."""
+    per_case: dict = {}
+    for r in rows:
+        per_case.setdefault(r["case"], []).append(r)
+    each = {case: worst(mine) for case, mine in per_case.items()}
+    least = None
+    for row in each.values():
+        if least is None or row["ratio"] < least["ratio"]:
+            least = row
+    return each, least
+
+
+def summary(compared: dict, outcomes: dict, expected, flat_rows: list[dict], lumped_rows: list[dict] | None,
+            wires: dict | None = None) -> dict:
+    """The bench figures (name -> number) and their `where` lines (name -> text).
+
+    `compared` maps a method to the compared rows of its models over every case, and `outcomes` maps a method
+    to {case: build Outcome}. Rows of a model that is not accepted are left out of its ratio. `wires` maps a
+    method (and "lumped") to its wire_compare rows. The control's ratio and the wire delay are the least over
+    the cases of each case's own figure, so that every net must show on its own that the bound can tell."""
     figs: dict = {}
     where: dict = {}
     for method in sorted(set(compared) | set(outcomes)):
         ok_cases = {c for c, oc in outcomes.get(method, {}).items() if accepted(oc)}
         rows = [r for r in compared.get(method, []) if r["case"] in ok_cases]
-        figs["%s_unmeasured" % method] = unmeasured_count(expected, rows)          # step 2
+        figs["%s_unmeasured" % method] = unmeasured_count(expected, rows)
         figs["%s_compared" % method] = len(rows)
-        if rows:                                                                    # step 1
+        if rows:
             w = worst(rows)
             figs["%s_ratio" % method] = w["ratio"]
             where["%s_ratio" % method] = _where(w)
@@ -634,30 +638,57 @@ def summary(compared: dict, outcomes: dict, expected, flat_rows: list[dict], lum
             if big["pct"] is not None:
                 figs["%s_worst_error_pct" % method] = big["pct"][0]
                 where["%s_worst_error_pct" % method] = _where(big["pct"][1])
-    if lumped_rows:                                                                 # step 3
-        w = worst(lumped_rows)
-        figs["lumped_ratio"] = w["ratio"]
-        where["lumped_ratio"] = _where(w)
+
+    # lumped control, each net on its own
+    if lumped_rows:
+        each, least = _least_of_worst(lumped_rows)
+        figs["lumped_ratio"] = least["ratio"]
+        where["lumped_ratio"] = _where(least)
+        for case, row in each.items():
+            figs["lumped_ratio_%s" % case] = row["ratio"]
+
+    # wire part, GCLK to sink pin
+    for method, rows in sorted((wires or {}).items()):
+        if not rows:
+            continue
+        if method == LUMPED:
+            each, least = _least_of_worst(rows)
+            figs["lumped_wire_ratio"] = least["ratio"]
+            where["lumped_wire_ratio"] = _where(least)
+            for case, row in each.items():
+                figs["lumped_wire_ratio_%s" % case] = row["ratio"]
+        else:
+            w = worst(rows)
+            figs["%s_wire_ratio" % method] = w["ratio"]
+            where["%s_wire_ratio" % method] = _where(w)
+
+    # flat wire delay and floor share
     sinks = [r for r in flat_rows if r["role"] == "sink"]
-    if sinks:                                                                       # step 4
+    if sinks:
         wires = [r for r in sinks if r["wire_delay_ps"] is not None]
         if len(wires) != len(sinks):
             raise BenchError("a flat sink row lacks its wire delay")
-        w = max(wires, key=lambda r: r["wire_delay_ps"])
+        largest: dict = {}
+        for r in wires:
+            if r["case"] not in largest or r["wire_delay_ps"] > largest[r["case"]]["wire_delay_ps"]:
+                largest[r["case"]] = r
+        w = min(largest.values(), key=lambda r: r["wire_delay_ps"])
         figs["wire_delay_ps"] = w["wire_delay_ps"]
         where["wire_delay_ps"] = "%s %s %s slew %g ps cload %g fF" % (w["case"], w["sink"], w["edge"], w["slew_ps"],
                                                                      w["cload_ff"])
+        for case, r in largest.items():
+            figs["wire_delay_ps_%s" % case] = r["wire_delay_ps"]
         values = [r[c] for r in sinks for c in ("delay_ps", "pin_slew_ps")]
         figs["floor_share"] = sum(1 for x in values if ratio(x, x)["floor"]) / len(values)
         figs["points"] = len({(r["case"], r["slew_ps"], r["cload_ff"]) for r in sinks})
     return {"figures": figs, "where": where}
 
 
-# ---- simulation noise ----------------------------------------------------------------------------------------------
 def noise_check(flat: dict, tight: dict) -> dict:
-    """sim_noise_ratio of one flat point: max over the delay and slew figures (d_, s_, w_) of
-    |tight - flat| / (NOISE_SHARE x max(0.05 |flat|, 2 ps)), with where. The two runs must give the same
-    figures; none, or a NaN, fails."""
+    """sim_noise_ratio of one flat point, the largest |tight - flat| / (NOISE_SHARE x max(0.05 |flat|, 2 ps))
+    over its delay and slew figures, with where it was found.
+
+    The two runs must give the same figures. No figure, or a NaN, raises BenchError."""
     names = sorted(k for k in flat if k[:2] in ("d_", "s_", "w_"))
     if not names:
         raise BenchError("noise check: the flat run gives no delay or slew")
@@ -677,10 +708,9 @@ def noise_check(flat: dict, tight: dict) -> dict:
     return {"sim_noise_ratio": best[0], "where": best[1], "error_ps": best[2]}
 
 
-# ---- the bench -------------------------------------------------------------------------------------------------------
 CSV_COLUMNS = ("case", "corner", "model", "kind", "sink", "role", "edge", "slew_ps", "cload_ff", "measured",
                "delay_ps", "pin_slew_ps", "wire_delay_ps", "flat_delay_ps", "flat_pin_slew_ps", "delay_error_ps",
-               "delay_ratio", "slew_error_ps", "slew_ratio", "flag")
+               "delay_ratio", "slew_error_ps", "slew_ratio", "flag", "order", "carried_from")
 
 
 RESULT_FILES = ("net.json",) + HASHED      # the case files a bench results file names by sha256
@@ -727,7 +757,7 @@ def run_header(cases, corner_name: str, hashes: dict, command: str | None = None
     command, and the sha256 of each case file (`hashes`: case folder -> {file name: sha256}, as the run read
     them, nets.case.check_case_files)."""
     command = command or command_text()
-    # an argument holding a line end would cut the header line: it is written escaped
+    # escape line ends, which would cut the header line
     command = command.replace("\r", "\\r").replace("\n", "\\n")
     lines = [("case", case_label(c)) for c in cases]
     lines += [("corner", corner_name), ("commit", commit_id()), ("command", command)]
@@ -750,9 +780,10 @@ def results_text(header: list[tuple[str, str]], body: str, rows: int) -> str:
 
 def write_csv(path: Path, rows: list[dict], compared: list[dict], flag: str = "", *,
               header: list[tuple[str, str]]) -> Path:
-    """OUT/results/bench_CORNER.csv: the run header (run_header), then one row a (case, label, pin, edge,
-    point), with the comparison where there is one, and the corner's `model extrapolation` flag (or nothing)
-    on every row; no waveforms. The last line states the row count."""
+    """Write OUT/results/bench_CORNER.csv under its run header, one row per (case, label, pin, edge, point).
+
+    A row holds the comparison where there is one and the corner's `model extrapolation` flag, if any. The
+    last line states the row count."""
     by = {}
     for c in compared:
         by[(c["model"],) + tuple(c[k] for k in _POINT) + (c["figure"],)] = c
@@ -768,16 +799,17 @@ def write_csv(path: Path, rows: list[dict], compared: list[dict], flag: str = ""
         w.writerow([fmt(r[c]) for c in CSV_COLUMNS[:13]] +
                    [fmt(d["flat_ps"]) if d else "", fmt(s["flat_ps"]) if s else "",
                     fmt(d["error_ps"]) if d else "", fmt(d["ratio"]) if d else "",
-                    fmt(s["error_ps"]) if s else "", fmt(s["ratio"]) if s else "", flag])
+                    fmt(s["error_ps"]) if s else "", fmt(s["ratio"]) if s else "", flag, fmt(r.get("order")),
+                    r.get("carried_from", "")])
     path.parent.mkdir(parents=True, exist_ok=True)
     return write_atomic(path, results_text(header, buf.getvalue(), len(rows)))
 
 
-MACROMODELS = ("elmore", "awe")      # built per bench point's cload from the loaded pencil (section 6.1)
+MACROMODELS = ("elmore", "awe")      # built per load from the loaded pencil
 
 
 def load_label(method: str, q, cload_ff: float) -> str:
-    """elmore_c1, awe_q2_c4p5: one model a load (design review O3)."""
+    """The label of a per-load model, such as elmore_c1 or awe_q2_c4p5."""
     base = method if method == "elmore" else "%s_q%d" % (method, q)
     return "%s_c%s" % (base, ("%g" % cload_ff).replace(".", "p").replace("-", "m"))
 
@@ -793,15 +825,59 @@ def mean_pin_caps(net: Net, corner_name: str) -> dict[str, float]:
     return out
 
 
+def _same_model(method: str, case: str, outcomes: dict, oc) -> tuple[str, float] | None:
+    """(PRIMA's model label, Y(s) difference) where a hierarchical PRIMA model's realised Y(s) equals the
+    accepted PRIMA model's of the same case within SAME_Y_REL, else None."""
+    if method != "hprima":
+        return None
+    prima = outcomes.get("prima", {}).get(case)
+    if prima is None or not accepted(prima) or prima.realization is None or oc.realization is None:
+        return None
+    diff = admittance_difference(prima.realization, oc.realization)
+    return (prima.name, diff) if diff <= SAME_Y_REL else None
+
+
+def admittance_difference(a, b, count: int = 20) -> float:
+    """The largest relative difference of two realised models' Y(s), either taken as the reference, at `count`
+    frequencies log-spaced from a tenth of their slowest pole to ten times their fastest."""
+    from .reduce.realize import RealizationError, relative_error
+    magnitudes = np.abs(np.concatenate([a.poles, b.poles]))
+    magnitudes = magnitudes[magnitudes > 0]
+    if magnitudes.size == 0:
+        raise BenchError("no pole in either model: no frequency range to compare their Y(s) over")
+    worst_seen = 0.0
+    for omega in np.geomspace(magnitudes.min() / 10, magnitudes.max() * 10, count):
+        ya, yb = a.admittance(1j * omega), b.admittance(1j * omega)
+        try:
+            worst_seen = max(worst_seen, relative_error(ya, yb)[0], relative_error(yb, ya)[0])
+        except RealizationError as exc:
+            raise BenchError("Y(s) at %.4g rad/ps: %s" % (omega, exc)) from None
+    return worst_seen
+
+
+def print_fallback(case: str, q: int, orders: dict, net: Net, pts, out) -> int:
+    """Print each AWE model's order q' per sink and return the sink-edges whose order fell below q."""
+    count = 0
+    for c, by_pin in sorted(orders.items()):
+        low = [s.node for s in net.sinks if by_pin[s.node] < q]
+        points = sum(1 for _, load in pts if load == c)
+        count += len(low) * points * len(EDGES)
+        print("%s awe q=%d cload %g fF: q' per sink %s; driving point q' %d; %d of %d sink-edges fell back"
+              % (case, q, c, ", ".join("%s %d" % (s.node, by_pin[s.node]) for s in net.sinks), by_pin[net.driver],
+                 len(low) * points * len(EDGES), len(net.sinks) * points * len(EDGES)), file=out)
+    return count
+
+
 def build_macromodels(case_dir: Path, net: Net, method: str, q, loads, corner, models_dir: Path, session,
                       out) -> tuple[dict, dict]:
     """Per load: the Elmore or AWE model of the loaded pencil (pin capacitance + cload), checked in ngspice
     against its Python transfer functions, written to MODELS/LABEL.sp. Returns ({load: (file, subckt)} of the
-    models written, {load: reason} of those refused (an unstable fit is a miss, never a default))."""
+    models written, {load: reason} of those refused (an unstable fit is a miss, never a default), {load: {pin:
+    order}} of the AWE models written (each pin's fallback order q'))."""
     from .fileio import write_atomic
     from .reduce.macromodel import MacromodelError, awe_subckt, check_macromodel, elmore_subckt
     caps = mean_pin_caps(net, corner.name)
-    written, refused = {}, {}
+    written, refused, orders = {}, {}, {}
     for c in loads:
         label = load_label(method, q, c)
         name = "%s_%s" % (net.name, label)
@@ -821,7 +897,9 @@ def build_macromodels(case_dir: Path, net: Net, method: str, q, loads, corner, m
         write_atomic(path, "* generated by wirereduce bench (wirereduce/bench.py, reduce/macromodel.py) for case "
                      "%s\n%s" % (Path(case_dir).name, text))
         written[c] = (path, name)
-    return written, refused
+        if method == "awe":
+            orders[c] = dict(figures["orders"])
+    return written, refused, orders
 
 
 class _Macro:
@@ -839,24 +917,13 @@ def run_bench(cases, corner, methods_orders: dict, points, expected, jobs: int, 
               build: Path = ROOT / "build", kit_name: str = "asap7", noise_point=None, out=sys.stdout,
               signoff: tuple[Path, Path] | None = None, no_order: dict | None = None,
               command: str | None = None) -> dict:
-    """The clock bench at one corner; returns the figures (name -> number) it printed. `signoff`: the
-    sign-off's (header, driver netlist), see bench_jobs. `command`: the command line the results name
-    (without it, this process's).
+    """Run the clock bench at one corner and return the figures (name -> number) it printed.
 
-    0. Each case's net.sp and net.spef must have the sha256 its net.json records (nets.case.check_case_files,
-       CaseFilesError otherwise), before any model is built or any deck runs.
-    1. Per case and method: build_model(case, method, q, models_dir=OUT/CASE/models) with q =
-       methods_orders[method][case]; a model not written or `unreduced` is not played back and its expected
-       sink-edges count in METHOD_unmeasured. The lumped control is written to OUT/CASE/models/lumped.sp.
-    2. Deck jobs: flat, each model played back, the lumped control; and the noise check's flat point with
-       tighter tolerances (`noise_point`, (case, (slew_ps, cload_ff)); without it the first case's first point).
-    3. Run them on the pool (it prints the number of runs and the measured cost of one); print the cache hits
-       per deck kind.
-    4. A failed run of any deck (flat, model, lumped, noise) raises BenchError; a model run with no crossing
-       at a sink is a measured outcome (counted, not raised).
-    5. Compare, summarise, print `name = number` lines, the per-sink table and write OUT/results/bench_CORNER.csv
-       under a header naming the run (run_header).
-    """
+    Each case's net.sp and net.spef must match the sha256 in its net.json (CaseFilesError otherwise) before
+    any model is built. A failed run of any deck raises BenchError. `noise_point` is the (case, (slew_ps,
+    cload_ff)) of the noise check, the first case's first point by default. `signoff` is the sign-off's
+    (header, driver netlist), and `command` is the command line the results header names (this process's by
+    default)."""
     from .reduce.build import build_model, model_name, subckt_name
     from .sim.pool import run
 
@@ -876,19 +943,25 @@ def run_bench(cases, corner, methods_orders: dict, points, expected, jobs: int, 
     for method, orders in methods_orders.items():
         if not isinstance(orders, dict) or set(orders) != set(names):
             raise BenchError("orders of %s: give one q per case (%s), not %r" % (method, ", ".join(names), orders))
-    hashes = {c: check_case_files(c) for c in case_dirs}                        # step 0
+
+    # case files against net.json
+    hashes = {c: check_case_files(c) for c in case_dirs}
     header = run_header(case_dirs, corner.name, hashes, command)
 
-    outcomes: dict = {m: {} for m in methods_orders}                            # step 1
+    # models and deck jobs
+    outcomes: dict = {m: {} for m in methods_orders}
     session = None
     for method, why in (no_order or {}).items():
-        # no order passed the tuning rule (tests/cases/orders.toml): no model, every sink-edge unmeasured
+        # a method without a committed order has no model, so every sink-edge counts as unmeasured
         outcomes[method] = {case: _Macro({"every load": "no order: %s" % why}) for case in names}
         for case in names:
             outcomes[method][case].written = []
         print("%s: no order on the tuning set, not played back; its %d expected sink-edges count in "
               "%s_unmeasured (%s)" % (method, len(expected), method, why), file=out)
     label_method: dict = {}
+    row_order: dict = {}                 # (case, label, sink) -> the order of that sink's model
+    carried: dict = {}                   # (case, label) -> (label of the same model played, Y(s) difference)
+    fallback: dict = {}                  # case -> AWE sink-edges whose order fell back
     all_jobs: list[DeckJob] = []
     for case_dir in case_dirs:
         case = case_dir.name
@@ -902,12 +975,17 @@ def run_bench(cases, corner, methods_orders: dict, points, expected, jobs: int, 
                 if session is None:
                     from .sim.ngspice import session as get_session
                     session = get_session()
-                written, refused = build_macromodels(case_dir, net, method, q, sorted({c for _, c in pts}), corner,
-                                                     models_dir, session, out)
+                loads = sorted({c for _, c in pts})
+                written, refused, orders = build_macromodels(case_dir, net, method, q, loads, corner, models_dir,
+                                                             session, out)
                 outcomes[method][case] = _Macro(refused)
+                if method == "awe":
+                    fallback[case] = print_fallback(case, q, orders, net, pts, out)
                 for c, model in written.items():
                     label = load_label(method, q, c)
                     label_method[(case, label)] = method
+                    for s in net.sinks:
+                        row_order[(case, label, s.node)] = orders[c][s.node] if method == "awe" else None
                     macro_jobs += bench_jobs(case_dir, {label: model}, corner, [p for p in pts if p[1] == c],
                                              build=build, kit_name=kit_name, signoff=signoff)
                 print("%s %s: %d of %d loads with a model%s" % (case, method, len(written), len({c for _, c in pts}),
@@ -926,12 +1004,23 @@ def run_bench(cases, corner, methods_orders: dict, points, expected, jobs: int, 
                 print("%s %s: not played back (%s); its %d expected sink-edges count in %s_unmeasured"
                       % (case, label, why, sum(1 for k in expected if k[0] == case), method), file=out)
                 continue
-            models[label] = (models_dir / (label + ".sp"), subckt_name(net.name, method, q))
             label_method[(case, label)] = method
+            for s in net.sinks:
+                row_order[(case, label, s.node)] = q
+            same_as = _same_model(method, case, outcomes, oc)
+            if same_as is not None:
+                carried[(case, label)] = same_as
+                print("%s %s: Y(s) equals %s's within %.3g (limit %g) from a tenth of the slowest pole to ten times "
+                      "the fastest: its figures are %s's, carried with no transistor run"
+                      % (case, label, same_as[0], same_as[1], SAME_Y_REL, same_as[0]), file=out)
+                continue
+            models[label] = (models_dir / (label + ".sp"), subckt_name(net.name, method, q))
         models[LUMPED] = write_lumped(case_dir, models_dir)
         all_jobs += bench_jobs(case_dir, models, corner, pts, build=build, kit_name=kit_name, signoff=signoff)
         all_jobs += macro_jobs
-    if noise_point is None:                                                     # step 2
+
+    # noise check point
+    if noise_point is None:
         noise_point = (names[0], pts[0])
     n_case, n_pt = noise_point
     if n_case not in names or tuple(n_pt) not in pts:
@@ -940,7 +1029,8 @@ def run_bench(cases, corner, methods_orders: dict, points, expected, jobs: int, 
                        kit_name=kit_name, tight=True, signoff=signoff)[0]
     all_jobs.append(tight)
 
-    cache = cache_mod.Cache(Path(build).resolve() / "cache")                    # step 3
+    # run every deck
+    cache = cache_mod.Cache(Path(build).resolve() / "cache")
     cache.check_writable()
     results = run(all_jobs, jobs, Path(build).resolve() / "runs", cache, label="clock bench %s" % corner.name,
                   out=out)
@@ -954,7 +1044,7 @@ def run_bench(cases, corner, methods_orders: dict, points, expected, jobs: int, 
     print("cache hits per deck kind: " + "; ".join("%s %d hits, %d runs (%.0f s)" % (k, h, m, sec)
                                                   for k, (h, m, sec) in hits.items()), file=out)
 
-    failed = []                                                                 # step 4
+    failed = []
     for j in all_jobs:
         for i, r in enumerate(results[j.name]):
             if r is None or not r.ok:
@@ -963,10 +1053,11 @@ def run_bench(cases, corner, methods_orders: dict, points, expected, jobs: int, 
         raise BenchError("%d runs failed (a failed run is no measured outcome): %s"
                          % (len(failed), "; ".join(failed[:5])))
 
-    rows = {}                                                                   # step 5
+    # compare and summarise
+    rows = {}
     for j in all_jobs:
         rows[j.name] = bench_rows(j, results[j.name])
-    flat_rows, compared, lumped_rows, all_rows, all_compared = [], {}, [], [], []
+    flat_rows, compared, lumped_rows, all_rows, all_compared, wires = [], {}, [], [], [], {}
     lumped_missing = 0
     for case in names:
         f = rows[job_name(case, FLAT, corner.name)]
@@ -977,18 +1068,33 @@ def run_bench(cases, corner, methods_orders: dict, points, expected, jobs: int, 
             if c != case or label in (FLAT, FLAT + "-tight"):
                 continue
             all_rows += rows[j.name]
+            for (c_case, c_label), (source, _diff) in carried.items():
+                if c_case == case and source == label:
+                    copies = [dict(r, model=c_label, carried_from=source) for r in rows[j.name]]
+                    all_rows += copies
+                    got = compare_bench(f, copies)[0]
+                    all_compared += got
+                    compared.setdefault(label_method[(case, c_label)], []).extend(got)
+                    wires.setdefault(label_method[(case, c_label)], []).extend(wire_compare(f, copies))
             own = {(r["slew_ps"], r["cload_ff"]) for r in rows[j.name]}
             got, _missing = compare_bench([r for r in f if (r["slew_ps"], r["cload_ff"]) in own], rows[j.name])
             all_compared += got
             if label == LUMPED:
                 lumped_rows += got
                 lumped_missing += len(_missing)
+                wires.setdefault(LUMPED, []).extend(wire_compare(f, rows[j.name]))
             else:
                 compared.setdefault(label_method[(case, label)], []).extend(got)
-    summ = summary(compared, outcomes, expected, flat_rows, lumped_rows)
+                wires.setdefault(label_method[(case, label)], []).extend(wire_compare(f, rows[j.name]))
+    summ = summary(compared, outcomes, expected, flat_rows, lumped_rows, wires)
     flat_noise = results[job_name(n_case, FLAT, corner.name)][pts.index(tuple(n_pt))].figures
     noise = noise_check(flat_noise, results[tight.name][0].figures)
     figs = dict(summ["figures"], lumped_unmeasured=lumped_missing, sim_noise_ratio=noise["sim_noise_ratio"])
+    if fallback:
+        figs["awe_fallback"] = sum(fallback.values())
+    for r in all_rows:
+        if r["role"] == "sink" and (r["case"], r["model"], r["sink"]) in row_order:
+            r["order"] = row_order[(r["case"], r["model"], r["sink"])]
     where = dict(summ["where"], sim_noise_ratio="%s %s slew %g ps cload %g fF (error %.4g ps)"
                  % (n_case, noise["where"], n_pt[0], n_pt[1], noise["error_ps"]))
 
@@ -1002,13 +1108,13 @@ def run_bench(cases, corner, methods_orders: dict, points, expected, jobs: int, 
     if "lumped_ratio" not in figs:
         print("lumped_ratio: no ratio (no compared values)", file=out)
     for name, value in figs.items():
-        # one figure a line, as the sign-off reads them; where it was found on the next line
+        # the sign-off reads one `name = number` figure a line, so where it was found goes on the next line
         print("%s = %s" % (name, "%d" % value if isinstance(value, int) else "%.6g" % value), file=out)
         if name in where:
             print("  at %s" % where[name], file=out)
     if all_compared:
         table = format_table(all_compared).split("\n", 1)[1]
-        print("clock bench (architecture section 7.4) at %s: error = model - flat, ratio = |error| / "
+        print("clock bench at %s: error = model - flat, ratio = |error| / "
               "max(5 %% |flat|, 2 ps)\n%s" % (corner.name, table), end="", file=out)
     path = write_csv(out_dir / "results" / ("bench_%s.csv" % corner.name), all_rows, all_compared, corner.flag,
                      header=header)

@@ -1,8 +1,8 @@
-"""A clock net or rail block as data (architecture section 5.1, W2): elements, ports, sinks, coordinates.
+"""A clock net or rail block as data: elements, ports, sinks and coordinates.
 
-Values are in the core's units (section 3.1): R in kohm, C in fF, L in nH; K is the dimensionless coupling
-k between two inductors named by the element. Node "0" is ground. Port nodes are the driver pin and every
-sink pin; they are named INSTANCE:PIN as in SPEF, every other node NET:N.
+Values are in core units (R in kohm, C in fF, L in nH), and a K element holds the dimensionless coupling k
+of the two inductors it names. Node "0" is ground. The ports are the driver pin and every sink pin, named
+INSTANCE:PIN as in SPEF, and every other node is NET:N.
 """
 from __future__ import annotations
 
@@ -109,9 +109,10 @@ class Net:
 
 @dataclass
 class Block(Net):
-    """A net whose ports are given explicitly, not as a driver and sinks: a supply grid, or a block of a grid
-    or of a clock net (architecture sections 6.4, 6.6). mna.stamp keeps `ports` apart as it does a net's
-    driver and sink pins, so a block is stamped and reduced with any ports. It has no driver and no sinks."""
+    """A net with explicit ports and no driver or sinks, such as a supply grid or a block of a partition.
+
+    mna.stamp keeps `port_nodes` apart as it does a net's pins, so a block is stamped and reduced the same way.
+    """
     driver: str = ""
     driver_cell: str = ""
     port_nodes: list[str] = field(default_factory=list)

@@ -1,23 +1,8 @@
 """Command line of wirereduce, with the subcommands char, net, currents, reduce, bench, rail and report.
 
-The subcommand study is not built yet (signoff/pending, brief:study).
-
-Exit status: 0 done; 1 a run that failed (a cell left out of a corner's Liberty, a reduced model that
-failed a check, a rail run that cannot be judged); 2 an input the command refuses, printed as one line
-`wirereduce: ...` on stderr naming the input; 128 + the signal's number when SIGINT or SIGTERM stops the
-command (130, 143), with one line saying what was finished.
-
-Algorithm main(argv):
-1. Parse the arguments; a malformed or out-of-range value (a count below 1, a temperature or supply that
-   is not a finite number, a temperature below -273.15 C, a supply <= 0, `--cells` with no names) is
-   refused by the parser, as one line.
-2. Run the subcommand. Each checks its inputs before its first costly step: the kit and its cells, the
-   corner, the output folders, the size of a net (estimated from its arguments, see net_nodes), the
-   Liberty files it reads.
-3. Turn the project's input errors (KitError, CircuitError, SpefError, SpiceError, LibertyReadError,
-   CacheError, CaseError, a generator's ValueError, an OSError on a path) into one line and exit 2; an
-   interrupt into one line and 128 + signal. Any other exception is an internal error and keeps its
-   traceback.
+The exit status is 0 when the command is done and 1 when a run failed. A refused input exits 2 with one
+line `wirereduce: ...` on stderr. SIGINT or SIGTERM exits 128 plus the signal number (130, 143) after one
+line saying what was finished. Any other exception is an internal error and keeps its traceback.
 """
 from __future__ import annotations
 
@@ -37,50 +22,43 @@ from .options import ROOT, InputError, at_least, celsius, check_output_dir, comm
 
 PLANNED = ("study",)
 DRIVER_CELL = "ICGx2_ASAP7_75t_SL"
-NO_ORDER_PLAYABLE = ("awe",)     # a method whose committed orders file may say "no order" (orders.toml)
-# A generated net above this many nodes is refused before it is generated. Generating a 501 x 501 mesh
-# (251,005 nodes) peaked at 285 MB of Python objects (tracemalloc), so the bound is about 2.3 GB in the
-# generator alone, before the files and the pencil.
+NO_ORDER_PLAYABLE = ("awe",)     # methods whose orders.toml entry may say "no order"
+
+# a generated net above this many nodes is refused before it is generated. A 501 x 501 mesh (251,005
+# nodes) peaked at 285 MB of Python objects (tracemalloc), so the bound is about 2.3 GB in the generator
+# alone, before the files and the pencil.
 MAX_NODES = 2_000_000
-HTREE_LEVELS_COUNTED = 40       # net_nodes works out 4^L only up to here; past it the floor already fails
-# net names: SPEF identifiers (letters, digits, '_') that SPICE also takes as a subcircuit name (no '__')
+HTREE_LEVELS_COUNTED = 40       # past this the floor of 4^L already fails the bound
+
+# SPEF identifiers that SPICE also takes as a subcircuit name (no '__')
 _NET_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
 class _Parser(argparse.ArgumentParser):
-    """argparse with its errors raised as InputError (one line), not printed with the usage."""
+    """argparse that raises InputError (one line) instead of printing the usage."""
 
     def error(self, message: str):
         where = self.prog.split(" ", 1)[1] + ": " if " " in self.prog else ""
         raise InputError(where + message)
 
 
-# checks ------------------------------------------------------------------------------------------------
-
-
 def net_nodes(args) -> tuple[int, str]:
-    """Nodes of the net the arguments ask for (ground not counted), and how the count is made.
-
-    htree: (4^L - 1) / 3 H shapes of 6 bars, each bar of S segments: 1 + 2 S (4^L - 1), exact.
-    branch: W wires and K stubs of S segments: 1 + (W + K) S; W is drawn by the seed, W >= K, and
-        W = 2 K is used (a random recursive tree has about half its points as leaves; seeds 1, 2, 3 at
-        K = 100, 1000, 5000 and S = 2 gave 1 + (2.97 .. 3.05) K S nodes).
-    mesh: N^2 grid nodes and 4 sink pins; with --rlc one more node in each of the 2 N (N - 1) + 4 wires.
-    grid: N^2 grid nodes and a port for each of the B^2 bumps; with --rlc one mid node in each of the
-        2 N (N - 1) segments and in each bump; with --decap-ff one node between each decoupling R and C.
-    """
+    """Nodes of the requested net, ground not counted, and how the count was made."""
     if args.kind == "htree":
-        if args.levels > HTREE_LEVELS_COUNTED:     # 4^L is not worked out for a huge L: its floor is enough
+        # (4^L - 1) / 3 H shapes of 6 bars of S segments
+        if args.levels > HTREE_LEVELS_COUNTED:
             return (1 + 2 * args.seg * (4 ** HTREE_LEVELS_COUNTED - 1),
                     "at least, for --levels %d > %d" % (args.levels, HTREE_LEVELS_COUNTED))
         return 1 + 2 * args.seg * (4 ** args.levels - 1), "exact for --levels %d --seg %d" % (args.levels,
                                                                                                args.seg)
     if args.kind == "branch":
+        # W wires and K stubs of S segments give 1 + (W + K) S. The seed draws W, and W = 2 K is used because
+        # a random recursive tree has about half its points as leaves (seeds 1, 2, 3 at K = 100, 1000, 5000
+        # and S = 2 gave 1 + (2.97 .. 3.05) K S nodes).
         return 1 + 3 * args.count * args.seg, "expected for --count %d --seg %d" % (args.count, args.seg)
     if args.kind == "grid":
         n, every = args.nodes, args.bump_every
-        # bump rows as nets/grid.py bump_positions places them, counted without a list. A spacing below 1 is
-        # left for the generator to refuse.
+        # bump rows as grid.bump_positions places them. A spacing below 1 is left for the generator to refuse.
         bumps = len(range(((n - 1) % every) // 2, n, every)) ** 2 if every >= 1 else 0
         nodes = n * n + bumps
         if args.rlc:
@@ -89,6 +67,8 @@ def net_nodes(args) -> tuple[int, str]:
             nodes += n * n
         return nodes, "exact for --nodes %d%s%s" % (n, " --rlc" if args.rlc else "",
                                                      " --decap-ff" if args.decap_ff else "")
+
+    # mesh: with --rlc one more node in each of the 2 N (N - 1) + 4 wires
     n = args.n
     nodes = n * n + 4 + ((2 * n * (n - 1) + 4) if args.rlc else 0)
     return nodes, "exact for --n %d%s" % (n, " --rlc" if args.rlc else "")
@@ -102,11 +82,11 @@ def check_net_size(args) -> None:
                          % (shown, how, format(MAX_NODES, ",")))
 
 
-# subcommands -------------------------------------------------------------------------------------------
 def cmd_char(args) -> int:
     from .char.characterise import characterise, load_cells
     kit = get_kit(args.kit)
     corner = resolve_corner(kit, args.corner, args.temp, args.vdd)
+
     table = load_cells()["cell"]
     cells = args.cells or list(table)
     twice = sorted({c for c in cells if cells.count(c) > 1})
@@ -119,12 +99,14 @@ def cmd_char(args) -> int:
                              % (cell, ", ".join(table)))
     out_dir = check_output_dir(args.out, "--out")
     build = check_output_dir(args.build, "--build")
+
     line = "corner %s: %s, %.3g V, %.4g C" % (corner.name, corner.process, corner.vdd, corner.temp)
     if corner.extrapolated:
         line += "  " + corner.flag
     print(line, flush=True)
     if args.plan:
         return 0
+
     t0 = time.perf_counter()
     outcomes = characterise(cells, corner, out_dir, build, args.jobs, command_line(args), kit_name=args.kit)
     bad = 0
@@ -146,7 +128,8 @@ def cmd_net(args) -> int:
     from .nets import case as case_mod
     from .nets.case import DRIVER, SINKS
     case_error = getattr(case_mod, "CaseError", None) or ()
-    # step 2: every input before the net is generated
+
+    # inputs before generation
     if not _NET_NAME.match(args.name) or "__" in args.name:
         raise InputError("--name %r: a net name is letters, digits and '_' (no '__'), not beginning with a digit"
                          % args.name)
@@ -175,6 +158,7 @@ def cmd_net(args) -> int:
         except LibertyReadError as exc:
             raise InputError("--corner %s: %s" % (args.corner, exc)) from None
 
+    # generate and write
     t0 = time.perf_counter()
     try:
         if args.kind == "htree":
@@ -210,6 +194,7 @@ def cmd_net(args) -> int:
              len(net.by_kind("L")), net.total_cap_ff(), t_gen, time.perf_counter() - t0 - t_gen))
     for p in paths:
         print("wrote %s" % p)
+
     from .mna import stamp
     t1 = time.perf_counter()
     pen = stamp(net)
@@ -230,7 +215,8 @@ def cmd_reduce(args) -> int:
     if not (case / "net.spef").is_file():
         raise InputError("%s: no net.spef in the case folder" % case)
     check_output_dir(case / "models", "models folder")
-    # build_model prints its refusal to the stream it is given, so that is caught and sent to stderr as one line
+
+    # build_model prints a refusal to its stream, so that is held back and sent to stderr as one line
     told = io.StringIO()
     oc = build_model(case, args.method, args.order, out=told, blocks=args.blocks)
     f = oc.figures
@@ -238,6 +224,7 @@ def cmd_reduce(args) -> int:
     def num(key, fmt):
         v = f.get(key)
         return "-" if v is None else fmt % v
+
     print("%s %s: k = %s states for p = %s ports, n = %s%s; ||V^T V - I||_max %s; moment match %s; %s s"
           % (case, oc.name, num("k", "%d"), num("p", "%d"), num("n", "%d"),
              " (unreduced: k > n/4)" if f.get("unreduced") else "", num("orthonormality", "%.2e"),
@@ -245,6 +232,7 @@ def cmd_reduce(args) -> int:
     if oc.failed:
         print("wirereduce: reduce: %s %s: not written: %s" % (case, oc.name, _one_line(oc.failed)), file=sys.stderr)
         return 1
+
     sys.stdout.write(told.getvalue())
     pas = f["passivity"]
     print("  passive (Theorem 1): least eigenvalue of (G~ + G~^T)/2 %.3g of %.3g, of C~ %.3g of %.3g; of "
@@ -265,16 +253,18 @@ def _order_arg(text: str):
 
 
 def cmd_bench(args) -> int:
-    """The clock bench (architecture section 7.4) at one corner: exit 0 when every flat run and every model
-    run completed (a model run with no crossing is a measured outcome, counted in METHOD_unmeasured); 1 when a
-    run failed (BenchError, named); 2 for an input refused."""
+    """Run the clock bench at one corner.
+
+    Exit 0 when every flat run and model run completed (a model run with no crossing counts in
+    METHOD_unmeasured), 1 when a run failed (BenchError, named) and 2 for a refused input.
+    """
     from .bench import BenchError, expected_sink_edges, run_bench
     from .nets.case import check_case_files
-    from .orders import ORDER_CORNER, OrderError, choose_order, committed_order, write_orders
-    from .split import read_split
+    from .orders import ORDER_CORNER, ORDER_METHODS, OrderError, choose_order, committed_order, write_orders
+    from .split import RLC_SUFFIX, is_rlc, read_split
 
     if args.signoff:
-        # signoff runs the command once per corner, the corners side by side: the cores are shared
+        # the sign-off runs the corners side by side, and they share the cores
         from .bench import signoff_env
         corner_name, header, netlist = signoff_env(InputError)
         args.corner, args.temp, args.vdd = corner_name, None, None
@@ -284,6 +274,7 @@ def cmd_bench(args) -> int:
     else:
         signoff_files = None
     jobs = args.jobs or os.cpu_count() or 1
+
     kit = get_kit(args.kit)
     if args.driver != DRIVER_CELL:
         kit.find_cell(args.driver)
@@ -292,6 +283,7 @@ def cmd_bench(args) -> int:
     for cell in args.sinks or ():
         kit.find_cell(cell)          # an absent cell names the nearest names
     corner = resolve_corner(kit, args.corner, args.temp, args.vdd)
+
     split = read_split(Path(args.split))
     if args.cases:
         cases = [Path(c) for c in args.cases]
@@ -299,7 +291,8 @@ def cmd_bench(args) -> int:
             if not (c / "net.json").is_file():
                 raise InputError("%s: no net.json in the case folder" % c)
     else:
-        cases = [split.case_root / n for n in (split.heldout_nets if args.set == "heldout" else split.tuning_nets)]
+        cases = [split.case_root / n for n in (split.all_heldout_nets if args.set == "heldout" else
+                                                split.tuning_nets + split.tuning_rlc_nets)]
     for c in cases:
         check_case_files(c)
     if args.sinks:
@@ -310,41 +303,50 @@ def cmd_bench(args) -> int:
             if have != want:
                 raise InputError("--sinks: case %s has sinks %s (round-robin %s); write the net again with these "
                                  "--sinks" % (c, ", ".join(dict.fromkeys(have)), ", ".join(args.sinks)))
+
     if args.set == "heldout":
         points = list(split.heldout_points)
     else:
         points = [(sl, ld) for sl in split.tuning_slews_ps for ld in split.tuning_loads_ff]
+
+    # order of each method
     methods_orders, no_order = {}, {}
     for method in args.methods:
         if method == "elmore":                  # no order: one pole a sink, a pi at the driver
             methods_orders[method] = {c.name: None for c in cases}
             continue
-        if args.order == "auto":
-            if corner.name != ORDER_CORNER:
-                raise InputError("--order auto chooses at %s (the sign-off corner), not %s" % (ORDER_CORNER,
-                                                                                           corner.name))
-            choice = choose_order(split, method, corner, jobs)
-            write_orders(Path(args.orders), [choice], split)
-            print("wrote %s (%s q=%d)" % (args.orders, method, choice.order))
-            q = choice.order
-        elif args.order is not None:
-            q = args.order
-        else:
-            try:
-                q = committed_order(method, Path(args.orders))
-            except OrderError as exc:
-                if "no order" not in str(exc) or method not in NO_ORDER_PLAYABLE:
-                    raise
-                # no order passed the tuning rule: nothing is played back, and every expected held-out
-                # sink-edge of the method counts in METHOD_unmeasured (a miss, never a default order)
-                no_order[method] = _one_line(exc)
-                continue
-        methods_orders[method] = {c.name: q for c in cases}
+        by_kind = {}
+        for rlc in sorted({is_rlc(c) for c in cases}):
+            # an RLC net takes the order chosen on the RLC tuning nets; AWE has one order for both kinds
+            name = method + RLC_SUFFIX if rlc and method + RLC_SUFFIX in ORDER_METHODS else method
+            if args.order == "auto":
+                if corner.name != ORDER_CORNER:
+                    raise InputError("--order auto chooses at %s (the sign-off corner), not %s" % (ORDER_CORNER,
+                                                                                               corner.name))
+                choice = choose_order(split, name, corner, jobs)
+                write_orders(Path(args.orders), [choice], split)
+                print("wrote %s (%s q=%d)" % (args.orders, name, choice.order))
+                by_kind[rlc] = choice.order
+            elif args.order is not None:
+                by_kind[rlc] = args.order
+            else:
+                try:
+                    by_kind[rlc] = committed_order(name, Path(args.orders))
+                except OrderError as exc:
+                    if "no order" not in str(exc) or method not in NO_ORDER_PLAYABLE:
+                        raise
+                    # when no order passed the tuning rule the method is not played back. Its expected
+                    # sink-edges then count in METHOD_unmeasured as misses instead of taking a default order.
+                    no_order[method] = _one_line(exc)
+        if method in no_order:
+            continue
+        methods_orders[method] = {c.name: by_kind[is_rlc(c)] for c in cases}
+
     expected = expected_sink_edges(cases, points)
     line = "bench at %s: %s, %.3g V, %.4g C" % (corner.name, corner.process, corner.vdd, corner.temp)
     print(line + ("  " + corner.flag if corner.extrapolated else ""), flush=True)
     try:
-        # one folder a corner: the sign-off runs the corners side by side
+        # one folder a corner because the sign-off runs the corners side by side
         run_bench(cases, corner, methods_orders, points, expected, jobs, Path(args.out) / corner.name,
                   signoff=signoff_files, no_order=no_order, command=command_line(args))
     except BenchError as exc:
@@ -365,8 +367,11 @@ def _rail_run_errors() -> tuple[type, ...]:
 
 
 def cmd_rail(args) -> int:
-    """Exit 0 when every figure was made (the sign-off judges them); 1 when a run cannot be judged (the step
-    rule, a block, a Norton current, ngspice); 2 for an input refused, before any run."""
+    """Run the rail or its segment check.
+
+    Exit 0 when every figure was made (the sign-off judges them), 1 when a run cannot be judged (the step
+    rule, a block, a Norton current, ngspice) and 2 for an input refused before any run.
+    """
     from . import rail as rail_mod
     from . import segments_check
     if args.check_segments:
@@ -388,9 +393,13 @@ def cmd_rail(args) -> int:
 
 
 def cmd_report(args) -> int:
-    """Exit 0 when written and (with --check-pending) the misses in signoff/pending agree with the results both
-    ways; 1 when they do not (each difference printed); 2 for a missing or garbled results file, or a --rail
-    folder with no rail_CORNER.csv in its results/. The rail's verdicts are printed; the sign-off judges them."""
+    """Write the report of the bench results.
+
+    Exit 0 when written and, with --check-pending, when the misses in signoff/pending agree with the results
+    both ways. Exit 1 when they do not (each difference printed), 2 for a missing or garbled results file or
+    a --rail folder with no rail_CORNER.csv in its results/. The rail's verdicts are printed for the
+    sign-off to judge.
+    """
     from .report import run_report
     paths = [Path(p) for p in args.results] or sorted(Path(args.bench).glob("*/results/bench_*.csv"))
     if not paths:
@@ -409,9 +418,25 @@ def cmd_report(args) -> int:
     return 1 if res["differences"] else 0
 
 
+def _cells(text: str) -> list[str]:
+    """Cell names given as one word or as a comma-separated list."""
+    names = [name.strip() for name in text.split(",")]
+    if not all(names):
+        raise argparse.ArgumentTypeError("%r holds an empty cell name" % text)
+    return names
+
+
+class _CellList(argparse.Action):
+    """--sinks as one flat list, whether the names came by spaces or commas."""
+
+    def __call__(self, parser, namespace, values, option_string=None):
+        setattr(namespace, self.dest, (getattr(namespace, self.dest) or []) + [n for v in values for n in v])
+
+
 def parser() -> argparse.ArgumentParser:
     ap = _Parser(prog="wirereduce", description=" ".join(__doc__.split("\n\n")[0].split()))
     sub = ap.add_subparsers(dest="command", required=True)
+
     ch = sub.add_parser("char", help="characterise cells at a corner and write their Liberty")
     ch.add_argument("--cells", nargs="+", help="cells of char/cells.toml (without --cells: all)")
     ch.add_argument("--corner", default="ss_hot", help="a sign-off corner (ss, ss_hot) or a process (TT, SS, FF)")
@@ -422,6 +447,7 @@ def parser() -> argparse.ArgumentParser:
     ch.add_argument("--build", default="build", help="cache, imported netlists and run folders")
     ch.add_argument("--jobs", type=at_least(1), default=os.cpu_count() or 1)
     ch.add_argument("--plan", action="store_true", help="print the resolved corner and stop")
+
     nt = sub.add_parser("net", help="generate a clock net: net.sp, net.spef, net.json, net.v")
     nt.add_argument("--kind", choices=("htree", "branch", "mesh", "grid"), required=True)
     nt.add_argument("--out", required=True)
@@ -436,30 +462,36 @@ def parser() -> argparse.ArgumentParser:
     nt.add_argument("--pitch", type=positive, default=20.0, help="mesh: grid pitch, um")
     nt.add_argument("--layer", default="M2", help="mesh: routing layer (its RC, width and thickness)")
     nt.add_argument("--rlc", action="store_true", help="mesh: series L from the bar's partial inductance")
-    nt.add_argument("--sinks", nargs="+", help="sink cells, round-robin (without --sinks: the five sinks)")
+    nt.add_argument("--sinks", nargs="+", type=_cells, action=_CellList,
+                    help="sink cells, round-robin, by spaces or commas (without --sinks: the five sinks)")
     nt.add_argument("--kit", default="asap7")
     nt.add_argument("--corner", default="ss_hot", help="corner of the Liberty whose pin capacitances load Elmore")
     nt.add_argument("--no-elmore", action="store_true", help="skip the Elmore print (a large study net)")
     from .nets import grid as grid_mod
     grid_mod.add_arguments(nt)          # --nodes, --bump-every, --bump-r, --bump-l, --load, --currents
+
     cu = sub.add_parser("currents", help="the sink cells' supply currents through one clock rise and fall, as PWL")
     from . import currents as currents_mod
     currents_mod.add_arguments(cu)
-    ra = sub.add_parser("rail", help="the supply rail (section 6.6): HiPRIME on a grid case against flat ngspice; "
+
+    ra = sub.add_parser("rail", help="the supply rail: HiPRIME on a grid case against flat ngspice; "
                         "--check-segments: the paper's segment values on the ASAP7 layers")
     from . import rail as rail_mod
     from . import segments_check
     segments_check.add_arguments(ra)
     rail_mod.add_arguments(ra)
+
     rd = sub.add_parser("reduce", help="reduce a case's net, check the model and write it as a subcircuit")
     rd.add_argument("case", help="case folder holding net.spef; writes CASE/models/METHOD_qQ.sp and .json")
     rd.add_argument("--method", choices=("prima", "hprima"), default="prima")
     rd.add_argument("--order", type=at_least(1), required=True, help="q, the block moments matched")
-    rd.add_argument("--blocks", type=at_least(1), default=2, help="hprima: blocks of the partition (A1)")
+    rd.add_argument("--blocks", type=at_least(1), default=2, help="hprima: blocks of the partition (HiPRIME step A1)")
+
     bn = sub.add_parser("bench", help="transistor clock bench: flat net against each model at held-out points")
     bn.add_argument("cases", nargs="*", help="case folders (without them: the --set nets of --split)")
     bn.add_argument("--driver", default=DRIVER_CELL)
-    bn.add_argument("--sinks", nargs="+", help="sink cells, round-robin; each case must hold these")
+    bn.add_argument("--sinks", nargs="+", type=_cells, action=_CellList,
+                    help="sink cells, round-robin, by spaces or commas; each case must hold these")
     bn.add_argument("--corner", default="ss_hot")
     bn.add_argument("--temp", type=celsius)
     bn.add_argument("--vdd", type=positive)
@@ -478,6 +510,7 @@ def parser() -> argparse.ArgumentParser:
     bn.add_argument("--jobs", type=at_least(1))
     bn.add_argument("--signoff", action="store_true", help="under signoff: the corner from SIGNOFF_CORNER, the "
                     "cores shared between the corners")
+
     rp = sub.add_parser("report", help="error tables, histograms and the misses of the bench results")
     rp.add_argument("results", nargs="*", help="bench_CORNER.csv files (without them: BENCH/*/results/*.csv)")
     rp.add_argument("--bench", default="build/bench", help="the bench's output folder")
@@ -489,8 +522,9 @@ def parser() -> argparse.ArgumentParser:
     grp.add_argument("--check-pending", action="store_true",
                      help="exit 1 unless the brief:miss: rows of --pending and the results agree both ways")
     grp.add_argument("--update-pending", action="store_true", help="rewrite the brief:miss: rows from the results")
+
     for name in PLANNED:
-        sub.add_parser(name, help="planned (architecture section 12)")
+        sub.add_parser(name, help="planned, not built yet")
     return ap
 
 
@@ -505,8 +539,8 @@ def _input_errors() -> tuple[type, ...]:
     from .orders import OrderError
     from .report import ReportError
     from .currents import CurrentsError
-    return (CurrentsError, ReportError, InputError, KitError, CircuitError, SpefError, SpiceError, LibertyReadError, CacheError, PlaybackError,
-            SplitError, OrderError)
+    return (CurrentsError, ReportError, InputError, KitError, CircuitError, SpefError, SpiceError, LibertyReadError,
+            CacheError, PlaybackError, SplitError, OrderError)
 
 
 def _one_line(text) -> str:
@@ -521,7 +555,7 @@ def main(argv: list[str] | None = None) -> int:
         args = parser().parse_args(argv)
         args.argv = argv
         if args.command in PLANNED:
-            print("wirereduce: %s: not built yet (architecture section 12); see signoff/pending" % args.command,
+            print("wirereduce: %s: not built yet; see signoff/pending, brief:%s" % (args.command, args.command),
                   file=sys.stderr)
             return 2
         if args.command == "net" and args.name is None:
@@ -550,7 +584,7 @@ def main(argv: list[str] | None = None) -> int:
         print("wirereduce: %s" % _one_line(exc), file=sys.stderr)
         return 2
     except OSError as exc:
-        if exc.filename is None:        # not an error on a path: an internal error, with its traceback
+        if exc.filename is None:        # not on a path, so an internal error with its traceback
             raise
         print("wirereduce: %s: %s" % (exc.filename, _one_line(exc.strerror or exc)), file=sys.stderr)
         return 2

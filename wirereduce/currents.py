@@ -1,51 +1,4 @@
-"""The flops' supply currents (architecture section 6.6, "The flops' currents"): one PWL file per sink cell and
-corner, the current the cell draws from VDD through one clock rise and fall, less its leakage.
-
-Algorithm run_currents(corner, out_dir, jobs, cells), one deck per cell:
-1. Fill `decks/supply_current.sp` with the cell's kit netlist: CLK a straight ramp rising at T_RISE_PS and
-   falling at T_FALL_PS, each of a SLEW_PS slew (10-90 % as the kit Liberty header's slew thresholds give it,
-   so a full swing of SLEW_PS / 0.8); D, SE, SI low and RESETN, SETN high (SIDE_LEVELS); every output loaded
-   by CLOAD_FF. Key the point for the cache on the expanded deck (sim/cache.py).
-2. Run the decks on the worker pool (sim/pool.py), in the project's own libngspice session: gear, tmax
-   TMAX_PS. Steps 3-7 run in the worker (measure_supply_current), so the waveform never leaves it.
-3. i(t) = -I(VVDD) in mA: the current drawn from the supply is positive (ngspice's branch current of a
-   source flows from its + node through the source).
-4. Leakage: I_leak = Q(QUIET_PS) / (t1 - t0), the mean of i over the quiet window before the rise, with
-   Q(t0, t1) = integral of i dt by the trapezoidal rule on the simulator's own points (sim/measure.charge).
-   It is a separate DC source of the rail, not part of the PWL.
-5. Window (clip_window) of i - I_leak, times from CLK's 50 % rising crossing (the clock arrival the clock
-   bench measures, so a rail attaches the file with that arrival as its delay):
-   a. threshold = CLIP_SHARE x max |i - I_leak| over the run;
-   b. the quiet window before the rise and the run's last TAIL_PS must lie within the threshold (the current
-      is back to the leakage it started at), else the point fails;
-   c. the window runs from the time point before the first sample past the threshold to the time point after
-      the last one; its two end values are set to zero (they lie within the threshold), so the PWL starts
-      and ends at zero.
-6. Compaction (compact) to at most MAX_POINTS breakpoints:
-   a. knots K = the window's two ends, the largest and the least sample;
-   b. p(t) = the PWL through the samples at K; deviation d_n = |i_n - p(t_n)| at every simulator point (both
-      are linear between simulator points, so this is the largest deviation);
-   c. stop when max d <= DEV_SHARE x max |i| or |K| = MAX_POINTS; else add the point of largest d (the
-      earliest on a tie) and go to b;
-   d. values at K: the two ends zero, the largest sample its own value, the others by least squares,
-      min sum_n w_n (i_n - sum_k v_k h_k(t_n))^2 with h_k the hat functions of K and w_n the trapezoidal
-      weights of the simulator's points. The residual is then orthogonal to every free h_k; since the h_k sum
-      to one, Q(p) - Q(i) is left only on the three fixed knots, where i is near zero or at its peak. (On
-      the five cells at ss and ss_hot, the PWL through the samples themselves, run on to 64 knots, kept the
-      charge only to 0.19-1.15 %; the least-squares values at 48-58 knots, to within 0.03 %.)
-7. Check (check_compaction): charge |Q(p) - Q(i)| / |Q(i)| and peak |max p - max i| / max i each within
-   LIMIT (1 %), with Q(i) > 0 and max i > 0; both errors are printed and written.
-8. Write OUT/CELL.CORNER.pwl whole or not at all (fileio.write_atomic): `#` header lines (the command, the
-   cell, the corner, the stimulus, the leakage in mA, the window, charge in fC and peak in mA before and
-   after compaction with their errors), then `TIME_PS CURRENT_MA` lines. A cell whose run failed gets no
-   file (an earlier one is removed) and is listed; the command then exits 1.
-
-Step size (runs at ss_hot): on DFFHQNx1_ASAP7_75t_R, tmax 2, 0.5, 0.25 and 0.1 ps gave peaks of 0.023772,
-0.023787, 0.023787 and 0.023790 mA and charges within 0.1 % of each other; on the five cells, 0.5 ps against
-0.25 ps moved the peak by at most 0.05 % (DHLx1) and the charge by at most 0.02 %, and 1 ps by at most 0.26 %
-and 0.07 %. 0.5 ps is used; SDFHx1_ASAP7_75t_R takes about 25 s a run there (3,656 time points), the others
-about 1 s.
-"""
+"""Supply-current PWL files of the sink flops: the VDD current through one clock rise and fall, less leakage."""
 from __future__ import annotations
 
 import hashlib
@@ -67,20 +20,24 @@ from .sim.pool import DeckJob, Point
 from .units import PS, ampere_to_ma, s_to_ps, spice_ff, spice_ps
 
 DECK = Path(__file__).resolve().parent / "decks" / "supply_current.sp"
-SINK_CELLS = tuple(SINKS)      # the five sinks of architecture section 3.3
+SINK_CELLS = tuple(SINKS)      # the five sink cells
 SLEW_PS = 20.0                 # CLK's 10-90 % slew, both edges
 T_RISE_PS = 100.0              # CLK's rising ramp starts here
 T_FALL_PS = 500.0              # and its falling ramp here
 T_STOP_PS = 900.0
 QUIET_PS = (20.0, 100.0)       # the leakage window, before the rise
 TAIL_PS = 100.0                # the run's last 100 ps must be back at the leakage
+# runs at ss_hot: on DFFHQNx1_ASAP7_75t_R, tmax of 2, 0.5, 0.25 and 0.1 ps gave peaks of 0.023772, 0.023787,
+# 0.023787 and 0.023790 mA with charges within 0.1 %. Over the five cells 0.5 ps moved the peak by at most
+# 0.05 % (DHLx1) and the charge by at most 0.02 % against 0.25 ps, and 1 ps by at most 0.26 % and 0.07 %.
+# SDFHx1_ASAP7_75t_R takes about 25 s a run at 0.5 ps (3,656 time points) and the others about 1 s.
 TMAX_PS = 0.5
 CLOAD_FF = 0.72                # on every output: the least load of the x1 cells' index (char/cells.toml)
 SIDE_LEVELS = {"D": 0, "SE": 0, "SI": 0, "RESETN": 1, "SETN": 1}
-CLIP_SHARE = 1e-3              # step 5a
-MAX_POINTS = 64                # step 6
-DEV_SHARE = 0.01               # step 6c: the knots' aim for the largest deviation, of max |i|
-LIMIT = 0.01                   # step 7: charge and peak within 1 %
+CLIP_SHARE = 1e-3              # window threshold, of max |i - leakage|
+MAX_POINTS = 64                # breakpoints of a compacted PWL
+DEV_SHARE = 0.01               # knots are added until the largest deviation is below this share of max |i|
+LIMIT = 0.01                   # charge and peak errors allowed after compaction
 BREAKPOINT = ("t_%02d", "i_%02d")
 FIELDS = ("leakage_ma", "t50_ps", "window_start_ps", "window_end_ps", "charge_raw_fc", "charge_fc",
           "charge_err", "peak_raw_ma", "peak_ma", "peak_err", "deviation", "charge_outside_fc", "points_raw",
@@ -91,7 +48,6 @@ class CurrentsRunError(CurrentsError):
     """A cell whose run or measurement failed: it has no file (exit 1, not an input error)."""
 
 
-# ---- steps 5-7: window, compaction, check (pure functions on arrays; times in ps, currents in mA) ------------
 def _arrays(t, i, what: str) -> tuple[np.ndarray, np.ndarray]:
     t = np.asarray(t, dtype=float)
     i = np.asarray(i, dtype=float)
@@ -106,10 +62,10 @@ def _arrays(t, i, what: str) -> tuple[np.ndarray, np.ndarray]:
 
 def clip_window(t, i, quiet: list[tuple[float, float]], share: float = CLIP_SHARE,
                 what: str = "current") -> tuple[np.ndarray, np.ndarray]:
-    """Step 5: the window of i (leakage subtracted) where it is active, starting and ending at zero.
+    """The active window of i (mA, leakage subtracted, times in ps), its two end values set to zero.
 
-    `quiet`: spans (ps) that must lie within the threshold; together they must hold the run's first and last
-    points, so the window has a time point on each side."""
+    The `quiet` spans (ps) must stay within the threshold and together hold the run's first and last points,
+    so that the window has a time point on each side."""
     t, i = _arrays(t, i, what)
     scale = float(np.max(np.abs(i)))
     if scale == 0.0:
@@ -134,8 +90,8 @@ def clip_window(t, i, quiet: list[tuple[float, float]], share: float = CLIP_SHAR
 
 
 def _hats(t, tk) -> np.ndarray:
-    """The hat functions of the knots tk at the times t (len(t) x len(tk)): column k is 1 at tk[k], 0 at the
-    other knots, linear between; they sum to one on [tk[0], tk[-1]]."""
+    """The hat functions of the knots tk at the times t (len(t) x len(tk)). Column k is 1 at tk[k], 0 at the
+    other knots and linear between, and the columns sum to one on [tk[0], tk[-1]]."""
     pos = np.clip(np.searchsorted(tk, t, side="right") - 1, 0, len(tk) - 2)
     frac = (t - tk[pos]) / (tk[pos + 1] - tk[pos])
     a = np.zeros((len(t), len(tk)))
@@ -147,8 +103,8 @@ def _hats(t, tk) -> np.ndarray:
 
 def compact(t, i, max_points: int = MAX_POINTS, dev_share: float = DEV_SHARE,
             what: str = "current") -> tuple[np.ndarray, np.ndarray]:
-    """Step 6: at most `max_points` breakpoints of the window (t, i); knots among its points, values by
-    weighted least squares with the ends at zero and the largest sample at its value."""
+    """At most `max_points` breakpoints of the window (t, i), with knots among its points. The ends are held
+    at zero and the largest sample at its value."""
     t, i = _arrays(t, i, what)
     if max_points < 3:
         raise MeasureError("%s: compaction needs at least 3 breakpoints (the ends and the peak), got %d"
@@ -159,14 +115,19 @@ def compact(t, i, max_points: int = MAX_POINTS, dev_share: float = DEV_SHARE,
     keep[[0, len(t) - 1, top]] = True
     if max_points > 3:
         keep[int(np.argmin(i))] = True
-    while True:                                            # steps 6a-6c
+
+    # add a knot at the largest deviation
+    while True:
         idx = np.flatnonzero(keep)
         dev = np.abs(i - np.interp(t, t[idx], i[idx]))
         worst = int(np.argmax(dev))
         if dev[worst] <= dev_share * scale or len(idx) >= max_points:
             break
         keep[worst] = True
-    # step 6d: trapezoid weights of the simulator's points, so the weighted sum is the charge integral
+
+    # knot values by least squares with trapezoid weights, not the samples themselves, because the residual is
+    # then orthogonal to every free hat and the charge error is left on the three fixed knots. On the five
+    # cells at ss and ss_hot the samples kept the charge to 0.19-1.15 % at 64 knots, and least squares to 0.03 %.
     w = np.zeros(len(t))
     w[:-1] += np.diff(t) / 2
     w[1:] += np.diff(t) / 2
@@ -182,8 +143,8 @@ def compact(t, i, max_points: int = MAX_POINTS, dev_share: float = DEV_SHARE,
 
 
 def compaction_errors(t, i, tc, ic) -> dict:
-    """Step 7's figures: charge and peak of the window and of its compaction, their relative errors, and the
-    largest deviation of the compaction as a share of max |i|."""
+    """Charge and peak of the window and of its compaction, their relative errors, and the largest deviation
+    of the compaction as a share of max |i|."""
     t, i = _arrays(t, i, "window")
     tc, ic = _arrays(tc, ic, "compaction")
     q, qc = charge(t, i), charge(tc, ic)
@@ -202,8 +163,9 @@ def compaction_errors(t, i, tc, ic) -> dict:
 
 def check_compaction(t, i, tc, ic, limit: float = LIMIT, max_points: int = MAX_POINTS,
                      what: str = "current") -> dict:
-    """Step 7: the figures of compaction_errors; a charge or peak error past `limit`, more than `max_points`
-    breakpoints, or a compaction that does not start and end at zero where the window does, fails."""
+    """The figures of compaction_errors. A charge or peak error past `limit`, more than `max_points`
+    breakpoints, or a compaction that does not start and end at zero where the window does raises
+    MeasureError."""
     e = compaction_errors(t, i, tc, ic)
     bad = []
     if e["charge_err"] > limit:
@@ -221,9 +183,8 @@ def check_compaction(t, i, tc, ic, limit: float = LIMIT, max_points: int = MAX_P
     return e
 
 
-# ---- steps 1-2: the deck and its point ----------------------------------------------------------------------
 def side_levels(cell: str, inputs: list[str]) -> dict:
-    """Every input but CLK at its level of SIDE_LEVELS; an input the rule does not name is an error."""
+    """Every input but CLK at its level of SIDE_LEVELS. An input without a level raises CurrentsError."""
     unknown = [p for p in inputs if p != "CLK" and p not in SIDE_LEVELS]
     if unknown:
         raise CurrentsError("%s: inputs %s have no level in the supply-current stimulus (levels for %s)"
@@ -262,23 +223,29 @@ def point(corner, outputs: list[str], th: measure.Thresholds) -> Point:
                  vectors=["clk", "vvdd#branch"] + [o.lower() for o in outputs], spec=spec, fields=fields)
 
 
-# ---- steps 3-7 in the worker ----------------------------------------------------------------------------------
 def measure_supply_current(vecs: dict, spec: dict) -> dict:
     """Figures of one run: leakage (mA), window (ps), charge (fC) and peak (mA) before and after compaction, the
     output levels at the run's ends (V), and the breakpoints t_NN (ps) and i_NN (mA)."""
+    # ngspice's branch current flows into the source's + node, so the current drawn is its negative
     t_s = np.asarray(vecs["time"], dtype=float)
     i_ma = -ampere_to_ma(np.asarray(vecs[spec["source"]], dtype=float))
     t_s, i_ma = _arrays(t_s, i_ma, "VDD current")
     vdd = spec["vdd"]
     t50 = measure.crossing(t_s, vecs["clk"], spec["input_rise"] * vdd, True, spec["t_rise_ps"] * PS, "CLK rise")
+
+    # leakage over the quiet window, kept as a DC sink apart from the PWL
     q0, q1 = spec["quiet_ps"]
     leak = measure.charge(t_s, i_ma, q0 * PS, q1 * PS, "leakage window") / ((q1 - q0) * PS)
+
+    # window, compaction and check
     t_ps = s_to_ps(t_s)
     active = i_ma - leak
     tw, iw = clip_window(t_ps, active, [tuple(spec["quiet_ps"]), tuple(spec["tail_ps"])], spec["clip_share"],
                          "VDD current less leakage")
     tc, ic = compact(tw, iw, spec["max_points"], spec["dev_share"], "VDD current")
     figs = check_compaction(tw, iw, tc, ic, spec["limit"], spec["max_points"], "VDD current")
+
+    # times from CLK's 50 % rise, the clock arrival that a rail attaches the file at
     t50_ps = s_to_ps(t50)
     figs.update(leakage_ma=float(leak), t50_ps=t50_ps, window_start_ps=float(tw[0] - t50_ps),
                 window_end_ps=float(tw[-1] - t50_ps),
@@ -294,7 +261,7 @@ def measure_supply_current(vecs: dict, spec: dict) -> dict:
 
 
 def breakpoints(figs: dict, what: str) -> tuple[np.ndarray, np.ndarray]:
-    """The compacted PWL from a run's figures; a count that does not match the figures fails."""
+    """The compacted PWL from a run's figures. A count that does not match the figures raises CurrentsError."""
     n = figs.get("points")
     if not isinstance(n, (int, float)) or n != int(n) or not 2 <= n <= MAX_POINTS:
         raise CurrentsError("%s: breakpoint count %r is not an integer in 2..%d" % (what, n, MAX_POINTS))
@@ -306,7 +273,6 @@ def breakpoints(figs: dict, what: str) -> tuple[np.ndarray, np.ndarray]:
     return t, i
 
 
-# ---- step 8: the file ------------------------------------------------------------------------------------------
 def _num(x: float) -> str:
     return "%.9g" % x
 
@@ -325,7 +291,7 @@ def pwl_text(header: dict, t, i) -> tuple[str, dict]:
     q, peak = charge(tw, iw), float(np.max(iw))
     q_raw, peak_raw = header["charge_raw_fc"], header["peak_raw_ma"]
     lines = [
-        "# wirereduce currents: the VDD current of %s less its leakage (architecture section 6.6)" % header["cell"],
+        "# wirereduce currents: the VDD current of %s less its leakage" % header["cell"],
         "# cell: %s" % header["cell"],
         "# corner: %s" % header["corner"],
         "# command: %s" % header["command"],
@@ -350,7 +316,6 @@ def pwl_text(header: dict, t, i) -> tuple[str, dict]:
                                      "charge_err": abs(q - q_raw) / q_raw, "peak_err": abs(peak - peak_raw) / peak_raw}
 
 
-# ---- the run ---------------------------------------------------------------------------------------------------
 @dataclass
 class Outcome:
     cell: str
@@ -378,10 +343,10 @@ def _resolve(corner):
 
 
 def plan(cells: list[str], corner, build: Path, kit_name: str = "asap7", signoff: tuple[Path, Path] | None = None):
-    """Steps 1-2: one deck job a cell, its point keyed for the cache; returns (jobs, cache, cell outputs).
-    `signoff`: (header, netlist) that the sign-off hands a [[bench]] command ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
-    the one cell's deck includes that header in place of the kit's models and that netlist in place of the kit
-    import, so the sign-off's cell and corner are the very ones simulated."""
+    """One deck job per cell with its point keyed for the cache. Returns (jobs, cache, cell outputs).
+
+    With `signoff` (header, netlist) the one cell's deck includes the sign-off's corner header in place of the
+    kit models, and its netlist in place of the kit's."""
     from .char.characterise import load_cells, ngspice_version, thresholds
     from .kit import get_kit
     from .sim import cache as cache_mod
@@ -438,8 +403,8 @@ def plan(cells: list[str], corner, build: Path, kit_name: str = "asap7", signoff
 
 
 def netlist_ports(netlist, cell: str) -> list[str]:
-    """The ports of `cell`'s .subckt line in the sign-off's netlist (a missing or unreadable file, or a cell it
-    does not define, fails); continuation lines (+) are joined."""
+    """The ports of `cell`'s .subckt line in the sign-off's netlist, with continuation lines joined. A missing
+    or unreadable file, or a cell it does not define, raises CurrentsError."""
     path = Path(netlist)
     try:
         text = path.read_text(encoding="utf-8")
@@ -462,8 +427,7 @@ def stimulus_text(sides: dict, outputs: list[str]) -> str:
 
 def currents(cells: list[str], corner, out_dir: Path, jobs: int, build: Path, command: str,
              kit_name: str = "asap7", out=sys.stdout, signoff: tuple[Path, Path] | None = None) -> list[Outcome]:
-    """Steps 1-8 for `cells` at a resolved corner; one Outcome a cell (a path, or the error). `signoff`: as
-    plan's."""
+    """Supply-current files of `cells` at a resolved corner, one Outcome per cell (a path or the error)."""
     from .sim.pool import run as run_pool
     out_dir = Path(out_dir)
     deck_jobs, cache, outputs = plan(cells, corner, Path(build).resolve(), kit_name, signoff)
@@ -513,9 +477,10 @@ def report_line(oc: Outcome) -> str:
 
 def run_currents(corner, out_dir, jobs: int, cells=None, build="build", command: str = "",
                  kit_name: str = "asap7", out=sys.stdout, signoff: tuple[Path, Path] | None = None) -> list[Path]:
-    """Steps 1-8 at `corner` (a resolved corner, or a sign-off corner's name) for `cells` (all five sinks
-    without them): the files written. A cell whose run failed raises CurrentsError naming every failure, after
-    the other cells' files are written."""
+    """Write the supply-current files at `corner` (resolved, or a sign-off corner's name) for `cells` (all five
+    sinks by default) and return their paths.
+
+    A failed cell raises CurrentsRunError naming every failure, after the other cells' files are written."""
     corner = _resolve(corner)
     cells = list(cells) if cells else list(SINK_CELLS)
     command = command or "wirereduce currents --corner %s --out %s" % (corner.name, out_dir)
@@ -530,7 +495,6 @@ def run_currents(corner, out_dir, jobs: int, cells=None, build="build", command:
     return [oc.path for oc in outcomes]
 
 
-# ---- the command -------------------------------------------------------------------------------------------------
 def add_arguments(parser) -> None:
     """`wirereduce currents --corner C --out DIR`."""
     parser.add_argument("--corner", default="ss_hot", help="a sign-off corner (ss, ss_hot) or a process (TT, SS, FF)")
@@ -545,8 +509,9 @@ def add_arguments(parser) -> None:
 
 
 def main(args) -> int:
-    """0 when every cell's file is written; 1 when a cell's run failed (its error printed, no file for it). An
-    input refused raises CurrentsError, KitError or the CLI's InputError (exit 2 where cli.main catches them)."""
+    """Return 0 when every cell's file is written, or 1 when a cell's run failed and has no file.
+
+    A refused input raises CurrentsError, KitError or the CLI's InputError, which cli.main turns into exit 2."""
     from .options import check_output_dir, command_line, resolve_corner
     from .kit import get_kit
     if args.jobs is None or args.jobs < 1:

@@ -8,8 +8,8 @@ import scipy.linalg as sla
 import scipy.sparse as sp
 from scipy.sparse.linalg import splu
 
-# a pivot at or below this share of the matrix's largest entry leaves about two significant digits in the
-# solve; checks with a meaning of their own (a reduced G~_xx's condition, a pole near s = 0) sit above it
+# a pivot at or below this share of the largest entry leaves about two significant digits in the solve, and
+# the checks with a meaning of their own (a reduced G~_xx's condition, a pole near s = 0) sit above it
 PIVOT_REL = 1e-14
 
 
@@ -77,7 +77,8 @@ def dense_lu(matrix, what: str, error: type[Exception] = FactorError) -> Factor:
     scale = float(np.max(np.abs(a))) if a.size else 0.0
     if a.size and not scale > 0:
         raise error("%s cannot be factored: every entry is zero" % what)
-    # scipy warns, not raises, on an exactly zero pivot, and the solve then gives inf or NaN
+    # scipy only warns on an exactly zero pivot and the solve then gives inf or NaN, so the warning is silenced
+    # and the pivots are checked below
     with warnings.catch_warnings():
         warnings.simplefilter("ignore", sla.LinAlgWarning)
         lu, piv = sla.lu_factor(a, check_finite=False)

@@ -1,9 +1,7 @@
-"""Figures read back from the project's own Liberty (lib/CORNER/CELL.lib), for the models that need them:
-pin capacitances (pin_capacitance) and NLDM tables of a timing arc (timing_table, on a reader of Liberty's
-groups and attributes, parse_liberty).
+"""Pin capacitances and NLDM tables read back from the project's own Liberty (lib/CORNER/CELL.lib).
 
-A file whose name ends `.gz` is read through gzip. Any read error (a missing file, a damaged gzip stream,
-text that is not UTF-8) is a LibertyReadError naming the file.
+A name ending `.gz` is read through gzip. Every read error (a missing file, a damaged gzip stream, text
+that is not UTF-8) is a LibertyReadError naming the file.
 """
 from __future__ import annotations
 
@@ -61,6 +59,7 @@ def pin_capacitance(path: Path, cell: str, pin: str) -> dict[str, float]:
         depth += {"{": 1, "}": -1}.get(body[i], 0)
         i += 1
     group = body[p.end():i]
+
     out = {}
     for key in ("rise_capacitance", "fall_capacitance"):
         c = re.search(r"(?:^|[;{\s])%s\s*:\s*([-+\d.eE]+)\s*;" % key, group)
@@ -76,11 +75,7 @@ def pin_capacitance(path: Path, cell: str, pin: str) -> dict[str, float]:
     return out
 
 
-# Liberty groups, attributes and NLDM tables -----------------------------------------------------------------
-# A small reader of Liberty's syntax: `name (args) { ... }` is a group, `name : value ;` a simple attribute,
-# `name (args) ;` a complex attribute; `/* */` comments and `\` line continuations are dropped. Each item
-# keeps its line, so an error names the file and line.
-
+# Liberty groups and attributes, each item with its line
 _TOKEN = re.compile(r'(?P<cont>\\[ \t]*\r?\n)|(?P<str>"(?:[^"\\]|\\.)*")|(?P<punct>[(){}:;,])'
                     r'|(?P<word>[^\s(){}:;,"\\]+)|(?P<space>\s+)', re.S)
 
@@ -132,8 +127,11 @@ def _tokens(path: Path, text: str) -> list[tuple[str, str, int]]:
 
 
 def parse_liberty(path: Path) -> Group:
-    """The file's `library` group. A group left open, an item that is no group or attribute, or text after
-    the library fails naming the file and line."""
+    """The file's `library` group.
+
+    A group left open, an item that is no group or attribute, or text after the library raises
+    LibertyReadError naming the file and line.
+    """
     path = Path(path)
     toks = _tokens(path, read_text(path))
     pos = 0
@@ -253,21 +251,18 @@ def _numbers(path: Path, lines: list[int], what: str, texts: list[str]) -> list[
 
 def timing_table(path: Path, cell: str, pin: str, related: str, kind: str,
                  variables: tuple[str, str] | None = None) -> tuple[list[float], list[float], list[list[float]]]:
-    """index_1, index_2 and values of the `kind` table (`cell_rise`, `rise_transition`, ...) of the timing
-    groups of `cell`/`pin` whose `related_pin` names `related`, in the library's units.
+    """index_1, index_2 and values of the `kind` table (`cell_rise`, `rise_transition`, ...) of `cell`/`pin`
+    related to `related`, in the library's units.
 
-    1. Find `cell (CELL)`, in it `pin (PIN)` (a pin list names it too), in that every `timing ()` whose
-       related_pin names `related`, and in each the `kind` group.
-    2. Each table's index_1 and index_2 are its own, or else its lu_table_template's; with `variables`
-       given, the template's (variable_1, variable_2) must equal it. values hold len(index_1) rows of
-       len(index_2) numbers; each index strictly increases.
-    3. Several timing groups (the `when` states of one arc) must share both indices; each value is the
-       largest of the groups' values at that point: the slowest side state, the rule by which the
-       characteriser builds a table from several side states (char/arcs.py, step 5).
-    Every missing or malformed part fails naming the file (and the line, where there is one).
+    A table's indices are its own or else its lu_table_template's, whose (variable_1, variable_2) must equal
+    `variables` when that is given. Several timing groups (the `when` states of one arc) must share both
+    indices, and each value is the largest of theirs, the slowest side state, as the characteriser builds
+    its tables. A missing or malformed part raises LibertyReadError naming the file and, where there is
+    one, the line.
     """
     path = Path(path)
     lib = parse_liberty(path)
+
     cells = [g for g in lib.children("cell") if g.args == [cell]]
     if not cells:
         raise LibertyReadError("%s: no cell %s" % (path, cell))
@@ -278,6 +273,7 @@ def timing_table(path: Path, cell: str, pin: str, related: str, kind: str,
         raise LibertyReadError("%s: cell %s has no pin %s" % (path, cell, pin))
     if len(pins) > 1:
         raise LibertyReadError("%s:%d: cell %s names pin %s twice" % (path, pins[1].line, cell, pin))
+
     timings = []
     for t in pins[0].children("timing"):
         rel = t.attribute("related_pin")
@@ -289,6 +285,7 @@ def timing_table(path: Path, cell: str, pin: str, related: str, kind: str,
     if not tables:
         raise LibertyReadError("%s: %s/%s has no %s table related to %s (%d timing groups read)"
                                % (path, cell, pin, kind, related, len(timings)))
+
     templates = {g.args[0]: g for g in lib.children("lu_table_template") if g.args}
     read = []
     for tab in tables:
@@ -327,6 +324,8 @@ def timing_table(path: Path, cell: str, pin: str, related: str, kind: str,
                 raise LibertyReadError("%s:%d: a values row holds %d numbers, not %d (index_2)"
                                        % (path, line, len(row), len(index[1])))
         read.append((tab, index, rows))
+
+    # slowest side state
     first_tab, (index_1, index_2), values = read[0]
     for tab, index, rows in read[1:]:
         if index != [index_1, index_2]:

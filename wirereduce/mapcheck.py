@@ -1,16 +1,4 @@
-"""Yosys maps a design with the project's Liberty (R16; architecture section 9.4).
-
-Algorithm:
-1. Merge the Liberty files (one per cell, as the project writes them) into one library: the first file's
-   header, every file's table templates and cell groups. ABC takes a gate library from each `-liberty`
-   alone and refuses one of a single cell, so the files are not passed one by one.
-2. yosys: read_slang (SystemVerilog; its always_latch gives a latch without a warning); synth -top TOP
-   -noabc (synth's own abc run would map to Yosys's gates first); dfflibmap and abc (ABC_SCRIPT) on the
-   merged library; opt_clean; stat.
-3. Fail on a non-zero exit, on any line Yosys prints as a warning or error, and on any cell left unmapped
-   (an internal `$...` cell) in the mapped netlist.
-4. Return the count of each library cell from `stat`.
-"""
+"""Yosys mapping of a design onto the project's Liberty."""
 from __future__ import annotations
 
 import os
@@ -21,8 +9,8 @@ import tempfile
 from pathlib import Path
 
 
-# Yosys's own script for abc -liberty without its sequential steps (scorr, dretime): abc is handed the
-# combinational logic between flops only, and on such a network those steps only print a warning.
+# yosys's own script for abc -liberty without its sequential steps (scorr, dretime). abc is handed only the
+# logic between flops, and on such a network those steps just print a warning.
 ABC_SCRIPT = "+strash;&get,-n;&fraig,-x;&put;dc2;strash;&get,-n;&dch,-f;&nf,{D};&put"
 
 
@@ -31,6 +19,10 @@ class MapError(RuntimeError):
 
 
 def map_design(verilog: Path, top: str, libs: list[Path], timeout_s: int = 300) -> dict[str, int]:
+    """The count of each library cell in the mapped design.
+
+    A non-zero exit, a line Yosys prints as a warning or error, or a cell left unmapped raises MapError.
+    """
     yosys = shutil.which("yosys")
     if not yosys:
         raise MapError("yosys not found on PATH")
@@ -39,6 +31,10 @@ def map_design(verilog: Path, top: str, libs: list[Path], timeout_s: int = 300) 
     for p in [verilog, *libs]:
         if not Path(p).is_file():
             raise MapError("missing input: %s" % p)
+
+    # ABC takes its gate library from each -liberty alone and refuses one of a single cell, so the per-cell
+    # files are merged. read_slang turns always_latch into a latch without a warning, and synth runs with
+    # -noabc because its own abc would map to the Yosys gates first.
     merged = merge_liberty([Path(p) for p in libs])
     script_lines = lambda lib: "\n".join([
         "read_slang %s" % Path(verilog).resolve(),
@@ -48,7 +44,7 @@ def map_design(verilog: Path, top: str, libs: list[Path], timeout_s: int = 300) 
         "opt_clean",
         "stat",
     ])
-    # abc hangs where TERM is unset and TMPDIR is long: keep both short and set
+    # abc hangs where TERM is unset and TMPDIR is long, so both are set (TMPDIR short)
     env = dict(os.environ, TERM=os.environ.get("TERM") or "xterm", TMPDIR="/tmp")
     with tempfile.TemporaryDirectory(dir="/tmp") as tmp:
         lib = Path(tmp) / "merged.lib"

@@ -1,48 +1,12 @@
-"""The MNA pencil of a net in port-node form (plan section 5.1; HiPRIME (DAC 2002), eq. (1)).
+"""The MNA pencil of a net in port-node form, eq. (1) of the HiPRIME paper.
 
-Units are the core's: G in mS, C in fF, H in nH, s in rad/ps, u in V, i_p and i(L) in mA.
-
-Unknowns x = [v_i; i_L] (internal node voltages, then one current per inductor, from its first node to its
-second); u = the port voltages, in the order of Net.ports (driver pin, then sink pins). Eq. (1) stamped over
-all nodes is
-
-    G = [N  E; -E^T  0],   C = [Q  0; 0  H],
-
-and with the port rows and columns kept apart
+G is in mS, C in fF, H in nH, s in rad/ps, port voltages u in V, and port and inductor currents in mA. The
+states are x = [v_i; i_L], one current per inductor from its first node to its second, and u follows
+Net.ports. Over all nodes G = [N E; -E^T 0] and C = [Q 0; 0 H]. With the port rows and columns kept apart,
 
     [G_xx G_xp; G_px G_pp] [x; u] + [C_xx 0; 0 C_pp] d/dt [x; u] = [0; i_p],
 
-so that G_xx x + C_xx dx/dt = B u with B = -G_xp, and the ports see the admittance i_p = Y(s) u,
-
-    Y(s) = G_pp + s C_pp + G_px (G_xx + s C_xx)^-1 B.
-
-Algorithm stamp(net):
-  1. Check the net (Net.check; ground is no port) and each K, an off-diagonal M of H in eq. (1): two distinct
-     inductors, one K per pair, |k| < 1.
-  2. Drop capacitors of 0 fF; a capacitor between a port and an internal node is an error (C_xp = 0 in
-     eq. (1)).
-  3. Check the graph: every internal node reaches a port or ground through R and L (else N and E of eq. (1)
-     leave G_xx singular); no loop of inductors closes over internal nodes, with the ports and ground taken
-     as one node (the loop's current is free at DC and G_xx is singular).
-  4. Stamp eq. (1) as COO triplets over [internal nodes; inductor currents; ports], then CSR: N from the
-     resistors, E from the inductors, Q from the capacitors, H from the inductors and M = k sqrt(L1 L2) of
-     each K.
-  5. Check H of eq. (1) positive definite by a Cholesky factorisation per group of inductors joined by K.
-  6. Mark the internal nodes with no capacitance (a zero row and column of C in eq. (1)); they carry no state.
-     Each group of them joined by resistors needs a resistor to a node with capacitance, a port or ground
-     (else its block N_ee of eq. (1) is singular).
-  7. Eliminate them exactly by the Schur complement on G of eq. (1): with e the marked nodes and r the rest,
-     G_rr <- G_rr - G_re N_ee^-1 G_er (C_er = 0, so C_rr is unchanged); keep v_e = -N_ee^-1 G_er [x; u] to
-     report every original node.
-  8. Check that each remaining node reaches ground through capacitors (Q, and so C_xx of eq. (1), positive
-     definite).
-  9. Split the rows and columns of eq. (1) into states x and ports u: G_xx, C_xx, B = -G_xp, G_px, G_pp,
-     C_pp.
-
-Algorithm moments(count), of the port-to-state transfer X(s) = (G_xx + s C_xx)^-1 B = sum_j m_j s^j:
-  1. Factor G_xx of eq. (1) (sparse LU) once.
-  2. m_0 = G_xx^-1 B, the DC solution of eq. (1).
-  3. m_{j+1} = -G_xx^-1 C_xx m_j, for j = 0 .. count-2 (eq. (1) expanded in powers of s).
+so G_xx x + C_xx dx/dt = B u with B = -G_xp, and the ports see Y(s) = G_pp + s C_pp + G_px (G_xx + s C_xx)^-1 B.
 """
 from __future__ import annotations
 
@@ -54,7 +18,7 @@ import scipy.sparse as sp
 from scipy.sparse.csgraph import connected_components
 
 from .circuit import GROUND, CircuitError, Net
-from .factor import sparse_lu
+from .factor import PIVOT_REL, sparse_lu
 
 
 def _names(items, limit: int = 8) -> str:
@@ -65,7 +29,7 @@ def _names(items, limit: int = 8) -> str:
 
 @dataclass(eq=False)
 class Pencil:
-    """Eq. (1) of HiPRIME (DAC 2002) in port-node form; the matrices are scipy.sparse CSR."""
+    """Eq. (1) of the HiPRIME paper in port-node form, as scipy.sparse CSR matrices."""
     net: str
     Gxx: sp.csr_matrix
     Cxx: sp.csr_matrix
@@ -86,7 +50,7 @@ class Pencil:
 
     def _factor(self, s: complex):
         if s not in self._lu:
-            # Keep the factor of G_xx and of the last s only.
+            # keep the factor of G_xx and of the last s only
             for key in [key for key in self._lu if key != 0]:
                 del self._lu[key]
             if s == 0:
@@ -170,8 +134,12 @@ class Pencil:
 
 
 def stamp(net: Net) -> Pencil:
-    """Eq. (1) of HiPRIME (DAC 2002) for the net, in port-node form, capacitance-less nodes eliminated."""
-    # Step 1
+    """The pencil of `net` with its capacitance-less nodes eliminated exactly on G (Schur complement).
+
+    A net the pencil cannot hold raises CircuitError: a node with no DC path to a port or ground, a loop of
+    inductors, a capacitor from a port to an internal node, or a singular inductance or capacitance block.
+    """
+    # net and couplings
     net.check()
     ports = net.ports
     if GROUND in ports:
@@ -181,7 +149,7 @@ def stamp(net: Net) -> Pencil:
     # |k| < 1, two distinct inductors, one K per pair: Element and Net.check refuse the rest
     couplings = net.by_kind("K")
 
-    # Step 2
+    # capacitors, with C_xp = 0
     port_set = set(ports)
     nodes = net.nodes()
     internal = [n for n in nodes if n not in port_set]
@@ -194,7 +162,7 @@ def stamp(net: Net) -> Pencil:
             raise CircuitError("%s: capacitor %s joins port %s and internal node %s (eq. (1) in port-node form "
                                "needs C_xp = 0)" % (net.name, e.name, port, node))
 
-    # Step 3: ports and ground are vertex ni ("reference") of the DC graph.
+    # DC paths and inductor loops, with the ports and ground as one vertex ni
     ni, nl, npt = len(internal), len(inductors), len(ports)
     vertex = {n: i for i, n in enumerate(internal)}
     vertex.update((p, ni) for p in ports)
@@ -210,7 +178,7 @@ def stamp(net: Net) -> Pencil:
                                "singular" % (net.name, _names(floating)))
     _check_inductor_loops(net.name, inductors, vertex)
 
-    # Step 4: full index [internal nodes; inductor currents; ports]; ground is -1.
+    # stamp over [internal nodes; inductor currents; ports], ground -1
     full = {n: i for i, n in enumerate(internal)}
     full.update((p, ni + nl + j) for j, p in enumerate(ports))
     full[GROUND] = -1
@@ -261,10 +229,10 @@ def stamp(net: Net) -> Pencil:
 
     G, C = assemble(g_rows, g_cols, g_vals), assemble(c_rows, c_cols, c_vals)
 
-    # Step 5
+    # H positive definite
     _check_inductance(net.name, inductors, couplings, l_index, C[ni:ni + nl, ni:ni + nl])
 
-    # Step 6
+    # nodes with no capacitance carry no state
     has_cap = np.zeros(ni, dtype=bool)
     for e in capacitors:
         for n in (e.a, e.b):
@@ -275,7 +243,7 @@ def stamp(net: Net) -> Pencil:
     r_idx = np.concatenate([x_nodes, ni + np.arange(nl), ni + nl + np.arange(npt)]).astype(np.int64)
     n_x = len(x_nodes) + nl
 
-    # Step 7
+    # eliminate them on G; C_er = 0 leaves C_rr unchanged
     G_rr = G[r_idx][:, r_idx]
     if len(e_idx):
         recover = _schur_recovery(net.name, G, e_idx, r_idx, resistors, full, internal)
@@ -285,11 +253,11 @@ def stamp(net: Net) -> Pencil:
         recover = sp.csr_matrix((0, len(r_idx)))
     C_rr = C[r_idx][:, r_idx].tocsr()
 
-    # Step 8
+    # Q positive definite
     grounded = {n for e in capacitors if GROUND in (e.a, e.b) for n in (e.a, e.b)}
     _check_capacitance(net.name, C_rr[:len(x_nodes), :len(x_nodes)], [internal[i] for i in x_nodes], grounded)
 
-    # Step 9
+    # states and ports
     x, p = slice(0, n_x), slice(n_x, n_x + npt)
     states = [internal[i] for i in x_nodes] + ["i(%s)" % e.name for e in inductors]
     return Pencil(net=net.name, Gxx=G_rr[x, x].tocsr(), Cxx=C_rr[x, x].tocsr(), B=(-G_rr[x, p]).tocsr(),
@@ -390,7 +358,7 @@ def _schur_recovery(name, G, e_idx, r_idx, resistors, full, internal) -> sp.csr_
     ne = len(e_idx)
     position = np.full(G.shape[0], -1)
     position[e_idx] = np.arange(ne)
-    # A group needs a resistor to a node with capacitance, a port or ground.
+    # each group needs a resistor to a node with capacitance, a port or ground
     anchored = np.zeros(ne, dtype=bool)
     for e in resistors:
         ia, ib = full[e.a], full[e.b]
@@ -413,9 +381,23 @@ def _schur_recovery(name, G, e_idx, r_idx, resistors, full, internal) -> sp.csr_
         k = members.shape[1]
         rows.append(np.repeat(members, k, axis=1).ravel())
         cols.append(np.tile(members, (1, k)).ravel())
-        vals.append(np.linalg.inv(blocks).ravel())
+        vals.append(_checked_inverse(name, blocks, [internal[e_idx[i]] for i in members[:, 0]]).ravel())
     N_inv = sp.coo_matrix((np.concatenate(vals), (np.concatenate(rows), np.concatenate(cols))), shape=(ne, ne))
     return sp.csr_matrix(-(N_inv.tocsr() @ G[e_idx][:, r_idx].tocsr()))
+
+
+def _checked_inverse(name, blocks: np.ndarray, first_nodes: list[str]) -> np.ndarray:
+    """Inverses of a stack of blocks of G, refused where a block is singular to working precision."""
+    condition = np.linalg.cond(blocks)
+    bad = np.flatnonzero(~(condition <= 1.0 / PIVOT_REL))
+    if bad.size:
+        i = int(bad[0])
+        raise CircuitError("%s: G on the capacitance-less nodes with %s is singular (condition %.3g), so they "
+                           "cannot be eliminated" % (name, first_nodes[i], condition[i]))
+    inverse = np.linalg.inv(blocks)
+    if not np.all(np.isfinite(inverse)):
+        raise CircuitError("%s: G on the capacitance-less nodes has an inverse that is not finite" % name)
+    return inverse
 
 
 def _check_capacitance(name, Q, nodes, grounded) -> None:

@@ -1,17 +1,7 @@
-"""A net's cells as a structural Verilog module, for OpenSTA beside the net's SPEF (architecture section 5.1).
+"""A net's cells as a structural Verilog module, read by OpenSTA beside the net's SPEF.
 
-Algorithm:
-1. Read each cell's pins and their directions from char/cells.toml (`[cell.NAME.pins]`); a cell that is
-   not there is an error.
-2. The driver instance (INSTANCE of the driver pin INSTANCE:PIN) has its driver pin on the net's wire
-   and each of its input pins on the module input of the same name (CLK, ENA, SE for the clock gate).
-3. Each sink instance has its sink pin on the net's wire and each other input pin on the module input of
-   the same name (D, SE, SI, RESETN, SETN as the cell has them).
-4. Output pins other than the driver pin are left unconnected: `.QN()`.
-5. Module inputs are the input pins' names in order of first use; the module has no output.
-6. verilog_text builds the module; write_verilog puts the whole text in place at once
-   (fileio.write_atomic), so no part of a module is left if a run stops.
-Names are Verilog simple identifiers; a net, port or instance name used twice is an error.
+The driver and sink pins sit on the net's wire. Every other input pin is tied to the module input of the
+same name, and other outputs are left open (`.QN()`). Pin directions come from char/cells.toml.
 """
 from __future__ import annotations
 
@@ -30,12 +20,13 @@ class VerilogError(ValueError):
 
 
 def write_verilog(net: Net, path, top: str = "top", cells_toml: Path = CELLS_TOML) -> None:
-    """Steps 1-6: the module of `net` at `path`, whole or not at all."""
+    """Write the module of `net` to `path`, whole or not at all."""
     write_atomic(path, verilog_text(net, top, cells_toml))
 
 
 def verilog_text(net: Net, top: str = "top", cells_toml: Path = CELLS_TOML) -> str:
-    """Steps 1-5: the module of `net` as text; every check runs before it is returned."""
+    """The module of `net` as text. A missing cell, a pin of the wrong direction or a name used twice raises
+    VerilogError."""
     cells = load_cells(cells_toml)["cell"]
 
     def pins_of(cell: str) -> dict[str, str]:
@@ -49,7 +40,8 @@ def verilog_text(net: Net, top: str = "top", cells_toml: Path = CELLS_TOML) -> s
     for name in [top, net.name] + [i[0] for i in instances]:
         if not _IDENT.match(name):
             raise VerilogError("%r is no Verilog identifier" % name)
-    seen = {top, net.name}         # a set: one lookup a sink, not a scan of all names before it
+
+    seen = {top, net.name}
     ports: list[str] = []
     body: list[str] = []
     for inst, cell, net_pin, direction in instances:
@@ -73,6 +65,7 @@ def verilog_text(net: Net, top: str = "top", cells_toml: Path = CELLS_TOML) -> s
     clash = set(ports) & set(seen)
     if clash:
         raise VerilogError("module input %s is also a net, instance or module name" % ", ".join(sorted(clash)))
+
     lines = ["// net %s written by wirereduce (wirereduce.netv.write_verilog): the driver and %d sinks"
              % (net.name, len(net.sinks)),
              "module %s (%s);" % (top, ", ".join(ports))]

@@ -13,8 +13,6 @@ from .kit.asap7 import PROCESSES
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "wirereduce.limits.toml"
-
-
 ABSOLUTE_ZERO_C = -273.15
 
 
@@ -22,7 +20,6 @@ class InputError(Exception):
     """An input the command refuses; the command line prints it as one line and exits 2."""
 
 
-# argument types
 def integer(text: str) -> int:
     try:
         return int(text)
@@ -57,7 +54,7 @@ def positive(text: str) -> float:
 
 
 def celsius(text: str) -> float:
-    """A temperature in C. Below absolute zero it is refused; outside the models' range it runs, flagged."""
+    """A temperature in C, refused below absolute zero (outside the models' range it runs, flagged)."""
     value = finite(text)
     if value < ABSOLUTE_ZERO_C:
         raise argparse.ArgumentTypeError("%s C is below absolute zero (%g C)" % (text, ABSOLUTE_ZERO_C))
@@ -65,8 +62,7 @@ def celsius(text: str) -> float:
 
 
 def check_output_dir(path, flag: str) -> Path:
-    """An output folder: an existing folder this process can write in, or a path whose nearest existing
-    ancestor is one (the folder is made later)."""
+    """An output folder that exists and is writable, or whose nearest existing ancestor is (made later)."""
     path = Path(path)
     if path.exists() and not path.is_dir():
         raise InputError("%s %s: exists and is not a folder" % (flag, path))
@@ -79,8 +75,9 @@ def check_output_dir(path, flag: str) -> Path:
         raise InputError("%s %s: %s is not writable" % (flag, path, probe))
     return path
 
+
 def signoff_corners(path: Path = LIMITS) -> dict[str, tuple[str, float, float]]:
-    """The specification's corners: name -> (process, vdd, temp), from the locked limits file."""
+    """Sign-off corners from the locked limits file: name -> (process, vdd, temp)."""
     if not path.is_file():
         raise KitError("locked limits file missing: %s" % path)
     try:
@@ -90,14 +87,16 @@ def signoff_corners(path: Path = LIMITS) -> dict[str, tuple[str, float, float]]:
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as exc:
         raise KitError("%s: corners not read: %s %s" % (path, type(exc).__name__, exc)) from None
 
-def resolve_corner(kit, corner: str, temp: float | None, vdd: float | None):
-    """`--corner ss_hot` names a sign-off corner; `--corner SS --temp 125` names process and temperature.
 
-    A sign-off corner fixes its temperature and supply: with --temp or --vdd it is refused, unless its name
-    is also a process (`ss`), which then takes them.
+def resolve_corner(kit, corner: str, temp: float | None, vdd: float | None):
+    """The corner of `--corner ss_hot` (a sign-off corner) or `--corner SS --temp 125` (a process).
+
+    A sign-off corner fixes its temperature and supply, so --temp or --vdd is refused with it unless its
+    name is also a process (`ss`), which then takes them.
     """
     named = signoff_corners()
     is_process = corner.upper() in PROCESSES
+
     if corner in named and temp is None and vdd is None:
         proc, cvdd, ctemp = named[corner]
         return kit.corner(proc, ctemp, cvdd, named=named)
@@ -113,6 +112,7 @@ def resolve_corner(kit, corner: str, temp: float | None, vdd: float | None):
     if temp is None:
         temp = kit.liberty_header(corner.upper()).number("nom_temperature")
     return kit.corner(corner.upper(), temp, vdd, named=named)
+
 
 def command_line(args) -> str:
     return "wirereduce " + " ".join(shlex.quote(a) for a in args.argv)

@@ -1,57 +1,7 @@
-"""Orders chosen by linear playback on the tuning set (`--order auto`; architecture sections 6.2, 6.3, 7.5, 8.2).
+"""Orders chosen by linear playback on the tuning set (`--order auto`) and committed in tests/cases/orders.toml.
 
-The order of each method (PRIMA and AWE) is chosen once, at the sign-off corner `ss_hot`, by the linear playback
-of section 7.5 on the tuning set of `tests/cases/split.toml`, and committed in `tests/cases/orders.toml`; the
-clock bench plays back the committed order and searches none (section 10; design review B1).
-
-Algorithm choose_order(split, "prima", corner), for q = 1, 2, .., MAX_ORDER:
-1. Flat runs, once for every q: each tuning net played back linearly (playback.linear_jobs, section 7.5)
-   at every tuning slew and load and both edges.
-2. For every tuning net, build the model of order q (reduce/build.py: eq. (1) in port-node form, PRIMA of
-   section 5.2, Theorem 1, total capacitance, realisation checked in ngspice) into
-   build/orders/CASE/models/, and play every model that was written at the same points as step 1.
-3. For every held-out net, build the model of order q the same way and read only its size k and n: the
-   held-out nets are not played back, and they bear on the choice by the rule k <= n/4 alone (a model that
-   is no reduction there would leave the clock bench without a model to judge: second review, case 1).
-4. judge_step: per tuning net the compared rows (playback.compare: ratio = |model - flat| /
-   max(5 % |flat|, 2 ps) for delay and slew at every sink, edge, slew and load), their worst over every
-   tuning net (playback.worst, the first in the nets' order on a tie); q passes when every tuning model was
-   written, that worst ratio is <= RATIO_LIMIT, and 4 k <= n (section 5.2) on every tuning net and every
-   held-out net.
-5. The chosen order is the smallest q that passes; the steps seen (per q: the worst ratio and where, k and
-   n per net, the reasons it failed) are kept. No q up to MAX_ORDER passing is a NoOrderError naming the
-   worst ratio and the reasons of every q, and holding the steps seen.
-
-Algorithm choose_order(split, "awe", corner), for q = 1, 2, .., MAX_ORDER (section 6.2: "transistor playback
-uses the order chosen on the tuning set"):
-1. Flat runs as PRIMA's step 1 (the same jobs, so the same cache entries).
-2. For every tuning net (in the split's order), tuning load and edge (rise, fall): the AWE model of the loaded
-   pencil at that edge's pin capacitances (rise_capacitance or fall_capacitance of the project's Liberty at the
-   corner) plus the load (reduce/awe.py awe, eq. H1-H4 and D1), written as a subcircuit (reduce/macromodel.py
-   awe_subckt, eq. S1-S2) into build/orders/CASE/models/ and checked there in ngspice against its Python
-   transfer functions (check_macromodel). No model at q, with its reason (awe_miss), where a sink's [q-1/q]
-   fit has a pole with Re >= 0 or no fit (a singular Hankel system, a repeated pole), where the driving point's
-   Y(s)/s fit has none or a branch with no positive R and C, or where the subcircuit fails its ngspice check;
-   the file of that name is then removed, so no stale model stands in.
-3. Each model played back linearly at every tuning slew at its own load and its own edge only (it holds that
-   edge's pin capacitances), against the flat rows of step 1 at that load and edge (playback.compare).
-4. judge_awe_step: q passes when every (net, load, edge) of step 2 has a model and the worst ratio over every
-   compared row (every tuning net, slew, load, edge, sink, delay and slew; playback.worst, the first in the
-   order of step 2 on a tie) is <= RATIO_LIMIT. There is no k <= n/4 rule: an AWE model is a Pade fit of each
-   sink's transfer and of the driving point, not a projection of the net, so it has no k of the net's n; and
-   the held-out nets are not used at all.
-5. As PRIMA's step 5.
-A failed flat or model run (a point that does not cross, an ngspice error) fails the choice: linear playback
-holds every pin to cross (playback.measure_linear, step 2).
-
-write_orders writes `tests/cases/orders.toml`: its generator and command in a header comment, the corner,
-the rule's limits, the tuning set seen (nets, slews, loads), the held-out nets whose sizes were read (PRIMA),
-and per method the chosen order, the worst ratio there and where, and the steps seen; a method with no order
-gets its table all the same, saying so (`no_order`), and `write` then fails with the reason. check_orders
-derives the orders again and compares them with the file, key by key (the worst ratios within RATIO_TOL); a
-difference fails naming the key and both values. A method with no order agrees with a file that says so; the
-bench, reading the order (committed_order), then fails naming it.
-Units: ps, fF inside; ratios are dimensionless.
+Each method's order is the smallest q up to MAX_ORDER that meets its rule at the sign-off corner, and the
+clock bench plays back the committed order without a search. Slews are in ps and loads in fF.
 """
 from __future__ import annotations
 
@@ -68,23 +18,26 @@ from typing import Callable
 from . import playback
 from .fileio import write_atomic
 from .printed import same_text
-from .split import SPLIT_FILE, Split, read_split
+from .split import RLC_SUFFIX, SPLIT_FILE, Split, read_split
 
 ROOT = Path(__file__).resolve().parents[1]
 ORDERS_FILE = ROOT / "tests" / "cases" / "orders.toml"
 BUILD_DIR = ROOT / "build" / "orders"
-ORDER_CORNER = "ss_hot"      # the sign-off corner (architecture section 3.3): orders are chosen there
-RATIO_LIMIT = 0.5            # step 4 (section 8.2): half of the clock bench's bound of 1
-MAX_ORDER = 8                # step 5
+ORDER_CORNER = "ss_hot"      # the sign-off corner, where orders are chosen
+RATIO_LIMIT = 0.5            # half of the clock bench's bound of 1
+MAX_ORDER = 8
 RATIO_TOL = 1e-4             # check_orders: a re-derived worst ratio may move this much (ratio units)
-ORDER_METHODS = ("prima", "hprima", "awe")    # the methods whose order is chosen here, in the file's order
+# the methods whose order is chosen here, in the file's order; an _rlc method is chosen on the RLC tuning nets
+ORDER_METHODS = ("prima", "hprima", "awe", "prima" + RLC_SUFFIX, "hprima" + RLC_SUFFIX)
 EDGES = playback.EDGES
 GENERATOR = "wirereduce/orders.py (choose_order, write_orders)"
 COMMAND_TEMPLATE = ("PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow build/venv/bin/python -m wirereduce.orders write "
                     "--jobs %d")
 COMMAND = COMMAND_TEMPLATE % 2
 # the rule each method's order meets, as the messages give it
-RULES = {"prima": "worst ratio <= %g over the tuning nets, k <= n/4 on every tuning and held-out net" % RATIO_LIMIT,
+_PROJECTION = "worst ratio <= %g over the %%s tuning nets, k <= n/4 on every %%s tuning and held-out net" % RATIO_LIMIT
+RULES = {"prima": _PROJECTION % ("RC", "RC"), "hprima": _PROJECTION % ("RC", "RC"),
+         "prima" + RLC_SUFFIX: _PROJECTION % ("RLC", "RLC"), "hprima" + RLC_SUFFIX: _PROJECTION % ("RLC", "RLC"),
          "awe": "an AWE model at every tuning net, load and edge, worst ratio <= %g over them; no k <= n/4 rule"
                 % RATIO_LIMIT}
 
@@ -94,7 +47,7 @@ class OrderError(RuntimeError):
 
 
 class NoOrderError(OrderError):
-    """No q up to the limit passes (search, step 5); `steps` holds every step seen."""
+    """No q up to the limit passes. `steps` holds every step seen."""
 
     def __init__(self, message: str, method: str, steps: list):
         super().__init__(message)
@@ -106,20 +59,20 @@ class NoOrderError(OrderError):
 class NetAtOrder:
     """One net's model of order q: its size and, for a tuning net, its worst compared row."""
     case: str
-    k: int
+    k: int | None                       # None: the model was refused before its size was known
     n: int
     failed: str = ""                    # the check the model failed (reduce/build.py); "" when written
     worst: dict | None = None           # tuning nets: the worst compared row of this net
 
     @property
     def reduced(self) -> bool:
-        return 4 * self.k <= self.n     # k <= n/4 in whole numbers (section 5.2)
+        return self.k is None or 4 * self.k <= self.n     # k <= n/4 in whole numbers
 
 
 @dataclass
 class AweModelAt:
-    """One AWE model of order q (AWE step 2): a tuning net at one tuning load and one edge, whose pin
-    capacitances it holds."""
+    """One AWE model of order q, of a tuning net at one tuning load and one edge whose pin capacitances it
+    holds."""
     case: str
     cload_ff: float
     edge: str
@@ -169,7 +122,11 @@ def where(row: dict) -> str:
 
 def judge_step(q: int, tuning: list[NetAtOrder], heldout: list[NetAtOrder], compared: dict[str, list[dict]],
                limit: float = RATIO_LIMIT) -> OrderStep:
-    """Step 4. `compared` maps each tuning net whose model was written to its compared rows."""
+    """Judge one order of PRIMA or hierarchical PRIMA. `compared` maps each tuning net whose model was written
+    to its compared rows.
+
+    The order passes when every tuning model was written, the worst ratio is within `limit` and 4 k <= n on
+    every tuning and held-out net."""
     reasons = []
     rows: list[dict] = []
     for net in tuning:
@@ -200,8 +157,11 @@ def judge_step(q: int, tuning: list[NetAtOrder], heldout: list[NetAtOrder], comp
 
 def judge_awe_step(q: int, models: list[AweModelAt], compared: dict[tuple, list[dict]],
                    limit: float = RATIO_LIMIT) -> OrderStep:
-    """AWE step 4. `models` in the order of step 2; `compared` maps the key (case, cload, edge) of each model
-    that was written to its compared rows, which must all lie at that model's own case, load and edge."""
+    """Judge one order of AWE. `models` are in the order they were built, and `compared` maps the key (case,
+    cload, edge) of each written model to its compared rows, all at that model's own case, load and edge.
+
+    The order passes when every (net, load, edge) has a model and the worst ratio is within `limit`. AWE has no
+    k <= n/4 rule, because a Pade fit per sink is no projection of the net."""
     if not models:
         raise OrderError("q = %d: no AWE model was asked for" % q)
     seen, rows, missing = set(), [], []
@@ -242,7 +202,8 @@ def judge_awe_step(q: int, models: list[AweModelAt], compared: dict[tuple, list[
 
 def search(method: str, measure_step: Callable[[int], OrderStep], max_order: int = MAX_ORDER,
            out=None) -> tuple[int, list[OrderStep]]:
-    """Step 5: the smallest q in 1..max_order whose step passes, with the steps seen up to it."""
+    """The smallest q in 1..max_order whose step passes, with the steps seen up to it. No passing q raises
+    NoOrderError."""
     if isinstance(max_order, bool) or not isinstance(max_order, int) or max_order < 1:
         raise OrderError("max order %r is not a whole number >= 1" % (max_order,))
     steps = []
@@ -272,16 +233,20 @@ def step_line(method: str, step: OrderStep) -> str:
                                                        len(step.models), verdict)]
         lines += ["  no model at %s: %s" % (m.place, m.missing) for m in step.models if m.missing]
         return "\n".join(lines)
-    sizes = " ".join("%s %d/%d" % (n.case, n.k, n.n) for n in step.tuning + step.heldout)
+    sizes = " ".join("%s %s/%d" % (n.case, "-" if n.k is None else n.k, n.n) for n in step.tuning + step.heldout)
     return "%s q=%d: %s; k/n %s: %s" % (method, step.q, ratio, sizes, verdict)
 
 
-# ---- the runs ------------------------------------------------------------------------------------------------
 def _net_at(case: str, oc) -> NetAtOrder:
     f = oc.figures
     k, n = f["k"], f["n"]
-    if 4 * k > n and not f["unreduced"] or 4 * k <= n and f["unreduced"]:
-        raise OrderError("%s %s: k = %d, n = %d, but unreduced = %r" % (case, oc.name, k, n, f["unreduced"]))
+    if k is None:
+        if not oc.failed:
+            raise OrderError("%s %s: a written model with no state count" % (case, oc.name))
+        return NetAtOrder(case=case, k=None, n=int(n), failed=oc.failed)
+    unreduced = f.get("unreduced", 4 * k > n)
+    if 4 * k > n and not unreduced or 4 * k <= n and unreduced:
+        raise OrderError("%s %s: k = %d, n = %d, but unreduced = %r" % (case, oc.name, k, n, unreduced))
     return NetAtOrder(case=case, k=int(k), n=int(n), failed=oc.failed)
 
 
@@ -290,7 +255,7 @@ def load_tag(cload_ff: float) -> str:
     return ("%g" % cload_ff).replace(".", "p").replace("-", "m").replace("+", "")
 
 
-NO_FIT = "no fit (a repeated pole, or a denominator of lower degree than q)"    # reduce/awe.py pade, step 4
+NO_FIT = "no fit (a repeated pole, or a denominator of lower degree than q)"    # as reduce/awe.py pade finds it
 
 
 def awe_miss(res) -> str:
@@ -335,15 +300,17 @@ def awe_miss(res) -> str:
 
 def awe_model(net, pin_caps: dict[str, float], cload_ff: float, q: int, path: Path, name: str, corner_name: str,
               session) -> tuple[str, dict | None]:
-    """AWE step 2 for one (net, load, edge): ("", check figures) when the model was written to `path` and its
-    subcircuit passed check_macromodel; (why, None) when there is none, and then no file stands at `path`."""
+    """Build and check the AWE model of one (net, load, edge).
+
+    Returns ("", check figures) when the model was written to `path` and passed check_macromodel, or (why,
+    None) with no file left at `path`."""
     from .reduce.awe import AweError, awe
     from .reduce.macromodel import MacromodelError, awe_subckt, check_macromodel
 
     path = Path(path)
     path.unlink(missing_ok=True)           # a stale model never stands in for one that is missing
     try:
-        res = awe(net, pin_caps, cload_ff, q)
+        res = awe(net, pin_caps, cload_ff, q, fallback=True)
     except AweError as exc:
         return "no AWE fit: %s" % exc, None
     if res.misses:
@@ -358,11 +325,31 @@ def awe_model(net, pin_caps: dict[str, float], cload_ff: float, q: int, path: Pa
     return "", check
 
 
-def choose_order(split: Split, method: str, corner, jobs: int, cache=None, build_dir: Path = BUILD_DIR,
-                 max_order: int = MAX_ORDER, lib_dir: Path = playback.LIB_DIR, out=sys.stdout,
-                 session=None) -> OrderChoice:
-    """Steps 1-5 of `method` (prima, hprima at reduce/build.py's default blocks, or awe) at `corner` (a resolved kit corner); `jobs` ngspice workers; `session`
-    the ngspice session of this process for AWE's subcircuit checks (this process's own unless given)."""
+def choose_order(split: Split, method: str, corner, jobs: int, **kw) -> OrderChoice:
+    """Choose the order of `method` (prima, hprima at reduce/build.py's default blocks, or awe; prima_rlc and
+    hprima_rlc on the RLC tuning nets alone) at a resolved `corner` with `jobs` ngspice workers."""
+    if method not in ORDER_METHODS:
+        raise OrderError("no order choice for method %r; the methods here: %s" % (method, ", ".join(ORDER_METHODS)))
+    if not method.endswith(RLC_SUFFIX):
+        return _choose_order(split, method, corner, jobs, **kw)
+    rlc = split.rlc()
+    if not rlc.tuning_nets:
+        raise OrderError("%s: the split names no RLC tuning net" % method)
+    try:
+        choice = _choose_order(rlc, method[:-len(RLC_SUFFIX)], corner, jobs, **kw)
+    except NoOrderError as exc:
+        raise NoOrderError(str(exc), method, exc.steps) from None
+    choice.method = method
+    return choice
+
+
+def _choose_order(split: Split, method: str, corner, jobs: int, cache=None, build_dir: Path = BUILD_DIR,
+                  max_order: int = MAX_ORDER, lib_dir: Path = playback.LIB_DIR, out=sys.stdout,
+                  session=None) -> OrderChoice:
+    """choose_order of one method on the split's tuning nets.
+
+    `session` is the ngspice session for AWE's subcircuit checks, this process's own by default. A failed
+    flat or model run fails the choice, because linear playback needs every pin to cross."""
     from .reduce.build import build_model, subckt_name
     from .sim.cache import Cache
     from .sim.pool import run
@@ -381,14 +368,16 @@ def choose_order(split: Split, method: str, corner, jobs: int, cache=None, build
         results = run(jobs_list, jobs, run_root, cache, label=label, out=out)
         return {j.name: playback.playback_rows(j, results[j.name]) for j in jobs_list}
 
+
+    # flat runs, shared by every q
     flat_jobs = {case: playback.linear_jobs(split.case_dir(case), {"flat": None}, corner, slews, loads,
-                                            lib_dir=lib_dir)[0] for case in split.tuning_nets}      # step 1
+                                            lib_dir=lib_dir)[0] for case in split.tuning_nets}
     played = play(list(flat_jobs.values()), "linear playback, flat, %s" % corner.name)
     flat_rows = {case: played[job.name] for case, job in flat_jobs.items()}
 
     def measure_step(q: int) -> OrderStep:
         tuning, heldout, model_jobs = [], [], {}
-        for case in split.tuning_nets:                                          # step 2
+        for case in split.tuning_nets:
             oc = build_model(split.case_dir(case), method, q, out=io.StringIO(),
                              models_dir=build_dir / case / "models")
             tuning.append(_net_at(case, oc))
@@ -396,23 +385,25 @@ def choose_order(split: Split, method: str, corner, jobs: int, cache=None, build
                 sub = (oc.written[0], subckt_name(oc.figures["net"], method, q))
                 model_jobs[case] = playback.linear_jobs(split.case_dir(case), {oc.name: sub}, corner, slews, loads,
                                                         lib_dir=lib_dir)[0]
-        for case in split.heldout_nets:                                         # step 3: size only
+
+        # held-out nets: size only, never played back
+        for case in split.heldout_nets:
             oc = build_model(split.case_dir(case), method, q, out=io.StringIO(),
                              models_dir=build_dir / case / "models")
             heldout.append(_net_at(case, oc))
         got = play(list(model_jobs.values()), "linear playback, %s q=%d, %s" % (method, q, corner.name)) \
             if model_jobs else {}
         compared = {case: playback.compare(flat_rows[case], got[job.name]) for case, job in model_jobs.items()}
-        return judge_step(q, tuning, heldout, compared)                         # step 4
+        return judge_step(q, tuning, heldout, compared)
 
     if method == "awe":
         measure_step = _awe_steps(split, corner, flat_rows, play, build_dir, lib_dir, session, out)
-    order, steps = search(method, measure_step, max_order, out=out)            # step 5
+    order, steps = search(method, measure_step, max_order, out=out)
     return OrderChoice(method=method, order=order, corner=corner.name, steps=steps)
 
 
 def _awe_steps(split: Split, corner, flat_rows: dict, play, build_dir: Path, lib_dir: Path, session, out):
-    """AWE steps 2-4 as measure_step(q) for search; the nets and pin capacitances are read once."""
+    """measure_step(q) of AWE for search, with the nets and pin capacitances read once."""
     import re
 
     from .libread import library_path, pin_capacitance
@@ -432,7 +423,7 @@ def _awe_steps(split: Split, corner, flat_rows: dict, play, build_dir: Path, lib
 
     def measure_step(q: int) -> OrderStep:
         models, model_jobs, checks = [], {}, []
-        for case in split.tuning_nets:                                          # step 2
+        for case in split.tuning_nets:
             net = nets[case]
             for c in loads:
                 subs, edge_of = {}, {}
@@ -449,7 +440,8 @@ def _awe_steps(split: Split, corner, flat_rows: dict, play, build_dir: Path, lib
                     continue
                 by_name = {playback.job_name(case, label, corner.name): label for label in subs}
                 for job in playback.linear_jobs(split.case_dir(case), subs, corner, slews, [c], lib_dir=lib_dir):
-                    e = edge_of[by_name[job.name]]                              # step 3: its own edge only
+                    # a model holds one edge's pin capacitances, so it plays that edge only
+                    e = edge_of[by_name[job.name]]
                     job.points = [pt for pt in job.points if pt.spec["edge"] == e]
                     model_jobs[(case, c, e)] = job
         if checks:
@@ -461,16 +453,17 @@ def _awe_steps(split: Split, corner, flat_rows: dict, play, build_dir: Path, lib
         for (case, c, e), job in model_jobs.items():
             flat = [r for r in flat_rows[case] if r["edge"] == e and r["cload_ff"] == c]
             compared[(case, c, e)] = playback.compare(flat, got[job.name])
-        return judge_awe_step(q, models, compared)                              # step 4
+        return judge_awe_step(q, models, compared)
 
     return measure_step
 
 
-# ---- the orders file ------------------------------------------------------------------------------------------
 def document(choices: list[OrderChoice], split: Split, max_order: int = MAX_ORDER) -> dict:
-    """What orders.toml holds, as a dict (write_orders writes it, check_orders compares it). Per step seen: q,
-    passed, the worst ratio and where (when any model was played), and PRIMA's k and n per net, or AWE's
-    models written and asked for and each (net, load, edge) with no model and why; then the reasons it failed."""
+    """What orders.toml holds, as a dict that write_orders writes and check_orders compares.
+
+    Each step seen holds q, whether it passed, the worst ratio and where (when a model was played) and the
+    reasons it failed. A PRIMA step also holds k and n per net, and an AWE step the models written and asked
+    for and each (net, load, edge) without a model."""
     if not choices:
         raise OrderError("no method's order to write")
     corners = {c.corner for c in choices}
@@ -480,6 +473,9 @@ def document(choices: list[OrderChoice], split: Split, max_order: int = MAX_ORDE
            "tuning": {"nets": list(split.tuning_nets), "slews_ps": list(split.tuning_slews_ps),
                       "loads_ff": list(split.tuning_loads_ff)},
            "heldout": {"nets": list(split.heldout_nets)}}
+    if split.tuning_rlc_nets or split.heldout_rlc_nets:
+        doc["tuning"]["rlc_nets"] = list(split.tuning_rlc_nets)
+        doc["heldout"]["rlc_nets"] = list(split.heldout_rlc_nets)
     for c in choices:
         if c.method in doc:
             raise OrderError("method %s given twice" % c.method)
@@ -498,7 +494,7 @@ def document(choices: list[OrderChoice], split: Split, max_order: int = MAX_ORDE
                 entry.update(models=[sum(1 for m in s.models if not m.missing), len(s.models)],
                              no_model=["%s: %s" % (m.place, m.missing) for m in s.models if m.missing])
             else:
-                entry.update(k_n={n.case: [n.k, n.n] for n in s.tuning + s.heldout})
+                entry.update(k_n={n.case: [n.k, n.n] for n in s.tuning + s.heldout if n.k is not None})
             entry.update(reasons=list(s.reasons))
             seen.append(entry)
         if c.order is None:
@@ -542,26 +538,32 @@ def render(doc: dict, command: str = COMMAND) -> str:
         "# derives the orders again and fails on any difference (tests/test_orders.py runs it).",
         "# Corner %s: the sign-off corner (SS, 125 C). A ratio is |model - flat| / max(5 %% |flat|, 2 ps) of the delay"
         % doc["corner"],
-        "# or slew at a sink pin, both from linear playback (architecture section 7.5); ratios are dimensionless,",
+        "# or slew at a sink pin, both from linear playback; ratios are dimensionless,",
         "# slews in ps, loads in fF. Each method's order is the smallest q that meets its rule:",
     ]
     if "prima" in methods:
         lines += [
             "# [prima]: its model, played back at every tuning net, slew, load and both edges, has a worst ratio",
-            "# <= %g, and is a reduction (k <= n/4) on every tuning net and every net of [heldout] (section 8.2)."
+            "# <= %g, and is a reduction (k <= n/4) on every tuning net and every net of [heldout]."
             % limit,
             "# The [heldout] nets were reduced to read k and n only; none of them was played back in choosing.",
+        ]
+    if "prima" + RLC_SUFFIX in methods:
+        lines += [
+            "# [prima_rlc], [hprima_rlc]: the same rule on the RLC tuning nets and RLC held-out nets alone, so that",
+            "# an RLC net's order never moves the RC nets' order.",
         ]
     if "awe" in methods:
         lines += [
             "# [awe]: every tuning net, at every tuning load and each edge, has an AWE model at that edge's pin",
-            "# capacitances (section 6.2: every sink's [q-1/q] fit with no pole of Re >= 0, every branch of the",
-            "# driving point's Y(s)/s fit a positive series R and C, the subcircuit checked in ngspice against its",
-            "# transfer functions), and the worst ratio over every tuning net, slew, load and edge, each model played",
-            "# at its own edge and load only, is <= %g. No k <= n/4 rule: an AWE model is a Pade fit of each sink's"
+            "# capacitances (each sink and the driving point at the highest order q' <= q whose fit has every pole",
+            "# at Re < 0, the driving point's Y(s)/s branches a positive series R and C, the subcircuit checked in",
+            "# ngspice against its transfer functions), and the worst ratio over every tuning net, slew, load and",
+            "# edge, each model played at its own edge and load only, is <= %g. No k <= n/4 rule: an AWE model is a"
             % limit,
-            "# transfer and of the driving point, not a projection of the net, so it has no k to set against the",
-            "# net's n; the [heldout] nets are not used for AWE at all. Per q: models = [written, asked for];",
+            "# Pade fit of each sink's transfer and of the driving point, not a projection of the net, so it has no k",
+            "# to set against the net's n; the [heldout] nets are not used for AWE at all. Per q: models = [written,",
+            "# asked for];",
             "# no_model = each net, load and edge without a model, and why.",
         ]
     lines.append("")
@@ -611,7 +613,7 @@ def read_orders(path: Path = ORDERS_FILE) -> dict:
 
 
 def differences(committed, derived, path: str = "") -> list[str]:
-    """Key by key: a key on one side only, a different type or value; `worst_ratio` within RATIO_TOL."""
+    """Key-by-key differences, with `worst_ratio` allowed to move by RATIO_TOL."""
     out = []
     if isinstance(committed, dict) and isinstance(derived, dict):
         for k in list(committed) + [k for k in derived if k not in committed]:
@@ -644,10 +646,12 @@ def differences(committed, derived, path: str = "") -> list[str]:
 
 def derive(split: Split, corner, jobs: int, methods: tuple[str, ...] = ORDER_METHODS,
            **choose_kw) -> list[OrderChoice]:
-    """choose_order for each method; a method with no order up to the limit comes back with order None, the
-    steps seen and the reason (NoOrderError), so that the file can say so."""
+    """choose_order for each method. A method with no order up to the limit comes back with order None, the
+    steps seen and the reason, so that the file can say so."""
     out = []
     for m in methods:
+        if m.endswith(RLC_SUFFIX) and not split.tuning_rlc_nets:
+            continue
         try:
             out.append(choose_order(split, m, corner, jobs, **choose_kw))
         except NoOrderError as exc:
@@ -662,8 +666,8 @@ def no_order_failure(choices: list[OrderChoice]) -> str:
 
 def write_all(path: Path, split: Split, corner, jobs: int, methods: tuple[str, ...] = ORDER_METHODS,
               command: str = COMMAND, **choose_kw) -> list[OrderChoice]:
-    """`write`: derive every method's order and write the file; a method with no order is written as such and
-    then fails the command with its reason (the rule is not eased)."""
+    """Derive every method's order and write the file. A method with no order is written as such and then
+    fails the command with its reason."""
     choices = derive(split, corner, jobs, methods, **choose_kw)
     write_orders(path, choices, split, choose_kw.get("max_order", MAX_ORDER), command)
     failed = no_order_failure(choices)
@@ -674,9 +678,9 @@ def write_all(path: Path, split: Split, corner, jobs: int, methods: tuple[str, .
 
 def check_orders(path: Path, split: Split, corner, jobs: int, methods: tuple[str, ...] | None = None,
                  **choose_kw) -> list[OrderChoice]:
-    """Derive every method's order again and compare with the file; a difference fails naming it. A method with
-    no order agrees with a file that says so (its `no_order` and steps seen): the check is of the file against
-    the derivation (section 8.2); the bench, which reads the order (committed_order), fails on it."""
+    """Derive every method's order again and compare it with the file. A difference raises OrderError naming
+    it. A method with no order agrees with a file that says so, and the bench then fails when it reads the
+    order."""
     committed = read_orders(path)
     derived_choices = derive(split, corner, jobs, methods or ORDER_METHODS, **choose_kw)
     derived = document(derived_choices, split, choose_kw.get("max_order", MAX_ORDER))
@@ -691,7 +695,7 @@ def choice_text(c: OrderChoice) -> str:
 
 
 def committed_order(method: str, path: Path = ORDERS_FILE) -> int:
-    """The committed order of `method`; a file without it fails naming both."""
+    """The committed order of `method`. A file without it raises OrderError."""
     doc = read_orders(path)
     entry = doc.get(method)
     order = entry.get("order") if isinstance(entry, dict) else None

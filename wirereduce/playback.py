@@ -1,48 +1,8 @@
-"""Linear playback of a net and its reduced models (architecture section 7.5).
+"""Linear playback of a net and its reduced models, driven by an ideal ramp through the ICG's Thevenin resistance.
 
-The net (flat, or a model subcircuit) is driven by an ideal ramp through the driver's Thevenin resistance at
-the corner; each sink pin carries its Liberty pin capacitance plus `cload`; everything is linear, so a point
-takes milliseconds in ngspice. It chooses orders (section 8.2) and gives the broad histograms; it never
-judges a model by itself: the transistor bench (section 7.4) does.
-
-Algorithm linear_jobs(case, models, corner, slews, loads):
-1. Read the case: net.json (net, driver, sinks, their cells, ports) and net.sp (the flat net); the two must
-   name the same net, driver, sinks and ports, and the driver must be ICGx2_ASAP7_75t_SL.
-2. Per edge and slew: R_th = thevenin_kohm (the slope of CLK -> GCLK cell_rise or cell_fall against load
-   between the two smallest loads, over ln 2). Per sink: rise_capacitance and fall_capacitance of its pin
-   from the project's Liberty lib/CORNER/CELL.lib.
-3. Per edge and cload: the flat net loaded with pin capacitance + cload at each sink (reduce/elmore.py,
-   step 1), its total capacitance C_tot and largest Elmore delay T_D,max from the driver pin. With R_th in
-   series, a sink's Elmore delay from the source is R_th C_tot + T_D,j. The run stops at
-       t_stop = t_start + ramp + 10 (R_th C_tot + T_D,max),
-   ten times the largest Elmore delay past the ramp's end: a single pole of that time constant is then within
-   e^-10 of its end value, and a model up to a few times slower than the net still crosses 90 % in the run.
-   The same t_stop serves the flat net and every model at that point. Each flat run is checked to have
-   settled (measure_linear, step 3), so a rule that stops too early fails the point rather than passing it.
-4. One deck a (case, model): decks/linear_playback.sp with the subcircuit's file included and its name
-   filled in; the model's `.subckt` ports must be the net's ports (driver pin, then sink pins) by name.
-5. Points: every (slew, cload, edge); tmax = min(2 ps, slew/5) (section 7.1). Each point's cache key as
-   char/characterise.py builds them: sha256 of the deck with includes expanded, the parameters, the analysis
-   and measurement spec, the corner, the ngspice version, the kit header's thresholds and a version of the
-   measurement code (sim/cache.py). The kit's OSDI library is loaded by every worker but holds no element
-   of these decks, so it is not part of the key.
-
-Algorithm measure_linear(vectors, spec), one edge:
-1. The source ramp's 10-90 % time must equal the point's slew (the deck and the point agree).
-2. Per sink pin: the delay from the source's 50 % to the pin's 50 % and the pin's 10-90 % slew
-   (sim/measure.py). A pin that never crosses fails the point, flat or model (the bench of section 7.4
-   counts a model's missing crossing apart; here it is an error).
-3. Every sink pin rests within 1 % of the swing at v0 at t = 0 (a model whose DC state is not the net's
-   fails here too); in a flat run every sink pin is also within 1 % of v1 at t_stop. A model is not held
-   to settle by the flat net's t_stop: its delay and slew are measured once it crosses 90 %.
-
-Algorithm compare(flat, model) (section 7.4): per sink, edge, slew and cload, for the delay and the slew,
-    error = model - flat,   ratio = |error| / max(0.05 |flat|, 2 ps);
-a value that is NaN or infinite, a point of one side missing on the other, or a point given twice fails
-(design review L3). worst() takes the largest ratio, the first in the rows' order on a tie; floor_share()
-the share of values whose bound is the 2 ps floor (2 ps above 5 % of |flat|; at |flat| = 40 ps the two
-terms are equal and the floor is not counted).
-Units: kohm, fF, ps, V inside; SPICE values in SI (units.py).
+Every element is linear, so a point takes milliseconds in ngspice. Linear playback chooses orders and gives
+the broad histograms, and the transistor clock bench judges the models. Resistances are in kohm,
+capacitances in fF, times in ps and voltages in V, and SPICE values are written in SI units.
 """
 from __future__ import annotations
 
@@ -72,12 +32,12 @@ DRIVER_CELL = "ICGx2_ASAP7_75t_SL"
 DRIVER_PIN, DRIVER_RELATED = "GCLK", "CLK"
 TABLE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 EDGES = ("rise", "fall")
-T_START_PS = 10.0          # the ramp starts here; before it every node rests at v0 (the DC state)
-SETTLE_ELMORE = 10.0       # t_stop: this many largest Elmore delays past the ramp's end (step 3)
+T_START_PS = 10.0          # every node rests at v0 (the DC state) until the ramp starts here
+SETTLE_ELMORE = 10.0       # t_stop is this many largest Elmore delays past the ramp's end
 SETTLE_SHARE = 0.01        # a sink pin within 1 % of the swing of its rail at t = 0 and (flat) at t_stop
 T_END_TOL_PS = 1e-3        # ngspice's last time point may fall short of t_stop by rounding
 SLEW_CHECK_PS = 1e-3       # the source ramp's measured 10-90 % time against the point's slew
-TMAX_PS = 2.0              # the bench's step rule: tmax = min(2 ps, slew / 5) (section 7.1)
+TMAX_PS = 2.0              # the bench's step rule, tmax = min(2 ps, slew / 5)
 BOUND_SHARE = bounds.CLOCK_SHARE
 BOUND_FLOOR_PS = bounds.CLOCK_FLOOR_PS
 _LABEL = re.compile(r"^[A-Za-z0-9_-]+$")
@@ -87,19 +47,12 @@ class PlaybackError(ValueError):
     """An input that cannot be played back, a failed point, or a comparison that cannot be made."""
 
 
-# ---- the driver's Thevenin resistance -------------------------------------------------------------------
 def thevenin_kohm(corner_name: str, edge: str, slew_ps: float, lib_dir: Path = LIB_DIR) -> float:
     """R_th (kohm) of ICGx2_ASAP7_75t_SL at `corner_name` for `edge` at input slew `slew_ps`.
 
-    1. Read CLK -> GCLK `cell_rise` (rise) or `cell_fall` (fall) of the project's Liberty
-       lib/CORNER/ICGx2_ASAP7_75t_SL.lib (libread.timing_table). The ICG has four `when` states for this
-       arc (three give cell_rise, four cell_fall); the table read is the slowest state at each point, the
-       rule by which the characteriser builds a table from side states (char/arcs.py, step 5).
-       The library's units must be ps and fF, so a slope in ps/fF is in kohm.
-    2. At the two smallest loads c_0 < c_1, interpolate the delay linearly in slew between the table's two
-       slew rows around `slew_ps` (on a row, that row); a slew outside the table's rows fails.
-    3. R_th = (d(c_1) - d(c_0)) / (c_1 - c_0) / ln 2: a step into R C crosses 50 % at R C ln 2.
-    """
+    R_th is the slope of the CLK -> GCLK delay between the two smallest loads of the project's Liberty, over
+    ln 2. The table holds the slowest of the arc's `when` states at each point. The library must be in ps and
+    fF, and a slew outside the table's rows raises PlaybackError."""
     if edge not in EDGES:
         raise PlaybackError("edge %r is not one of %s" % (edge, ", ".join(EDGES)))
     if isinstance(slew_ps, bool) or not isinstance(slew_ps, (int, float)) or not math.isfinite(slew_ps):
@@ -124,6 +77,8 @@ def thevenin_kohm(corner_name: str, edge: str, slew_ps: float, lib_dir: Path = L
         w = (slew_ps - slews[k]) / (slews[k + 1] - slews[k])
         d0 = (1 - w) * values[k][0] + w * values[k + 1][0]
         d1 = (1 - w) * values[k][1] + w * values[k + 1][1]
+
+    # a step into R C crosses 50 % at R C ln 2
     slope = (d1 - d0) / (loads[1] - loads[0])
     if not slope > 0:
         raise PlaybackError("%s: cell_%s delay does not grow from %g to %g fF at slew %g ps (%g, %g ps): no R_th"
@@ -131,10 +86,10 @@ def thevenin_kohm(corner_name: str, edge: str, slew_ps: float, lib_dir: Path = L
     return slope / math.log(2)
 
 
-# ---- the case ---------------------------------------------------------------------------------------------
 def read_case(case_dir: Path) -> tuple[Net, dict]:
-    """Step 1: the flat net of net.sp and the record of net.json; a missing file, a garbled record or a
-    disagreement between the two fails naming the file."""
+    """The flat net of net.sp and the record of net.json.
+
+    A missing file, a garbled record or a disagreement between the two raises PlaybackError naming the file."""
     folder = Path(case_dir)
     info_path, sp_path = folder / "net.json", folder / "net.sp"
     for f in (info_path, sp_path):
@@ -176,7 +131,8 @@ def read_case(case_dir: Path) -> tuple[Net, dict]:
 
 
 def subckt_ports(path: Path, name: str) -> list[str]:
-    """The port names of `.subckt NAME ...` in `path` (continuation lines joined); none or two fail."""
+    """The port names of `.subckt NAME ...` in `path`, with continuation lines joined. A file without that
+    subcircuit, or with two, raises PlaybackError."""
     path = Path(path)
     if not path.is_file():
         raise PlaybackError("%s: no such file (subcircuit %s)" % (path, name))
@@ -200,7 +156,6 @@ def subckt_ports(path: Path, name: str) -> list[str]:
     return [w for w in found[0][1][2:] if "=" not in w]
 
 
-# ---- decks and points -------------------------------------------------------------------------------------
 @functools.lru_cache(maxsize=None)
 def _ngspice_version() -> str:
     from .char.characterise import ngspice_version
@@ -208,8 +163,7 @@ def _ngspice_version() -> str:
 
 
 def measurement_version(layout_file: str = __file__) -> str:
-    """The cache key's version of the code that lays out and measures these runs: sim/measure.py and the
-    module that lays them out (this one, or the clock bench's)."""
+    """Cache-key version of sim/measure.py and of the module that lays out the runs (this one or the bench)."""
     h = hashlib.sha256(measure.MEASURE_VERSION.encode())
     for f in (Path(measure.__file__), Path(layout_file)):
         h.update(f.read_bytes())
@@ -245,8 +199,10 @@ def _positive(values, what: str, allow_zero: bool) -> list[float]:
 
 def linear_jobs(case_dir: Path, models: dict, corner, slews_ps, loads_ff, lib_dir: Path = LIB_DIR,
                 kit_name: str = "asap7") -> list[DeckJob]:
-    """Steps 1-5: one deck job a (case, model); `models` maps a label to (subcircuit file, subcircuit name),
-    and the label "flat" to None (it plays the case's net.sp). Points: every (slew, cload, edge)."""
+    """One deck job per (case, model), with a point per (slew, cload, edge).
+
+    `models` maps a label to (subcircuit file, subcircuit name), and the label "flat" to None for the case's
+    net.sp."""
     from .char.characterise import thresholds
     from .kit import get_kit
 
@@ -258,16 +214,20 @@ def linear_jobs(case_dir: Path, models: dict, corner, slews_ps, loads_ff, lib_di
     loads = _positive(loads_ff, "cload (fF)", allow_zero=True)
     if not models:
         raise PlaybackError("no model to play back")
-    net, _info = read_case(case_dir)                                            # step 1
+
+    net, _info = read_case(case_dir)
     kit = get_kit(kit_name)
     th = thresholds(kit.liberty_header(corner.process))
     osdi = kit.osdi_path()
 
-    rth = {(e, s): thevenin_kohm(corner.name, e, s, lib_dir) for e in EDGES for s in slews}    # step 2
+    # driver resistance and pin capacitances
+    rth = {(e, s): thevenin_kohm(corner.name, e, s, lib_dir) for e in EDGES for s in slews}
     caps = []
     for s in net.sinks:
         caps.append(pin_capacitance(library_path(corner.name, s.cell, lib_dir), s.cell, s.pin))
-    settle = {}                                                                 # step 3
+
+    # settle time from the Elmore delays
+    settle = {}
     for e in EDGES:
         for c in loads:
             res = elmore(net, {s.node: caps[k][e] for k, s in enumerate(net.sinks)}, c)
@@ -277,14 +237,14 @@ def linear_jobs(case_dir: Path, models: dict, corner, slews_ps, loads_ff, lib_di
     sink_nodes = [spice_node(s.node) for s in net.sinks]
     ramp_per_slew = {e: measure.full_ramp(1.0, th, rising=(e == "rise")) for e in EDGES}
     if ramp_per_slew["rise"] != ramp_per_slew["fall"]:
-        # the deck has one ramp expression; the header's rise and fall slew thresholds must agree
+        # the deck has one ramp expression, so the header's rise and fall slew thresholds must agree
         raise PlaybackError("%s: rise and fall slew thresholds differ; the deck's ramp takes one" % kit_name)
     corner_key = {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
     version, code = _ngspice_version(), measurement_version()
     template = DECK.read_text()
 
     jobs = []
-    for label, model in models.items():                                         # step 4
+    for label, model in models.items():
         if not isinstance(label, str) or not _LABEL.match(label):
             raise PlaybackError("model label %r is not letters, digits, '_' and '-'" % (label,))
         given = isinstance(model, (tuple, list)) and len(model) == 2
@@ -314,12 +274,14 @@ def linear_jobs(case_dir: Path, models: dict, corner, slews_ps, loads_ff, lib_di
         job = DeckJob(name=job_name(case, label, corner.name), text=text,
                       measure="wirereduce.playback:measure_linear", osdi=str(osdi))
         digest = cache_mod.deck_digest(text, sub_file.parent)
-        for slew in slews:                                                      # step 5
+        for slew in slews:
             for c in loads:
                 for e in EDGES:
                     rising = e == "rise"
                     ramp = ramp_per_slew[e] * slew
                     c_tot, t_d = settle[(e, c)]
+                    # ten Elmore delays leave a single pole within e^-10 of its end value, and a model a few
+                    # times slower than the net still crosses 90 % before t_stop
                     t_stop = T_START_PS + ramp + SETTLE_ELMORE * (rth[(e, slew)] * c_tot + t_d)
                     step = tmax_ps(slew)
                     v0, v1 = (0.0, corner.vdd) if rising else (corner.vdd, 0.0)
@@ -341,9 +303,11 @@ def linear_jobs(case_dir: Path, models: dict, corner, slews_ps, loads_ff, lib_di
     return jobs
 
 
-# ---- measurement -------------------------------------------------------------------------------------------
 def measure_linear(vecs: dict, spec: dict) -> dict:
-    """Figures of one edge (ps): `d_EDGE_SINK` (source 50 % to pin 50 %) and `s_EDGE_SINK` (pin 10-90 %)."""
+    """Figures of one edge (ps): `d_EDGE_SINK` (source 50 % to pin 50 %) and `s_EDGE_SINK` (pin 10-90 %).
+
+    A pin that does not cross raises MeasureError in a model run too. Every pin must rest at v0 at t = 0, and
+    in a flat run it must also have settled at v1 by t_stop."""
     th = measure.Thresholds(**spec["thresholds"])
     edge, vdd = spec["edge"], spec["vdd"]
     rising = edge == "rise"
@@ -369,8 +333,8 @@ def measure_linear(vecs: dict, spec: dict) -> dict:
 
 
 def playback_rows(job: DeckJob, results: list) -> list[dict]:
-    """One row a (sink, edge, slew, cload) of a finished job: delay_ps and pin_slew_ps. Any point that
-    failed or did not run fails the whole job, naming the points."""
+    """One row per (sink, edge, slew, cload) of a finished job, with delay_ps and pin_slew_ps. A point that
+    failed or did not run fails the whole job."""
     case, label, corner = _job_meta(job.name)
     if len(results) != len(job.points):
         raise PlaybackError("%s: %d results for %d points" % (job.name, len(results), len(job.points)))
@@ -391,7 +355,7 @@ def playback_rows(job: DeckJob, results: list) -> list[dict]:
 
 
 def play(jobs: list[DeckJob], workers: int, run_root: Path, cache, out=sys.stdout) -> dict[str, list[dict]]:
-    """Run the jobs on the pool (sim/pool.py); rows by label. A failed point fails (playback_rows)."""
+    """Run the jobs on the pool and return their rows by label."""
     from .sim.pool import run
     if len({_job_meta(j.name)[1] for j in jobs}) != len(jobs):
         raise PlaybackError("two jobs share a label; play one case at a time")
@@ -399,14 +363,13 @@ def play(jobs: list[DeckJob], workers: int, run_root: Path, cache, out=sys.stdou
     return {_job_meta(j.name)[1]: playback_rows(j, results[j.name]) for j in jobs}
 
 
-# ---- comparison ----------------------------------------------------------------------------------------------
 FIGURES = (("delay", "delay_ps"), ("slew", "pin_slew_ps"))
 _POINT = ("case", "corner", "sink", "edge", "slew_ps", "cload_ff")
 
 
 def ratio(flat_ps: float, model_ps: float) -> dict:
-    """error = model - flat; bound = max(5 % |flat|, 2 ps); ratio = |error| / bound; floor: the 2 ps floor
-    was the larger term (strictly)."""
+    """error = model - flat and ratio = |error| / max(5 % |flat|, 2 ps). `floor` is true when the 2 ps floor
+    is strictly the larger term of the bound."""
     for what, v in (("flat", flat_ps), ("model", model_ps)):
         if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
             raise PlaybackError("%s value %r is not a finite number" % (what, v))
@@ -417,8 +380,9 @@ def ratio(flat_ps: float, model_ps: float) -> dict:
 
 
 def compare(flat_rows: list[dict], model_rows: list[dict]) -> list[dict]:
-    """Per sink, edge, slew, cload and figure (delay, then slew), in the flat rows' order: flat, model,
-    error, bound, ratio. A point on one side only, a point given twice, or a NaN fails."""
+    """Compared rows per sink, edge, slew, cload and figure (delay, then slew), in the flat rows' order.
+
+    A point on one side only, a point given twice or a NaN raises PlaybackError."""
     def index(rows, side):
         out = {}
         for r in rows:
@@ -449,7 +413,8 @@ def compare(flat_rows: list[dict], model_rows: list[dict]) -> list[dict]:
 
 
 def worst(rows: list[dict]) -> dict:
-    """The row of the largest ratio; on a tie the first in the rows' order. No rows, or a NaN, fails."""
+    """The row of the largest ratio, the first in the rows' order on a tie. No rows or a NaN raises
+    PlaybackError."""
     if not rows:
         raise PlaybackError("no compared values: no worst ratio")
     best = None
@@ -464,14 +429,14 @@ def worst(rows: list[dict]) -> dict:
 
 
 def floor_share(rows: list[dict]) -> float:
-    """Share of the compared values whose bound was the 2 ps floor; no rows fails."""
+    """Share of the compared values whose bound was the 2 ps floor."""
     if not rows:
         raise PlaybackError("no compared values: no floor share")
     return sum(1 for r in rows if r["floor"]) / len(rows)
 
 
 def format_table(rows: list[dict]) -> str:
-    """A plain-text table of compared rows; error % is of |flat| ('-' where flat is 0)."""
+    """A plain-text table of compared rows, with the error in % of |flat| ('-' where flat is 0)."""
     if not rows:
         raise PlaybackError("no compared values to tabulate")
     head = ("case", "corner", "model", "sink", "edge", "slew (ps)", "cload (fF)", "figure", "flat (ps)",
@@ -485,6 +450,6 @@ def format_table(rows: list[dict]) -> str:
     widths = [max(len(str(x)) for x in col) for col in zip(head, *body)]
     lines = ["  ".join(str(x).rjust(w) for x, w in zip(line, widths)) for line in [head] + body]
     lines.insert(1, "  ".join("-" * w for w in widths))
-    caption = ("linear playback (architecture section 7.5): error = model - flat, "
+    caption = ("linear playback: error = model - flat, "
                "ratio = |error| / max(5 % |flat|, 2 ps)")
     return "\n".join([caption] + lines) + "\n"

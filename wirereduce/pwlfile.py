@@ -11,7 +11,7 @@ HEADER_KEYS = ("cell", "corner", "command", "leakage_ma", "charge_fc", "peak_ma"
 
 
 class CurrentsError(ValueError):
-    """An input refused, or a file that is not read; the message names the cell, file or line."""
+    """A refused input or a file that is not read. The message names the cell, file or line."""
 
 
 def charge(t, i) -> float:
@@ -44,10 +44,11 @@ def _header_figure(path, header: dict, key: str, word: str | None, line_of: dict
 
 
 def read_current_file(path) -> CurrentFile:
-    """A file of step 8 read back. A missing or non-UTF-8 file, a line that is neither `# key: text` nor two
-    numbers, a missing header key, fewer than two points, decreasing times, a PWL that does not start and end
-    at zero, or data whose charge or peak differs from the header's `after` figures, fails naming the file and
-    line."""
+    """A PWL file written by `wirereduce currents`, read back.
+
+    A missing or non-UTF-8 file, a line that is neither `# key: text` nor two numbers, a missing header key,
+    fewer than two points, decreasing times, a PWL that does not start and end at zero, or data whose charge or
+    peak differs from the header's `after` figures raises CurrentsError naming the file and line."""
     path = Path(path)
     try:
         data = path.read_bytes()

@@ -1,97 +1,8 @@
-"""The rail: HiPRIME on a supply grid driven by the flops' currents, against flat ngspice (architecture sections
-6.4-6.6, 9.2; HiPRIME (DAC 2002), Figure 2: steps A1, A2.1, A2.2, A2.3, A3 and eq. (8); design review T1, T2,
-T3 and the second review's case 3): `wirereduce rail DIR`.
+"""The rail: HiPRIME on a supply grid driven by the flops' currents, against flat ngspice (`wirereduce rail DIR`).
 
-Units are the core's (kohm, fF, nH, ps, V, mA; G in mS). The ideal supply is at 0 V and every voltage is taken
-against it, so the droop at a node is -v (mV = -1000 v). A grid port is a node where blocks meet (a cut node)
-or where a bump lands (a bump node), as split_blocks gives them; its bump is the nearest bump node (in grid
-steps, the lower bump index on a tie), and its own droop is v_bump - v_port, the grid's part of the droop.
-
-Algorithm run_rail(case_dir, corner, q, blocks, h, out_dir), one corner:
- 1. Read the case (nets.grid.read_grid_case; its net.sp must have the sha256 that net.json records,
-    nets.case.check_case_files, else an input error) and the flops' PWL files of the corner (CELL.CORNER.pwl in
-    PWLDIR, the case's own files with the corner's name put in). At the case's corner, from the case's own
-    PWL folder, the grid made again with those files (nets.grid.spice_text) must equal the case's net.sp
-    byte for byte; from another folder the flat deck is made from that folder's files. Either way the flat
-    run and the blocks draw the same compacted PWLs. The run window is 0 .. t_stop, t_stop the latest delayed breakpoint
-    plus TAIL_PS, rounded up to a whole number of steps h.
- 2. A1: split the grid into bx x by blocks (nets.grid.split_blocks) and stamp each (mna.stamp, eq. (1)). The
-    port budget of section 6.6: q p <= n_x / 4 for each block (p its ports, n_x its states); a block past it
-    is an error before any reduction, as is a model that comes out `unreduced` (k > n_x / 4).
- 3. A2.1: each block reduced by PRIMA at order q with its ports as voltage ports (reduce.prima); Theorem 1
-    (reduce.passivity.check_passivity) must hold, else an error naming the block and the failed condition.
- 4. A2.2: each block's Norton currents with its ports shorted, from the loads inside it, by IEKS
-    (reduce.norton.norton_currents, M moments, NORTON_MOMENTS unless stated), at h and at h/2; the loads'
-    leakage is a DC sink, its Norton current G_px G_xx^-1 B' i_leak + D i_leak from the block's whole pencil
-    (exact at DC).
- 5. A2.3/A3, eq. (8): glue the block models and the top elements (nets.grid.top_elements: each bump's R and
-    L, its supply side tied to the supply, i.e. ground; stamped by mna.stamp with the bump nodes as ports)
-    into one pencil sharing the port nodes,
-        G = [G~_xx,b   -B~_b P_b^T; sum_b P_b G~_px,b   sum_b P_b G_pp,b P_b^T],  C likewise with C~_xx,b
-        and sum_b P_b C_pp,b P_b^T,
-    P_b the map of piece b's ports onto the grid ports; the Norton currents i_N,b are drawn out of the port
-    nodes: G z + C dz/dt = -sum_b P_b (i_N,b(t) + i_leak,b).
- 6. Integrate by backward Euler at the fixed step h, ONE LU factorisation of (G + C/h) for all the steps (the
-    trapezoidal rule rings on the R-L segments, second review case 3), from the DC solution with the leakage
-    alone (one LU of G):  (G + C/h) z_n+1 = (C/h) z_n + f(t_n+1); then again at h/2 with the Norton currents at
-    h/2. The droop at each port is -v(t_n).
- 7. The flat Python reference: the whole grid's pencil (mna.stamp of the grid, its bump supply sides at
-    0 V), the loads mapped by reduce.norton.sink_matrices, integrated by backward Euler at h the same way.
- 8. The step from the poles (design review T3): the glued pencil's eigenvalues lambda (G v = -lambda C v, with
-    left vectors w, w^H C v = 1). A pole is oscillatory when Im lambda > 0 and its damping ratio
-    -Re lambda / |lambda| is below 1/sqrt(2) (below it |H(jw)| has a resonant peak; at it the step response
-    overshoots by 4.3 %); its period is T = 2 pi / Im lambda. Its residue is its ringing under the Norton
-    drive of step 4 at h/2 (straight between the steps): the modal coordinate y' = lambda y + w^H f(t) is
-    integrated exactly, and on each step its free part c = y - y_forced, y_forced = -beta/lambda -
-    beta'/lambda^2 the part that follows the drive beta; at each port the envelope 2 |v_k| max |c| (mV) on
-    vdd - v, and 2 |v_k - v_bump| max |c| on the own droop. (Backward Euler follows y_forced of a fast pole
-    (it is L-stable) and damps c.) A pole whose residue exceeds a tenth of a port's bound (step 10) needs
-    h <= T/40 and ngspice's tmax <= T/40; so does each bump's tank, s^2 L + s R + 1/C = 0 (L and R the
-    bump's, C the grid's capacitance nearest that bump), when oscillatory by the same damping ratio, unless
-    every pole of the glued pencil within a factor TANK_BAND of its frequency has a residue under a tenth of
-    the bound (with no pole there its residue is unknown and the rule holds). Otherwise the run is an error
-    naming the pole. The rule is checked with the bounds of step 7 before ngspice runs, and again with
-    ngspice's.
- 9. The flat ngspice reference: the grid's net.sp (the corner's, step 1) in ngspice, each bump's supply side
-    tied to a 0 V source, gear, tmax, the node voltages of every port saved. The Python solve of step 7 must
-    agree with it within a tenth of the bound at every port (step 10's ratio at most STEP_SHARE), else an
-    error: a timestep artefact of either cannot pass.
-10. Per port, against ngspice at ngspice's time points (the model straight between its steps): the flat
-    and model peak droop, the worst |error| over time and the bound max(0.05 x the flat peak droop, 1 mV);
-    the same on the own droop v_bump - v_port (design review T2); ratio = the larger of the two ratios (the
-    tighter bound). droop_ratio = the worst port's; droop_unmeasured = ports of the split without a finite
-    ratio; grid_droop_mv = the largest flat own droop over ports and time; floor shares; the h/2 difference
-    at the times of step h as a share of each port's bound (the largest), which must be under a tenth.
-11. The control model (architecture section 6.6): each block's ports tied into one node carrying the
-    block's whole capacitance and the sum of its Norton currents and leakage (ports shared by blocks merge
-    their nodes), the top elements as in step 5, played the same way at h; control_ratio = its worst ratio
-    by step 10 (it must reach 2: the bench can tell a bad model). When the blocks share cut ports (a 2 x 2
-    split) every port lands on one node, the control's own droop is zero, and its ratio is 1 / BOUND_SHARE = 20
-    wherever the own peak is over 20 mV, so rail_peak_droop implies rail_control there; control_ratio_vdd, its
-    worst ratio on vdd - v alone, is printed beside it.
-12. The Norton check (architecture section 6.5) of each block against ngspice of the same shorted block
-    (reduce.norton.ngspice_norton at tmax), at h and h/2, each against 5 % of the grid-wide peak port
-    current (the largest over the blocks): norton_ratio = the worst.
-13. Write OUT/results/rail_CORNER.csv (one row a port) whole, under a header naming the run (bench.run_header:
-    the case, corner, commit, command and the sha256 of net.json and net.sp as read in step 1) and with its row
-    count last, print the tables and the figures as
-    `name = number` lines. An error in any step ends the run with RailError (or the error of the module that
-    found it): a check that cannot run is never a pass.
-
-Algorithm signoff_rail(case_dir), the sign-off's [[bench]] rail (`wirereduce rail DIR --signoff`):
- 1. The corner from SIGNOFF_CORNER; $SIGNOFF_HEADER must state its .temp and .param vdd (bench.signoff_header).
- 2. The bench cell: the one load cell of the case that $SIGNOFF_NETLIST defines as a .subckt (none, or more
-    than one, fails).
- 3. Its supply current made afresh from that header and netlist (currents.run_currents, the same deck and
-    compaction as the committed files) into SIGNOFF_DIR/pwl/, beside copies of the case's PWL files of the
-    corner for the other cells; its charge and peak against the committed file's printed
-    (signoff_pwl_charge_change_pct, signoff_pwl_peak_change_pct), so the committed currents cannot drift
-    from the sign-off's cell unseen.
- 4. run_rail on that folder.
-
-Algorithm load_sizing(case_dir), design review T1: one DC solve of the grid's pencil with the case's loads
-scaled to 1 mA in all, each load's share its multiplicity x its PWL's peak; the own droop per mA at each
-port, the worst port, and the total peak current that brings the worst port to GRID_DROOP_MIN_MV.
+Units are the core's (kohm, fF, nH, ps, V and mA, with G in mS). The ideal supply is at 0 V and every voltage
+is taken against it, so the droop at a node is -v. A grid port is a cut node or a bump node of the split, and
+its own droop v_bump - v_port, taken against its nearest bump node, is the grid's part of the droop.
 """
 from __future__ import annotations
 
@@ -128,15 +39,15 @@ ROOT = Path(__file__).resolve().parents[1]
 BOUND_SHARE = bounds.RAIL_SHARE
 FLOOR_MV = bounds.RAIL_FLOOR_MV
 STEP_SHARE = bounds.STEP_SHARE
-PERIOD_STEPS = 40             # design review T3: h <= T/40 for a pole that matters
+PERIOD_STEPS = 40             # h and tmax <= T/40 for a pole that matters
 OSCILLATORY_ZETA = 1 / math.sqrt(2)   # a pole rings (|H(jw)| has a resonant peak) only below this damping ratio
 TANK_BAND = 2.0               # model poles within this factor of a bump tank's frequency stand for it
 TAIL_PS = 20.0                # after the latest delayed breakpoint
-NORTON_MOMENTS = 16           # IEKS moments M (section 6.5). On grid6 with the on-die decoupling of its README,
-                              # M = 8, 16, 32: block (0, 0)'s worst Norton error against the whole shorted block
-                              # (at its bump port, h = 0.1 ps) 0.21, 0.085, 0.049 of 5 % of its peak; the droop's
-                              # h/2 difference at h = 0.05 ps 0.048, 0.071, 0.158 of the bound (the IEKS models'
-                              # fastest poles 2.2, 5.2, 10 rad/ps)
+# IEKS moments M. On grid6, with the on-die decoupling of its README, M = 8, 16 and 32 gave a worst Norton error
+# of block (0, 0) against the whole shorted block (at its bump port, h = 0.1 ps) of 0.21, 0.085 and 0.049 of 5 %
+# of its peak, and an h/2 droop difference at h = 0.05 ps of 0.048, 0.071 and 0.158 of the bound. The fastest
+# poles of the IEKS models were 2.2, 5.2 and 10 rad/ps.
+NORTON_MOMENTS = 16
 DEFAULT_ORDER = 5             # the command's q, h and tmax: the values grid6's README states
 DEFAULT_STEP_PS = 0.05
 DEFAULT_TMAX_PS = 0.2
@@ -149,10 +60,9 @@ CSV_COLUMNS = ("port", "bump", "flat_peak_droop_mv", "model_peak_droop_mv", "wor
 
 
 class RailError(ValueError):
-    """A rail run that cannot give a figure; the message names the case, block, port or pole."""
+    """A rail run that cannot give a figure. The message names the case, block, port or pole."""
 
 
-# ---- step 1: the case and its PWLs ---------------------------------------------------------------------------
 @dataclass(eq=False)
 class RailCase:
     folder: Path
@@ -181,7 +91,10 @@ class RailCase:
 
 
 def read_case(case_dir, corner: str, pwl_dir=None) -> RailCase:
-    """Step 1 of run_rail, without the window."""
+    """The grid case with the corner's PWL files from `pwl_dir`, the case's own currents folder by default.
+
+    At the case's own corner and folder the grid made again from the PWL files must equal net.sp byte for
+    byte. From another folder or corner the flat deck is made from those files. A fault raises RailError."""
     from .nets.case import check_case_files
     folder = Path(case_dir)
     g = gridmod.read_grid_case(folder)
@@ -244,7 +157,6 @@ def _positive(x, what: str) -> float:
     return float(x)
 
 
-# ---- ports and bumps -----------------------------------------------------------------------------------------
 def grid_ports(g: Block, blocks: list[Block]) -> list[str]:
     """Every port of the split (cut nodes and bump nodes), in order of J then I."""
     nodes = {p for b in blocks for p in b.ports}
@@ -264,7 +176,6 @@ def bump_of(g: Block, ports: list[str]) -> dict[str, str]:
     return out
 
 
-# ---- pieces and the glue of eq. (8) --------------------------------------------------------------------------
 @dataclass(eq=False)
 class Piece:
     """One part of the glued pencil in port-node form (dense): a block model, a whole block, or the top."""
@@ -309,8 +220,8 @@ class Glued:
 
 
 def glue(pieces: list[Piece], nodes: list[str], where: dict | None = None) -> Glued:
-    """Step 5, eq. (8): the pieces stamped into one pencil; piece port x lands on node where[x] (its own name
-    when `where` is None). Ports mapped to one node add (the control model, step 11)."""
+    """The pieces stamped into one pencil by eq. (8) of the HiPRIME paper, piece port x landing on node
+    where[x] (its own name when `where` is None). Ports mapped to one node add, as in the control model."""
     index = {n: k for k, n in enumerate(nodes)}
     where = where or {}
     states = sum(p.k for p in pieces)
@@ -354,10 +265,11 @@ def top_piece(g: Block) -> Piece:
         raise RailError("top elements of %s: %s" % (g.name, err)) from None
 
 
-# ---- step 6: backward Euler ----------------------------------------------------------------------------------
 def integrate(glued: Glued, inject: np.ndarray, leak: np.ndarray, h_ps: float, what: str) -> np.ndarray:
-    """Node voltages (V, steps + 1 x nodes) of G z + C dz/dt = -P (inject(t_n) + leak), from the DC solution
-    with `leak` alone; inject (steps + 1 x nodes) in mA at t_n = n h, leak (nodes) in mA. One LU of G + C/h."""
+    """Node voltages (V, steps + 1 x nodes) of G z + C dz/dt = -P (inject(t_n) + leak) by backward Euler,
+    from the DC solution with `leak` alone.
+
+    `inject` (steps + 1 x nodes) is in mA at t_n = n h, and `leak` (nodes) in mA."""
     h = _positive(h_ps, "step h (ps)")
     inject = np.asarray(inject, dtype=float)
     if inject.ndim != 2 or inject.shape[1] != len(glued.nodes) or not np.all(np.isfinite(inject)):
@@ -367,6 +279,8 @@ def integrate(glued: Glued, inject: np.ndarray, leak: np.ndarray, h_ps: float, w
     f_leak = np.zeros(glued.size)
     f_leak[rows] = -np.asarray(leak, dtype=float)
     z = dense_solve(glued.G, f_leak, "%s: the glued G" % what, RailError)
+
+    # backward Euler, because the trapezoidal rule rings on the R-L segments
     factor = dense_lu(glued.G + glued.C / h, "%s: the glued G + C/h at h = %r ps" % (what, h), RailError)
     step_map = factor.solve(glued.C / h)
     F = np.zeros((glued.size, inject.shape[0]))
@@ -386,11 +300,10 @@ def integrate(glued: Glued, inject: np.ndarray, leak: np.ndarray, h_ps: float, w
     return out
 
 
-# ---- step 7: the flat Python reference -----------------------------------------------------------------------
 def flat_solve(g: Block, sinks, leak_ma, h_ps: float, steps: int, nodes: list[str],
                pencil: mna.Pencil | None = None) -> np.ndarray:
-    """Node voltages (V, steps + 1 x nodes) of the whole grid by backward Euler at h from its DC state with
-    the leakage, one sparse LU of G_xx + C_xx/h; the bump supply sides at 0 V."""
+    """Node voltages (V, steps + 1 x nodes) of the whole grid by backward Euler at h, from its DC state with
+    the leakage and with the bump supply sides at 0 V."""
     h = _positive(h_ps, "step h (ps)")
     pencil = pencil or mna.stamp(g)
     Bx, D = norton.sink_matrices(pencil, list(sinks), g.name)
@@ -421,7 +334,6 @@ def flat_solve(g: Block, sinks, leak_ma, h_ps: float, steps: int, nodes: list[st
     return out
 
 
-# ---- step 10: ratios -----------------------------------------------------------------------------------------
 def bound_mv(peak_mv: float) -> tuple[float, bool]:
     """max(0.05 |peak|, 1 mV) and whether the floor was the larger term (strictly)."""
     if isinstance(peak_mv, bool) or not isinstance(peak_mv, numbers.Real) or not math.isfinite(peak_mv):
@@ -436,8 +348,11 @@ def _finite(a, what: str, ports, times) -> np.ndarray:
 
 
 def compare_ports(times, flat_mv, model_mv, ports: list[str], bumps: dict) -> list[dict]:
-    """Step 10 per port: flat_mv and model_mv the droop -v (mV, times x ports; every port's bump among the
-    ports). A NaN, an infinity or a shape that does not fit fails."""
+    """Per-port ratios of the model droop against the flat droop -v (mV, times x ports), on vdd - v and on the
+    own droop. The port's ratio is the larger of the two, the tighter bound.
+
+    Every port's bump must be among the ports. A NaN, an infinity or a shape that does not fit raises
+    RailError."""
     times = norton.compared_times(times, ports, error=RailError)
     flat = _finite(flat_mv, "flat droop", ports, times)
     model = _finite(model_mv, "model droop", ports, times)
@@ -469,7 +384,8 @@ def compare_ports(times, flat_mv, model_mv, ports: list[str], bumps: dict) -> li
 
 
 def worst(rows: list[dict], key: str = "ratio") -> dict:
-    """The row of the largest `key`; the first in the rows' order on a tie. No rows, or a NaN, fails."""
+    """The row of the largest `key`, the first in the rows' order on a tie. No rows or a NaN raises
+    RailError."""
     if not rows:
         raise RailError("no compared ports: no worst %s" % key)
     best = None
@@ -483,8 +399,8 @@ def worst(rows: list[dict], key: str = "ratio") -> dict:
 
 
 def step_difference(coarse_mv, fine_mv, ports, bumps, bounds: dict) -> dict:
-    """Step 10: the largest |droop(h) - droop(h/2)| and own-droop difference at the times of step h, each as a
-    share of that port's bound on it; fine_mv holds twice the steps of coarse_mv."""
+    """The largest |droop(h) - droop(h/2)| and own-droop difference at the times of step h, each as a share
+    of that port's bound on it. fine_mv holds twice the steps of coarse_mv."""
     coarse, fine = np.asarray(coarse_mv, float), np.asarray(fine_mv, float)
     if fine.shape[0] != 2 * coarse.shape[0] - 1 or fine.shape[1] != coarse.shape[1] or coarse.shape[0] < 2:
         raise RailError("the runs at h and h/2 do not share the times of step h (%s, %s)"
@@ -503,7 +419,6 @@ def step_difference(coarse_mv, fine_mv, ports, bumps, bounds: dict) -> dict:
             "own_difference_mv": float(d_own[:, k].max())}
 
 
-# ---- step 8: the step from the poles -------------------------------------------------------------------------
 def _phi(z: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     """phi1 = (e^z - 1)/z and phi2 = (e^z - 1 - z)/z^2, by their series where |z| is small."""
     z = np.asarray(z, dtype=complex)
@@ -516,9 +431,9 @@ def _phi(z: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
 
 
 def pole_residues(glued: Glued, inject: np.ndarray, h_ps: float, ports: list[str], bumps: dict) -> list[dict]:
-    """Step 8: each oscillatory pole of the glued pencil (Im lambda > 0) with its period and its residue at
-    each port under the drive -P inject(t) (straight between the steps): the envelope of its part of the droop
-    (mV) and of the own droop."""
+    """Each oscillatory pole of the glued pencil (Im lambda > 0, damping ratio below OSCILLATORY_ZETA) with its
+    period and its residue at each port. The residue is the envelope (mV) of the pole's part of the droop and
+    of the own droop under the drive -P inject(t), taken straight between the steps."""
     h = _positive(h_ps, "step h (ps)")
     try:
         lam, vl, vr = sla.eig(-glued.G, glued.C, left=True, right=True)
@@ -566,8 +481,8 @@ def pole_residues(glued: Glued, inject: np.ndarray, h_ps: float, ports: list[str
 
 
 def bump_tanks(g: Block) -> list[dict]:
-    """Each bump's tank: L and R the bump's, C the grid's capacitance nearest that bump (each capacitor by the
-    coordinates of its node); s^2 L + s R + 1/C = 0. Only bumps with an L have one."""
+    """Each bump's tank s^2 L + s R + 1/C = 0, with the bump's L and R and the grid capacitance nearest that
+    bump (each capacitor placed by the coordinates of its node). Only bumps with an L have one."""
     bumps = g.meta["bumps"]
     pitch = g.meta["pitch_um"]
     c_seen = [0.0] * len(bumps)
@@ -597,9 +512,10 @@ def bump_tanks(g: Block) -> list[dict]:
 
 def step_rule(poles: list[dict], tanks: list[dict], ports: list[str], bounds: dict, h_ps: float,
               tmax_ps: float) -> dict:
-    """Step 8's rule: the poles whose residue exceeds a tenth of a port's bound, and each oscillatory bump tank
-    unless the poles near its frequency all stay under it; any of them with T/40 below h or tmax is an error.
-    `bounds`: port -> (bound on vdd - v, bound on the own droop), mV."""
+    """The step rule. A pole whose residue exceeds STEP_SHARE of a port's bound, and an oscillatory bump tank
+    unless every pole near its frequency stays under that, needs h and tmax <= T/40.
+
+    `bounds` maps a port to (bound on vdd - v, bound on the own droop) in mV. A failure raises RailError."""
     h, tmax = _positive(h_ps, "step h (ps)"), _positive(tmax_ps, "tmax (ps)")
     bv = np.array([bounds[p][0] for p in ports])
     bo = np.array([bounds[p][1] for p in ports])
@@ -628,7 +544,7 @@ def step_rule(poles: list[dict], tanks: list[dict], ports: list[str], bounds: di
         p = min(bad, key=lambda x: x["period_ps"])
         what = ("bump %d's tank (L %.4g pH, R %.4g ohm, C %.4g fF)" % (p["bump"], p["l_nh"] * 1e3, p["r_kohm"] * 1e3,
                                                                     p["c_ff"]) if p.get("tank") else "pole")
-        raise RailError("step rule (design review T3): %s %.6g%+.6gj rad/ps, period %.4g ps, residue %s of the "
+        raise RailError("step rule not met: %s %.6g%+.6gj rad/ps, period %.4g ps, residue %s of the "
                         "bound, needs h and tmax <= T/40 = %.4g ps; h = %g ps, tmax = %g ps (%d poles fail the "
                         "rule; change the bump model, not the rule)"
                         % (what, p["pole"].real, p["pole"].imag, p["period_ps"],
@@ -637,7 +553,6 @@ def step_rule(poles: list[dict], tanks: list[dict], ports: list[str], bounds: di
     return summary
 
 
-# ---- step 9: ngspice -----------------------------------------------------------------------------------------
 def flat_deck(case: RailCase, netsp: Path, ports: list[str]) -> str:
     """The flat deck: the grid subcircuit of netsp, each bump's supply side on a 0 V source, every port saved."""
     g = case.grid
@@ -676,7 +591,6 @@ def _on(times, grid_times, values) -> np.ndarray:
     return np.column_stack([np.interp(times, grid_times, values[:, k]) for k in range(values.shape[1])])
 
 
-# ---- the run -------------------------------------------------------------------------------------------------
 @dataclass(eq=False)
 class BlockRun:
     block: Block
@@ -690,16 +604,16 @@ class BlockRun:
 
 
 def check_budget(blocks: list[Block], pencils: list[mna.Pencil], q: int) -> None:
-    """Step 2: q p <= n_x / 4 for each block."""
+    """Refuse a block whose PRIMA model would be unreduced (q p > n_x / 4)."""
     for b, pen in zip(blocks, pencils):
         p, n = len(pen.ports), pen.size
         if 4 * q * p > n:
             raise RailError("block %s: q p = %d x %d = %d > n_x / 4 = %d / 4; its PRIMA model would be unreduced "
-                            "(architecture section 6.6: fewer blocks, or a lower order)" % (b.name, q, p, q * p, n))
+                            "(use fewer blocks or a lower order)" % (b.name, q, p, q * p, n))
 
 
 def _leak_norton(pen: mna.Pencil, sinks, leak: np.ndarray, name: str) -> np.ndarray:
-    """Step 4: the DC Norton current (mA at each port) of the leakage sinks, from the whole pencil."""
+    """The DC Norton current (mA at each port) of the leakage sinks, exact from the block's whole pencil."""
     if not sinks:
         return np.zeros(len(pen.ports))
     Bx, D = norton.sink_matrices(pen, sinks, name)
@@ -721,8 +635,8 @@ def _block_injection(runs: list[BlockRun], key: str, nodes: list[str], where=Non
 
 
 def control_model(g: Block, runs: list[BlockRun], top: Piece, ports: list[str]):
-    """Step 11: the glued pencil with each block's ports tied into one node; its nodes, the map of each grid
-    port onto them, and the pieces."""
+    """The control model: each block's ports tied into one node that carries the block's whole capacitance.
+    Returns the glued pencil, the map of each grid port onto its node, and the nodes."""
     parent = {p: p for p in ports}
 
     def root(x):
@@ -746,8 +660,10 @@ def control_model(g: Block, runs: list[BlockRun], top: Piece, ports: list[str]):
 def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DEFAULT_STEP_PS, out_dir="build/rail",
              pwl_dir=None, tmax_ps: float | None = None, moments: int = NORTON_MOMENTS,
              session=None, out=None) -> dict:
-    """Steps 1-13 of the module docstring; returns the figures (and prints them). `case_dir`: a case folder, or
-    a RailCase that read_case made; tmax_ps None takes h; `session`: a libngspice session (sim.ngspice)."""
+    """Run the rail at one corner, print the figures and return them.
+
+    `case_dir` is a case folder or a RailCase from read_case, tmax_ps None takes h, and `session` is a
+    libngspice session. A check that cannot run raises RailError or the error of the module that found it."""
     t_start = time.perf_counter()
     out = out or sys.stdout
     if isinstance(q, bool) or not isinstance(q, numbers.Integral) or q < 1:
@@ -758,11 +674,13 @@ def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DE
         bx, by = (int(v) for v in blocks)
     except (TypeError, ValueError):
         raise RailError("blocks %r is not two whole numbers bx by" % (blocks,)) from None
-    # Step 1
+
+    # case and window
     case = case_dir if isinstance(case_dir, RailCase) else read_case(case_dir, corner_name, pwl_dir)
     g = case.grid
     t_stop, steps = window(case, h)
-    # Step 2
+
+    # split and port budget
     parts = gridmod.split_blocks(g, bx, by)
     ports = grid_ports(g, parts)
     bumps = bump_of(g, ports)
@@ -771,7 +689,9 @@ def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DE
     print("rail %s at %s: %d x %d grid (%s), %d loads, %d x %d blocks, %d grid ports, q = %d, h = %g ps, tmax = %g "
           "ps, 0 .. %g ps" % (case.folder, corner_name, g.meta["n"], g.meta["n"], "RLC" if g.meta["rlc"] else "RC",
                               len(case.loads), bx, by, len(ports), q, h, tmax, t_stop), file=out, flush=True)
-    # Steps 3-4 (hiprime_seconds: steps 3-6 at h alone, the run the paper's Tables 3-4 time)
+
+    # block models and Norton currents. hiprime_seconds covers these and the glued solve at h alone, the run
+    # that Tables 3-4 of the HiPRIME paper time.
     t_hp = time.perf_counter()
     runs = []
     for b, pen in zip(parts, pencils):
@@ -791,7 +711,8 @@ def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DE
         t_hp += time.perf_counter() - t0          # the h/2 run is a check, not HiPRIME's time
         r.leak_norton = _leak_norton(pen, sinks, leak, b.name)
         runs.append(r)
-    # Steps 5-6
+
+    # glued model at h and h/2
     top = top_piece(g)
     glued = glue([Piece.of_model(r.model) for r in runs] + [top], ports)
     v_model = {}
@@ -802,18 +723,21 @@ def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DE
         if key == "h":
             hiprime_seconds = time.perf_counter() - t_hp
     t_model = h * np.arange(steps + 1)
-    # Step 7
+
+    # flat Python reference
     t0 = time.perf_counter()
     flat_pen = mna.stamp(g)
     v_py = flat_solve(g, case.sinks(), case.leakage(), h, steps, ports, pencil=flat_pen)
     py_seconds = time.perf_counter() - t0
     py_rows = compare_ports(t_model, -1e3 * v_py, -1e3 * v_py, ports, bumps)        # its bounds only
     bounds_py = {r["port"]: (r["bound_mv"], r["own_bound_mv"]) for r in py_rows}
-    # Step 8 with the Python bounds
+
+    # step rule on the Python bounds, before ngspice runs
     poles = pole_residues(glued, inj["h2"], h / 2, ports, bumps)      # the finer drive
     tanks = bump_tanks(g)
     step_rule(poles, tanks, ports, bounds_py, h, tmax)
-    # Step 9
+
+    # flat ngspice reference
     from .sim.ngspice import session as ng_session
     session = session or ng_session()
     run_dir = Path(out_dir) / corner_name
@@ -834,7 +758,8 @@ def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DE
                                                  agree_worst["own_error_mv"], agree_worst["by"],
                                                  agree_worst["bound_mv"] if agree_worst["by"] == "vdd" else
                                                  agree_worst["own_bound_mv"]))
-    # Step 10
+
+    # ratios, step rule again and the h/2 check
     rows = compare_ports(t_ng, flat_mv, -1e3 * _on(t_ng, t_model, v_model["h"]), ports, bumps)
     bounds = {r["port"]: (r["bound_mv"], r["own_bound_mv"]) for r in rows}
     rule = step_rule(poles, tanks, ports, bounds, h, tmax)
@@ -842,7 +767,8 @@ def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DE
     if not half["share"] < STEP_SHARE:
         raise RailError("the glued model at h = %g ps and at h/2 differ by %.4g of the bound at port %s; under a "
                         "tenth is required" % (h, half["share"], half["port"]))
-    # Step 11
+
+    # control model
     ctrl, where, ctrl_nodes = control_model(g, runs, top, ports)
     c_inj, c_leak = _block_injection(runs, "h", ctrl_nodes, where)
     v_ctrl = integrate(ctrl, c_inj, c_leak, h, "control model")
@@ -851,7 +777,8 @@ def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DE
     ctrl_rows = compare_ports(t_ng, flat_mv, -1e3 * _on(t_ng, t_model, v_ctrl_ports), ports, bumps)
     for r, c in zip(rows, ctrl_rows):
         r["control_ratio"] = c["ratio"]
-    # Step 12
+
+    # Norton check against ngspice
     refs = []
     for r in runs:
         t_ref, ref, secs = norton.ngspice_norton(r.block, r.sinks, h, t_stop, tmax, session)
@@ -864,7 +791,8 @@ def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DE
             cmp = norton.compare_norton(t_ref, norton.interpolate(res, t_ref), ref, res.ports, grid_peak)
             norton_rows.append(dict(cmp, block=r.block.name, run=key, ratio=cmp["norton_ratio"], port=cmp["worst_port"],
                                     seconds=secs))
-    # Step 13
+
+    # figures and results
     w = worst(rows)
     w_ctrl = worst(ctrl_rows)
     w_norton = worst(norton_rows)
@@ -878,8 +806,8 @@ def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DE
         "grid_droop_mv": float(own[kk]),
         "grid_droop_time_ps": float(t_ng[kk[0]]),
         "control_ratio": w_ctrl["ratio"],
-        # the control ties every port of a 2 x 2 split into one node, so its own droop is zero and its ratio is
-        # 1 / BOUND_SHARE at every port whose own peak is over 20 mV: its ratio on vdd - v alone is printed too
+        # a 2 x 2 split ties every port of the control into one node, so its own droop is zero and its ratio is
+        # 1 / BOUND_SHARE wherever the own peak is over 20 mV. Its ratio on vdd - v alone is printed too.
         "control_ratio_vdd": worst(ctrl_rows, "ratio_vdd")["ratio_vdd"],
         "floor_share": sum(r["floor_rules"] for r in rows) / len(rows),
         "floor_share_vdd": sum(r["floor"] for r in rows) / len(rows),
@@ -958,8 +886,8 @@ RESULT_FILES = ("net.json",) + gridmod.HASHED      # the case files a rail resul
 
 
 def results_header(case: RailCase, corner_name: str, command: str | None = None) -> list[tuple[str, str]]:
-    """The run header of the case's results at `corner_name` (bench.run_header), from the hashes read_case
-    took; a case read otherwise has none, and fails."""
+    """The run header of the case's results at `corner_name`, from the hashes that read_case took. A case
+    read otherwise has none and raises RailError."""
     from .bench import run_header
     if set(case.files) != set(RESULT_FILES):
         raise RailError("%s: the case was not read by rail.read_case, so its files' sha256 are not known"
@@ -968,7 +896,7 @@ def results_header(case: RailCase, corner_name: str, command: str | None = None)
 
 
 def write_csv(path: Path, rows: list[dict], header: list[tuple[str, str]]) -> Path:
-    """OUT/results/rail_CORNER.csv: the run header, one row a port, the row count last; whole."""
+    """Write OUT/results/rail_CORNER.csv whole, with the run header, one row per port and the row count."""
     from .bench import results_text
     buf = io.StringIO()
     wr = csv.writer(buf, lineterminator="\n")
@@ -983,7 +911,6 @@ def write_csv(path: Path, rows: list[dict], header: list[tuple[str, str]]) -> Pa
     return write_atomic(path, results_text(header, buf.getvalue(), len(rows)))
 
 
-# ---- under the sign-off ----------------------------------------------------------------------------------------
 def _signoff_files() -> tuple[str, Path, Path, Path]:
     """bench.signoff_env's corner, header and netlist, and the folder SIGNOFF_DIR, each set."""
     from .bench import signoff_env
@@ -995,7 +922,7 @@ def _signoff_files() -> tuple[str, Path, Path, Path]:
 
 
 def bench_cell(netlist: Path, cells: list[str]) -> str:
-    """Step 2 of signoff_rail: the one case cell that the netlist defines as a .subckt."""
+    """The one load cell of the case that the sign-off netlist defines as a .subckt."""
     try:
         text = Path(netlist).read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as exc:
@@ -1010,11 +937,16 @@ def bench_cell(netlist: Path, cells: list[str]) -> str:
 
 def signoff_rail(case_dir, q: int, blocks, h_ps: float, out_dir, tmax_ps: float, moments: int,
                  out=None, build="build", jobs: int = 1) -> dict:
-    """Algorithm signoff_rail (module docstring)."""
+    """The sign-off's rail bench (`wirereduce rail DIR --signoff`) at SIGNOFF_CORNER.
+
+    The bench cell's supply current is made afresh from $SIGNOFF_HEADER and $SIGNOFF_NETLIST into
+    SIGNOFF_DIR/pwl/, beside copies of the case's other PWL files, and run_rail runs on that folder. The change
+    of its charge and peak against the committed file is printed, so that the committed currents cannot drift
+    from the sign-off's cell unseen."""
     import shutil
     from . import currents as cur
     out = out or sys.stdout
-    corner, header, netlist, work = _signoff_files()                                       # step 1
+    corner, header, netlist, work = _signoff_files()
     from .bench import BenchError, signoff_header
     try:
         signoff_header(header, cur._resolve(corner))
@@ -1022,8 +954,10 @@ def signoff_rail(case_dir, q: int, blocks, h_ps: float, out_dir, tmax_ps: float,
         raise RailError(str(exc)) from None
     committed = read_case(case_dir, corner)
     cells = [f.header["cell"] for _rec, f in committed.loads]
-    cell = bench_cell(netlist, cells)                                                       # step 2
-    pwl_dir = work / "pwl"                                                                  # step 3
+    cell = bench_cell(netlist, cells)
+
+    # the bench cell's current made afresh beside copies of the others
+    pwl_dir = work / "pwl"
     pwl_dir.mkdir(parents=True, exist_ok=True)
     for c in sorted(set(cells)):
         shutil.copyfile(committed.pwl_dir / ("%s.%s.pwl" % (c, corner)), pwl_dir / ("%s.%s.pwl" % (c, corner)))
@@ -1040,7 +974,8 @@ def signoff_rail(case_dir, q: int, blocks, h_ps: float, out_dir, tmax_ps: float,
               "peak": 100 * (float(new.peak_ma) - float(old.peak_ma)) / float(old.peak_ma)}
     print("%s against the committed %s: charge %+.4f %%, peak %+.4f %%" % (pwl_dir / name, committed.pwl_dir / name,
                                                                         change["charge"], change["peak"]), file=out)
-    figures = run_rail(read_case(case_dir, corner, pwl_dir), corner, q, blocks, h_ps, out_dir,       # step 4
+
+    figures = run_rail(read_case(case_dir, corner, pwl_dir), corner, q, blocks, h_ps, out_dir,
                        tmax_ps=tmax_ps, moments=moments, out=out)
     for k in ("charge", "peak"):
         print("signoff_pwl_%s_change_pct = %.6g" % (k, change[k]), file=out)
@@ -1049,9 +984,10 @@ def signoff_rail(case_dir, q: int, blocks, h_ps: float, out_dir, tmax_ps: float,
     return figures
 
 
-# ---- load sizing (design review T1) --------------------------------------------------------------------------
 def load_sizing(case_dir, blocks=(2, 2), out=None) -> dict:
-    """Algorithm load_sizing (module docstring): own droop per mA of total peak current at each port."""
+    """Own droop per mA of total peak current at each port, from one DC solve of the grid with the loads
+    scaled to 1 mA in all (each load's share is its multiplicity x its PWL's peak). Also prints the total peak
+    current that brings the worst port to GRID_DROOP_MIN_MV."""
     out = out or sys.stdout
     from .nets.case import check_case_files
     folder = Path(case_dir)
@@ -1082,7 +1018,6 @@ def load_sizing(case_dir, blocks=(2, 2), out=None) -> dict:
     return {"own_mv_per_ma": own, "droop_mv_per_ma": droop, "worst_port": worst_port, "ma_for_limit": need}
 
 
-# ---- the command ---------------------------------------------------------------------------------------------
 def add_arguments(parser) -> None:
     """`wirereduce rail DIR [--pwl PWLDIR] [--corner C] [--order Q] [--blocks BX BY] [--step H] [--tmax T]
     [--moments M] [--out OUT] [--size-load] [--signoff]`, beside `--check-segments` (segments_check), whose
@@ -1105,9 +1040,10 @@ def add_arguments(parser) -> None:
 
 
 def check_case(folder: Path) -> dict:
-    """A case folder before any work: net.sp and net.json present, net.sp text, net.json a grid case whose
-    recorded segment values are the ones its grid is made with, and each load's peak a positive number.
-    Returns net.json; a fault raises InputError naming the folder and the file."""
+    """Check a case folder before any work and return its net.json.
+
+    net.sp must be text, net.json a grid case whose recorded segment values are the ones its grid is made
+    with, and each load's peak a positive number. A fault raises InputError naming the folder and the file."""
     from .options import InputError
     if not folder.is_dir():
         raise InputError("rail %s: no such case folder" % folder)
@@ -1177,8 +1113,9 @@ def read_input(case: Path, corner: str, pwl_dir) -> RailCase:
 
 
 def main(args) -> int:
-    """Run the rail at one corner; 0 when every figure was made (the sign-off judges them). An input is
-    refused by InputError before any run; a run that cannot be judged raises RailError."""
+    """Run the rail at one corner and return 0 when every figure was made, since the sign-off judges them.
+
+    A refused input raises InputError before any run, and a run that cannot be judged raises RailError."""
     from .options import InputError
     if not getattr(args, "case", None):
         raise InputError("rail: a case folder is needed (or --check-segments)")

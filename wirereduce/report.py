@@ -1,108 +1,12 @@
-"""`wirereduce report`: error tables, histograms and the list of misses (architecture sections 4 (W9), 6.6, 7.4,
-9.2, 9.5).
+"""`wirereduce report`: error tables, histograms and the list of misses from the bench and rail results.
 
-It reads what the clock bench wrote (OUT/CORNER/results/bench_CORNER.csv, bench.CSV_COLUMNS), with --rail
-what the rail wrote (below), and runs no simulation. A model is judged as the bench judges it,
-    error = model - flat,   ratio = |error| / max(0.05 |flat|, 2 ps)          (section 7.4),
-on the delay (CLK 50 % to the sink pin 50 %) and the slew (10-90 %) at every sink pin, edge and point.
-
-Algorithm run_lines(path, text, corner, files), the run header every results file opens with, and its row
-count:
-1. The file ends with a line end. It opens with `# KEY: VALUE` lines, KEY one of case (one a case folder),
-   corner, commit, command (each once) and sha256 (`HASH PATH`, one a case file); no such line at all, an
-   unknown key, or one of them missing or given twice fails.
-2. Its last line is `# rows: N`, N the count of lines between the column line and it; a missing or
-   disagreeing count (a file cut at a line end) fails, as does a `#` line among the results.
-3. A stale file fails: a corner other than the file name's, a case whose files of `files` have no sha256
-   line, or a sha256 line whose file (relative to the project's root, or absolute) is not on disk or now has
-   another sha256.
-
-Algorithm read_results(paths):
-1. Each file is named bench_CORNER.csv and read as UTF-8 CSV under its run header (run_lines, with
-   bench.RESULT_FILES); a missing or unreadable file, no column line, a column of bench.CSV_COLUMNS missing, a
-   line whose field count is not the column line's, or a case that is none of the header's fails, naming the
-   file (and line; lines are counted in the file, header included).
-2. Per line: kind is flat, model or lumped and agrees with the label (bench.deck_kind); role driver or sink;
-   edge rise or fall; measured True or False; corner the file name's. slew_ps and cload_ff are finite numbers;
-   delay_ps and pin_slew_ps are finite numbers on a measured line and empty on an unmeasured one; the six
-   comparison fields are finite numbers on a measured sink line of a model or of the control and empty on
-   every other line. Any of these failing fails naming the file, line and column.
-3. Across the files: a (case, corner, label, pin, edge, slew, cload) given twice fails naming both lines;
-   every compared line has its flat sink line, whose delay and slew are the line's flat values, and its error
-   and ratio are playback.ratio's of its flat and model values (a garbled or hand-edited file fails).
-
-Algorithm table(rows), one entry per (method, net, corner); the method is the label's part before `_qQ`
-(prima_q1 -> prima); the lumped label is the control:
-1. Sink lines only (GCLK is measured, not judged). Two labels of one method on one net and corner fail:
-   their misses would share a name.
-2. points: the measured sink-edge points (each gives a delay and a slew value); unmeasured: the model's sink
-   lines with measured False (no crossing in its window, bench.measure_bench step 3).
-3. Worst delay error in ps: the value of largest |error|; in %: of largest |error| / |flat| (a flat value of
-   0 gives no %); the same for the slew; the worst ratio over both figures (playback.worst's rule); each with
-   where. On a tie the first in the files' order is kept.
-4. Verdict: pass when the worst ratio <= 1, at least one point is compared and none is unmeasured (a sink
-   with no crossing is not within the bound); else miss. The control gets no verdict: it must fail by a ratio
-   of at least 2 (row clock_control, section 9.2) and is listed apart, never as trusted.
-
-Algorithm misses(table): one pending row `brief:miss:METHOD/NET/CORNER  ...` per miss (section 9.5), with the
-worst ratio's figure, error (%, ps), sink, edge, point and ratio, and the unmeasured count when there is one.
-
-Algorithm update_pending(path, misses):
-1. Read the list; the block is the lines between BEGIN and END (each once, BEGIN first). A `brief:miss:` row
-   outside the block, or a line in it that is neither blank nor a `brief:miss:` row, fails naming the line.
-2. The block's lines become exactly the given rows (the block is added at the end when absent); every other
-   line is kept as it was. The file is written whole or not at all (fileio.write_atomic).
-
-Algorithm check_pending(path, misses): the differences both ways: a `brief:miss:` row of the list with no
-miss in the results, a miss with no row, a row whose text is not the results' text, a key given twice.
-
-The rail (architecture sections 6.6, 9.2), with --rail: what `wirereduce rail` wrote
-(OUT/results/rail_CORNER.csv, rail.CSV_COLUMNS, one line a port). Per port it is judged as the rail judges it
-(rail.compare_ports, rail.bound_mv),
-    bound_mv = max(0.05 |flat_peak_droop_mv|, 1 mV),   own_bound_mv = max(0.05 |flat_peak_own_mv|, 1 mV),
-    ratio_vdd = worst_error_mv / bound_mv,   ratio_own = worst_own_error_mv / own_bound_mv,
-    ratio = max(ratio_vdd, ratio_own)                                      (the tighter bound, section 6.6),
-on the droop vdd - v and on the grid's own droop v_bump - v.
-
-Algorithm read_rail(paths):
-1. Each file is named rail_CORNER.csv and read as UTF-8 CSV under its run header (run_lines, with
-   rail.RESULT_FILES); a missing or unreadable file, no column line, one other than rail.CSV_COLUMNS (names and
-   order), a line whose field count is not the column line's, or a column line and no port line fails, naming
-   the file (and line).
-2. Per line: port and bump are names; every numeric column is a finite number, the errors, bounds and
-   ratios not negative; control_ratio is one too, or `nan`: rail.write_csv writes `nan` for a port without
-   a control ratio, read as none (the control then is not decided, rail_table step 4); floor is `floor` or
-   empty. Any of these failing fails naming the file, line and column.
-3. Per line, the cross-checks (relative 1e-9, the CSV holds repr(float)): bound_mv and own_bound_mv are
-   rail.bound_mv's of the flat peaks; ratio_vdd, ratio_own and ratio are the equations above; the bound that
-   set the ratio is the own one when ratio_own > ratio_vdd, else the vdd one (rail.compare_ports: an equal
-   pair is the vdd one's), and floor is `floor` exactly when the 1 mV floor was the larger term of that bound.
-4. Per file: a port given twice fails naming both lines; a bump that is no port of the file fails (each
-   port's own droop is taken against its bump, itself a compared port). Across files: a corner given twice
-   fails naming both files.
-
-Algorithm rail_table(rows), one entry per corner (sorted by corner):
-1. ports: the lines of the corner; unmeasured: those without a finite ratio (none after read_rail; a rows
-   list made otherwise can hold them).
-2. The worst port: the largest ratio (the first in the file's order on a tie), with the droop that set it
-   (vdd or own), that droop's worst |error| (mV) and its bound (mV).
-3. The largest flat peak droop and flat own droop (mV, of largest magnitude, sign kept), each with its port.
-   Floor shares: ports whose floor column is `floor` (the floor was the larger term of the bound that set
-   the ratio), and ports where it was the larger term of the vdd bound, and of the own bound, each as a
-   count of the ports and a fraction.
-4. The control (section 6.6, row rail_control): its worst ratio is the largest control_ratio, with its
-   port; it reaches rail.CONTROL_MIN when every port has one and that worst is at least CONTROL_MIN. A port
-   without one leaves the control undecided: not reached. It gets no verdict and is never trusted.
-5. Verdict: pass when the worst ratio <= 1 and every port has a finite ratio; else miss.
-
-Units: ps, fF inside and in every table; % of |flat|; the rail's droops, errors and bounds in mV.
+It runs no simulation. Times are in ps, capacitances in fF, and the rail's droops, errors and bounds in mV.
 """
 from __future__ import annotations
 
 import bisect
 import csv
 import hashlib
-import io
 import math
 import os
 import re
@@ -118,7 +22,7 @@ from .playback import EDGES, PlaybackError, ratio as bound_ratio
 ROOT = Path(__file__).resolve().parents[1]
 PENDING = ROOT / "signoff" / "pending"
 MISS_PREFIX = "brief:miss:"
-BEGIN = ("# Models that missed the bound at a bench point (section 9.5), one row a method, net and corner, with "
+BEGIN = ("# Models that missed the bound at a bench point, one row a method, net and corner, with "
          "the measured worst error; written by `wirereduce report` from the bench results")
 END = "# End of the models that missed the bound"
 CONTROL_MIN = bounds.CLOCK_CONTROL_MIN
@@ -133,16 +37,16 @@ _SHA_VALUE = re.compile(r"^([0-9a-f]{64}) (\S.*)$")
 RUN_KEYS = ("case", "corner", "commit", "command", "sha256")
 RUN_ONCE = ("corner", "commit", "command")
 RAIL_NOT_READ = "not read: no rail results given (--rail)"
-# METHOD, METHOD_qQ, hprima's METHOD_qQ_bN; a per-load model (Elmore, AWE: built for the point's cload)
-# adds _cC (C the load in fF, '.' written 'p'); its family is the label without _cC
+# model labels are METHOD, METHOD_qQ or hprima's METHOD_qQ_bN, and a per-load model (Elmore, AWE) adds _cC with
+# C the load in fF ('.' written 'p'). A label's family is the label without _cC.
 _LABEL = re.compile(r"^([A-Za-z][A-Za-z0-9]*)((?:_q\d+)?(?:_b\d+)?)(?:_c[0-9p]+)?$")
 _KEY = ("case", "corner", "model", "sink", "edge", "slew_ps", "cload_ff")
 _POINT = ("case", "corner", "sink", "edge", "slew_ps", "cload_ff")
 COMPARED = ("flat_delay_ps", "flat_pin_slew_ps", "delay_error_ps", "delay_ratio", "slew_error_ps", "slew_ratio")
 FIGURES = (("delay", "delay_ps", "flat_delay_ps", "delay_error_ps", "delay_ratio"),
            ("slew", "pin_slew_ps", "flat_pin_slew_ps", "slew_error_ps", "slew_ratio"))
-# a committed figure of a pending row against this run's: below the bench's own rerun noise (about 1e-4 of a
-# ratio at sim_noise_ratio 0.0012), above the 5.5e-6 seen between two machines
+# a committed pending figure against this run's, below the bench's own rerun noise (about 1e-4 of a ratio at
+# sim_noise_ratio 0.0012) and above the 5.5e-6 seen between two machines
 PENDING_REL = 5e-5
 _SAME = 1e-9               # relative: a stored value against its recomputation (the CSV holds repr(float))
 
@@ -151,10 +55,8 @@ class ReportError(ValueError):
     """A results file that cannot be read or does not hold together, a garbled pending list."""
 
 
-# ---- reading the bench's results ---------------------------------------------------------------------------
 def method_of(label: str) -> str:
-    """The method of a model label: prima_q1 -> prima, awe_q2_c1 -> awe, lumped -> lumped; a label of another
-    form fails."""
+    """The method of a model label, such as prima for prima_q1 and awe for awe_q2_c1."""
     m = _LABEL.match(label)
     if not m:
         raise ReportError("model label %r is not METHOD, METHOD_qQ, METHOD_qQ_bN or one of those with _cC" % label)
@@ -180,8 +82,8 @@ def _number(text: str, where: str, column: str) -> float:
 
 
 def _results_text(path: Path, pattern, named: str, what: str):
-    """The file name's match and the file's UTF-8 text; a name off the pattern, a missing or unreadable file
-    fails naming it."""
+    """The file name's match and the file's UTF-8 text. A name off the pattern, or a missing or unreadable
+    file, raises ReportError."""
     m = pattern.match(path.name)
     if not m:
         raise ReportError("%s: %s" % (path, named))
@@ -199,15 +101,21 @@ def _case_file(text: str) -> Path:
 
 
 def run_lines(path: Path, text: str, corner: str, files) -> tuple[dict, list[tuple[int, str]]]:
-    """Steps 1-3 of run_lines: the header's values (key -> [(line, value)]) and the column and results lines,
-    each with its line number in the file."""
+    """The run header's values (key -> [(line, value)]) and the column and results lines, each with its line
+    number in the file.
+
+    The header holds one corner, commit and command line, a case line per case folder and a sha256 line per
+    case file, and the file ends with `# rows: N`. A cut file, another corner's file or a case file whose
+    sha256 has changed raises ReportError."""
     if not text:
         raise ReportError("%s: an empty file" % path)
     lines = text.split("\n")
     if lines[-1]:
         raise ReportError("%s: its last line (%d) has no line end: the file is cut" % (path, len(lines)))
     lines.pop()
-    head: dict = {key: [] for key in RUN_KEYS}                                  # step 1
+
+    # run header
+    head: dict = {key: [] for key in RUN_KEYS}
     k = 0
     while k < len(lines) and lines[k].startswith("#") and not _ROWS_LINE.match(lines[k]):
         m = _RUN_LINE.match(lines[k])
@@ -225,8 +133,10 @@ def run_lines(path: Path, text: str, corner: str, files) -> tuple[dict, list[tup
     for key in RUN_ONCE:
         if len(head[key]) > 1:
             raise ReportError("%s:%d: a second `# %s:` line in the run header" % (path, head[key][1][0], key))
+
+    # row count
     body = list(enumerate(lines[k:], k + 1))
-    m = _ROWS_LINE.match(body[-1][1]) if body else None                         # step 2
+    m = _ROWS_LINE.match(body[-1][1]) if body else None
     if not m:
         raise ReportError("%s: no `# rows: N` line at its end (its last line is %d): the file is cut"
                           % (path, len(lines)))
@@ -238,7 +148,9 @@ def run_lines(path: Path, text: str, corner: str, files) -> tuple[dict, list[tup
     if given != found:
         raise ReportError("%s:%d: `# rows: %d`, but %d results lines stand above it: the file is cut or edited"
                           % (path, len(lines), given, found))
-    (no, named), = head["corner"]                                               # step 3
+
+    # corner and case hashes
+    (no, named), = head["corner"]
     if named != corner:
         raise ReportError("%s:%d: corner %s in its run header, %s in its name: a file of another run"
                           % (path, no, named, corner))
@@ -272,7 +184,7 @@ def _fields(path: Path, no: int, line: str) -> list[str]:
 
 
 def _read_file(path: Path) -> list[dict]:
-    """Steps 1 and 2 for one file."""
+    """The parsed lines of one bench results file."""
     m, text = _results_text(path, _FILE, "a bench results file is named bench_CORNER.csv", "results file")
     run, lines = run_lines(path, text, m.group(1), RESULT_FILES)
     if not lines:
@@ -305,7 +217,7 @@ def _read_file(path: Path) -> list[dict]:
 
 
 def _parse_row(raw: dict, where: str, corner: str, path: Path, line: int) -> dict:
-    """Step 2 for one line."""
+    """One bench results line, parsed and checked."""
     label = raw["model"]
     if not label:
         raise ReportError("%s: no model label" % where)
@@ -326,7 +238,7 @@ def _parse_row(raw: dict, where: str, corner: str, path: Path, line: int) -> dic
     measured = raw["measured"] == "True"
     row = {"case": raw["case"], "corner": corner, "model": label, "kind": raw["kind"], "method": method,
            "sink": raw["sink"], "role": raw["role"], "edge": raw["edge"], "measured": measured,
-           "flag": raw["flag"], "file": str(path), "line": line}
+           "flag": raw["flag"], "carried_from": raw["carried_from"], "file": str(path), "line": line}
     for c in ("slew_ps", "cload_ff"):
         row[c] = _number(raw[c], where, c)
     if row["slew_ps"] <= 0 or row["cload_ff"] < 0:
@@ -357,14 +269,18 @@ def _close(a: float, b: float) -> bool:
 
 
 def read_results(paths) -> list[dict]:
-    """Steps 1-3: the lines of every file, parsed, in the files' order; each keeps its file and line."""
+    """The lines of every bench results file, parsed, in the files' order, each with its file and line.
+
+    A point given twice, or a compared line whose flat values, error or ratio disagree with its flat line,
+    raises ReportError."""
     paths = [Path(p) for p in paths]
     if not paths:
         raise ReportError("no results file given")
     rows: list[dict] = []
     for p in paths:
         rows += _read_file(p)
-    seen: dict = {}                                                             # step 3
+
+    seen: dict = {}
     flat: dict = {}
     for r in rows:
         key = tuple(r[k] for k in _KEY)
@@ -397,7 +313,6 @@ def read_results(paths) -> list[dict]:
     return rows
 
 
-# ---- the table --------------------------------------------------------------------------------------------
 def _values(rows: list[dict]) -> list[dict]:
     """Compared values, delay then slew of each line, in the files' order."""
     out = []
@@ -414,7 +329,7 @@ def _values(rows: list[dict]) -> list[dict]:
 
 
 def _largest(values: list[dict], key) -> dict | None:
-    """The value of largest key(v) (None keys skipped); the first on a tie."""
+    """The value of largest key(v), skipping None keys, and the first on a tie."""
     best = None
     for v in values:
         x = key(v)
@@ -430,10 +345,10 @@ def where_text(v: dict) -> str:
 
 
 def table(rows: list[dict]) -> list[dict]:
-    """Steps 1-4: one entry per (method, net, corner), the models first, then the control; each sorted by
-    method, net, corner."""
+    """One entry per (method, net, corner), the models first and then the control, each sorted by method,
+    net and corner. Two models of one method on one net and corner raise ReportError."""
     groups: dict = {}
-    for r in rows:                                                              # step 1
+    for r in rows:
         if r["kind"] == FLAT or r["role"] != "sink":
             continue
         key = (r["method"], r["case"], r["corner"])
@@ -449,20 +364,23 @@ def table(rows: list[dict]) -> list[dict]:
             raise ReportError("models %s are all of method %s on net %s at %s: one model a method, net and corner"
                               % (", ".join(g["labels"]), method, case, corner))
         lines = g["lines"]
-        values = _values(lines)                                                 # step 2
+        values = _values(lines)
         unmeasured = [r for r in lines if not r["measured"]]
         e = {"method": method, "model": g["labels"][0], "net": case, "corner": corner,
              "control": g["labels"][0] == LUMPED, "files": g["files"],
              "flag": sorted({r["flag"] for r in lines if r["flag"]}),
+             "carried": sorted({r["carried_from"] for r in lines if r["carried_from"]}),
              "points": sum(1 for r in lines if r["compared"]), "values": len(values),
              "unmeasured": len(unmeasured), "first_unmeasured": unmeasured[0] if unmeasured else None}
-        for figure in ("delay", "slew"):                                        # step 3
+        for figure in ("delay", "slew"):
             vs = [v for v in values if v["figure"] == figure]
             e[figure + "_ps"] = _largest(vs, lambda v: abs(v["error_ps"]))
             e[figure + "_pct"] = _largest(vs, lambda v: None if v["pct"] is None else abs(v["pct"]))
         e["worst"] = _largest(values, lambda v: v["ratio"])
         e["ratio"] = None if e["worst"] is None else e["worst"]["ratio"]
-        if e["control"]:                                                        # step 4
+
+        # the control gets no verdict, because it must miss
+        if e["control"]:
             e["verdict"] = "control"
             e["control_ok"] = e["ratio"] is not None and e["ratio"] >= CONTROL_MIN
             e["why"] = ("no compared value" if e["ratio"] is None else
@@ -478,7 +396,8 @@ def table(rows: list[dict]) -> list[dict]:
 
 
 def verdict(ratio, unmeasured_text: str, no_ratio_text: str) -> tuple[str, str]:
-    """Pass when a ratio was compared, it is <= PASS_MAX and nothing went unmeasured; else miss. (verdict, why)."""
+    """(verdict, why). A model passes when a ratio was compared, it is <= PASS_MAX and nothing went
+    unmeasured, and misses otherwise."""
     why = []
     if ratio is None:
         why.append(no_ratio_text)
@@ -489,7 +408,6 @@ def verdict(ratio, unmeasured_text: str, no_ratio_text: str) -> tuple[str, str]:
     return ("miss", "; ".join(why)) if why else ("pass", "ratio %.6g <= %g" % (ratio, PASS_MAX))
 
 
-# ---- the rail's results ------------------------------------------------------------------------------------
 _RAIL_NAMES = ("port", "bump", "floor")
 _RAIL_NOT_NEGATIVE = ("worst_error_mv", "bound_mv", "ratio_vdd", "worst_own_error_mv", "own_bound_mv", "ratio_own",
                       "ratio", "control_ratio")
@@ -502,7 +420,7 @@ def _rail_module():
 
 
 def _read_rail_file(path: Path, rail) -> list[dict]:
-    """read_rail steps 1-4 (the per-file part of 4) for one file."""
+    """The parsed port lines of one rail results file."""
     m, text = _results_text(path, _RAIL_FILE, "a rail results file is named rail_CORNER.csv", "rail results file")
     columns = tuple(rail.CSV_COLUMNS)
     _run, lines = run_lines(path, text, m.group(1), rail.RESULT_FILES)
@@ -517,7 +435,7 @@ def _read_rail_file(path: Path, rail) -> list[dict]:
         raise ReportError("%s:%d: the header is not the rail's %d columns: column %d is %r, the rail writes %r"
                           % (path, first, len(columns), k + 1, header[k] if k < len(header) else None,
                              columns[k] if k < len(columns) else None))
-    for no, line in lines[1:]:                                                  # step 1
+    for no, line in lines[1:]:
         where = "%s:%d" % (path, no)
         fields = _fields(path, no, line)
         if len(fields) != len(columns):
@@ -525,7 +443,7 @@ def _read_rail_file(path: Path, rail) -> list[dict]:
         raw = dict(zip(columns, (f.strip() for f in fields)))
         row = _rail_row(raw, where, rail)
         row.update(corner=m.group(1), file=str(path), line=no)
-        if row["port"] in seen:                                                 # step 4
+        if row["port"] in seen:
             raise ReportError("%s: port %s is also at line %d" % (where, row["port"], seen[row["port"]]))
         seen[row["port"]] = no
         rows.append(row)
@@ -539,8 +457,8 @@ def _read_rail_file(path: Path, rail) -> list[dict]:
 
 
 def _rail_row(raw: dict, where: str, rail) -> dict:
-    """read_rail steps 2 and 3 for one line."""
-    if not raw["port"] or not raw["bump"]:                                      # step 2
+    """One rail results line, parsed and checked against rail.bound_mv and the rule of the tighter bound."""
+    if not raw["port"] or not raw["bump"]:
         raise ReportError("%s: no port or no bump name" % where)
     if raw["floor"] not in ("floor", ""):
         raise ReportError("%s: floor %r is neither 'floor' nor empty" % (where, raw["floor"]))
@@ -554,7 +472,9 @@ def _rail_row(raw: dict, where: str, rail) -> dict:
         row[c] = _number(raw[c], where, c)
         if c in _RAIL_NOT_NEGATIVE and row[c] < 0:
             raise ReportError("%s: %s is %s; an |error|, a bound or a ratio is not negative" % (where, c, raw[c]))
-    for peak, bound in (("flat_peak_droop_mv", "bound_mv"), ("flat_peak_own_mv", "own_bound_mv")):   # step 3
+
+    # bounds and ratios recomputed
+    for peak, bound in (("flat_peak_droop_mv", "bound_mv"), ("flat_peak_own_mv", "own_bound_mv")):
         want, floor = rail.bound_mv(row[peak])
         if not _close(want, row[bound]):
             raise ReportError("%s: %s %r; max(%g %% of |%s| %r, %g mV) is %r"
@@ -578,8 +498,8 @@ def _rail_row(raw: dict, where: str, rail) -> dict:
 
 
 def read_rail(paths) -> list[dict]:
-    """Steps 1-4: the port lines of every file, parsed, in the files' order; each keeps its corner, file and
-    line."""
+    """The port lines of every rail results file, parsed, in the files' order, each with its corner, file and
+    line. A corner given in two files raises ReportError."""
     rail = _rail_module()
     paths = [Path(p) for p in paths]
     if not paths:
@@ -606,28 +526,31 @@ def _largest_abs(rows: list[dict], column: str) -> dict:
 
 
 def rail_table(rows: list[dict]) -> list[dict]:
-    """Steps 1-5: one entry per corner, sorted by corner."""
+    """One entry per corner, sorted by corner: the worst port, the peak droops, the floor shares, the control
+    and the verdict."""
     corners: dict = {}
     for r in rows:
         corners.setdefault(r["corner"], []).append(r)
     out = []
     for corner in sorted(corners):
         mine = corners[corner]
-        finite = [r for r in mine if r["ratio"] is not None and math.isfinite(r["ratio"])]         # step 1
+        finite = [r for r in mine if r["ratio"] is not None and math.isfinite(r["ratio"])]
         e = {"corner": corner, "files": list(dict.fromkeys(r["file"] for r in mine)), "ports": len(mine),
              "unmeasured": len(mine) - len(finite)}
-        w = _largest(finite, lambda r: r["ratio"])                              # step 2
+        w = _largest(finite, lambda r: r["ratio"])
         e["worst"] = None if w is None else {
             "ratio": w["ratio"], "port": w["port"], "by": w["by"],
             "error_mv": w["worst_error_mv"] if w["by"] == "vdd" else w["worst_own_error_mv"],
             "bound_mv": w["bound_mv"] if w["by"] == "vdd" else w["own_bound_mv"]}
         e["ratio"] = None if w is None else w["ratio"]
-        e["peak"] = _largest_abs(mine, "flat_peak_droop_mv")                   # step 3
+        e["peak"] = _largest_abs(mine, "flat_peak_droop_mv")
         e["own_peak"] = _largest_abs(mine, "flat_peak_own_mv")
         e["floor"] = _share(sum(1 for r in mine if r["floor_rules"]), len(mine))
         e["floor_vdd"] = _share(sum(1 for r in mine if r["floor_vdd"]), len(mine))
         e["floor_own"] = _share(sum(1 for r in mine if r["floor_own"]), len(mine))
-        c = _largest(mine, lambda r: r["control_ratio"])                        # step 4
+
+        # a port without a control ratio leaves the control undecided
+        c = _largest(mine, lambda r: r["control_ratio"])
         missing = sum(1 for r in mine if r["control_ratio"] is None)
         e["control"] = None if c is None else {"ratio": c["control_ratio"], "port": c["port"]}
         e["control_missing"] = missing
@@ -639,19 +562,18 @@ def rail_table(rows: list[dict]) -> list[dict]:
             e["control_why"] = "reaches %g, as it must" % bounds.RAIL_CONTROL_MIN
         else:
             e["control_why"] = "below %g: the bench cannot tell this control from a good model" % bounds.RAIL_CONTROL_MIN
-        e["verdict"], e["why"] = verdict(e["ratio"], "%d ports without a finite ratio" % e["unmeasured"]   # step 5
+        e["verdict"], e["why"] = verdict(e["ratio"], "%d ports without a finite ratio" % e["unmeasured"]
                                          if e["unmeasured"] else "", "no finite ratio")
         out.append(e)
     return out
 
 
-# ---- misses and the pending list --------------------------------------------------------------------------
 def _g(x: float) -> str:
     return "%.4g" % x
 
 
 def misses(entries: list[dict]) -> list[str]:
-    """One pending row per (method, net, corner) whose verdict is miss, in the table's order; the control
+    """One pending row per (method, net, corner) whose verdict is miss, in the table's order. The control
     has no verdict and gives no row."""
     out = []
     for e in entries:
@@ -709,12 +631,13 @@ def _read_pending(path: Path) -> str:
 
 
 def update_pending(path: Path, miss_rows: list[str]) -> bool:
-    """Steps 1-2; True when the file changed."""
+    """Rewrite the block of misses in the pending list, keeping every other line, and return True when the
+    file changed. A miss row outside the block, or another line inside it, raises ReportError."""
     path = Path(path)
     rows = _check_misses(miss_rows)
     text = _read_pending(path)
     lines = text.splitlines()
-    begins = [i for i, s in enumerate(lines) if s.strip() == BEGIN]             # step 1
+    begins = [i for i, s in enumerate(lines) if s.strip() == BEGIN]
     ends = [i for i, s in enumerate(lines) if s.strip() == END]
     if len(begins) > 1 or len(ends) > 1 or len(begins) != len(ends) or (begins and ends[0] < begins[0]):
         raise ReportError("%s: the block of %s rows needs one line %r and, after it, one line %r; found them at "
@@ -730,7 +653,8 @@ def update_pending(path: Path, miss_rows: list[str]) -> bool:
         if inside and t and not t.startswith(MISS_PREFIX):
             raise ReportError("%s:%d: %r stands in the block of %s rows, which is rewritten whole"
                               % (path, i + 1, t[:60], MISS_PREFIX))
-    block = [BEGIN] + ["%s  %s" % kr for kr in rows] + [END]                    # step 2
+
+    block = [BEGIN] + ["%s  %s" % kr for kr in rows] + [END]
     if begins:
         new = lines[:lo] + block + lines[hi + 1:]
     else:
@@ -743,8 +667,8 @@ def update_pending(path: Path, miss_rows: list[str]) -> bool:
 
 
 def check_pending(path: Path, miss_rows: list[str]) -> list[str]:
-    """The differences between the list's `brief:miss:` rows and the misses, both ways; [] when they agree.
-    A missing or unreadable list fails (ReportError): it is no agreement."""
+    """The differences both ways between the list's `brief:miss:` rows and the misses, empty when they agree.
+    A missing or unreadable list raises ReportError, because it is no agreement."""
     path = Path(path)
     want = dict(_check_misses(miss_rows))
     have: dict = {}
@@ -766,9 +690,8 @@ def check_pending(path: Path, miss_rows: list[str]) -> list[str]:
     return out
 
 
-# ---- histograms -----------------------------------------------------------------------------------------
 def _bins(values: list[float], n: int) -> tuple[list[float], list[int]]:
-    """n bins of equal width from min to max: [e_i, e_i+1), the last closed; one value, or all equal: one bin."""
+    """n bins [e_i, e_i+1) of equal width from min to max, the last one closed. Equal values take one bin."""
     lo, hi = min(values), max(values)
     if lo == hi:
         return [lo, hi], [len(values)]
@@ -809,8 +732,8 @@ def histogram_text(rows: list[dict], method: str, bins: int = HIST_BINS) -> str:
 
 
 def histogram_png(rows: list[dict], path: Path, bins: int = 20) -> Path:
-    """One PNG: per method (the control last) a histogram of the signed delay errors and one of the signed
-    slew errors (ps); a method without values says "no data". Written whole or not at all."""
+    """One PNG with a histogram of the signed delay errors and one of the signed slew errors (ps) per method,
+    the control last. A method without values says "no data", and the file is written whole or not at all."""
     from matplotlib.figure import Figure
 
     methods = sorted({r["method"] for r in rows if r["kind"] == "model"}) + \
@@ -848,7 +771,6 @@ def histogram_png(rows: list[dict], path: Path, bins: int = 20) -> Path:
     return path
 
 
-# ---- rendering ----------------------------------------------------------------------------------------------
 _HEAD = ("method", "model", "net", "corner", "points", "unmeasured", "delay error (ps)", "delay error (%)",
          "slew error (ps)", "slew error (%)", "worst ratio", "at", "verdict")
 
@@ -864,7 +786,9 @@ def _cells(e: dict) -> tuple:
     return (e["method"], e["model"], e["net"], e["corner"], str(e["points"]), str(e["unmeasured"]),
             ps(e["delay_ps"]), pct(e["delay_pct"]), ps(e["slew_ps"]), pct(e["slew_pct"]),
             "-" if e["ratio"] is None else "%.6g" % e["ratio"], at,
-            "%s (%s)%s" % (e["verdict"], e["why"], "".join("; " + f for f in e.get("flag") or ())))
+            "%s (%s)%s%s" % (e["verdict"], e["why"], "".join("; " + f for f in e.get("flag") or ()),
+                             "".join("; figures of %s, whose Y(s) it equals, carried with no run" % c
+                                     for c in e.get("carried") or ())))
 
 
 def _markdown(head, body) -> list[str]:
@@ -909,13 +833,13 @@ def _rail_cells(e: dict) -> tuple:
 
 
 def _rail_section(rail: dict | None) -> tuple[list[str], list[str]]:
-    """(Markdown lines, terminal lines) of the rail's section; RAIL_NOT_READ when no rail file was given."""
+    """(Markdown lines, terminal lines) of the rail's section, RAIL_NOT_READ when no rail file was given."""
     if rail is None:
         return [RAIL_NOT_READ], [RAIL_NOT_READ]
     control_min = bounds.RAIL_CONTROL_MIN
     caption = ("per port: error = model - flat droop, its worst |error| over time against the bound "
                "max(5 %% of the port's flat peak droop, 1 mV), on the droop vdd - v and on the grid's own droop "
-               "v_bump - v; ratio = the larger of the two ratios (the tighter bound; architecture section 6.6). "
+               "v_bump - v; ratio = the larger of the two ratios (the tighter bound). "
                "Floor share: ports where the 1 mV floor was the larger term of the bound that set the ratio, "
                "then of the vdd bound and of the own bound alone. The control (each block's ports tied into one "
                "node) must reach a ratio of %g (row rail_control); it is never trusted." % control_min)
@@ -928,14 +852,14 @@ def _rail_section(rail: dict | None) -> tuple[list[str], list[str]]:
 
 def render(rows: list[dict], entries: list[dict], miss_rows: list[str], png: Path | None = None,
            rail: dict | None = None) -> tuple[str, str]:
-    """(Markdown, terminal text) of the report: the model table, the control table, the misses, the
-    histograms, the rail (`rail`: {"rows": read_rail's, "entries": rail_table's}; None: not read); each
-    section says so when it has no data."""
+    """(Markdown, terminal text) of the report, with the model and control tables, the misses, the histograms
+    and the rail. `rail` is {"rows": read_rail's, "entries": rail_table's}, or None when it was not read. A
+    section without data says so."""
     models = [e for e in entries if not e["control"]]
     controls = [e for e in entries if e["control"]]
     trusted = [e for e in models if e["verdict"] == "pass"]
     methods = sorted({e["method"] for e in models})
-    caption = ("error = model - flat; ratio = |error| / max(5 % |flat|, 2 ps) (architecture section 7.4); "
+    caption = ("error = model - flat; ratio = |error| / max(5 % |flat|, 2 ps); "
                "worst error in ps and in % of |flat|, each at its own point; points: sink-edge points compared "
                "(a delay and a slew each)")
     sections = []      # (title, markdown lines, plain lines)

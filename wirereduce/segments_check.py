@@ -1,31 +1,8 @@
-"""The paper's segment values recomputed on the ASAP7 layers (architecture section 6.7, R19):
-`wirereduce rail --check-segments`.
+"""The paper's segment values recomputed on the ASAP7 layers, for `wirereduce rail --check-segments`.
 
-HiPRIME (DAC 2002), section 4: each lumped segment of the supply meshes is R = 0.2 ohm, L = 1.0 pH,
-C = 0.024 fF. The rail uses these values as the paper gives them; this table states what they mean on
-ASAP7 wires before that use. Core units (architecture section 3.1): kohm, nH, fF, so RC, L/R and sqrt(LC)
-are in ps (kohm x fF = ps, nH / kohm = ps, sqrt(nH x fF) = ps) and 1 / (2 pi sqrt(LC)) is in 1/ps = THz.
-
-Algorithm segment_table(kit):
-1. The segment: R, L, C from the paper's text through units.spice_to_core; tau_RC = R C, tau_L = L / R,
-   tau_LC = sqrt(L C), f_0 = 1 / (2 pi tau_LC).
-2. Read the flow's layer RC settings, `platforms/asap7/setRC.tcl` under $FLOW_HOME (read_layer_rc): every line
-   is blank, a `#` comment, or a `set_layer_rc` / `set_wire_rc` command of plain words with finite numbers;
-   a metal layer's line gives -resistance r > 0 (kohm/um) and -capacitance c >= 0 (fF/um), once. Any other
-   line, a layer outside M1..M9, a layer given twice, or a file naming no metal layer fails, naming the file
-   and line.
-3. For each layer of the stack M1..M9: a layer the file lacks is listed absent, with no figure. Otherwise
-   (r, c) = kit.wire_rc(layer), the reader the net generators use, which must give the line's values
-   (else the check fails naming the line); then
-   l = R / r (um), C_l = c l (fF) against C (C_l / C), L' = L / l (nH/um).
-4. The partial self-inductance per um of a bar of the layer's width w (kit.layer_width_um) and thickness t
-   (kit.layer_thickness_um) at length l, from the long-bar formula (F. W. Grover, Inductance Calculations,
-   "Straight rectangular bars"; nets.mesh.bar_inductance_nh_per_um), only where l >= w + t
-   (BAR_MIN_LENGTH_SHARE): below it the formula leaves its range (a double integral of the exact partial
-   inductance for w = 0.018 um, t = 0.036 um, which this module's tests run, puts the formula 1.4 % low at
-   l = w + t and 6.6 times too high at l = 0.08 (w + t), the M2 segment). Where the kit gives no w or t, or l < w + t, the figure is
-   "-" with the reason.
-Comment lines of the file that name a layer are carried into that layer's row as its note.
+Section 4 of the HiPRIME paper gives each lumped segment of the supply meshes R = 0.2 ohm, L = 1.0 pH and
+C = 0.024 fF. The rail uses these values as given, and the table shows what they mean on ASAP7 wires. In
+core units (kohm, nH, fF) RC, L/R and sqrt(LC) are in ps and 1 / (2 pi sqrt(LC)) is in THz.
 """
 from __future__ import annotations
 
@@ -42,12 +19,15 @@ from .kit import KitError, get_kit
 from .nets.mesh import bar_inductance_nh_per_um
 from .units import spice_to_core
 
-# HiPRIME (DAC 2002), section 4: the typical values of each lumped RC/RLC segment, as the paper writes them.
-# kind: (number, SPICE scale factor, unit as the paper writes it)
+# HiPRIME, section 4, as the paper writes them: kind -> (number, SPICE scale factor, unit)
 PAPER_SEGMENT = {"R": ("0.2", "", "ohm"), "L": ("1.0", "p", "pH"), "C": ("0.024", "f", "fF")}
 METAL_LAYERS = tuple("M%d" % k for k in range(1, 10))   # the ASAP7 routing stack
-BAR_MIN_LENGTH_SHARE = 1.0      # step 4: the bar formula is used for l >= 1.0 x (w + t)
-PH_PER_NH = 1e3                 # the table states L per um in pH/um, the paper's unit of L
+
+# the long-bar formula is used only for l >= w + t. Against a double integral of the exact partial
+# inductance (w = 0.018 um, t = 0.036 um, run by the tests) it is 1.4 % low at l = w + t and 6.6 times too
+# high at l = 0.08 (w + t), the M2 segment.
+BAR_MIN_LENGTH_SHARE = 1.0
+PH_PER_NH = 1e3                 # L per um is shown in pH/um, the paper's unit of L
 RC_FILE = "setRC.tcl"
 _COMMANDS = {"set_layer_rc": ("-layer", "-via"), "set_wire_rc": ("-signal", "-clock")}
 _VALUE_OPTIONS = ("-resistance", "-capacitance")
@@ -100,22 +80,20 @@ class LayerRow:
 
 @dataclass
 class SegmentTable:
-    """What segment_table returns and render prints: the segment's figures, one row per layer, and the file
-    read with its comment lines (line number, text)."""
+    """The segment's figures, one row per layer, and the RC file read with its comment lines."""
     rc_path: Path
     segment: list[SegmentFigure]
     layers: list[LayerRow]
     comments: list[tuple[int, str]]
 
 
-# ---- step 1 --------------------------------------------------------------------------------------------------
 def paper_segment() -> dict[str, float]:
     """The paper's R (kohm), L (nH), C (fF) in the core's units."""
     return {kind: spice_to_core(number + scale, kind) for kind, (number, scale, _) in PAPER_SEGMENT.items()}
 
 
 def segment_figures(r_kohm: float, l_nh: float, c_ff: float) -> list[SegmentFigure]:
-    """Step 1: the segment's own values, then tau_RC, tau_L, tau_LC (ps) and f_0 (THz)."""
+    """The segment's own values, then tau_RC, tau_L, tau_LC (ps) and f_0 (THz)."""
     tau_lc = math.sqrt(l_nh * c_ff)
     return [SegmentFigure("R", r_kohm, "kohm", "the paper: %s" % _paper("R")),
             SegmentFigure("L", l_nh, "nH", "the paper: %s" % _paper("L")),
@@ -132,9 +110,13 @@ def _paper(kind: str) -> str:
     return "%s %s" % (number, unit)
 
 
-# ---- step 2 --------------------------------------------------------------------------------------------------
 def read_layer_rc(path) -> tuple[dict[str, LayerRC], list[tuple[int, str]]]:
-    """Step 2: the metal layers' lines of an RC settings file, and its comment lines (number, text)."""
+    """The metal layers' lines of a layer RC file (setRC.tcl), and its comment lines (number, text).
+
+    Every line must be blank, a `#` comment, or a set_layer_rc or set_wire_rc command of plain words with
+    finite numbers. A metal layer M1..M9 is given once, with -resistance r > 0 (kohm/um) and -capacitance
+    c >= 0 (fF/um). Anything else, or a file naming no metal layer, raises SegmentCheckError naming the line.
+    """
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -142,6 +124,7 @@ def read_layer_rc(path) -> tuple[dict[str, LayerRC], list[tuple[int, str]]]:
         raise SegmentCheckError("%s: no such file (the flow's layer RC settings)" % path) from None
     except (OSError, UnicodeDecodeError) as exc:
         raise SegmentCheckError("%s: cannot be read: %s" % (path, exc)) from None
+
     layers: dict[str, LayerRC] = {}
     comments = []
     for number, raw in enumerate(text.splitlines(), start=1):
@@ -171,6 +154,7 @@ def _command(line: str, where: str):
     words = line.split()
     if words[0] not in _COMMANDS:
         raise SegmentCheckError("%s: not a set_layer_rc or set_wire_rc command: %r" % (where, line))
+
     kinds = _COMMANDS[words[0]]
     options: dict[str, str | None] = {}
     k = 1
@@ -189,6 +173,7 @@ def _command(line: str, where: str):
             raise SegmentCheckError("%s: %s has no value: %r" % (where, opt, line))
         options[opt] = words[k + 1]
         k += 2
+
     named = [o for o in kinds if o in options]
     if len(named) != 1:
         raise SegmentCheckError("%s: names %s: %r" % (where, "none of " + " ".join(kinds) if not named
@@ -204,6 +189,7 @@ def _command(line: str, where: str):
                 raise SegmentCheckError("%s: %s %r is not a finite number: %r" % (where, opt, word, line))
     if "-resistance" not in values:
         raise SegmentCheckError("%s: no -resistance: %r" % (where, line))
+
     if words[0] != "set_layer_rc" or named[0] != "-layer":
         return None
     layer = options["-layer"]
@@ -221,9 +207,13 @@ def _command(line: str, where: str):
     return layer, r, c
 
 
-# ---- steps 3 and 4 -------------------------------------------------------------------------------------------
 def layer_row(kit, entry: LayerRC, rc_path: Path, r_kohm: float, l_nh: float, c_ff: float) -> LayerRow:
-    """Steps 3 and 4 for one layer present in the RC file."""
+    """The row of one layer present in the RC file.
+
+    kit.wire_rc, the reader the net generators use, must give the line's values. The segment length is
+    l = R / r, and the bar inductance (F. W. Grover, Inductance Calculations, "Straight rectangular bars")
+    needs the kit's width and thickness of the layer.
+    """
     where = "%s:%d" % (rc_path, entry.line)
     try:
         r_um, c_um = kit.wire_rc(entry.layer)
@@ -234,11 +224,14 @@ def layer_row(kit, entry: LayerRC, rc_path: Path, r_kohm: float, l_nh: float, c_
     if (r_um, c_um) != (entry.r_kohm_per_um, entry.c_ff_per_um):
         raise SegmentCheckError("%s: %s read here as (%r kohm/um, %r fF/um), the kit's wire_rc gives (%r, %r)"
                                 % (where, entry.layer, entry.r_kohm_per_um, entry.c_ff_per_um, r_um, c_um))
+
     row = LayerRow(entry.layer, entry.line, r_um, c_um)
     row.length_um = r_kohm / r_um
     row.c_at_length_ff = c_um * row.length_um
     row.c_ratio = row.c_at_length_ff / c_ff
     row.l_implied_nh_per_um = l_nh / row.length_um
+
+    # bar inductance
     missing = []
     for attr, reader, what in (("width_um", kit.layer_width_um, "width"),
                                ("thickness_um", kit.layer_thickness_um, "thickness")):
@@ -259,7 +252,7 @@ def layer_row(kit, entry: LayerRC, rc_path: Path, r_kohm: float, l_nh: float, c_
 
 
 def segment_table(kit) -> SegmentTable:
-    """Steps 1-4 with the kit's flow settings: the segment's figures and one row per metal layer M1..M9."""
+    """The segment's figures and one row per metal layer M1..M9, from the kit's flow settings."""
     seg = paper_segment()
     rc_path = kit.platform() / RC_FILE
     present, comments = read_layer_rc(rc_path)
@@ -272,7 +265,6 @@ def segment_table(kit) -> SegmentTable:
     return SegmentTable(rc_path, segment_figures(seg["R"], seg["L"], seg["C"]), rows, comments)
 
 
-# ---- rendering -----------------------------------------------------------------------------------------------
 def _g(x: float | None, digits: int = 4) -> str:
     return "-" if x is None else "%.*g" % (digits, x)
 
@@ -312,15 +304,14 @@ def render(rows: SegmentTable, command: str | None = None, commit: str | None = 
                       _g(r.width_um), _g(r.thickness_um), bar, note or ""))
     out += ["", "Comment lines of the file read: " + ("; ".join("line %d: %s" % c for c in rows.comments)
                                                     if rows.comments else "none") + "."]
-    out += ["", "The rail uses the paper's values as given (architecture section 6.7).", ""]
+    out += ["", "The rail uses the paper's values as given.", ""]
     return "\n".join(out)
 
 
-# ---- the command ---------------------------------------------------------------------------------------------
 def add_arguments(parser) -> None:
     """`--check-segments [--out FILE] [--kit asap7]`, for `wirereduce rail`."""
     parser.add_argument("--check-segments", action="store_true",
-                        help="print the paper's segment values recomputed on the ASAP7 layers (section 6.7)")
+                        help="print the paper's segment values recomputed on the ASAP7 layers")
     parser.add_argument("--out", help="with --check-segments: also write the table as Markdown to this file")
     parser.add_argument("--kit", default="asap7")
 

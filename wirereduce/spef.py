@@ -1,43 +1,13 @@
-"""A net as IEEE 1481 SPEF (one *D_NET), and back (architecture section 5.1, W2).
+"""A net as IEEE 1481 SPEF with one *D_NET, and back.
 
-Names follow IEEE 1481-1998 (SPEF), internal_definition: a pin node is INSTANCE:PIN (the *DELIMITER
-between them), an internal node NET:N with N a positive integer. The project's own node names are the
-same, so the writer copies them; instance, pin, net and cell names are letters, digits and '_' (no SPEF
-escapes are written). SPEF numbers a resistor, capacitor and inductor by an index within its section;
-element R12 is written as *RES entry 12 and read back as R12, so an element name must be its kind letter
-and a positive integer.
+A pin node is INSTANCE:PIN and an internal node NET:N with N a positive integer, as in the core, and every
+name is letters, digits and '_' (no SPEF escapes are written). SPEF numbers elements within their section,
+so element R12 is *RES entry 12 and an element name must be its kind letter and a positive integer. Only
+grounded capacitors are written, and a net with a K is refused because SPEF has no mutual inductance.
 
-Writing (spef_text builds the text, write_spef writes it):
-1. Refuse what SPEF cannot hold: a K element (no mutual inductance in SPEF), a C between two nodes of the
-   net (only grounded caps are written), an R or L to ground; and names outside the forms above.
-2. Header: *SPEF .. *L_UNIT; units are 1 PS, 1 FF, 1 KOHM, 1 UH (core values, L moved from nH to uH by
-   units.core_to_spef).
-3. *D_NET NET total_cap (the correctly rounded sum of the net's caps, math.fsum); *CONN: *I for the
-   driver (O) and each sink (I) with *C x y where coordinates are known and *D CELL, then *N NODE *C x y
-   for other nodes with coordinates (um, as in the net); *CAP, *RES, *INDUC, each only when the net has
-   such elements; *END.
-4. write_spef puts the whole text in place at once (fileio.write_atomic): no part of a SPEF is left if a
-   run stops.
-
-Reading (read_spef):
-1. Decode the file as UTF-8 (a byte that is not is an error naming the file and line); strip // comments;
-   read the header; each unit through units.spef_unit (C_UNIT PF|FF, R_UNIT OHM|KOHM, L_UNIT
-   HENRY|MH|UH, T_UNIT NS|PS).
-2. Read one *D_NET: *CONN gives the ports (the one O pin is the driver, I pins are sinks in file order),
-   their cells (*D) and coordinates (*C, and *N lines).
-3. Read *CAP (ID NODE VALUE), *RES and *INDUC (ID NODE NODE VALUE) entries into Elements in core units
-   (units.spef_to_core); every node must be a *CONN pin or NET:N of this net.
-4. The *D_NET total capacitance must equal the sum of the *CAP entries (math.fsum) within 1 % of the
-   larger of the two; when the entries sum to zero, within 1e-9 fF.
-5. Every node must reach a port or ground through R, L or C elements (union-find over the elements; a C
-   entry joins its node to ground); a node that reaches neither (an island of R and L with no C, or an *N
-   node on no element) is an error naming the node.
-6. Every sink pin must reach the driver through R and L elements alone. A pin tied to the net by a
-   capacitor only, or by nothing, has no DC path to the driver and is an error naming the pin.
-7. Any fault (missing *END, an undeclared node, R not positive, a value that is no number, an unknown
-   unit, a line of no known form, a total that differs, a floating node, a sink with no DC path) raises
-   SpefError naming the file and line.
-Elements come back grouped by section: C, then R, then L, each in file order.
+The reader raises SpefError naming the file and line for every fault, including a *D_NET total that
+differs from the *CAP sum, a node that reaches neither a port nor ground, and a sink with no DC path to
+the driver. Elements come back grouped as C, then R, then L, each in file order.
 """
 from __future__ import annotations
 
@@ -56,8 +26,8 @@ _ELEMENT_NAME = re.compile(r"^([RCL])([1-9][0-9]*)$")
 _SECTION_KIND = {"*CAP": "C", "*RES": "R", "*INDUC": "L"}
 _KIND_SECTION = {v: k for k, v in _SECTION_KIND.items()}
 _WRITE_UNITS = {"T": ("1", "PS"), "C": ("1", "FF"), "R": ("1", "KOHM"), "L": ("1", "UH")}
-TOTAL_CAP_REL = 0.01        # reading step 4: *D_NET total against the sum of *CAP, relative to the larger
-TOTAL_CAP_ZERO_FF = 1e-9    # reading step 4: absolute limit (fF) when the *CAP entries sum to zero
+TOTAL_CAP_REL = 0.01        # *D_NET total against the *CAP sum, relative to the larger
+TOTAL_CAP_ZERO_FF = 1e-9    # absolute limit when the *CAP entries sum to zero
 
 
 class SpefError(ValueError):
@@ -65,14 +35,15 @@ class SpefError(ValueError):
 
 
 def write_spef(net: Net, path, design: str = "top", date: str | None = None) -> None:
-    """Writing steps 1-4: the SPEF of `net` at `path`, whole or not at all."""
+    """Write the SPEF of `net` to `path`, whole or not at all."""
     write_atomic(path, spef_text(net, design, date))
 
 
 def spef_text(net: Net, design: str = "top", date: str | None = None) -> str:
-    """Writing steps 1-3: the SPEF of `net` as text; every check runs before a line is built."""
+    """The SPEF of `net` as text; every check runs before a line is built."""
     net.check()
     _check_writable(net, design)
+
     unit = {k: spef_unit(k, *v) for k, v in _WRITE_UNITS.items()}
     stamp = date if date is not None else time.strftime("%a %b %d %H:%M:%S %Y")
     lines = [
@@ -91,6 +62,7 @@ def spef_text(net: Net, design: str = "top", date: str | None = None) -> str:
     lines += ["", "// net %s written by wirereduce (wirereduce.spef.write_spef)" % net.name]
     if net.meta.get("generator"):
         lines.append("// net generator: %s" % " ".join(str(net.meta["generator"]).split()))
+
     total_ff = math.fsum(e.value for e in net.by_kind("C"))
     lines += ["", "*D_NET %s %s" % (net.name, core_to_spef(total_ff, unit["C"])), "", "*CONN"]
 
@@ -181,7 +153,7 @@ class _Reader:
         raise SpefError("%s:%d: %s" % (self.path, no, msg))
 
     def text(self) -> str:
-        """Reading step 1: the file's text; a byte that is not UTF-8, or an unreadable file, names the file."""
+        """The file's text; a byte that is not UTF-8, or an unreadable file, names the file."""
         try:
             data = self.path.read_bytes()
         except OSError as err:
@@ -324,7 +296,7 @@ class _Reader:
         return net
 
     def check_total(self, no: int, name: str, total_text: str, total_ff: float, net: Net) -> None:
-        """Reading step 4: the *D_NET total against math.fsum of the *CAP entries (fF)."""
+        """The *D_NET total against math.fsum of the *CAP entries (fF)."""
         sum_ff = math.fsum(e.value for e in net.by_kind("C"))
         diff = abs(total_ff - sum_ff)
         if sum_ff == 0:
@@ -339,7 +311,7 @@ class _Reader:
                       % (name, total_text, total_ff, sum_ff, 100 * diff / larger, 100 * TOTAL_CAP_REL))
 
     def check_floating(self, net: Net, node_lines: dict[str, int]) -> None:
-        """Reading step 5: every node reaches a port or ground through R, L or C (union-find)."""
+        """Every node reaches a port or ground through R, L or C (union-find)."""
         parent: dict[str, str] = {}
 
         def root(n: str) -> str:
@@ -366,7 +338,7 @@ class _Reader:
                                          "elements%s" % (first, more))
 
     def check_driven(self, net: Net, pin_lines: dict[str, int]) -> None:
-        """Reading step 6: every sink pin reaches the driver through R and L (union-find)."""
+        """Every sink pin reaches the driver through R and L alone (union-find)."""
         parent: dict[str, str] = {}
 
         def root(n: str) -> str:

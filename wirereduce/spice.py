@@ -1,40 +1,13 @@
-"""A net as one flat ngspice subcircuit, and back (architecture section 5.1, W2).
+"""A net as one flat ngspice subcircuit, and back.
 
-File form (one deck per net):
+A core node name becomes its SPICE name by writing each ':' as '__' (u1:CLK -> u1__CLK), and the reader
+turns each '__' back into ':'. A name is written only if it is letters, digits, '_' and ':' and maps back
+to itself, which rules out '__' and a '_' just before ':'. Names that differ in case only are refused
+because SPICE folds case. Values are SI with the decimal point of the core value's shortest repr moved
+(units.spice_si), so a value read back is the same float.
 
-    * wirereduce.spice: net NET written by wirereduce (wirereduce.spice.write_spice)
-    * net generator: GENERATOR                        (when net.meta carries one)
-    * node names: INSTANCE:PIN and NET:N with ':' written as '__'; ground is 0
-    * driver INSTANCE:PIN CELL
-    * sink INSTANCE:PIN INSTANCE CELL PIN             (one line a sink, in the net's order)
-    * coord NODE X_UM Y_UM                            (one line a node with coordinates)
-    .subckt NET DRIVER_NODE SINK_NODE ...
-    R1 a b 51.4                                       (ohm)
-    C1 a 0 1.2e-15                                    (F)
-    L1 a b 5e-10                                      (H)
-    K1 L1 L2 0.2
-    .ends NET
-
-Node names: a core node name maps to its SPICE name by writing each ':' as '__' (u1:CLK -> u1__CLK,
-clk0:3 -> clk0__3); the reader writes each '__' back as ':'. A name is written only if it is made of
-letters, digits, '_' and ':' and maps back to itself (so no '__', and no '_' just before ':'); SPICE
-folds case, so two names that differ in case only are refused too. Values are SI, each the core value's
-shortest repr with the decimal point moved (units.spice_si), so a value read back is the same float.
-
-Writing (spice_text builds the text, write_spice writes it):
-1. Check the net (Net.check), every name (element names begin with their kind letter, as SPICE reads the
-   kind from it) and every node name against the mapping above.
-2. Write the comment header: generator, net, mapping, driver, sinks, coordinates.
-3. Write `.subckt` with the ports (driver pin, then sink pins in order), one line an element, `.ends`.
-4. write_spice puts the whole text in place at once (fileio.write_atomic): no part of a deck is left if a
-   run stops.
-
-Reading (read_spice):
-1. Decode the file as UTF-8 (a byte that is not is an error naming the file and line); join `+`
-   continuation lines; read the header comment lines of the fixed forms above; skip any other comment.
-2. Read one `.subckt`; its ports must be the driver and sink nodes of the header, in order.
-3. Read each element line to an Element in core units (units.spice_to_core); a line that is no R, C, L or
-   K element, or a second subcircuit, is an error naming the file and line.
+The driver, the sinks and the coordinates are carried in header comments (`* driver`, `* sink`,
+`* coord`). On reading, the subcircuit's ports must be the header's driver and sink nodes in order.
 """
 from __future__ import annotations
 
@@ -69,12 +42,12 @@ def core_node(name: str) -> str:
 
 
 def write_spice(net: Net, path) -> None:
-    """Steps 1-4: the deck of `net` at `path`, whole or not at all."""
+    """Write the deck of `net` to `path`, whole or not at all."""
     write_atomic(path, spice_text(net))
 
 
 def spice_text(net: Net) -> str:
-    """Steps 1-3: the deck of `net` as text; every check runs before a line is built."""
+    """The deck of `net` as text; every check runs before a line is built."""
     net.check()
     if not _SUBCKT_NAME.match(net.name) or "__" in net.name:
         raise SpiceError("net name %r is no SPICE subcircuit name" % net.name)

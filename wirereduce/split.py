@@ -1,25 +1,7 @@
-"""The tuning set and the held-out set of the clock nets, `tests/cases/split.toml` (architecture section 8.2).
+"""The tuning set and the held-out set of the clock nets, read from tests/cases/split.toml.
 
-The tuning set (nets, slews, loads, a full grid) is what the order choice plays back by linear playback
-(section 7.5); the held-out set (nets and (slew, cload) pairs) is what the clock bench plays back with
-transistor sinks (section 7.4), and its results are the only ones that judge a model.
-
-Algorithm read_split(path):
-1. Read the file as TOML; a missing or garbled file fails naming it (and, for TOML, the line).
-2. Tables [tuning] (nets, slews_ps, loads_ff) and [heldout] (nets, points), no other table or key: a key
-   misspelt would otherwise be left unread.
-3. Each value: nets a non-empty list of distinct names, each a folder of the case root holding net.json;
-   slews finite and > 0 ps; loads finite and >= 0 fF; each held-out point a pair [slew_ps, cload_ff];
-   no value twice in one list.
-4. The sets share no net, no slew and no load (a held-out slew or load is one that a held-out point uses).
-5. Every held-out slew is >= 20 ps: the clock bench's step rule tmax = min(2 ps, slew / 5) keeps a 2 ps step
-   there, the step its budget was measured at (section 10; design review O5).
-
-Algorithm expected_heldout(split): for each held-out net (in the file's order), point (in the file's order),
-sink pin (in net.json's order) and edge (rise, fall), one SinkEdge: nets x points x sinks x 2. The clock
-bench's `METHOD_unmeasured` is this count less the sink-edges that have a ratio from a passive, realised,
-reduced model (section 7.4; second review, case 1).
-Units: ps, fF.
+Linear playback chooses the orders on the tuning set, and only the clock bench's results on the held-out set
+judge a model. Slews are in ps and loads in fF.
 """
 from __future__ import annotations
 
@@ -32,13 +14,15 @@ from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parents[1]
 SPLIT_FILE = ROOT / "tests" / "cases" / "split.toml"
-MIN_HELDOUT_SLEW_PS = 20.0      # step 5
+MIN_HELDOUT_SLEW_PS = 20.0      # keeps the bench's tmax = min(2 ps, slew / 5) at the 2 ps its budget was measured at
 EDGES = ("rise", "fall")
-_KEYS = {"tuning": ("nets", "slews_ps", "loads_ff"), "heldout": ("nets", "points")}
+_KEYS = {"tuning": ("nets", "slews_ps", "loads_ff", "rlc_nets"), "heldout": ("nets", "points", "rlc_nets")}
+_OPTIONAL = {"rlc_nets"}          # RLC nets, whose orders are chosen apart from the RC nets'
+RLC_SUFFIX = "_rlc"               # an order chosen on the RLC tuning nets: orders.toml's [prima_rlc], ...
 
 
 class SplitError(ValueError):
-    """A split file that is missing, garbled, or breaks a rule of read_split; the message names the file."""
+    """A split file that is missing, garbled or breaks a rule of read_split. The message names the file."""
 
 
 @dataclass(frozen=True)
@@ -50,9 +34,21 @@ class Split:
     tuning_loads_ff: tuple[float, ...]
     heldout_nets: tuple[str, ...]
     heldout_points: tuple[tuple[float, float], ...]     # (slew_ps, cload_ff)
+    tuning_rlc_nets: tuple[str, ...] = ()
+    heldout_rlc_nets: tuple[str, ...] = ()
 
     def case_dir(self, net: str) -> Path:
         return self.case_root / net
+
+    def rlc(self) -> "Split":
+        """The RLC nets as a split of their own, at the same tuning slews and loads and held-out points."""
+        return Split(path=self.path, case_root=self.case_root, tuning_nets=self.tuning_rlc_nets,
+                     tuning_slews_ps=self.tuning_slews_ps, tuning_loads_ff=self.tuning_loads_ff,
+                     heldout_nets=self.heldout_rlc_nets, heldout_points=self.heldout_points)
+
+    @property
+    def all_heldout_nets(self) -> tuple[str, ...]:
+        return self.heldout_nets + self.heldout_rlc_nets
 
     @property
     def heldout_slews_ps(self) -> tuple[float, ...]:
@@ -110,10 +106,14 @@ def _numbers(value, where: str, path: Path, allow_zero: bool) -> tuple[float, ..
 
 
 def read_split(path: Path = SPLIT_FILE, case_root: Path | None = None) -> Split:
-    """Steps 1-5. `case_root` is the folder of the case folders: the split file's own folder unless given."""
+    """Read and check the split file. `case_root` is the folder of the case folders, by default the split
+    file's own folder.
+
+    A missing or garbled file, an unknown table or key, a value that is invalid or given twice, a net, slew or
+    load in both sets, or a held-out slew below MIN_HELDOUT_SLEW_PS raises SplitError."""
     path = Path(path)
     case_root = path.parent if case_root is None else Path(case_root)
-    if not path.is_file():                                                      # step 1
+    if not path.is_file():
         raise SplitError("%s: no such file (the tuning and held-out sets)" % path)
     try:
         with open(path, "rb") as fh:
@@ -123,7 +123,8 @@ def read_split(path: Path = SPLIT_FILE, case_root: Path | None = None) -> Split:
     except OSError as exc:
         raise SplitError("%s: cannot be read: %s" % (path, exc.strerror or exc)) from None
 
-    for table in data:                                                          # step 2
+    # every table and key known, so that a misspelt key is not left unread
+    for table in data:
         if table not in _KEYS:
             raise SplitError("%s: unknown table or key [%s]; the file holds [%s]" % (path, table,
                                                                                  "] and [".join(_KEYS)))
@@ -135,11 +136,12 @@ def read_split(path: Path = SPLIT_FILE, case_root: Path | None = None) -> Split:
             if key not in keys:
                 raise SplitError("%s: [%s] has an unknown key %s; it holds %s" % (path, table, key, ", ".join(keys)))
         for key in keys:
-            if key not in got:
+            if key not in got and key not in _OPTIONAL:
                 raise SplitError("%s: [%s] has no %s" % (path, table, key))
     tun, held = data["tuning"], data["heldout"]
 
-    t_nets = _nets(tun["nets"], "[tuning] nets", path, case_root)              # step 3
+    # values
+    t_nets = _nets(tun["nets"], "[tuning] nets", path, case_root)
     t_slews = _numbers(tun["slews_ps"], "[tuning] slews_ps", path, allow_zero=False)
     t_loads = _numbers(tun["loads_ff"], "[tuning] loads_ff", path, allow_zero=True)
     h_nets = _nets(held["nets"], "[heldout] nets", path, case_root)
@@ -153,25 +155,38 @@ def read_split(path: Path = SPLIT_FILE, case_root: Path | None = None) -> Split:
         points.append((_number(pt[0], "[heldout] points[%d] slew_ps" % k, path, allow_zero=False),
                        _number(pt[1], "[heldout] points[%d] cload_ff" % k, path, allow_zero=True)))
     _distinct(points, "[heldout] points", path)
+    t_rlc = _nets(tun["rlc_nets"], "[tuning] rlc_nets", path, case_root) if "rlc_nets" in tun else ()
+    h_rlc = _nets(held["rlc_nets"], "[heldout] rlc_nets", path, case_root) if "rlc_nets" in held else ()
     split = Split(path=path, case_root=case_root, tuning_nets=t_nets, tuning_slews_ps=t_slews,
-                  tuning_loads_ff=t_loads, heldout_nets=h_nets, heldout_points=tuple(points))
+                  tuning_loads_ff=t_loads, heldout_nets=h_nets, heldout_points=tuple(points),
+                  tuning_rlc_nets=t_rlc, heldout_rlc_nets=h_rlc)
 
-    for what, a, b, unit in (("net", t_nets, h_nets, ""),                      # step 4
+    # each net of the kind its list says
+    for where, nets, rlc in (("[tuning] nets", t_nets, False), ("[heldout] nets", h_nets, False),
+                             ("[tuning] rlc_nets", t_rlc, True), ("[heldout] rlc_nets", h_rlc, True)):
+        for net in nets:
+            if is_rlc(case_root / net) != rlc:
+                raise SplitError("%s: %s holds %s, %s" % (path, where, net, "an RC net" if rlc else "an RLC net"))
+
+    # disjoint sets
+    for what, a, b, unit in (("net", t_nets + t_rlc, h_nets + h_rlc, ""),
+                             ("net", t_nets, t_rlc, ""), ("net", h_nets, h_rlc, ""),
                              ("slew", t_slews, split.heldout_slews_ps, " ps"),
                              ("load", t_loads, split.heldout_loads_ff, " fF")):
         both = [v for v in a if v in b]
         if both:
             raise SplitError("%s: %s %s%s is in both the tuning and the held-out set"
                              % (path, what, both[0] if isinstance(both[0], str) else "%g" % both[0], unit))
-    low = [s for s in split.heldout_slews_ps if s < MIN_HELDOUT_SLEW_PS]          # step 5
+
+    low = [s for s in split.heldout_slews_ps if s < MIN_HELDOUT_SLEW_PS]
     if low:
-        raise SplitError("%s: held-out slew %g ps is below %g ps (the clock bench's step rule, architecture "
-                         "section 10)" % (path, low[0], MIN_HELDOUT_SLEW_PS))
+        raise SplitError("%s: held-out slew %g ps is below %g ps (the clock bench's step rule)"
+                         % (path, low[0], MIN_HELDOUT_SLEW_PS))
     return split
 
 
 def sink_pins(case_dir: Path) -> list[str]:
-    """The sink pins of a case, in net.json's order; a missing or garbled net.json fails naming it."""
+    """The sink pins of a case in net.json's order. A missing or garbled net.json raises SplitError."""
     info_path = Path(case_dir) / "net.json"
     if not info_path.is_file():
         raise SplitError("%s: no such file" % info_path)
@@ -192,10 +207,25 @@ def sink_pins(case_dir: Path) -> list[str]:
     return pins
 
 
+def is_rlc(case_dir: Path) -> bool:
+    """Whether a case's net holds an inductor, as its net.json counts the elements."""
+    info_path = Path(case_dir) / "net.json"
+    try:
+        info = json.loads(info_path.read_text(encoding="utf-8"))
+        count = info["elements"]["L"]
+    except (OSError, ValueError, UnicodeDecodeError, KeyError, TypeError) as exc:
+        raise SplitError("%s: no count of inductors read (%s)" % (info_path, exc)) from None
+    if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+        raise SplitError("%s: the count of inductors %r is no whole number" % (info_path, count))
+    return count > 0
+
+
 def expected_heldout(split: Split) -> list[SinkEdge]:
-    """Every held-out (net, sink pin, edge, point): nets x points x sinks x 2 edges."""
+    """Every held-out (net, sink pin, edge, point), nets x points x sinks x 2 edges in the file's order.
+
+    The clock bench counts those without a ratio from an accepted model in METHOD_unmeasured."""
     out = []
-    for net in split.heldout_nets:
+    for net in split.all_heldout_nets:
         pins = sink_pins(split.case_dir(net))
         for slew, cload in split.heldout_points:
             for pin in pins:

@@ -1,17 +1,4 @@
-"""OpenSTA reads a net's SPEF against its Verilog and the cells' Liberty (architecture section 5.1).
-
-Algorithm:
-1. Check that sta is on PATH and that every input (SPEF, Verilog, each Liberty, the Tcl script) is a file.
-2. Write a Tcl file that sets libs, verilog, top and spef and sources sta/reads.tcl (read_liberty each,
-   read_verilog, link_design, read_spef, report_parasitic_annotation -report_unannotated).
-3. Run `sta -no_init -no_splash -exit` on it (no ~/.sta, no banner, exit after the file).
-4. Raise StaError on a non-zero exit (its message holds OpenSTA's error lines), or when the script did
-   not run to its end.
-5. Return OpenSTA's Warning and Error lines, in order, and, when report_parasitic_annotation finds a
-   partially unannotated driver, its report lines (a driver in the SPEF whose loads are not all reached).
-   Unannotated drivers (the module inputs and the unconnected outputs, which no SPEF net covers) are not
-   returned.
-"""
+"""OpenSTA reading a net's SPEF against its Verilog and the cells' Liberty (sta/reads.tcl)."""
 from __future__ import annotations
 
 import re
@@ -34,10 +21,16 @@ class StaError(RuntimeError):
 
 def read_parasitics(spef, verilog, libs, top: str = "top", script: Path = READS_TCL,
                     timeout_s: int = 120) -> list[str]:
+    """OpenSTA's Warning and Error lines in order, then the report of any partially unannotated driver (a
+    driver in the SPEF whose loads are not all reached).
+
+    Fully unannotated drivers (the module inputs and open outputs, which no SPEF net covers) are left out. A
+    non-zero exit, or a script that stopped before its end, raises StaError.
+    """
     sta = shutil.which("sta")
     if not sta:
         raise StaError("sta (OpenSTA) not found on PATH")
-    # sta runs in a scratch directory: every path absolute
+    # every path absolute, because sta runs in a scratch folder
     spef, verilog, script = (Path(p).resolve() for p in (spef, verilog, script))
     libs = [Path(p).resolve() for p in libs]
     if not libs:
@@ -45,6 +38,7 @@ def read_parasitics(spef, verilog, libs, top: str = "top", script: Path = READS_
     for p in [spef, verilog, *libs, script]:
         if not p.is_file():
             raise StaError("missing input: %s" % p)
+
     with tempfile.TemporaryDirectory(dir="/tmp") as tmp:
         run_tcl = Path(tmp) / "run.tcl"
         run_tcl.write_text("\n".join([
@@ -61,6 +55,7 @@ def read_parasitics(spef, verilog, libs, top: str = "top", script: Path = READS_
                                  timeout=timeout_s)
         except subprocess.TimeoutExpired:
             raise StaError("sta did not finish in %d s" % timeout_s) from None
+
     out = res.stdout.splitlines()
     messages = [ln.strip() for ln in out if _MESSAGE.match(ln.strip())]
     if res.returncode != 0:

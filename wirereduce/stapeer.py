@@ -1,11 +1,7 @@
-"""OpenSTA as a peer (architecture sections 6.1, 7.6): its Elmore delays and pi-model of a net's SPEF.
+"""OpenSTA as a peer: its Elmore delays and driver pi-model of a case's SPEF, from sta/elmore.tcl.
 
-Algorithm opensta_elmore(case, corner):
-1. Liberty: the project's own lib/CORNER/CELL.lib of the driver and of every sink cell.
-2. sta/elmore.tcl reads them, the case's net.v and net.spef, times the design once, and prints
-   sta::find_elmore for every sink pin and sta::find_pi_elmore at the driver, per edge.
-3. Parse every line; a missing line, a line that does not parse, a warning, an error or a non-zero exit
-   fails. Seconds and farads are converted to ps and fF (units.py).
+The driver and sink cells are read from the project's own lib/CORNER/CELL.lib. A warning, an error, a
+non-zero exit or a missing or garbled line raises PeerError.
 """
 from __future__ import annotations
 
@@ -62,8 +58,8 @@ def opensta_elmore(case: Path, corner: str, slew_ps: float = 20.0, lib_dir: Path
 
 
 def parse_elmore_output(lines: list[str], sinks: list[str], case: str = "") -> dict:
-    """Step 3: every `elmore` and `pi_elmore` line of sta/elmore.tcl; each sink pin (INSTANCE:PIN) and edge
-    must be there."""
+    """Figures of the `elmore` and `pi_elmore` lines, in ps, fF and kohm; each sink pin and edge must be
+    there."""
     out = {e: {"elmore": {}, "pi": None} for e in ("rise", "fall")}
     for ln in lines:
         if not ln.startswith(("elmore ", "pi_elmore ")):

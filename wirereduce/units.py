@@ -1,7 +1,7 @@
-"""Unit conversion at file boundaries (architecture section 3.1).
+"""Unit conversion at file boundaries.
 
-Inside the numerical core: kohm, fF, nH, ps, V, mA. SPICE is in SI; Liberty in its header's units. No
-other module converts.
+The numerical core works in kohm, fF, nH, ps, V and mA. SPICE values are SI, and Liberty values are in the
+units of the library header.
 """
 from __future__ import annotations
 
@@ -90,10 +90,8 @@ def _finite(x, what: str) -> str:
     return text[:-2] if text.endswith(".0") else text
 
 
-# ---- SPICE element values and SPEF units (R in kohm, C in fF, L in nH in the core) -----------------------
-# Every conversion below moves the decimal point of the value's shortest repr (decimal.Decimal.scaleb), so a
-# value written and read back is the same float.
-
+# SPICE and SPEF values move the decimal point of the shortest repr (Decimal.scaleb), so a value written
+# and read back is the same float
 _CORE_EXP = {"R": 3, "C": -15, "L": -9, "T": -12, "G": -3}  # core unit = 10**exp SI unit (G: mS, a VCCS)
 _SPICE_SCALE = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15, "a": -18}
 _SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?([a-z]*)$", re.I)

@@ -1,24 +1,13 @@
-"""Delay and slew tables of timing arcs from phase sequences (architecture section 7.3, W1).
+"""Delay and slew tables of timing arcs, characterised from phase sequences.
 
-An arc is characterised in one or more side states. Each state is a sequence of phases; a phase gives the
-levels of some inputs (the others keep theirs) and may mark the output edge that the related pin's edge in
-it makes (`"CLK=1 : rise"`). Earlier phases set the cell's state (a first clock edge, a reset), so the same
-engine serves combinational arcs, edge-triggered and latch arcs, and asynchronous clear and preset.
+An arc is run in one or more side states, each a sequence of phases. A phase sets the levels of some
+inputs, the others keeping theirs, and may mark the output edge that the related pin's edge in it makes
+(`"CLK=1 : rise"`). Earlier phases set the cell's state (a first clock edge, a reset), so one engine serves
+combinational, edge-triggered and latch arcs and asynchronous clear and preset.
 
-Algorithm (one arc, one state, one corner):
-1. Lay out the phases: phase k starts at t_k; the related pin's edge starts there, a straight ramp whose
-   full swing takes the slew over the share of the swing between the header's slew thresholds, times its
-   derate (ramp_rise, ramp_fall); side pins change after it has finished (or at t_k when the related pin
-   does not change), in SIDE_RAMP_PS. Each phase then leaves room for the output to settle, sized from the
-   cell's intrinsic delay and output slew per fF given in cells.toml.
-2. Fill `decks/char_arc.sp`: one PWL source per input, breakpoints as `.param` expressions.
-3. For every (slew, load) of the index: alter the ramps, the phase starts and `cload`; run `tran` with
-   tmax = min(2 ps, max(0.25 ps, (5 ps + slew_ps_per_ff x load) / 20)).
-4. In each marked phase measure (sim/measure.py) the delay from the related pin's threshold crossing to the
-   output's, and the output slew; the output must rest within 1 % of the swing at its starting rail when
-   the phase starts and at its final rail when the next phase starts.
-5. A table value of a timing group (one `when`) is the slowest of the group's states at that point; the
-   slew is that state's.
+The related pin's edge is a straight ramp whose full swing is the slew divided by the share of the swing
+between the slew thresholds, times the derate. Side pins change after it has ended. A table value of a
+timing group (one `when`) is the slowest of the group's states at that point, with that state's slew.
 """
 from __future__ import annotations
 
@@ -169,10 +158,9 @@ def sources(phases: tuple[Phase, ...], related: str) -> str:
 
 
 # KLU runs these decks three to ten times faster than the sparse solver, with figures equal within 0.004 ps
-# where both ran (SDFHx1 at ss), but it fails on the DC state of some cells: a singular matrix (DLLx1 at ss,
-# SDFHx1 at ss_hot), or node voltages of 1e45 V and "timestep too small" (BUFx2 at ss_hot). A point whose
-# KLU run fails is run again, whole, on the sparse solver (sim/pool.py); docs/results/solvers.md compares
-# the two solvers' figures.
+# where both ran (SDFHx1 at ss). It fails on the DC state of some cells, with a singular matrix (DLLx1 at
+# ss, SDFHx1 at ss_hot) or node voltages of 1e45 V and "timestep too small" (BUFx2 at ss_hot), so a point
+# whose KLU run fails is run again, whole, on the sparse solver. doc/results/solvers.md compares the two.
 SOLVERS = {"klu": "KLU solver; a point whose run fails runs again on the sparse solver",
            "sparse": "sparse solver: the second run of a point whose KLU run failed"}
 
@@ -257,7 +245,7 @@ def jobs_for_arc(arc: ArcSpec, ports: list[str], slews: list[float], loads: list
 
 
 def slowest(states_figs: list[list[dict]], edge: str) -> list[dict]:
-    """Per point, the figures of the state with the largest delay of `edge` (step 5)."""
+    """Per point, the figures of the state with the largest delay of `edge`."""
     if not states_figs:
         raise ArcError("no state gives the %s edge" % edge)
     out = []

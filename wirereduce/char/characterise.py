@@ -1,14 +1,6 @@
-"""Characterise cells at a corner and write their Liberty (W1; architecture section 7.3).
+"""Characterise cells at a corner and write their Liberty (OUT/CORNER/CELL.lib).
 
-Algorithm:
-1. Read `char/cells.toml`; make sure the cache folder takes entries; import each cell's netlist from the kit
-   into `build/kit/asap7/`.
-2. Resolve the corner and read the kit Liberty header's thresholds and units (section 3.2).
-3. Build deck jobs: every arc in every side state over the index (arcs.py), every input pin in every
-   combination of the other inputs (pincap.py); cache keys on the expanded decks (sim/cache.py).
-4. Run them on the worker pool (sim/pool.py).
-5. If any run of a cell failed, the cell is left out of this corner's Liberty (an earlier file is removed)
-   and listed with the failures; otherwise write `OUT/CORNER/CELL.lib` (liberty.py).
+A cell whose runs did not all succeed is left out of the corner's Liberty and listed with its failures.
 """
 from __future__ import annotations
 
@@ -82,7 +74,7 @@ class Plan:
 
 
 def plan(cell_names: list[str], corner, build: Path, kit_name: str = "asap7") -> Plan:
-    """Steps 1-3: the cells' deck jobs at `corner`, each point keyed for the cache."""
+    """The cells' deck jobs at `corner`, each point keyed for the cache."""
     kit = get_kit(kit_name)
     build = Path(build).resolve()
     table = load_cells()
@@ -91,12 +83,12 @@ def plan(cell_names: list[str], corner, build: Path, kit_name: str = "asap7") ->
         kit.find_cell(c)  # an absent kit cell names its nearest names
     if unknown:
         raise ValueError("no entry in %s for %s" % (CELLS_TOML.name, ", ".join(unknown)))
+
     header = kit.liberty_header(corner.process)
     th = thresholds(header)
     models, osdi = kit.model_path(corner.process), kit.osdi_path()
     cache = cache_mod.Cache(build / "cache")
     cache.check_writable()  # an unwritable cache fails here, before any run
-    from ..sim.ngspice import find_library  # noqa: F401  (fails early if libngspice is absent)
     version = ngspice_version()
     corner_key = {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
     code = measurement_version()

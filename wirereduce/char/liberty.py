@@ -1,10 +1,9 @@
-"""Liberty writer (architecture sections 3.2, 7.3).
+"""Liberty writer, one whole library per cell and corner.
 
-One whole library per cell and corner: the kit header's units and thresholds, the corner's operating
-conditions, then one `cell` group. Only Liberty's own group and attribute names; no
-`normalized_driver_waveform`, so readers and the sign-off use a straight ramp, as the characteriser did.
-The opening comment names the generator and the hash of the characterisation sources. The file is put in
-place whole (fileio.write_atomic): a run that stops leaves the earlier library or none, never part of one.
+A library holds the kit header's units and thresholds, the corner's operating conditions and one cell
+group, in Liberty's own group and attribute names only. It has no normalized_driver_waveform, so readers
+and the sign-off use a straight ramp as the characteriser did. The opening comment names the generator and
+the hash of the characterisation sources.
 """
 from __future__ import annotations
 
@@ -14,8 +13,8 @@ from pathlib import Path
 from ..fileio import write_atomic
 
 PACKAGE = Path(__file__).resolve().parents[1]
-# What a table depends on; a change here means every committed Liberty is rebuilt (`make lib`). Only the
-# characterisation decks: the playback and bench decks beside them make no Liberty figure.
+# what a table depends on, so a change here means every committed Liberty is rebuilt (`make lib`). The
+# playback and bench decks beside these make no Liberty figure.
 SOURCES = ("char", "decks/char_arc.sp", "decks/pin_cap.sp", "sim/measure.py")
 
 HEADER_KEYS = (

@@ -1,13 +1,9 @@
-"""Input pin capacitance by charge over swing (architecture section 7.3).
+"""Input pin capacitance by charge over swing.
 
-Algorithm (one input pin, one corner):
-1. Fill `decks/pin_cap.sp`: the pin driven by ramps (rise, then fall) of a 20 ps slew, every other input
-   held at one combination of levels, each output loaded by `.param cload`.
-2. Run every combination of the other inputs' levels.
-3. C = Q / vdd with Q the charge the pin's source delivers over each edge (the integral of its current from
-   the edge's start until the next edge, less the settled current over the same span, which is leakage).
-4. rise_capacitance and fall_capacitance are the largest over the combinations; the ranges give the least
-   and largest; capacitance is the larger of the two.
+The pin is driven by a rise and then a fall of 20 ps slew, with the other inputs held at each combination
+of levels in turn and every output loaded by cload. C = Q / vdd, where Q is the charge the pin's source
+delivers from an edge to the next, less the settled (leakage) current over the same span. The rise and
+fall capacitances are the largest over the combinations, and their ranges run from the least.
 """
 from __future__ import annotations
 

@@ -1,4 +1,4 @@
-"""Kits behind one interface (architecture section 3.3): asap7 now; the next release adds ihp-sg13g2."""
+"""Kits behind one interface; asap7 is the one supported."""
 from __future__ import annotations
 
 import os

@@ -1,14 +1,9 @@
-"""The ASAP7 kit: the one module that knows its paths (architecture section 3.3).
+"""The ASAP7 kit, the one module that knows its paths under $PDK_ROOT/asap7 and $FLOW_HOME/platforms/asap7.
 
-- Cell netlists: `$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_{R,L,SL}.sp` (extracted; the sign-off simulates
-  these too). Import keeps the cell's subcircuit and its `PM_CELL%...` parasitic subcircuits, renames each
-  MOS instance `M...` to `N...` (ngspice's prefix for OSDI devices) and drops `W=` (the BSIM-CMG card
-  takes `nfin`).
-- Models: `$PDK_ROOT/asap7/models/ngspice/7nm_{TT,SS,FF}.pm`; OSDI: `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`.
-- NLDM Liberty headers (units, thresholds, nominal conditions; nothing past the header is read, so a
-  damaged file is seen only where the damage lies in the header; `.gz` files are read through gzip) and cell
-  sizes (LEF `SIZE`) from the flow's platform folder `$FLOW_HOME/platforms/asap7/`.
-Nothing of the kit is copied into the repository; imported netlists go to `build/kit/asap7/`.
+The cell netlists are the extracted ones, which the sign-off simulates too. An imported cell keeps its
+subcircuit and its `PM_CELL%...` parasitic subcircuits. Each MOS instance is renamed from M to N, the
+ngspice prefix for OSDI devices, and W= is dropped because the BSIM-CMG card takes nfin. Imported netlists
+go to build/kit/asap7/, and nothing of the kit is copied into the repository.
 """
 from __future__ import annotations
 
@@ -25,10 +20,10 @@ from pathlib import Path
 NAME = "asap7"
 VT_SUFFIX = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 PROCESSES = ("TT", "SS", "FF")
-# The temperature range the kit's models are characterised over; outside it a run is flagged.
-TEMP_RANGE_C = (-40.0, 125.0)
-# A supply more than this share below the lowest or above the highest `nom_voltage` of the kit's TT, SS, FF
-# Liberty headers (0.63 .. 0.77 V) is flagged too; VDD_TOL_V absorbs the rounding of 0.9 x 0.63.
+TEMP_RANGE_C = (-40.0, 125.0)   # the models' range; a run outside it is flagged
+
+# a supply more than this share below the lowest or above the highest nom_voltage of the TT, SS and FF
+# headers (0.63 .. 0.77 V) is flagged too. VDD_TOL_V absorbs the rounding of 0.9 x 0.63.
 VDD_MARGIN = 0.10
 VDD_TOL_V = 1e-9
 HEADER_LIBERTY = "asap7sc7p5t_SEQ_RVT_{process}_nldm_220123.lib"
@@ -94,7 +89,7 @@ class Asap7:
         if not self.root.is_dir():
             raise KitError("asap7 is not under $PDK_ROOT (%s)" % self.root.parent)
 
-    # paths -----------------------------------------------------------------------------------------
+    # paths
     def netlist_path(self, vt: str) -> Path:
         path = self.root / "netlist" / ("asap7sc7p5t_28_%s.sp" % vt)
         if not path.is_file():
@@ -122,7 +117,7 @@ class Asap7:
             raise KitError("flow platform folder missing: %s" % path)
         return path
 
-    # cells -----------------------------------------------------------------------------------------
+    # cells
     def cells(self) -> dict[str, str]:
         """Every cell of the three netlists: name -> threshold flavour (R, L, SL)."""
         return dict(_cell_index(tuple(str(self.netlist_path(vt)) for vt in VT_SUFFIX)))
@@ -173,7 +168,7 @@ class Asap7:
             raise KitError("%s: no SIZE for %s" % (lef, cell))
         return round(float(m.group(1)) * float(m.group(2)), 6)
 
-    # wires ---------------------------------------------------------------------------------------------
+    # wires
     def wire_rc(self, which: str = "clock") -> tuple[float, float]:
         """(kohm/um, fF/um) of the flow's `set_wire_rc -WHICH` in platforms/asap7/setRC.tcl, or of a layer
         (`M2`..`M9`) from its `set_layer_rc -layer` line."""
@@ -215,7 +210,7 @@ class Asap7:
             raise KitError("%s: no thickness given for layer %s" % (path, layer))
         return float(max(counts, key=counts.get)) * 1e6
 
-    # corners and header ----------------------------------------------------------------------------
+    # corners and header
     def liberty_header(self, process: str) -> LibertyHeader:
         process = process.upper()
         if process not in PROCESSES:
@@ -235,12 +230,10 @@ class Asap7:
                named: dict[str, tuple[str, float, float]] | None = None) -> Corner:
         """Resolve process and temperature; vdd defaults to the kit header's `nom_voltage` for the process.
 
-        `named` maps sign-off corner names to (process, vdd, temp); a match gives that name.
-        Algorithm:
-        1. Refuse an unknown process, a temperature or supply that is not a finite number, a supply <= 0.
-        2. Flag a temperature outside TEMP_RANGE_C.
-        3. Flag a supply below (1 - VDD_MARGIN) x the lowest or above (1 + VDD_MARGIN) x the highest
-           `nom_voltage` of the kit's TT, SS, FF headers.
+        `named` maps sign-off corner names to (process, vdd, temp), and a match gives that name. An unknown
+        process, a temperature or supply that is not a finite number, or a supply <= 0 raises KitError.
+        A temperature outside TEMP_RANGE_C, or a supply past VDD_MARGIN of the kit's nom_voltage span, is
+        flagged as model extrapolation.
         """
         process = str(process).upper()
         if process not in PROCESSES:
@@ -250,6 +243,7 @@ class Asap7:
         temp, vdd = _finite("temperature", temp, "C"), _finite("vdd", vdd, "V")
         if vdd <= 0:
             raise KitError("vdd %g V is not positive" % vdd)
+
         reasons = []
         lo, hi = TEMP_RANGE_C
         if not lo <= temp <= hi:
@@ -259,6 +253,7 @@ class Asap7:
         if vdd < v_lo - VDD_TOL_V or vdd > v_hi + VDD_TOL_V:
             reasons.append("vdd %g V outside %.4g..%.4g V, the kit's nom_voltage %g..%g V +-%g %%"
                            % (vdd, v_lo, v_hi, min(noms.values()), max(noms.values()), 100 * VDD_MARGIN))
+
         name = ("%s_%gc_%gv" % (process.lower(), temp, vdd)).replace(".", "p").replace("-", "m")
         for cname, (cproc, cvdd, ctemp) in (named or {}).items():
             if cproc.upper() == process and abs(cvdd - vdd) < 1e-9 and abs(ctemp - temp) < 1e-9:
@@ -331,7 +326,7 @@ def read_liberty_header(path: Path) -> LibertyHeader:
     return head
 
 
-# netlist text -------------------------------------------------------------------------------------
+# netlist text
 @lru_cache(maxsize=None)
 def _cell_index(paths: tuple[str, ...]) -> tuple[tuple[str, str], ...]:
     out = {}
@@ -371,7 +366,7 @@ def _join_continuations(text: str) -> str:
 
 
 def import_netlist(text: str) -> str:
-    """Rename MOS instances M... -> N... and drop W= (architecture section 3.3)."""
+    """Rename MOS instances M... -> N... and drop W=."""
     text = _join_continuations(text)
     lines = []
     for line in text.splitlines():

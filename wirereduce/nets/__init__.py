@@ -1,1 +1,1 @@
-"""Net generators (architecture section 8.1): H-tree, random branch tree, RLC mesh."""
+"""Net generators: H-tree, random branch tree, RLC mesh and supply grid."""

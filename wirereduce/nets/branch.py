@@ -1,16 +1,9 @@
-"""Random RC branch tree (architecture section 8.1): `branch --seed N --sinks K`.
+"""Random RC branch tree drawn from a seed, for `net --kind branch`.
 
-Algorithm:
-1. A generator seeded with N (numpy's default bit generator) draws every choice below; the same seed gives
-   the same net.
-2. Start with the driver pin at the origin. Until K branch points carry no branch: pick an existing node of
-   the tree (the driver or a branch point), a Manhattan direction and a length uniform in 5..25 um, and
-   draw a wire there; its end is a new branch point. The count of branch points with no branch is kept as
-   the tree grows (a new end adds one; a branch point that gets its first branch takes one away), so each
-   draw costs the same at any size: time linear in K. Then each of the K branch points that carries no
-   branch gets a stub of 2..8 um that ends in a sink pin.
-3. Every wire is cut into S pi-segments of the clock wire's per-um R and C (segments.py); sink cells are
-   assigned round-robin.
+The same seed gives the same net (numpy's default bit generator). Wires leave random nodes of the tree in a
+Manhattan direction with a length uniform in 5..25 um until K branch points carry no branch, and each of
+those then gets a stub of 2..8 um ending in a sink pin. Every wire is cut into S pi-segments, and sink
+cells are assigned round-robin.
 """
 from __future__ import annotations
 
@@ -26,13 +19,16 @@ def branch(name: str, seed: int, sinks: int, seg: int, r_per_um: float, c_per_um
            sink_cells: list[str]) -> Net:
     if sinks < 1 or seg < 1 or not sink_cells:
         raise ValueError("branch: sinks >= 1, seg >= 1 and at least one sink cell")
+
     rng = np.random.default_rng(seed)
     net = Net(name=name, driver="drv:GCLK", driver_cell=driver_cell)
     b = Builder(net)
     net.coords[net.driver] = (0.0, 0.0)
     points = [net.driver]
     children = {net.driver: 0}
-    bare = 0                    # branch points (not the driver) that carry no branch
+
+    # branch points with no branch, counted as the tree grows so that every draw costs the same
+    bare = 0
     while bare < sinks:
         at = points[int(rng.integers(len(points)))]
         dx, dy = DIRS[int(rng.integers(4))]
@@ -46,6 +42,8 @@ def branch(name: str, seed: int, sinks: int, seg: int, r_per_um: float, c_per_um
         children[end] = 0
         bare += 1
         points.append(end)
+
+    # a stub and a sink pin on each bare branch point
     leaves = [p for p in points[1:] if children[p] == 0]
     for k, leaf in enumerate(leaves):
         dx, dy = DIRS[int(rng.integers(4))]

@@ -1,26 +1,8 @@
-"""Write a generated net as a case folder (W2): net.sp, net.spef, net.json, net.v (architecture section 3.4).
+"""A generated net written as a case folder: net.sp, net.spef, net.json and net.v.
 
-A case is the four files of one net; net.json names the net and the command that made it, and records the
-sha256 of net.sp and net.spef as written (`files`), so that a reader can tell a case file changed since. A
-folder holds one whole case or none.
-
-Writing (write_case):
-1. Build all four texts in memory (spice_text, spef_text, the net.json record, verilog_text): every
-   writer's check of names, pins and cells runs before a file is touched.
-2. Check the folder. A path that is a file, or a case file that is no file, is a CaseError. A folder
-   holding some but not all four files, or a whole case whose net.json names another net or another
-   command (or cannot be read), is a CaseError naming the folder and what it holds, unless `replace`.
-   The same net by the same command is replaced.
-3. Take the folder's lock (folder_lock) and check the folder again under it: a second run into the same
-   folder waits here, then finds the first run's case. The lock is held until step 5 is over.
-4. Write each text to its temp name `.NAME.tmpPID` beside its file (fileio.write_temp).
-5. Remove the old net.json, then rename net.sp, net.spef and net.v onto their names and net.json last:
-   net.json marks a whole case, so a run stopped within this step leaves a folder that step 2 refuses.
-6. If step 4 or 5 fails, remove the temps and the files this run renamed in (and the folder, if this run
-   made it and it is empty), then raise.
-
-Reading (check_case_files): before a case is used, each hashed file must have the sha256 its net.json
-records; a net.json that records none is refused too.
+A folder holds one whole case or none. net.json names the net and the command that made it and records the
+sha256 of net.sp and net.spef (`files`), which check_case_files compares before a case is used. It is
+renamed into place last and so marks a whole case.
 """
 from __future__ import annotations
 
@@ -42,7 +24,7 @@ DRIVER = "ICGx2_ASAP7_75t_SL"
 SINKS = ["DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_L", "DLLx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R",
          "DFFASRHQNx1_ASAP7_75t_SL"]
 CASE_FILES = ("net.sp", "net.spef", "net.json", "net.v")      # the order write_case returns
-RENAME_ORDER = ("net.sp", "net.spef", "net.v", "net.json")    # step 5: net.json last
+RENAME_ORDER = ("net.sp", "net.spef", "net.v", "net.json")    # net.json last
 HASHED = ("net.sp", "net.spef")                               # the files net.json records by sha256
 FILES_KEY = "files"
 LOCK_NAME = ".net.lock"
@@ -69,7 +51,7 @@ def file_sha256(path) -> str:
 
 
 def case_texts(net: Net, command: str) -> dict[str, str]:
-    """Step 1: file name -> text of the four files of the case of `net` made by `command`."""
+    """File name -> text of the four files of the case of `net` made by `command`."""
     info = {
         "generator": "wirereduce net (wirereduce/nets/)",
         "command": command,
@@ -93,7 +75,11 @@ def case_texts(net: Net, command: str) -> dict[str, str]:
 
 
 def check_folder(out: Path, net: Net, command: str, replace: bool) -> None:
-    """Step 2: raise CaseError unless `out` may take the case of `net` made by `command`."""
+    """Raise CaseError unless `out` may take the case of `net` made by `command`.
+
+    A folder holding part of a case, or a whole case of another net or command, is refused unless
+    `replace`. The same net made by the same command is replaced.
+    """
     if out.exists() and not out.is_dir():
         raise CaseError("%s is a file, not a case folder" % out)
     if not out.is_dir():
@@ -121,8 +107,8 @@ def check_folder(out: Path, net: Net, command: str, replace: bool) -> None:
 
 @contextmanager
 def folder_lock(out: Path, error=CaseError):
-    """Step 3: an exclusive fcntl.flock on OUT/.net.lock, made with the folder when it is missing; yields
-    True when this call made the folder. On leaving, the lock file is removed, and the folder too when this
+    """An exclusive fcntl.flock on OUT/.net.lock, made with the folder when it is missing; yields True when
+    this call made the folder. On leaving, the lock file is removed, and the folder too when this
     call made it and it is empty (a refused or failed write leaves nothing behind)."""
     out = Path(out)
     lock = out / LOCK_NAME
@@ -172,10 +158,16 @@ def folder_lock(out: Path, error=CaseError):
 
 
 def write_case(net: Net, out: Path, command: str, replace: bool = False) -> list[Path]:
-    """Steps 1-6: the four files of the case of `net` in folder `out`, all or none of them new."""
+    """The four files of the case of `net` in folder `out`, all or none of them new.
+
+    Every writer's check runs before a file is touched. A run stopped while renaming leaves no net.json, so
+    check_folder refuses the folder afterwards.
+    """
     out = Path(out)
     texts = case_texts(net, command)
     check_folder(out, net, command, replace)
+
+    # check again under the lock, where a second run into the folder finds the first run's case
     with folder_lock(out):
         check_folder(out, net, command, replace)
         temps: dict[str, Path] = {}
@@ -195,7 +187,6 @@ def write_case(net: Net, out: Path, command: str, replace: bool = False) -> list
     return [out / name for name in CASE_FILES]
 
 
-# ---- reading ---------------------------------------------------------------------------------------------
 def _again(info_path: Path) -> str:
     return "write the case again with the command in %s (--replace)" % info_path
 

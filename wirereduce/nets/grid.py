@@ -1,44 +1,13 @@
-"""The rail's supply grid (architecture sections 6.6, 6.7, 8.1): `net --kind grid --nodes N`.
+"""The rail's supply grid for `net --kind grid --nodes N`, its case folder and its split into blocks.
 
-A grid is a Block (circuit.py) whose ports are the supply side of its bumps; outside, each port is tied to the
-ideal supply. Values are the paper's (HiPRIME (DAC 2002), as architecture section 6.7 recomputes them), in the
-core's units: a segment R = 0.2 ohm = 2e-4 kohm, with `rlc` in series with L = 1.0 pH = 1e-3 nH; C = 0.024 fF
-from every grid node to ground.
-
-Algorithm grid(name, n, pitch, bump_every, bump_r, bump_l, rlc, loads):
-1. N x N grid nodes NET:xIyJ at (I x pitch, J x pitch) um, I, J = 0 .. N-1; N >= 2.
-2. One segment between each pair of neighbours, 2 N (N - 1) in all: R_seg from NET:xIyJ, and with `rlc` L_seg
-   from a mid node NET:xIyJh (towards I + 1) or NET:xIyJv (towards J + 1) to the neighbour; without `rlc`, R_seg
-   alone. C_node from each grid node to ground.
-3. Bumps at I, J in {o, o + B, o + 2 B, ...} < N with o = ((N - 1) mod B) // 2, so the bump lattice sits in
-   the middle (N = 40, B = 16: 3, 19, 35, nine bumps; N = 3, B >= 3: the centre alone). Bump k, in order of
-   J then I, is R_bump from its grid node, and with `rlc` L_bump through a mid node NET:bK, to its port
-   bumpK:VDD. The ports, in bump order, are the grid's ports.
-4. Loads (node, PWL file name, multiplicity, arrival ps): the flops' supply currents (currents.py) at grid
-   nodes, `multiplicity` flops a node, each PWL delayed by its clock arrival. A load whose node is no grid
-   node, a multiplicity below 1 or an arrival that is not finite fails naming the load.
-
-Algorithm split_blocks(grid, bx, by): cut the mesh into bx x by rectangles of nodes.
-1. Cut columns c_k = floor(k (N - 1) / bx), k = 0 .. bx, and rows likewise; block (kx, ky) holds the grid
-   nodes with c_kx <= I <= c_kx+1 and r_ky <= J <= r_ky+1, so neighbouring blocks share one line of nodes;
-   bx and by lie in 1 .. N - 1.
-2. Each segment (its R, L and mid node) goes to the first block, in order of ky then kx, that holds both of its
-   grid nodes; each C_node to the first block that holds its node; each load likewise. Bump R and L stay at
-   the top level (top_elements): both the flat run and the hierarchical one carry them exactly (section 6.6).
-3. A block's ports: its cut nodes (touched by elements of two or more blocks), then its bump nodes (the grid
-   node of a bump) that are no cut node, each in order of J then I.
-
-Algorithm grid_case(grid, out, command, currents_dir): one case folder, net.sp and net.json, whole or not at all.
-1. Read every load's PWL file (currents.read_current_file) from `currents_dir`; its first time plus the
-   arrival must not be negative.
-2. Build both texts: net.sp, the grid as one SPICE subcircuit (ports first; R, L, C in SI; each load a PWL
-   current source from its node to ground, currents x multiplicity, times + arrival, and a DC source of its
-   leakage x multiplicity); net.json, the grid's parameters, its bumps and ports, the loads with multiplicity,
-   arrival and the figures of their files, the element counts and the command.
-3. Check the folder: a folder holding a grid case of another net or command (or one not read) is refused,
-   unless `replace`.
-4. Write both to temp names; remove the old net.json; rename net.sp, then net.json (net.json marks a whole
-   case); on a failure remove the temps and the files renamed in.
+A grid is a Block whose ports are the supply side of its bumps (bumpK:VDD), each tied to the ideal supply
+outside. Its N x N nodes NET:xIyJ sit at (I, J) x pitch. Neighbours are joined by a segment R of 0.2 ohm,
+followed with `rlc` by L = 1.0 pH from a mid node NET:xIyJh (towards I + 1) or NET:xIyJv (towards J + 1),
+and every grid node has C = 0.024 fF to ground. These are the segment values of section 4 of the HiPRIME
+paper. Bumps sit at I, J = o, o + B, ... below N with o = ((N - 1) mod B) // 2, which centres the lattice
+(N = 40 and B = 16 give 3, 19, 35). Bump k, in order of J then I, is a series R and, with `rlc`, an L
+through a mid node NET:bK. A load is `multiplicity` flops at a grid node, each drawing the supply current
+of a PWL file delayed by its clock arrival.
 """
 from __future__ import annotations
 
@@ -56,7 +25,7 @@ from ..fileio import write_temp
 from ..spice import spice_node
 from ..units import spice_ps, spice_si
 
-SEG_R_OHM = 0.2                  # the paper's segment values (architecture section 6.7)
+SEG_R_OHM = 0.2                  # HiPRIME, section 4
 SEG_L_PH = 1.0
 NODE_C_FF = 0.024
 OHM = 1e-3                       # kohm per ohm
@@ -89,7 +58,7 @@ def node_name(net: str, i: int, j: int) -> str:
 
 
 def bump_positions(n: int, every: int) -> list[int]:
-    """Step 3: the bump columns (and rows) o, o + B, ... below N."""
+    """The bump columns (and rows) o, o + B, ... below N."""
     return list(range(((n - 1) % every) // 2, n, every))
 
 
@@ -110,9 +79,12 @@ def _index(grid_name: str, n: int, node) -> tuple[int, int] | None:
 
 def grid(name: str, n: int, pitch_um: float, bump_every: int, bump_r_ohm: float, bump_l_ph: float, rlc: bool,
          loads=(), decap_ff: float = 0.0, decap_r_ohm: float = 0.0) -> Block:
-    """Steps 1-4: the grid as a Block; its meta holds the parameters, bumps and loads (net.json's record).
-    `decap_ff` > 0: on-die decoupling at every grid node, a capacitor of decap_ff in series with decap_r_ohm to
-    ground (the bump model the rail's step rule asks for: design review T3)."""
+    """The grid as a Block whose meta holds the parameters, bumps and loads (net.json's record).
+
+    With `decap_ff` > 0 every grid node gets on-die decoupling, decap_ff in series with decap_r_ohm to
+    ground, as the rail's step rule asks for. A load on no grid node, a multiplicity below 1 or an arrival
+    that is not finite raises GridError naming the load.
+    """
     if not isinstance(n, int) or isinstance(n, bool) or n < 2:
         raise GridError("grid %s: %r x %r nodes; a grid needs at least 2 x 2 nodes" % (name, n, n))
     if not (isinstance(pitch_um, (int, float)) and math.isfinite(pitch_um) and pitch_um > 0):
@@ -126,12 +98,14 @@ def grid(name: str, n: int, pitch_um: float, bump_every: int, bump_r_ohm: float,
         for what, v in (("decoupling C", decap_ff), ("decoupling R", decap_r_ohm)):
             if not (isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) and v > 0):
                 raise GridError("grid %s: %s %r is not a positive number" % (name, what, v))
+
     g = Block(name=name)
     els = g.elements
     for j in range(n):
         for i in range(n):
             g.coords[node_name(name, i, j)] = (i * pitch_um, j * pitch_um)
-    # step 2
+
+    # segments and node capacitors
     for j in range(n):
         for i in range(n):
             a = node_name(name, i, j)
@@ -155,7 +129,8 @@ def grid(name: str, n: int, pitch_um: float, bump_every: int, bump_r_ohm: float,
                 g.coords[mid] = (i * pitch_um, j * pitch_um)
                 els.append(Element("R", "RD%d_%d" % (i, j), node_name(name, i, j), mid, decap_r_ohm * OHM))
                 els.append(Element("C", "CD%d_%d" % (i, j), mid, GROUND, float(decap_ff)))
-    # step 3
+
+    # bumps
     at = bump_positions(n, bump_every)
     bumps = []
     for j in at:
@@ -172,7 +147,8 @@ def grid(name: str, n: int, pitch_um: float, bump_every: int, bump_r_ohm: float,
                 els.append(Element("R", "RB%d" % k, node, port, bump_r_ohm * OHM))
             bumps.append({"bump": k, "i": i, "j": j, "node": node, "port": port})
             g.port_nodes.append(port)
-    # step 4
+
+    # loads
     records = []
     for k, ld in enumerate(loads):
         ld = ld if isinstance(ld, Load) else Load(*ld)
@@ -191,6 +167,7 @@ def grid(name: str, n: int, pitch_um: float, bump_every: int, bump_r_ohm: float,
                             % (name, k, ld.pwl))
         records.append({"load": k, "node": node_name(name, *ij), "i": ij[0], "j": ij[1], "pwl": ld.pwl,
                         "multiplicity": ld.multiplicity, "arrival_ps": float(ld.arrival_ps)})
+
     g.meta.update(kind="grid", generator=GENERATOR, n=n, pitch_um=float(pitch_um), rlc=bool(rlc),
                   segment={"r_ohm": SEG_R_OHM, "l_ph": SEG_L_PH if rlc else 0.0, "c_ff": NODE_C_FF},
                   bump={"every": bump_every, "offset": at[0], "r_ohm": float(bump_r_ohm),
@@ -202,7 +179,7 @@ def grid(name: str, n: int, pitch_um: float, bump_every: int, bump_r_ohm: float,
 
 
 def top_elements(g: Block) -> list[Element]:
-    """The bump R and L: no block holds them (split_blocks, step 2)."""
+    """The bump R and L, which stay above the blocks."""
     return [e for e in g.elements if _BUMP.match(e.name)]
 
 
@@ -218,7 +195,13 @@ def _grid_index(name: str, node: str) -> tuple[int, int]:
 
 
 def split_blocks(g: Block, bx: int, by: int) -> list[Block]:
-    """Steps 1-3 of split_blocks: bx x by Blocks, in order of ky then kx."""
+    """bx x by Blocks in order of ky then kx, cut at columns floor(k (N - 1) / bx) and rows likewise.
+
+    Neighbouring blocks share one line of nodes. Each segment, node capacitor and load goes to the first
+    block that holds all its grid nodes. The bump R and L stay at the top level (top_elements), so the flat
+    and the hierarchical run both carry them exactly. A block's ports are its cut nodes, then its bump
+    nodes that are no cut node, each in order of J then I.
+    """
     name, n = g.name, g.meta.get("n")
     if g.meta.get("kind") != "grid" or not isinstance(n, int):
         raise GridError("%s: not a grid made by nets/grid.py (no kind 'grid' and n in its meta)" % name)
@@ -231,6 +214,7 @@ def split_blocks(g: Block, bx: int, by: int) -> list[Block]:
                 return b
         raise GridError("%s: grid nodes %s lie in no block" % (name, ijs))   # cuts cover 0 .. N-1
 
+    # elements to blocks
     mine: list[list[Element]] = [[] for _ in boxes]
     for e in g.elements:
         seg = _SEGMENT.match(e.name)
@@ -247,6 +231,8 @@ def split_blocks(g: Block, bx: int, by: int) -> list[Block]:
         else:
             raise GridError("%s: element %s is no segment, node capacitor or bump of nets/grid.py" % (name, e.name))
         mine[b].append(e)
+
+    # cut nodes are touched by two or more blocks
     touched = [{x for e in els for x in (e.a, e.b) if x != GROUND} for els in mine]
     count: dict[str, int] = {}
     for nodes in touched:
@@ -273,9 +259,8 @@ def split_blocks(g: Block, bx: int, by: int) -> list[Block]:
     return blocks
 
 
-# ---- the case folder ------------------------------------------------------------------------------------------
 def _read_loads(g: Block, currents_dir: Path) -> list[tuple[dict, object]]:
-    """Step 1 of grid_case."""
+    """Each load's record and PWL file; an arrival that moves the PWL before time zero is refused."""
     from ..pwlfile import CurrentsError, read_current_file
     out = []
     for rec in g.meta.get("loads", []):
@@ -298,7 +283,7 @@ def _spice_ma(value_ma: float) -> str:
 
 
 def spice_text(g: Block, loads: list[tuple[dict, object]], command: str) -> str:
-    """Step 2: the grid as one ngspice subcircuit, ports first."""
+    """The grid as one ngspice subcircuit, ports first, each load a PWL source and a DC leakage source."""
     g.check()
     m = g.meta
     seg = "R %g ohm" % m["segment"]["r_ohm"] + (" + L %g pH" % m["segment"]["l_ph"] if m["rlc"] else "")
@@ -351,7 +336,7 @@ def json_record(g: Block, loads: list[tuple[dict, object]], command: str, curren
 
 
 def _check_folder(out: Path, g: Block, command: str, replace: bool) -> None:
-    """Step 3."""
+    """Raise GridError unless `out` may take the grid case (another net or command needs `replace`)."""
     if out.exists() and not out.is_dir():
         raise GridError("%s is a file, not a case folder" % out)
     if not out.is_dir() or replace:
@@ -374,7 +359,7 @@ def _check_folder(out: Path, g: Block, command: str, replace: bool) -> None:
 
 
 def grid_case(g: Block, out, command: str, currents_dir, replace: bool = False) -> list[Path]:
-    """Steps 1-4 of grid_case: OUT/net.sp and OUT/net.json, both new or neither."""
+    """OUT/net.sp and OUT/net.json, both new or neither; net.json is renamed last and marks a whole case."""
     from .case import FILES_KEY, folder_lock, sha256_text
     out = Path(out)
     loads = _read_loads(g, Path(currents_dir))
@@ -422,7 +407,6 @@ def read_grid_case(folder) -> Block:
     return g
 
 
-# ---- the command ---------------------------------------------------------------------------------------------
 def add_option(parser, *flags, **kw) -> None:
     """Add an option unless the parser has it already (`net` shares --out, --name, --pitch, --rlc, --replace;
     `rail` shares --out and --kit with --check-segments)."""

@@ -1,12 +1,8 @@
-"""H-tree clock net (architecture section 8.1): `htree --levels L --seg S --span W`.
+"""H-tree clock net of L levels over a W x W square, for `net --kind htree`.
 
-Algorithm:
-1. The driver pin sits at the centre of a W x W square.
-2. Level 1 is an H: a horizontal bar of length W/2 through the centre, and at each of its ends a vertical
-   bar of length W/2; its four tips are the centres of the four W/2 x W/2 quadrants.
-3. Each further level draws an H of half the size at every tip of the level before: 4^L tips.
-4. Every bar is cut into S pi-segments of the clock wire's per-um R and C (segments.py).
-5. Each tip is a sink pin; sink cells are assigned round-robin from the list given.
+The driver pin sits at the centre. Level 1 is an H of bars W/2 long whose four tips are the centres of
+the quadrants, and each further level draws an H of half the size at every tip, which gives 4^L sink pins.
+Every bar is cut into S pi-segments, and sink cells are assigned round-robin.
 """
 from __future__ import annotations
 
@@ -18,6 +14,7 @@ def htree(name: str, levels: int, seg: int, span_um: float, r_per_um: float, c_p
           driver_cell: str, sink_cells: list[str]) -> Net:
     if levels < 1 or seg < 1 or span_um <= 0 or not sink_cells:
         raise ValueError("htree: levels >= 1, seg >= 1, span > 0 and at least one sink cell")
+
     net = Net(name=name, driver="drv:GCLK", driver_cell=driver_cell)
     b = Builder(net)
     net.coords[net.driver] = (0.0, 0.0)
@@ -46,5 +43,6 @@ def htree(name: str, levels: int, seg: int, span_um: float, r_per_um: float, c_p
                     new_tips.append((tip, ex, ey))
         tips = new_tips
         size /= 2
+
     net.meta.update(kind="htree", levels=levels, seg=seg, span_um=span_um)
     return b.finish()

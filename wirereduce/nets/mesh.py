@@ -1,14 +1,8 @@
-"""Clock mesh of R, L, C segments driven from one point (architecture section 8.1): `mesh --rlc`.
+"""Clock mesh of R, L, C segments driven from its centre node, for `net --kind mesh`.
 
-Algorithm:
-1. An N x N grid of nodes at pitch P (um); the driver pin at the centre node (N odd).
-2. Every grid edge is one wire of length P: series R and (with --rlc) series L, C in halves at its ends
-   (segments.py).
-3. L per um of a straight rectangular bar of width w and thickness t, far longer than w + t, from its
-   partial self-inductance (F. W. Grover, Inductance Calculations: Working Formulas and Tables, chapter
-   "Straight rectangular bars"): L = (mu0 l / 2 pi) [ln(2 l / (w + t)) + 1/2 + 0.2235 (w + t) / l], taken
-   at the segment's length l and divided by l.
-4. Each sink hangs from a grid node by a stub of P/2: the four grid nodes nearest the corners' midpoints.
+An N x N grid of nodes (N odd) at pitch P has one wire of length P on every edge, a series R and, with
+--rlc, a series L, with C in halves at its ends. The sinks hang by stubs of P/2 from the four grid nodes
+nearest the midpoints between the centre and the corners.
 """
 from __future__ import annotations
 
@@ -21,7 +15,12 @@ MU0_NH_PER_UM = 4e-7 * math.pi * 1e9 * 1e-6     # mu0 in nH/um
 
 
 def bar_inductance_nh_per_um(length_um: float, width_um: float, thickness_um: float) -> float:
-    """Step 3: partial self-inductance of a straight rectangular bar, per um of its length (nH/um)."""
+    """Partial self-inductance of a straight rectangular bar, per um of its length (nH/um).
+
+    This is the long-bar formula of F. W. Grover, Inductance Calculations: Working Formulas and Tables,
+    "Straight rectangular bars", L = (mu0 l / 2 pi) [ln(2 l / (w + t)) + 1/2 + 0.2235 (w + t) / l], for l
+    far above w + t.
+    """
     if min(length_um, width_um, thickness_um) <= 0:
         raise ValueError("bar inductance: length, width and thickness must be positive")
     wt = width_um + thickness_um
@@ -32,6 +31,7 @@ def mesh(name: str, n: int, pitch_um: float, r_per_um: float, c_per_um: float, l
          driver_cell: str, sink_cells: list[str], sinks: int = 4) -> Net:
     if n < 3 or n % 2 == 0 or pitch_um <= 0 or not sink_cells or not 1 <= sinks <= 4:
         raise ValueError("mesh: odd n >= 3, pitch > 0, 1..4 sinks")
+
     net = Net(name=name, driver="drv:GCLK", driver_cell=driver_cell)
     b = Builder(net)
     grid = {}
@@ -44,12 +44,15 @@ def mesh(name: str, n: int, pitch_um: float, r_per_um: float, c_per_um: float, l
                 net.coords[net.driver] = xy
             else:
                 grid[i, j] = b.node(xy)
+
     for i in range(n):
         for j in range(n):
             if i + 1 < n:
                 b.wire(grid[i, j], grid[i + 1, j], pitch_um, 1, r_per_um, c_per_um, l_per_um)
             if j + 1 < n:
                 b.wire(grid[i, j], grid[i, j + 1], pitch_um, 1, r_per_um, c_per_um, l_per_um)
+
+    # sink stubs
     q = max(1, n // 4)
     spots = [(q, q), (n - 1 - q, q), (q, n - 1 - q), (n - 1 - q, n - 1 - q)][:sinks]
     for k, (i, j) in enumerate(spots):

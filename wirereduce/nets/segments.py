@@ -1,8 +1,8 @@
-"""Wires cut into pi-segments, shared by the generators (architecture section 8.1).
+"""Wires cut into pi-segments for the net generators.
 
-A straight wire of length l (um) between two nodes, cut into S pi-segments: each has the series R = r l/S
-(with, on RLC nets, a series L = l_um l/S through a mid node) and C = c l/S split in halves at its two ends.
-Coordinates of the nodes are spaced evenly along the wire.
+Each of the S segments of a wire of length l has a series R = r l / S (followed on RLC nets by a series
+L = l_um l / S through a mid node) and C = c l / S split in halves at its two ends. Node coordinates are
+spaced evenly along the wire.
 """
 from __future__ import annotations
 

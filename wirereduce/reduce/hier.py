@@ -1,71 +1,8 @@
-"""Hierarchical PRIMA (`hprima`): partition, block models, glue, second level (architecture section 6.4;
-HiPRIME (DAC 2002), Figure 2 steps A1, A2.1 and A3, eqs. (3), (8) and (9), section 3.4 Theorem 1).
+"""Hierarchical PRIMA (`hprima`): partition, block models, glue and a second level of PRIMA.
 
-Units are the core's: G in mS, C in fF (the inductor rows of C in nH), s in rad/ps; Y in mS.
-
-Algorithm hprima(net, q, blocks, q_block = q):
- A1 (partition the circuit into blocks)
-  1. Check the input: q, q_block and blocks whole numbers >= 1. The R/L graph of the net: its nodes but
-     ground, an edge per pair of nodes joined by an R or an L (an element to ground adds none); a graph in
-     more than one connected part fails naming each part. Its vertices for the bisection are the ports and
-     the nodes that carry capacitance (the nodes that keep a row in eq. (1)); each group of capacitance-less
-     nodes joined by R or L (a segment: a via, the node between a mesh segment's R and L) is merged into an
-     edge of unit weight between every two vertices it touches, beside the unit edges between vertices joined
-     by an R or an L. blocks above the vertex count fails.
-  2. Recursive spectral bisection. A part of m vertices meant for b >= 2 blocks goes into b_1 = floor(b/2) and
-     b - b_1 blocks, of m_1 = floor(m b_1 / b) and m - m_1 vertices (so at least one vertex a block). The
-     vertices are ordered by their entries in the Fiedler vector of the part's graph Laplacian L = D - A (the
-     eigenvector of its second least eigenvalue: scipy.sparse.linalg.eigsh, shift-invert about -1e-3, start
-     vector sqrt(1 .. m)); its sign is set so that the first vertex by name with an entry off zero has a
-     negative entry; entries within 1e-9 of the largest magnitude count as equal and are ordered by node name.
-     The first m_1 vertices go to the first b_1 blocks. A part of two vertices (no eigsh for k = 2 of 2) has the
-     Fiedler vector (-1, 1) in the order of names.
-  3. Elements to blocks, each to exactly one. A segment goes whole to the lowest-numbered block among the
-     vertices it touches, so no capacitance-less node becomes a common port and a mesh segment's R and L stay
-     together. An R, L or C goes to the block of its nodes (ground aside; a segment's node counts in the
-     segment's block); one whose nodes lie in two blocks to the lower-numbered (its other node becomes a
-     common port); a K to the block of its two inductors (in two blocks: an error naming it). A block with no
-     element fails.
-  4. Common ports u_ij of eq. (8): the nodes touched by elements of two or more blocks, by name.
- A2.1 (a passive reduced model of each block)
-  5. Block i as a Net: its elements, its ports the net's ports it touches (in the net's order), then the
-     common ports it touches (by name). Stamp eq. (3) in port-node form (mna.stamp; capacitance-less internal
-     nodes eliminated exactly). A block that cannot be stamped (an inductor cut between two of its ports, so
-     no state carries its current at DC) fails naming the block and its ports.
-  6. PRIMA at q_block (prima.py): G~_i, C~_i, B~_i. Figures per block: n_i, k_i (`unreduced` when
-     k_i > n_i/4: reported, the block is still used, as the size rule holds on the final model),
-     ||V_i^T V_i - I||_max, moment match; Theorem 1 (passivity.check_passivity) on each block model.
- A3 (glue as eq. (8))
-  7. Unknowns z = [x~_1; ..; x~_N; u_c], u_c the common ports that are no port of the net (now internal);
-     ports u = the net's ports. Each block model's whole pencil (ReducedModel.pencil: states, then ports) is
-     added at its states and at its ports, so that a common port's row sums the blocks' port currents (KCL,
-     the last row of eq. (8)). G_pp and C_pp of the blocks stay on u_c: a common port keeps its capacitance.
-  8. C_zu = 0 (port-node form): a capacitance between a common port and a port of the net fails naming both.
-     A common port whose row and column of C' are zero carries no state; such ports are eliminated exactly
-     on G' as mna.py step 7 does: G'_rr <- G'_rr - G'_re G'_ee^-1 G'_er. A G'_ee that cannot be inverted
-     (condition above 1e12) fails naming the nodes.
-  9. The glued pencil G', C', B' of eq. (9) in port-node form (a mna.Pencil).
- A3 (second level, eq. (9))
- 10. V' by the block Arnoldi of prima.py (its steps 2-4) on the glued pencil at order q, the net's ports as
-     ports: an orthonormal basis of K_q(-G'^-1 C', G'^-1 B').
- 11. Congruence with W = diag(V', I_p): G~' = V'^T G' V', C~' = V'^T C' V', B~' = V'^T B', G~'_px = G'_px V';
-     G'_pp and C'_pp are kept, so the port rows stay exact. This is the final model.
- Checks (W5)
- 12. Figures: the blocks, each block's nodes, elements, ports, common ports, n, k and `unreduced`; the common
-     ports; the glued pencil's states and the common ports eliminated in step 8; the final model's k and n (n
-     the states of the flat pencil of the net, for the k <= n/4 rule of section 5.2); ||V^T V - I||_max of the
-     worst block and of the second level; the moment match of the worst block (against its pencil), of the
-     final model against the glued pencil (first q block moments) and against the flat pencil (first
-     min(q, q_block), reported); Theorem 1 on each block and on the final model; the seconds of A1, A2.1,
-     the glue and the second level.
- 13. Refusal (HierCheckError, the figures attached): a block model or the final model fails Theorem 1;
-     ||V^T V - I||_max above 1e-10 at either level; the final model's first q block moments against the
-     glued pencil's above 1e-8 relative. A block model whose G~_xx has a condition above 1e12 (congruence
-     keeps passivity, not the rank of G~_xx: PRIMA at q = 1 on an RLC block) is refused before step 7, since
-     G' of eq. (8) would be singular; its figures then hold the blocks only (the final k is None).
-
-With q_block >= q the range of diag(V_1, .., V_N, I) holds the flat net's first q block moments, so step 10
-spans flat PRIMA's Krylov space and the final model has flat PRIMA's Y(s) (compared in tests/test_hier.py).
+It covers steps A1, A2.1 and A3 of Figure 2 of the HiPRIME paper: block pencils as in eq. (3), the glue of
+eq. (8), the second level of eq. (9) and the passivity check of Theorem 1 (section 3.4). Units are G in mS,
+C in fF (nH on inductor rows), s in rad/ps and Y in mS.
 """
 from __future__ import annotations
 
@@ -85,11 +22,11 @@ from .model import ReducedModel, admittance_moments, moment_mismatch
 from .passivity import check_passivity
 from .prima import GXX_CONDITION_MAX, PrimaError, _block_arnoldi, flat_branches, gxx_condition, prima
 
-ORTHONORMALITY_MAX = 1e-10      # section 6.4: ||V^T V - I||_max at both levels
+ORTHONORMALITY_MAX = 1e-10      # ||V^T V - I||_max at both levels
 MOMENT_MISMATCH_MAX = 1e-8      # the second level's first q block moments against the glued pencil's
-FIEDLER_SHIFT = -1e-3           # shift-invert about a point below 0, so L - sigma I factors
+FIEDLER_SHIFT = -1e-3           # below 0, so that the singular Laplacian L - sigma I still factors
 FIEDLER_TIE_REL = 1e-9          # Fiedler entries this close (of the largest magnitude) are ordered by name
-GLUE_CONDITION_MAX = 1e12       # G'_ee of a capacitance-less common port, step 8
+GLUE_CONDITION_MAX = 1e12       # G'_ee of the capacitance-less common ports
 
 
 class HierError(CircuitError):
@@ -97,7 +34,7 @@ class HierError(CircuitError):
 
 
 class HierCheckError(RuntimeError):
-    """The hierarchical model failed a check of step 13; it is refused. `figures` holds what was measured."""
+    """The hierarchical model failed a check and is refused; `figures` holds what was measured."""
 
     def __init__(self, message: str, figures: dict):
         super().__init__(message)
@@ -106,7 +43,7 @@ class HierCheckError(RuntimeError):
 
 @dataclass
 class Partition:
-    """Steps 1-4: the vertices and elements of each block and the common ports."""
+    """The vertices and elements of each block, and the common ports."""
     net: str
     nodes: list[list[str]]                 # per block, the nodes of its part (a segment's with it), by name
     elements: list[list[Element]]          # per block, in the net's order
@@ -120,9 +57,9 @@ class Partition:
 
 @dataclass
 class Glued:
-    """Steps 7-9: the glued pencil of eq. (9) and the common ports it holds or eliminated."""
+    """The glued pencil of eq. (9) and the common ports it holds or eliminated."""
     pencil: Pencil
-    eliminated: list[str]                  # common ports with no capacitance (step 8)
+    eliminated: list[str]                  # common ports with no capacitance
     internal_common: list[str]             # u_c: common ports that are no port of the net
 
 
@@ -140,11 +77,11 @@ def _names(items, limit: int = 6) -> str:
     return text + (" and %d more" % (len(items) - limit) if len(items) > limit else "")
 
 
-# ---- A1 ---------------------------------------------------------------------------------------------------
 def partition(net: Net, blocks: int) -> Partition:
-    """Steps 1-4 (the paper's step A1)."""
+    """Step A1: the net split into `blocks` blocks by recursive spectral bisection of its R/L graph."""
     blocks = _whole(blocks, "blocks", net.name)
-    # Step 1
+
+    # r/l graph, one connected part
     nodes = sorted(net.nodes())
     port_set = set(net.ports)
     capacitive = {n for e in net.by_kind("C") if e.value > 0 for n in (e.a, e.b) if n != GROUND}
@@ -157,13 +94,16 @@ def partition(net: Net, blocks: int) -> Partition:
         parts = ["{%s}" % _names(nodes[i] for i in np.flatnonzero(label == c)) for c in range(n_parts)]
         raise HierError("%s: the R/L graph has %d connected parts, %s; hprima partitions one connected net"
                         % (net.name, n_parts, "; ".join(parts)))
+
+    # vertices: ports and nodes with capacitance
     is_vertex = np.array([n in port_set or n in capacitive for n in nodes])
     vertex_nodes = [n for n, v in zip(nodes, is_vertex) if v]
     if blocks > len(vertex_nodes):
         raise HierError("%s: hprima blocks = %d, above the %d nodes of the net that are ports or carry capacitance"
                         % (net.name, blocks, len(vertex_nodes)))
     vertex = {n: i for i, n in enumerate(vertex_nodes)}
-    # segments: the groups of capacitance-less nodes joined by R or L, each with the vertices it touches
+
+    # segments: capacitance-less nodes joined by R or L, with the vertices they touch
     free = np.flatnonzero(~is_vertex)
     seg_of: dict[str, int] = {}
     touches: list[set] = []
@@ -176,22 +116,27 @@ def partition(net: Net, blocks: int) -> Partition:
             for x, y in ((a, b), (b, a)):
                 if nodes[x] in seg_of and nodes[y] in vertex:
                     touches[seg_of[nodes[x]]].add(vertex[nodes[y]])
+
+    # unit edges, a segment joining every two vertices it touches
     pairs = {(vertex[nodes[a]], vertex[nodes[b]]) for a, b in links if is_vertex[a] and is_vertex[b]}
     for group in touches:
         group = sorted(group)
         pairs.update((group[i], group[j]) for i in range(len(group)) for j in range(i + 1, len(group)))
     adjacency = _graph(sorted(pairs), len(vertex_nodes))
 
-    # Step 2
+    # recursive spectral bisection
     groups = _bisect(np.arange(len(vertex_nodes)), blocks, adjacency)
     part = np.empty(len(vertex_nodes), dtype=np.int64)
     for b, members in enumerate(groups):
         part[members] = b
+
+    # a segment goes whole to the lowest-numbered block it touches, so that no capacitance-less node becomes
+    # a common port and the R and L of a mesh segment stay together
     seg_block = [int(min(part[v] for v in group)) for group in touches]
     home = {n: int(part[i]) for n, i in vertex.items()}
     home.update((n, seg_block[c]) for n, c in seg_of.items())
 
-    # Step 3
+    # elements to blocks
     inductor_block: dict[str, int] = {}
     owner: list[int] = []
     for e in net.elements:
@@ -216,7 +161,7 @@ def partition(net: Net, blocks: int) -> Partition:
     if empty:
         raise HierError("%s: hprima block %s holds no element" % (net.name, ", ".join(map(str, empty))))
 
-    # Step 4
+    # common ports u_ij of eq. (8)
     touched: dict[str, set] = {}
     for e, o in zip(net.elements, owner):
         if e.kind != "K":
@@ -240,7 +185,7 @@ def _graph(pairs, m: int) -> sp.csr_matrix:
 
 
 def _bisect(members: np.ndarray, b: int, adjacency: sp.csr_matrix) -> list[np.ndarray]:
-    """Step 2 on the vertices `members` (sorted by name) for b blocks; the groups in block order."""
+    """Bisection of `members` (sorted by name) into b blocks of sizes in proportion; the groups in block order."""
     if b == 1:
         return [members]
     b1 = b // 2
@@ -255,6 +200,7 @@ def _bisect(members: np.ndarray, b: int, adjacency: sp.csr_matrix) -> list[np.nd
 def _fiedler_key(members: np.ndarray, adjacency: sp.csr_matrix) -> np.ndarray:
     """Per member (sorted by name), its Fiedler entry quantised at 1e-9 of the largest magnitude."""
     m = len(members)
+    # eigsh cannot give k = 2 of 2, so a pair takes (-1, 1) in name order
     if m == 2:
         vec = np.array([-1.0, 1.0])
     else:
@@ -266,6 +212,8 @@ def _fiedler_key(members: np.ndarray, adjacency: sp.csr_matrix) -> np.ndarray:
         except (ArpackError, ArpackNoConvergence) as err:
             raise HierError("the Fiedler vector of a part of %d vertices was not found: %s" % (m, err)) from None
         vec = vecs[:, int(np.argsort(vals)[1])]
+
+        # sign set so that the first entry off zero is negative
         scale = float(np.max(np.abs(vec)))
         off = np.flatnonzero(np.abs(vec) > FIEDLER_TIE_REL * scale)
         if vec[off[0]] > 0:
@@ -275,7 +223,7 @@ def _fiedler_key(members: np.ndarray, adjacency: sp.csr_matrix) -> np.ndarray:
 
 
 def block_net(net: Net, part: Partition, b: int) -> Net:
-    """Step 5: block b as a Net; its ports those of the partition (the first as `driver`)."""
+    """Block b as a Net with the partition's ports (the first as `driver`)."""
     ports = part.ports[b]
     if not ports:
         raise HierError("%s: hprima block %d has no port (neither a port of the net nor a common port)"
@@ -284,9 +232,8 @@ def block_net(net: Net, part: Partition, b: int) -> Net:
                sinks=[Sink(p, p, "", "") for p in ports[1:]], elements=list(part.elements[b]))
 
 
-# ---- A3: glue ---------------------------------------------------------------------------------------------
 def glue(net: Net, part: Partition, models: list[ReducedModel]) -> Glued:
-    """Steps 7-9: eq. (8) from the block models; the glued pencil of eq. (9) with the net's ports as ports."""
+    """Eq. (8) from the block models, as the glued pencil of eq. (9) with the net's ports as its ports."""
     net_ports = list(net.ports)
     port_set = set(net_ports)
     internal_common = [c for c in part.common if c not in port_set]
@@ -298,7 +245,8 @@ def glue(net: Net, part: Partition, models: list[ReducedModel]) -> Glued:
     position.update((port, K + nc + j) for j, port in enumerate(net_ports))
     G = np.zeros((size, size))
     C = np.zeros((size, size))
-    # Step 7
+
+    # block pencils at their states and ports
     if len(models) != part.count:
         raise HierError("%s: %d block models for %d blocks" % (net.name, len(models), part.count))
     for b, bm in enumerate(models):
@@ -309,7 +257,8 @@ def glue(net: Net, part: Partition, models: list[ReducedModel]) -> Glued:
         Gb, Cb = bm.pencil()
         G[np.ix_(idx, idx)] += Gb
         C[np.ix_(idx, idx)] += Cb
-    # Step 8
+
+    # port-node form needs C_zu = 0
     u = slice(K + nc, size)
     cross = np.argwhere(C[K:K + nc, u] != 0)
     if len(cross):
@@ -318,6 +267,8 @@ def glue(net: Net, part: Partition, models: list[ReducedModel]) -> Glued:
                         "(9) in port-node form needs C_zu = 0" % (net.name, internal_common[i], net_ports[j]))
     if np.any(C[:K, u] != 0):
         raise HierError("%s: a block model couples its states to the net's ports through C (C~_xp != 0)" % net.name)
+
+    # common ports without capacitance eliminated exactly
     no_cap = [i for i in range(nc) if not np.any(C[K + i, :]) and not np.any(C[:, K + i])]
     e_idx = np.array([K + i for i in no_cap], dtype=np.int64)
     r_idx = np.array([i for i in range(size) if i not in set(e_idx.tolist())], dtype=np.int64)
@@ -335,7 +286,8 @@ def glue(net: Net, part: Partition, models: list[ReducedModel]) -> Glued:
         recover = np.zeros((0, len(r_idx)))
         Gr = G[np.ix_(r_idx, r_idx)]
     Cr = C[np.ix_(r_idx, r_idx)]
-    # Step 9
+
+    # glued pencil
     nx = len(r_idx) - p
     x, pp = slice(0, nx), slice(nx, nx + p)
     kept_common = [c for i, c in enumerate(internal_common) if i not in set(no_cap)]
@@ -347,12 +299,11 @@ def glue(net: Net, part: Partition, models: list[ReducedModel]) -> Glued:
     return Glued(pencil=pencil, eliminated=eliminated, internal_common=internal_common)
 
 
-# ---- A3: second level -------------------------------------------------------------------------------------
 def second_level(glued: Pencil, order: int, net_name: str, n_full: int) -> tuple[ReducedModel, int]:
-    """Steps 10-11: PRIMA's block Arnoldi on the glued pencil, then the congruence of eq. (9). Returns the
+    """PRIMA's block Arnoldi on the glued pencil, then the congruence of eq. (9). Returns the
     final model (its V the second level's basis) and the deflated column count."""
-    V, deflated = _block_arnoldi(glued, order, "%s second level" % net_name)          # step 10
-    Gxx = np.asarray(V.T @ (glued.Gxx @ V))                                            # step 11
+    V, deflated = _block_arnoldi(glued, order, "%s second level" % net_name)
+    Gxx = np.asarray(V.T @ (glued.Gxx @ V))
     Cxx = np.asarray(V.T @ (glued.Cxx @ V))
     B = np.asarray(V.T @ glued.B.toarray())
     Gpx = np.asarray(glued.Gpx @ V)
@@ -374,18 +325,23 @@ def pencil_moments(pencil: Pencil, count: int) -> np.ndarray:
     return admittance_moments(pencil.moments(count), pencil.Gpx, pencil.Gpp, pencil.Cpp, count)
 
 
-# ---- the whole ----------------------------------------------------------------------------------------------
 def hprima(net: Net, order: int, blocks: int, order_block: int | None = None) -> ReducedModel:
-    """Steps 1-13: the hierarchical PRIMA model of the net (method "hprima"), or HierCheckError."""
+    """The hierarchical PRIMA model of the net (method "hprima").
+
+    The blocks are reduced at `order_block`, or at `order` when None. With order_block >= order the final model
+    has the Y(s) of flat PRIMA at `order`. Raises HierError on an input it cannot take, and HierCheckError with
+    the figures on a model that fails a check.
+    """
     label = net.name
     order = _whole(order, "order q", label)
     q_block = order if order_block is None else _whole(order_block, "block order", label)
     flat = stamp(net)
     t0 = time.perf_counter()
-    part = partition(net, blocks)                                                      # steps 1-4
+    part = partition(net, blocks)
     t1 = time.perf_counter()
 
-    block_models, block_figs, refused = [], [], []                                     # steps 5-6
+    # block models
+    block_models, block_figs, refused = [], [], []
     common = set(part.common)
     for b in range(part.count):
         bnet = block_net(net, part, b)
@@ -414,8 +370,10 @@ def hprima(net: Net, order: int, blocks: int, order_block: int | None = None) ->
             "c_least_ratio": _ratio(pas.figures["c_least"], pas.figures["c_scale"]),
         })
     t2 = time.perf_counter()
+
+    # block figures
     built = [bf for bf in block_figs if not bf["refused"]]
-    ortho_blocks = max((bf["orthonormality"] for bf in built), default=0.0)
+    ortho_blocks = max((bf["orthonormality"] for bf in built), default=None)
     worst_block = max(built, key=lambda bf: (bf["orthonormality"], -bf["block"]))["block"] if built else None
     figs = {
         "blocks": part.count,
@@ -436,29 +394,31 @@ def hprima(net: Net, order: int, blocks: int, order_block: int | None = None) ->
         "seconds_partition": t1 - t0,
         "seconds_blocks": t2 - t1,
     }
-    # Step 13, for the blocks
+
+    # block checks
     failures = ["block %d fails Theorem 1: %s" % (bf["block"], "; ".join(bf["passivity_failures"]))
                 for bf in built if not bf["passive"]]
-    if not ortho_blocks <= ORTHONORMALITY_MAX:
+    if ortho_blocks is not None and not ortho_blocks <= ORTHONORMALITY_MAX:
         failures.append("block %d: ||V^T V - I||_max = %.3g, above %g" % (worst_block, ortho_blocks,
                                                                           ORTHONORMALITY_MAX))
     singular = [bf for bf in built if not bf["gxx_condition"] <= GXX_CONDITION_MAX]
     failures += refused
     if singular or refused:
-        # congruence keeps passivity, not the rank of G~_xx (PRIMA at q = 1 on an RLC net); the glued G' of
-        # eq. (8) would be singular, so there is no second level
+        # stop before the glue, because congruence keeps passivity but not the rank of G~_xx (PRIMA at q = 1 on
+        # an RLC net) and G' of eq. (8) would then be singular
         failures += [_singular_block(bf["block"], bf["gxx_condition"]) for bf in singular]
         figs.update(states=None, unreduced=None, orthonormality=None, moment_mismatch=None,
                     reduction_seconds=t2 - t0)
         raise HierCheckError("%s hprima q=%d blocks=%d refused: %s" % (label, order, part.count, "; ".join(failures)),
                              figs)
 
-    glued = glue(net, part, block_models)                                              # steps 7-9
+    # glue and second level
+    glued = glue(net, part, block_models)
     t3 = time.perf_counter()
-    model, deflated = second_level(glued.pencil, order, net.name, flat.size)          # steps 10-11
+    model, deflated = second_level(glued.pencil, order, net.name, flat.size)
     t4 = time.perf_counter()
 
-    # Step 12
+    # final model figures
     condition = gxx_condition(model.Gxx)
     if not condition <= GXX_CONDITION_MAX:
         figs.update(states=model.k, unreduced=model.unreduced, gxx_condition=condition, orthonormality=None,
@@ -491,7 +451,7 @@ def hprima(net: Net, order: int, blocks: int, order_block: int | None = None) ->
     })
     model.figures.update(figs)
 
-    # Step 13, for the second level
+    # final model checks
     if not final_pas.passed:
         failures.append("the final model fails Theorem 1: %s" % "; ".join(final_pas.failures))
     if not ortho_second <= ORTHONORMALITY_MAX:
@@ -516,7 +476,7 @@ def _singular_block(block: int, condition: float) -> str:
 
 
 def _refused_block(block: int, exc: PrimaError) -> str:
-    """A block model PRIMA refused, named by its block; a singular G~_xx in the words of step 13."""
+    """A block model PRIMA refused, named by its block; a singular G~_xx is worded as for a built block."""
     condition = exc.figures.get("gxx_condition")
     if condition is not None and not condition <= GXX_CONDITION_MAX:
         return _singular_block(block, condition)

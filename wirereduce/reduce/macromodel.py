@@ -1,47 +1,10 @@
-"""The Elmore and AWE models of a net for playback, as ngspice subcircuits (architecture sections 6.1, 6.2;
-design review O3).
+"""The Elmore and AWE models of a net as ngspice subcircuits for playback, and their check in ngspice.
 
-One model per (net, corner, cload, pin capacitance): the load is inside the model, in the loaded pencil of
-elmore.loaded_net, so a model is built for each bench point. Ports are the net's: the driver pin, then the sink
-pins (spice.spice_node names).
-
-    H_j(s) = sum_i r_ji / (s - p_ji)    at sink pin j (per V of the driver port)               (eq. S1)
-    Y(s)   = s C_near + sum_b s C_b / (1 + s R_b C_b)    at the driver pin (mS)                (eq. S2)
-
-Elmore: H_j = m0_j / (1 + s T_D,j), one pole p = -1/T_D,j with residue m0_j / T_D,j, T_D,j = -m1_j
-(elmore.py); Y the O'Brien-Savarino pi (C_near = C2; one branch R, C1). AWE: H_j the [q-1/q] fit of the sink
-(awe.awe_sink); Y the series RC branches of the Y(s)/s fit (awe.awe_driving_point), C_near = 0.
-
-Algorithm elmore_subckt(net, pin_caps, cload, name) and awe_subckt(net, pin_caps, cload, q, name):
-1. The fits: Elmore from elmore.elmore and the moments of awe.loaded_moments (m0_j must be 1 within 1e-9: a net
-   with no DC path to ground; T_D,j > 0); AWE from awe.awe, refused (MacromodelError, no subcircuit) when a sink
-   or the driving point is a miss at order q (an unstable pole, a singular Hankel system, a branch with no
-   positive R and C).
-2. The driver pin: C_near to ground (omitted where |C_near| <= 1e-12 of y_1, the rounding of a pi whose near
-   capacitance is zero; a negative one past that is refused); each branch a resistor R_b to a node `dbB` and
-   a capacitor C_b from it to ground (the pi's far branch is node `pi_far`).
-3. Each sink pin j: a VCVS `EsJ` of gain 1 from node `sJ_sum`, which sums the sections of eq. S1 as currents
-   into a 1 kohm resistor. Each state node carries a 1 fF capacitor to ground; with the driver port's voltage u:
-   - a real pole p < 0, residue r: one state x, x' = p x - p u (unit DC gain: it moves 0..1 V with u), output
-     (-r/p) x: a resistor 1/|p| kohm (p x 1 fF is p mS) to ground, a VCCS of -p mS from u into x, a VCCS of
-     (-r/p) mS from x into the sum;
-   - a complex pair p = sigma + j omega (omega > 0), residue r at p: z = xa + j xb, z' = p z + |p| u (|z| = 1 V
-     at DC), output 2 Re(r z) / |p|:  xa' = sigma xa - omega xb + |p| u,  xb' = omega xa + sigma xb; resistors
-     1/|sigma| kohm at xa and xb, VCCS of -omega mS (xb into xa), omega mS (xa into xb), |p| mS (u into xa), and
-     2 Re(r)/|p| mS (xa), -2 Im(r)/|p| mS (xb) into the sum.
-   The sink's transistor sees the waveform the loaded net gives, and its pin capacitance is counted once, in
-   the loaded pencil: nothing on a sink pin loads the driver.
-4. Values in SI through units.spice_si (R kohm, C fF, G mS); a header comment names the generator, the net, the
-   corner, cload, the pin capacitances used and q, and lists each sink's poles and residues.
-
-Algorithm check_macromodel(text, figures, session):
-1. One deck: the subcircuit with its driver port on `Vdrv vd 0 dc 0.5 ac 1` and sink ports on nodes o0 .. oN.
-2. `op`: v(oJ) against H_j(0) x 0.5 V, within 1e-6 relative of the largest; the current into the driver port
-   against Y(0) x 0.5 V = 0 (no DC path), within 1e-6 of |Y(j omega)| x 0.5 V at the check frequency.
-3. `ac lin 1 f f` at omega = the least |dominant pole| over the sinks (rad/ps; the slowest sink is at about 45
-   degrees there): v(oJ) against H_j(j omega) (eq. S1), within 1e-6 relative of the largest |H_j|; -i(Vdrv)
-   against Y(j omega) (eq. S2) within 1e-6 relative. H_j and Y come from the figures' poles, residues and
-   branches (the fit's numbers), not from the text. A failure raises MacromodelError naming the node.
+A model holds the load of one bench point (pin capacitance and cload in the loaded net), so one is built per
+corner, cload and edge. Its ports are the driver pin, then the sink pins. The driver pin carries the
+driving-point admittance as a near capacitor and series RC branches to ground. Each sink pin is a VCVS of gain
+1 from the sum of its pole sections, which the driver pin's voltage drives, and nothing on a sink pin loads the
+driver.
 """
 from __future__ import annotations
 
@@ -62,7 +25,7 @@ STATE_CAP_FF = 1.0          # every state node: 1 fF to ground
 SUM_R_KOHM = 1.0            # the sum node's resistor: a VCCS of c mS gives c V
 GAIN_ONE_REL = 1e-9         # m0_j against 1 for the Elmore model
 C_ROUNDING_REL = 1e-12      # |C_near| against y_1: rounding of a zero near capacitance
-CHECK_REL = 1e-6            # section 5.4: a realisation against Python within 1e-6 relative
+CHECK_REL = 1e-6            # ngspice against the fit, relative
 CHECK_U = 0.5               # the driver port's DC voltage in the `op` check (V)
 _SUBCKT_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
@@ -71,7 +34,6 @@ class MacromodelError(ValueError):
     """A model that is refused (no subcircuit), or a subcircuit that does not equal its model."""
 
 
-# ---- the model's transfer functions ----------------------------------------------------------------------------
 def _pair(z) -> list[float]:
     z = complex(z)
     return [z.real, z.imag]
@@ -82,14 +44,14 @@ def _complex(pair) -> complex:
 
 
 def sink_transfer(fig: dict, s: complex) -> complex:
-    """Eq. S1 from the figures of one sink."""
+    """H_j(s) = sum_i r_i / (s - p_i) from the figures of one sink."""
     poles = np.array([_complex(p) for p in fig["poles"]])
     res = np.array([_complex(r) for r in fig["residues"]])
     return complex(np.sum(res / (s - poles)))
 
 
 def driver_admittance(fig: dict, s: complex) -> complex:
-    """Eq. S2 from the figures of the driver (mS)."""
+    """Y(s) = s C_near + sum_b s C_b / (1 + s R_b C_b) from the driver's figures (mS)."""
     y = s * fig["c_near_ff"]
     for r, c in fig["branches"]:
         y += s * c / (1 + s * r * c)
@@ -97,14 +59,14 @@ def driver_admittance(fig: dict, s: complex) -> complex:
 
 
 def check_omega(figures: dict) -> float:
-    """Check step 3: the least |dominant pole| over the sinks (rad/ps)."""
+    """The check frequency (rad/ps): the least |dominant pole| over the sinks, where the slowest sink is near
+    45 degrees."""
     doms = [min(abs(_complex(p)) for p in f["poles"]) for f in figures["sinks"].values()]
     if not doms:
         raise MacromodelError("%s: no sink poles: no check frequency" % figures.get("subckt"))
     return min(doms)
 
 
-# ---- the subcircuits ---------------------------------------------------------------------------------------------
 def _check_name(name: str) -> None:
     if not isinstance(name, str) or not _SUBCKT_NAME.match(name):
         raise MacromodelError("%r is no SPICE subcircuit name" % (name,))
@@ -126,14 +88,16 @@ def _ports(net: Net) -> list[str]:
 
 
 def elmore_subckt(net: Net, pin_caps: dict[str, float], cload_ff: float, name: str, *, corner: str):
-    """Steps 1-4 for the Elmore model: (subcircuit text, figures)."""
+    """The Elmore model as (subcircuit text, figures): one pole a sink and the O'Brien-Savarino pi at the
+    driver."""
     _check_name(name)
     _ports(net)
-    try:                                                                         # step 1
+    try:
         res = elmore(net, pin_caps, cload_ff)
         lm = loaded_moments(net, pin_caps, cload_ff, 2)
     except (ElmoreError, AweError, CircuitError) as exc:
         raise MacromodelError("%s: no Elmore model: %s" % (net.name, exc)) from None
+
     sinks = {}
     for s in net.sinks:
         m0, t_d = float(lm.sinks[s.node][0]), res.delays_ps[s.node]
@@ -144,6 +108,8 @@ def elmore_subckt(net: Net, pin_caps: dict[str, float], cload_ff: float, name: s
             raise MacromodelError("%s: sink %s has T_D = %r ps, not positive: no Elmore model"
                                   % (net.name, s.node, t_d))
         sinks[s.node] = {"poles": [[-1.0 / t_d, 0.0]], "residues": [[m0 / t_d, 0.0]], "t_d_ps": t_d}
+
+    # a near capacitance within rounding of zero is taken as none
     c2, r, c1 = res.pi
     y1 = float(lm.y[1])
     if abs(c2) <= C_ROUNDING_REL * abs(y1):
@@ -158,17 +124,21 @@ def elmore_subckt(net: Net, pin_caps: dict[str, float], cload_ff: float, name: s
     return subckt_text(net, figures), figures
 
 
-def awe_subckt(net: Net, pin_caps: dict[str, float], cload_ff: float, q: int, name: str, *, corner: str):
-    """Steps 1-4 for the AWE model of order q: (subcircuit text, figures); a miss at q is refused."""
+def awe_subckt(net: Net, pin_caps: dict[str, float], cload_ff: float, q: int, name: str, *, corner: str,
+               fallback: bool = True):
+    """The AWE model of order q as (subcircuit text, figures); a sink or driving point with no model is refused.
+
+    With `fallback` each pin takes the highest order q' <= q with a stable fit; figures["orders"] holds q'."""
     _check_name(name)
     _ports(net)
     try:
-        res = awe(net, pin_caps, cload_ff, q)                                    # step 1
+        res = awe(net, pin_caps, cload_ff, q, fallback=fallback)
     except (AweError, ElmoreError, CircuitError) as exc:
         raise MacromodelError("%s: no AWE model at q = %s: %s" % (net.name, q, exc)) from None
     if res.misses:
         raise MacromodelError("%s: no AWE model at q = %d: %s" % (net.name, res.q, "; ".join(
             "%s: %s" % (pin, why) for pin, why in res.misses.items())))
+
     sinks = {}
     for s in net.sinks:
         fit = res.sinks[s.node]
@@ -177,6 +147,7 @@ def awe_subckt(net: Net, pin_caps: dict[str, float], cload_ff: float, q: int, na
     drv = res.driving
     figures = {"method": "awe", "subckt": name, "net": net.name, "corner": corner, "cload_ff": float(cload_ff),
                "pin_caps_ff": {s.node: float(pin_caps[s.node]) for s in net.sinks}, "q": res.q,
+               "orders": dict(res.orders), "fell_back": res.fell_back,
                "ports": list(net.ports), "sinks": sinks,
                "driver": {"c_near_ff": 0.0, "branches": [[float(r), float(c)] for r, c in drv.branches],
                           "y1_ff": float(res.y_moments[1]), "hankel_cond": drv.fit.hankel_cond}}
@@ -184,7 +155,12 @@ def awe_subckt(net: Net, pin_caps: dict[str, float], cload_ff: float, q: int, na
 
 
 def _sections(k: int, fig: dict, drv: str) -> list[str]:
-    """Step 3: the state elements of sink k and their currents into node sK_sum."""
+    """The state elements of sink k and their currents into node sK_sum.
+
+    Every state node has 1 fF to ground, so a VCCS of g mS sets a rate of g per ps. A real pole p with residue
+    r is x' = p x - p u with output (-r/p) x. A complex pair with residue r at p = sigma + j omega is
+    z = xa + j xb, z' = p z + |p| u with output 2 Re(r z) / |p|. Both forms keep each state near 1 V at DC.
+    """
     tag, out = "s%d" % k, "s%d_sum" % k
     lines = []
     poles = [_complex(p) for p in fig["poles"]]
@@ -225,7 +201,7 @@ def _sections(k: int, fig: dict, drv: str) -> list[str]:
 
 
 def subckt_text(net: Net, fig: dict) -> str:
-    """Steps 2-4: the subcircuit of the figures' poles, residues and driver branches, for the net's ports."""
+    """The subcircuit of the figures' poles, residues and driver branches, for the net's ports."""
     ports = _ports(net)
     if list(fig["sinks"]) != [s.node for s in net.sinks] or fig["ports"] != net.ports:
         raise MacromodelError("%s: the figures name sinks %s, not the net's %s" % (net.name, list(fig["sinks"]),
@@ -246,7 +222,7 @@ def subckt_text(net: Net, fig: dict) -> str:
         ("* driver pin %s: O'Brien-Savarino pi from y1, y2, y3: C2 %.9g fF near, R %.9g kohm, C1 %.9g fF far"
          % (net.driver, d["c_near_ff"], d["branches"][0][0], d["branches"][0][1])) if method == "elmore" else
         ("* driver pin %s: %d series RC branches of the [%d/%d] fit of Y(s)/s, times s: %s"
-         % (net.driver, len(d["branches"]), fig["q"] - 1, fig["q"],
+         % (net.driver, len(d["branches"]), _pin_order(fig, net.driver) - 1, _pin_order(fig, net.driver),
             "; ".join("R %.9g kohm C %.9g fF" % (r, c) for r, c in d["branches"]))),
         "* sink pins: a VCVS of gain 1 from sK_sum, the sum of the sink's sections driven by the driver port's "
         "voltage; state nodes 1 fF to ground; a load on a sink pin does not reach the driver (its pin "
@@ -255,8 +231,9 @@ def subckt_text(net: Net, fig: dict) -> str:
     for k, (pin, f) in enumerate(fig["sinks"].items()):
         poles = ", ".join(_fmt(_complex(p)) for p in f["poles"])
         res = ", ".join(_fmt(_complex(r)) for r in f["residues"])
-        head.append("* s%d = %s: T_D %.9g ps; poles (rad/ps) %s; residues (1/ps) %s"
-                    % (k, pin, f["t_d_ps"], poles, res))
+        order = "" if method == "elmore" else "q' %d; " % _pin_order(fig, pin)
+        head.append("* s%d = %s: T_D %.9g ps; %spoles (rad/ps) %s; residues (1/ps) %s"
+                    % (k, pin, f["t_d_ps"], order, poles, res))
     body = [".subckt %s %s" % (fig["subckt"], " ".join(ports))]
     if d["c_near_ff"] != 0:
         body.append("Cdrv_near %s 0 %s" % (drv, spice_si(d["c_near_ff"], "C")))
@@ -276,13 +253,17 @@ def subckt_text(net: Net, fig: dict) -> str:
     return "\n".join(head + body) + "\n"
 
 
+def _pin_order(fig: dict, pin: str) -> int:
+    """The order of a pin's fit: its fallback order q' where the figures hold one, else q."""
+    return int(fig.get("orders", {}).get(pin, fig["q"]))
+
+
 def _fmt(z: complex) -> str:
     return "%.9g" % z.real if z.imag == 0 else "%.9g%+.9gj" % (z.real, z.imag)
 
 
-# ---- the check in ngspice --------------------------------------------------------------------------------------
 def check_deck(text: str, figures: dict) -> str:
-    """Check step 1."""
+    """The check deck: the subcircuit with its driver port on Vdrv and its sink ports on nodes o0 .. oN."""
     n = len(figures["sinks"])
     lines = ["* macromodel_check %s (%s)" % (figures["subckt"], GENERATOR)]
     lines += text.rstrip("\n").splitlines()
@@ -293,7 +274,11 @@ def check_deck(text: str, figures: dict) -> str:
 
 
 def check_macromodel(text: str, figures: dict, session) -> dict:
-    """Check steps 1-3; returns the figures of the check."""
+    """The subcircuit in ngspice at DC and at check_omega against the figures; returns the figures of the check.
+
+    The reference is the fit's poles, residues and branches, not the text. A mismatch above CHECK_REL raises
+    MacromodelError naming the node.
+    """
     who = "%s (%s model of %s)" % (figures.get("subckt"), figures.get("method"), figures.get("net"))
     pins = list(figures["sinks"])
     if not pins:
@@ -310,7 +295,8 @@ def check_macromodel(text: str, figures: dict, session) -> dict:
 
     omega = check_omega(figures)
     y_ref_ac = driver_admittance(figures["driver"], 1j * omega)
-    # Step 2
+
+    # op: H_j(0) u at the sinks, no current into the driver
     session.command("op", what=deck)
     got = np.array([one("o%d" % k) for k in range(len(pins))])
     ref = np.array([sink_transfer(figures["sinks"][p], 0.0).real * CHECK_U for p in pins])
@@ -322,7 +308,8 @@ def check_macromodel(text: str, figures: dict, session) -> dict:
                               % (who, figures["ports"][0], i_dc, limit_i))
     out["op_error"] = float(relative_error(got, ref)[0])
     out["op_driver_ma"] = float(i_dc)
-    # Step 3
+
+    # ac at the check frequency
     f = omega / hz_to_rad_per_ps(1.0)
     session.command("ac lin 1 %r %r" % (f, f), what=deck)
     freq = session.complex_vector("frequency", deck)

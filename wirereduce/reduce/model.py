@@ -1,14 +1,8 @@
-"""A reduced model in port-node form: the congruence of eq. (1) by W = diag(V, I_p) (architecture section 5.2).
+"""A reduced model in port-node form, the congruence of the full pencil by W = diag(V, I_p).
 
-    G~ = [G~_xx  G~_xp; G~_px  G_pp],  C~ = [C~_xx  0; 0  C_pp],
-    G~_xx = V^T G_xx V,  C~_xx = V^T C_xx V,  B~ = V^T B = -G~_xp,  G~_px = G_px V,
-
-so that the ports see
-
-    Y~(s) = G_pp + s C_pp + G~_px (G~_xx + s C~_xx)^-1 B~
-
-with the port rows of eq. (1) kept exact. Units are the core's: G in mS, C in fF (the inductor rows of C in
-nH), s in rad/ps; Y in mS. The matrices are dense numpy arrays (k states, p ports).
+The ports see Y~(s) = G_pp + s C_pp + G~_px (G~_xx + s C~_xx)^-1 B~, with B~ = -G~_xp and the port rows of the
+full pencil kept exact. Units are G in mS, C in fF (nH on inductor rows), s in rad/ps and Y in mS. The
+matrices are dense numpy arrays (k states, p ports).
 """
 from __future__ import annotations
 
@@ -47,7 +41,7 @@ class ReducedModel:
 
     @property
     def unreduced(self) -> bool:
-        """Section 5.2: a model is a reduction only while k <= n/4."""
+        """A model is a reduction only while k <= n/4."""
         return 4 * self.k > self.n_full
 
     def pencil(self) -> tuple[np.ndarray, np.ndarray]:
@@ -73,7 +67,7 @@ class ReducedModel:
         return admittance_moments(m, self.Gpx, self.Gpp, self.Cpp, count)
 
     def total_cap_ff(self) -> float:
-        """1^T Y~_1 1: the charge drawn when every port moves together by 1 V (architecture section 5.1)."""
+        """1^T Y~_1 1: the charge drawn when every port moves together by 1 V."""
         y1 = self.moments(2)[1]
         return float(np.ones(self.p) @ y1 @ np.ones(self.p))
 
@@ -83,7 +77,7 @@ class ReducedModel:
         return int(np.count_nonzero(G) + np.count_nonzero(C))
 
     def elements_modal(self) -> int:
-        """Elements of the modal realisation of section 5.4 for real poles: k state branches, k p input and k p
+        """Elements of the modal realisation (realize.py) for real poles: k state branches, k p input and k p
         output VCCS, and the port branches of G_pp and C_pp (each complex pole pair adds two)."""
         return self.k + 2 * self.k * self.p + node_branches(self.Gpp) + node_branches(self.Cpp)
 
@@ -154,7 +148,7 @@ def moment_mismatch(a: np.ndarray, b: np.ndarray) -> float:
         scale = float(np.max(np.abs(bj))) if bj.size else 0.0
         diff = float(np.max(np.abs(aj - bj))) if bj.size else 0.0
         ratio = diff / scale if scale > 0 else diff
-        if math.isnan(ratio):      # max() would drop or keep a NaN depending on the order (design review L3)
+        if math.isnan(ratio):      # max() would drop or keep a NaN depending on the order
             raise ValueError("moment mismatch is not a number")
         worst = max(worst, ratio)
     return worst

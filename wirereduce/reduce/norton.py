@@ -1,79 +1,11 @@
-"""Norton currents of a block with its ports shorted, by IEKS, and their check against ngspice (architecture
-sections 5.2, 6.5, 7.1; HiPRIME (DAC 2002), section 3.2: eqs. (4) and (7), Table 1, step A2.2 of Figure 2;
-design review L3, second review case 3).
+"""Norton currents of a block with its ports shorted, by IEKS, and their check against ngspice.
 
-Units are the core's: G in mS, C in fF (the inductor rows in nH), t and h in ps, current in mA, voltage in V.
-
-A sink (`Sink`) is a PWL current (ieks.Pwl, mA) drawn out of a node of the block, shifted later by delay_ps and
-scaled by its multiplicity (flops on the node). With the ports shorted (u = 0), eq. (4) of the paper is
-
-    G_xx x + C_xx dx/dt = B' i_g(t),       i_N = G_px x + D i_g(t),
-
-with i_g the sinks' delayed PWLs, B' (n x nsrc) holding -multiplicity in the row of each sink's node (a sink
-draws current out of the node; eq. (1)'s rows are currents injected into a node), and D the part of a sink's
-current that reaches a port without passing through a state (below). i_N (mA) is the current that flows out
-of the short into the block at each port, as G_px x of eq. (1) reads it: positive while the sinks draw. The
-Norton source of step A2.3 draws the same i_N out of the port node of the reduced model. ngspice's branch
-current of a 0 V source from the port (+) to ground (-) reads -i_N (one-resistor case in the tests).
-
-Algorithm norton_currents(block, sinks, M, h, t_stop), step A2.2 of the paper's Figure 2:
-  1. Check the input: a circuit.Block with at least one port; M a whole number >= 1; h and t_stop finite and
-     positive with t_stop a whole number of steps h (within 1e-9 relative); each sink on a node of the block
-     (not ground), its PWL passing ieks.check_pwl (finite, times never decrease, zero at both ends), its
-     multiplicity a whole number >= 1, its delay finite, and its first delayed breakpoint at or after 0 ps (the
-     block rests at t = 0, where the integration starts). Every error names the block and the sink.
-  2. Stamp eq. (1) (mna.stamp, capacitance-less nodes eliminated by the Schur complement) and map each sink j
-     into B' (eq. (4)) and D:
-       a. a node that is a state: B'[row, j] = -m_j;
-       b. a port node: the current goes straight into the short, D[port, j] = m_j;
-       c. an eliminated node e (no capacitance): mapped through mna's recovery map, v_e = R_e [x; u] with
-          R_e = -N_ee^-1 G_e,r. The Schur complement moves the injection b_e = -m_j to the kept rows as
-          -G_r,e N_ee^-1 b_e = S R_e^T b_e, S = +1 on node and port rows and -1 on inductor rows (G of eq. (1)
-          is [N E; -E^T 0], so G_r,e = S G_e,r^T): B'[:, j] = S_x R_e,x^T b_e, D[:, j] = -R_e,p^T b_e.
-  3. Delay each PWL (times + delay_ps) and check Lemma 1 on it: u~_-2 and u~_-1 (ieks.moments) within
-     ieks.zero_tolerances.
-  4. Source moments of Table 1 (ieks.moments) with time in units of T = the latest breakpoint of all delayed
-     PWLs (1 ps if that is not positive): u''_j,m = u~_j,m / T^(m+1), m = 0 .. M-1. The scale multiplies each
-     moment vector x_m below by T^-(m+1) and so leaves their span, and V, unchanged; it keeps the vectors of
-     different m at comparable norms.
-  5. Moment vectors of eq. (7), one per moment (all sources at once):
-       x_0 = G_xx^-1 B' u''_0,   x_m = G_xx^-1 (B' u''_m - (C_xx / T) x_m-1),   m = 1 .. M-1,
-     with one sparse LU of G_xx and g = G_xx^-1 B' solved once, so x_m = g u''_m - G_xx^-1 (C_xx / T) x_m-1.
-  6. Orthonormalise x_0 .. x_M-1 into V by modified Gram-Schmidt with one re-orthogonalisation and the
-     deflation rule of section 5.2: x_m is deflated if its norm is zero before, or at most 1e-10 of its
-     largest starting column after. The starting columns of x_m are the terms it sums: g_j u''_j,m for each
-     source j, and G_xx^-1 (C_xx / T) x_m-1; so sources that cancel (or sinks whose PWLs are zero) meet a floor
-     of their own size, an absolute test (design review L3). A block with no state source, or whose vectors
-     all deflate, has an empty V and G_px V x~ = 0 exactly.
-  7. Congruence (eq. (7)): G~ = V^T G_xx V, C~ = V^T C_xx V, B~' = V^T B', G~_px = G_px V.
-  8. Backward Euler at the fixed step h from x~(0) = 0, with ONE LU factorisation of (G~ + C~/h):
-       (G~ + C~/h) x~_n+1 = (C~/h) x~_n + B~' i_g(t_n+1),   t_n = n h,  n = 0 .. t_stop/h,
-     i_g evaluated on each delayed PWL (right-continuous at a jump). The trapezoidal rule rings on the R-L
-     segments, whose sqrt(LC) is far below any practical h (second review case 3); backward Euler damps
-     that mode.
-  9. i_N(t_n) = G~_px x~_n + D i_g(t_n) (mA, one column per port); a value that is not finite is an error
-     (design review L3).
-
-Algorithm flat_currents(block, sinks, h, t_stop), the same shorted block without reduction (V = I): steps 1-2,
-then backward Euler on the whole pencil, (G_xx + C_xx/h) x_n+1 = (C_xx/h) x_n + B' i_g(t_n+1), one sparse LU,
-and i_N = G_px x + D i_g. It separates the reduction's error from the step's.
-
-Algorithm shorted_block_deck(block, sinks, h, t_stop, tmax): decks/shorted_block.sp filled with the block's
-elements (SI values), a 0 V source `VN_<port>` from each port to ground, and each sink as a PWL current
-source `IS<j>` from its node to ground, the PWL's points as in its file, each time written `{dJ+TIME}` and the
-source given `m={mJ}`, with `.param dJ=<delay> mJ=<multiplicity>`; `.options method=gear`; the transient's
-tstep (h), tstop and tmax (h/2 unless the caller states another) stated in the deck's header and run with the
-same values.
-
-Algorithm norton_check(block, sinks, M, h, t_stop, session, tmax), the Norton check of section 6.5:
-  1. ngspice (the caller's libngspice session) runs the deck of shorted_block_deck: i_ref,k(t) = -i(VN_k),
-     turned into mA, at ngspice's own time points (which must run from 0 to t_stop, finite).
-  2. norton_currents at h and at h/2; each i_N interpolated (linearly) to ngspice's times.
-  3. compare_norton, for each: the worst |i_N - i_ref| over time and ports, the port and time where it lies;
-     the peak |i_ref| over all ports and times (grid_peak_ma instead when the caller gives the grid-wide peak
-     of a rail, which must not be below this block's own); norton_ratio = worst / (0.05 x peak), to be <= 1.
-  4. The difference of the two runs, max |i_N(h) - i_N(h/2)| at the times t_n of step h, in mA and as a
-     share of the bound. Figures are returned; `pass` is true when both ratios are at most 1.
+This is step A2.2 of Figure 2 of the HiPRIME paper (section 3.2, eqs. (4) and (7)). Units are G in mS, C in fF
+(nH on inductor rows), t and h in ps, current in mA and voltage in V. A sink draws its PWL current, delayed by
+delay_ps and scaled by its multiplicity, out of a node of the block. i_N is the current that flows out of the
+short into the block at each port, positive while the sinks draw, and the Norton source of step A2.3 draws the
+same i_N out of the port node of the reduced model. ngspice's branch current of the 0 V source from a port to
+ground reads -i_N.
 """
 from __future__ import annotations
 
@@ -93,7 +25,7 @@ from ..units import UnitError, ampere_to_ma, s_to_ps, spice_ps, spice_si
 from . import ieks
 from .ieks import IeksError, Pwl
 
-DEFLATION_REL = 1e-10        # section 5.2: deflate at 1e-10 of the largest starting column's norm
+DEFLATION_REL = 1e-10        # of the largest starting column's norm
 BOUND_SHARE = bounds.NORTON_SHARE
 STEP_WHOLE_REL = 1e-9        # t_stop must be a whole number of steps h within this
 T_END_TOL_PS = 1e-3          # ngspice's last time point may fall short of t_stop by rounding
@@ -128,8 +60,6 @@ class NortonResult:
     figures: dict = field(default_factory=dict)
 
 
-# ---- step 1 --------------------------------------------------------------------------------------------------
-
 def _as_sinks(sinks) -> list[Sink]:
     out = []
     for j, s in enumerate(sinks):
@@ -160,7 +90,7 @@ def _steps(h_ps, t_stop_ps, who: str) -> int:
 
 
 def check_sinks(block: Block, sinks) -> list[Sink]:
-    """Step 1 for the block and its sinks; returns them as Sink."""
+    """The sinks as Sink, checked against the block; every error names the block and the sink."""
     if not isinstance(block, Block):
         raise NortonError("%r is not a circuit.Block (a net with explicit ports)" % (block,))
     if not block.ports:
@@ -216,24 +146,24 @@ def pwl_at(pwl: Pwl, t) -> np.ndarray:
     return out
 
 
-# ---- step 2 --------------------------------------------------------------------------------------------------
-
 def sink_matrices(pencil: mna.Pencil, sinks: list[Sink], name: str) -> tuple[np.ndarray, np.ndarray]:
-    """Step 2: B' (n x nsrc) in the states' rows and D (p x nsrc) to the ports."""
+    """B' (n x nsrc) in the states' rows and D (p x nsrc) straight to the ports, per mA of each sink's PWL."""
     n, p = pencil.size, len(pencil.ports)
     Bx = np.zeros((n, len(sinks)))
     D = np.zeros((p, len(sinks)))
     state = {s: i for i, s in enumerate(pencil.states) if not s.startswith("i(")}
     port = {s: k for k, s in enumerate(pencil.ports)}
     elim = {s: e for e, s in enumerate(pencil.eliminated)}
+    # an injection b at an eliminated node e reaches the kept rows as S R_e^T b, with R_e its row of the
+    # recovery map and S = -1 on inductor rows because G is [N E; -E^T 0]
     sign = np.array([-1.0 if s.startswith("i(") else 1.0 for s in pencil.states])
     for j, s in enumerate(sinks):
         b = -float(s.multiplicity)            # current injected into the node per mA of the PWL
-        if s.node in state:                   # step 2a
+        if s.node in state:
             Bx[state[s.node], j] = b
-        elif s.node in port:                  # step 2b
+        elif s.node in port:                  # straight into the short
             D[port[s.node], j] = -b
-        elif s.node in elim:                  # step 2c
+        elif s.node in elim:
             row = pencil.recover.getrow(elim[s.node]).toarray().ravel()
             Bx[:, j] = sign * row[:n] * b
             D[:, j] = -row[n:] * b
@@ -243,22 +173,24 @@ def sink_matrices(pencil: mna.Pencil, sinks: list[Sink], name: str) -> tuple[np.
     return Bx, D
 
 
-# ---- steps 3-6 -----------------------------------------------------------------------------------------------
-
 def source_moments(pwls: list[Pwl], M: int, name: str) -> tuple[np.ndarray, float]:
-    """Steps 3-4: u''_j,m = u~_j,m / T^(m+1) (nsrc x M) of the delayed PWLs, and T (ps)."""
+    """u''_j,m = u~_j,m / T^(m+1) (nsrc x M) of the delayed PWLs, and T (ps), their latest breakpoint.
+
+    The scale by T leaves the span of the moment vectors unchanged and keeps vectors of different m at
+    comparable norms.
+    """
     latest = max((float(np.max(p.times_ps)) for p in pwls), default=0.0)
     T = latest if latest > 0.0 else 1.0
     U = np.zeros((len(pwls), M))
     for j, pwl in enumerate(pwls):
-        # Step 3: Lemma 1 on the delayed PWL
+        # u~_-2 and u~_-1 zero (Lemma 1)
         u = ieks.moments(pwl, 0)
         tol = ieks.zero_tolerances(pwl)
         for n in (-2, -1):
             if not abs(u[n + 2]) <= tol[n]:
                 raise NortonError("%s: %s: u~_%d = %r against the zero tolerance %r (Lemma 1)"
                                   % (name, pwl.source, n, float(u[n + 2]), tol[n]))
-        # Step 4: the same PWL with time in units of T
+        # the same PWL with time in units of T
         scaled = Pwl(times_ps=pwl.times_ps / T, values_ma=pwl.values_ma, source=pwl.source)
         try:
             U[j] = ieks.moments(scaled, M - 1)[2:]
@@ -268,7 +200,7 @@ def source_moments(pwls: list[Pwl], M: int, name: str) -> tuple[np.ndarray, floa
 
 
 def ieks_basis(pencil: mna.Pencil, Bx: np.ndarray, U: np.ndarray, T: float, name: str):
-    """Steps 5-6: V (n x k) and the figures of the deflation."""
+    """The IEKS basis V (n x k) of the moment vectors of eq. (7), and the figures of the deflation."""
     n = pencil.size
     M = U.shape[1]
     figures = {"moments": M, "deflated": 0, "time_scale_ps": T}
@@ -283,6 +215,8 @@ def ieks_basis(pencil: mna.Pencil, Bx: np.ndarray, U: np.ndarray, T: float, name
     floors = []
     x_prev = None
     for m in range(M):
+        # the floor is taken on the terms summed into x_m, so that sources that cancel meet a floor of their
+        # own size
         terms = g_norm * np.abs(U[:, m])
         x = g @ U[:, m]
         if x_prev is not None:
@@ -295,10 +229,10 @@ def ieks_basis(pencil: mna.Pencil, Bx: np.ndarray, U: np.ndarray, T: float, name
         floor = DEFLATION_REL * float(np.max(terms)) if terms.size else 0.0
         floors.append(floor)
         w = x.copy()
-        if np.linalg.norm(w) == 0.0:                  # zero before: deflate (no division is reached)
+        if np.linalg.norm(w) == 0.0:                  # a zero vector, deflated before any division
             figures["deflated"] += 1
             continue
-        for _ in range(2):                             # modified Gram-Schmidt, then once more
+        for _ in range(2):                             # modified gram-schmidt, twice
             for v in basis:
                 w -= (v @ w) * v
         norm = float(np.linalg.norm(w))
@@ -311,35 +245,33 @@ def ieks_basis(pencil: mna.Pencil, Bx: np.ndarray, U: np.ndarray, T: float, name
     return V, figures
 
 
-# ---- steps 7-9 -----------------------------------------------------------------------------------------------
-
 def norton_currents(block: Block, sinks, M: int, h_ps: float, t_stop_ps: float,
                     pencil: mna.Pencil | None = None) -> NortonResult:
-    """Steps 1-9: i_N at t_n = n h, n = 0 .. t_stop/h (module docstring). `pencil`: mna.stamp(block), when the
-    caller has it already."""
+    """i_N at t_n = n h, n = 0 .. t_stop/h, one column per port. `pencil` is mna.stamp(block) when the caller
+    has it already."""
     start = time.perf_counter()
-    # Step 1
     sinks = check_sinks(block, sinks)
     name = block.name
     if isinstance(M, bool) or not isinstance(M, numbers.Integral) or M < 1:
         raise NortonError("%s: the moment count M = %r is not a whole number >= 1" % (name, M))
     steps = _steps(h_ps, t_stop_ps, name)
     h = float(h_ps)
-    # Step 2
+
     pencil = pencil_of(block, pencil)
     Bx, D = sink_matrices(pencil, sinks, name)
-    # Steps 3-4
     pwls = [delayed(s.pwl, s.delay_ps) for s in sinks]
     U, T = source_moments(pwls, int(M), name)
-    # Steps 5-6
     V, figures = ieks_basis(pencil, Bx, U, T, name)
     k = V.shape[1]
-    # Step 7
+
+    # congruence
     Gr = V.T @ (pencil.Gxx @ V)
     Cr = V.T @ (pencil.Cxx @ V)
     Br = V.T @ Bx
     Gpx = np.asarray(pencil.Gpx @ V)
-    # Step 8
+
+    # backward Euler with one LU, because the trapezoidal rule rings on the R-L segments, whose sqrt(LC) is far
+    # below any practical h
     times = h * np.arange(steps + 1)
     ig = np.column_stack([pwl_at(p, times) for p in pwls]) if pwls else np.zeros((steps + 1, 0))
     X = np.zeros((steps + 1, k))
@@ -351,12 +283,13 @@ def norton_currents(block: Block, sinks, M: int, h_ps: float, t_stop_ps: float,
         for i in range(1, steps + 1):
             x = step_map @ x + drive[:, i]
             X[i] = x
-    # Step 9
+
+    # port currents
     currents = X @ Gpx.T + ig @ D.T
     bad = ~np.isfinite(currents)
     if bad.any():
         i, kp = np.argwhere(bad)[0]
-        raise NortonError("%s: i_N at port %s, t = %r ps, is %r (design review L3)"
+        raise NortonError("%s: i_N at port %s, t = %r ps, is %r"
                           % (name, pencil.ports[kp], float(times[i]), float(currents[i, kp])))
     figures.update({"states": k, "n": pencil.size, "ports": len(pencil.ports), "sinks": len(sinks),
                     "h_ps": h, "t_stop_ps": float(steps * h), "steps": steps,
@@ -367,7 +300,8 @@ def norton_currents(block: Block, sinks, M: int, h_ps: float, t_stop_ps: float,
 
 def flat_currents(block: Block, sinks, h_ps: float, t_stop_ps: float,
                   pencil: mna.Pencil | None = None) -> NortonResult:
-    """i_N by backward Euler on the whole pencil, no reduction (module docstring), at t_n = n h."""
+    """i_N by backward Euler on the whole pencil without reduction, at t_n = n h; it separates the reduction's
+    error from the step's."""
     start = time.perf_counter()
     sinks = check_sinks(block, sinks)
     name = block.name
@@ -391,15 +325,13 @@ def flat_currents(block: Block, sinks, h_ps: float, t_stop_ps: float,
     bad = ~np.isfinite(currents)
     if bad.any():
         i, kp = np.argwhere(bad)[0]
-        raise NortonError("%s: flat i_N at port %s, t = %r ps, is %r (design review L3)"
+        raise NortonError("%s: flat i_N at port %s, t = %r ps, is %r"
                           % (name, pencil.ports[kp], float(times[i]), float(currents[i, kp])))
     figures = {"states": pencil.size, "n": pencil.size, "ports": len(pencil.ports), "sinks": len(sinks), "h_ps": h,
                "t_stop_ps": float(steps * h), "steps": steps, "seconds": time.perf_counter() - start}
     return NortonResult(block=name, ports=list(pencil.ports), times_ps=times, currents_ma=currents,
                         V=np.zeros((0, 0)), figures=figures)
 
-
-# ---- the deck ------------------------------------------------------------------------------------------------
 
 def _ma(value: float) -> str:
     """A current in mA as a SPICE value with SPICE's own `m` scale factor (every digit of the float kept)."""
@@ -422,8 +354,11 @@ def _tmax(h_ps, tmax_ps, name: str) -> float:
 
 
 def shorted_block_deck(block: Block, sinks, h_ps: float, t_stop_ps: float, tmax_ps: float | None = None) -> str:
-    """decks/shorted_block.sp for the block with its ports shorted and its sinks (module docstring); tmax_ps
-    None takes h/2."""
+    """decks/shorted_block.sp for the block, its ports shorted by 0 V sources and its sinks as PWL current sources.
+
+    Each PWL time is written `{dJ+TIME}` and each source `m={mJ}`, with the sink's delay and multiplicity in
+    `.param`. tmax_ps None takes h/2.
+    """
     sinks = check_sinks(block, sinks)
     name = block.name
     _steps(h_ps, t_stop_ps, name)
@@ -460,11 +395,9 @@ def shorted_block_deck(block: Block, sinks, h_ps: float, t_stop_ps: float, tmax_
                        sinks="\n".join(lines) if lines else "* no sinks")
 
 
-# ---- the check -----------------------------------------------------------------------------------------------
-
 def ngspice_norton(block: Block, sinks, h_ps: float, t_stop_ps: float, tmax_ps: float | None, session):
-    """Check step 1: ngspice's times (ps), the port currents i_ref = -i(VN_k) (mA, nt x p) and the seconds
-    (deck load and transient); tmax_ps None takes h/2."""
+    """ngspice's times (ps), the port currents i_ref = -i(VN_k) (mA, nt x p) and the seconds of deck load and
+    transient; tmax_ps None takes h/2."""
     tmax_ps = _tmax(h_ps, tmax_ps, block.name)
     text = shorted_block_deck(block, sinks, h_ps, t_stop_ps, tmax_ps)
     deck_name = "shorted_block_%s" % block.name
@@ -491,7 +424,7 @@ def ngspice_norton(block: Block, sinks, h_ps: float, t_stop_ps: float, tmax_ps: 
 
 
 def interpolate(result: NortonResult, times_ps) -> np.ndarray:
-    """Check step 2: i_N of `result` at the given times (linear between t_n), nt x p."""
+    """i_N of `result` at the given times, linear between t_n (nt x p)."""
     t = np.asarray(times_ps, dtype=float)
     return np.column_stack([np.interp(t, result.times_ps, result.currents_ma[:, k])
                             for k in range(len(result.ports))])
@@ -507,7 +440,7 @@ def finite_matrix(a, what: str, ports, times, error=None) -> np.ndarray:
     bad = ~np.isfinite(a)
     if bad.any():
         i, k = np.argwhere(bad)[0]
-        raise error("%s: the value at port %s, t = %r ps, is %r (design review L3)"
+        raise error("%s: the value at port %s, t = %r ps, is %r, not a finite number"
                     % (what, ports[k], float(times[i]), float(a[i, k])))
     return a
 
@@ -573,7 +506,8 @@ def norton_ratio(worst_ma: float, peak_ma: float) -> float:
 
 
 def compare_norton(times_ps, model_ma, ref_ma, ports, grid_peak_ma: float | None = None) -> dict:
-    """Check step 3 on currents at the same times."""
+    """Worst error, peak and norton_ratio of currents at the same times. `grid_peak_ma` takes the place of the
+    block's own peak and must not be below it."""
     worst, w_port, w_time = worst_error(times_ps, model_ma, ref_ma, ports)
     own, p_port, p_time = peak_current(times_ps, ref_ma, ports)
     peak = own
@@ -588,7 +522,7 @@ def compare_norton(times_ps, model_ma, ref_ma, ports, grid_peak_ma: float | None
 
 
 def step_difference(coarse: NortonResult, fine: NortonResult) -> float:
-    """Check step 4: max |i_N(h) - i_N(h/2)| (mA) at the times of step h."""
+    """max |i_N(h) - i_N(h/2)| (mA) at the times of step h."""
     if coarse.currents_ma.shape[0] < 2 or fine.times_ps.size != 2 * coarse.times_ps.size - 1:
         raise NortonError("%s: the runs at h and h/2 do not share the times of step h" % coarse.block)
     return float(np.max(np.abs(coarse.currents_ma - fine.currents_ma[::2]))) if coarse.currents_ma.size else 0.0
@@ -596,7 +530,11 @@ def step_difference(coarse: NortonResult, fine: NortonResult) -> float:
 
 def norton_check(block: Block, sinks, M: int, h_ps: float, t_stop_ps: float, session,
                  tmax_ps: float | None = None, grid_peak_ma: float | None = None) -> dict:
-    """Check steps 1-4 (module docstring): the figures at h and at h/2, and `pass`; tmax_ps None takes h/2."""
+    """The Norton check: i_N at h and at h/2 against ngspice, bounded by BOUND_SHARE of the peak port current.
+
+    Returns the figures of both runs, their difference and `pass`, true when both ratios are at most 1. tmax_ps
+    None takes h/2.
+    """
     sinks = check_sinks(block, sinks)
     tmax_ps = _tmax(h_ps, tmax_ps, block.name)
     t_ref, ref, ng_seconds = ngspice_norton(block, sinks, h_ps, t_stop_ps, tmax_ps, session)

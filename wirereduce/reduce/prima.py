@@ -1,30 +1,7 @@
-"""PRIMA: block Arnoldi about s0 = 0 and congruence (architecture sections 5.2 and 6.3; HiPRIME (DAC 2002),
-section 2 and step A2.1 of its Figure 2; PRIMA as the paper's reference [6] cites it: Odabasioglu, Celik and
-Pillage, ICCAD 1997).
+"""PRIMA: block Arnoldi about s0 = 0, then congruence by W = diag(V, I_p).
 
-Units are the core's: G in mS, C in fF (the inductor rows of C in nH), s in rad/ps; A = -G_xx^-1 C_xx in ps.
-
-Algorithm prima(pencil, q):
-  1. Check the input: q a whole number >= 1; the pencil of eq. (1) in port-node form has at least one port and
-     its blocks G_xx (n x n), C_xx (n x n), B (n x p), G_px (p x n), G_pp and C_pp (p x p) agree in shape.
-  2. Factor G_xx of eq. (1) once (sparse LU, scipy.sparse.linalg.splu); the factor serves steps 3 and 4.
-  3. R = G_xx^-1 B: the zeroth moment of eq. (1) expanded about s0 = 0 (G m_0 = B u_0, section 2 of the
-     paper), the starting block of the Krylov subspace K_q(A, R) = colsp(R, A R, .., A^{q-1} R).
-     The deflation floor is tol = 1e-10 max_i ||R e_i||, the largest starting column's norm.
-  4. Block Arnoldi, blocks j = 0 .. q-1. Block 0 is the columns of R; block j >= 1 is A = -G_xx^-1 C_xx applied
-     to the columns kept in block j-1 (G m_j + C m_{j-1} = 0, section 2 of the paper). Each column w, in turn:
-     a. deflate it if ||w|| = 0 before orthogonalisation (no division is reached);
-     b. modified Gram-Schmidt against every column kept so far, then once more (one re-orthogonalisation);
-     c. deflate it if ||w|| <= tol after (an absolute test: design review L3), else keep w / ||w|| in V.
-     The loop ends after q blocks or when a block keeps no column; V is n x k with k <= q p.
-  5. Congruence with W = diag(V, I_p) (architecture section 5.2; the paper's G~ = V^T G V, C~ = V^T C V,
-     B~ = V^T B): G~_xx = V^T G_xx V, C~_xx = V^T C_xx V, B~ = V^T B, G~_px = G_px V; G_pp and C_pp are kept,
-     so the port rows of eq. (1) stay exact.
-  6. Figures: k, p, n; `unreduced` (k > n/4, section 5.2); the deflated columns; ||V^T V - I||_max; the
-     relative mismatch of the first q block moments Y~_0 .. Y~_{q-1} against the full pencil's (pencil.moments
-     through admittance_moments, model.moment_mismatch); elements and nonzeros of the flat pencil (its
-     branches, flat_branches) and of the reduced one (elements as section 5.4's modal realisation stamps them,
-     ReducedModel.elements_modal); the seconds of steps 2-5.
+This is step A2.1 of Figure 2 of the HiPRIME paper. PRIMA itself is the paper's reference [6] (Odabasioglu,
+Celik and Pillage, ICCAD 1997). Units are G in mS, C in fF (nH on inductor rows) and s in rad/ps.
 """
 from __future__ import annotations
 
@@ -33,13 +10,14 @@ import time
 
 import numpy as np
 import scipy.sparse as sp
+
 from ..factor import FactorError, sparse_lu
 from ..mna import Pencil
 from .model import ReducedModel, admittance_moments, moment_mismatch, node_branches
 
-DEFLATION_REL = 1e-10        # section 5.2: deflate at 1e-10 of the largest starting column's norm
-# A reduced G~_xx beyond this condition has a pole at s = 0 to working precision (PRIMA at q = 1 on the RLC
-# mesh2: 2.4e17); its moments, and so its total capacitance, are rounding.
+DEFLATION_REL = 1e-10        # of the largest starting column's norm
+# a reduced G~_xx above this condition is refused, because it has a pole at s = 0 to working precision and
+# its moments, total capacitance included, are rounding (PRIMA at q = 1 on the RLC mesh2 gives 2.4e17)
 GXX_CONDITION_MAX = 1e12
 
 
@@ -52,18 +30,18 @@ class PrimaError(ValueError):
 
 
 def prima(pencil: Pencil, order: int, name: str | None = None) -> ReducedModel:
-    """The PRIMA model of order q = `order` (block moments matched about s0 = 0) of eq. (1) in port-node form.
-    `name` is the model's net name (the pencil's when None)."""
-    # Step 1
+    """The PRIMA model of order q (block moments matched about s0 = 0) of a port-node pencil.
+
+    `name` is the model's net name, the pencil's when None. Raises PrimaError with the figures measured so far.
+    """
     label = name if name is not None else pencil.net
     _check_input(pencil, order, label)
     n, p = pencil.size, len(pencil.ports)
     start = time.perf_counter()
 
-    # Steps 2-4
     V, deflated = _block_arnoldi(pencil, order, label)
 
-    # Step 5
+    # congruence
     Gxx = np.asarray(V.T @ (pencil.Gxx @ V))
     Cxx = np.asarray(V.T @ (pencil.Cxx @ V))
     B = np.asarray(V.T @ pencil.B.toarray())
@@ -76,9 +54,10 @@ def prima(pencil: Pencil, order: int, name: str | None = None) -> ReducedModel:
     if not condition <= GXX_CONDITION_MAX:
         raise PrimaError("%s: G~_xx is singular (condition %.3g, above %g): the model has a pole at s = 0"
                          % (label, condition, GXX_CONDITION_MAX),
-                         {"states": model.k, "ports": p, "n": n, "gxx_condition": condition})
+                         {"states": model.k, "ports": p, "n": n, "gxx_condition": condition,
+                          "elements_flat": flat_branches(pencil), "reduction_seconds": seconds})
 
-    # Step 6
+    # figures
     try:
         full = admittance_moments(pencil.moments(order), pencil.Gpx, pencil.Gpp, pencil.Cpp, order)
         mismatch = moment_mismatch(model.moments(order), full)
@@ -124,16 +103,17 @@ def _check_input(pencil: Pencil, order, label: str) -> None:
 
 
 def _block_arnoldi(pencil: Pencil, q: int, label: str) -> tuple[np.ndarray, int]:
-    """Steps 2-4: an orthonormal basis V (n x k) of K_q(-G_xx^-1 C_xx, G_xx^-1 B) and the deflated count."""
+    """An orthonormal basis V (n x k) of K_q(-G_xx^-1 C_xx, G_xx^-1 B) and the count of deflated columns."""
     n, p = pencil.size, len(pencil.ports)
     if n == 0:
         return np.zeros((0, 0)), p
-    # Step 2
+
+    # starting block
     lu = sparse_lu(pencil.Gxx, "%s: G_xx of eq. (1)" % label, PrimaError)
-    # Step 3
     block = lu.solve(pencil.B.toarray().astype(float))
     tol = DEFLATION_REL * float(np.max(np.linalg.norm(block, axis=0)))
-    # Step 4
+
+    # block arnoldi
     basis: list[np.ndarray] = []
     deflated = 0
     for j in range(q):
@@ -142,14 +122,14 @@ def _block_arnoldi(pencil: Pencil, q: int, label: str) -> tuple[np.ndarray, int]
         kept = []
         for i in range(block.shape[1]):
             w = block[:, i].copy()
-            if np.linalg.norm(w) == 0.0:          # step 4a
+            if np.linalg.norm(w) == 0.0:          # a zero column, deflated before any division
                 deflated += 1
                 continue
-            for _ in range(2):                     # step 4b
+            for _ in range(2):                     # modified gram-schmidt, twice
                 for v in basis:
                     w -= (v @ w) * v
             norm = np.linalg.norm(w)
-            if norm <= tol:                        # step 4c
+            if norm <= tol:
                 deflated += 1
                 continue
             v = w / norm
@@ -171,12 +151,13 @@ def gxx_condition(Gxx: np.ndarray) -> float:
 
 
 def flat_branches(pencil: Pencil) -> int:
-    """Branches of the flat pencil of eq. (1) (after the exact elimination of capacitance-less nodes):
-    resistors and capacitors from the node rows of G and C (one per nonzero pair of nodes, one to ground per
-    nonzero row sum), one per inductor current, one per resistor in series with an inductor (a nonzero
-    diagonal of G on the inductor's row, left by the elimination of the node between them), one per nonzero
-    mutual M of H. Parallel elements count once."""
-    # sparse throughout: a 30,000-state pencil made dense is 7 GB
+    """Branches of the flat pencil, counted as a netlist would write them.
+
+    Node rows give one resistor or capacitor per nonzero pair of nodes and one to ground per nonzero row sum.
+    Each inductor current adds one branch, plus one for a resistor left in series on its row by the
+    elimination of a capacitance-less node, plus one per nonzero mutual. Parallel elements count once.
+    """
+    # kept sparse throughout, because a 30,000-state pencil made dense takes 7 GB
     G = sp.bmat([[pencil.Gxx, -pencil.B], [pencil.Gpx, pencil.Gpp]]).tocsr()
     C = sp.bmat([[pencil.Cxx, None], [None, pencil.Cpp]]).tocsr()
     current = np.array([s.startswith("i(") for s in pencil.states] + [False] * len(pencil.ports), dtype=bool)
@@ -184,7 +165,7 @@ def flat_branches(pencil: Pencil) -> int:
     cur = np.flatnonzero(current)
     count = node_branches(G[node][:, node]) + node_branches(C[node][:, node])
     H = C[cur][:, cur]
-    series = G.diagonal()[cur]           # a resistor folded into an inductor's row by the elimination
+    series = G.diagonal()[cur]
     count += len(cur) + int(sp.triu(H, 1).count_nonzero()) + int(np.count_nonzero(series))
     return count
 

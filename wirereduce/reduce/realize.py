@@ -1,67 +1,9 @@
-"""A reduced model as an ngspice subcircuit, and its check in ngspice (architecture section 5.4; design review
-B5 and O1).
+"""A reduced model as an ngspice subcircuit in real modal form, and its check in ngspice.
 
-The model (model.py) is, in the core's units (G mS, C fF, the inductor rows of C nH, t ps, s rad/ps):
-
-    C~_xx dx/dt + G~_xx x = B~ u,    i_p = G~_px x + G_pp u + C_pp du/dt,
-    Y~(s) = G_pp + s C_pp + G~_px (G~_xx + s C~_xx)^-1 B~.                                  (eq. M)
-
-Algorithm realize(model, name):
-  1. Check the model: every block finite and of the shape k states and p ports give; C~_xx symmetric within
-     1e-12 relative (section 5.3); the subcircuit name and every port a SPICE name (spice.spice_node).
-  2. C~_xx = L L^T (Cholesky). A failure is an error naming the model; C~_xx is never regularised.
-  3. z = L^T x turns eq. M into  dz/dt = A z + B_z u,  i_p = C_z z + G_pp u + C_pp du/dt  with
-     A = -L^-1 G~_xx L^-T (1/ps), B_z = L^-1 B~, C_z = G~_px L^-T.
-  4. Real modal form A = T Lambda T^-1: for a symmetric A (an RC model: G~_xx symmetric within 1e-12
-     relative, and C~_xx is) the orthogonal eigendecomposition; otherwise the eigenvectors turned into real
-     1x1 and 2x2 blocks (scipy.linalg.cdf2rdf), Lambda block diagonal with [[sigma, omega], [-omega, sigma]]
-     for a pole pair sigma +- j omega. If the condition number of T is above 1e8 the dense form is kept
-     (T = I, Lambda = A), and the figures say "dense: eigenvector condition N". A pole at s = 0 (G~_xx
-     singular: the least |lambda| not above 1e-13 of the largest) is an error.
-  5. w = T^-1 z:  dw/dt = Lambda w + T^-1 B_z u,  i_p = C_z T w + ...  Each state block (a 2x2 pair alike,
-     so Lambda is unchanged) is divided by its largest DC response to a unit port voltage,
-     d_b = max |(-Lambda^-1 T^-1 B_z)[rows of b, :]|, so that every state node moves about 1 V at DC
-     (ngspice's absolute tolerances are in volts): x^ = D^-1 w, A_r = D^-1 Lambda D, B_r = D^-1 T^-1 B_z,
-     C_r = C_z T D. A block with no DC response keeps d_b = 1. In the dense form a state is no mode and
-     its DC response can be far below its swing (a state of two nearly cancelling modes), so there d_i is
-     the largest response over s = 0 and the three check frequencies of check step 4.
-  6. Elements. Each state x^_i is a node `xI` with a 1 fF capacitor to ground, so its KCL reads
-        1 fF dx^_i/dt = sum_j (1 fF A_r,ij) x^_j + sum_k (1 fF B_r,ik) u_k,
-     and an entry a of A_r or B_r (1/ps) times 1 fF is a conductance of a fF/ps = a mS = a x 1e-3 S.
-     - a diagonal entry a < 0 (a stable real entry, a DC path for ngspice): a resistor of 1/|a| kohm to
-       ground; a diagonal entry a > 0: a VCCS of the node on itself;
-     - every other nonzero entry of A_r (row i, column j) and of B_r (row i, port k): a VCCS (`G`) from ground
-       into node xI, controlled by xJ or by port k, of a x 1e-3 S;
-     - every nonzero entry c of C_r (port k, state i), in mS: a VCCS from port k to ground controlled by xI,
-       of c x 1e-3 S (the current the port draws);
-     - G_pp (mS) symmetric within 1e-12 relative: a branch between ports k and l of -G_pp,kl and one to ground
-       of the row sum (a row sum below 1e-12 of the row's largest entry is rounding and writes no branch), a
-       resistor where the conductance is positive and a VCCS across the branch where negative; a G_pp that
-       is not symmetric: one VCCS per nonzero entry;
-     - C_pp (fF): capacitors between ports (-C_pp,kl) and to ground (the row sums, same rounding rule).
-     Modal form writes about k + 2kp state elements (design review B5) against k^2 + 2kp for the dense form;
-     both counts, with the k state capacitors and the port branches, are in the figures.
-  7. Y(s) of the realised matrices, Y_r(s) = G_pp,r + s C_pp,r + C_r (sI - A_r)^-1 B_r, against model.admittance
-     at s = 0 and at the three check frequencies: within 1e-6 relative (relative_error), before any
-     simulation; else an error naming the model and the worst entry.
-
-Algorithm check_realization(model, realization, session):
-  1. The total capacitance 1^T Y_r,1 1 of the realised matrices (Y_r,1 = C_pp,r - C_r A_r^-2 B_r) against the
-     model's (model.total_cap_ff, architecture section 5.1) within 1e-6 relative.
-  2. One deck: p copies of the subcircuit; copy j has at port k a source `Vj_k` of `dc {uK}` (`.param`,
-     0.1 .. 0.9 V, distinct) and `ac 1` where k = j, `ac 0` elsewhere.
-  3. `op`: port currents of every copy against Y~(0) u (mA).
-  4. `ac lin 1 f f` at three frequencies across the model's pole range, omega in geomspace(min|lambda| / 2,
-     2 max|lambda|, 3) rad/ps, f = omega / (2 pi x 1 ps) Hz (a model with no states: 0.01, 0.1, 1 rad/ps);
-     column j of Y from copy j against model.admittance(j omega), omega taken from the `frequency` vector.
-     ngspice's `Vj_k#branch` is the current into the source's + terminal from the circuit (1 V across
-     1 kohm reads -1 mA), so the current into port k is -i(Vj_k) (A, turned into mA; per 1 V of ac, mS).
-  5. Errors (relative_error): the largest |got - reference| over the matrix (or vector), divided by the
-     largest magnitude of the reference matrix (or vector). Where the port currents cancel (a port with no DC
-     path to ground draws nothing at DC), that divisor is not taken below 1e-6 of the largest current of one
-     branch meeting at a port in the model (|(G_pp + s C_pp)_kl u_l| and |G~_px,ki x_i|), since the
-     simulator's round-off is relative to those branch currents. Limit 1e-6; a failed check raises
-     RealizationError naming the model and the worst entry; a NaN or an empty result fails.
+The model C~_xx dx/dt + G~_xx x = B~ u, i_p = G~_px x + G_pp u + C_pp du/dt is brought to dz/dt = A z + B_z u by
+z = L^T x with C~_xx = L L^T, then to real modal form with 1x1 and 2x2 blocks. Each state is a node with 1 fF to
+ground, so an entry a (1/ps) of the state or input matrix is a VCCS of a mS. Units are G in mS, C in fF (nH on
+inductor rows), t in ps and s in rad/ps.
 """
 from __future__ import annotations
 
@@ -78,11 +20,11 @@ from ..units import ampere_to_ma, hz_to_rad_per_ps, spice_si
 from .model import ReducedModel
 
 GENERATOR = "wirereduce/reduce/realize.py"
-SYMMETRY_REL = 1e-12          # section 5.3: symmetric within 1e-12 relative
-EIGVEC_COND_LIMIT = 1e8       # section 5.4: above it the dense form is kept
+SYMMETRY_REL = 1e-12
+EIGVEC_COND_LIMIT = 1e8       # above it the dense form is kept
 ZERO_POLE_REL = 1e-13         # a pole this close to s = 0, against the largest, makes G~_xx singular
-CHECK_REL = 1e-6              # section 5.4: realisation against Python Y~(s)
-CANCEL_FLOOR = 1e-6           # divisor floor, relative to the largest branch current (step 5 of the check)
+CHECK_REL = 1e-6              # realisation against Y~(s), relative
+CANCEL_FLOOR = 1e-6           # divisor floor, relative to the largest branch current
 ROW_SUM_REL = 1e-12           # a port row sum below this of its largest entry writes no branch to ground
 STATE_CAP_FF = 1.0            # every state node: 1 fF to ground
 NO_STATE_OMEGAS = (0.01, 0.1, 1.0)
@@ -106,7 +48,7 @@ class Realization:
     Gpp: np.ndarray              # (p, p) conductances the port branches write, mS
     Cpp: np.ndarray              # (p, p) capacitances the port branches write, fF
     poles: np.ndarray            # eigenvalues of A, rad/ps
-    scale: np.ndarray            # d per state (step 5)
+    scale: np.ndarray            # d per state
     figures: dict = field(default_factory=dict)
 
     @property
@@ -114,7 +56,7 @@ class Realization:
         return self.A.shape[0]
 
     def admittance(self, s: complex) -> np.ndarray:
-        """Step 7: Y_r(s) = G_pp,r + s C_pp,r + C_r (sI - A_r)^-1 B_r in mS, s in rad/ps."""
+        """Y_r(s) = G_pp,r + s C_pp,r + C_r (sI - A_r)^-1 B_r in mS, s in rad/ps."""
         y = (self.Gpp + s * self.Cpp).astype(complex)
         if self.k:
             y += self.C @ dense_solve(s * np.eye(self.k) - self.A, self.B.astype(complex),
@@ -141,7 +83,7 @@ class Realization:
 
 
 def check_omegas(poles: np.ndarray) -> np.ndarray:
-    """Step 4 of the check: three angular frequencies (rad/ps) across the pole range."""
+    """Three angular frequencies (rad/ps) across the pole range, for the ac check."""
     if len(poles) == 0:
         return np.array(NO_STATE_OMEGAS)
     mag = np.abs(poles)
@@ -156,12 +98,11 @@ def label(model: ReducedModel) -> str:
                                              model.n_full)
 
 
-# ---- realize ---------------------------------------------------------------------------------------------
-
 def realize(model: ReducedModel, subckt_name: str) -> Realization:
-    """Steps 1-7: the subcircuit of `model` named `subckt_name`, checked against model.admittance."""
+    """The subcircuit of `model` named `subckt_name`, its matrices checked against model.admittance before any
+    simulation."""
     who = label(model)
-    # Step 1
+
     try:
         model.check_shapes()
         model.check_finite()
@@ -176,7 +117,7 @@ def realize(model: ReducedModel, subckt_name: str) -> Realization:
     _check_symmetric(Cxx, "C~_xx", who)
     _check_symmetric(Cpp, "C_pp", who)
 
-    # Steps 2-3
+    # z = L^T x with C~_xx = L L^T, which is never regularised
     if k:
         try:
             L = np.linalg.cholesky(Cxx)
@@ -190,19 +131,20 @@ def realize(model: ReducedModel, subckt_name: str) -> Realization:
     else:
         A, Bz, Cz = np.zeros((0, 0)), np.zeros((0, p)), np.zeros((p, 0))
 
-    # Step 4: A is symmetric exactly when G~_xx is (an RC model)
+    # real modal form, A symmetric exactly when G~_xx is (an RC model)
     symmetric = k == 0 or float(np.max(np.abs(Gxx - Gxx.T))) <= SYMMETRY_REL * float(np.max(np.abs(Gxx)))
     Lam, T, blocks, cond, form = _modal(A, symmetric, who)
     figures = {"form": form, "eigenvector_condition": cond}
     if form == "dense":
         figures["note"] = "dense: eigenvector condition %.3g" % cond
 
-    # Step 5
+    # each state block is scaled to move about 1 V at DC, because ngspice's absolute tolerances are in volts
     poles = np.linalg.eigvals(A) if k else np.zeros(0, dtype=complex)
     Bw = dense_solve(T, Bz, "%s: eigenvectors T" % who, RealizationError) if k else Bz
     Cw = Cz @ T
     response = np.abs(dense_solve(Lam, Bw, "%s: Lambda" % who, RealizationError)) if k else np.abs(Bw)
     if form == "dense":
+        # a dense state can be two nearly cancelling modes, so its swing is taken at the check frequencies too
         for omega in check_omegas(poles):
             shifted = 1j * omega * np.eye(k) - Lam
             response = np.maximum(response, np.abs(dense_solve(shifted, Bw, "%s: j omega - Lambda" % who,
@@ -215,7 +157,7 @@ def realize(model: ReducedModel, subckt_name: str) -> Realization:
     Br = Bw / d[:, None]
     Cr = Cw * d[None, :]
 
-    # Step 6
+    # elements
     lines, counts, Gpp_r, Cpp_r = _elements(Ar, Br, Cr, Gpp, Cpp, ports)
     n_port = counts["port"]
     figures.update(k=k, p=p, n=model.n_full, elements=counts["total"], elements_state=counts["state"],
@@ -229,7 +171,7 @@ def realize(model: ReducedModel, subckt_name: str) -> Realization:
     real = Realization(name=subckt_name, text=text, ports=ports, form=form, A=Ar, B=Br, C=Cr, Gpp=Gpp_r,
                        Cpp=Cpp_r, poles=poles, scale=d, figures=figures)
 
-    # Step 7
+    # realised matrices against Y~(s)
     worst = 0.0
     for s in [0.0] + [1j * w for w in real.check_omegas()]:
         got, ref = real.admittance(s), model.admittance(s)
@@ -285,7 +227,7 @@ def _check_symmetric(M: np.ndarray, what: str, who: str) -> None:
 
 
 def _modal(A: np.ndarray, symmetric: bool, who: str):
-    """Step 4: (Lambda, T, blocks, condition of T, form); `symmetric` when G~_xx is symmetric."""
+    """(Lambda, T, blocks, condition of T, form) of the real modal form; `symmetric` when G~_xx is."""
     k = A.shape[0]
     if k == 0:
         return A, np.eye(0), [], 1.0, "modal"
@@ -325,7 +267,7 @@ def spice_si_g(ms: float) -> str:
 
 
 def _elements(Ar, Br, Cr, Gpp, Cpp, ports):
-    """Step 6: element lines, counts, and the port matrices the lines write."""
+    """Element lines, counts, and the port matrices the lines write."""
     k, p = Ar.shape[0], len(ports)
     x = ["x%d" % (i + 1) for i in range(k)]
     pn = ["p%d" % (i + 1) for i in range(p)]
@@ -337,6 +279,7 @@ def _elements(Ar, Br, Cr, Gpp, Cpp, ports):
             a = float(Ar[i, j])
             if a == 0:
                 continue
+            # a stable diagonal entry is a resistor, which also gives ngspice a DC path
             if i == j and a < 0:
                 state.append("R%s %s 0 %s" % (x[i], x[i], spice_si(1.0 / -a, "R")))
             else:
@@ -429,13 +372,14 @@ def _text(model, name, ports, form, cond, blocks, poles, d, figures, lines) -> s
     return "\n".join(head + body) + "\n"
 
 
-# ---- comparison ------------------------------------------------------------------------------------------
-
 def relative_error(got, ref, branch=None) -> tuple[float, tuple]:
-    """Check step 5: (max |got - ref| / divisor, index of the worst entry). The divisor is the largest |ref|,
-    not below CANCEL_FLOOR x the largest entry of `branch` (branch currents meeting at the ports). The first
-    of equal worst entries is named. A NaN, a shape mismatch, an empty array or a zero divisor is an error
-    (an undecided comparison is no pass)."""
+    """(max |got - ref| / divisor, index of the worst entry); the first of equal worst entries is named.
+
+    The divisor is the largest |ref|, not below CANCEL_FLOOR x the largest entry of `branch` (branch currents
+    meeting at the ports). The floor serves ports whose currents cancel, such as a port with no DC path at DC,
+    because the simulator's round-off is relative to the branch currents. A NaN, a shape mismatch, an empty
+    array or a zero divisor is an error, since an undecided comparison is no pass.
+    """
     got, ref = np.asarray(got), np.asarray(ref)
     if got.shape != ref.shape or got.size == 0:
         raise RealizationError("comparison of %s values against %s reference values" % (got.shape, ref.shape))
@@ -468,15 +412,13 @@ def _fmt(z) -> str:
     return "%.9g" % z.real if z.imag == 0 else "%.9g%+.9gj" % (z.real, z.imag)
 
 
-# ---- check in ngspice ------------------------------------------------------------------------------------
-
 def port_voltages(p: int) -> np.ndarray:
-    """Check step 2: distinct DC port voltages 0.1 .. 0.9 V."""
+    """Distinct DC port voltages, 0.1 .. 0.9 V."""
     return np.linspace(0.1, 0.9, p)
 
 
 def check_deck(realization: Realization) -> str:
-    """Check step 2: the deck, p copies of the subcircuit, copy j driven with ac 1 at port j."""
+    """The check deck: p copies of the subcircuit, copy j driven with ac 1 at port j."""
     p = len(realization.ports)
     u = port_voltages(p)
     lines = ["* realize_check %s: %d copies of the subcircuit, copy j with ac 1 V at port j (%s)"
@@ -493,14 +435,15 @@ def check_deck(realization: Realization) -> str:
 
 
 def check_realization(model: ReducedModel, realization: Realization, session) -> dict:
-    """Check steps 1-5: the realised subcircuit in ngspice against model.admittance; returns the figures."""
+    """The realised subcircuit in ngspice against model.admittance at DC and at three frequencies; returns the
+    figures."""
     who = "%s realised as %s" % (label(model), realization.name)
     p = model.p
     if len(realization.ports) != p:
         raise RealizationError("%s: %d subcircuit ports for %d model ports" % (who, len(realization.ports), p))
     figures: dict = {"limit": CHECK_REL, "ngspice": getattr(session, "version", "")}
 
-    # Step 1
+    # total capacitance of the realised matrices
     mine, theirs = realization.total_cap_ff(), model.total_cap_ff()
     if not (theirs != 0 and math.isfinite(theirs) and math.isfinite(mine)):
         raise RealizationError("%s: total capacitance %r fF against the model's %r fF: undecided"
@@ -511,10 +454,10 @@ def check_realization(model: ReducedModel, realization: Realization, session) ->
         raise RealizationError("%s: total capacitance 1^T Y_1 1 = %.12g fF against the model's %.12g fF, %.3g "
                                "relative, above %g" % (who, mine, theirs, cap_err, CHECK_REL))
 
-    # Step 2
     deck_name = "realize_check_%s" % realization.name
     session.load_deck(check_deck(realization), deck_name)
 
+    # ngspice's branch current flows into the source's + terminal, so the current into the port is its negative
     def port_current(j, k, complex_=False):
         vec = "v%d_%d#branch" % (j, k + 1)
         raw = session.complex_vector(vec, deck_name) if complex_ else session.vector(vec, deck_name)
@@ -522,7 +465,7 @@ def check_realization(model: ReducedModel, realization: Realization, session) ->
             raise RealizationError("%s: vector %s holds %d values, not one" % (who, vec, len(raw)))
         return -ampere_to_ma(raw[0])
 
-    # Step 3
+    # op
     u = port_voltages(p)
     session.command("op", what=deck_name)
     got = np.array([[port_current(j, k) for j in range(p)] for k in range(p)])     # (port k, copy j)
@@ -536,7 +479,7 @@ def check_realization(model: ReducedModel, realization: Realization, session) ->
                                "mA, %.3g relative, above %g"
                                % (who, idx[1], model.ports[idx[0]], got[idx], ref[idx[0]], err, CHECK_REL))
 
-    # Step 4
+    # ac at the check frequencies
     figures["ac_freq_hz"], figures["ac_error"] = [], []
     per_hz = hz_to_rad_per_ps(1.0)
     for omega in realization.check_omegas():

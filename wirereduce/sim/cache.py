@@ -1,15 +1,13 @@
-"""Results cache keyed on resolved content (architecture section 7.1; design review O2, B2).
+"""Measured figures cached as JSON under build/cache/, keyed on resolved content.
 
-key = sha256 of: the deck with every `.include`/`.lib` replaced by the bytes it reaches (recursively, so no
-path is hashed), the point's parameters, its analysis command and measured windows, the resolved corner,
-the ngspice version, the thresholds, the measurement code's version and any other file the run loads (the
-OSDI library). The same deck under
-another root keeps its key; one changed byte in anything it reaches changes it. Values are the measured
-figures as JSON in `build/cache/`, written to a temporary file and renamed.
+A point's key is the sha256 of the deck with every `.include` and `.lib` replaced by the bytes it reaches,
+the point's parameters, analysis and measured windows, the resolved corner, the ngspice version, the
+thresholds, the measurement code's version and any other file the run loads (the OSDI library). No path is
+hashed, so the same deck under another root keeps its key, while one changed byte in anything it reaches
+changes it.
 
-An entry is trusted only when it holds this key, a table of figures, every figure the point's measure
-function returns (`fields`), and only finite real numbers (a bool is no number); any other entry is reported
-in `unreadable` and recomputed.
+An entry is trusted only when it holds its key and every expected figure (`fields`) as a finite real
+number. Any other entry is reported in `unreadable` and recomputed.
 """
 from __future__ import annotations
 
@@ -90,7 +88,7 @@ def point_key(digest: str, params: dict, corner: dict, ngspice_version: str, thr
 
 def key(deck_text: str, base: Path, params: dict, corner: dict, ngspice_version: str, thresholds: dict,
         code_version: str, files: tuple[Path, ...] = (), analysis: dict | None = None) -> str:
-    """The cache key of one point (section 7.1)."""
+    """The cache key of one point."""
     return point_key(deck_digest(deck_text, base, files), params, corner, ngspice_version, thresholds,
                      code_version, analysis)
 

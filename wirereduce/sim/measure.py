@@ -1,10 +1,8 @@
-"""Crossings, delay and slew from simulated vectors (architecture section 7.2).
+"""Crossings, delay, slew and charge from simulated vectors.
 
-Crossings by linear interpolation between time points. A delay runs from the input's threshold crossing
-to the first output crossing after it in the output's direction; a slew from the lower to the upper
-threshold of one edge. Thresholds are shares of the swing, read from the kit Liberty header (3.2).
-A vector that is empty, holds NaN, or never reaches a threshold raises `MeasureError`: no figure is
-defaulted.
+Crossings are interpolated linearly between time points, and thresholds are shares of the swing from the
+kit Liberty header. A vector that is empty, holds NaN or never reaches a threshold raises MeasureError, and
+no figure is defaulted.
 """
 from __future__ import annotations
 
@@ -12,7 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-# Bumped whenever a figure's definition changes: it is part of every cache key (section 7.1).
+# bump this when a figure's definition changes, because it is part of every cache key
 MEASURE_VERSION = "measure-2"
 
 

@@ -1,9 +1,8 @@
-"""libngspice by ctypes: one session per worker process (architecture section 7.1).
+"""libngspice through ctypes, one session per worker process.
 
-A session loads the shared library once, sets `num_threads=1`, loads the OSDI device library once, and then
-runs decks: `ngSpice_Circ` once per deck, and per point `alterparam`, `reset`, `tran`. Vectors come back as
-numpy arrays; waveforms never leave memory. Anything ngspice reports as an error fails the point with the
-message and the deck's name; nothing is defaulted.
+A session loads the library and the OSDI device library once and sets num_threads=1. A deck is loaded once
+with ngSpice_Circ, and each point then runs alterparam, reset and tran. Vectors come back as numpy arrays.
+Anything ngspice reports as an error fails the point with its message and the deck's name.
 """
 from __future__ import annotations
 
@@ -16,7 +15,7 @@ import numpy as np
 
 LIB_NAMES = ("libngspice.so.0", "libngspice.so")
 
-# ngspice prints these for the kit's BSIM-CMG cards; the runs are unaffected (they are not errors).
+# ngspice prints these for the kit's BSIM-CMG cards, and the runs are unaffected
 _HARMLESS = (
     re.compile(r"unrecognized parameter \((version|coremod|capmod|nseg)\) - ignored", re.I),
 )
@@ -26,12 +25,11 @@ _ERROR = re.compile(
     re.I,
 )
 
-# Time points above this count mean the step control has run away (the largest characterisation run has
-# about 15,000): the point fails, a limit by count, not by seconds. ngspice calls SendData once per accepted
-# time point; the count starts at zero in each `tran`. ngspice's `stop after N` breakpoint and a halted
-# background run were tried to stop a run at the count and left the session in states that failed later
-# runs, so a worker of the pool (sim/pool.py) ends its own process at the count (`Session.on_limit`) and is
-# replaced; a session with no `on_limit` fails the point when the run ends.
+# more time points than this mean the step control has run away (the largest characterisation run has
+# about 15,000), and the point fails. ngspice calls SendData once per accepted time point, and the count
+# restarts at every tran. Stopping a run at the count with `stop after N` or a halted background run left
+# the session failing later runs, so a pool worker ends its own process at the count (Session.on_limit)
+# and is replaced. A session with no on_limit fails the point when the run ends.
 MAX_TIME_POINTS = 100_000
 
 
@@ -100,12 +98,12 @@ class Session:
         self.limit = MAX_TIME_POINTS
         self.points = 0             # accepted time points of the `tran` under way (SendData calls)
         self._counting = False
-        # Called once when a `tran` passes `limit` points, from inside ngspice's callback: the pool's worker
-        # ends its process there. None: the run goes on and fails when it ends.
+        # called once, from inside the ngspice callback, when a tran passes `limit` points. The pool's
+        # worker ends its process there. With None the run goes on and fails when it ends.
         self.on_limit = None
         self.gmin_recovers = False   # see _errors; set per deck by the pool (DeckJob.gmin_recovers)
         self._lib = ctypes.CDLL(find_library())
-        # Keep the callbacks alive for the life of the library.
+        # keep the callbacks alive as long as the library
         self._cb = (
             _SendChar(self._on_char),
             _SendStat(lambda *_: 0),
@@ -130,7 +128,7 @@ class Session:
         if osdi is not None:
             self.load_osdi(osdi)
 
-    # callbacks ------------------------------------------------------------------------------------
+    # callbacks
     def _on_char(self, text, _ident, _user):
         self.lines.append(text.decode(errors="replace"))
         return 0
@@ -147,7 +145,7 @@ class Session:
         self.lines.append("stderr ngspice requested exit with status %d" % status)
         return 0
 
-    # commands -------------------------------------------------------------------------------------
+    # commands
     def _version(self) -> str:
         self.lines.clear()
         self._lib.ngSpice_Command(b"version -s")
@@ -227,7 +225,6 @@ class Session:
         if n <= 0 or not info.contents.v_realdata:
             raise NgspiceError("%s: vector '%s' is empty or not real" % (name, vec))
         return np.ctypeslib.as_array(info.contents.v_realdata, shape=(n,)).copy()
-
 
     def complex_vector(self, vec: str, name: str = "") -> np.ndarray:
         """A vector of an `.ac` plot as complex numbers (a real vector, such as `frequency`, comes back with

@@ -1,26 +1,14 @@
-"""Worker pool for deck jobs (architecture section 7.1; design review T4).
+"""Worker pool for deck jobs.
 
-A job is one deck and some of its points: the worker loads the deck once (`ngSpice_Circ`), then per point
-alters the parameters, resets, runs `tran`, and measures in the worker, so waveforms never leave it. Each
-worker has its own run folder (`build/runs/wNN/`) and its own libngspice session. Points whose key is in
-the cache are not run. A point that fails keeps its message; none gets a default figure.
+A job is one deck and some of its points. A worker loads the deck once, then alters, resets, runs tran and
+measures each point itself, so waveforms never leave it. Each worker has its own run folder
+(build/runs/wNN/) and libngspice session. Points whose key is in the cache are not run, and a failed point
+keeps its message instead of a default figure.
 
-The pool survives a worker's death (`concurrent.futures.ProcessPoolExecutor` breaks whole when one worker
-exits, and every chunk in flight on the others comes back `BrokenProcessPool`). Algorithm run(jobs):
-1. Take the cached points' figures; print the count to run, the count cached and the workers.
-2. Start N workers (spawn), one pipe each; each sets its parent-death signal (so no worker outlives the
-   command), ignores SIGINT (the command stops them), writes its pid to its run folder.
-3. If there are more points than workers, run one point first, alone, and print its measured cost and the
-   estimate for the rest.
-4. Hand each idle worker a chunk (one deck, up to CHUNK points). A worker reports `start` and `result` per
-   point, so the parent always knows which point a worker holds.
-5. A worker that passes a point's time-point limit (sim/ngspice.py counts per `tran`) says so and ends its
-   process: that point fails with "point limit: N time points" and the deck's name; the chunk's unfinished
-   points go back to the queue; a fresh worker takes the slot. Other workers are not touched.
-6. A worker that dies otherwise (killed, crashed) is reported once with the points it held; those points go
-   back to the queue once. A point held by a second death fails. A worker that dies before it is ready
-   counts toward a start limit; past it, the points left fail ("no worker could start"), so the wait ends.
-7. SIGINT or SIGTERM: every worker is ended and joined, and `Interrupted` says what was finished.
+ProcessPoolExecutor is not used because one worker's exit breaks it whole, and every chunk in flight comes
+back BrokenProcessPool. Here a worker that dies is replaced and its points go back to the queue once, so a
+point fails only on a second death. A worker past a point's time-point limit fails that point and ends
+itself. SIGINT or SIGTERM ends and joins every worker and raises Interrupted.
 """
 from __future__ import annotations
 
@@ -64,8 +52,8 @@ class DeckJob:
     measure: str                        # "module:function", called as f(vectors, spec) -> figures
     osdi: str
     points: list[Point] = field(default_factory=list)
-    # The same circuit for another solver: a point whose run fails (with `retry_on` in its message, when
-    # that is given) is run again, whole, from this deck; if that run fails too, the point fails.
+    # the same circuit for another solver. A point whose run fails with `retry_on` in its message is run
+    # again, whole, from this deck, and fails if that run fails too.
     retry_text: str = ""
     retry_on: str = ""
     max_points: int = 0                 # time points a `tran` may take; 0: ngspice.MAX_TIME_POINTS
@@ -94,7 +82,7 @@ class Result:
     attempts: int = 0                   # times the point was handed to a worker
 
 
-# worker side -----------------------------------------------------------------------------------------
+# worker side
 PR_SET_PDEATHSIG = 1
 
 
@@ -111,7 +99,7 @@ def _die_with_parent() -> None:
 
 
 def _worker_main(conn, run_dir: str) -> None:
-    # one thread a worker (numpy is imported after this, with the measure functions)
+    # one BLAS thread a worker; numpy is imported after this with the measure functions
     os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
     _die_with_parent()
     signal.signal(signal.SIGINT, signal.SIG_IGN)
@@ -197,7 +185,7 @@ def _check_figures(figures) -> None:
             raise MeasureError("figure %s = %r is not a finite number" % (name, value))
 
 
-# caller side -----------------------------------------------------------------------------------------
+# caller side
 class _Slot:
     """One worker place: its run folder and the process now in it."""
 
@@ -295,7 +283,6 @@ def run(jobs: list[DeckJob], workers: int, run_root: Path, cache: Cache | None, 
         for s in signals:
             signal.signal(s, signal.SIG_IGN)     # a second signal must not cut the clean-up short
         pool.stop_all(grace=0.0)
-        name = signal.Signals(stop.signum).name
         raise Interrupted(stop.signum, "%s: %d of %d runs finished (their figures are in the cache), %d not run; "
                           "%d workers ended" % (label, pool.finished, len(todo), len(todo) - pool.finished,
                                                 workers)) from None
@@ -322,13 +309,12 @@ class _Pool:
         self.deaths: dict[tuple[str, int], int] = {}
         self.finished = 0
 
-    # the run -------------------------------------------------------------------------------------------
     def run(self, todo: list[tuple[DeckJob, int]]) -> None:
         for slot in self.slots:
             slot.spawn()
         n_slots = len(self.slots)
         if len(todo) > n_slots:
-            # step 3: one run alone first (from the middle of the list, nearer a typical point than the first)
+            # one run alone first to estimate the rest, from the middle of the list as nearer a typical point
             mid = len(todo) // 2
             job0, i0 = todo[mid]
             rest = todo[:mid] + todo[mid + 1:]
@@ -448,7 +434,7 @@ class _Pool:
                 slot.task, slot.unreported = None, []
 
     def _death(self, slot: _Slot) -> None:
-        """Steps 5 and 6: account for the dead worker's points, then put a fresh worker in its slot."""
+        """Account for a dead worker's points, then put a fresh worker in its slot."""
         code = slot.proc.exitcode
         pid = slot.proc.pid
         was_ready = slot.ready

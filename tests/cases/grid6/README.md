@@ -1,9 +1,9 @@
-# grid6: the rail's grid (architecture section 6.6)
+# grid6: the rail's grid
 
 `net.sp` and `net.json` were written by this command, run from the repository's root:
 
     wirereduce net --kind grid --name rail --nodes 40 --pitch 20 --rlc --bump-every 20 --bump-r 0.2 --bump-l 10
-        --out tests/cases/grid6 --load I J CELL.ss_hot.pwl 1000 ARRIVAL ...   (64 loads; the whole line is the
+        --out tests/cases/grid6 --load I J CELL.ss_hot.pwl 1000 ARRIVAL ... --decap-ff 250 --decap-r 5 --replace   (64 loads; the whole line is the
         `command` of net.json and the second line of net.sp)
 
 | figure | value | from |
@@ -39,7 +39,7 @@ whole ps as its arrival, the clock edge at br4's driver pin at 0 ps:
 
 Each block of the 2 x 2 split holds two regions, so its 16 loads draw two PWL shapes.
 
-## The load, sized before the case was written (design review T1)
+## The load, sized before the case was written
 
 `python -m wirereduce.rail DIR --size-load` (rail.load_sizing: one DC solve of the grid's pencil, the loads
 scaled to 1 mA of total peak current by multiplicity x PWL peak) on this grid with 1 flop a node: the worst own
@@ -53,13 +53,14 @@ The segment: by the table *The paper's segment values on the ASAP7 layers* (`wir
 --check-segments`), 0.2 ohm is 0.0043 um of minimum-width M2 or 0.016 um of M7. At a 20 um pitch a segment of
 0.2 ohm is therefore not one wire: it is 0.2 ohm per square of grid in each direction, where M7 at its minimum
 width and 0.0125 kohm/um gives 0.40 ohm per square fully covered; the grid stands for about two fully covered
-M7-class layers in each direction. The values are used as the paper gives them (architecture section 6.7).
+M7-class layers in each direction. The values are used as the paper gives them.
 
 ## The rail on this case (ss_hot and ss)
 
 The case now states on-die decoupling (nets/grid.py `--decap-ff 250 --decap-r 5`: a series 5 ohm and 250 fF
 from every grid node to ground, 1600 of each); the command of net.json holds it. Without it (the case as first
-written) `wirereduce rail` stopped at the step rule (design review T3) before ngspice ran:
+written) `wirereduce rail` stopped at the step rule before ngspice ran (the message of that run, before the
+message was reworded to "step rule not met"):
 
     step rule (design review T3): pole -0.0992103+367.882j rad/ps, period 0.01708 ps, residue 0.834 of the
     bound, needs h and tmax <= T/40 = 0.000427 ps; h = 0.05 ps, tmax = 0.2 ps (84 poles fail the rule; change
