@@ -303,3 +303,11 @@ def test_sinks_are_read_by_spaces_or_commas(given):
 def test_an_empty_sink_name_is_refused(given):
     with pytest.raises(cli.InputError, match="empty cell name"):
         cli.parser().parse_args(["bench", "--sinks", given])
+
+
+def test_cores_follow_the_affinity_not_the_machine(monkeypatch):
+    from wirereduce import options
+    monkeypatch.setattr(options.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert options.cores() == 2
+    monkeypatch.setattr(options.os, "sched_getaffinity", lambda pid: set())
+    assert options.cores() == 1

@@ -92,20 +92,23 @@ def small_mesh(n=4) -> Block:
     return split_blocks(g, 1, 1)[0]
 
 
-def test_empty_block_gives_exact_zero():
+@pytest.mark.parametrize("form", ["summed", "block"])
+def test_empty_block_gives_exact_zero(form):
     blk = small_mesh()
-    res = norton_currents(blk, [], 6, 0.5, 50.0)
+    res = norton_currents(blk, [], 6, 0.5, 50.0, form=form)
     assert res.V.shape == (stamp(blk).size, 0)
     assert res.currents_ma.shape == (101, len(blk.ports))
     assert np.all(res.currents_ma == 0.0) and np.all(np.isfinite(res.currents_ma))
-    assert res.figures["deflated"] == 6
+    # the summed form has one column of moments, the block form one a group: here none
+    assert res.figures["deflated"] == {"summed": 6, "block": 0}[form]
 
 
-def test_zero_pwl_sinks_deflate_to_exact_zero():
+@pytest.mark.parametrize("form,deflated", [("summed", 6), ("block", 12)])
+def test_zero_pwl_sinks_deflate_to_exact_zero(form, deflated):
     blk = small_mesh()
     zero = pwl([3.0, 8.0, 20.0], [0.0, 0.0, 0.0], "zero")
-    res = norton_currents(blk, [("m:x1y2", zero, 4, 1.0), ("m:x2y1", zero, 1, 7.0)], 6, 0.5, 50.0)
-    assert res.V.shape[1] == 0 and res.figures["deflated"] == 6
+    res = norton_currents(blk, [("m:x1y2", zero, 4, 1.0), ("m:x2y1", zero, 1, 7.0)], 6, 0.5, 50.0, form=form)
+    assert res.V.shape[1] == 0 and res.figures["deflated"] == deflated
     assert np.all(res.currents_ma == 0.0)
 
 
@@ -115,9 +118,48 @@ def test_cancelling_sinks_deflate_by_the_absolute_floor():
     blk = small_mesh()
     p = pwl([3.0, 8.0, 12.5, 20.0], [0.0, 1.3, 0.4, 0.0], "p")
     minus = pwl(p.times_ps, -p.values_ma, "minus_p")
-    res = norton_currents(blk, [("m:x1y2", p, 3, 5.0), ("m:x1y2", minus, 3, 5.0)], 6, 0.5, 50.0)
+    res = norton_currents(blk, [("m:x1y2", p, 3, 5.0), ("m:x1y2", minus, 3, 5.0)], 6, 0.5, 50.0, form="summed")
     assert res.V.shape[1] == 0 and res.figures["deflated"] == 6
     assert np.all(res.currents_ma == 0.0)
+
+
+def test_cancelling_sinks_in_two_groups_share_their_columns_and_cancel():
+    # in the block form the two waveforms are two groups whose moment vectors are equal and opposite, so the
+    # second group's deflate against the first's and the currents cancel to round-off
+    blk = small_mesh()
+    p = pwl([3.0, 8.0, 12.5, 20.0], [0.0, 1.3, 0.4, 0.0], "p")
+    minus = pwl(p.times_ps, -p.values_ma, "minus_p")
+    alone = norton_currents(blk, [("m:x1y2", p, 3, 5.0)], 6, 0.5, 50.0)
+    res = norton_currents(blk, [("m:x1y2", p, 3, 5.0), ("m:x1y2", minus, 3, 5.0)], 6, 0.5, 50.0)
+    assert res.figures["columns"] == 2 and res.V.shape[1] == alone.V.shape[1]
+    assert np.max(np.abs(res.currents_ma)) <= 1e-9 * np.max(np.abs(alone.currents_ma))
+
+
+def test_two_arrival_times_keep_two_columns_where_the_summed_form_keeps_one():
+    blk = small_mesh()
+    p = pwl([3.0, 8.0, 12.5, 20.0], [0.0, 1.3, 0.4, 0.0], "p")
+    sinks = [("m:x1y2", p, 3, 5.0), ("m:x2y1", p, 2, 17.0)]
+    block = norton_currents(blk, sinks, 1, 0.5, 50.0)
+    summed = norton_currents(blk, sinks, 1, 0.5, 50.0, form="summed")
+    assert block.figures["columns"] == 2 and block.V.shape[1] == 2
+    assert summed.figures["columns"] == 1 and summed.V.shape[1] == 1
+    # one sink alone is one group; the same waveform at the same arrival on two nodes is one group too
+    assert norton.source_groups(norton._as_sinks([("a", p, 1, 5.0), ("b", p, 4, 5.0), ("c", p, 1, 6.0)])) == [[0, 1], [2]]
+
+
+def test_the_block_form_refuses_a_group_of_different_waveforms_and_an_unknown_form():
+    blk = small_mesh()
+    p = pwl([3.0, 8.0, 12.5, 20.0], [0.0, 1.3, 0.4, 0.0], "p")
+    with pytest.raises(NortonError, match="neither block nor summed"):
+        norton_currents(blk, [("m:x1y2", p, 3, 5.0)], 2, 0.5, 50.0, form="sum")
+    pen = stamp(blk)
+    sinks = norton._as_sinks([("m:x1y2", p, 3, 5.0), ("m:x2y1", p, 2, 17.0)])
+    Bx, _ = norton.sink_matrices(pen, sinks, "b")
+    U, T = norton.source_moments([norton.delayed(s.pwl, s.delay_ps) for s in sinks], 2, "b")
+    with pytest.raises(NortonError, match="different moments"):
+        norton.ieks_basis(pen, Bx, U, T, "b", [[0, 1]])
+    with pytest.raises(NortonError, match="do not hold every sink once"):
+        norton.ieks_basis(pen, Bx, U, T, "b", [[0]])
 
 
 def test_a_lone_sink_keeps_columns():

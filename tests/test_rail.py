@@ -373,8 +373,9 @@ def test_whole_run_with_three_blocks_that_hold_no_flop(tmp_path):
              Load((8, 2), "SDFHx1_ASAP7_75t_R.ss_hot.pwl", 800, 47.0)]
     case = write_case(tmp_path / "c", grid("rail", 24, 20.0, 12, 0.2, 10.0, False, loads))
     # two dense loads in one block: flat Python and ngspice differ by 0.18, 0.136 and 0.087 of the 1 mV bound at
-    # h = tmax = 0.5, 0.25 and 0.125 ps (reltol 1e-5 moved nothing), so the run's agreement check needs 0.125 ps
-    fig = rail.run_rail(case, "ss_hot", 1, (2, 2), 0.125, tmp_path / "out")
+    # h = tmax = 0.5, 0.25 and 0.125 ps (reltol 1e-5 moved nothing), and at the PWL breakpoints by 0.111 at
+    # 0.125 ps, so the run's agreement checks need 0.0625 ps
+    fig = rail.run_rail(case, "ss_hot", 1, (2, 2), 0.0625, tmp_path / "out")
     empty = [r for r in fig["norton_rows"] if r["block"] != "rail_b0_0"]
     assert len(empty) == 6 and all(r["ratio"] == 0.0 for r in empty)
     assert fig["droop_unmeasured"] == 0 and math.isfinite(fig["droop_ratio"]) and fig["droop_ratio"] <= 1.0
@@ -564,3 +565,32 @@ def test_load_sizing_refuses_a_net_sp_its_net_json_does_not_record(tmp_path):
     (case / "net.sp").write_text((case / "net.sp").read_text() + "* edited\n")
     with pytest.raises(CaseFilesError, match="net.sp has sha256"):
         rail.load_sizing(case, out=io.StringIO())
+
+
+def test_breakpoint_agreement_sees_a_step_error_that_the_steps_of_h_miss():
+    # both solutions agree at every step of h = 0.05 ps; the reference dips 2 mV at the breakpoint 1.025 ps,
+    # between two steps, which only a comparison at the breakpoints sees
+    t_model = np.arange(0.0, 2.0001, 0.05)
+    ports, bumps = ["a", "b"], {"a": "b", "b": "b"}
+    model = np.zeros((t_model.size, 2))
+    model[:, 0] = -0.02 * np.minimum(t_model, 1.0)            # 20 mV droop at port a (V, negative)
+    t_flat = np.sort(np.append(t_model, 1.025))
+    flat = np.column_stack([np.interp(t_flat, t_model, model[:, 0]), np.zeros(t_flat.size)])
+    flat[np.searchsorted(t_flat, 1.025), 0] -= 0.002
+    at_steps = rail.worst(rail.compare_ports(t_model, -1e3 * rail._on(t_model, t_flat, flat), -1e3 * model,
+                                             ports, bumps))
+    assert at_steps["ratio"] == pytest.approx(0.0, abs=1e-9)
+    got = rail.breakpoint_agreement(np.array([0.5, 1.025]), t_flat, flat, t_model, model, ports, bumps)
+    # 2 mV against max(5 % of 22 mV, 1 mV) = 1.1 mV at port a
+    assert got["port"] == "a" and got["ratio"] == pytest.approx(2.0 / 1.1, rel=1e-6)
+    with pytest.raises(rail.RailError, match="no PWL breakpoint"):
+        rail.breakpoint_agreement(np.zeros(0), t_flat, flat, t_model, model, ports, bumps)
+
+
+def test_breakpoint_times_are_the_delayed_breakpoints_within_the_run():
+    from wirereduce.reduce.ieks import Pwl
+    from wirereduce.reduce.norton import Sink
+    p = Pwl(times_ps=np.array([0.0, 2.0, 5.0]), values_ma=np.array([0.0, 1.0, 0.0]), source="p")
+    sinks = [Sink("a", p, 1, 10.0), Sink("b", p, 3, 10.0), Sink("c", p, 1, 97.0)]
+    assert list(rail.breakpoint_times(sinks, 100.0)) == [10.0, 12.0, 15.0, 97.0, 99.0]     # 102 is past the run
+    assert list(rail.breakpoint_times([], 100.0)) == []

@@ -132,13 +132,44 @@ def test_grid6_lattice_garbled_fails(tmp_path, text):
         rs.grid6_lattice(tmp_path / "net.json")
 
 
-def test_multiplicity_rule():
-    # grid6: 0.03027 mV/mA at its worst port, 1.912 mA summed peaks: 60 / (0.03027 x 1.912) = 1036.7
-    assert rs.multiplicity_for(0.03027, 1.912) == 1037
-    assert rs.multiplicity_for(0.5, 2.0, 60.0) == 60                 # exactly 60 flops: not 61
-    for bad in (0.0, -1.0, math.nan, math.inf):
-        with pytest.raises(rs.ScalingError):
-            rs.multiplicity_for(bad, 1.9)
+def test_load_rule_below_the_cap():
+    # 0.05 mV a flop: 20.1 / 0.05 = 402 flops, and 1 um^2 a node of flops fits 1600 of them in 1600 um^2
+    got = rs.size_load(0.05, 1.0, 1600.0)
+    assert got == {"rule_multiplicity": 402, "cap_multiplicity": 1600, "multiplicity": 402}
+    assert rs.size_load(0.5, 1.0, 1600.0, 30.0)["rule_multiplicity"] == 60          # exactly 60: not 61
+
+
+def test_load_cap_binds_just_past_the_rule():
+    # room for 402 flops a node: the rule fits; room for 401.9: the cap binds and the row runs at 401
+    assert rs.size_load(0.05, 1.0, 402.0)["multiplicity"] == 402
+    got = rs.size_load(0.05, 1.0, 401.9)
+    assert got == {"rule_multiplicity": 402, "cap_multiplicity": 401, "multiplicity": 401}
+    assert rs.cap_cell(got) == "yes (rule 402, cap 401)"
+    assert rs.cap_cell(rs.size_load(0.05, 1.0, 402.0)) == "no"
+
+
+@pytest.mark.parametrize("args", [(0.0, 1.0, 1600.0), (-0.05, 1.0, 1600.0), (math.nan, 1.0, 1600.0),
+                                  (0.05, math.inf, 1600.0), (0.05, 1.0, "1600"), (True, 1.0, 1600.0),
+                                  (0.05, 1.0, 0.5)])
+def test_load_sizing_refuses_garbled_figures_and_a_grid_too_small_for_one_flop(args):
+    with pytest.raises(rs.ScalingError, match="load sizing"):
+        rs.size_load(*args)
+
+
+def test_load_sizing_on_a_written_case_scales_with_the_flops(tmp_path):
+    # RC 8 x 8, 2 x 2 bumps: the rule stays below the cap, and m flops a node give m times the droop of one
+    pattern = rs.grid6_lattice()
+    unit = rs.write_case(tmp_path / "unit", 8, False, 2, rs.loads_of(8, "ss_hot", pattern, 1))
+    one = rs.own_droop_per_flop(tmp_path / "unit", "ss_hot", 2, 0.05)
+    areas = rs.cell_areas(sorted({r["cell"] for r in unit["loads"]}))
+    got = rs.size_load(one["own_mv"], rs.flop_area_um2(unit["loads"], areas), rs.grid_area_um2(8))
+    m = got["multiplicity"]
+    assert m == got["rule_multiplicity"] < got["cap_multiplicity"]
+    assert rs.flop_area_pct(8, m, unit["loads"], areas) < 100.0
+    rs.write_case(tmp_path / "sized", 8, False, 2, rs.loads_of(8, "ss_hot", pattern, m))
+    sized = rs.own_droop_per_flop(tmp_path / "sized", "ss_hot", 2, 0.05)
+    assert sized["port"] == one["port"] and sized["own_mv"] == pytest.approx(m * one["own_mv"], rel=1e-9)
+    assert (m - 1) * one["own_mv"] < rs.SIZING_MV <= sized["own_mv"]
 
 
 def test_out_inside_the_repository_is_refused_unless_under_build(tmp_path):
@@ -155,10 +186,11 @@ def test_a_missing_corner_file_is_refused():
 
 # table
 def ran(**over):
-    row = {"kind": "RC", "n": 10, "h_ps": 0.05, "tmax_ps": 0.2, "name": "rc10", "nodes": 204, "b": 2, "q": 1, "multiplicity": 1473,
-           "hiprime_seconds": 0.5, "python_flat_seconds": 2.0, "ngspice_seconds": 4.0, "droop_ratio": 0.471,
-           "flat_python_share": 0.008, "flat_states": 200, "model_states": 63, "ports": 23, "blocks": 4,
-           "grid_droop_mv": 49.97, "flop_area_pct": 80.1}
+    row = {"kind": "RC", "n": 10, "h_ps": 0.05, "tmax_ps": 0.2, "name": "rc10", "nodes": 204, "b": 2, "q": 1,
+           "multiplicity": 593, "rule_multiplicity": 593, "cap_multiplicity": 1839, "hiprime_seconds": 0.5,
+           "python_flat_seconds": 2.0, "ngspice_seconds": 4.0, "droop_ratio": 0.471, "flat_python_share": 0.008,
+           "flat_states": 200, "model_states": 63, "ports": 23, "blocks": 4, "grid_droop_mv": 20.11,
+           "flop_area_pct": 32.2}
     row.update(over)
     return row
 
@@ -169,8 +201,8 @@ RUN = {"command": "build/venv/bin/python tools/rail_scaling.py --out build/rail_
 
 
 def test_table_prints_figures_and_the_error_of_a_run_that_raised():
-    err = {"kind": "RLC", "n": 8, "h_ps": 0.05, "tmax_ps": 0.2, "name": "rlc8", "nodes": 248, "b": 2, "q": 1, "multiplicity": 1429,
-           "flop_area_pct": 128.4,
+    err = {"kind": "RLC", "n": 8, "h_ps": 0.05, "tmax_ps": 0.2, "name": "rlc8", "nodes": 248, "b": 2, "q": 1,
+           "multiplicity": 1112, "rule_multiplicity": 1429, "cap_multiplicity": 1112, "flop_area_pct": 99.9,
            "error": "RailError: the flat Python backward Euler solve ... differ by 0.4119 of the bound"}
     text = rs.write_table([err, ran()], RUN)
     lines = text.splitlines()
@@ -180,17 +212,31 @@ def test_table_prints_figures_and_the_error_of_a_run_that_raised():
     cells = [c.strip() for c in good[0].strip("|").split("|")]
     assert cells[:12] == ["RC", "10 x 10", "204", "200", "2 x 2", "1", "0.05", "0.2", "63", "0.500", "2.000", "4.00"]
     assert cells[12:14] == ["4.000", "8.00"] and cells[14:16] == ["0.471", "0.008"]
+    assert cells[16:21] == ["593", "32.2", "no", "20.1", "pass"] and cells[21] == ""
     bad_cells = [c.strip() for c in bad[0].strip("|").split("|")]
     assert bad_cells[-1].startswith("RailError: the flat Python backward Euler solve")
     assert bad_cells[:8] == ["RLC", "8 x 8", "248", "-", "2 x 2", "1", "0.05", "0.2"]
-    assert bad_cells[16:18] == ["1429", "128"]
-    assert set(bad_cells[8:16]) == {"-"} and bad_cells[18] == "-"     # no figure of the run
+    assert bad_cells[16:19] == ["1112", "99.9", "yes (rule 1429, cap 1112)"]
+    assert set(bad_cells[8:16]) == {"-"} and bad_cells[19:21] == ["-", "-"]     # no figure of the run
     assert len(bad_cells) == len(cells) == len(rs.COLUMNS)
     assert "0.4119" not in "".join(bad_cells[:-1])
     assert RUN["command"] in text and "ss_hot" in text and "nproc 8" in text and "OPENBLAS_NUM_THREADS=1" in text
     assert "| 4 | RLC | 5803 | 11.81 | 427.2 | 36.6 |" in text and "| 3 | RC | 203 | 2.52 | 17.1 | 6.79 |" in text
     assert "1 of 2 runs ran" in text
-    assert "not a floorplan): RLC 8 x 8 (128 %)." in text                # 80 % fits, 128 % does not
+    assert "The cap bound on RLC 8 x 8 at h 0.05 ps." in text
+
+
+@pytest.mark.parametrize("droop_mv, ratio, verdict", [(20.0, 1.0, "pass"), (20.0, 1.001, "miss"),
+                                                      (19.99, 0.5, "the bound cannot tell"),
+                                                      (19.99, 3.0, "the bound cannot tell")])
+def test_a_run_below_twenty_millivolts_is_never_a_pass(droop_mv, ratio, verdict):
+    row = ran(grid_droop_mv=droop_mv, droop_ratio=ratio, multiplicity=1839, rule_multiplicity=2500)
+    line = [x for x in rs.write_table([row], RUN).splitlines() if x.startswith("| RC | 10 x 10 |")][0]
+    assert [c.strip() for c in line.strip("|").split("|")][18:21] == ["yes (rule 2500, cap 1839)",
+                                                                      "%.1f" % droop_mv, verdict]
+    text = rs.findings([row])
+    assert ("1 of 1 runs" if verdict == "pass" else "0 of 1 runs") in text
+    assert ("The bound cannot tell on RC 10 x 10" in text) == (verdict == "the bound cannot tell")
 
 
 @pytest.mark.parametrize("key", list(rs.RUN_FIGURES) + list(rs.CASE_FIGURES))
@@ -203,7 +249,8 @@ def test_a_missing_figure_fails(key):
 
 @pytest.mark.parametrize("key, value", [("droop_ratio", math.nan), ("hiprime_seconds", math.inf),
                                         ("ngspice_seconds", "4.0"), ("hiprime_seconds", 0.0), ("kind", "RCL"),
-                                        ("blocks", 9)])
+                                        ("blocks", 9), ("multiplicity", 594), ("cap_multiplicity", 500),
+                                        ("rule_multiplicity", True)])
 def test_a_garbled_figure_fails(key, value):
     with pytest.raises(rs.ScalingError):
         rs.write_table([ran(**{key: value})], RUN)
@@ -223,6 +270,8 @@ def test_no_rows_or_an_empty_error_or_a_short_run_record_fails():
 def test_flop_area_by_hand():
     # 2 loads of 10 flops, 0.25 and 0.5 um^2 a flop: 7.5 um^2 on a 3 x 3 grid of (2 x 20 um)^2 = 1600 um^2
     loads = [{"cell": "A"}, {"cell": "B"}]
+    assert rs.grid_area_um2(3) == pytest.approx(1600.0)
+    assert rs.flop_area_um2(loads, {"A": 0.25, "B": 0.5}) == pytest.approx(0.75)
     assert rs.flop_area_pct(3, 10, loads, {"A": 0.25, "B": 0.5}) == pytest.approx(100 * 7.5 / 1600)
     with pytest.raises(rs.ScalingError, match="no cell area for B"):
         rs.flop_area_pct(3, 10, loads, {"A": 0.25})
@@ -248,14 +297,18 @@ def test_a_run_at_another_step_is_named_by_it_and_sorted_after_the_default_step(
 
 
 def test_findings_name_each_miss_and_the_speed_ranges_in_both_orders():
-    rows = [ran(kind="RLC", n=8, q=1, h_ps=0.0025, droop_ratio=9.284, python_flat_seconds=1.0, hiprime_seconds=0.5),
-            ran(kind="RLC", n=16, q=3, droop_ratio=1.0, python_flat_seconds=3.0, hiprime_seconds=1.0),
+    rows = [ran(kind="RLC", n=8, q=1, h_ps=0.0025, name="rlc8", droop_ratio=9.284, python_flat_seconds=1.0,
+                hiprime_seconds=0.5),
+            ran(kind="RLC", n=16, q=3, name="rlc16", droop_ratio=1.0, python_flat_seconds=3.0, hiprime_seconds=1.0,
+                ngspice_seconds=0.5),
             ran(python_flat_seconds=2.0, hiprime_seconds=0.5)]
     for order in (rows, rows[::-1]):
         text = rs.findings(order)
-        assert "RLC: HiPRIME 2.00 to 3.00 x faster" in text and "10.7 to 41.2 x in the paper's Table 4" in text
-        assert "RC: HiPRIME 4.00 to 4.00 x" in text and "6.79 to 95.8 x in the paper's Table 3" in text
+        assert "On RLC grids the speed-up of HiPRIME was 2.00 to 3.00 x over flat backward Euler" in text
+        assert "0.50 to 8.00 x over flat ngspice, against 10.7 to 41.2 x over Back Euler in the paper's Table 4" in text
+        assert "On RC grids the speed-up of HiPRIME was 4.00 x over" in text and "6.79 to 95.8 x" in text
         # 1.0 is within the bound; only the 8 x 8 run misses
-        assert "1 of 3 runs miss" in text and "RLC 8 x 8 at h 0.0025 ps, q 1: ratio 9.284" in text
-    assert "every run that ran is within" in rs.findings([ran()])
+        assert "2 of 3 runs that ran are within" in text
+        assert "Missing the bound: RLC 8 x 8 at h 0.0025 ps with q 1 (ratio 9.284, own droop 20.1 mV)" in text
+    assert "1 of 1 runs that ran are within" in rs.findings([ran()]) and "Missing" not in rs.findings([ran()])
     assert rs.findings([{"kind": "RC", "n": 7, "error": "x"}]) == "No run made figures."

@@ -43,6 +43,9 @@ DELAYS_PS = (13, 113)           # the PWLs start at -12.5 ps
 SEED = 7
 BUMP_EVERY = 16
 M = 96
+# the block form keeps a column a source group (here every sink, each at its own arrival), so its moments
+# per group are fewer: 50 groups x 8 moments are at most 400 vectors
+M_BLOCK = 8
 H_PS = 0.5
 T_STOP_PS = 600.0
 TMAX_PS = 0.25
@@ -82,35 +85,36 @@ def run_size(args: tuple) -> dict:
     pencil = stamp(blk)
     t_stamp = time.perf_counter() - t0
 
-    # IEKS at h and h/2
-    t0 = time.perf_counter()
-    res = norton.norton_currents(blk, sinks, M_, h, t_stop, pencil=pencil)
-    t_ieks = time.perf_counter() - t0
-    fine = norton.norton_currents(blk, sinks, M_, h / 2, t_stop, pencil=pencil)
-
     # ngspice reference
     sess = session()
     t_ref, ref, t_ng = norton.ngspice_norton(blk, sinks, h, t_stop, tmax, sess)
 
     # flat backward Euler at the same h, to separate the reduction's error from the step's
     flat = norton.flat_currents(blk, sinks, h, t_stop, pencil=pencil)
+    cmp_flat = norton.compare_norton(t_ref, norton.interpolate(flat, t_ref), ref, flat.ports)
 
-    # errors against ngspice
-    cmp = norton.compare_norton(t_ref, norton.interpolate(res, t_ref), ref, res.ports)
-    cmp_flat = norton.compare_norton(t_ref, norton.interpolate(flat, t_ref), ref, res.ports)
-    own = float(np.max(np.abs(res.currents_ma - flat.currents_ma))) / cmp["bound_ma"]
-    cmp2 = norton.compare_norton(t_ref, norton.interpolate(fine, t_ref), ref, fine.ports)
-    diff = norton.step_difference(res, fine)
+    # IEKS at h and h/2, in the summed and in the block form
+    forms = {}
+    for form, moments in (("summed", M_), ("block", M_BLOCK)):
+        t0 = time.perf_counter()
+        res = norton.norton_currents(blk, sinks, moments, h, t_stop, pencil=pencil, form=form)
+        t_ieks = time.perf_counter() - t0
+        fine = norton.norton_currents(blk, sinks, moments, h / 2, t_stop, pencil=pencil, form=form)
+        cmp = norton.compare_norton(t_ref, norton.interpolate(res, t_ref), ref, res.ports)
+        cmp2 = norton.compare_norton(t_ref, norton.interpolate(fine, t_ref), ref, fine.ports)
+        diff = norton.step_difference(res, fine)
+        forms[form] = {"M": moments, "columns": res.figures["columns"], "k": res.figures["states"],
+                       "deflated": res.figures["deflated"], "ieks_s": t_ieks, "peak_ma": cmp["peak_ma"],
+                       "peak_port": cmp["peak_port"], "worst_error_ma": cmp["worst_error_ma"],
+                       "worst_port": cmp["worst_port"], "worst_time_ps": cmp["worst_time_ps"],
+                       "norton_ratio": cmp["norton_ratio"], "norton_ratio_h2": cmp2["norton_ratio"],
+                       "h_h2_difference_ma": diff, "h_h2_difference_of_bound": diff / cmp["bound_ma"],
+                       "ieks_vs_flat_of_bound": float(np.max(np.abs(res.currents_ma - flat.currents_ma)))
+                       / cmp["bound_ma"]}
     return {"n": n, "nodes": len(blk.nodes()), "states": pencil.size, "ports": len(blk.ports),
-            "inductors": len(blk.by_kind("L")), "sinks": count, "M": M_, "k": res.figures["states"],
-            "deflated": res.figures["deflated"], "h_ps": h, "t_stop_ps": t_stop, "tmax_ps": tmax,
-            "stamp_s": t_stamp, "ieks_s": t_ieks, "ngspice_s": t_ng, "ngspice_points": int(t_ref.size),
-            "ngspice": sess.version, "peak_ma": cmp["peak_ma"], "peak_port": cmp["peak_port"],
-            "worst_error_ma": cmp["worst_error_ma"], "worst_port": cmp["worst_port"],
-            "worst_time_ps": cmp["worst_time_ps"], "norton_ratio": cmp["norton_ratio"],
-            "norton_ratio_h2": cmp2["norton_ratio"], "h_h2_difference_ma": diff,
-            "h_h2_difference_of_bound": diff / cmp["bound_ma"], "flat_s": flat.figures["seconds"],
-            "flat_norton_ratio": cmp_flat["norton_ratio"], "ieks_vs_flat_of_bound": own}
+            "inductors": len(blk.by_kind("L")), "sinks": count, "h_ps": h, "t_stop_ps": t_stop, "tmax_ps": tmax,
+            "stamp_s": t_stamp, "ngspice_s": t_ng, "ngspice_points": int(t_ref.size), "ngspice": sess.version,
+            "flat_s": flat.figures["seconds"], "flat_norton_ratio": cmp_flat["norton_ratio"], "forms": forms}
 
 
 def _commit() -> str:
@@ -132,29 +136,33 @@ def write_table(rows: list[dict], command: str, wall_s: float) -> str:
         "tests/cases/ck_currents)." % (command, _commit(), platform.machine(), os.cpu_count() or 0, len(rows),
                                        wall_s, CORNER),
         "",
-        "| N x N | nodes | states n | ports | sinks | M | k | deflated | stamp (s) | IEKS (s) | ngspice (s) | "
-        "ngspice points | speedup ngspice / (stamp + IEKS) | peak port current (mA) | worst error (mA) | "
-        "norton_ratio at h | at h/2 | h vs h/2 (share of bound) | flat BE (s) | flat BE norton_ratio | "
-        "IEKS vs flat BE (share of bound) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| N x N | nodes | states n | ports | sinks | form | columns | M | k | deflated | stamp (s) | IEKS (s) | "
+        "ngspice (s) | ngspice points | speedup ngspice / (stamp + IEKS) | peak port current (mA) | "
+        "worst error (mA) | norton_ratio at h | at h/2 | h vs h/2 (share of bound) | flat BE (s) | "
+        "flat BE norton_ratio | IEKS vs flat BE (share of bound) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for r in rows:
-        lines.append("| %d x %d | %d | %d | %d | %d | %d | %d | %d | %.3f | %.3f | %.1f | %d | %.0fx | %.3f | %.4f "
-                     "(%s, %.2f ps) | %.3f | %.3f | %.4f | %.1f | %.3f | %.3f |"
-                     % (r["n"], r["n"], r["nodes"], r["states"], r["ports"], r["sinks"], r["M"], r["k"],
-                        r["deflated"], r["stamp_s"], r["ieks_s"], r["ngspice_s"], r["ngspice_points"],
-                        r["ngspice_s"] / (r["stamp_s"] + r["ieks_s"]), r["peak_ma"], r["worst_error_ma"],
-                        r["worst_port"], r["worst_time_ps"], r["norton_ratio"], r["norton_ratio_h2"],
-                        r["h_h2_difference_of_bound"], r["flat_s"], r["flat_norton_ratio"],
-                        r["ieks_vs_flat_of_bound"]))
-    misses = [r for r in rows if r["norton_ratio"] > 1.0 or r["norton_ratio_h2"] > 1.0]
+        for form in ("summed", "block"):
+            f = r["forms"][form]
+            lines.append("| %d x %d | %d | %d | %d | %d | %s | %d | %d | %d | %d | %.3f | %.3f | %.1f | %d | %.0fx | "
+                         "%.3f | %.4f (%s, %.2f ps) | %.3f | %.3f | %.4f | %.1f | %.3f | %.3f |"
+                         % (r["n"], r["n"], r["nodes"], r["states"], r["ports"], r["sinks"], form, f["columns"],
+                            f["M"], f["k"], f["deflated"], r["stamp_s"], f["ieks_s"], r["ngspice_s"],
+                            r["ngspice_points"], r["ngspice_s"] / (r["stamp_s"] + f["ieks_s"]), f["peak_ma"],
+                            f["worst_error_ma"], f["worst_port"], f["worst_time_ps"], f["norton_ratio"],
+                            f["norton_ratio_h2"], f["h_h2_difference_of_bound"], r["flat_s"],
+                            r["flat_norton_ratio"], f["ieks_vs_flat_of_bound"]))
+    misses = [(r, form) for r in rows for form in ("summed", "block")
+              if r["forms"][form]["norton_ratio"] > 1.0 or r["forms"][form]["norton_ratio_h2"] > 1.0]
     lines += [
         "",
         "Misses of the 5 %% bound (norton_ratio above 1 at h or h/2): %s." % (
-            "; ".join("%d nodes: IEKS %.3f at h (k = %d of M = %d vectors kept, the rest deflated), flat backward "
-                      "Euler at the same h %.3f, so the reduction's share is %.3f of the bound"
-                      % (r["nodes"], r["norton_ratio"], r["k"], r["M"], r["flat_norton_ratio"],
-                         r["ieks_vs_flat_of_bound"]) for r in misses) or "none"),
+            "; ".join("%d nodes, %s form: IEKS %.3f at h (k = %d vectors kept of %d columns x M = %d), flat "
+                      "backward Euler at the same h %.3f, so the reduction's share is %.3f of the bound"
+                      % (r["nodes"], form, r["forms"][form]["norton_ratio"], r["forms"][form]["k"],
+                         r["forms"][form]["columns"], r["forms"][form]["M"], r["flat_norton_ratio"],
+                         r["forms"][form]["ieks_vs_flat_of_bound"]) for r, form in misses) or "none"),
     ]
     lines += [
         "",
@@ -169,12 +177,14 @@ def write_table(rows: list[dict], command: str, wall_s: float) -> str:
         "in turn, %d flops a node, delays drawn from %d .. %d ps in whole ps." % (
             BUMP_EVERY, rows[0]["sinks"] if rows else SINKS, SEED, CORNER, MULT, DELAYS_PS[0], DELAYS_PS[1]),
         "",
-        "IEKS: reduce/norton.py, M moment vectors (eq. (7), Table 1), V after deflation with k columns, backward "
+        "IEKS: reduce/norton.py, M moment vectors (eq. (7), Table 1) for each column: the summed form sums every "
+        "sink into one column, the block form keeps one column a source group (sinks of one waveform and "
+        "arrival). V after deflation has k columns, backward "
         "Euler at h = %g ps to %g ps with one factorisation; IEKS (s) is moments, basis and integration, stamp "
         "(s) the sparse pencil of eq. (1). ngspice %s through libngspice in the same worker: gear, tmax %g ps, "
         "deck load and transient timed; its port currents are the reference. Error: worst |i_N - i_ngspice| over "
         "ngspice's time points and all ports (i_N interpolated linearly between its steps); norton_ratio = that "
-        "worst error / (5 %% of the peak port current), the bound of architecture section 6.5; at h/2 likewise; "
+        "worst error / (5 %% of the peak port current), the Norton bound; at h/2 likewise; "
         "h vs h/2 is max |i_N(h) - i_N(h/2)| at the times of step h as a share of the bound. Flat BE: backward "
         "Euler on the whole pencil at the same h, one sparse LU (norton.flat_currents), against the same ngspice "
         "run; IEKS vs flat BE: max |i_N,IEKS - i_N,flat| at the times of step h, the reduction's own share." % (
@@ -211,9 +221,10 @@ def main(argv=None) -> int:
                 print("grid %d x %d failed: %s" % (n, n, err), flush=True)
                 continue
             (PARTS / ("n%d.json" % n)).write_text(json.dumps(row, indent=1, sort_keys=True) + "\n")
-            print("grid %d x %d: %d nodes, IEKS %.3f s (+ stamp %.3f s), ngspice %.1f s, norton_ratio %.3f"
-                  % (n, n, row["nodes"], row["ieks_s"], row["stamp_s"], row["ngspice_s"], row["norton_ratio"]),
-                  flush=True)
+            print("grid %d x %d: %d nodes, ngspice %.1f s; %s" % (
+                n, n, row["nodes"], row["ngspice_s"], "; ".join(
+                    "%s IEKS %.3f s, norton_ratio %.3f" % (form, f["ieks_s"], f["norton_ratio"])
+                    for form, f in row["forms"].items())), flush=True)
             rows.append(row)
     wall = time.perf_counter() - start
     if failed:

@@ -59,9 +59,10 @@ DECAP_R_OHM = 5.0
 BLOCK_SEGMENTS = 20             # grid6's block side (39 segments in 2 blocks)
 Q_MAX = rail.DEFAULT_ORDER      # 5, grid6's q
 LATTICE = 8                     # 8 x 8 load nodes, as grid6
-# every peak at once at DC, which keeps the transient own droop at tens of mV and clear of the 1 mV floor
-# (grid6's 57.9 mV at DC gave 26.1 mV)
-DC_OWN_MV = 60.0
+# the load is sized on the flat backward Euler solve, so the target carries the tenth of the 1 mV bound by
+# which run_rail lets that solve differ from ngspice. ngspice's own droop, the one the row reports, then still
+# reaches 20 mV.
+SIZING_MV = rail.GRID_DROOP_MIN_MV + rail.STEP_SHARE * rail.bound_mv(rail.GRID_DROOP_MIN_MV)[0]
 H_PS = rail.DEFAULT_STEP_PS
 TMAX_PS = rail.DEFAULT_TMAX_PS
 MOMENTS = rail.NORTON_MOMENTS
@@ -75,7 +76,8 @@ PAPER_RLC = ((443, 2.76, 29.5, 10.7), (1883, 3.87, 129.8, 33.5), (3843, 6.72, 27
 # figures of a row that ran, run_rail's then the case's
 RUN_FIGURES = ("hiprime_seconds", "python_flat_seconds", "ngspice_seconds", "droop_ratio", "flat_python_share",
                "flat_states", "model_states", "ports", "blocks", "grid_droop_mv")
-CASE_FIGURES = ("kind", "n", "h_ps", "tmax_ps", "nodes", "b", "q", "multiplicity", "flop_area_pct")
+CASE_FIGURES = ("kind", "n", "h_ps", "tmax_ps", "nodes", "b", "q", "multiplicity", "rule_multiplicity",
+                "cap_multiplicity", "flop_area_pct")
 
 
 class ScalingError(ValueError):
@@ -194,23 +196,53 @@ def loads_of(n: int, corner: str, pattern: dict, multiplicity: int) -> list[tupl
             for b in range(LATTICE) for a in range(LATTICE)]
 
 
-def multiplicity_for(own_mv_per_ma: float, summed_peak_ma: float, target_mv: float = DC_OWN_MV) -> int:
-    """m = ceil(target / (w S)) flops a node, w the worst port's own droop per mA of total peak current and S
-    the loads' summed peaks at one flop a node; w or S not finite and positive fails."""
-    for what, v in (("own droop per mA", own_mv_per_ma), ("summed peak", summed_peak_ma), ("target", target_mv)):
-        if isinstance(v, bool) or not isinstance(v, numbers.Real) or not math.isfinite(v) or v <= 0:
-            raise ScalingError("load sizing: %s %r is not a finite positive number" % (what, v))
-    return max(1, math.ceil(target_mv / (own_mv_per_ma * summed_peak_ma) - 1e-9))
+def own_droop_per_flop(case_dir, corner: str, b: int, h_ps: float) -> dict:
+    """The worst own droop (a port against its bump, mV) of a case with one flop a node, from the flat backward
+    Euler solve at h over run_rail's window, with its port and time. The grid is linear and every load and
+    leakage scales with the multiplicity, so m flops a node give m times this droop."""
+    case = rail.read_case(case_dir, corner)
+    g = case.grid
+    _, steps = rail.window(case, h_ps)
+    ports = rail.grid_ports(g, gridmod.split_blocks(g, b, b))
+    bumps = rail.bump_of(g, ports)
+    droop = -1e3 * rail.flat_solve(g, case.sinks(), case.leakage(), h_ps, steps, ports)
+    own = droop - droop[:, [ports.index(bumps[p]) for p in ports]]
+    step, col = divmod(int(own.argmax()), own.shape[1])
+    return {"own_mv": float(own[step, col]), "port": ports[col], "time_ps": step * h_ps}
+
+
+def grid_area_um2(n: int) -> float:
+    """The area an N x N grid stands for, ((N - 1) pitch)^2."""
+    return ((n - 1) * PITCH_UM) ** 2
+
+
+def flop_area_um2(loads, areas: dict) -> float:
+    """The area of one flop at every load node (`areas` cell -> um^2); a cell without an area fails."""
+    try:
+        return sum(float(areas[r["cell"]]) for r in loads)
+    except KeyError as err:
+        raise ScalingError("no cell area for %s" % err.args[0]) from None
 
 
 def flop_area_pct(n: int, multiplicity: int, loads, areas: dict) -> float:
-    """The flops' area (um^2, `areas` cell -> um^2) as a percentage of ((N - 1) pitch)^2; a cell without an
-    area fails."""
-    try:
-        flops = multiplicity * sum(float(areas[r["cell"]]) for r in loads)
-    except KeyError as err:
-        raise ScalingError("no cell area for %s" % err.args[0]) from None
-    return 100.0 * flops / ((n - 1) * PITCH_UM) ** 2
+    """The flops' area as a percentage of the grid's."""
+    return 100.0 * multiplicity * flop_area_um2(loads, areas) / grid_area_um2(n)
+
+
+def size_load(own_mv_per_flop: float, flop_um2: float, grid_um2: float, target_mv: float = SIZING_MV) -> dict:
+    """Flops a node for a grid: the rule's least m with m x own_mv_per_flop >= target, the cap's largest m whose
+    flops fit in the grid's area, and the smaller of the two. A figure that is not finite and positive, or a
+    grid too small for one flop a node, fails."""
+    for what, v in (("own droop per flop", own_mv_per_flop), ("flop area", flop_um2), ("grid area", grid_um2),
+                    ("target", target_mv)):
+        if isinstance(v, bool) or not isinstance(v, numbers.Real) or not math.isfinite(v) or v <= 0:
+            raise ScalingError("load sizing: %s %r is not a finite positive number" % (what, v))
+    rule = max(1, math.ceil(target_mv / own_mv_per_flop - 1e-9))
+    cap = math.floor(grid_um2 / flop_um2 + 1e-9)
+    if cap < 1:
+        raise ScalingError("load sizing: one flop a node takes %.4g um^2, more than the grid's %.4g um^2"
+                           % (flop_um2, grid_um2))
+    return {"rule_multiplicity": rule, "cap_multiplicity": cap, "multiplicity": min(rule, cap)}
 
 
 def grid_name(kind: str, n: int, h_ps: float = H_PS, tmax_ps: float = None) -> str:
@@ -259,16 +291,23 @@ def run_grid(job: tuple) -> dict:
 
             # load sizing on the case with one flop a node
             pattern = grid6_lattice()
-            unit = write_case(out_dir / "cases" / (name + "_unit"), n, rlc, split["b"], loads_of(n, corner, pattern, 1))
+            unit_dir = out_dir / "cases" / (name + "_unit")
+            unit = write_case(unit_dir, n, rlc, split["b"], loads_of(n, corner, pattern, 1))
             row["nodes"] = int(unit["all_nodes"])
             if row["nodes"] != node_count(n, rlc, split["b"] ** 2):
                 raise ScalingError("%s: %d nodes in net.json, node_count gives %d" % (
                     name, row["nodes"], node_count(n, rlc, split["b"] ** 2)))
-            sizing = rail.load_sizing(out_dir / "cases" / (name + "_unit"), (split["b"], split["b"]), out=log)
-            summed = sum(float(r["peak_ma"]) for r in unit["loads"])
-            m = multiplicity_for(sizing["own_mv_per_ma"][sizing["worst_port"]], summed)
-            row.update(multiplicity=m, own_mv_per_ma=sizing["own_mv_per_ma"][sizing["worst_port"]],
-                       summed_peak_ma=summed, flop_area_pct=flop_area_pct(n, m, unit["loads"], areas))
+            dc = rail.load_sizing(unit_dir, (split["b"], split["b"]), out=log)
+            row["dc_own_mv_per_flop"] = (dc["own_mv_per_ma"][dc["worst_port"]]
+                                         * sum(float(r["peak_ma"]) for r in unit["loads"]))
+            per_flop = own_droop_per_flop(unit_dir, corner, split["b"], h_ps)
+            size = size_load(per_flop["own_mv"], flop_area_um2(unit["loads"], areas), grid_area_um2(n))
+            m = size["multiplicity"]
+            row.update(size, own_mv_per_flop=per_flop["own_mv"], sizing_port=per_flop["port"],
+                       sized_own_mv=m * per_flop["own_mv"], flop_area_pct=flop_area_pct(n, m, unit["loads"], areas))
+            print("load sizing: %.6g mV own droop a flop at %s, %.4g ps, rule %d, cap %d, %d flops a node"
+                  % (per_flop["own_mv"], per_flop["port"], per_flop["time_ps"], size["rule_multiplicity"],
+                     size["cap_multiplicity"], m), flush=True)
 
             # the case with m flops a node
             case = out_dir / "cases" / name
@@ -288,6 +327,7 @@ def run_grid(job: tuple) -> dict:
             row["internal"] = not isinstance(err, (ValueError, RuntimeError, OSError))
     row["wall_seconds"] = time.perf_counter() - start
     return row
+
 
 def _figure(row: dict, key: str):
     """A figure of a row that ran: present and a finite number, else ScalingError naming the row."""
@@ -312,11 +352,26 @@ def _cell(row: dict, key: str, fmt: str) -> str:
     return fmt % v
 
 
+def cap_cell(row: dict) -> str:
+    """Whether the area cap bound: no, or yes with the rule's and the cap's flops a node."""
+    rule, cap = row.get("rule_multiplicity"), row.get("cap_multiplicity")
+    if not all(isinstance(v, int) and not isinstance(v, bool) for v in (rule, cap)):
+        return "-"
+    return "yes (rule %d, cap %d)" % (rule, cap) if rule > cap else "no"
+
+
+def result(row: dict) -> str:
+    """pass, miss, or the bound cannot tell: below 20 mV of own droop the 1 mV floor sets the bound."""
+    if row["grid_droop_mv"] < rail.GRID_DROOP_MIN_MV:
+        return "the bound cannot tell"
+    return "pass" if row["droop_ratio"] <= 1.0 else "miss"
+
+
 COLUMNS = ("kind", "N x N", "nodes", "flat states", "blocks", "q", "h (ps)", "tmax (ps)", "model states",
-           "HiPRIME (s)",
-           "flat backward Euler (s)", "speed-up over backward Euler (x)", "flat ngspice (s)",
+           "HiPRIME (s)", "flat backward Euler (s)", "speed-up over backward Euler (x)", "flat ngspice (s)",
            "speed-up over ngspice (x)", "droop ratio of HiPRIME", "backward Euler against ngspice (share of the bound)",
-           "flops a node", "flop area (% of the grid's area)", "own droop (mV)", "error (the run raised)")
+           "flops a node", "flop area (% of the grid's area)", "area cap bound", "own droop (mV)", "result",
+           "error (the run raised)")
 
 
 def table_rows(rows: list[dict]) -> list[str]:
@@ -337,27 +392,31 @@ def table_rows(rows: list[dict]) -> list[str]:
             if not err:
                 raise ScalingError("grid %s: an empty error text" % r.get("name"))
             n = r.get("n")
-            out.append("| %s | %s | %s | - | %s | %s | %s | %s | - | - | - | - | - | - | - | - | %s | %s | - | %s |" % (
-                r.get("kind", "-"), "%d x %d" % (n, n) if isinstance(n, int) else "-", _cell(r, "nodes", "%d"),
-                "%d x %d" % (r["b"], r["b"]) if isinstance(r.get("b"), int) else "-",
-                _cell(r, "q", "%d"), _cell(r, "h_ps", "%g"), _cell(r, "tmax_ps", "%g"), _cell(r, "multiplicity", "%d"),
-                _cell(r, "flop_area_pct", "%.0f"), err))
+            blocks = "%d x %d" % (r["b"], r["b"]) if isinstance(r.get("b"), int) else "-"
+            out.append("| %s | %s | %s | - | %s | %s | %s | %s | - | - | - | - | - | - | - | - | %s | %s | %s | - | - "
+                       "| %s |" % (
+                           r.get("kind", "-"), "%d x %d" % (n, n) if isinstance(n, int) else "-",
+                           _cell(r, "nodes", "%d"), blocks, _cell(r, "q", "%d"), _cell(r, "h_ps", "%g"),
+                           _cell(r, "tmax_ps", "%g"), _cell(r, "multiplicity", "%d"), _cell(r, "flop_area_pct", "%.1f"),
+                           cap_cell(r), err))
             continue
         f = {k: _figure(r, k) for k in CASE_FIGURES + RUN_FIGURES}
         if f["blocks"] != f["b"] * f["b"]:
             raise ScalingError("grid %s: run_rail ran %d blocks for a %d x %d split" % (r.get("name"), f["blocks"],
                                                                                        f["b"], f["b"]))
+        if f["multiplicity"] != min(f["rule_multiplicity"], f["cap_multiplicity"]):
+            raise ScalingError("grid %s: %r flops a node, not the smaller of the rule's %r and the cap's %r" % (
+                r.get("name"), f["multiplicity"], f["rule_multiplicity"], f["cap_multiplicity"]))
         for k in ("hiprime_seconds", "python_flat_seconds", "ngspice_seconds"):
             if f[k] <= 0:
                 raise ScalingError("grid %s: %s = %r is not positive" % (r.get("name"), k, f[k]))
         out.append("| %s | %d x %d | %d | %d | %d x %d | %d | %g | %g | %d | %.3f | %.3f | %.2f | %.3f | %.2f "
-                   "| %.3f | %.3f | %d | %.0f | %.1f | |" % (
+                   "| %.3f | %.3f | %d | %.1f | %s | %.1f | %s | |" % (
                        f["kind"], f["n"], f["n"], f["nodes"], f["flat_states"], f["b"], f["b"], f["q"], f["h_ps"],
-                       f["tmax_ps"],
-                       f["model_states"], f["hiprime_seconds"], f["python_flat_seconds"],
+                       f["tmax_ps"], f["model_states"], f["hiprime_seconds"], f["python_flat_seconds"],
                        f["python_flat_seconds"] / f["hiprime_seconds"], f["ngspice_seconds"],
                        f["ngspice_seconds"] / f["hiprime_seconds"], f["droop_ratio"], f["flat_python_share"],
-                       f["multiplicity"], f["flop_area_pct"], f["grid_droop_mv"]))
+                       f["multiplicity"], f["flop_area_pct"], cap_cell(f), f["grid_droop_mv"], result(f)))
     return out
 
 
@@ -369,34 +428,79 @@ def paper_rows() -> list[str]:
     return out
 
 
+def _span(values, fmt: str = "%.2f") -> str:
+    low, high = fmt % min(values), fmt % max(values)
+    return low if low == high else "%s to %s" % (low, high)
+
+
+def _grids(rows: list[dict]) -> str:
+    return ", ".join("%s %d x %d at h %g ps" % (r["kind"], r["n"], r["n"], r["h_ps"]) for r in rows)
+
+
 def findings(rows: list[dict]) -> str:
-    """One paragraph from the rows that ran: the speed-up ranges beside the paper's, and each run whose droop
-    ratio is over 1 (a miss of the bound) with its figures."""
+    """One paragraph from the rows that ran: the speed-up ranges beside the paper's, then each run that misses
+    the droop bound and each run whose own droop is too small for the bound to tell."""
     done = [r for r in rows if "error" not in r]
     if not done:
         return "No run made figures."
     parts = []
     for kind, paper in (("RC", PAPER_RC), ("RLC", PAPER_RLC)):
-        mine = [r["python_flat_seconds"] / r["hiprime_seconds"] for r in done if r["kind"] == kind]
+        mine = [r for r in done if r["kind"] == kind]
         if mine:
-            parts.append("%s: HiPRIME %.2f to %.2f x faster than flat backward Euler here, against %g to %g x in "
-                         "the paper's Table %s" % (kind, min(mine), max(mine), min(p[3] for p in paper),
-                                                   max(p[3] for p in paper), "3" if kind == "RC" else "4"))
-    missed = [r for r in done if r["droop_ratio"] > 1.0]
-    text = "Speed: " + "; ".join(parts) + "."
+            be = [r["python_flat_seconds"] / r["hiprime_seconds"] for r in mine]
+            ng = [r["ngspice_seconds"] / r["hiprime_seconds"] for r in mine]
+            parts.append("On %s grids the speed-up of HiPRIME was %s x over flat backward Euler and %s x over flat "
+                         "ngspice, against %g to %g x over Back Euler in the paper's Table %s."
+                         % (kind, _span(be), _span(ng), min(p[3] for p in paper), max(p[3] for p in paper),
+                            "3" if kind == "RC" else "4"))
+    verdicts = {r["name"]: result(r) for r in done}
+    passed = [r for r in done if verdicts[r["name"]] == "pass"]
+    missed = [r for r in done if verdicts[r["name"]] == "miss"]
+    blind = [r for r in done if verdicts[r["name"]] == "the bound cannot tell"]
+    text = " ".join(parts) + " %d of %d runs that ran are within the droop bound." % (len(passed), len(done))
     if missed:
-        text += (" Accuracy: %d of %d runs miss the droop bound (ratio above 1): %s; each such grid's model is "
-                 "a miss of this benchmark, not of the sign-off's grid6." % (
-                     len(missed), len(done), "; ".join("%s %d x %d at h %g ps, q %d: ratio %.3f" % (
-                         r["kind"], r["n"], r["n"], r["h_ps"], r["q"], r["droop_ratio"]) for r in missed)))
+        text += " Missing the bound: %s. Each is a miss of this benchmark's model of that grid, not of grid6." % (
+            "; ".join("%s %d x %d at h %g ps with q %d (ratio %.3f, own droop %.1f mV)" % (
+                r["kind"], r["n"], r["n"], r["h_ps"], r["q"], r["droop_ratio"], r["grid_droop_mv"]) for r in missed))
+    if blind:
+        text += (" The bound cannot tell on %s, because the own droop stayed below %g mV and the 1 mV floor "
+                 "set the bound." % ("; ".join("%s %d x %d at h %g ps (%.1f mV, ratio %.3f)" % (
+                     r["kind"], r["n"], r["n"], r["h_ps"], r["grid_droop_mv"], r["droop_ratio"]) for r in blind),
+                     rail.GRID_DROOP_MIN_MV))
+    return text
+
+
+def load_text(rows: list[dict]) -> str:
+    """The load sizing paragraph: the rule, the cap, where the cap bound and how the transient own droop
+    compared with the DC one."""
+    capped = [r for r in rows if cap_cell(r).startswith("yes")]
+    ratios = [r["grid_droop_mv"] / (r["multiplicity"] * r["dc_own_mv_per_flop"]) for r in rows
+              if "error" not in r and isinstance(r.get("dc_own_mv_per_flop"), (int, float))
+              and r["dc_own_mv_per_flop"] > 0]
+    text = ("Every load node of a grid carries the same number of flops. It is the least whole number for which "
+            "the flat backward Euler solve at the row's h gives the worst port an own droop (the port against "
+            "its bump node) of at least %g mV. The extra %g mV is the tenth of the 1 mV bound by which run_rail "
+            "lets that solve differ from ngspice, so the own droop that ngspice gives in the run still reaches "
+            "%g mV. The grid is linear and every current scales with the flop count, so the figure comes from "
+            "one solve of the case with one flop a node. The rule uses the transient figure rather than a DC "
+            "solve with every peak at once (grid6's 57.9 mV at DC gave 26.1 mV in its run)"
+            % (SIZING_MV, SIZING_MV - rail.GRID_DROOP_MIN_MV, rail.GRID_DROOP_MIN_MV))
+    if ratios:
+        text += (", because here the run's own droop came to %s times the DC figure, depending on the grid"
+                 % _span(ratios))
+    text += (". The flops' area, by the kit's cell areas, must not exceed the area the grid stands for, ((N - 1) "
+             "x %g um)^2. Where the rule asks for more, the row runs at the cap and says so, and its own droop "
+             "then shows whether the bound can tell (at least %g mV)." % (PITCH_UM, rail.GRID_DROOP_MIN_MV))
+    if capped:
+        text += " The cap bound on %s." % _grids(capped)
     else:
-        text += " Accuracy: every run that ran is within the droop bound."
+        text += " The cap bound on no grid."
     return text
 
 
 def write_table(rows: list[dict], run: dict) -> str:
     """doc/results/rail-scaling.md from the rows and the run's record (command, commit, date, cores, jobs,
-    corner, wall seconds, ngspice version)."""
+    corner, wall seconds)."""
     for key in ("command", "commit", "date", "nproc", "machine", "jobs", "corner", "wall_seconds"):
         if key not in run:
             raise ScalingError("the run's record lacks %s" % key)
@@ -405,79 +509,88 @@ def write_table(rows: list[dict], run: dict) -> str:
     lines = [
         "# The rail's speed: HiPRIME against flat backward Euler and flat ngspice",
         "",
-        "Generated by tools/rail_scaling.py: `%s` (commit %s), %s, on this machine (%s, nproc %d; "
-        "OPENBLAS_NUM_THREADS=1, ngspice num_threads=1; %d grid%s at once, one worker process a grid), wall clock "
-        "of the whole run %.0f s. Corner %s (the flops' supply currents of tests/cases/ck_currents at %s)."
+        "Each grid carries grid6's bumps, decoupling and load pattern at one of the sizes of the HiPRIME paper's "
+        "Tables 3 and 4, and is run by rail.run_rail with HiPRIME, a flat backward Euler solve and a flat "
+        "ngspice transient. The table was generated by `%s` (commit %s) on %s, on this machine (%s, nproc %d, "
+        "OPENBLAS_NUM_THREADS=1, ngspice num_threads=1). %d grid%s ran at once, each in its own worker process, "
+        "and the whole run took %.0f s of wall clock. The flops' supply currents are those of "
+        "tests/cases/ck_currents at corner %s."
         % (run["command"], run["commit"], run["date"], run["machine"], run["nproc"], run["jobs"],
-           "" if run["jobs"] == 1 else "s", run["wall_seconds"], run["corner"], run["corner"]),
+           "" if run["jobs"] == 1 else "s", run["wall_seconds"], run["corner"])
+        + ("" if "load_average" not in run else " The machine's one-minute load average was %.1f when the run "
+           "started and %.1f when it ended, and the seconds below were measured under that load."
+           % tuple(run["load_average"])),
         "",
     ]
     lines += grid
     lines += [
         "",
-        "%d of %d runs ran; %s." % (len(rows) - len(raised), len(rows),
-                                   "the others raised: the row holds the error and no figure of the run"
-                                   if raised else "none raised"),
+        "%d of %d runs ran. %s" % (len(rows) - len(raised), len(rows),
+                                   "A row that raised holds the error and no figure of the run."
+                                   if raised else "None raised."),
         "",
         findings(rows),
         "",
-        "Flop area above 100 %% of the grid's area (the load sizing's flops would not fit in the area the grid "
-        "stands for; the case is a load for this benchmark, not a floorplan): %s." % (
-            ", ".join(dict.fromkeys(
-                "%s %d x %d (%.0f %%)" % (r["kind"], r["n"], r["n"], r["flop_area_pct"]) for r in
-                sorted(rows, key=lambda r: (str(r.get("kind")), r.get("n") or 0))
-                if isinstance(r.get("flop_area_pct"), (int, float)) and r["flop_area_pct"] > 100.0))
-            or "none"),
+        "## Load",
         "",
-        "Columns, all at corner %s, from the run above (rail.run_rail on each case; seconds are wall clock in "
-        "the grid's worker, perf_counter):" % run["corner"],
+        load_text(rows),
         "",
-        "- nodes: the flat net's nodes (net.json's all_nodes): N^2 grid nodes, N^2 decoupling mid nodes (R-C), one "
-        "port a bump, and for RLC the 2 N (N - 1) segment mid nodes (R-L) and one R-L mid node a bump: RC 2 N^2 + "
-        "b^2, RLC 4 N^2 - 2 N + 2 b^2, b^2 bumps. Flat states: the unknowns of the flat pencil (mna.stamp: node "
-        "voltages and inductor currents, the capacitance-less mid nodes eliminated). Model states: the glued "
-        "top-level pencil of eq. (8) (block model states plus grid ports).",
-        "- blocks, q: b x b blocks, one bump near the middle of each, and PRIMA order q by the rule of "
-        "tools/rail_scaling.py: b from max(2, round((N - 1) / %d)) down to 2, the first b where some q >= 1 keeps "
-        "q p <= n_x / 4 in every block; q the largest such q <= %d." % (BLOCK_SEGMENTS, Q_MAX),
-        "- h, tmax (ps): the backward Euler step of HiPRIME and of the flat solve, and ngspice's largest step (%g "
-        "and %g ps, the CI grid's, unless the row says otherwise). HiPRIME (s): run_rail's hiprime_seconds, steps 3-6 of its algorithm at h: PRIMA of each block, "
-        "Theorem 1, IEKS Norton currents (M = %d) at h, the glue of eq. (8) and backward Euler of the glued top "
-        "level (dense, one LU). Not in it: stamping eq. (1), the h/2 run, the pole and step-rule check, the "
-        "control model and the Norton check against ngspice." % (H_PS, TMAX_PS, MOMENTS),
-        "- flat backward Euler (s): python_flat_seconds, stamping and backward Euler at h of the whole pencil in "
-        "Python, one sparse LU (scipy splu); stamping is in this figure and not in HiPRIME's. Flat ngspice (s): "
-        "ngspice_seconds, deck load and transient of the whole grid (gear, the row's tmax). Speed-ups: that time "
-        "over HiPRIME's.",
-        "- droop ratio of HiPRIME: run_rail's droop_ratio, the worst port's max |v_HiPRIME - v_ngspice| over the "
-        "bound max(5 % of its peak flat droop, 1 mV), on vdd - v and on the own droop, the tighter (architecture "
-        "section 6.6); at most 1 passes. Backward Euler against ngspice: flat_python_share, the same ratio of "
-        "the flat backward Euler solve; run_rail refuses a run where it exceeds 0.1.",
-        "- flops a node: the multiplicity of every one of the 64 loads (the rule of the script: %g mV of own "
-        "droop at DC with every peak at once); flop area: the 64 loads' flops by the kit's cell areas over "
-        "((N - 1) x 20 um)^2; own droop (mV): grid_droop_mv, the largest flat own droop (port "
-        "against its bump) over ports and time." % DC_OWN_MV,
+        "## Columns",
         "",
-        "The paper's Tables 3 (RC) and 4 (RLC), for reference (HiPRIME (DAC 2002), section 4):",
+        "Every figure is at corner %s and comes from the run above. Seconds are wall clock in the grid's worker "
+        "(perf_counter)." % run["corner"],
+        "",
+        "- nodes: the flat net's nodes (net.json's all_nodes). These are N^2 grid nodes, N^2 decoupling mid "
+        "nodes (R-C) and one port a bump, and for RLC also the 2 N (N - 1) segment mid nodes (R-L) and one R-L "
+        "mid node a bump, so RC 2 N^2 + b^2 and RLC 4 N^2 - 2 N + 2 b^2 for b^2 bumps. Flat states are the "
+        "unknowns of the flat pencil (mna.stamp, with the capacitance-less mid nodes eliminated). Model states "
+        "are those of the glued top-level pencil of eq. (8), block model states plus grid ports.",
+        "- blocks, q: b x b blocks with one bump near the middle of each. b is the first from max(2, round((N - "
+        "1) / %d)) down to 2 where some q >= 1 keeps q p <= n_x / 4 in every block, and q is the largest such "
+        "q up to %d." % (BLOCK_SEGMENTS, Q_MAX),
+        "- h, tmax (ps): the backward Euler step of HiPRIME and of the flat solve, and ngspice's largest step "
+        "(%g and %g ps, the CI grid's, unless the row says otherwise)." % (H_PS, TMAX_PS),
+        "- HiPRIME (s): run_rail's hiprime_seconds, steps 3 to 6 of the paper's algorithm at h. It holds PRIMA "
+        "of each block, the Theorem 1 check, the IEKS Norton currents (M = %d), the glue of eq. (8) and backward "
+        "Euler of the glued top level (dense, one LU). Stamping eq. (1), the h/2 run, the step rule, the "
+        "control model and the Norton check against ngspice are not in it." % MOMENTS,
+        "- flat backward Euler (s): python_flat_seconds, stamping and backward Euler of the whole pencil at h. "
+        "Flat ngspice (s): ngspice_seconds, deck load and transient of the whole grid (gear, the row's tmax). "
+        "Each speed-up is that time over HiPRIME's.",
+        "- droop ratio of HiPRIME: run_rail's droop_ratio, the worst port's max |v_HiPRIME - v_ngspice| over "
+        "the bound max(5 %% of its peak flat droop, 1 mV), taken on vdd - v and on the own droop, whichever is "
+        "tighter (architecture section 6.6). Backward Euler against ngspice is flat_python_share, the same ratio "
+        "for the flat backward Euler solve, and run_rail refuses a run where it exceeds %g." % rail.STEP_SHARE,
+        "- flops a node, flop area, area cap bound: the load of the section above. The flop area is the 64 "
+        "loads' flops over the grid's area.",
+        "- own droop (mV): grid_droop_mv, the largest own droop of flat ngspice over ports and time.",
+        "- result: pass at a droop ratio of at most 1, miss above it, and \"the bound cannot tell\" whenever the "
+        "own droop is below %g mV, whatever the ratio." % rail.GRID_DROOP_MIN_MV,
+        "",
+        "## The paper's Tables 3 and 4",
+        "",
+        "HiPRIME (DAC 2002), section 4, Table 3 (RC) and Table 4 (RLC):",
         "",
     ]
     lines += paper_rows()
     lines += [
         "",
-        "What differs. The paper's HiPRIME and Back Euler ran in Matlab on a Sun UltraSPARC V; here HiPRIME is "
-        "Python with numpy and scipy, its top level dense, and backward Euler is one sparse LU of the whole "
-        "pencil in scipy, so the Back Euler columns are different programs on different machines and the "
-        "speed-ups are not the same ratio. The paper's section 4, as read here, states no step, window, "
-        "partition, order or loads for Tables 3 and 4; here they are the CI grid's (h %g ps, q <= %d, M = %d; the two small RLC grids again at h 0.0025 ps, "
-        "tmax 0.01 ps; "
-        "64 load nodes with the flops' PWLs). Our HiPRIME time holds the IEKS Norton currents, PRIMA of every "
-        "block, the glue and the top-level integration, not stamping; what the paper's holds is not stated. "
-        "The grids carry on-die decoupling (a series %g ohm and %g fF at every grid node) and bumps of %g ohm "
-        "and %g pH that the paper's section 4 does not describe, and their node counts include the decoupling "
-        "mid nodes. A flat ngspice run is in no table of the paper beside HiPRIME (its Table 2 "
-        "compares IEKS with Spice)." % (H_PS, Q_MAX, MOMENTS, DECAP_R_OHM, DECAP_FF, BUMP_R_OHM, BUMP_L_PH),
+        "The paper's Back Euler is its own Matlab program on a Sun UltraSPARC V, and the paper does not say how "
+        "it solves each step. Ours factors G_xx + C_xx / h of the whole pencil once with a sparse LU (scipy "
+        "splu) and reuses that factorisation at every step, so its speed-up column is a different ratio from "
+        "the paper's. The ratio to flat ngspice is given beside it for that reason.",
         "",
-        "Cases, runs and logs: %s (cases/, runs/, logs/, rows.json), not committed." % run["out"],
+        "HiPRIME here is Python with numpy and scipy, and its top level is dense. The paper's section 4 states "
+        "no step, window, partition, order or loads for Tables 3 and 4. Here they are the CI grid's (h %g ps, "
+        "q up to %d, M = %d, 64 load nodes with the flops' PWLs), and the two small RLC grids are run again at "
+        "h 0.0025 ps and tmax 0.01 ps. Our HiPRIME time leaves out stamping, and what the paper's holds is not "
+        "stated. The grids carry on-die decoupling (a series %g ohm and %g fF at every grid node) and bumps of "
+        "%g ohm and %g pH that the paper does not describe, and their node counts include the decoupling mid "
+        "nodes. No table of the paper puts a flat Spice run beside HiPRIME (its Table 2 compares IEKS with "
+        "Spice)." % (H_PS, Q_MAX, MOMENTS, DECAP_R_OHM, DECAP_FF, BUMP_R_OHM, BUMP_L_PH),
+        "",
+        "Cases, runs and logs are kept under %s (cases/, runs/, logs/, rows.json) and are not committed."
+        % run["out"],
         "",
     ]
     return "\n".join(lines)
@@ -548,6 +661,7 @@ def main(argv=None) -> int:
     command = "build/venv/bin/python tools/rail_scaling.py" + "".join(
         " " + shlex.quote(a) for a in (argv if argv is not None else sys.argv[1:]))
     start = time.perf_counter()
+    load_start = os.getloadavg()[0]
     rows = []
     with mp.get_context("spawn").Pool(min(args.jobs, len(grids)), maxtasksperchild=1) as pool:
         pending = [(k, n, pool.apply_async(run_grid, ((k, n, h, tmax, args.corner, str(out), areas),)))
@@ -564,7 +678,8 @@ def main(argv=None) -> int:
                                    encoding="utf-8")
     run = {"command": command, "commit": _commit(), "date": datetime.date.today().isoformat(),
            "nproc": len(os.sched_getaffinity(0)), "machine": platform.machine(), "jobs": args.jobs,
-           "corner": args.corner, "wall_seconds": wall, "out": args.out}
+           "corner": args.corner, "wall_seconds": wall, "out": args.out,
+           "load_average": (load_start, os.getloadavg()[0])}
     text = write_table(rows, run)
     Path(args.doc).write_text(text, encoding="utf-8")
     print("wrote %s (%.0f s)" % (args.doc, wall))

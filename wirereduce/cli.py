@@ -10,7 +10,6 @@ import argparse
 import io
 import json
 import math
-import os
 import re
 import signal
 import sys
@@ -18,7 +17,8 @@ import time
 from pathlib import Path
 
 from .kit import KitError, get_kit
-from .options import ROOT, InputError, at_least, celsius, check_output_dir, command_line, positive, resolve_corner
+from .options import (ROOT, InputError, at_least, celsius, check_output_dir, command_line, cores, positive,
+                      resolve_corner)
 
 PLANNED = ("study",)
 DRIVER_CELL = "ICGx2_ASAP7_75t_SL"
@@ -269,11 +269,11 @@ def cmd_bench(args) -> int:
         corner_name, header, netlist = signoff_env(InputError)
         args.corner, args.temp, args.vdd = corner_name, None, None
         if args.jobs is None:
-            args.jobs = max(1, (os.cpu_count() or 2) // 2)
+            args.jobs = max(1, cores() // 2)
         signoff_files = (header, netlist)
     else:
         signoff_files = None
-    jobs = args.jobs or os.cpu_count() or 1
+    jobs = args.jobs or cores()
 
     kit = get_kit(args.kit)
     if args.driver != DRIVER_CELL:
@@ -445,7 +445,7 @@ def parser() -> argparse.ArgumentParser:
     ch.add_argument("--kit", default="asap7")
     ch.add_argument("--out", default="lib", help="Liberty folder; writes OUT/CORNER/CELL.lib")
     ch.add_argument("--build", default="build", help="cache, imported netlists and run folders")
-    ch.add_argument("--jobs", type=at_least(1), default=os.cpu_count() or 1)
+    ch.add_argument("--jobs", type=at_least(1), default=cores())
     ch.add_argument("--plan", action="store_true", help="print the resolved corner and stop")
 
     nt = sub.add_parser("net", help="generate a clock net: net.sp, net.spef, net.json, net.v")

@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import hashlib
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass, field
@@ -13,6 +12,7 @@ import numpy as np
 
 from .fileio import write_atomic
 from .nets.case import SINKS
+from .options import cores
 from .pwlfile import CurrentsError, charge
 from .sim import measure
 from .sim.measure import MeasureError
@@ -504,7 +504,7 @@ def add_arguments(parser) -> None:
     parser.add_argument("--out", required=True, help="folder; writes OUT/CELL.CORNER.pwl")
     parser.add_argument("--build", default="build", help="cache, imported netlists and run folders")
     parser.add_argument("--kit", default="asap7")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers (at most one a cell "
+    parser.add_argument("--jobs", type=int, default=cores(), help="ngspice workers (at most one a cell "
                         "is used)")
 
 

@@ -16,6 +16,14 @@ LIMITS = ROOT / "signoff" / "wirereduce.limits.toml"
 ABSOLUTE_ZERO_C = -273.15
 
 
+def cores() -> int:
+    """The cores this process may run on (its CPU affinity, which taskset and CI limit), at least 1."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except (AttributeError, OSError):
+        return max(1, os.cpu_count() or 1)
+
+
 class InputError(Exception):
     """An input the command refuses; the command line prints it as one line and exits 2."""
 

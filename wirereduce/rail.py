@@ -48,6 +48,9 @@ TAIL_PS = 20.0                # after the latest delayed breakpoint
 # of its peak, and an h/2 droop difference at h = 0.05 ps of 0.048, 0.071 and 0.158 of the bound. The fastest
 # poles of the IEKS models were 2.2, 5.2 and 10 rad/ps.
 NORTON_MOMENTS = 16
+# the rail keeps the summed IEKS form. With the block form grid6's glued model at h = 0.05 ps and at h/2 differed
+# by 0.136 of the bound at rail:x2y19 (ss_hot), past the tenth the h/2 check allows.
+NORTON_FORM = "summed"
 DEFAULT_ORDER = 5             # the command's q, h and tmax: the values grid6's README states
 DEFAULT_STEP_PS = 0.05
 DEFAULT_TMAX_PS = 0.2
@@ -586,6 +589,24 @@ def ngspice_flat(deck: str, ports: list[str], h_ps: float, t_stop_ps: float, tma
     return t, v, seconds
 
 
+def breakpoint_times(sinks, t_stop_ps: float) -> np.ndarray:
+    """Every breakpoint of the sinks' delayed PWLs within 0 .. t_stop (ps), once, in order."""
+    if not sinks:
+        return np.zeros(0)
+    t = np.unique(np.concatenate([np.asarray(s.pwl.times_ps, dtype=float) + float(s.delay_ps) for s in sinks]))
+    return t[(t >= 0.0) & (t <= t_stop_ps)]
+
+
+def breakpoint_agreement(t_breaks, t_flat, flat_v, t_model, model_v, ports: list[str], bumps: dict) -> dict:
+    """The worst port row of two solutions compared at the PWL breakpoints, each taken straight between its own
+    time points. The h/2 check compares at the steps of h only, where a step error at a breakpoint can hide."""
+    if len(t_breaks) == 0:
+        raise RailError("no PWL breakpoint within the run: nothing to compare at the breakpoints")
+    rows = compare_ports(t_breaks, -1e3 * _on(t_breaks, t_flat, flat_v), -1e3 * _on(t_breaks, t_model, model_v),
+                         ports, bumps)
+    return worst(rows)
+
+
 def _on(times, grid_times, values) -> np.ndarray:
     """values (grid times x ports) straight between the steps, at `times`."""
     return np.column_stack([np.interp(times, grid_times, values[:, k]) for k in range(values.shape[1])])
@@ -705,9 +726,9 @@ def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DE
         names = {ld["load"] for ld in b.meta["loads"]}
         sinks, leak = case.sinks(names), case.leakage(names)
         r = BlockRun(block=b, pencil=pen, model=model, passivity=pas, sinks=sinks, leak=leak)
-        r.norton["h"] = norton.norton_currents(b, sinks, moments, h, t_stop, pencil=pen)
+        r.norton["h"] = norton.norton_currents(b, sinks, moments, h, t_stop, pencil=pen, form=NORTON_FORM)
         t0 = time.perf_counter()
-        r.norton["h2"] = norton.norton_currents(b, sinks, moments, h / 2, t_stop, pencil=pen)
+        r.norton["h2"] = norton.norton_currents(b, sinks, moments, h / 2, t_stop, pencil=pen, form=NORTON_FORM)
         t_hp += time.perf_counter() - t0          # the h/2 run is a check, not HiPRIME's time
         r.leak_norton = _leak_norton(pen, sinks, leak, b.name)
         runs.append(r)
@@ -758,6 +779,12 @@ def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DE
                                                  agree_worst["own_error_mv"], agree_worst["by"],
                                                  agree_worst["bound_mv"] if agree_worst["by"] == "vdd" else
                                                  agree_worst["own_bound_mv"]))
+
+    at_breaks = breakpoint_agreement(breakpoint_times(case.sinks(), t_stop), t_ng, v_ng, t_model, v_py, ports, bumps)
+    if at_breaks["ratio"] > STEP_SHARE:
+        raise RailError("at the PWL breakpoints the flat Python solve at h = %g ps and ngspice at tmax %g ps differ by "
+                        "%.4g of the bound at port %s; a tenth is allowed" % (h, tmax, at_breaks["ratio"],
+                                                                              at_breaks["port"]))
 
     # ratios, step rule again and the h/2 check
     rows = compare_ports(t_ng, flat_mv, -1e3 * _on(t_ng, t_model, v_model["h"]), ports, bumps)
@@ -815,6 +842,7 @@ def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DE
         "h_h2_share": half["share"],
         "least_period_ps": rule["least_period_ps"],
         "flat_python_share": agree_worst["ratio"],
+        "breakpoint_share": at_breaks["ratio"],
         "worst_error_mv": w["error_mv"] if w["by"] == "vdd" else w["own_error_mv"],
         "peak_droop_mv": float(np.max(flat_mv)),
         "ports": len(ports),
@@ -834,6 +862,7 @@ def run_rail(case_dir, corner_name: str, q: int, blocks=(2, 2), h_ps: float = DE
     for name in ("droop_ratio", "droop_unmeasured", "norton_ratio", "grid_droop_mv", "control_ratio",
                  "control_ratio_vdd", "floor_share",
                  "floor_share_vdd", "floor_share_own", "h_h2_share", "least_period_ps", "flat_python_share",
+                 "breakpoint_share",
                  "worst_error_mv",
                  "peak_droop_mv", "ports", "blocks", "model_states", "flat_states", "ngspice_points",
                  "ngspice_seconds", "python_flat_seconds", "hiprime_seconds", "seconds"):

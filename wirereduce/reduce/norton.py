@@ -199,56 +199,90 @@ def source_moments(pwls: list[Pwl], M: int, name: str) -> tuple[np.ndarray, floa
     return U, T
 
 
-def ieks_basis(pencil: mna.Pencil, Bx: np.ndarray, U: np.ndarray, T: float, name: str):
-    """The IEKS basis V (n x k) of the moment vectors of eq. (7), and the figures of the deflation."""
+def source_groups(sinks: list[Sink]) -> list[list[int]]:
+    """The sinks that draw one waveform at one delay (one cell's PWL at one clock arrival), a group each, in
+    the order of their first sink."""
+    groups: dict = {}
+    for j, s in enumerate(sinks):
+        key = (tuple(np.asarray(s.pwl.times_ps, dtype=float)), tuple(np.asarray(s.pwl.values_ma, dtype=float)),
+               float(s.delay_ps))
+        groups.setdefault(key, []).append(j)
+    return list(groups.values())
+
+
+def ieks_basis(pencil: mna.Pencil, Bx: np.ndarray, U: np.ndarray, T: float, name: str,
+               groups: list[list[int]] | None = None):
+    """The IEKS basis V (n x k) of the moment vectors of eq. (7), and the figures of the deflation.
+
+    Without `groups` the sources are summed into one moment vector per moment. With `groups` each group of
+    sinks of one waveform keeps its own column, so V spans the block Krylov space of G^-1 B' and its moments."""
     n = pencil.size
     M = U.shape[1]
-    figures = {"moments": M, "deflated": 0, "time_scale_ps": T}
+    if groups is None:
+        columns = [list(range(Bx.shape[1]))]
+    else:
+        columns = [list(g) for g in groups]
+        if sorted(j for g in columns for j in g) != list(range(Bx.shape[1])):
+            raise NortonError("%s: the source groups do not hold every sink once" % name)
+        for g in columns:
+            if not np.array_equal(U[g], np.broadcast_to(U[g[0]], U[g].shape)):
+                raise NortonError("%s: sinks %s of one group have different moments" % (name, g))
+    figures = {"moments": M, "deflated": 0, "time_scale_ps": T, "form": "summed" if groups is None else "block",
+               "columns": len(columns)}
     if n == 0 or not np.any(Bx):
-        figures["deflated"] = M
+        figures["deflated"] = M * len(columns)
         return np.zeros((n, 0)), figures
     lu = sparse_lu(pencil.Gxx, "%s: G_xx of eq. (1)" % name, NortonError)
     g = lu.solve(Bx)                                   # G_xx^-1 B', one column per sink
     g_norm = np.linalg.norm(g, axis=0)
     C_T = pencil.Cxx / T
     basis: list[np.ndarray] = []
-    floors = []
-    x_prev = None
+    previous: list = [None] * len(columns)
     for m in range(M):
-        # the floor is taken on the terms summed into x_m, so that sources that cancel meet a floor of their
-        # own size
-        terms = g_norm * np.abs(U[:, m])
-        x = g @ U[:, m]
-        if x_prev is not None:
-            y = lu.solve(np.asarray(C_T @ x_prev))
-            x = x - y
-            terms = np.append(terms, np.linalg.norm(y))
-        if not np.all(np.isfinite(x)):
-            raise NortonError("%s: moment vector x_%d holds a value that is not finite" % (name, m))
-        x_prev = x
-        floor = DEFLATION_REL * float(np.max(terms)) if terms.size else 0.0
-        floors.append(floor)
-        w = x.copy()
-        if np.linalg.norm(w) == 0.0:                  # a zero vector, deflated before any division
-            figures["deflated"] += 1
-            continue
-        for _ in range(2):                             # modified gram-schmidt, twice
-            for v in basis:
-                w -= (v @ w) * v
-        norm = float(np.linalg.norm(w))
-        if norm <= floor:
-            figures["deflated"] += 1
-            continue
-        basis.append(w / norm)
+        for c, members in enumerate(columns):
+            # the floor is taken on the terms summed into x_m, so that sources that cancel meet a floor of
+            # their own size
+            terms = g_norm[members] * np.abs(U[members, m])
+            x = g[:, members] @ U[members, m]
+            if previous[c] is not None:
+                y = lu.solve(np.asarray(C_T @ previous[c]))
+                x = x - y
+                terms = np.append(terms, np.linalg.norm(y))
+            if not np.all(np.isfinite(x)):
+                raise NortonError("%s: moment vector x_%d holds a value that is not finite" % (name, m))
+            previous[c] = x
+            floor = DEFLATION_REL * float(np.max(terms)) if terms.size else 0.0
+            w = x.copy()
+            if np.linalg.norm(w) == 0.0:              # a zero vector, deflated before any division
+                figures["deflated"] += 1
+                continue
+            # gram-schmidt against the kept columns, twice: vector by vector (modified) in the summed form,
+            # whose few vectors are near one another, and in blocks in the block form, whose hundreds are not
+            if groups is None:
+                for _ in range(2):
+                    for v in basis:
+                        w -= (v @ w) * v
+            elif basis:
+                Q = np.column_stack(basis)
+                for _ in range(2):
+                    w -= Q @ (Q.T @ w)
+            norm = float(np.linalg.norm(w))
+            if norm <= floor:
+                figures["deflated"] += 1
+                continue
+            basis.append(w / norm)
     V = np.column_stack(basis) if basis else np.zeros((n, 0))
     figures["orthonormality"] = float(np.max(np.abs(V.T @ V - np.eye(V.shape[1])))) if basis else 0.0
     return V, figures
 
 
 def norton_currents(block: Block, sinks, M: int, h_ps: float, t_stop_ps: float,
-                    pencil: mna.Pencil | None = None) -> NortonResult:
+                    pencil: mna.Pencil | None = None, form: str = "block") -> NortonResult:
     """i_N at t_n = n h, n = 0 .. t_stop/h, one column per port. `pencil` is mna.stamp(block) when the caller
-    has it already."""
+    has it already. `form` is "block" (a basis column per source group) or "summed" (the sources summed into
+    one column per moment)."""
+    if form not in ("block", "summed"):
+        raise NortonError("%s: IEKS form %r is neither block nor summed" % (getattr(block, "name", block), form))
     start = time.perf_counter()
     sinks = check_sinks(block, sinks)
     name = block.name
@@ -261,7 +295,7 @@ def norton_currents(block: Block, sinks, M: int, h_ps: float, t_stop_ps: float,
     Bx, D = sink_matrices(pencil, sinks, name)
     pwls = [delayed(s.pwl, s.delay_ps) for s in sinks]
     U, T = source_moments(pwls, int(M), name)
-    V, figures = ieks_basis(pencil, Bx, U, T, name)
+    V, figures = ieks_basis(pencil, Bx, U, T, name, source_groups(sinks) if form == "block" else None)
     k = V.shape[1]
 
     # congruence

@@ -280,13 +280,18 @@ eliminated node is mapped through the elimination. i_N flows from the short into
 the sinks draw, so ngspice reads it as minus the current of a 0 V source from the port to ground.
 
 Time is scaled by T, the latest delayed breakpoint, which keeps the norms comparable and leaves the span
-unchanged. The M moment vectors of eq. (7), all sources at once, are
+unchanged. In the block form the sinks are grouped by waveform and arrival (one cell's PWL at one clock
+arrival), and each group g with its column b_g of B' gives M moment vectors of eq. (7),
 
-    x_0 = G_xx^-1 B' u''_0,    x_m = G_xx^-1 (B' u''_m - (C_xx / T) x_(m-1)),    u''_m = u~_m / T^(m+1)
+    x_g,0 = G_xx^-1 b_g u''_g,0,    x_g,m = G_xx^-1 (b_g u''_g,m - (C_xx / T) x_g,(m-1)),    u''_m = u~_m / T^(m+1)
 
-They are orthonormalised into V by modified Gram-Schmidt with one re-orthogonalisation. A vector is deflated
-when its norm after orthogonalisation is at most 1e-10 of the largest term it sums, so sources that cancel meet
-a floor of their own size. The reduced block is integrated by backward Euler at a fixed step h from rest, with
+so V spans the block Krylov space of G_xx^-1 B' and its moments. The summed form adds every sink into one column
+(b = B' with the sources' moments summed), as the paper's eq. (7) writes it, and keeps at most M vectors whatever
+the number of sources. The vectors are orthonormalised into V with one re-orthogonalisation, vector by vector in
+the summed form and in blocks in the block form. A vector is deflated when its norm after orthogonalisation is at
+most 1e-10 of the largest term it sums, so sources that cancel meet a floor of their own size. The block form is
+the default. The rail keeps the summed form for now, because with the block form grid6's h/2 check came to 0.136
+of the bound at its step of 0.05 ps (signoff/pending, `brief:rail:ieks_block`). The reduced block is integrated by backward Euler at a fixed step h from rest, with
 one LU of G~ + C~/h. The trapezoidal rule rings on the R-L segments, whose sqrt(LC) is far below any practical
 step, and backward Euler damps that mode (*Review 2 probes: AWE driving point (case 2), trapezoidal ringing on
 rail R-L segments (case 3)*).
@@ -329,8 +334,11 @@ and an ngspice run of `net.sp` with gear at tmax, each bump tied to a 0 V source
 ngspice at ngspice's time points, the model taken linearly between its steps.
 
 The run stops with an error, and gives no figure, when a reference cannot be trusted. The flat Python solve must
-agree with ngspice within a tenth of the bound at all ports, and the glued model at h must differ from the model
-at h/2 by less than a tenth of the bound.
+agree with ngspice within a tenth of the bound at all ports, at ngspice's time points and again at every
+breakpoint of the delayed PWLs (`breakpoint_share`), each solution taken straight between its own points. The
+glued model at h must differ from the model at h/2 by less than a tenth of the bound. The h/2 comparison is made
+at the steps of h only, so a step error that sits at a breakpoint between two steps is seen by the comparison at
+the breakpoints, not by the h/2 check.
 
 The step rule guards against ringing that a fixed step cannot resolve. The poles lambda of the glued pencil are
 computed, and a pole with a positive real part is an error. A pole is oscillatory when Im lambda > 0 and its
