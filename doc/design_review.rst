@@ -288,8 +288,8 @@ its fixes is built yet.
        corner is not built (it comes with the corners step).
      - ``test_bench.py::test_the_net_s_time_constant_by_hand_at_one_point``,
        ``test_bench.py::test_hprima_that_equals_prima_is_carried_and_a_different_model_is_not``,
-       ``test_report.py::test_figures_carried_from_an_equal_model_say_so``; CPU per corner in
-       *Clock bench* (``doc/results/clock-bench.md``)
+       ``test_report.py::test_figures_carried_from_an_equal_model_say_so``, and the CPU per corner in
+       *Clock bench: PRIMA and the lumped control against the flat net, transistor driver and sinks*
    * - U5
      - Toggling D so that QN falls moves one flop's CLK pin slew by 0.020 ps, so a 0.01 ps limit on pin
        figures fails.
@@ -352,3 +352,19 @@ pass.
      - Shared input helpers live in ``options.py`` and the bounds in ``bounds.py``. The AWE playback study
        moved to ``awe_study.py``.
      - ``test_layout.py``
+   * - F6
+     - The h/2 check compares the glued model at the steps of h only, so a step error that sits at a PWL
+       breakpoint between two steps passes unseen.
+     - medium
+     - The flat Python solve and ngspice are compared again at every breakpoint of the delayed PWLs, within a
+       tenth of the bound (``breakpoint_share``). On grid6 at ss_hot it is 0.070.
+     - ``test_rail.py::test_breakpoint_agreement_sees_a_step_error_that_the_steps_of_h_miss``,
+       ``test_rail.py::test_breakpoint_times_are_the_delayed_breakpoints_within_the_run``
+   * - F7
+     - IEKS with every source summed into one column a moment keeps 38 vectors whatever M is, and misses the
+       Norton bound by 2.6 to 2.9 on grids of 8,008 and 14,145 nodes.
+     - high
+     - The block form keeps one column a source group (one waveform at one arrival). The rail keeps the
+       summed form, because grid6's h/2 check fails with the block form at its step (``brief:rail:ieks_block``).
+     - ``test_norton.py::test_two_arrival_times_keep_two_columns_where_the_summed_form_keeps_one``, the scaling
+       study in *IEKS Norton currents against ngspice of the same shorted grid*

@@ -260,7 +260,7 @@ def _racer(which, out, start, results):
     import time
     import wirereduce.nets.case as case_mod
     import wirereduce.nets.grid as grid_mod
-    writer = grid_mod if which.startswith("grid") else case_mod
+    writer = case_mod                   # grid_case writes through case.write_locked too
     real = writer.write_temp
 
     def slow(path, text):

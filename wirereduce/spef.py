@@ -142,6 +142,24 @@ def read_spef(path) -> Net:
     return reader.read()
 
 
+def _joined(pairs):
+    """The root of each node's set once every pair is joined (union-find with path halving)."""
+    parent: dict[str, str] = {}
+
+    def root(n: str) -> str:
+        parent.setdefault(n, n)
+        while parent[n] != n:
+            parent[n] = parent[parent[n]]
+            n = parent[n]
+        return n
+
+    for a, b in pairs:
+        ra, rb = root(a), root(b)
+        if ra != rb:
+            parent[ra] = rb
+    return root
+
+
 class _Reader:
     def __init__(self, path: Path):
         self.path = path
@@ -311,20 +329,8 @@ class _Reader:
                       % (name, total_text, total_ff, sum_ff, 100 * diff / larger, 100 * TOTAL_CAP_REL))
 
     def check_floating(self, net: Net, node_lines: dict[str, int]) -> None:
-        """Every node reaches a port or ground through R, L or C (union-find)."""
-        parent: dict[str, str] = {}
-
-        def root(n: str) -> str:
-            parent.setdefault(n, n)
-            while parent[n] != n:
-                parent[n] = parent[parent[n]]
-                n = parent[n]
-            return n
-
-        for e in net.elements:
-            ra, rb = root(e.a), root(e.b)
-            if ra != rb:
-                parent[ra] = rb
+        """Every node reaches a port or ground through R, L or C."""
+        root = _joined((e.a, e.b) for e in net.elements)
         anchored = {root(n) for n in net.ports + [GROUND]}
         floating = [n for n in node_lines if root(n) not in anchored]
         if floating:
@@ -338,21 +344,8 @@ class _Reader:
                                          "elements%s" % (first, more))
 
     def check_driven(self, net: Net, pin_lines: dict[str, int]) -> None:
-        """Every sink pin reaches the driver through R and L alone (union-find)."""
-        parent: dict[str, str] = {}
-
-        def root(n: str) -> str:
-            parent.setdefault(n, n)
-            while parent[n] != n:
-                parent[n] = parent[parent[n]]
-                n = parent[n]
-            return n
-
-        for e in net.elements:
-            if e.kind in ("R", "L"):
-                ra, rb = root(e.a), root(e.b)
-                if ra != rb:
-                    parent[ra] = rb
+        """Every sink pin reaches the driver through R and L alone."""
+        root = _joined((e.a, e.b) for e in net.elements if e.kind in ("R", "L"))
         cut = [s.node for s in net.sinks if root(s.node) != root(net.driver)]
         if cut:
             more = ""

@@ -165,18 +165,24 @@ def write_case(net: Net, out: Path, command: str, replace: bool = False) -> list
     """
     out = Path(out)
     texts = case_texts(net, command)
-    check_folder(out, net, command, replace)
+    write_locked(out, texts, RENAME_ORDER, lambda: check_folder(out, net, command, replace))
+    return [out / name for name in CASE_FILES]
 
-    # check again under the lock, where a second run into the folder finds the first run's case
-    with folder_lock(out):
-        check_folder(out, net, command, replace)
+
+def write_locked(out: Path, texts: dict[str, str], order, check, error=CaseError) -> None:
+    """Write `texts` (file name -> text) into `out` in `order`, net.json last, all or none of them, after
+    `check()` of the folder before the lock and again under it, where a second run into the folder finds the
+    first run's case."""
+    check()
+    with folder_lock(out, error):
+        check()
         temps: dict[str, Path] = {}
         renamed: list[Path] = []
         try:
-            for name in RENAME_ORDER:
+            for name in order:
                 temps[name] = write_temp(out / name, texts[name])
             (out / "net.json").unlink(missing_ok=True)
-            for name in RENAME_ORDER:
+            for name in order:
                 os.replace(temps[name], out / name)
                 del temps[name]
                 renamed.append(out / name)
@@ -184,7 +190,6 @@ def write_case(net: Net, out: Path, command: str, replace: bool = False) -> list
             for path in list(temps.values()) + renamed:
                 path.unlink(missing_ok=True)
             raise
-    return [out / name for name in CASE_FILES]
 
 
 def _again(info_path: Path) -> str:

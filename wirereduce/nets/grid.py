@@ -21,7 +21,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..circuit import GROUND, Block, CircuitError, Element
-from ..fileio import write_temp
 from ..spice import spice_node
 from ..units import spice_ps, spice_si
 
@@ -360,29 +359,14 @@ def _check_folder(out: Path, g: Block, command: str, replace: bool) -> None:
 
 def grid_case(g: Block, out, command: str, currents_dir, replace: bool = False) -> list[Path]:
     """OUT/net.sp and OUT/net.json, both new or neither; net.json is renamed last and marks a whole case."""
-    from .case import FILES_KEY, folder_lock, sha256_text
+    from .case import FILES_KEY, sha256_text, write_locked
     out = Path(out)
     loads = _read_loads(g, Path(currents_dir))
     spice = spice_text(g, loads, command)
     record = json_record(g, loads, command, currents_dir)
     record[FILES_KEY] = {"net.sp": sha256_text(spice)}
     texts = {"net.sp": spice, "net.json": json.dumps(record, indent=1, sort_keys=True) + "\n"}
-    _check_folder(out, g, command, replace)
-    with folder_lock(out, GridError):
-        _check_folder(out, g, command, replace)
-        temps: dict[str, Path] = {}
-        renamed: list[Path] = []
-        try:
-            for name in CASE_FILES:
-                temps[name] = write_temp(out / name, texts[name])
-            (out / "net.json").unlink(missing_ok=True)
-            for name in CASE_FILES:             # net.json last
-                os.replace(temps.pop(name), out / name)
-                renamed.append(out / name)
-        except BaseException:
-            for path in list(temps.values()) + renamed:
-                path.unlink(missing_ok=True)
-            raise
+    write_locked(out, texts, CASE_FILES, lambda: _check_folder(out, g, command, replace), GridError)
     return [out / name for name in CASE_FILES]
 
 

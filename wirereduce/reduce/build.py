@@ -74,32 +74,21 @@ def build_model(case: Path, method: str, order: int, out=None, session=None,
     pencil = stamp(net)
 
     # reduce
-    if method == "hprima":
-        try:
+    try:
+        if method == "hprima":
             model = hprima(net, order, blocks, order_block=order_block)
-        except HierCheckError as exc:
-            figs = dict(exc.figures)
-            figs.update(case=str(case), net=net.name, method=method, order=order, k=figs.get("states"),
-                        p=len(net.ports), n=pencil.size)
-            oc.figures = figs
-            for p in paths:
-                p.unlink(missing_ok=True)
-            oc.failed = "%s: %s" % (type(exc).__name__, exc)
-            print("%s %s: not written: %s" % (case, name, oc.failed), file=out)
-            return oc
-    else:
-        try:
+        else:
             model = prima(pencil, order, name=net.name)
-        except PrimaError as exc:
-            figs = dict(exc.figures)
-            figs.update(case=str(case), net=net.name, method=method, order=order, k=figs.get("states"),
-                        p=len(net.ports), n=pencil.size)
-            oc.figures = figs
-            for p in paths:
-                p.unlink(missing_ok=True)
-            oc.failed = "%s: %s" % (type(exc).__name__, exc)
-            print("%s %s: not written: %s" % (case, name, oc.failed), file=out)
-            return oc
+    except (HierCheckError, PrimaError) as exc:
+        figs = dict(exc.figures)
+        figs.update(case=str(case), net=net.name, method=method, order=order, k=figs.get("states"),
+                    p=len(net.ports), n=pencil.size)
+        oc.figures = figs
+        for p in paths:
+            p.unlink(missing_ok=True)
+        oc.failed = "%s: %s" % (type(exc).__name__, exc)
+        print("%s %s: not written: %s" % (case, name, oc.failed), file=out)
+        return oc
 
     figs = dict(model.figures)
     figs.update(case=str(case), net=net.name, method=method, order=order, k=model.k, p=model.p, n=model.n_full,
