@@ -364,7 +364,9 @@ pass.
      - IEKS with every source summed into one column a moment keeps 38 vectors whatever M is, and misses the
        Norton bound by 2.6 to 2.9 on grids of 8,008 and 14,145 nodes.
      - high
-     - The block form keeps one column a source group (one waveform at one arrival). The rail keeps the
-       summed form, because grid6's h/2 check fails with the block form at its step (``brief:rail:ieks_block``).
+     - The block form keeps one column a source group (one waveform at one arrival) and meets the bound at
+       1,045, 8,008 and 14,145 nodes (0.274, 0.435 and 0.501, the flat backward Euler's own figures). The rail
+       keeps the summed form, because grid6's h/2 check fails with the block form at its step
+       (``brief:rail:ieks_block``).
      - ``test_norton.py::test_two_arrival_times_keep_two_columns_where_the_summed_form_keeps_one``, the scaling
        study in *IEKS Norton currents against ngspice of the same shorted grid*

@@ -12,8 +12,8 @@ methods, their checks and the bounds they are judged by are described in `doc/me
 
 | command | what it runs | time |
 |---|---|---|
-| `make run` | the main job on the embedded default: the clock bench on the held-out nets at `ss_hot`, then `wirereduce report` on its results | TIME |
-| `make check` | the tests: unit tests, the CI characterisation sample, `signoff run signoff/wirereduce.toml` whole, and the pending list | TIME |
+| `make run` | the main job on the embedded default: the clock bench on the held-out nets at `ss_hot`, then `wirereduce report` on its results | 332 s on 8 cores shared with other runs (commit 3c1e318, 31 runs, a fresh cache) |
+| `make check` | the tests: unit tests, the CI characterisation sample, `signoff run signoff/wirereduce.toml` whole, and the pending list | 3183 s on 2 cores (`.ci/run` of a clean clone at commit e0a8881 under `taskset -c 0,1`) |
 
 Each makes its own venv in `build/venv` (Python 3.11 with numpy, scipy, pandas, matplotlib and pytest) on first
 use. `make lib` rebuilds the committed Liberty files in `lib/CORNER/CELL.lib`, and it must be run after a
