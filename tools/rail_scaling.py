@@ -559,7 +559,7 @@ def write_table(rows: list[dict], run: dict) -> str:
         "Each speed-up is that time over HiPRIME's.",
         "- droop ratio of HiPRIME: run_rail's droop_ratio, the worst port's max |v_HiPRIME - v_ngspice| over "
         "the bound max(5 %% of its peak flat droop, 1 mV), taken on vdd - v and on the own droop, whichever is "
-        "tighter (architecture section 6.6). Backward Euler against ngspice is flat_python_share, the same ratio "
+        "tighter. Backward Euler against ngspice is flat_python_share, the same ratio "
         "for the flat backward Euler solve, and run_rail refuses a run where it exceeds %g." % rail.STEP_SHARE,
         "- flops a node, flop area, area cap bound: the load of the section above. The flop area is the 64 "
         "loads' flops over the grid's area.",

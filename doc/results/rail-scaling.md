@@ -30,7 +30,7 @@ Every figure is at corner ss_hot and comes from the run above. Seconds are wall 
 - h, tmax (ps): the backward Euler step of HiPRIME and of the flat solve, and ngspice's largest step (0.05 and 0.2 ps, the CI grid's, unless the row says otherwise).
 - HiPRIME (s): run_rail's hiprime_seconds, steps 3 to 6 of the paper's algorithm at h. It holds PRIMA of each block, the Theorem 1 check, the IEKS Norton currents (M = 16), the glue of eq. (8) and backward Euler of the glued top level (dense, one LU). Stamping eq. (1), the h/2 run, the step rule, the control model and the Norton check against ngspice are not in it.
 - flat backward Euler (s): python_flat_seconds, stamping and backward Euler of the whole pencil at h. Flat ngspice (s): ngspice_seconds, deck load and transient of the whole grid (gear, the row's tmax). Each speed-up is that time over HiPRIME's.
-- droop ratio of HiPRIME: run_rail's droop_ratio, the worst port's max |v_HiPRIME - v_ngspice| over the bound max(5 % of its peak flat droop, 1 mV), taken on vdd - v and on the own droop, whichever is tighter (architecture section 6.6). Backward Euler against ngspice is flat_python_share, the same ratio for the flat backward Euler solve, and run_rail refuses a run where it exceeds 0.1.
+- droop ratio of HiPRIME: run_rail's droop_ratio, the worst port's max |v_HiPRIME - v_ngspice| over the bound max(5 % of its peak flat droop, 1 mV), taken on vdd - v and on the own droop, whichever is tighter. Backward Euler against ngspice is flat_python_share, the same ratio for the flat backward Euler solve, and run_rail refuses a run where it exceeds 0.1.
 - flops a node, flop area, area cap bound: the load of the section above. The flop area is the 64 loads' flops over the grid's area.
 - own droop (mV): grid_droop_mv, the largest own droop of flat ngspice over ports and time.
 - result: pass at a droop ratio of at most 1, miss above it, and "the bound cannot tell" whenever the own droop is below 20 mV, whatever the ratio.
