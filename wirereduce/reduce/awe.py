@@ -287,13 +287,13 @@ def _driving_fit(y, q: int, what: str):
     return driving, driving.fit.hankel_cond, ""
 
 
-def highest_good(q: int, fit_at) -> tuple[int, object, float, str]:
-    """The highest order q' <= q at which `fit_at(q')` gives a model: (q', fit, condition, "").
+def highest_good(q: int, fit_at, lowest: int = 1) -> tuple[int, object, float, str]:
+    """The highest order q' in lowest .. q at which `fit_at(q')` gives a model: (q', fit, condition, "").
 
-    `fit_at` returns (fit, condition, why) with why = "" for a model. Where no order down to 1 gives one, the
-    result is order q's (q, fit, condition, why)."""
+    `fit_at` returns (fit, condition, why) with why = "" for a model. Where no such order gives one, the result
+    is order q's (q, fit, condition, why)."""
     first = None
-    for order in range(q, 0, -1):
+    for order in range(q, lowest - 1, -1):
         fit, condition, why = fit_at(order)
         if first is None:
             first = (q, fit, condition, why)
@@ -318,16 +318,14 @@ def awe(net: Net, pin_caps: dict[str, float], cload_ff: float, q: int, fallback:
     sinks, misses, conds, orders = {}, {}, {}, {}
     for pin, mk in sink_moments.items():
         what = "%s: H at %s" % (net.name, pin)
-        order, fit, condition, why = highest_good(q, lambda k: _sink_fit(mk, k, what) if k >= lowest
-                                                  else (None, math.nan, "no fallback"))
+        order, fit, condition, why = highest_good(q, lambda k: _sink_fit(mk, k, what), lowest)
         sinks[pin], conds[pin], orders[pin] = fit, condition, order
         if why:
             misses[pin] = why
 
     # driving-point fit
     what = "%s: Y/s at %s" % (net.name, net.driver)
-    order, driving, condition, why = highest_good(q, lambda k: _driving_fit(y[1:], k, what) if k >= lowest
-                                                  else (None, math.nan, "no fallback"))
+    order, driving, condition, why = highest_good(q, lambda k: _driving_fit(y[1:], k, what), lowest)
     conds[net.driver], orders[net.driver] = condition, order
     if why:
         misses[net.driver] = why
