@@ -302,8 +302,8 @@ Repairs after the build
 -----------------------
 
 Faults found by running a clean clone of the project on another machine and by trying the commands as a
-new user would. They are kept here beside the plan's findings because each one let CI fail or a bad input
-pass.
+new user would. They are kept here beside the plan's findings because each one let CI fail, a bad input
+pass or a user meet an error that no document named.
 
 .. list-table::
    :header-rows: 1
@@ -370,3 +370,9 @@ pass.
        (``brief:rail:ieks_block``).
      - ``test_norton.py::test_two_arrival_times_keep_two_columns_where_the_summed_form_keeps_one``, the scaling
        study in *IEKS Norton currents against ngspice of the same shorted grid*
+   * - F8
+     - The README did not say that a case's ``net.sp`` subcircuit ``clk`` clashes with the kit's node
+       ``CLK`` in ngspice 45.
+     - low
+     - The README's case folder paragraph says so and to rename it, as ``bench`` does.
+     - none: a document change
