@@ -64,9 +64,9 @@ A case folder holds one whole case or none. Every file is written to a temporary
 guards the folder of a clock case while it is written. `net.json` records the sha256 of `net.sp` and `net.spef` (of
 `net.sp` alone for a grid), and `bench`, `reduce` and `rail` refuse a case whose files differ from it. `net`
 refuses a folder that holds another net's case, or part of one, unless `--replace` is given.
-`net.sp` defines the net as a subcircuit named after the net (`clk` unless `--name` is given). ngspice 45
-takes the kit's cell netlists' node `CLK` for that subcircuit and stops with "too few nodes", so rename the
-subcircuit before instancing it beside the kit's cells, as `wirereduce bench` does.
+A clock case's `net.sp` defines the net as a subcircuit named after the net (`clk` unless `--name` is given).
+ngspice 45 takes the kit's cell netlists' node `CLK` for that subcircuit and stops with "too few nodes", so
+rename the subcircuit before instancing it beside the kit's cells, as `wirereduce bench` does.
 
 ## Results
 
